@@ -1,0 +1,1 @@
+"""Metastability characterisation of the SG13G2 sequential cells."""

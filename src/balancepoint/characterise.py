@@ -1,0 +1,140 @@
+"""Release 1 for one cell at one corner: balance point, saddle, device benches, hand model."""
+
+import json
+from pathlib import Path
+
+from . import devices
+from . import handmodel
+from . import kit as kitmod
+from . import spice
+from .netlist import spice_number
+
+GM_BOUND_PCT = 20.0
+CGG_BOUND_PCT = 15.0
+GM_CHECK_PCT = 2.0
+CAPACITANCE_CHECK_PCT = 5.0
+NODE_CHECK_PCT = 5.0
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+
+# The square law has no subthreshold region, so the fit takes only points above 2% of the
+# largest current; below that the relative residuals of near-threshold points swamp the rest.
+STRONG_INVERSION = 0.02
+
+
+def reference(setting, folder):
+    """Fit the hand model on the reference device of each type at this corner."""
+    fitted = {}
+    for kind, model in MODELS.items():
+        bias = devices.reference_bias(kind, setting.vdd)
+        bench = devices.device_bench(devices.reference_line(kind), model, bias, setting,
+                                     Path(folder) / f"reference_{kind}", f"reference_{kind}", reference=True)
+        points = devices.sweep_points(bench, bias, kind, setting.vdd)
+        keep = points[:, 3] > STRONG_INVERSION * points[:, 3].max()
+        width = spice_number(devices.REFERENCE_WIDTH[kind])
+        length = spice_number(devices.REFERENCE_LENGTH)
+        params = handmodel.fit_reference(kind, width, length, points[keep, 0], points[keep, 1],
+                                         points[keep, 2], points[keep, 3], bench["cgg"], bench["cgg_linear"])
+        cj0, phi, m, residual = handmodel.fit_junction(bench["junction"]["v_reverse"], bench["junction"]["cj"])
+        fitted[kind] = {"params": params, "bench": bench, "junction": {
+            "cj0": cj0, "phi": phi, "m": m, "residual": residual}, "width": width, "length": length}
+    return fitted
+
+
+def check_pct(name, value, reference_value, bound, where):
+    error = 100 * devices.relative_error(value, reference_value)
+    if abs(error) > bound:
+        raise spice.SpiceError(
+            f"{where}: {name} {value:.4g} against the second simulation's {reference_value:.4g} "
+            f"differs by {error:.2f}%, over {bound}%")
+    return error
+
+
+def release1(cell, setting, source, folder, fitted=None):
+    """Everything release 1 measures on one cell at one corner, as a dict."""
+    folder = Path(folder)
+    context = devices.CellContext.build(cell, source, folder / "netlist")
+    where = f"{cell} at {setting.corner}"
+
+    balance = devices.balance_point(context, setting, folder)
+    saddle = devices.saddle_point(context, setting, balance["vbal"], folder)
+
+    nodes = {}
+    for node in context.nodes:
+        summed, group = devices.node_capacitance(context, balance, node, setting.vdd)
+        measured = devices.node_capacitance_ac(context, setting, balance, node, group, folder)
+        nodes[node] = {"summed": summed, "ac": measured, "group": group,
+                       "error_pct": check_pct(f"capacitance of {node}", summed, measured, NODE_CHECK_PCT, where)}
+
+    if fitted is None:
+        fitted = reference(setting, folder / "reference")
+
+    rows = []
+    for name in context.master:
+        device = context.subckt.device(name)
+        bias = devices.bias_of(device, balance["nodes"], setting.vdd)
+        bench = devices.device_bench(devices.device_line(device), device.model, bias, setting,
+                                     folder / "devices" / name, f"{cell}_{name}")
+        check_pct(f"gm of {name}", bench["gm"], bench["gm_fd"], GM_CHECK_PCT, where)
+        check_pct(f"Cgg of {name}", bench["cgg"], bench["cgg_ac"], CAPACITANCE_CHECK_PCT, where)
+        kind = device.kind
+        vgs, vds, vsb = devices.terminal_magnitudes(bias, kind)
+        predicted = handmodel.predict(fitted[kind]["params"], device.width, device.length, vgs, vds, vsb)
+        rows.append({
+            "device": name, "kind": kind, "w": device.width, "l": device.length,
+            "vgs": vgs, "vds": vds, "vsb": vsb, "region": predicted["region"],
+            "gm": bench["gm"], "gm_fd": bench["gm_fd"], "gds": bench["gds"], "ids": bench["ids"],
+            "cgs": bench["cgs"], "cgd": bench["cgd"], "cgg": bench["cgg"], "cgg_ac": bench["cgg_ac"],
+            "cdb": bench["cdb"],
+            "gm_hand": predicted["gm"], "cgg_hand": predicted["cgg"],
+            "gm_error_pct": 100 * devices.relative_error(predicted["gm"], abs(bench["gm"])),
+            "cgg_error_pct": 100 * devices.relative_error(predicted["cgg"], bench["cgg"]),
+        })
+
+    a, b = context.nodes
+    return {
+        "cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
+        "nodes": [a, b], "master": context.master,
+        "vbal": balance["vbal"], "itie": balance["itie"],
+        "saddle": {a: saddle["va"], b: saddle["vb"], "distance": saddle["distance"],
+                   "outputs": saddle["outputs"]},
+        "node_capacitance": nodes,
+        "reference": {kind: {"params": vars(entry["params"]), "junction": entry["junction"],
+                             "w": entry["width"], "l": entry["length"]}
+                      for kind, entry in fitted.items()},
+        "devices": rows,
+        "worst": worst(rows),
+    }
+
+
+def worst(rows):
+    """Largest absolute hand-model errors over the devices, with the device that gives each."""
+    result = {}
+    for figure in ("gm", "cgg"):
+        key = f"{figure}_error_pct"
+        if not rows:
+            raise ValueError("no master-latch device to judge")
+        row = max(rows, key=lambda entry: abs(entry[key]))
+        result[figure] = {"device": row["device"], "error_pct": row[key]}
+    return result
+
+
+def misses(result):
+    """Device figures outside the hand model's bound."""
+    found = []
+    for row in result["devices"]:
+        for figure, bound in (("gm", GM_BOUND_PCT), ("cgg", CGG_BOUND_PCT)):
+            error = row[f"{figure}_error_pct"]
+            if abs(error) > bound:
+                found.append((row["device"], figure, error, bound))
+    return found
+
+
+def save(result, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1, default=float))
+
+
+def kit_source(cell, kit=kitmod.KIT):
+    kitmod.check_cell(cell, kit)
+    return kitmod.kit_files(kit).spice

@@ -1,0 +1,149 @@
+"""balancepoint command line."""
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import characterise
+from . import devices
+from . import kit as kitmod
+from . import netlist
+from . import report
+from . import spice
+
+DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
+DEFAULT_CORNERS = ("tt",)
+BUILD = Path("build")
+
+
+def job_list(cells, corners):
+    return [f"{cell} {corner}" for corner in corners for cell in cells]
+
+
+def run_job(line, build=BUILD):
+    """One release-1 job: one cell at one corner, in its own folder."""
+    fields = line.split()
+    if len(fields) != 2:
+        raise ValueError(f"job line '{line}' is not 'CELL CORNER'")
+    cell, corner = fields
+    start = time.monotonic()
+    setting = devices.Setting.from_kit(corner)
+    folder = build / "runs" / "release1" / corner / cell
+    result = characterise.release1(cell, setting, characterise.kit_source(cell), folder)
+    result["seconds"] = time.monotonic() - start
+    characterise.save(result, build / "release1" / corner / f"{cell}.json")
+    return line, result["seconds"]
+
+
+def release1(args):
+    for cell in args.cells:
+        kitmod.check_cell(cell)
+    corners = kitmod.corner_table()
+    for corner in args.corners:
+        if corner not in corners:
+            raise kitmod.KitError(f"corner {corner} is not one of {', '.join(corners)} of kit {kitmod.KIT}")
+
+    jobs = job_list(args.cells, args.corners)
+    if args.job_list:
+        print("\n".join(jobs))
+        return 0
+
+    start = time.monotonic()
+    failures = []
+    workers = max(1, min(args.jobs, len(jobs)))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {line: pool.submit(run_job, line, args.build) for line in jobs}
+        for line, future in futures.items():
+            try:
+                _, seconds = future.result()
+                print(f"{line}: {seconds:.1f} s")
+            except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, ValueError) as error:
+                failures.append(f"{line}: {error}")
+                print(f"{line}: FAILED {error}", file=sys.stderr)
+    wall = time.monotonic() - start
+    print(f"release 1: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
+    if failures:
+        return 1
+
+    results = report.load(args.build / "release1", args.cells, args.corners)
+    command = "balancepoint release1 " + " ".join(
+        [f"--cells {' '.join(args.cells)}", f"--corners {' '.join(args.corners)}", f"--jobs {workers}"])
+    report.write(results, args.report, command, wall, workers)
+    print(f"wrote {args.report}")
+    return 0
+
+
+def one_job(args):
+    line, seconds = run_job(args.line, args.build)
+    print(f"{line}: {seconds:.1f} s")
+    return 0
+
+
+def bench(args):
+    """Release-1 bench under signoff: kit netlist and models as signoff hands them over."""
+    setting = devices.Setting.from_signoff()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        source = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise spice.SpiceError(f"signoff bench: environment variable {missing} is not set") from None
+    result = characterise.release1(args.cell, setting, source, folder / "release1")
+    characterise.save(result, folder / "release1.json")
+    a, b = result["nodes"]
+    print(f"vbal_v = {result['vbal']:.6g}")
+    print(f"itie_ua = {1e6 * result['itie']:.6g}")
+    print(f"saddle_{a}_v = {result['saddle'][a]:.6g}")
+    print(f"saddle_{b}_v = {result['saddle'][b]:.6g}")
+    for figure in ("gm", "cgg"):
+        worst = result["worst"][figure]
+        print(f"{figure}_worst_err_pct = {abs(worst['error_pct']):.4g}")
+    return 0
+
+
+def write_report(args):
+    results = report.load(args.build / "release1", args.cells, args.corners)
+    report.write(results, args.report, "balancepoint report", None, None)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="balancepoint")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("release1", help="balance point, device benches and hand model")
+    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--report", type=Path, default=Path("reports/release1.md"))
+    command.add_argument("--job-list", action="store_true", help="print the job list and stop")
+    command.set_defaults(handler=release1)
+
+    command = commands.add_parser("job", help="run one line of the job list")
+    command.add_argument("line")
+    command.set_defaults(handler=one_job)
+
+    command = commands.add_parser("bench", help="release-1 bench of one cell under signoff")
+    command.add_argument("cell")
+    command.set_defaults(handler=bench)
+
+    command = commands.add_parser("report", help="write the release-1 report from the build folder")
+    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
+    command.add_argument("--report", type=Path, default=Path("reports/release1.md"))
+    command.set_defaults(handler=write_report)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, ValueError) as error:
+        print(f"balancepoint: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

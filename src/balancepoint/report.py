@@ -1,0 +1,132 @@
+"""reports/release1.md from the release-1 results in the build folder."""
+
+import datetime
+import json
+import subprocess
+from pathlib import Path
+
+from . import characterise
+
+
+def load(folder, cells, corners):
+    results = []
+    for corner in corners:
+        for cell in cells:
+            path = Path(folder) / corner / f"{cell}.json"
+            if not path.is_file():
+                raise ValueError(f"release-1 result {path} is missing; run release1 for {cell} at {corner}")
+            try:
+                results.append(json.loads(path.read_text()))
+            except json.JSONDecodeError as error:
+                raise ValueError(f"release-1 result {path} is garbled ({error})") from None
+    return results
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def _f(value, scale, digits=3):
+    return f"{value * scale:.{digits}g}"
+
+
+def write(results, path, command, wall, workers):
+    lines = ["# Release 1: balance point, device benches and hand model", ""]
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines += [f"Made by `{command}` at commit {commit()}, {when}."]
+    if wall is not None:
+        lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
+    lines += ["",
+              "Each cell is held with its master loop closed (clock at its closed level, data low, reset "
+              "inactive). The balance point ties the two master storage nodes through 0 V; the saddle is "
+              "the operating point reached from `.nodeset` at Vbal without the tie. Every device of the "
+              "master loop is then simulated alone at its balance-point bias.",
+              "",
+              "## Balance and saddle points", "",
+              "| Cell | Corner | Vbal (V) | Tie current (uA) | Saddle node A (V) | Saddle node B (V) | Distance (mV) | Outputs at the saddle (V) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        a, b = result["nodes"]
+        saddle = result["saddle"]
+        outputs = ", ".join(f"{pin} {value:.3f}" for pin, value in saddle["outputs"].items())
+        lines.append(f"| {result['cell']} | {result['corner']} | {result['vbal']:.4f} | {1e6 * result['itie']:.3f} "
+                     f"| {a} {saddle[a]:.4f} | {b} {saddle[b]:.4f} | {1e3 * saddle['distance']:.2f} | {outputs} |")
+
+    lines += ["", "## Storage-node capacitance", "",
+              "The capacitance of each storage node is summed from the devices' own operating-point "
+              "figures (intrinsic terms, overlaps and junctions), with the nets that a closed switch joins "
+              "to it. The second simulation forces every other net at its balance-point voltage and reads "
+              f"Im(I)/(omega V) at {characterise.devices.AC_FREQUENCY / 1e6:g} MHz. The check fails a run "
+              f"beyond {characterise.NODE_CHECK_PCT:g}%.", "",
+              "| Cell | Corner | Node | Nets | Summed (fF) | AC (fF) | Difference (%) |", "|---|---|---|---|---|---|---|"]
+    for result in results:
+        for node, entry in result["node_capacitance"].items():
+            lines.append(f"| {result['cell']} | {result['corner']} | {node} | {' '.join(entry['group'])} "
+                         f"| {_f(entry['summed'], 1e15)} | {_f(entry['ac'], 1e15)} | {entry['error_pct']:.2f} |")
+
+    lines += ["", "## Hand model", "",
+              f"The bound is {characterise.GM_BOUND_PCT:g}% for gm and {characterise.CGG_BOUND_PCT:g}% for Cgg, "
+              "the figures we started from. We keep them because tau_a = C/(gm_n + gm_p) inherits the gm error "
+              "one for one, and a hand estimate of tau that is off by more than a fifth no longer tells the "
+              "designer which cell is faster. The model is the square law with body effect, channel-length "
+              "modulation and mobility degradation, fitted on one reference device of each type "
+              f"(W {characterise.devices.REFERENCE_WIDTH['n']} nMOS, W {characterise.devices.REFERENCE_WIDTH['p']} pMOS, "
+              f"L {characterise.devices.REFERENCE_LENGTH}) biased at Vgs = Vds = VDD/2. Its gate, linear-region, "
+              "drain and body sweeps are fitted above 2% of the largest current. The reference device is "
+              "simulated on its own, so no cell device is fitted at its own bias, but the forward inverters "
+              "of sg13g2_dfrbp_1 (XN8, XP8) share its size and lie within 10 mV of its bias.", "",
+              "| Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) | Cj0 (fF) | phi (V) | m | Junction fit rms (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    seen = set()
+    for result in results:
+        if result["corner"] in seen:
+            continue
+        seen.add(result["corner"])
+        for kind, entry in result["reference"].items():
+            params, junction = entry["params"], entry["junction"]
+            lines.append(f"| {result['corner']} | {kind}MOS | {_f(params['kp'], 1e6)} | {params['vt0']:.3f} "
+                         f"| {params['gamma']:.3f} | {params['lam']:.3f} | {params['theta']:.3f} "
+                         f"| {_f(params['cox'], 1e3)} | {_f(params['cov'], 1e9)} | {100 * params['residual']:.1f} "
+                         f"| {_f(junction['cj0'], 1e15)} | {junction['phi']:.3f} | {junction['m']:.3f} "
+                         f"| {100 * junction['residual']:.2f} |")
+
+    lines += ["", "## Master-latch devices", "",
+              "Measured figures are PSP's operating point at the balance-point bias, with Cgg = cgg + cgsol + cgdol, "
+              "Cgs = cgs + cgsol, Cgd = cgd + cgdol and Cdb the drain junction cjd. The second simulations "
+              f"(gm from a central difference of Id, within {characterise.GM_CHECK_PCT:g}%; Cgg from the AC "
+              f"gate current, within {characterise.CAPACITANCE_CHECK_PCT:g}%) fail the run when they disagree.", "",
+              "| Cell | Corner | Device | Region | Vgs (V) | Vds (V) | Vsb (V) | gm (uA/V) | gm by difference | gds (uA/V) "
+              "| Cgs (fF) | Cgd (fF) | Cgg (fF) | Cgg by AC | Cdb (fF) | gm hand | gm error (%) | Cgg hand | Cgg error (%) |",
+              "|" + "---|" * 19]
+    for result in results:
+        for row in result["devices"]:
+            lines.append(
+                f"| {result['cell']} | {result['corner']} | {row['device']} | {row['region']} | {row['vgs']:.3f} "
+                f"| {row['vds']:.3f} | {row['vsb']:.3f} | {_f(row['gm'], 1e6)} | {_f(row['gm_fd'], 1e6)} "
+                f"| {_f(row['gds'], 1e6)} | {_f(row['cgs'], 1e15)} | {_f(row['cgd'], 1e15)} | {_f(row['cgg'], 1e15)} "
+                f"| {_f(row['cgg_ac'], 1e15)} | {_f(row['cdb'], 1e15)} | {_f(row['gm_hand'], 1e6)} "
+                f"| {row['gm_error_pct']:.1f} | {_f(row['cgg_hand'], 1e15)} | {row['cgg_error_pct']:.1f} |")
+
+    lines += ["", "## Worst errors and misses", "",
+              "| Cell | Corner | Worst gm error (%) | Device | Worst Cgg error (%) | Device |", "|---|---|---|---|---|---|"]
+    for result in results:
+        worst = result["worst"]
+        lines.append(f"| {result['cell']} | {result['corner']} | {worst['gm']['error_pct']:.1f} | {worst['gm']['device']} "
+                     f"| {worst['cgg']['error_pct']:.1f} | {worst['cgg']['device']} |")
+    found = [(result, miss) for result in results for miss in characterise.misses(result)]
+    lines += [""]
+    if found:
+        lines += ["Each figure below misses the bound and stands in signoff/pending with its error.", "",
+                  "| Cell | Corner | Device | Figure | Error (%) | Bound (%) |", "|---|---|---|---|---|---|"]
+        for result, (device, figure, error, bound) in found:
+            lines.append(f"| {result['cell']} | {result['corner']} | {device} | {figure} | {error:.1f} | {bound:g} |")
+    else:
+        lines.append("Every device meets the bound.")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -1,0 +1,193 @@
+"""ngspice runner: one folder a run, one thread a run, a watchdog on stalls."""
+
+import os
+import re
+import shutil
+import signal
+import statistics
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from . import kit as kitmod
+
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+WATCHDOG_FACTOR = 20
+OUTCOMES = ("capture", "fail", "unresolved")
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+_MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.IGNORECASE)
+_ERROR = re.compile(r"^\s*(?:Error|.*\bfatal\b)", re.IGNORECASE)
+_FIELD = re.compile(r"\{([A-Za-z_]\w*)\}")
+_NO_CONVERGENCE = re.compile(
+    r"(iteration limit reached|simulation\(s\) aborted|timestep too small|"
+    r"op simulation failed|no convergence|singular matrix)", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    template: str
+    fields: dict = field(default_factory=dict)
+    measures: tuple = ()
+    may_fail: tuple = ()
+    judge: Callable[[dict], str] | None = None
+    run_class: str | None = None
+    nominal_seconds: float = 2.0
+
+    @property
+    def klass(self):
+        return self.run_class or Path(self.template).stem
+
+
+@dataclass
+class Result:
+    deck: str
+    folder: Path
+    values: dict
+    outcome: str | None
+    wall: float
+    cpu: float
+    log: Path
+
+
+class RunTimes:
+    """Median run time of each run class, for the watchdog."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    def limit(self, deck):
+        history = self.seconds.get(deck.klass) or [deck.nominal_seconds]
+        return WATCHDOG_FACTOR * statistics.median(history)
+
+    def record(self, deck, seconds):
+        self.seconds.setdefault(deck.klass, []).append(seconds)
+
+
+RUN_TIMES = RunTimes()
+
+
+def render(template, fields, deck_name="deck"):
+    text = Path(template).read_text() if _is_path(template) else template
+    missing = sorted({name for name in _FIELD.findall(text) if name not in fields})
+    if missing:
+        raise SpiceError(f"deck {deck_name}: template fields without a value: {', '.join(missing)}")
+    text = _FIELD.sub(lambda match: str(fields[match.group(1)]), text)
+    if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", text, re.MULTILINE | re.IGNORECASE):
+        raise SpiceError(f"deck {deck_name}: its control block does not set num_threads=1")
+    return text
+
+
+def _is_path(template):
+    return "\n" not in str(template) and str(template).endswith((".sp", ".spice", ".cir"))
+
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template {name} is not in {DECKS}")
+    return path
+
+
+def environment(kit=kitmod.KIT):
+    env = dict(os.environ)
+    env["PDK"] = kit
+    env["OMP_NUM_THREADS"] = "1"
+    env.setdefault("PDK_ROOT", str(kitmod.kit_root(kit).parent))
+    return env
+
+
+def prepare(deck, folder, kit=kitmod.KIT, spiceinit=True):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    if spiceinit:
+        shutil.copy(kitmod.kit_files(kit).spiceinit, folder / ".spiceinit")
+    path = folder / f"{deck.name}.sp"
+    path.write_text(render(deck.template, deck.fields, deck.name))
+    return path
+
+
+def parse_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = _VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def _wait(process, limit):
+    start = time.monotonic()
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return time.monotonic() - start, usage.ru_utime + usage.ru_stime
+        if time.monotonic() - start > limit:
+            return None, None
+        time.sleep(0.01)
+
+
+def run(deck, folder, kit=kitmod.KIT, times=RUN_TIMES, spiceinit=True):
+    """Run one deck in its own folder and return its values, judged."""
+    path = prepare(deck, folder, kit, spiceinit)
+    log = path.with_suffix(".log")
+    limit = times.limit(deck)
+
+    with open(log, "w") as out:
+        process = subprocess.Popen(
+            ["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL, env=environment(kit), start_new_session=True)
+        wall, cpu = _wait(process, limit)
+        if wall is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            os.waitpid(process.pid, 0)
+            raise SpiceError(
+                f"deck {deck.name}: watchdog killed ngspice (pid {process.pid}) after {limit:.1f} s, "
+                f"{WATCHDOG_FACTOR} times the median of class {deck.klass}; log {log}")
+    times.record(deck, wall)
+
+    text = log.read_text(errors="replace")
+    return judge(deck, text, process.returncode, log, wall, cpu, path.parent)
+
+
+def judge(deck, text, returncode, log, wall=0.0, cpu=0.0, folder=None):
+    """Turn ngspice's output into values, or an error naming the deck and log."""
+    if returncode != 0:
+        raise SpiceError(f"deck {deck.name}: ngspice exited {returncode}; log {log}")
+    if _NO_CONVERGENCE.search(text):
+        raise SpiceError(f"deck {deck.name}: no convergence ({_NO_CONVERGENCE.search(text).group(1)}); log {log}")
+
+    failed_measures = set()
+    for line in text.splitlines():
+        match = _MEASURE_ERROR.match(line)
+        if match:
+            failed_measures.add(match.group(1).lower())
+        elif _ERROR.match(line):
+            raise SpiceError(f"deck {deck.name}: ngspice error '{line.strip()}'; log {log}")
+
+    values = parse_values(text)
+    outcome = None
+    if deck.judge is not None:
+        outcome = deck.judge(values)
+        if outcome not in OUTCOMES:
+            raise SpiceError(f"deck {deck.name}: undecided outcome {outcome!r}; log {log}")
+
+    undefined = [name for name in deck.measures if name.lower() not in values]
+    undefined += [name for name in failed_measures if name not in [m.lower() for m in deck.measures]]
+    for name in sorted(set(undefined)):
+        allowed = name in [m.lower() for m in deck.may_fail] and outcome == "fail"
+        if not allowed:
+            why = f"judged {outcome}" if outcome else "no judged failed capture"
+            raise SpiceError(f"deck {deck.name}: measurement {name} undefined ({why}); log {log}")
+        values.setdefault(name, None)
+    return Result(deck.name, Path(folder) if folder else log.parent, values, outcome, wall, cpu, Path(log))
