@@ -20,12 +20,38 @@ let id_step = -i(vd)
 let gm_fd = (id_step[2] - id_step[0]) / {dv2}
 print gm_fd
 destroy all
+dc vd {vd_down} {vd_up} {dv}
+let id_drain = -i(vd)
+let gds_fd = (id_drain[2] - id_drain[0]) / {dv2}
+print gds_fd
+destroy all
 
 * second simulation of Cgg: gate charging current
 ac lin 1 {freq} {freq}
 let cgg_ac = -imag(i(vg)) / (2 * pi * {freq})
 print cgg_ac
 destroy all
+
+* second simulation of Cgs, Cgd and the drain junction: AC on one terminal at a time
+alter @vg[acmag] = 0
+alter @vs[acmag] = 1
+ac lin 1 {freq} {freq}
+let cgs_ac = imag(i(vg)) / (2 * pi * {freq})
+print cgs_ac
+destroy all
+alter @vs[acmag] = 0
+alter @vd[acmag] = 1
+ac lin 1 {freq} {freq}
+let cgd_ac = imag(i(vg)) / (2 * pi * {freq})
+print cgd_ac
+destroy all
+alter @vd[acmag] = 0
+alter @vb[acmag] = 1
+ac lin 1 {freq} {freq}
+let cdb_ac = imag(i(vd)) / (2 * pi * {freq})
+print cdb_ac
+destroy all
+alter @vb[acmag] = 0
 
 * gate and drain sweeps around the bias
 dc vg {vg_start} {vg_stop} {vg_step}

@@ -75,16 +75,22 @@ def release1(cell, setting, source, folder, fitted=None):
         bench = devices.device_bench(devices.device_line(device), device.model, bias, setting,
                                      folder / "devices" / name, f"{cell}_{name}")
         check_pct(f"gm of {name}", bench["gm"], bench["gm_fd"], GM_CHECK_PCT, where)
-        check_pct(f"Cgg of {name}", bench["cgg"], bench["cgg_ac"], CAPACITANCE_CHECK_PCT, where)
+        check_pct(f"gds of {name}", bench["gds"], bench["gds_fd"], GM_CHECK_PCT, where)
+        for figure in ("cgg", "cgs", "cgd"):
+            check_pct(f"{figure} of {name}", bench[figure], bench[f"{figure}_ac"], CAPACITANCE_CHECK_PCT, where)
+        # AC from the bulk sees PSP's intrinsic drain-bulk term beside the junction
+        check_pct(f"drain junction of {name}", bench["cdb"] + bench["cdb_intrinsic"], bench["cdb_ac"],
+                  CAPACITANCE_CHECK_PCT, where)
         kind = device.kind
         vgs, vds, vsb = devices.terminal_magnitudes(bias, kind)
         predicted = handmodel.predict(fitted[kind]["params"], device.width, device.length, vgs, vds, vsb)
         rows.append({
             "device": name, "kind": kind, "w": device.width, "l": device.length,
             "vgs": vgs, "vds": vds, "vsb": vsb, "region": predicted["region"],
-            "gm": bench["gm"], "gm_fd": bench["gm_fd"], "gds": bench["gds"], "ids": bench["ids"],
-            "cgs": bench["cgs"], "cgd": bench["cgd"], "cgg": bench["cgg"], "cgg_ac": bench["cgg_ac"],
-            "cdb": bench["cdb"],
+            "gm": bench["gm"], "gm_fd": bench["gm_fd"], "gds": bench["gds"], "gds_fd": bench["gds_fd"],
+            "ids": bench["ids"], "cgs": bench["cgs"], "cgs_ac": bench["cgs_ac"], "cgd": bench["cgd"],
+            "cgd_ac": bench["cgd_ac"], "cgg": bench["cgg"], "cgg_ac": bench["cgg_ac"],
+            "cdb": bench["cdb"], "cdb_ac": bench["cdb_ac"],
             "gm_hand": predicted["gm"], "cgg_hand": predicted["cgg"],
             "gm_error_pct": 100 * devices.relative_error(predicted["gm"], abs(bench["gm"])),
             "cgg_error_pct": 100 * devices.relative_error(predicted["cgg"], bench["cgg"]),

@@ -104,6 +104,23 @@ def bench(args):
     return 0
 
 
+def limits(args):
+    """signoff/balancepoint.limits.toml from the kit's corner table."""
+    lines = ["# Written by `balancepoint limits` from the kit's corner table; do not edit by hand.",
+             'kind = "models"', f'kit = "{kitmod.KIT}"']
+    for corner in kitmod.corner_table().values():
+        lines += ["", "[[corner]]", f'name = "{corner.name}"', f'process = "{corner.name}"',
+                  f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}"]
+        if corner.kit_table is None:
+            lines.append(f'unlike_kit = "the kit ships no Liberty at {corner.name}, so no table is compared"')
+    text = "\n".join(lines) + "\n"
+    if args.output:
+        Path(args.output).write_text(text)
+    else:
+        print(text, end="")
+    return 0
+
+
 def write_report(args):
     results = report.load(args.build / "release1", args.cells, args.corners)
     report.write(results, args.report, "balancepoint report", None, None)
@@ -136,6 +153,10 @@ def main(argv=None):
     command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
     command.add_argument("--report", type=Path, default=Path("reports/release1.md"))
     command.set_defaults(handler=write_report)
+
+    command = commands.add_parser("limits", help="write the signoff limits file from the kit")
+    command.add_argument("--output", type=Path)
+    command.set_defaults(handler=limits)
 
     args = parser.parse_args(argv)
     try:

@@ -284,11 +284,12 @@ def device_bench(device_line, model, bias, setting, folder, name, reference=Fals
               "model": model, "params": device_line, "instance": inst,
               "op_prints": "\n".join(op_prints),
               "vg_up": bias["g"] + FD_STEP, "vg_down": bias["g"] - FD_STEP, "dv": FD_STEP, "dv2": 2 * FD_STEP,
+              "vd_up": bias["d"] + FD_STEP, "vd_down": bias["d"] - FD_STEP,
               "freq": AC_FREQUENCY,
               "vg_start": gate[0], "vg_stop": gate[1], "vg_step": gate[2],
               "vd_start": drain[0], "vd_stop": drain[1], "vd_step": drain[2],
               "extra": "\n".join(extra)}
-    measures = tuple(f"op_{p}" for p in PARAMS) + ("gm_fd", "cgg_ac") + tuple(f"cj_{k}" for k in range(len(junction)))
+    measures = tuple(f"op_{p}" for p in PARAMS) + ("gm_fd", "gds_fd", "cgg_ac", "cgs_ac", "cgd_ac", "cdb_ac") + tuple(f"cj_{k}" for k in range(len(junction)))
     deck = spice.Deck(_safe(name), str(spice.template("device.sp")), fields, measures=measures,
                       nominal_seconds=2.0, run_class="device")
     result = spice.run(deck, Path(folder), setting.kit)
@@ -300,7 +301,9 @@ def device_bench(device_line, model, bias, setting, folder, name, reference=Fals
         "gm": op["gm"], "gds": op["gds"], "ids": op["ids"],
         "cgs": op["cgs"] + op["cgsol"], "cgd": op["cgd"] + op["cgdol"],
         "cgg": op["cgg"] + op["cgsol"] + op["cgdol"], "cdb": op["cjd"],
-        "gm_fd": values["gm_fd"], "cgg_ac": values["cgg_ac"],
+        "gm_fd": values["gm_fd"], "gds_fd": values["gds_fd"], "cgg_ac": values["cgg_ac"],
+        "cgs_ac": values["cgs_ac"], "cgd_ac": values["cgd_ac"],
+        "cdb_ac": values["cdb_ac"], "cdb_intrinsic": op["cdb"],
         "junction": {"v_reverse": reverse.tolist(),
                      "cj": [values[f"cj_{k}"] for k in range(len(junction))]},
         "gate_sweep": _read_sweep(result.folder / "gate_sweep.txt", deck.name),

@@ -98,9 +98,12 @@ def write(results, path, command, wall, workers):
 
     lines += ["", "## Master-latch devices", "",
               "Measured figures are PSP's operating point at the balance-point bias, with Cgg = cgg + cgsol + cgdol, "
-              "Cgs = cgs + cgsol, Cgd = cgd + cgdol and Cdb the drain junction cjd. The second simulations "
-              f"(gm from a central difference of Id, within {characterise.GM_CHECK_PCT:g}%; Cgg from the AC "
-              f"gate current, within {characterise.CAPACITANCE_CHECK_PCT:g}%) fail the run when they disagree.", "",
+              "Cgs = cgs + cgsol, Cgd = cgd + cgdol and Cdb the drain junction cjd. Each figure is checked in the "
+              "same session by a second simulation, which fails the run when it disagrees: gm and gds against "
+              f"central differences of Id (within {characterise.GM_CHECK_PCT:g}%), Cgg, Cgs and Cgd against the AC gate "
+              "current with AC on the gate, source or drain, and the drain junction against the AC drain current "
+              f"with AC on the bulk, which also carries PSP's small intrinsic drain-bulk term (within "
+              f"{characterise.CAPACITANCE_CHECK_PCT:g}%).", "",
               "| Cell | Corner | Device | Region | Vgs (V) | Vds (V) | Vsb (V) | gm (uA/V) | gm by difference | gds (uA/V) "
               "| Cgs (fF) | Cgd (fF) | Cgg (fF) | Cgg by AC | Cdb (fF) | gm hand | gm error (%) | Cgg hand | Cgg error (%) |",
               "|" + "---|" * 19]

@@ -21,6 +21,9 @@ _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 _MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.IGNORECASE)
 _ERROR = re.compile(r"^\s*(?:Error|.*\bfatal\b)", re.IGNORECASE)
 _FIELD = re.compile(r"\{([A-Za-z_]\w*)\}")
+_DECK_FAULT = re.compile(
+    r"(no such command|is not available or has zero length|syntax error|unknown parameter|"
+    r"could not find|no such device|no such vector)", re.IGNORECASE)
 _NO_CONVERGENCE = re.compile(
     r"(iteration limit reached|simulation\(s\) aborted|timestep too small|"
     r"op simulation failed|no convergence|singular matrix)", re.IGNORECASE)
@@ -100,7 +103,6 @@ def environment(kit=kitmod.KIT):
     env = dict(os.environ)
     env["PDK"] = kit
     env["OMP_NUM_THREADS"] = "1"
-    env.setdefault("PDK_ROOT", str(kitmod.kit_root(kit).parent))
     return env
 
 
@@ -154,10 +156,10 @@ def run(deck, folder, kit=kitmod.KIT, times=RUN_TIMES, spiceinit=True):
             raise SpiceError(
                 f"deck {deck.name}: watchdog killed ngspice (pid {process.pid}) after {limit:.1f} s, "
                 f"{WATCHDOG_FACTOR} times the median of class {deck.klass}; log {log}")
-    times.record(deck, wall)
-
     text = log.read_text(errors="replace")
-    return judge(deck, text, process.returncode, log, wall, cpu, path.parent)
+    result = judge(deck, text, process.returncode, log, wall, cpu, path.parent)
+    times.record(deck, wall)
+    return result
 
 
 def judge(deck, text, returncode, log, wall=0.0, cpu=0.0, folder=None):
@@ -172,7 +174,7 @@ def judge(deck, text, returncode, log, wall=0.0, cpu=0.0, folder=None):
         match = _MEASURE_ERROR.match(line)
         if match:
             failed_measures.add(match.group(1).lower())
-        elif _ERROR.match(line):
+        elif _ERROR.match(line) or _DECK_FAULT.search(line):
             raise SpiceError(f"deck {deck.name}: ngspice error '{line.strip()}'; log {log}")
 
     values = parse_values(text)
@@ -182,10 +184,11 @@ def judge(deck, text, returncode, log, wall=0.0, cpu=0.0, folder=None):
         if outcome not in OUTCOMES:
             raise SpiceError(f"deck {deck.name}: undecided outcome {outcome!r}; log {log}")
 
-    undefined = [name for name in deck.measures if name.lower() not in values]
-    undefined += [name for name in failed_measures if name not in [m.lower() for m in deck.measures]]
-    for name in sorted(set(undefined)):
-        allowed = name in [m.lower() for m in deck.may_fail] and outcome == "fail"
+    measures = {name.lower() for name in deck.measures}
+    may_fail = {name.lower() for name in deck.may_fail}
+    undefined = {name for name in measures if name not in values} | (failed_measures - measures)
+    for name in sorted(undefined):
+        allowed = name in may_fail and outcome == "fail"
         if not allowed:
             why = f"judged {outcome}" if outcome else "no judged failed capture"
             raise SpiceError(f"deck {deck.name}: measurement {name} undefined ({why}); log {log}")

@@ -1,0 +1,149 @@
+Design review
+=============
+
+This is the project's own table of the faults found in the plan before it was built, with the
+fix we adopted and the test or run that covers each. Rows R1 to R10 come from the first review
+of the plan, which worked its cases with short ngspice runs at tt and ss. Rows P1 to P4 come from
+a second reading of the plan that simulated nothing. Rows Q1 onwards come from a fresh review
+of the plan as changed by P1 to P4 (doc/plan_changes.rst). A test named as covering a row exists
+in tests/; a part not built yet is named instead, and it stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - sg13g2_dfrbp_1 at tt, falling data: at the saddle the slave drives Q low about 1.26 ns
+       after the clock whatever the master does, so a 50% clock-to-Q saturates and the fitted
+       tau misses unseen offsets by over 30%. The latches hold Q near 0.96 V at the saddle, above
+       VDD/2, so a fail-side runt counts as a capture.
+     - Capture is decided by the final state of the master pair. The resolution time is Q's last
+       50% crossing, or the master pair's 80% separation plus the master-to-Q delay where Q
+       saturates.
+     - Where Q sits at the saddle is measured now for both release-1 cells at tt
+       (tests/test_release1.py, reports/release1.md). The slope test per cell and edge comes with
+       the transient bisection of release 2.
+   * - R2
+     - high
+     - XN8 of sg13g2_dfrbp_1 at tt: PSP's cgg is 0.27 fF against 1.19 fF of gate capacitance by
+       AC, and cdb is a transcapacitance, not the junction. Net4 read naively is 2.45 fF against
+       13.6 fF, so tau_a would come out near 10 ps against about 60 ps.
+     - Cgg = cgg + cgsol + cgdol, Cgs and Cgd likewise, Cdb is cjd. Node capacitance sums the
+       full terminal capacitance matrix of every device, overlaps and junctions included.
+     - Every device bench checks Cgg against the AC gate current and every release-1 run checks
+       both storage nodes against an AC measurement with the other nets forced
+       (characterise.py). tests/test_devices.py holds XN8's Cgg and net4's capacitance to AC
+       within 5% and shows that the intrinsic terms alone miss.
+   * - R3
+     - high
+     - sg13g2_dlhq_1 at tt: from the closing edge, clock-to-Q moves with slope -1 because D passes
+       the open latch, so a 10% push-out gives a setup near 200 ps against a metastable offset of
+       88 ps. On the hold side a passing run has no Q edge.
+     - A latch's setup is a 10% push-out of data-to-Q, its hold a Q glitch over 10% of VDD, and
+       its fit starts where the local slope is within 10% of the deep slope.
+     - Comes with the Liberty of release 2 (latch setup and hold at one grid point against the
+       kit's table and signoff's constraint simulation).
+   * - R4
+     - medium
+     - The library's time_unit is 1 ns and ps was declared only in a comment, so a user reads
+       tau = 60 as 60 ns, and the planted T0 fault would be right by the file's own unit.
+     - The attributes carry the unit in their names (metastability_tau_ps, metastability_t0_ps).
+     - Comes with the Liberty of release 2 (the T0 fault, caught by the unseen-offset check).
+   * - R5
+     - high
+     - A failing-side run leaves its measurement undefined and ngspice still exits 0, so a strict
+       runner errs on every bisection and a lax one lets a late capture, an aborted run or a bad
+       bracket pass as a fail. At ss tau came out at 0.3 to 0.5 of the true value.
+     - Three outcomes from always-defined values; a deck declares which measurements may be
+       undefined, and only on a run judged a failed capture.
+     - tests/test_spice.py: a capturing run with an undefined measurement fails, a failing run
+       with a declared one passes, an undeclared or unresolved one fails. The bracket check comes
+       with the bisection of release 2.
+   * - R6
+     - high
+     - With ss missing or only tt built, the worst tau over corners falls to a faster corner and
+       MTBF is overstated about 1.6e6 times at t_resolve 2 ns.
+     - MTBF per corner, the smallest published, the bench fails unless all five corners are
+       present, and CI's tt value is labelled as no sign-off figure.
+     - Comes with the MTBF of release 3 (a corner missing must fail; the swap test in both
+       orders).
+   * - R7
+     - medium
+     - A second simulation of the MTBF's delay within 5% cannot see a factor of 2 in T0 once
+       t_resolve passes 0.87 ns at tt.
+     - Check the window, not the delay. P2 below moves the check to times a bisection can reach.
+     - Comes with release 3 (the window run per corner, and a unit test of f_data).
+   * - R8
+     - high
+     - ngspice 45 ignores OMP_NUM_THREADS and starts two threads, so two 1.5 s runs on two
+       pinned cores took over 90 s.
+     - Every deck sets num_threads=1 in its control block, and the runner refuses a deck that
+       does not.
+     - tests/test_spice.py: two decks side by side each use at most 1.2 times their wall time in
+       CPU, and a deck without the setting is refused.
+   * - R9
+     - high
+     - 3,360 constraint bisections make the full library about 90 minutes on 8 cores and the CI
+       sample about 19.5 minutes on 2 cores, and dropping midpoints leaves a 4.3% error.
+     - Each constraint bisection runs in one session from its neighbour's bracket with secant
+       steps; midpoints where the second difference predicts more than 3%.
+     - Comes with the Liberty of release 2; .ci/run prints every stage's time now.
+   * - R10
+     - medium
+     - A stalled run had no time limit and would run on to the CI stop with no report.
+     - A watchdog of twenty times the class median kills the run by process id and raises an
+       error naming the deck.
+     - tests/test_spice.py: a deck that hangs ends with the watchdog's error and leaves no
+       process behind.
+
+Second reading
+--------------
+
+Each case held for the plan as it stood. None of the parts involved is built, so each is
+answered by a rule in doc/plan_changes.rst and a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+   * - P1
+     - high
+     - sg13g2_dfrbp_1 at tt with a 5 ns clock at 50% duty: after the falling edge a late Q
+       resolves in the slave loop. With a slave tau of 80 ps against the master's 60 ps the last
+       2.4 ns give 30 e-foldings, not 40, and the MTBF is overstated about 20,000 times while the
+       unseen-offset check, which times only the master, passes.
+     - Characterise the slave loop too, keep the falling edge in the benches, and use
+       t_high/tau_master + (t_resolve - t_high)/tau_slave as the exponent.
+   * - P2
+     - high
+     - At t_resolve near 4.9 ns the window is near 1e-45 s, far below the spacing of doubles at
+       the offset, so the planned window check cannot run on any synchroniser with a useful
+       MTBF, and a check that cannot run fails.
+     - Check the window at 10 and 25 tau within 25%, carry it to t_resolve with a tau confirmed
+       by the saddle eigenvalue, and publish the MTBF factor that tau's uncertainty gives.
+   * - P3
+     - medium
+     - T0 contains the bench's output delay. A first flop that drives 120 ps more clock-to-Q has
+       a window e^2 = 7.4 times larger at tau 60 ps, and the unseen-offset check, at the bench's
+       own load, passes.
+     - Publish the reference load and clock slew with T0 and subtract the clock-to-Q increase
+       from t_resolve.
+   * - P4
+     - medium
+     - Rising edge tau 60 ps, T0 1000 ps; falling edge tau 62 ps, T0 500 ps. Near 0.8 ns the
+       rising window is larger and becomes the cell's pair, but at 5 ns the falling window is 7.3
+       times the rising one.
+     - MTBF reads both edges' pairs and uses the larger window at each corner's t_resolve.

@@ -1,0 +1,62 @@
+Changes to the plan for releases 2 and 3
+=========================================
+
+A second reading of the plan found four ways in which the published MTBF could be too long by
+factors of 7 to 20,000 while every planned check still passes. None of the parts involved is
+built yet, so the rules below are written into their description now and each part stands in
+signoff/pending until it is built. The cases themselves are in the project's review table
+(doc/design_review.rst, rows P1 to P4).
+
+Resolution in the slave loop (P1)
+---------------------------------
+
+A flip-flop's master regenerates only while the clock is high. At the falling edge the master
+reopens to D and the slave closes on whatever net5 holds, so a late transition finishes resolving
+in the slave loop, whose tau is its own. We therefore characterise the slave loop of every
+flip-flop as well (its storage nodes found by the tracer with the clock at its low level, tau by
+the same three methods), and the transient benches keep the falling clock edge at the corner's
+half period rather than holding the clock high to the stop time.
+
+For a resolution time t_resolve longer than the high time t_high the number of e-foldings is
+
+    n(t_resolve) = t_high / tau_master + (t_resolve - t_high) / tau_slave
+
+and MTBF = exp(n) / (T0 f_clk f_data), with T0 fitted on runs that include the falling edge.
+The window check of P2 uses that clock. For t_resolve within the high time the master's tau
+alone applies, as before. The latches keep their single loop, because the loop that closes at
+the capturing edge stays closed for the whole resolution time.
+
+A window check that can be simulated (P2)
+-----------------------------------------
+
+A window near 1e-45 s at t_resolve cannot be found by any bisection in double precision, since
+times near 1 ns are spaced about 2e-25 s apart. The window is checked instead at two resolution
+times that a bisection can reach, 10 and 25 tau after the long-offset clock-to-Q, where it must
+agree with T0 exp(-t/tau) within 25%. A target time whose window would be smaller than a
+thousand times the spacing of doubles at the offset is refused as out of reach, never reported
+as a pass. The window is carried from 25 tau to t_resolve with the fitted tau, which must agree
+with tau_b at the saddle within 2%, and the MTBF is published together with the factor that
+this 2% gives at t_resolve, exp(0.02 t_resolve / tau).
+
+T0 at a stated load (P3)
+------------------------
+
+T0 is fitted on clock-to-Q, so it contains the output stage's delay at the bench's load and
+clock slew. The bench uses one stated index point of the clock-to-Q table as its reference,
+and the Liberty carries it next to tau and T0, with the unit in the name:
+
+    define (metastability_reference_load_ff, cell, float);
+    define (metastability_reference_slew_ps, cell, float);
+
+The MTBF calculation subtracts from t_resolve the increase of the first flop's clock-to-Q
+between that reference and the load and slew that OpenSTA times, read from the NLDM table. A
+load lighter than the reference gives a negative increase, which is applied as it comes.
+
+The limiting edge at t_resolve (P4)
+-----------------------------------
+
+The plain tau and T0 of a cell remain the pair of the edge with the larger window at its
+long-offset clock-to-Q plus 10 tau, for a quick look. The MTBF never uses that pair. It reads
+both edges' pairs from the Liberty and, at each corner's t_resolve, uses the edge whose window
+is larger there, and the report also gives the MTBF of both windows summed. A unit test gives
+the two edges windows that cross between 10 tau and t_resolve, in both orders.
