@@ -147,3 +147,67 @@ answered by a rule in doc/plan_changes.rst and a row in signoff/pending.
        rising window is larger and becomes the cell's pair, but at 5 ns the falling window is 7.3
        times the rising one.
      - MTBF reads both edges' pairs and uses the larger window at each corner's t_resolve.
+
+Review of the changed plan
+--------------------------
+
+A fresh review of the plan as changed by P1 to P4 worked these cases by hand from the plan, the
+change, the kit netlist and the kit's tt clock-to-Q table. It ran no simulation, and Q6 and the
+size of Q7 need one to confirm. Each fix has been written into doc/plan_changes.rst, and each
+part stands in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+   * - Q1
+     - high
+     - sg13g2_dfrbp_1 at ss with a 5 ns clock: with the falling edge at 2.5 ns and a stop time of
+       at least 4 ns, the master reopens to the new D before the outcome is read, so both bracket
+       ends capture and the bisection cannot start at the corner that sets the MTBF.
+     - The master's bench keeps the clock high; a separate handover bench classifies on the
+       slave pair.
+   * - Q2
+     - high
+     - At ss (tau near 120 ps) the bisection's deep end resolves after 2.5 ns, so the fit sees
+       the slave's slope, or a blend (123.7 ps for a slave tau of 130 ps) that still passes the
+       5% unseen-offset check.
+     - End the master's fit before the edge and fit the slave segment on its own.
+   * - Q3
+     - high
+     - At tt the window check points (10 and 25 tau) lie before the falling edge, so the slave
+       tau that sets the last 2.4 ns of a 4.9 ns t_resolve is never checked; a 10% error in it
+       moves MTBF by a factor of 15.
+     - Hold the slave's tau against its tau_b within 2%, put one check point in the slave phase,
+       and compare every window with the two-phase law.
+   * - Q4
+     - medium
+     - The Liberty has no attribute for the slave's pair, so a designer working from its tau of
+       60 ps overstates MTBF about 22,000 times.
+     - Add metastability_tau_slave_ps, metastability_t0_slave_ps and metastability_t_high_ps.
+   * - Q5
+     - medium
+     - With the case-4 pairs and 0.30 ns of clock-to-Q the window at 25 tau is near 1e-22 s,
+       below the refusal threshold, and a refused point leaves nothing to carry to t_resolve.
+     - Take the spacing at the edge time, choose the latest reachable of 25, 20 or 15 tau, and
+       publish nothing for a cell with none.
+   * - Q6
+     - medium
+     - net5 drives the Q_N inverter while tied to net4, so the Q_N load changes tau itself, not
+       only a delay; the estimate is 3 fF on 13.6 fF for a load step of 10 fF.
+     - State the reference load on Q and Q_N and hold tau_b at the timed loads within 2% of the
+       reference.
+   * - Q7
+     - low
+     - The two-phase exponent carries the master's T0 across the edge and counts the master-to-Q
+       delay at the slave's rate, off by exp(D_out (1/tau_m - 1/tau_s)), a factor of about 2.
+     - Give the slave segment its own intercept T0_s.
+   * - Q8
+     - low
+     - sg13g2_dlhq_1 with a 5 ns gate period is closed for only 2.5 ns, after which D overwrites
+       the storage node, yet its tau and T0 carry no limit on t.
+     - A latch's window holds only to its closed time, and the MTBF refuses a longer t_resolve.

@@ -60,3 +60,30 @@ long-offset clock-to-Q plus 10 tau, for a quick look. The MTBF never uses that p
 both edges' pairs from the Liberty and, at each corner's t_resolve, uses the edge whose window
 is larger there, and the report also gives the MTBF of both windows summed. A unit test gives
 the two edges windows that cross between 10 tau and t_resolve, in both orders.
+
+Fixes from the review of this change
+------------------------------------
+
+A fresh review of the change (rows Q1 to Q8 of doc/design_review.rst) showed that P1 as first
+written broke the master's own benches at ss and left the slave phase unchecked. The rules
+above are amended as follows.
+
+* The bench that measures the master's tau and T0 keeps the clock high to its stop time, as in
+  the original plan. The handover is measured by a separate bench that keeps the falling edge
+  and classifies each run on the slave pair (Q1).
+* The master's fit ends a few master-to-Q delays before the falling edge of the handover bench,
+  and the slave segment is fitted on its own, with its own tau_s and intercept T0_s, so that
+  W(t) = T0_s exp(-(t - t_high)/tau_s) after the edge (Q2, Q7).
+* The slave's tau is held against the slave's tau_b within 2%, its uncertainty enters the
+  published factor, and one window check point lies inside the slave phase. Every window check
+  compares with the window of the two-phase law, not with T0 exp(-t/tau) (Q3).
+* The Liberty carries the slave's pair and the high time with which it was fitted
+  (metastability_tau_slave_ps, metastability_t0_slave_ps, metastability_t_high_ps), and the
+  checks read them back from the Liberty (Q4).
+* The spacing that makes a check point unreachable is that of the edge time in the deck. The
+  upper check point is the latest of 25, 20 or 15 tau whose window is reachable, and a cell
+  with no reachable upper point is not published (Q5).
+* The reference load is stated on every output (Q and Q_N), and tau_b is recomputed at the
+  loads that OpenSTA reports, where it must lie within 2% of the reference value (Q6).
+* A latch's window holds only up to its closed time, and the MTBF refuses a latch whose
+  t_resolve is longer (Q8).

@@ -42,6 +42,8 @@ def run_job(line, build=BUILD):
 def release1(args):
     for cell in args.cells:
         kitmod.check_cell(cell)
+        if cell not in netlist.CELLS:
+            raise netlist.NetlistError(f"cell {cell} of kit {kitmod.KIT} has no entry in balancepoint's cell table")
     corners = kitmod.corner_table()
     for corner in args.corners:
         if corner not in corners:
@@ -61,7 +63,7 @@ def release1(args):
             try:
                 _, seconds = future.result()
                 print(f"{line}: {seconds:.1f} s")
-            except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, ValueError) as error:
+            except Exception as error:  # every job's failure is reported under its own name
                 failures.append(f"{line}: {error}")
                 print(f"{line}: FAILED {error}", file=sys.stderr)
     wall = time.monotonic() - start
@@ -86,11 +88,11 @@ def one_job(args):
 def bench(args):
     """Release-1 bench under signoff: kit netlist and models as signoff hands them over."""
     setting = devices.Setting.from_signoff()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        source = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        raise spice.SpiceError(f"signoff bench: environment variable {missing} is not set") from None
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            raise spice.SpiceError(f"signoff bench: environment variable {name} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    source = Path(os.environ["SIGNOFF_NETLIST"])
     result = characterise.release1(args.cell, setting, source, folder / "release1")
     characterise.save(result, folder / "release1.json")
     a, b = result["nodes"]

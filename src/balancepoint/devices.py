@@ -41,12 +41,19 @@ class Setting:
 
     @classmethod
     def from_signoff(cls, environ=os.environ):
-        try:
-            header = Path(environ["SIGNOFF_HEADER"])
-            return cls(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]),
-                       float(environ["SIGNOFF_TEMP"]), f".include {header}\n.temp {environ['SIGNOFF_TEMP']}")
-        except KeyError as missing:
-            raise spice.SpiceError(f"signoff bench: environment variable {missing} is not set") from None
+        values = {}
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            if name not in environ:
+                raise spice.SpiceError(f"signoff bench: environment variable {name} is not set")
+            values[name] = environ[name]
+        temp = values["SIGNOFF_TEMP"]
+        for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            try:
+                values[name] = float(values[name])
+            except ValueError:
+                raise spice.SpiceError(f"signoff bench: {name}={values[name]!r} is not a number") from None
+        return cls(values["SIGNOFF_CORNER"], values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"],
+                   f".include {values['SIGNOFF_HEADER']}\n.temp {temp}")
 
 
 @dataclass

@@ -96,6 +96,15 @@ def write(results, path, command, wall, workers):
                          f"| {_f(junction['cj0'], 1e15)} | {junction['phi']:.3f} | {junction['m']:.3f} "
                          f"| {100 * junction['residual']:.2f} |")
 
+    lines += ["", "The model's equations follow \"Semiconductor Devices and Models\" (sections \"Small Signal Model of "
+              "MOSFETs in Saturation\" and \"Mobility Degradation\") with the linear region of \"CMOS VLSI Design, "
+              "Lecture 02 (MOS transistor theory)\". Its tests work the document's NMOS example (\"Example—Small Signal "
+              "Model\") and differ from the document in two places, because the document's printed values do not "
+              "follow from its own inputs:", "",
+              "| Quantity | Printed | Recomputed from the printed inputs | Cause |", "|---|---|---|---|",
+              "| Cdb | 1.85 fF | 0.78 fF | junction law with Cdb0 = 1.125 fF, VDB = 0.75 V, psi0 = 0.69 V |",
+              "| rds | 22.2 kOhm | 4.50 kOhm | 1/(lambda IDS) with lambda = 2.22 1/V and IDS = 100 uA; 22.2 kOhm belongs to lambda = 0.45 1/V |"]
+
     lines += ["", "## Master-latch devices", "",
               "Measured figures are PSP's operating point at the balance-point bias, with Cgg = cgg + cgsol + cgdol, "
               "Cgs = cgs + cgsol, Cgd = cgd + cgdol and Cdb the drain junction cjd. Each figure is checked in the "

@@ -1,0 +1,221 @@
+import copy
+import json
+import re
+from types import SimpleNamespace
+
+import pytest
+
+from balancepoint import characterise, devices, report
+from balancepoint.spice import SpiceError
+
+FLIPFLOP = "sg13g2_dfrbp_1"
+LATCH = "sg13g2_dlhq_1"
+
+
+# Bound checks
+
+@pytest.mark.parametrize("value", [1.0199, 0.9801])
+def test_check_pct_inside(value):
+    error = characterise.check_pct("gm of XN8", value, 1.0, 2.0, "cell at tt")
+    assert error == pytest.approx(100 * (value - 1.0))
+
+
+@pytest.mark.parametrize("value", [1.0201, 0.9799])
+def test_check_pct_past(value):
+    with pytest.raises(SpiceError, match="cell at tt: gm of XN8 .* over 2.0%"):
+        characterise.check_pct("gm of XN8", value, 1.0, 2.0, "cell at tt")
+
+
+def test_check_pct_zero_reference():
+    with pytest.raises(ValueError, match="undefined"):
+        characterise.check_pct("gm of XN8", 1.0, 0.0, 2.0, "cell at tt")
+
+
+def row(device, gm_error, cgg_error):
+    return {"device": device, "gm_error_pct": gm_error, "cgg_error_pct": cgg_error}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_largest_magnitude(sign, reverse):
+    rows = [row("XN5", sign * 3.0, sign * -12.0), row("XP8", sign * -9.0, sign * 4.0)]
+    if reverse:
+        rows.reverse()
+    assert characterise.worst(rows) == {
+        "gm": {"device": "XP8", "error_pct": sign * -9.0},
+        "cgg": {"device": "XN5", "error_pct": sign * -12.0},
+    }
+
+
+def test_worst_without_devices():
+    with pytest.raises(ValueError, match="no master-latch device"):
+        characterise.worst([])
+
+
+def test_misses_at_each_bound():
+    rows = [
+        row("XN5", 19.99, 14.99),
+        row("XN6", -19.99, -14.99),
+        row("XN7", 20.01, 15.01),
+        row("XN8", -20.01, -15.01),
+    ]
+    assert characterise.misses({"devices": rows}) == [
+        ("XN7", "gm", 20.01, 20.0),
+        ("XN7", "cgg", 15.01, 15.0),
+        ("XN8", "gm", -20.01, 20.0),
+        ("XN8", "cgg", -15.01, 15.0),
+    ]
+
+
+# Report
+
+def device_row(device, gm_error, cgg_error):
+    return {
+        "device": device, "kind": device[1].lower(), "w": 740e-9, "l": 130e-9,
+        "vgs": 0.597, "vds": 0.597, "vsb": 0.0, "region": "saturation",
+        "gm": 1.31e-4, "gm_fd": 1.307e-4, "gds": 7.46e-6, "ids": 1.23e-5,
+        "cgs": 0.73e-15, "cgd": 0.45e-15, "cgg": 1.18e-15, "cgg_ac": 1.18e-15, "cdb": 0.26e-15,
+        "gm_hand": 1.31e-4 * (1 + gm_error / 100), "cgg_hand": 1.18e-15 * (1 + cgg_error / 100),
+        "gm_error_pct": gm_error, "cgg_error_pct": cgg_error,
+    }
+
+
+def reference(kind):
+    return {"params": {"kind": kind, "kp": 3e-4, "vt0": 0.35, "gamma": 0.3, "two_phi_f": 0.8,
+                       "lam": 0.2, "theta": 0.5, "cox": 8e-3, "cov": 3e-10, "residual": 0.03},
+            "junction": {"cj0": 0.3e-15, "phi": 0.7, "m": 0.4, "residual": 0.002},
+            "w": 740e-9, "l": 130e-9}
+
+
+def made_up_result(gm_error):
+    rows = [device_row("XN8", gm_error, -3.0), device_row("XP8", 4.0, 2.0)]
+    return {
+        "cell": FLIPFLOP, "corner": "tt", "vdd": 1.2, "temp": 25.0,
+        "nodes": ["net6", "net4"], "master": ["XN8", "XP8"],
+        "vbal": 0.597, "itie": -7.4e-7,
+        "saddle": {"net6": 0.6004, "net4": 0.5891, "distance": 0.0113, "outputs": {"Q": 0.0003, "Q_N": 0.88}},
+        "node_capacitance": {
+            "net6": {"summed": 4.51e-15, "ac": 4.46e-15, "group": ["net6"], "error_pct": 1.03},
+            "net4": {"summed": 14.10e-15, "ac": 14.12e-15, "group": ["net4", "net5"], "error_pct": -0.12},
+        },
+        "reference": {"n": reference("n"), "p": reference("p")},
+        "devices": rows,
+        "worst": characterise.worst(rows),
+    }
+
+
+def test_report_round_trip(tmp_path):
+    characterise.save(made_up_result(25.0), tmp_path / "tt" / f"{FLIPFLOP}.json")
+    results = report.load(tmp_path, [FLIPFLOP], ["tt"])
+    path = tmp_path / "release1.md"
+    report.write(results, path, "balancepoint report", None, None)
+    text = path.read_text()
+
+    for heading in ("## Balance and saddle points", "## Storage-node capacitance", "## Hand model",
+                    "## Master-latch devices", "## Worst errors and misses"):
+        assert heading in text
+    assert f"| {FLIPFLOP} | tt | 0.5970 | -0.740 | net6 0.6004 | net4 0.5891 | 11.30 | Q 0.000, Q_N 0.880 |" in text
+    assert f"| {FLIPFLOP} | tt | net4 | net4 net5 | 14.1 | 14.1 | -0.12 |" in text
+    assert f"| {FLIPFLOP} | tt | 25.0 | XN8 | -3.0 | XN8 |" in text
+    assert f"| {FLIPFLOP} | tt | XN8 | gm | 25.0 | 20 |" in text
+    assert "Every device meets the bound." not in text
+
+
+def test_report_without_misses(tmp_path):
+    path = tmp_path / "release1.md"
+    report.write([made_up_result(19.0)], path, "balancepoint report", 3.2, 2)
+    text = path.read_text()
+    assert "The run took 3.2 s of wall time on 2 workers." in text
+    assert "Every device meets the bound." in text
+    assert "| Figure |" not in text
+
+
+def test_report_missing_result(tmp_path):
+    path = tmp_path / "tt" / f"{LATCH}.json"
+    with pytest.raises(ValueError, match=re.escape(str(path)) + " is missing"):
+        report.load(tmp_path, [LATCH], ["tt"])
+
+
+def test_report_garbled_result(tmp_path):
+    path = tmp_path / "tt" / f"{FLIPFLOP}.json"
+    path.parent.mkdir()
+    path.write_text(json.dumps(made_up_result(5.0))[:200])
+    with pytest.raises(ValueError, match=re.escape(str(path)) + " is garbled"):
+        report.load(tmp_path, [FLIPFLOP], ["tt"])
+
+
+# ngspice at tt
+
+@pytest.fixture(scope="module")
+def setting():
+    return devices.Setting.from_kit("tt")
+
+
+@pytest.fixture(scope="module")
+def balanced(tmp_path_factory, setting):
+    """Context and balance point of a cell at tt, simulated once a module."""
+    runs = {}
+
+    def get(cell):
+        if cell not in runs:
+            folder = tmp_path_factory.mktemp(cell)
+            context = devices.CellContext.build(cell, characterise.kit_source(cell), folder / "netlist")
+            runs[cell] = SimpleNamespace(context=context, folder=folder,
+                                         point=devices.balance_point(context, setting, folder))
+        return runs[cell]
+    return get
+
+
+@pytest.fixture(scope="module")
+def xn8_bench(balanced, setting):
+    run = balanced(FLIPFLOP)
+    device = run.context.subckt.device("XN8")
+    bias = devices.bias_of(device, run.point["nodes"], setting.vdd)
+    return devices.device_bench(devices.device_line(device), device.model, bias, setting,
+                                run.folder / "devices" / "XN8", f"{FLIPFLOP}_XN8")
+
+
+@pytest.mark.parametrize("cell, q_high", [(FLIPFLOP, False), (LATCH, True)])
+def test_saddle_beside_balance_point(balanced, setting, cell, q_high):
+    run = balanced(cell)
+    vbal = run.point["vbal"]
+    assert 0.4 * setting.vdd < vbal < 0.6 * setting.vdd
+    assert abs(run.point["itie"]) < 10e-6
+
+    saddle = devices.saddle_point(run.context, setting, vbal, run.folder)
+    assert abs(saddle["va"] - vbal) < 0.05
+    assert abs(saddle["vb"] - vbal) < 0.05
+    assert (saddle["outputs"]["Q"] > setting.vdd / 2) == q_high
+
+
+def test_gate_capacitance_needs_overlaps(xn8_bench):
+    op = xn8_bench["op"]
+    assert xn8_bench["cgg"] == pytest.approx(op["cgg"] + op["cgsol"] + op["cgdol"], rel=1e-12)
+    assert abs(devices.relative_error(xn8_bench["cgg"], xn8_bench["cgg_ac"])) < 0.05
+    assert op["cgg"] < 0.5 * xn8_bench["cgg_ac"]
+
+
+def test_node_capacitance_needs_overlaps_and_junctions(balanced, setting):
+    run = balanced(FLIPFLOP)
+    summed, group = devices.node_capacitance(run.context, run.point, "net4", setting.vdd)
+    assert group == ["net4", "net5"]
+    measured = devices.node_capacitance_ac(run.context, setting, run.point, "net4", group, run.folder)
+    assert abs(devices.relative_error(summed, measured)) < 0.05
+
+    intrinsic = copy.deepcopy(run.point)
+    for params in intrinsic["devices"].values():
+        params.update(cgsol=0.0, cgdol=0.0, cjd=0.0, cjs=0.0)
+    alone, _ = devices.node_capacitance(run.context, intrinsic, "net4", setting.vdd)
+    assert abs(devices.relative_error(alone, measured)) > 0.25
+
+
+def test_gm_against_difference(xn8_bench):
+    where = f"{FLIPFLOP} at tt"
+    error = characterise.check_pct("gm of XN8", xn8_bench["gm"], xn8_bench["gm_fd"],
+                                   characterise.GM_CHECK_PCT, where)
+    assert abs(error) < characterise.GM_CHECK_PCT
+
+    # a planted factor of 2 on the figure must not pass
+    with pytest.raises(SpiceError, match="gm of XN8"):
+        characterise.check_pct("gm of XN8", 2 * xn8_bench["gm"], xn8_bench["gm_fd"],
+                               characterise.GM_CHECK_PCT, where)
