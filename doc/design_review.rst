@@ -109,7 +109,14 @@ Second reading
 --------------
 
 Each case held for the plan as it stood. None of the parts involved is built, so each is
-answered by a rule in doc/plan_changes.rst and a row in signoff/pending.
+answered by a rule in doc/plan_changes.rst and a row in signoff/pending. P1 and P3 were also
+run in their shortest form: each loop released from its saddle at tt, its regeneration time
+constant taken from the growth of the separation (reports/loops.md, made by
+``balancepoint loops --loads 10f 30f``). The slave's tau is 92.6 ps against the master's 66.1 ps
+in sg13g2_dfrbp_1, and 110.5 ps against 67.3 ps in sg13g2_dfrbp_2, so a master-only exponent
+overstates the MTBF of the case's 5 ns clock 3.3e4 and 1.1e6 times. A load of 10 fF on every
+output moves the master's tau of sg13g2_dlhq_1 from 63.5 ps to 55.5 ps and that of
+sg13g2_dfrbp_1 from 66.1 ps to 64.9 ps, so the load changes tau itself as well as T0 (Q6).
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +159,9 @@ Review of the changed plan
 --------------------------
 
 A fresh review of the plan as changed by P1 to P4 worked these cases by hand from the plan, the
-change, the kit netlist and the kit's tt clock-to-Q table. It ran no simulation, and Q6 and the
-size of Q7 need one to confirm. Each fix has been written into doc/plan_changes.rst, and each
+change, the kit netlist and the kit's tt clock-to-Q table. It ran no simulation. Q6 has since
+been run (see the second reading above): the effect is 1.8% in sg13g2_dfrbp_1 and 13% in
+sg13g2_dlhq_1 for 10 fF, and tau falls with load. The size of Q7 still needs a simulation. Each fix has been written into doc/plan_changes.rst, and each
 part stands in signoff/pending until it is built.
 
 .. list-table::

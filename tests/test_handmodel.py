@@ -167,6 +167,49 @@ def test_current_rejects_bad_bias(nmos):
         drain_current(nmos, WIDTH, LENGTH, float("nan"), 0.6, 0.0)
 
 
+# velocity saturation
+
+@pytest.fixture
+def short_channel(nmos):
+    return DeviceParams("n", kp=nmos.kp, vt0=nmos.vt0, gamma=nmos.gamma, two_phi_f=TWO_PHI_F,
+                        lam=nmos.lam, theta=nmos.theta, kappa=0.4, cox=nmos.cox, cov=nmos.cov)
+
+
+def test_velocity_saturation_edge(short_channel):
+    vsb = 0.1
+    edge = 0.4 * (0.7 - threshold(short_channel, vsb))
+    below = drain_current(short_channel, WIDTH, LENGTH, 0.7, edge - 1e-9, vsb)
+    above = drain_current(short_channel, WIDTH, LENGTH, 0.7, edge + 1e-9, vsb)
+    assert below == pytest.approx(above, rel=1e-7)
+    assert region(short_channel, 0.7, edge - 1e-6, vsb) == "linear"
+    assert region(short_channel, 0.7, edge + 1e-6, vsb) == "saturation"
+
+
+def test_velocity_saturation_hand_value(short_channel):
+    overdrive = 0.7 - short_channel.vt0
+    beta = short_channel.kp * WIDTH / LENGTH
+    degradation = 1 + short_channel.theta * overdrive
+    x = 0.05 / (0.4 * overdrive)
+    expected = beta / 2 * overdrive**2 * (2 - x) * x * (1 + short_channel.lam * 0.05) / degradation
+    assert drain_current(short_channel, WIDTH, LENGTH, 0.7, 0.05, 0.0) == pytest.approx(expected)
+
+
+def test_kappa_limit():
+    DeviceParams("n", kp=1e-4, vt0=0.4, gamma=0.3, two_phi_f=0.9, lam=0.1, theta=0.1, kappa=1.0)
+    with pytest.raises(ValueError, match="kappa"):
+        DeviceParams("n", kp=1e-4, vt0=0.4, gamma=0.3, two_phi_f=0.9, lam=0.1, theta=0.1, kappa=1.001)
+    with pytest.raises(ValueError, match="kappa"):
+        DeviceParams("n", kp=1e-4, vt0=0.4, gamma=0.3, two_phi_f=0.9, lam=0.1, theta=0.1, kappa=0.0)
+
+
+def test_fit_current_recovers_kappa(short_channel):
+    vgs, vds, vsb = sweeps()
+    ids = drain_current(short_channel, WIDTH, LENGTH, vgs, vds, vsb)
+    fitted = fit_current("n", WIDTH, LENGTH, vgs, vds, vsb, ids)
+    for name in ("kp", "vt0", "gamma", "lam", "theta", "kappa"):
+        assert getattr(fitted, name) == pytest.approx(getattr(short_channel, name), rel=0.01), name
+
+
 def test_device_params_rejects_bad_kind():
     with pytest.raises(ValueError, match="kind"):
         DeviceParams("x", kp=1e-4, vt0=0.4, gamma=0.3, two_phi_f=0.9, lam=0.1, theta=0.1)
@@ -197,13 +240,13 @@ def test_fit_current_recovers_parameters(nmos):
 
 def test_fit_current_point_count(nmos):
     vgs, vds, vsb = sweeps()
-    pick = [0, 12, 13, 20, 34]
+    pick = [0, 12, 13, 16, 20, 34]
     ids = drain_current(nmos, WIDTH, LENGTH, vgs, vds, vsb)
     fitted = fit_current("n", WIDTH, LENGTH, vgs[pick], vds[pick], vsb[pick], ids[pick])
     assert math.isfinite(fitted.residual)
-    with pytest.raises(ValueError, match="at least 5 points"):
-        fit_current("n", WIDTH, LENGTH, vgs[pick[:4]], vds[pick[:4]], vsb[pick[:4]],
-                    ids[pick[:4]])
+    with pytest.raises(ValueError, match="at least 6 points"):
+        fit_current("n", WIDTH, LENGTH, vgs[pick[:5]], vds[pick[:5]], vsb[pick[:5]],
+                    ids[pick[:5]])
 
 
 def test_fit_current_rejects_bad_data(nmos):

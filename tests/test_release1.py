@@ -82,7 +82,7 @@ def device_row(device, gm_error, cgg_error):
 
 def reference(kind):
     return {"params": {"kind": kind, "kp": 3e-4, "vt0": 0.35, "gamma": 0.3, "two_phi_f": 0.8,
-                       "lam": 0.2, "theta": 0.5, "cox": 8e-3, "cov": 3e-10, "residual": 0.03},
+                       "lam": 0.2, "theta": 0.5, "kappa": 0.5, "cox": 8e-3, "cov": 3e-10, "residual": 0.03},
             "junction": {"cj0": 0.3e-15, "phi": 0.7, "m": 0.4, "residual": 0.002},
             "w": 740e-9, "l": 130e-9}
 

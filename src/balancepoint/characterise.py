@@ -1,11 +1,13 @@
 """Release 1 for one cell at one corner: balance point, saddle, device benches, hand model."""
 
+import dataclasses
 import json
 from pathlib import Path
 
 from . import devices
 from . import handmodel
 from . import kit as kitmod
+from . import netlist
 from . import spice
 from .netlist import spice_number
 
@@ -144,3 +146,20 @@ def save(result, path):
 def kit_source(cell, kit=kitmod.KIT):
     kitmod.check_cell(cell, kit)
     return kitmod.kit_files(kit).spice
+
+
+def loop_tau(cell, setting, source, folder, closed=None, load=None):
+    """Balance point, saddle and regeneration time constant of one loop of a cell: the master
+    (clock at its closed level) or, with the clock at the other level, a flip-flop's slave."""
+    spec = netlist.CELLS[cell]
+    if closed is not None:
+        spec = dataclasses.replace(spec, closed=closed)
+    context = devices.CellContext.build(cell, source, Path(folder) / "netlist", spec=spec)
+    if load is not None:
+        context.loads = {pin: load for pin in spec.outputs}
+    balance = devices.balance_point(context, setting, folder)
+    saddle = devices.saddle_point(context, setting, balance["vbal"], folder)
+    tau = devices.regeneration(context, setting, saddle, folder)
+    return {"cell": cell, "corner": setting.corner, "nodes": list(context.nodes), "load": load,
+            "vbal": balance["vbal"], "saddle": [saddle["va"], saddle["vb"]], "tau": tau,
+            "balance": balance, "saddle_point": saddle, "context": context}

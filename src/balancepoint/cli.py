@@ -123,6 +123,31 @@ def limits(args):
     return 0
 
 
+def loops(args):
+    """Regeneration time constants of the master and slave loops, for the review cases."""
+    setting = devices.Setting.from_kit(args.corner)
+    rows = []
+    for cell in args.cells:
+        source = characterise.kit_source(cell)
+        spec = netlist.CELLS[cell]
+        folder = args.build / "runs" / "loops" / args.corner / cell
+        cases = [("master", None, None)]
+        if spec.kind == "flip-flop":
+            cases.append(("slave", 1 - spec.closed, None))
+        cases += [("master", None, load) for load in args.loads]
+        for loop, closed, load in cases:
+            name = f"{loop}_{load or 'unloaded'}"
+            result = characterise.loop_tau(cell, setting, source, folder / name, closed, load)
+            rows.append({"cell": cell, "loop": loop, "load": load, "nodes": result["nodes"],
+                         "vbal": result["vbal"], "saddle": result["saddle"], "tau": result["tau"]})
+            print(f"{cell} {loop} {load or ''}: tau {1e12 * result['tau']:.2f} ps")
+    command = (f"balancepoint loops --corner {args.corner} --cells {' '.join(args.cells)}"
+               + (f" --loads {' '.join(args.loads)}" if args.loads else ""))
+    report.write_loops(rows, args.report, command, args.corner)
+    print(f"wrote {args.report}")
+    return 0
+
+
 def write_report(args):
     results = report.load(args.build / "release1", args.cells, args.corners)
     report.write(results, args.report, "balancepoint report", None, None)
@@ -155,6 +180,13 @@ def main(argv=None):
     command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
     command.add_argument("--report", type=Path, default=Path("reports/release1.md"))
     command.set_defaults(handler=write_report)
+
+    command = commands.add_parser("loops", help="regeneration time constants of master and slave loops")
+    command.add_argument("--cells", nargs="+", default=["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1"])
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--loads", nargs="*", default=[], help="loads on every output, as SPICE values")
+    command.add_argument("--report", type=Path, default=Path("reports/loops.md"))
+    command.set_defaults(handler=loops)
 
     command = commands.add_parser("limits", help="write the signoff limits file from the kit")
     command.add_argument("--output", type=Path)

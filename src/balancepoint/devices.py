@@ -2,7 +2,7 @@
 
 import math
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -64,13 +64,15 @@ class CellContext:
     probe: Path
     probe_name: str
     master: list
+    loads: dict = field(default_factory=dict)
 
     @classmethod
-    def build(cls, cell, source, folder):
+    def build(cls, cell, source, folder, spec=None):
         """Read the cell from a SPICE file, trace it and write the probe copy."""
-        if cell not in netlist.CELLS:
-            raise netlist.NetlistError(f"cell {cell} has no entry in the cell table")
-        spec = netlist.CELLS[cell]
+        if spec is None:
+            if cell not in netlist.CELLS:
+                raise netlist.NetlistError(f"cell {cell} has no entry in the cell table")
+            spec = netlist.CELLS[cell]
         subckt = netlist.read_subckt(source, cell)
         nodes = netlist.trace_storage_nodes(subckt, spec)
         folder = Path(folder)
@@ -110,6 +112,7 @@ def _safe(name):
 
 def _cell_deck(context, setting, title, tie, extra_prints=()):
     sources = "\n".join(f"V_{pin} {pin} 0 {context.level(pin) * setting.vdd}" for pin in context.inputs())
+    sources += "".join(f"\nC_load_{pin} {pin} 0 {farads}" for pin, farads in context.loads.items())
     connections = " ".join("vdd_supply" if port == "VDD" else "0" if port == "VSS" else port
                            for port in context.subckt.ports)
     connections += " " + " ".join(context.nodes)
@@ -170,6 +173,33 @@ def saddle_point(context, setting, vbal, folder):
     nodes = _nodes_from(result.values, context)
     outputs = {pin: nodes[_safe(pin)] for pin in context.spec.outputs}
     return {"va": va, "vb": vb, "distance": va - vb, "outputs": outputs}
+
+
+GROWTH_SMALL = 5e-3
+GROWTH_LARGE = 50e-3
+GROWTH_START = 0.2e-3
+
+
+def growth_tau(t_small, t_large, small=GROWTH_SMALL, large=GROWTH_LARGE):
+    """Time constant of an exponential growth seen at two separations."""
+    if not (0 < small < large) or not t_large > t_small:
+        raise ValueError(f"growth from {small} V at {t_small} s to {large} V at {t_large} s is not a growth")
+    return (t_large - t_small) / math.log(large / small)
+
+
+def regeneration(context, setting, saddle, folder, stop=1.5e-9, step=0.2e-12):
+    """Regeneration time constant of the closed loop: release it from the saddle with a small
+    imbalance and time the separation's growth from 5 mV to 50 mV, inside the linear region."""
+    a, b = context.nodes
+    fields = _cell_deck(context, setting, f"regeneration {context.spec.name} {setting.corner}", "")
+    del fields["tie"], fields["prints"]
+    fields.update({"node_a": a, "node_b": b, "distance": saddle["distance"],
+                   "start_a": saddle["va"] + GROWTH_START / 2, "start_b": saddle["vb"] - GROWTH_START / 2,
+                   "small": GROWTH_SMALL, "large": GROWTH_LARGE, "step": step, "stop": stop})
+    deck = spice.Deck("growth", str(spice.template("growth.sp")), fields,
+                      measures=("t_small", "t_large", "v_final_a", "v_final_b"), nominal_seconds=3.0)
+    values = spice.run(deck, Path(folder) / "growth", setting.kit).values
+    return growth_tau(values["t_small"], values["t_large"])
 
 
 def capacitance_matrix(params):
@@ -326,7 +356,8 @@ def reference_sweeps(bias, vdd, pmos, inst):
     small = bias["s"] - 0.05 if pmos else bias["s"] + 0.05
     lines = [f"alter vd dc = {small:.6g}", f"dc vg 0 {vdd} 0.01", "wrdata linear_sweep.txt -i(vd)",
              "destroy all", f"alter vd dc = {bias['d']}"]
-    body = (bias["b"], bias["b"] + 0.3) if pmos else (bias["b"] - 0.3, bias["b"])
+    # stacked master devices sit up to about VDD/2 above their bulk, so the body sweep goes that far
+    body = (bias["b"], bias["b"] + vdd / 2) if pmos else (bias["b"] - vdd / 2, bias["b"])
     lines += [f"dc vb {body[0]:.6g} {body[1]:.6g} 0.02", "wrdata body_sweep.txt -i(vd)", "destroy all"]
     lines += [f"dc vg 0 {vdd} 0.01", "wrdata gate_full.txt -i(vd)", "destroy all"]
     lines += [f"alter vd dc = {bias['s']}", "op",

@@ -17,15 +17,16 @@ K_OXIDE = 3.9
 # gamma and the whole body effect is carried by gamma.
 TWO_PHI_F = 0.9
 
-FIT_PARAMETERS = ("kp", "vt0", "gamma", "lam", "theta")
+FIT_PARAMETERS = ("kp", "vt0", "gamma", "lam", "theta", "kappa")
 
-# kp in A/V^2, vt0 in V, gamma in V^0.5, lam and theta in 1/V
+# kp in A/V^2, vt0 in V, gamma in V^0.5, lam and theta in 1/V, kappa dimensionless
 FIT_BOUNDS = {
     "kp": (1e-7, 1e-2),
     "vt0": (0.0, 1.5),
     "gamma": (0.0, 2.0),
     "lam": (0.0, 5.0),
     "theta": (0.0, 5.0),
+    "kappa": (0.1, 1.0),
 }
 
 DERIVATIVE_STEP = 1e-3
@@ -161,6 +162,7 @@ class DeviceParams:
     two_phi_f: float
     lam: float
     theta: float
+    kappa: float = 1.0
     cox: float | None = None
     cov: float | None = None
     residual: float | None = None
@@ -174,6 +176,9 @@ class DeviceParams:
         self.two_phi_f = _positive("two_phi_f", self.two_phi_f)
         self.lam = _non_negative("lam", self.lam)
         self.theta = _non_negative("theta", self.theta)
+        self.kappa = _positive("kappa", self.kappa)
+        if self.kappa > 1.0:
+            raise ValueError(f"kappa must not exceed 1 (VDSAT at most VGS - Vt), got {self.kappa}")
         if self.cox is not None:
             self.cox = _positive("cox", self.cox)
         if self.cov is not None:
@@ -187,13 +192,15 @@ def _threshold(vt0, gamma, two_phi_f, vsb):
     return vt0 + gamma * (np.sqrt(two_phi_f + vsb) - np.sqrt(two_phi_f))
 
 
-def _square_law(kp, vt0, gamma, two_phi_f, lam, theta, w, l, vgs, vds, vsb):
-    # Clamping VDS at the overdrive turns the linear-region expression of
-    # CMOS VLSI Design, Lecture 02 (MOS transistor theory), "nMOS I-V Summary"
-    # into the saturation one, so the regions meet with equal current and slope.
+def _square_law(kp, vt0, gamma, two_phi_f, lam, theta, w, l, vgs, vds, vsb, kappa=1.0):
+    # Velocity saturation moves VDSAT below the overdrive (CMOS VLSI Design, Lecture 02
+    # (MOS transistor theory), "Velocity Saturation Effects"), so VDSAT = kappa (VGS - Vt).
+    # Below it the current follows Idsat (2 - x) x with x = VDS / VDSAT, which is the
+    # lecture's linear-region law when kappa = 1 and meets saturation with equal slope.
     overdrive = np.maximum(vgs - _threshold(vt0, gamma, two_phi_f, vsb), 0.0)
-    vds_channel = np.minimum(vds, overdrive)
-    channel = (overdrive - vds_channel / 2.0) * vds_channel
+    vdsat = kappa * overdrive
+    x = np.where(vdsat > 0.0, np.minimum(vds / np.where(vdsat > 0.0, vdsat, 1.0), 1.0), 0.0)
+    channel = overdrive ** 2 / 2.0 * (2.0 - x) * x
 
     # mobility degradation with m = 1 (Semiconductor Devices and Models,
     # "Mobility Degradation")
@@ -211,7 +218,7 @@ def drain_current(params, w, l, vgs, vds, vsb):
     _check_bias(params.two_phi_f, vds, vsb)
 
     ids = _square_law(params.kp, params.vt0, params.gamma, params.two_phi_f,
-                      params.lam, params.theta, w, l, vgs, vds, vsb)
+                      params.lam, params.theta, w, l, vgs, vds, vsb, params.kappa)
     return float(ids) if ids.ndim == 0 else ids
 
 
@@ -224,7 +231,7 @@ def region(params, vgs, vds, vsb):
     overdrive = vgs - float(_threshold(params.vt0, params.gamma, params.two_phi_f, vsb))
     if overdrive <= 0.0:
         return "cutoff"
-    if vds < overdrive:
+    if vds < params.kappa * overdrive:
         return "linear"
     return "saturation"
 
@@ -328,6 +335,7 @@ def fit_current(kind, w, l, vgs, vds, vsb, ids):
         "gamma": 0.3,
         "lam": 0.1,
         "theta": 0.1,
+        "kappa": 0.8,
     }
 
     params = lmfit.Parameters()
@@ -338,7 +346,7 @@ def fit_current(kind, w, l, vgs, vds, vsb, ids):
     def residual(trial):
         values = trial.valuesdict()
         model = _square_law(values["kp"], values["vt0"], values["gamma"], TWO_PHI_F,
-                            values["lam"], values["theta"], w, l, vgs, vds, vsb)
+                            values["lam"], values["theta"], w, l, vgs, vds, vsb, values["kappa"])
         return (model - ids) / ids
 
     values, rms = _least_squares(residual, params, "current")
@@ -350,6 +358,7 @@ def fit_current(kind, w, l, vgs, vds, vsb, ids):
         two_phi_f=TWO_PHI_F,
         lam=values["lam"],
         theta=values["theta"],
+        kappa=values["kappa"],
         residual=rms,
     )
 

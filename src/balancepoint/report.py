@@ -2,6 +2,7 @@
 
 import datetime
 import json
+import math
 import subprocess
 from pathlib import Path
 
@@ -75,14 +76,21 @@ def write(results, path, command, wall, workers):
               "the figures we started from. We keep them because tau_a = C/(gm_n + gm_p) inherits the gm error "
               "one for one, and a hand estimate of tau that is off by more than a fifth no longer tells the "
               "designer which cell is faster. The model is the square law with body effect, channel-length "
-              "modulation and mobility degradation, fitted on one reference device of each type "
+              "modulation, mobility degradation and velocity saturation (VDSAT = kappa (VGS - Vt), with "
+              "Idsat (2 - x) x below it, x = VDS/VDSAT), fitted on one reference device of each type "
               f"(W {characterise.devices.REFERENCE_WIDTH['n']} nMOS, W {characterise.devices.REFERENCE_WIDTH['p']} pMOS, "
               f"L {characterise.devices.REFERENCE_LENGTH}) biased at Vgs = Vds = VDD/2. Its gate, linear-region, "
-              "drain and body sweeps are fitted above 2% of the largest current. The reference device is "
-              "simulated on its own, so no cell device is fitted at its own bias, but the forward inverters "
-              "of sg13g2_dfrbp_1 (XN8, XP8) share its size and lie within 10 mV of its bias.", "",
-              "| Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) | Cj0 (fF) | phi (V) | m | Junction fit rms (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "drain and body sweeps (the body to VDD/2 of reverse bias) are fitted above "
+              f"{100 * characterise.STRONG_INVERSION:g}% of the largest current, where a square law can hold. "
+              "The reference device is simulated on its own, so no cell device is fitted at its own bias, but "
+              "the forward inverters of sg13g2_dfrbp_1 (XN8, XP8) share its size and lie within 10 mV of its "
+              "bias.", "",
+              "Note that the velocity-saturation term and the body sweep to VDD/2 were added after the first "
+              "run of these two cells at tt, which gave gm errors up to 33% (XN6) with neither. The devices "
+              "below are therefore no unseen test of those two choices; the other four cells and four corners "
+              "of release 1 will be the first.", "",
+              "| Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | kappa | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) | Cj0 (fF) | phi (V) | m | Junction fit rms (%) |",
+              "|" + "---|" * 15]
     seen = set()
     for result in results:
         if result["corner"] in seen:
@@ -91,7 +99,7 @@ def write(results, path, command, wall, workers):
         for kind, entry in result["reference"].items():
             params, junction = entry["params"], entry["junction"]
             lines.append(f"| {result['corner']} | {kind}MOS | {_f(params['kp'], 1e6)} | {params['vt0']:.3f} "
-                         f"| {params['gamma']:.3f} | {params['lam']:.3f} | {params['theta']:.3f} "
+                         f"| {params['gamma']:.3f} | {params['lam']:.3f} | {params['theta']:.3f} | {params['kappa']:.3f} "
                          f"| {_f(params['cox'], 1e3)} | {_f(params['cov'], 1e9)} | {100 * params['residual']:.1f} "
                          f"| {_f(junction['cj0'], 1e15)} | {junction['phi']:.3f} | {junction['m']:.3f} "
                          f"| {100 * junction['residual']:.2f} |")
@@ -140,5 +148,44 @@ def write(results, path, command, wall, workers):
             lines.append(f"| {result['cell']} | {result['corner']} | {device} | {figure} | {error:.1f} | {bound:g} |")
     else:
         lines.append("Every device meets the bound.")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def two_phase_factor(tau_master, tau_slave, period, resolve):
+    """How many times a master-only exponent overstates MTBF when the slave resolves after the
+    falling edge of a 50% clock."""
+    high = period / 2
+    master_only = resolve / tau_master
+    two_phase = high / tau_master + (resolve - high) / tau_slave
+    return math.exp(master_only - two_phase)
+
+
+def write_loops(rows, path, command, corner):
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = ["# Regeneration of the master and slave loops", "",
+             f"Made by `{command}` at commit {commit()}, {when}.", "",
+             "Each loop is held closed (the master with the clock at its closed level, a flip-flop's slave "
+             "with the clock at the other level), its balance point and saddle are found as in release 1, and "
+             "the loop is released from the saddle with 0.2 mV of imbalance. The time constant is the time "
+             "the separation of the two storage nodes takes to grow from 5 mV to 50 mV, divided by ln 10. "
+             "This is the linear growth around the saddle, not one of the three tau methods of release 2.", "",
+             "| Cell | Loop | Load on each output | Nodes | Vbal (V) | Saddle (V) | tau (ps) |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['loop']} | {row['load'] or 'none'} | {' '.join(row['nodes'])} "
+                     f"| {row['vbal']:.4f} | {row['saddle'][0]:.4f}, {row['saddle'][1]:.4f} | {1e12 * row['tau']:.2f} |")
+    pairs = {}
+    for row in rows:
+        if row["load"] is None:
+            pairs.setdefault(row["cell"], {})[row["loop"]] = row["tau"]
+    flip_flops = [(cell, taus) for cell, taus in pairs.items() if "slave" in taus]
+    if flip_flops:
+        lines += ["", f"With a 5 ns clock at 50% duty and t_resolve = 4.9 ns at {corner}, a master-only exponent "
+                  "overstates the MTBF of each flip-flop by the factor below against "
+                  "t_high/tau_master + (t_resolve - t_high)/tau_slave.", "",
+                  "| Cell | tau master (ps) | tau slave (ps) | MTBF overstated by |", "|---|---|---|---|"]
+        for cell, taus in flip_flops:
+            factor = two_phase_factor(taus["master"], taus["slave"], 5e-9, 4.9e-9)
+            lines.append(f"| {cell} | {1e12 * taus['master']:.1f} | {1e12 * taus['slave']:.1f} | {factor:.3g} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")

@@ -28,6 +28,8 @@ Other cells and corners are named on the command line, for example `.venv/bin/ba
 | tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files from elsewhere) and faults/ (planted bugs) |
 | doc/ | design notes and the project's review table |
 
+`.venv/bin/balancepoint loops --loads 10f 30f` releases the master loop (and a flip-flop's slave loop) from its saddle and times the growth, for the cases of the design review (reports/loops.md).
+
 `signoff/balancepoint.limits.toml` is written by `.venv/bin/balancepoint limits --output signoff/balancepoint.limits.toml` from the kit's corner table, and a test holds the committed file to the generator.
 
 ## Packages
