@@ -42,7 +42,8 @@ First review
      - Every device bench checks Cgg against the AC gate current and every release-1 run checks
        both storage nodes against an AC measurement with the other nets forced
        (characterise.py). tests/test_devices.py holds XN8's Cgg and net4's capacitance to AC
-       within 5% and shows that the intrinsic terms alone miss.
+       within 5% and shows that the intrinsic terms alone miss. Our release-1 run at tt
+       (reports/release1.md) gives 1.18 fF for XN8 and 14.1 fF for net4 with net5.
    * - R3
      - high
      - sg13g2_dlhq_1 at tt: from the closing edge, clock-to-Q moves with slope -1 because D passes

@@ -119,6 +119,16 @@ def test_report_round_trip(tmp_path):
     assert f"| {FLIPFLOP} | tt | 25.0 | XN8 | -3.0 | XN8 |" in text
     assert f"| {FLIPFLOP} | tt | XN8 | gm | 25.0 | 20 |" in text
     assert "Every device meets the bound." not in text
+    plot = tmp_path / "release1_errors.png"
+    assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "![hand-model errors](release1_errors.png)" in text
+
+
+def test_device_table_needs_rows():
+    result = made_up_result(5.0)
+    result["devices"] = []
+    with pytest.raises(ValueError, match="no device rows"):
+        report.device_table([result])
 
 
 def test_report_without_misses(tmp_path):
@@ -219,3 +229,27 @@ def test_gm_against_difference(xn8_bench):
     with pytest.raises(SpiceError, match="gm of XN8"):
         characterise.check_pct("gm of XN8", 2 * xn8_bench["gm"], xn8_bench["gm_fd"],
                                characterise.GM_CHECK_PCT, where)
+
+
+def test_partial_results_survive_a_failed_bench(tmp_path, monkeypatch):
+    cell = "sg13g2_dfrbp_1"
+    calls = []
+    bench = devices.device_bench
+
+    def second_fails(*args, **kwargs):
+        if args[-1].startswith(cell):
+            calls.append(args[-1])
+        if len(calls) == 2:
+            raise SpiceError(f"deck {args[-1]}: planted failure")
+        return bench(*args, **kwargs)
+
+    monkeypatch.setattr(devices, "device_bench", second_fails)
+    setting = devices.Setting.from_kit("tt")
+    with pytest.raises(SpiceError, match="planted failure"):
+        characterise.release1(cell, setting, characterise.kit_source(cell), tmp_path)
+
+    partial = json.loads((tmp_path / "partial.json").read_text())
+    assert 0.4 * setting.vdd < partial["vbal"] < 0.6 * setting.vdd
+    assert set(partial["node_capacitance"]) == {"net6", "net4"}
+    assert [row["device"] for row in partial["devices"]] == ["XN5"]
+    assert "worst" not in partial

@@ -52,37 +52,44 @@ def check_pct(name, value, reference_value, bound, where):
 
 
 def release1(cell, setting, source, folder, fitted=None):
-    """Everything release 1 measures on one cell at one corner, as a dict."""
+    """Everything release 1 measures on one cell at one corner, as a dict. What is measured is
+    written to partial.json in the run folder as it comes, so a later failure loses nothing."""
     folder = Path(folder)
     context = devices.CellContext.build(cell, source, folder / "netlist")
     where = f"{cell} at {setting.corner}"
+    a, b = context.nodes
+    result = {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
+              "nodes": [a, b], "master": context.master}
+    partial = folder / "partial.json"
 
     balance = devices.balance_point(context, setting, folder)
+    result.update(vbal=balance["vbal"], itie=balance["itie"])
+    save(result, partial)
     saddle = devices.saddle_point(context, setting, balance["vbal"], folder)
+    result["saddle"] = {a: saddle["va"], b: saddle["vb"], "distance": saddle["distance"],
+                        "outputs": saddle["outputs"]}
+    save(result, partial)
 
-    nodes = {}
+    result["node_capacitance"] = nodes = {}
     for node in context.nodes:
         summed, group = devices.node_capacitance(context, balance, node, setting.vdd)
         measured = devices.node_capacitance_ac(context, setting, balance, node, group, folder)
-        nodes[node] = {"summed": summed, "ac": measured, "group": group,
-                       "error_pct": check_pct(f"capacitance of {node}", summed, measured, NODE_CHECK_PCT, where)}
+        nodes[node] = {"summed": summed, "ac": measured, "group": group}
+        save(result, partial)
+        nodes[node]["error_pct"] = check_pct(f"capacitance of {node}", summed, measured, NODE_CHECK_PCT, where)
 
     if fitted is None:
         fitted = reference(setting, folder / "reference")
+    result["reference"] = {kind: {"params": vars(entry["params"]), "junction": entry["junction"],
+                                  "w": entry["width"], "l": entry["length"]}
+                           for kind, entry in fitted.items()}
 
-    rows = []
+    result["devices"] = rows = []
     for name in context.master:
         device = context.subckt.device(name)
         bias = devices.bias_of(device, balance["nodes"], setting.vdd)
         bench = devices.device_bench(devices.device_line(device), device.model, bias, setting,
                                      folder / "devices" / name, f"{cell}_{name}")
-        check_pct(f"gm of {name}", bench["gm"], bench["gm_fd"], GM_CHECK_PCT, where)
-        check_pct(f"gds of {name}", bench["gds"], bench["gds_fd"], GM_CHECK_PCT, where)
-        for figure in ("cgg", "cgs", "cgd"):
-            check_pct(f"{figure} of {name}", bench[figure], bench[f"{figure}_ac"], CAPACITANCE_CHECK_PCT, where)
-        # AC from the bulk sees PSP's intrinsic drain-bulk term beside the junction
-        check_pct(f"drain junction of {name}", bench["cdb"] + bench["cdb_intrinsic"], bench["cdb_ac"],
-                  CAPACITANCE_CHECK_PCT, where)
         kind = device.kind
         vgs, vds, vsb = devices.terminal_magnitudes(bias, kind)
         predicted = handmodel.predict(fitted[kind]["params"], device.width, device.length, vgs, vds, vsb)
@@ -97,21 +104,19 @@ def release1(cell, setting, source, folder, fitted=None):
             "gm_error_pct": 100 * devices.relative_error(predicted["gm"], abs(bench["gm"])),
             "cgg_error_pct": 100 * devices.relative_error(predicted["cgg"], bench["cgg"]),
         })
+        save(result, partial)
 
-    a, b = context.nodes
-    return {
-        "cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
-        "nodes": [a, b], "master": context.master,
-        "vbal": balance["vbal"], "itie": balance["itie"],
-        "saddle": {a: saddle["va"], b: saddle["vb"], "distance": saddle["distance"],
-                   "outputs": saddle["outputs"]},
-        "node_capacitance": nodes,
-        "reference": {kind: {"params": vars(entry["params"]), "junction": entry["junction"],
-                             "w": entry["width"], "l": entry["length"]}
-                      for kind, entry in fitted.items()},
-        "devices": rows,
-        "worst": worst(rows),
-    }
+        check_pct(f"gm of {name}", bench["gm"], bench["gm_fd"], GM_CHECK_PCT, where)
+        check_pct(f"gds of {name}", bench["gds"], bench["gds_fd"], GM_CHECK_PCT, where)
+        for figure in ("cgg", "cgs", "cgd"):
+            check_pct(f"{figure} of {name}", bench[figure], bench[f"{figure}_ac"], CAPACITANCE_CHECK_PCT, where)
+        # AC from the bulk sees PSP's intrinsic drain-bulk term beside the junction
+        check_pct(f"drain junction of {name}", bench["cdb"] + bench["cdb_intrinsic"], bench["cdb_ac"],
+                  CAPACITANCE_CHECK_PCT, where)
+
+    result["worst"] = worst(rows)
+    save(result, partial)
+    return result
 
 
 def worst(rows):

@@ -1,7 +1,6 @@
 """balancepoint command line."""
 
 import argparse
-import json
 import os
 import sys
 import time

@@ -6,6 +6,8 @@ import math
 import subprocess
 from pathlib import Path
 
+import pandas
+
 from . import characterise
 
 
@@ -35,6 +37,38 @@ def commit():
 
 def _f(value, scale, digits=3):
     return f"{value * scale:.{digits}g}"
+
+
+def device_table(results):
+    """Every master-latch device of every result, one row each."""
+    rows = [{"cell": result["cell"], "corner": result["corner"], **row}
+            for result in results for row in result["devices"]]
+    if not rows:
+        raise ValueError("no device rows to tabulate")
+    return pandas.DataFrame(rows)
+
+
+def plot_errors(results, path):
+    """Hand-model gm and Cgg errors of every device, a panel a figure, with the bounds."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    table = device_table(results)
+    labels = [f"{row.cell.removeprefix('sg13g2_')} {row.corner}\n{row.device}" for row in table.itertuples()]
+    figure, axes = pyplot.subplots(2, 1, figsize=(max(6, 0.45 * len(table)), 5), sharex=True)
+    for axis, (column, bound, name) in zip(axes, (("gm_error_pct", characterise.GM_BOUND_PCT, "gm"),
+                                                  ("cgg_error_pct", characterise.CGG_BOUND_PCT, "Cgg"))):
+        colours = ["tab:red" if abs(value) > bound else "tab:blue" for value in table[column]]
+        axis.bar(range(len(table)), table[column], color=colours)
+        for level in (bound, -bound):
+            axis.axhline(level, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_ylabel(f"{name} error (%)")
+    axes[-1].set_xticks(range(len(table)), labels, rotation=90, fontsize=7)
+    axes[0].set_title("Hand model against PSP at the balance-point bias")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    pyplot.close(figure)
 
 
 def write(results, path, command, wall, workers):
@@ -148,8 +182,11 @@ def write(results, path, command, wall, workers):
             lines.append(f"| {result['cell']} | {result['corner']} | {device} | {figure} | {error:.1f} | {bound:g} |")
     else:
         lines.append("Every device meets the bound.")
+    plot = Path(path).with_name(Path(path).stem + "_errors.png")
+    lines += ["", f"![hand-model errors]({plot.name})"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+    plot_errors(results, plot)
 
 
 def two_phase_factor(tau_master, tau_slave, period, resolve):
