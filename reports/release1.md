@@ -1,6 +1,7 @@
 # Release 1: balance point, device benches and hand model
 
-Made by `balancepoint report` at commit 33d4751 with uncommitted changes, 2026-12-19 22:18 UTC.
+Made by `balancepoint release1 --cells sg13g2_dfrbp_1 sg13g2_dlhq_1 --corners tt --jobs 2` at commit a186c5a, 2026-12-19 22:19 UTC.
+The run took 4.2 s of wall time on 2 workers.
 
 Each cell is held with its master loop closed (clock at its closed level, data low, reset inactive). The balance point ties the two master storage nodes through 0 V; the saddle is the operating point reached from `.nodeset` at Vbal without the tie. Every device of the master loop is then simulated alone at its balance-point bias.
 
