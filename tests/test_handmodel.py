@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from types import SimpleNamespace
 
@@ -122,14 +123,16 @@ def threshold(params, vsb):
                                         - math.sqrt(params.two_phi_f))
 
 
-def test_current_continuous_at_saturation_edge(nmos):
+@pytest.mark.parametrize("kappa", [1.0, 0.4])
+def test_current_continuous_at_saturation_edge(nmos, kappa):
+    params = dataclasses.replace(nmos, kappa=kappa)
     vsb = 0.1
-    edge = 0.7 - threshold(nmos, vsb)
-    below = drain_current(nmos, WIDTH, LENGTH, 0.7, edge - 1e-9, vsb)
-    above = drain_current(nmos, WIDTH, LENGTH, 0.7, edge + 1e-9, vsb)
+    edge = kappa * (0.7 - threshold(params, vsb))
+    below = drain_current(params, WIDTH, LENGTH, 0.7, edge - 1e-9, vsb)
+    above = drain_current(params, WIDTH, LENGTH, 0.7, edge + 1e-9, vsb)
     assert below == pytest.approx(above, rel=1e-7)
-    assert region(nmos, 0.7, edge - 1e-6, vsb) == "linear"
-    assert region(nmos, 0.7, edge + 1e-6, vsb) == "saturation"
+    assert region(params, 0.7, edge - 1e-6, vsb) == "linear"
+    assert region(params, 0.7, edge + 1e-6, vsb) == "saturation"
 
 
 def test_current_hand_values(nmos):
@@ -173,16 +176,6 @@ def test_current_rejects_bad_bias(nmos):
 def short_channel(nmos):
     return DeviceParams("n", kp=nmos.kp, vt0=nmos.vt0, gamma=nmos.gamma, two_phi_f=TWO_PHI_F,
                         lam=nmos.lam, theta=nmos.theta, kappa=0.4, cox=nmos.cox, cov=nmos.cov)
-
-
-def test_velocity_saturation_edge(short_channel):
-    vsb = 0.1
-    edge = 0.4 * (0.7 - threshold(short_channel, vsb))
-    below = drain_current(short_channel, WIDTH, LENGTH, 0.7, edge - 1e-9, vsb)
-    above = drain_current(short_channel, WIDTH, LENGTH, 0.7, edge + 1e-9, vsb)
-    assert below == pytest.approx(above, rel=1e-7)
-    assert region(short_channel, 0.7, edge - 1e-6, vsb) == "linear"
-    assert region(short_channel, 0.7, edge + 1e-6, vsb) == "saturation"
 
 
 def test_velocity_saturation_hand_value(short_channel):
