@@ -215,37 +215,22 @@ def test_terminal_magnitudes(bias, kind, expected):
 
 # Sweep points of the reference device
 
-def test_sweep_points_nmos():
-    bench = {
-        "gate_full": {"x": [0.6, 1.2], "i": [2e-5, 1e-4]},
-        "linear_sweep": {"x": [1.2], "i": [3e-5]},
-        "drain_sweep": {"x": [0.2], "i": [4e-5]},
-        "body_sweep": {"x": [-0.3], "i": [5e-6]},
-    }
-    rows = devices.sweep_points(bench, devices.reference_bias("n", 1.2), "n", 1.2)
-    np.testing.assert_allclose(rows, [
-        [0.6, 0.6, 0.0, 2e-5],
-        [1.2, 0.6, 0.0, 1e-4],
-        [1.2, 0.05, 0.0, 3e-5],
-        [0.6, 0.2, 0.0, 4e-5],
-        [0.6, 0.6, 0.3, 5e-6],
-    ], atol=1e-12)
-
-
-def test_sweep_points_pmos():
-    bench = {
-        "gate_full": {"x": [0.0], "i": [-1e-4]},
-        "linear_sweep": {"x": [0.3], "i": [-2e-5]},
-        "drain_sweep": {"x": [0.2], "i": [-3e-5]},
-        "body_sweep": {"x": [1.4], "i": [-4e-6]},
-    }
-    rows = devices.sweep_points(bench, devices.reference_bias("p", 1.2), "p", 1.2)
-    np.testing.assert_allclose(rows, [
-        [1.2, 0.6, 0.0, 1e-4],
-        [0.9, 0.05, 0.0, 2e-5],
-        [0.6, 1.0, 0.0, 3e-5],
-        [0.6, 0.6, 0.2, 4e-6],
-    ], atol=1e-12)
+@pytest.mark.parametrize("kind, bench, expected", [
+    ("n", {"gate_full": {"x": [0.6, 1.2], "i": [2e-5, 1e-4]},
+           "linear_sweep": {"x": [1.2], "i": [3e-5]},
+           "drain_sweep": {"x": [0.2], "i": [4e-5]},
+           "body_sweep": {"x": [-0.3], "i": [5e-6]}},
+     [[0.6, 0.6, 0.0, 2e-5], [1.2, 0.6, 0.0, 1e-4], [1.2, 0.05, 0.0, 3e-5],
+      [0.6, 0.2, 0.0, 4e-5], [0.6, 0.6, 0.3, 5e-6]]),
+    ("p", {"gate_full": {"x": [0.0], "i": [-1e-4]},
+           "linear_sweep": {"x": [0.3], "i": [-2e-5]},
+           "drain_sweep": {"x": [0.2], "i": [-3e-5]},
+           "body_sweep": {"x": [1.4], "i": [-4e-6]}},
+     [[1.2, 0.6, 0.0, 1e-4], [0.9, 0.05, 0.0, 2e-5], [0.6, 1.0, 0.0, 3e-5], [0.6, 0.6, 0.2, 4e-6]]),
+])
+def test_sweep_points(kind, bench, expected):
+    rows = devices.sweep_points(bench, devices.reference_bias(kind, 1.2), kind, 1.2)
+    np.testing.assert_allclose(rows, expected, atol=1e-12)
 
 
 # Sweep files

@@ -110,12 +110,17 @@ def _safe(name):
     return name.lower().replace(".", "_")
 
 
-def _cell_deck(context, setting, title, tie, extra_prints=()):
+def _pins(context, setting, extra_ports):
+    """Held input sources, output loads, and the instance's connections with extra ports."""
     sources = "\n".join(f"V_{pin} {pin} 0 {context.level(pin) * setting.vdd}" for pin in context.inputs())
     sources += "".join(f"\nC_load_{pin} {pin} 0 {farads}" for pin, farads in context.loads.items())
     connections = " ".join("vdd_supply" if port == "VDD" else "0" if port == "VSS" else port
                            for port in context.subckt.ports)
-    connections += " " + " ".join(context.nodes)
+    return sources, connections + " " + " ".join(extra_ports)
+
+
+def _cell_deck(context, setting, title, tie, extra_prints=()):
+    sources, connections = _pins(context, setting, context.nodes)
     nets = sorted({getattr(device, terminal) for device in context.subckt.devices
                    for terminal in ("drain", "gate", "source", "bulk")} | set(context.nodes))
     prints = [f"let v_{_safe(net)} = {node_expression(context, net)}" for net in nets]
@@ -265,14 +270,12 @@ def node_capacitance_ac(context, setting, point, node, group, folder):
                                    *(device.line for device in context.subckt.devices), ".ends"]) + "\n")
 
     voltages = point["nodes"]
-    inputs = [f"V_{pin} {pin} 0 {context.level(pin) * setting.vdd}" for pin in context.inputs()]
+    sources, connections = _pins(context, setting, nets)
     forced = [f"Vforce_{_safe(net)} {net} 0 dc {voltages[_safe(net)]} ac {1 if net == node else 0}"
               for net in nets + list(context.spec.outputs) if net == node or net not in group]
-    connections = " ".join("vdd_supply" if port == "VDD" else "0" if port == "VSS" else port
-                           for port in context.subckt.ports) + " " + " ".join(nets)
     fields = {"title": f"node capacitance {context.spec.name} {node} {setting.corner}",
               "header": setting.header, "netlist": exposed, "vdd": setting.vdd,
-              "sources": "\n".join(inputs), "connections": connections, "subckt": name,
+              "sources": sources, "connections": connections, "subckt": name,
               "tie": "\n".join(forced),
               "prints": (f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}\n"
                          f"let cnode_ac = -imag(i(vforce_{_safe(node)})) / (2 * pi * {AC_FREQUENCY})\n"
