@@ -1,9 +1,10 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from balancepoint import characterise, cli
+from balancepoint import characterise, cli, kit, netlist
 from balancepoint.spice import SpiceError
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "balancepoint.limits.toml"
@@ -34,6 +35,30 @@ def test_job_list(capsys):
     assert status == 0
     assert capsys.readouterr().out.splitlines() == [
         f"{FLIPFLOP} tt", f"{LATCH} tt", f"{FLIPFLOP} ss", f"{LATCH} ss"]
+
+
+def test_default_job_list_is_every_cell_at_every_corner(capsys):
+    assert cli.main(["release1", "--job-list"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 30
+    assert lines[0] == f"{FLIPFLOP} tt"
+    assert lines[-1] == "sg13g2_dllrq_1 fs"
+    assert {line.split()[0] for line in lines} == set(netlist.CELLS)
+    assert {line.split()[1] for line in lines} == set(kit.CORNERS)
+
+
+@pytest.mark.parametrize("cells, corners, expected", [
+    (cli.DEFAULT_CELLS, cli.DEFAULT_CORNERS, "reports/release1.md"),
+    ([FLIPFLOP], cli.DEFAULT_CORNERS, "build/reports/release1.md"),
+    (cli.DEFAULT_CELLS, ["tt"], "build/reports/release1.md"),
+    (list(reversed(cli.DEFAULT_CELLS)), cli.DEFAULT_CORNERS, "build/reports/release1.md"),
+])
+def test_only_the_default_run_writes_the_committed_report(cells, corners, expected):
+    args = SimpleNamespace(report=None, build=Path("build"))
+    default_run = cli.is_default(cells, corners)
+    assert cli.report_path(args, "release1.md", default_run) == Path(expected)
+    args.report = Path("elsewhere.md")
+    assert cli.report_path(args, "release1.md", default_run) == Path("elsewhere.md")
 
 
 def test_job_list_unknown_cell(capsys):
@@ -89,7 +114,8 @@ def test_failed_job_keeps_finished_results(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "release1" / "tt" / f"{LATCH}.json").exists()
 
     # the kept result is enough for the report on its own
-    assert cli.main(["--build", str(tmp_path), "report", "--cells", FLIPFLOP, "--report", str(summary)]) == 0
+    assert cli.main(["--build", str(tmp_path), "report", "--cells", FLIPFLOP, "--corners", "tt",
+                     "--report", str(summary)]) == 0
     assert f"| {FLIPFLOP} | tt | " in summary.read_text()
 
 

@@ -9,6 +9,7 @@ from balancepoint import handmodel
 from balancepoint.handmodel import (
     TWO_PHI_F,
     DeviceParams,
+    average_factor,
     drain_current,
     fit_current,
     fit_gate_capacitance,
@@ -90,6 +91,61 @@ def test_example_ft(example):
 def test_junction_hand_calculation():
     assert junction_capacitance(2 * FEMTO, 1.5, 0.5) == pytest.approx(1 * FEMTO)
     assert junction_capacitance(2 * FEMTO, 3.5, 0.5, m=1 / 3) == pytest.approx(1 * FEMTO)
+
+
+# average over a swing (F5, translated title)
+
+def test_average_factor_hand_values():
+    # m = 1/2, phi 0.7 V, 0 to 2.1 V: 2 phi / 2.1 (sqrt(4) - 1) = 2/3
+    assert average_factor(0.0, 2.1, 0.7, 0.5) == pytest.approx(2 / 3, rel=1e-12)
+    # m = 1/3, phi 1 V, 0 to 7 V: 3 / 14 (8^(2/3) - 1) = 9/14
+    assert average_factor(0.0, 7.0, 1.0, 1 / 3) == pytest.approx(9 / 14, rel=1e-12)
+
+
+@pytest.mark.parametrize("v_low, v_high, phi", [(0.0, 1.2, 0.655), (0.3, 1.08, 0.478), (-0.2, 1.32, 0.8)])
+def test_average_factor_is_the_documents_k(v_low, v_high, phi):
+    k_half = 2 * phi / (v_high - v_low) * (math.sqrt(1 + v_high / phi) - math.sqrt(1 + v_low / phi))
+    k_third = 3 * phi / (2 * (v_high - v_low)) * ((1 + v_high / phi) ** (2 / 3) - (1 + v_low / phi) ** (2 / 3))
+    assert average_factor(v_low, v_high, phi, 0.5) == pytest.approx(k_half, rel=1e-12)
+    assert average_factor(v_low, v_high, phi, 1 / 3) == pytest.approx(k_third, rel=1e-12)
+
+
+def test_average_factor_against_integral():
+    voltage = np.linspace(0.0, 1.2, 20001)
+    capacitance = junction_capacitance(0.31 * FEMTO, voltage, 0.655, m=0.303)
+    average = np.trapezoid(capacitance, voltage) / 1.2
+    assert 0.31 * FEMTO * average_factor(0.0, 1.2, 0.655, 0.303) == pytest.approx(average, rel=1e-7)
+
+
+def test_average_factor_below_one():
+    # a reverse-biased junction has less capacitance than at zero bias, and more swing less again
+    assert 0 < average_factor(0.0, 1.32, 0.7, 0.3) < average_factor(0.0, 1.08, 0.7, 0.3) < 1
+
+
+@pytest.mark.parametrize("v_low, v_high", [(1.2, 1.2), (1.2, 0.0), (0.0, -0.1)])
+def test_average_factor_empty_swing(v_low, v_high):
+    with pytest.raises(ValueError, match="empty"):
+        average_factor(v_low, v_high, 0.7, 0.5)
+
+
+def test_average_factor_grading_limit():
+    assert math.isfinite(average_factor(0.0, 1.2, 0.7, 0.999))
+    with pytest.raises(ValueError, match="below 1"):
+        average_factor(0.0, 1.2, 0.7, 1.0)
+
+
+def test_average_factor_forward_limit():
+    assert math.isfinite(average_factor(-0.7 + 1e-6, 1.2, 0.7, 0.5))
+    with pytest.raises(ValueError, match="above -phi"):
+        average_factor(-0.7, 1.2, 0.7, 0.5)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_average_factor_rejects_garbled(value):
+    with pytest.raises(ValueError):
+        average_factor(0.0, value, 0.7, 0.5)
+    with pytest.raises(ValueError):
+        average_factor(0.0, 1.2, value, 0.5)
 
 
 def test_junction_forward_limit():

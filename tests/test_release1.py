@@ -1,11 +1,13 @@
 import copy
 import json
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
 import pytest
 
-from balancepoint import characterise, devices, report
+from balancepoint import characterise, devices, kit, netlist, report
 from balancepoint.spice import SpiceError
 
 FLIPFLOP = "sg13g2_dfrbp_1"
@@ -83,7 +85,10 @@ def device_row(device, gm_error, cgg_error):
 def reference(kind):
     return {"params": {"kind": kind, "kp": 3e-4, "vt0": 0.35, "gamma": 0.3, "two_phi_f": 0.8,
                        "lam": 0.2, "theta": 0.5, "kappa": 0.5, "cox": 8e-3, "cov": 3e-10, "residual": 0.03},
-            "junction": {"cj0": 0.3e-15, "phi": 0.7, "m": 0.4, "residual": 0.002},
+            "junction": {"cj0": 0.3e-15, "phi": 0.7, "m": 0.4, "residual": 0.002, "swing": 1.2,
+                         "k_fitted": 0.8, "k_half": 0.75, "k_third": 0.82, "cav_fitted": 0.24e-15,
+                         "cav_half": 0.225e-15, "cav_third": 0.246e-15, "cav_measured": 0.241e-15,
+                         "error_fitted_pct": -0.41, "error_half_pct": -6.64, "error_third_pct": 2.07},
             "w": 740e-9, "l": 130e-9}
 
 
@@ -104,6 +109,52 @@ def made_up_result(gm_error):
     }
 
 
+# Shared master of the flip-flops
+
+def flip_flop(cell, corner, vbal):
+    return {"cell": cell, "corner": corner, "vbal": vbal}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_shared_master_spread_in_both_orders(reverse):
+    results = [flip_flop("sg13g2_dfrbp_1", "tt", 0.5970), flip_flop("sg13g2_dfrbp_2", "tt", 0.5975),
+               flip_flop("sg13g2_dfrbpq_1", "tt", 0.5968), flip_flop(LATCH, "tt", 0.5000)]
+    if reverse:
+        results.reverse()
+    [row] = characterise.shared_master(results)
+    assert row["low"] == ("sg13g2_dfrbpq_1", 0.5968)
+    assert row["high"] == ("sg13g2_dfrbp_2", 0.5975)
+    assert row["spread"] == pytest.approx(0.7e-3)
+    assert LATCH not in row["cells"]
+
+
+def test_shared_master_needs_two_flip_flops():
+    results = [flip_flop("sg13g2_dfrbp_1", "tt", 0.597), flip_flop("sg13g2_dfrbp_2", "ss", 0.538),
+               flip_flop(LATCH, "ss", 0.54)]
+    assert characterise.shared_master(results) == []
+
+
+@pytest.mark.parametrize("other, fails", [(0.597 + 0.999e-3, False), (0.597 + 1.001e-3, True),
+                                          (0.597 - 1.001e-3, True)])
+def test_shared_master_bound(other, fails):
+    rows = characterise.shared_master([flip_flop("sg13g2_dfrbp_1", "ss", 0.597),
+                                       flip_flop("sg13g2_sdfrbp_1", "ss", other)])
+    if fails:
+        with pytest.raises(ValueError, match="flip-flops at ss: Vbal of .* over 1 mV"):
+            characterise.check_shared_master(rows)
+    else:
+        characterise.check_shared_master(rows)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_shared_master_garbled_voltage(reverse):
+    results = [flip_flop("sg13g2_dfrbp_1", "tt", 0.597), flip_flop("sg13g2_dfrbp_2", "tt", float("nan"))]
+    if reverse:
+        results.reverse()
+    with pytest.raises(ValueError, match="sg13g2_dfrbp_2 at tt: Vbal nan is not a voltage"):
+        characterise.shared_master(results)
+
+
 def test_report_round_trip(tmp_path):
     characterise.save(made_up_result(25.0), tmp_path / "tt" / f"{FLIPFLOP}.json")
     results = report.load(tmp_path, [FLIPFLOP], ["tt"])
@@ -117,11 +168,33 @@ def test_report_round_trip(tmp_path):
     assert f"| {FLIPFLOP} | tt | 0.5970 | -0.740 | net6 0.6004 | net4 0.5891 | 11.30 | Q 0.000, Q_N 0.880 |" in text
     assert f"| {FLIPFLOP} | tt | net4 | net4 net5 | 14.1 | 14.1 | -0.12 |" in text
     assert f"| {FLIPFLOP} | tt | 25.0 | XN8 | -3.0 | XN8 |" in text
-    assert f"| {FLIPFLOP} | tt | XN8 | gm | 25.0 | 20 |" in text
+    # overdrive by hand: Vgs 0.597 V less vt0 0.35 V at Vsb 0
+    assert f"| {FLIPFLOP} | tt | XN8 | saturation | 0.597 | 0.597 | 0.000 | 0.247 | gm | 25.0 | 20 |" in text
     assert "Every device meets the bound." not in text
     plot = tmp_path / "release1_errors.png"
     assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    assert "![hand-model errors](release1_errors.png)" in text
+    assert "![hand-model errors per cell](release1_errors.png)" in text
+    assert "| tt | nMOS | 0.3 | 0.700 | 0.400 | 0.200 | 0.8000 | 0.8200 | 0.7500 | 0.24 | 0.241 | -0.41 | 2.07 | -6.64 |" in text
+    assert "Fewer than two flip-flops ran at every corner" in text
+
+
+def test_report_shared_master(tmp_path):
+    second = made_up_result(5.0)
+    second["cell"] = "sg13g2_dfrbp_2"
+    second["vbal"] = 0.5971
+    second["node_capacitance"]["net4"]["summed"] = 16.0e-15
+    path = tmp_path / "release1.md"
+    report.write([made_up_result(5.0), second], path, "balancepoint report", None, None)
+    text = path.read_text()
+    assert ("| tt | 2 | 0.5970000 (sg13g2_dfrbp_1) | 0.5971000 (sg13g2_dfrbp_2) | 100.0 "
+            "| net4 14.1 (sg13g2_dfrbp_1) to 16 (sg13g2_dfrbp_2) |") in text
+    assert "The widest spread is 100.0 uV, within the 1 mV bound." in text
+    assert "moves the balance point by at most 100.0 uV" in text
+
+
+def test_report_needs_results(tmp_path):
+    with pytest.raises(ValueError, match="no release-1 result"):
+        report.write([], tmp_path / "release1.md", "balancepoint report", None, None)
 
 
 def test_device_table_needs_rows():
@@ -253,3 +326,59 @@ def test_partial_results_survive_a_failed_bench(tmp_path, monkeypatch):
     assert set(partial["node_capacitance"]) == {"net6", "net4"}
     assert [row["device"] for row in partial["devices"]] == ["XN5"]
     assert "worst" not in partial
+
+
+@pytest.mark.slow
+def test_flip_flops_share_one_balance_point(tmp_path):
+    flip_flops = [cell for cell, spec in netlist.CELLS.items() if spec.kind == "flip-flop"]
+    assert len(flip_flops) == 4
+
+    def balance(cell, corner):
+        setting = devices.Setting.from_kit(corner)
+        folder = tmp_path / corner / cell
+        context = devices.CellContext.build(cell, characterise.kit_source(cell), folder / "netlist")
+        return {"cell": cell, "corner": corner, "vbal": devices.balance_point(context, setting, folder)["vbal"]}
+
+    jobs = [(cell, corner) for corner in kit.CORNERS for cell in flip_flops]
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        results = list(pool.map(lambda job: balance(*job), jobs))
+    rows = characterise.shared_master(results)
+    assert [row["corner"] for row in rows] == list(kit.CORNERS)
+    characterise.check_shared_master(rows)
+
+
+# Drain junction at tt
+
+@pytest.fixture(scope="module")
+def references(tmp_path_factory, setting):
+    return characterise.reference(setting, tmp_path_factory.mktemp("reference"))
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_junction_average_by_k(references, setting, kind):
+    law = references[kind]["junction"]
+    assert law["swing"] == setting.vdd
+    assert 0.1e-15 < law["cav_measured"] < law["cj0"]
+    assert law["cav_fitted"] == pytest.approx(law["k_fitted"] * law["cj0"], rel=1e-12)
+    assert abs(law["error_fitted_pct"]) < characterise.JUNCTION_CHECK_PCT
+    # the document's abrupt exponent misses a junction whose fitted grading is near 1/3
+    assert law["m"] < 0.4
+    assert law["error_half_pct"] < law["error_third_pct"] < 0
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_junction_average_catches_a_factor_of_two(references, setting, monkeypatch, tmp_path, factor):
+    bench = references["n"]["bench"]
+    measured = references["n"]["junction"]["cav_measured"]
+    monkeypatch.setattr(devices, "junction_average", lambda *args: factor * measured)
+    with pytest.raises(SpiceError, match="nMOS junction average by K"):
+        characterise.junction_law(bench, setting, tmp_path, "n", characterise.MODELS["n"])
+
+
+def test_junction_average_refuses_the_wrong_sense(setting, monkeypatch, tmp_path):
+    def reversed_charge(deck, folder, kit):
+        return SimpleNamespace(values={"q_bulk": -3.1e-16})
+
+    monkeypatch.setattr(devices.spice, "run", reversed_charge)
+    with pytest.raises(SpiceError, match="which is no junction charge"):
+        devices.junction_average(devices.reference_line("n"), "sg13_lv_nmos", setting, tmp_path, "reference_n")

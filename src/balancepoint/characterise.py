@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 from pathlib import Path
 
 from . import devices
@@ -16,6 +17,9 @@ CGG_BOUND_PCT = 15.0
 GM_CHECK_PCT = 2.0
 CAPACITANCE_CHECK_PCT = 5.0
 NODE_CHECK_PCT = 5.0
+JUNCTION_CHECK_PCT = 5.0
+# the four flip-flops share one master latch
+SHARED_MASTER_MV = 1.0
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 # The square law has no subthreshold region, so the fit takes only points above 2% of the
@@ -36,10 +40,25 @@ def reference(setting, folder):
         length = spice_number(devices.REFERENCE_LENGTH)
         params = handmodel.fit_reference(kind, width, length, points[keep, 0], points[keep, 1],
                                          points[keep, 2], points[keep, 3], bench["cgg"], bench["cgg_linear"])
-        cj0, phi, m, residual = handmodel.fit_junction(bench["junction"]["v_reverse"], bench["junction"]["cj"])
-        fitted[kind] = {"params": params, "bench": bench, "junction": {
-            "cj0": cj0, "phi": phi, "m": m, "residual": residual}, "width": width, "length": length}
+        junction = junction_law(bench, setting, Path(folder) / f"junction_{kind}", kind, model)
+        fitted[kind] = {"params": params, "bench": bench, "junction": junction, "width": width, "length": length}
     return fitted
+
+
+def junction_law(bench, setting, folder, kind, model):
+    """The junction law fitted to the drain-junction sweep, and its average over the logic swing
+    by the K factors of F5 (translated title) against the charge that a drain ramp moves."""
+    cj0, phi, m, residual = handmodel.fit_junction(bench["junction"]["v_reverse"], bench["junction"]["cj"])
+    measured = devices.junction_average(devices.reference_line(kind), model, setting, folder, f"reference_{kind}")
+    law = {"cj0": cj0, "phi": phi, "m": m, "residual": residual, "swing": setting.vdd, "cav_measured": measured}
+    for label, grading in (("fitted", m), ("half", 0.5), ("third", 1 / 3)):
+        factor = handmodel.average_factor(0.0, setting.vdd, phi, grading)
+        law[f"k_{label}"] = factor
+        law[f"cav_{label}"] = factor * cj0
+        law[f"error_{label}_pct"] = 100 * devices.relative_error(factor * cj0, measured)
+    check_pct(f"{kind}MOS junction average by K", law["cav_fitted"], measured, JUNCTION_CHECK_PCT,
+              f"reference devices at {setting.corner}")
+    return law
 
 
 def check_pct(name, value, reference_value, bound, where):
@@ -140,6 +159,34 @@ def misses(result):
             if abs(error) > bound:
                 found.append((row["device"], figure, error, bound))
     return found
+
+
+def shared_master(results):
+    """Spread of the balance voltage over the flip-flops at each corner where two or more ran."""
+    groups = {}
+    for result in results:
+        if netlist.CELLS[result["cell"]].kind == "flip-flop":
+            if not math.isfinite(result["vbal"]):
+                raise ValueError(f"{result['cell']} at {result['corner']}: Vbal {result['vbal']} is not a voltage")
+            groups.setdefault(result["corner"], []).append(result)
+    rows = []
+    for corner, group in groups.items():
+        if len(group) < 2:
+            continue
+        low = min(group, key=lambda entry: entry["vbal"])
+        high = max(group, key=lambda entry: entry["vbal"])
+        rows.append({"corner": corner, "cells": [entry["cell"] for entry in group],
+                     "low": (low["cell"], low["vbal"]), "high": (high["cell"], high["vbal"]),
+                     "spread": high["vbal"] - low["vbal"]})
+    return rows
+
+
+def check_shared_master(rows, limit_mv=SHARED_MASTER_MV):
+    for row in rows:
+        if not row["spread"] <= limit_mv * 1e-3:
+            (low, v_low), (high, v_high) = row["low"], row["high"]
+            raise ValueError(f"flip-flops at {row['corner']}: Vbal of {high} ({v_high:.6f} V) and {low} "
+                             f"({v_low:.6f} V) differ by {1e3 * row['spread']:.3f} mV, over {limit_mv:g} mV")
 
 
 def save(result, path):

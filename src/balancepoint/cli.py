@@ -14,9 +14,23 @@ from . import netlist
 from . import report
 from . import spice
 
-DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
-DEFAULT_CORNERS = ("tt",)
+DEFAULT_CELLS = tuple(netlist.CELLS)
+DEFAULT_CORNERS = kitmod.CORNERS
+LOOP_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1")
+LOOP_LOADS = ("10f", "30f")
 BUILD = Path("build")
+REPORTS = Path("reports")
+
+
+def report_path(args, name, default_run):
+    """The committed report belongs to the default run alone; any other run writes under the build folder."""
+    if args.report is not None:
+        return args.report
+    return REPORTS / name if default_run else args.build / "reports" / name
+
+
+def is_default(cells, corners):
+    return list(cells) == list(DEFAULT_CELLS) and list(corners) == list(DEFAULT_CORNERS)
 
 
 def job_list(cells, corners):
@@ -71,10 +85,12 @@ def release1(args):
         return 1
 
     results = report.load(args.build / "release1", args.cells, args.corners)
-    command = "balancepoint release1 " + " ".join(
-        [f"--cells {' '.join(args.cells)}", f"--corners {' '.join(args.corners)}", f"--jobs {workers}"])
-    report.write(results, args.report, command, wall, workers)
-    print(f"wrote {args.report}")
+    default_run = is_default(args.cells, args.corners)
+    command = "balancepoint release1" + ("" if default_run else
+                                         f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
+    path = report_path(args, "release1.md", default_run)
+    report.write(results, path, f"{command} --jobs {workers}", wall, workers)
+    print(f"wrote {path}")
     return 0
 
 
@@ -140,16 +156,23 @@ def loops(args):
             rows.append({"cell": cell, "loop": loop, "load": load, "nodes": result["nodes"],
                          "vbal": result["vbal"], "saddle": result["saddle"], "tau": result["tau"]})
             print(f"{cell} {loop} {load or ''}: tau {1e12 * result['tau']:.2f} ps")
-    command = (f"balancepoint loops --corner {args.corner} --cells {' '.join(args.cells)}"
-               + (f" --loads {' '.join(args.loads)}" if args.loads else ""))
-    report.write_loops(rows, args.report, command, args.corner)
-    print(f"wrote {args.report}")
+    default_run = args.corner == "tt" and list(args.cells) == list(LOOP_CELLS) and list(args.loads) == list(LOOP_LOADS)
+    command = "balancepoint loops" + ("" if default_run else
+                                      f" --corner {args.corner} --cells {' '.join(args.cells)} --loads {' '.join(args.loads)}")
+    path = report_path(args, "loops.md", default_run)
+    report.write_loops(rows, path, command, args.corner)
+    print(f"wrote {path}")
     return 0
 
 
 def write_report(args):
     results = report.load(args.build / "release1", args.cells, args.corners)
-    report.write(results, args.report, "balancepoint report", None, None)
+    default_run = is_default(args.cells, args.corners)
+    command = "balancepoint report" + ("" if default_run else
+                                       f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
+    path = report_path(args, "release1.md", default_run)
+    report.write(results, path, command, None, None)
+    print(f"wrote {path}")
     return 0
 
 
@@ -162,7 +185,7 @@ def main(argv=None):
     command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
     command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    command.add_argument("--report", type=Path, default=Path("reports/release1.md"))
+    command.add_argument("--report", type=Path, help="default: reports/release1.md for the default run, else under --build")
     command.add_argument("--job-list", action="store_true", help="print the job list and stop")
     command.set_defaults(handler=release1)
 
@@ -177,14 +200,14 @@ def main(argv=None):
     command = commands.add_parser("report", help="write the release-1 report from the build folder")
     command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
-    command.add_argument("--report", type=Path, default=Path("reports/release1.md"))
+    command.add_argument("--report", type=Path, help="default: reports/release1.md for the default run, else under --build")
     command.set_defaults(handler=write_report)
 
     command = commands.add_parser("loops", help="regeneration time constants of master and slave loops")
-    command.add_argument("--cells", nargs="+", default=["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1"])
+    command.add_argument("--cells", nargs="+", default=list(LOOP_CELLS))
     command.add_argument("--corner", default="tt")
-    command.add_argument("--loads", nargs="*", default=[], help="loads on every output, as SPICE values")
-    command.add_argument("--report", type=Path, default=Path("reports/loops.md"))
+    command.add_argument("--loads", nargs="*", default=list(LOOP_LOADS), help="loads on every output, as SPICE values")
+    command.add_argument("--report", type=Path, help="default: reports/loops.md for the default run, else under --build")
     command.set_defaults(handler=loops)
 
     command = commands.add_parser("limits", help="write the signoff limits file from the kit")

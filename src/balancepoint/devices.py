@@ -19,6 +19,7 @@ AC_FREQUENCY = 10e6
 FD_STEP = 1e-3
 REFERENCE_WIDTH = {"n": "740n", "p": "1u"}
 REFERENCE_LENGTH = "130n"
+JUNCTION_RAMP = 100e-12
 
 
 @dataclass
@@ -352,6 +353,27 @@ def device_bench(device_line, model, bias, setting, folder, name, reference=Fals
     if reference:
         bench.update(_reference_results(values, result.folder, deck.name))
     return bench
+
+
+def junction_average(device_line, model, setting, folder, name):
+    """Average drain-junction capacitance over the logic swing, as the charge that the bulk
+    delivers while the drain ramps from zero to VDD of reverse bias, over VDD."""
+    vdd = setting.vdd
+    pmos = "pmos" in model
+    rail = vdd if pmos else 0.0
+    start, stop = (vdd, 0.0) if pmos else (0.0, vdd)
+    fields = {"title": f"junction charge {name} {setting.corner}", "header": setting.header,
+              "v_start": start, "v_stop": stop, "ramp": JUNCTION_RAMP, "stop": 2 * JUNCTION_RAMP,
+              "step": JUNCTION_RAMP / 200, "v_off": rail, "v_bulk": rail, "model": model,
+              "params": device_line}
+    deck = spice.Deck(_safe(name), str(spice.template("junction.sp")), fields, measures=("q_bulk",),
+                      nominal_seconds=1.0, run_class="junction")
+    charge = spice.run(deck, Path(folder), setting.kit).values["q_bulk"]
+    average = charge / (stop - start)
+    if not average > 0:
+        raise spice.SpiceError(f"deck {deck.name}: the bulk delivered {charge:.4g} C over the swing, "
+                               f"which is no junction charge; log {Path(folder) / (deck.name + '.log')}")
+    return average
 
 
 def reference_sweeps(bias, vdd, pmos, inst):

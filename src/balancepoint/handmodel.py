@@ -101,6 +101,26 @@ def junction_capacitance(cj0, v_reverse, phi, m=0.5):
     return float(capacitance) if capacitance.ndim == 0 else capacitance
 
 
+def average_factor(v_low, v_high, phi, m):
+    # F5: Models for estimating R, C and L in CMOS processes (translated title), the slide on
+    # depletion capacitance over a signal swing: K_1/2 and K_1/3 are this factor at m = 1/2
+    # and m = 1/3, so that the average capacitance from V_low to V_high is K Cj0.
+    v_low = _finite("v_low", v_low)
+    v_high = _finite("v_high", v_high)
+    phi = _positive("phi", phi)
+    m = _positive("m", m)
+    if m >= 1.0:
+        raise ValueError(f"m must be below 1 for a finite average, got {m:g}")
+    if not v_high > v_low:
+        raise ValueError(f"the swing from {v_low:g} V to {v_high:g} V is empty")
+    if v_low <= -phi:
+        raise ValueError(f"v_low must stay above -phi = {-phi:g} V, got {v_low:g} V")
+
+    exponent = 1.0 - m
+    return phi / (exponent * (v_high - v_low)) * (
+        (1.0 + v_high / phi) ** exponent - (1.0 + v_low / phi) ** exponent)
+
+
 def oxide_capacitance(tox):
     return K_OXIDE * EPSILON_0 / _positive("tox", tox)
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import pandas
 
 from . import characterise
+from . import handmodel
 
 
 def load(folder, cells, corners):
@@ -49,94 +50,163 @@ def device_table(results):
 
 
 def plot_errors(results, path):
-    """Hand-model gm and Cgg errors of every device, a panel a figure, with the bounds."""
+    """Hand-model gm and Cgg errors, a row of panels a cell, a bar a device and corner."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     table = device_table(results)
-    labels = [f"{row.cell.removeprefix('sg13g2_')} {row.corner}\n{row.device}" for row in table.itertuples()]
-    figure, axes = pyplot.subplots(2, 1, figsize=(max(6, 0.45 * len(table)), 5), sharex=True)
-    for axis, (column, bound, name) in zip(axes, (("gm_error_pct", characterise.GM_BOUND_PCT, "gm"),
-                                                  ("cgg_error_pct", characterise.CGG_BOUND_PCT, "Cgg"))):
-        colours = ["tab:red" if abs(value) > bound else "tab:blue" for value in table[column]]
-        axis.bar(range(len(table)), table[column], color=colours)
-        for level in (bound, -bound):
-            axis.axhline(level, color="grey", linestyle="--", linewidth=0.8)
-        axis.set_ylabel(f"{name} error (%)")
-    axes[-1].set_xticks(range(len(table)), labels, rotation=90, fontsize=7)
-    axes[0].set_title("Hand model against PSP at the balance-point bias")
+    cells = list(dict.fromkeys(table["cell"]))
+    corners = list(dict.fromkeys(table["corner"]))
+    colours = dict(zip(corners, ("tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple")))
+    width = 0.8 / len(corners)
+    figure, axes = pyplot.subplots(len(cells), 2, figsize=(11, 0.6 + 2.3 * len(cells)), squeeze=False)
+    for row, cell in enumerate(cells):
+        part = table[table["cell"] == cell]
+        names = list(dict.fromkeys(part["device"]))
+        for axis, (column, bound, label) in zip(axes[row], (("gm_error_pct", characterise.GM_BOUND_PCT, "gm"),
+                                                            ("cgg_error_pct", characterise.CGG_BOUND_PCT, "Cgg"))):
+            for k, corner in enumerate(corners):
+                values = part[part["corner"] == corner].set_index("device")[column]
+                offset = (k - (len(corners) - 1) / 2) * width
+                axis.bar([i + offset for i in range(len(names))], [values.get(name, math.nan) for name in names],
+                         width, color=colours.get(corner, "tab:grey"), label=corner)
+            for level in (bound, -bound):
+                axis.axhline(level, color="grey", linestyle="--", linewidth=0.8)
+            axis.set_xticks(range(len(names)), names, fontsize=8)
+            axis.set_ylabel(f"{label} error (%)", fontsize=8)
+            axis.set_title(f"{cell}: {label}, {len(part)} points", fontsize=9)
+    axes[0][1].legend(fontsize=7, ncol=len(corners), loc="upper right")
+    figure.suptitle("Hand model against PSP at the balance-point bias (dashed: the bound)", fontsize=10)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=72)
     pyplot.close(figure)
 
 
-def write(results, path, command, wall, workers):
-    lines = ["# Release 1: balance point, device benches and hand model", ""]
+def _header(results, command, wall, workers):
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines += [f"Made by `{command}` at commit {commit()}, {when}."]
+    cells = list(dict.fromkeys(result["cell"] for result in results))
+    corners = list(dict.fromkeys(result["corner"] for result in results))
+    lines = ["# Release 1: balance point, device benches and hand model", "",
+             f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
+             f"{', '.join(cells)} at {', '.join(corners)}."]
     if wall is not None:
         lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
     lines += ["",
               "Each cell is held with its master loop closed (clock at its closed level, data low, reset "
-              "inactive). The balance point ties the two master storage nodes through 0 V; the saddle is "
+              "inactive). The balance point ties the two master storage nodes through 0 V, and the saddle is "
               "the operating point reached from `.nodeset` at Vbal without the tie. Every device of the "
-              "master loop is then simulated alone at its balance-point bias.",
-              "",
-              "## Balance and saddle points", "",
-              "| Cell | Corner | Vbal (V) | Tie current (uA) | Saddle node A (V) | Saddle node B (V) | Distance (mV) | Outputs at the saddle (V) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "master loop is then simulated alone at its balance-point bias."]
+    return lines
+
+
+def _balance(results):
+    lines = ["", "## Balance and saddle points", "",
+             "| Cell | Corner | Vbal (V) | Tie current (uA) | Saddle node A (V) | Saddle node B (V) | Distance (mV) | Outputs at the saddle (V) |",
+             "|---|---|---|---|---|---|---|---|"]
     for result in results:
         a, b = result["nodes"]
         saddle = result["saddle"]
         outputs = ", ".join(f"{pin} {value:.3f}" for pin, value in saddle["outputs"].items())
         lines.append(f"| {result['cell']} | {result['corner']} | {result['vbal']:.4f} | {1e6 * result['itie']:.3f} "
                      f"| {a} {saddle[a]:.4f} | {b} {saddle[b]:.4f} | {1e3 * saddle['distance']:.2f} | {outputs} |")
+    return lines
 
-    lines += ["", "## Storage-node capacitance", "",
-              "The capacitance of each storage node is summed from the devices' own operating-point "
-              "figures (intrinsic terms, overlaps and junctions), with the nets that a closed switch joins "
-              "to it. The second simulation forces every other net at its balance-point voltage and reads "
-              f"Im(I)/(omega V) at {characterise.devices.AC_FREQUENCY / 1e6:g} MHz. The check fails a run "
-              f"beyond {characterise.NODE_CHECK_PCT:g}%.", "",
-              "| Cell | Corner | Node | Nets | Summed (fF) | AC (fF) | Difference (%) |", "|---|---|---|---|---|---|---|"]
+
+def _shared_master(results):
+    rows = characterise.shared_master(results)
+    lines = ["", "## The flip-flops' shared master", ""]
+    if not rows:
+        return lines + ["Fewer than two flip-flops ran at every corner, so their balance points are not compared."]
+    limit = characterise.SHARED_MASTER_MV
+    lines += [f"The flip-flops share one master latch, so their balance voltages must agree within {limit:g} mV "
+              "at each corner. The last column is the capacitance of the storage node that carries the slave's "
+              "input through the open transmission gate, which is where each flip-flop's slave and output "
+              "stage load the master.", "",
+              "| Corner | Flip-flops | Lowest Vbal (V) | Highest Vbal (V) | Spread (uV) | Slave-side node (fF) |",
+              "|---|---|---|---|---|---|"]
+    by_key = {(result["cell"], result["corner"]): result for result in results}
+    spans = []
+    for row in rows:
+        loads = {}
+        for cell in row["cells"]:
+            result = by_key[(cell, row["corner"])]
+            node = result["nodes"][1]
+            loads[cell] = (node, result["node_capacitance"][node]["summed"])
+        light = min(loads, key=lambda cell: loads[cell][1])
+        heavy = max(loads, key=lambda cell: loads[cell][1])
+        spans.append((row, loads[light], loads[heavy], light, heavy))
+        lines.append(f"| {row['corner']} | {len(row['cells'])} | {row['low'][1]:.7f} ({row['low'][0]}) "
+                     f"| {row['high'][1]:.7f} ({row['high'][0]}) | {1e6 * row['spread']:.1f} "
+                     f"| {loads[light][0]} {_f(loads[light][1], 1e15)} ({light}) to {_f(loads[heavy][1], 1e15)} ({heavy}) |")
+
+    widest = max(row["spread"] for row in rows)
+    within = widest <= limit * 1e-3
+    lines += ["", f"The widest spread is {1e6 * widest:.1f} uV, "
+              + ("within" if within else "outside") + f" the {limit:g} mV bound."]
+    row, light_load, heavy_load, light, heavy = max(spans, key=lambda span: span[2][1] - span[1][1])
+    if widest == 0:
+        moved = ("The slave's load does not move the balance point to the 0.1 uV to which ngspice prints it")
+    else:
+        moved = f"The slave's load moves the balance point by at most {1e6 * widest:.1f} uV"
+    lines += [f"{moved}, although it takes the slave-side node from {_f(light_load[1], 1e15)} fF in {light} "
+              f"to {_f(heavy_load[1], 1e15)} fF in {heavy} at {row['corner']}. At DC the slave's input is gates "
+              "alone, so its load reaches the operating point only through gate leakage. It acts on the "
+              "dynamics instead, which release 2 measures as tau."]
+    return lines
+
+
+def _node_capacitance(results):
+    lines = ["", "## Storage-node capacitance", "",
+             "The capacitance of each storage node is summed from the devices' own operating-point "
+             "figures (intrinsic terms, overlaps and junctions), with the nets that a closed switch joins "
+             "to it. The second simulation forces every other net at its balance-point voltage and reads "
+             f"Im(I)/(omega V) at {characterise.devices.AC_FREQUENCY / 1e6:g} MHz. The check fails a run "
+             f"beyond {characterise.NODE_CHECK_PCT:g}%.", "",
+             "| Cell | Corner | Node | Nets | Summed (fF) | AC (fF) | Difference (%) |", "|---|---|---|---|---|---|---|"]
     for result in results:
         for node, entry in result["node_capacitance"].items():
             lines.append(f"| {result['cell']} | {result['corner']} | {node} | {' '.join(entry['group'])} "
                          f"| {_f(entry['summed'], 1e15)} | {_f(entry['ac'], 1e15)} | {entry['error_pct']:.2f} |")
+    return lines
 
-    lines += ["", "## Hand model", "",
-              f"The bound is {characterise.GM_BOUND_PCT:g}% for gm and {characterise.CGG_BOUND_PCT:g}% for Cgg, "
-              "the figures we started from. We keep them because tau_a = C/(gm_n + gm_p) inherits the gm error "
-              "one for one, and a hand estimate of tau that is off by more than a fifth no longer tells the "
-              "designer which cell is faster. The model is the square law with body effect, channel-length "
-              "modulation, mobility degradation and velocity saturation (VDSAT = kappa (VGS - Vt), with "
-              "Idsat (2 - x) x below it, x = VDS/VDSAT), fitted on one reference device of each type "
-              f"(W {characterise.devices.REFERENCE_WIDTH['n']} nMOS, W {characterise.devices.REFERENCE_WIDTH['p']} pMOS, "
-              f"L {characterise.devices.REFERENCE_LENGTH}) biased at Vgs = Vds = VDD/2. Its gate, linear-region, "
-              "drain and body sweeps (the body to VDD/2 of reverse bias) are fitted above "
-              f"{100 * characterise.STRONG_INVERSION:g}% of the largest current, where a square law can hold. "
-              "The reference device is simulated on its own, so no cell device is fitted at its own bias, but "
-              "the forward inverters of sg13g2_dfrbp_1 (XN8, XP8) share its size and lie within 10 mV of its "
-              "bias.", "",
-              "Note that the velocity-saturation term and the body sweep to VDD/2 were added after the first "
-              "run of these two cells at tt, which gave gm errors up to 33% (XN6) with neither. The devices "
-              "below are therefore no unseen test of those two choices; the other four cells and four corners "
-              "of release 1 will be the first.", "",
-              "| Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | kappa | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) | Cj0 (fF) | phi (V) | m | Junction fit rms (%) |",
-              "|" + "---|" * 15]
-    seen = set()
+
+def _references(results):
+    """The reference fits of each corner, taken from the first result at that corner."""
+    seen = {}
     for result in results:
-        if result["corner"] in seen:
-            continue
-        seen.add(result["corner"])
-        for kind, entry in result["reference"].items():
-            params, junction = entry["params"], entry["junction"]
-            lines.append(f"| {result['corner']} | {kind}MOS | {_f(params['kp'], 1e6)} | {params['vt0']:.3f} "
+        seen.setdefault(result["corner"], result["reference"])
+    return seen
+
+
+def _hand_model(results):
+    lines = ["", "## Hand model", "",
+             f"The bound is {characterise.GM_BOUND_PCT:g}% for gm and {characterise.CGG_BOUND_PCT:g}% for Cgg, "
+             "the figures we started from. We keep them because tau_a = C/(gm_n + gm_p) inherits the gm error "
+             "one for one, and a hand estimate of tau that is off by more than a fifth no longer tells the "
+             "designer which cell is faster. The model is the square law with body effect, channel-length "
+             "modulation, mobility degradation and velocity saturation (VDSAT = kappa (VGS - Vt), with "
+             "Idsat (2 - x) x below it, x = VDS/VDSAT), fitted on one reference device of each type "
+             f"(W {characterise.devices.REFERENCE_WIDTH['n']} nMOS, W {characterise.devices.REFERENCE_WIDTH['p']} pMOS, "
+             f"L {characterise.devices.REFERENCE_LENGTH}) biased at Vgs = Vds = VDD/2. Its gate, linear-region, "
+             "drain and body sweeps (the body to VDD/2 of reverse bias) are fitted above "
+             f"{100 * characterise.STRONG_INVERSION:g}% of the largest current, where a square law can hold. "
+             "The reference device is simulated on its own, so no cell device is fitted at its own bias, but "
+             "the forward inverters of sg13g2_dfrbp_1 (XN8, XP8) share its size and lie within 10 mV of its "
+             "bias at tt.", "",
+             "The velocity-saturation term and the body sweep to VDD/2 were added after the first run of "
+             "sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, which gave gm errors up to 33% (XN6) with neither. The "
+             "model has not changed since, and the corners ss, ff, sf and fs were first run after that change, "
+             "so they test it on biases it was not shaped on. At tt the other flip-flops add no new device, "
+             "because they share the master latch of sg13g2_dfrbp_1 device for device.", "",
+             "| Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | kappa | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) |",
+             "|" + "---|" * 11]
+    for corner, reference in _references(results).items():
+        for kind, entry in reference.items():
+            params = entry["params"]
+            lines.append(f"| {corner} | {kind}MOS | {_f(params['kp'], 1e6)} | {params['vt0']:.3f} "
                          f"| {params['gamma']:.3f} | {params['lam']:.3f} | {params['theta']:.3f} | {params['kappa']:.3f} "
-                         f"| {_f(params['cox'], 1e3)} | {_f(params['cov'], 1e9)} | {100 * params['residual']:.1f} "
-                         f"| {_f(junction['cj0'], 1e15)} | {junction['phi']:.3f} | {junction['m']:.3f} "
-                         f"| {100 * junction['residual']:.2f} |")
+                         f"| {_f(params['cox'], 1e3)} | {_f(params['cov'], 1e9)} | {100 * params['residual']:.1f} |")
 
     lines += ["", "The model's equations follow \"Semiconductor Devices and Models\" (sections \"Small Signal Model of "
               "MOSFETs in Saturation\" and \"Mobility Degradation\") with the linear region of \"CMOS VLSI Design, "
@@ -146,18 +216,45 @@ def write(results, path, command, wall, workers):
               "| Quantity | Printed | Recomputed from the printed inputs | Cause |", "|---|---|---|---|",
               "| Cdb | 1.85 fF | 0.78 fF | junction law with Cdb0 = 1.125 fF, VDB = 0.75 V, psi0 = 0.69 V |",
               "| rds | 22.2 kOhm | 4.50 kOhm | 1/(lambda IDS) with lambda = 2.22 1/V and IDS = 100 uA; 22.2 kOhm belongs to lambda = 0.45 1/V |"]
+    return lines
 
-    lines += ["", "## Master-latch devices", "",
-              "Measured figures are PSP's operating point at the balance-point bias, with Cgg = cgg + cgsol + cgdol, "
-              "Cgs = cgs + cgsol, Cgd = cgd + cgdol and Cdb the drain junction cjd. Each figure is checked in the "
-              "same session by a second simulation, which fails the run when it disagrees: gm and gds against "
-              f"central differences of Id (within {characterise.GM_CHECK_PCT:g}%), Cgg, Cgs and Cgd against the AC gate "
-              "current with AC on the gate, source or drain, and the drain junction against the AC drain current "
-              f"with AC on the bulk, which also carries PSP's small intrinsic drain-bulk term (within "
-              f"{characterise.CAPACITANCE_CHECK_PCT:g}%).", "",
-              "| Cell | Corner | Device | Region | Vgs (V) | Vds (V) | Vsb (V) | gm (uA/V) | gm by difference | gds (uA/V) "
-              "| Cgs (fF) | Cgd (fF) | Cgg (fF) | Cgg by AC | Cdb (fF) | gm hand | gm error (%) | Cgg hand | Cgg error (%) |",
-              "|" + "---|" * 19]
+
+def _junction(results):
+    lines = ["", "## Drain junction", "",
+             "The junction law Cj = Cj0/(1 + V/phi)^m of \"Semiconductor Devices and Models\" (section \"Junction "
+             "Capacitance\") is fitted to PSP's drain junction capacitance cjd of each reference device, swept over "
+             "seven reverse biases from 0 to VDD. \"F5: Models for estimating R, C and L in CMOS processes\" "
+             "(translated title, the slides on depletion capacitance) averages such a junction over a logic swing "
+             "as K Cj0, and gives K for m = 1/2 (abrupt) and m = 1/3 (graded). We evaluate its K at the fitted m and "
+             "at both of the document's exponents, with the fitted Cj0 and phi, over 0 to VDD of reverse bias. "
+             "The measured average is a second simulation: the drain of the reference device, its channel off, is "
+             f"ramped across the same swing in {1e12 * characterise.devices.JUNCTION_RAMP:g} ps, and the charge "
+             "delivered by the bulk is divided by VDD. A run fails when K at the fitted m misses the measured "
+             f"average by more than {characterise.JUNCTION_CHECK_PCT:g}%.", "",
+             "| Corner | Type | Cj0 (fF) | phi (V) | m | Fit rms (%) | K at m | K 1/3 | K 1/2 | K Cj0 at m (fF) | Measured average (fF) | Error at m (%) | Error with K 1/3 (%) | Error with K 1/2 (%) |",
+             "|" + "---|" * 14]
+    for corner, reference in _references(results).items():
+        for kind, entry in reference.items():
+            law = entry["junction"]
+            lines.append(f"| {corner} | {kind}MOS | {_f(law['cj0'], 1e15)} | {law['phi']:.3f} | {law['m']:.3f} "
+                         f"| {100 * law['residual']:.3f} | {law['k_fitted']:.4f} | {law['k_third']:.4f} "
+                         f"| {law['k_half']:.4f} | {_f(law['cav_fitted'], 1e15, 4)} | {_f(law['cav_measured'], 1e15, 4)} "
+                         f"| {law['error_fitted_pct']:.2f} | {law['error_third_pct']:.2f} | {law['error_half_pct']:.2f} |")
+    return lines
+
+
+def _devices(results):
+    lines = ["", "## Master-latch devices", "",
+             "Measured figures are PSP's operating point at the balance-point bias, with Cgg = cgg + cgsol + cgdol, "
+             "Cgs = cgs + cgsol, Cgd = cgd + cgdol and Cdb the drain junction cjd. Each figure is checked in the "
+             "same session by a second simulation, which fails the run when it disagrees: gm and gds against "
+             f"central differences of Id (within {characterise.GM_CHECK_PCT:g}%), Cgg, Cgs and Cgd against the AC gate "
+             "current with AC on the gate, source or drain, and the drain junction against the AC drain current "
+             f"with AC on the bulk, which also carries PSP's small intrinsic drain-bulk term (within "
+             f"{characterise.CAPACITANCE_CHECK_PCT:g}%).", "",
+             "| Cell | Corner | Device | Region | Vgs (V) | Vds (V) | Vsb (V) | gm (uA/V) | gm by difference | gds (uA/V) "
+             "| Cgs (fF) | Cgd (fF) | Cgg (fF) | Cgg by AC | Cdb (fF) | gm hand | gm error (%) | Cgg hand | Cgg error (%) |",
+             "|" + "---|" * 19]
     for result in results:
         for row in result["devices"]:
             lines.append(
@@ -166,26 +263,69 @@ def write(results, path, command, wall, workers):
                 f"| {_f(row['gds'], 1e6)} | {_f(row['cgs'], 1e15)} | {_f(row['cgd'], 1e15)} | {_f(row['cgg'], 1e15)} "
                 f"| {_f(row['cgg_ac'], 1e15)} | {_f(row['cdb'], 1e15)} | {_f(row['gm_hand'], 1e6)} "
                 f"| {row['gm_error_pct']:.1f} | {_f(row['cgg_hand'], 1e15)} | {row['cgg_error_pct']:.1f} |")
+    return lines
 
-    lines += ["", "## Worst errors and misses", "",
-              "| Cell | Corner | Worst gm error (%) | Device | Worst Cgg error (%) | Device |", "|---|---|---|---|---|---|"]
+
+def _worst(results, plot):
+    lines = ["", "## Worst errors and misses", "",
+             "Each cell's worst error over the corners of this run:", "",
+             "| Cell | Worst gm error (%) | Device and corner | Worst Cgg error (%) | Device and corner |",
+             "|---|---|---|---|---|"]
+    for cell in dict.fromkeys(result["cell"] for result in results):
+        own = [result for result in results if result["cell"] == cell]
+        cells = []
+        for figure in ("gm", "cgg"):
+            result = max(own, key=lambda entry: abs(entry["worst"][figure]["error_pct"]))
+            worst = result["worst"][figure]
+            cells += [f"{worst['error_pct']:.1f}", f"{worst['device']} at {result['corner']}"]
+        lines.append(f"| {cell} | " + " | ".join(cells) + " |")
+
+    lines += ["", "| Cell | Corner | Worst gm error (%) | Device | Worst Cgg error (%) | Device |", "|---|---|---|---|---|---|"]
     for result in results:
         worst = result["worst"]
         lines.append(f"| {result['cell']} | {result['corner']} | {worst['gm']['error_pct']:.1f} | {worst['gm']['device']} "
                      f"| {worst['cgg']['error_pct']:.1f} | {worst['cgg']['device']} |")
+
     found = [(result, miss) for result in results for miss in characterise.misses(result)]
     lines += [""]
     if found:
-        lines += ["Each figure below misses the bound and stands in signoff/pending with its error.", "",
-                  "| Cell | Corner | Device | Figure | Error (%) | Bound (%) |", "|---|---|---|---|---|---|"]
+        counts = {}
+        for result, _ in found:
+            counts[result["corner"]] = counts.get(result["corner"], 0) + 1
+        lines += [f"{len(found)} figures miss the bound ("
+                  + ", ".join(f"{count} at {corner}" for corner, count in counts.items())
+                  + "). The overdrive below is Vgs less the model's own threshold at the device's Vsb. A square "
+                  "law is weakest near threshold, where moderate inversion begins, and deep in the linear "
+                  "region, where gm is a small difference of large terms. signoff judges the same worst errors "
+                  "on the kit's own netlist (signoff/library.toml), and the cells that miss there stand in "
+                  "signoff/pending with their errors.", "",
+                  "| Cell | Corner | Device | Region | Vgs (V) | Vds (V) | Vsb (V) | Overdrive (V) | Figure | Error (%) | Bound (%) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        rows = {(result["cell"], result["corner"], row["device"]): row
+                for result in results for row in result["devices"]}
         for result, (device, figure, error, bound) in found:
-            lines.append(f"| {result['cell']} | {result['corner']} | {device} | {figure} | {error:.1f} | {bound:g} |")
+            row = rows[(result["cell"], result["corner"], device)]
+            params = result["reference"][row["kind"]]["params"]
+            overdrive = row["vgs"] - float(handmodel._threshold(params["vt0"], params["gamma"],
+                                                                 params["two_phi_f"], row["vsb"]))
+            lines.append(f"| {result['cell']} | {result['corner']} | {device} | {row['region']} | {row['vgs']:.3f} "
+                         f"| {row['vds']:.3f} | {row['vsb']:.3f} | {overdrive:.3f} | {figure} | {error:.1f} | {bound:g} |")
     else:
         lines.append("Every device meets the bound.")
-    plot = Path(path).with_name(Path(path).stem + "_errors.png")
-    lines += ["", f"![hand-model errors]({plot.name})"]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    lines += ["", f"![hand-model errors per cell]({plot.name})"]
+    return lines
+
+
+def write(results, path, command, wall, workers):
+    if not results:
+        raise ValueError("no release-1 result to report")
+    path = Path(path)
+    plot = path.with_name(path.stem + "_errors.png")
+    lines = (_header(results, command, wall, workers) + _balance(results) + _shared_master(results)
+             + _node_capacitance(results) + _hand_model(results) + _junction(results) + _devices(results)
+             + _worst(results, plot))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
     plot_errors(results, plot)
 
 
