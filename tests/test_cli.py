@@ -28,6 +28,12 @@ def test_limits_match_committed_file(tmp_path):
     assert written.read_text() == LIMITS.read_text()
 
 
+def test_limits_to_a_missing_folder(tmp_path, capsys):
+    target = tmp_path / "missing" / "balancepoint.limits.toml"
+    assert cli.main(["limits", "--output", str(target)]) == 1
+    assert str(target) in capsys.readouterr().err
+
+
 # Job list
 
 def test_job_list(capsys):

@@ -217,7 +217,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, ValueError) as error:
+    except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"balancepoint: {error}", file=sys.stderr)
         return 1
 
