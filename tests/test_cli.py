@@ -67,6 +67,17 @@ def test_only_the_default_run_writes_the_committed_report(cells, corners, expect
     assert cli.report_path(args, "release1.md", default_run) == Path("elsewhere.md")
 
 
+def test_build_in_the_project_folder_keeps_the_committed_report(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "reports").mkdir()
+    status = cli.main(["--build", ".", "report", "--cells", FLIPFLOP, "--corners", "tt"])
+    assert status == 1
+    assert "would overwrite reports/release1.md" in capsys.readouterr().err
+    assert list((tmp_path / "reports").iterdir()) == []
+    # the job list writes no report, so it is still given
+    assert cli.main(["--build", ".", "release1", "--cells", FLIPFLOP, "--job-list"]) == 0
+
+
 def test_job_list_unknown_cell(capsys):
     assert cli.main(["release1", "--cells", FLIPFLOP, "sg13g2_nocell", "--job-list"]) == 1
     captured = capsys.readouterr()

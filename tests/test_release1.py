@@ -49,6 +49,20 @@ def test_worst_largest_magnitude(sign, reverse):
     }
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_refuses_a_missing_error(reverse):
+    rows = [row("XN5", float("nan"), 3.0), row("XP8", 30.0, 4.0)]
+    if reverse:
+        rows.reverse()
+    with pytest.raises(ValueError, match="gm error of XN5 is nan"):
+        characterise.worst(rows)
+
+
+def test_misses_count_a_missing_error():
+    assert characterise.misses({"devices": [row("XN5", float("nan"), 3.0)]}) == [
+        ("XN5", "gm", pytest.approx(float("nan"), nan_ok=True), 20.0)]
+
+
 def test_worst_without_devices():
     with pytest.raises(ValueError, match="no master-latch device"):
         characterise.worst([])
@@ -190,6 +204,43 @@ def test_report_shared_master(tmp_path):
             "| net4 14.1 (sg13g2_dfrbp_1) to 16 (sg13g2_dfrbp_2) |") in text
     assert "The widest spread is 100.0 uV, within the 1 mV bound." in text
     assert "moves the balance point by at most 100.0 uV" in text
+
+
+def test_report_equal_loads(tmp_path):
+    second = made_up_result(5.0)
+    second["cell"] = "sg13g2_dfrbp_2"
+    path = tmp_path / "release1.md"
+    report.write([made_up_result(5.0), second], path, "balancepoint report", None, None)
+    text = path.read_text()
+    assert "does not move the balance point to the 0.1 uV to which ngspice prints it. At DC" in text
+    assert "although" not in text
+
+
+def test_report_refuses_a_split_master(tmp_path):
+    second = made_up_result(5.0)
+    second["cell"] = "sg13g2_dfrbp_2"
+    second["vbal"] = 0.5970 + 1.01e-3
+    path = tmp_path / "release1.md"
+    with pytest.raises(ValueError, match="over 1 mV"):
+        report.write([made_up_result(5.0), second], path, "balancepoint report", None, None)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result.update(cell="sg13g2_dfrbp_2"), "holds sg13g2_dfrbp_2 at tt"),
+    (lambda result: result.update(corner="ss"), "holds sg13g2_dfrbp_1 at ss"),
+    (lambda result: result.update(devices=[]), "has devices"),
+    (lambda result: result["devices"].pop(), "has devices"),
+    (lambda result: result.update(vbal=float("nan")), "vbal is nan, not a number"),
+    (lambda result: result["devices"][1].update(cgg_error_pct=None), "XP8 cgg_error_pct is None"),
+    (lambda result: result.pop("itie"), "is incomplete"),
+])
+def test_report_refuses_a_bad_result(tmp_path, change, message):
+    result = made_up_result(5.0)
+    change(result)
+    characterise.save(result, tmp_path / "tt" / f"{FLIPFLOP}.json")
+    with pytest.raises(ValueError, match=message):
+        report.load(tmp_path, [FLIPFLOP], ["tt"])
 
 
 def test_report_needs_results(tmp_path):

@@ -145,6 +145,9 @@ def worst(rows):
         key = f"{figure}_error_pct"
         if not rows:
             raise ValueError("no master-latch device to judge")
+        for entry in rows:
+            if not math.isfinite(entry[key]):
+                raise ValueError(f"{figure} error of {entry['device']} is {entry[key]}, not a number")
         row = max(rows, key=lambda entry: abs(entry[key]))
         result[figure] = {"device": row["device"], "error_pct": row[key]}
     return result
@@ -156,7 +159,7 @@ def misses(result):
     for row in result["devices"]:
         for figure, bound in (("gm", GM_BOUND_PCT), ("cgg", CGG_BOUND_PCT)):
             error = row[f"{figure}_error_pct"]
-            if abs(error) > bound:
+            if not abs(error) <= bound:
                 found.append((row["device"], figure, error, bound))
     return found
 

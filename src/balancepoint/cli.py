@@ -26,7 +26,13 @@ def report_path(args, name, default_run):
     """The committed report belongs to the default run alone; any other run writes under the build folder."""
     if args.report is not None:
         return args.report
-    return REPORTS / name if default_run else args.build / "reports" / name
+    if default_run:
+        return REPORTS / name
+    path = args.build / "reports" / name
+    if path.resolve() == (REPORTS / name).resolve():
+        raise ValueError(f"this run is not the default one and would overwrite {REPORTS / name}; "
+                         "name its report with --report")
+    return path
 
 
 def is_default(cells, corners):
@@ -66,6 +72,8 @@ def release1(args):
     if args.job_list:
         print("\n".join(jobs))
         return 0
+    default_run = is_default(args.cells, args.corners)
+    path = report_path(args, "release1.md", default_run)
 
     start = time.monotonic()
     failures = []
@@ -85,10 +93,8 @@ def release1(args):
         return 1
 
     results = report.load(args.build / "release1", args.cells, args.corners)
-    default_run = is_default(args.cells, args.corners)
     command = "balancepoint release1" + ("" if default_run else
                                          f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
-    path = report_path(args, "release1.md", default_run)
     report.write(results, path, f"{command} --jobs {workers}", wall, workers)
     print(f"wrote {path}")
     return 0
@@ -141,6 +147,8 @@ def limits(args):
 def loops(args):
     """Regeneration time constants of the master and slave loops, for the review cases."""
     setting = devices.Setting.from_kit(args.corner)
+    default_run = args.corner == "tt" and list(args.cells) == list(LOOP_CELLS) and list(args.loads) == list(LOOP_LOADS)
+    path = report_path(args, "loops.md", default_run)
     rows = []
     for cell in args.cells:
         source = characterise.kit_source(cell)
@@ -156,21 +164,19 @@ def loops(args):
             rows.append({"cell": cell, "loop": loop, "load": load, "nodes": result["nodes"],
                          "vbal": result["vbal"], "saddle": result["saddle"], "tau": result["tau"]})
             print(f"{cell} {loop} {load or ''}: tau {1e12 * result['tau']:.2f} ps")
-    default_run = args.corner == "tt" and list(args.cells) == list(LOOP_CELLS) and list(args.loads) == list(LOOP_LOADS)
     command = "balancepoint loops" + ("" if default_run else
                                       f" --corner {args.corner} --cells {' '.join(args.cells)} --loads {' '.join(args.loads)}")
-    path = report_path(args, "loops.md", default_run)
     report.write_loops(rows, path, command, args.corner)
     print(f"wrote {path}")
     return 0
 
 
 def write_report(args):
-    results = report.load(args.build / "release1", args.cells, args.corners)
     default_run = is_default(args.cells, args.corners)
+    path = report_path(args, "release1.md", default_run)
+    results = report.load(args.build / "release1", args.cells, args.corners)
     command = "balancepoint report" + ("" if default_run else
                                        f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
-    path = report_path(args, "release1.md", default_run)
     report.write(results, path, command, None, None)
     print(f"wrote {path}")
     return 0

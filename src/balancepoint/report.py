@@ -20,10 +20,33 @@ def load(folder, cells, corners):
             if not path.is_file():
                 raise ValueError(f"release-1 result {path} is missing; run release1 for {cell} at {corner}")
             try:
-                results.append(json.loads(path.read_text()))
+                result = json.loads(path.read_text())
             except json.JSONDecodeError as error:
                 raise ValueError(f"release-1 result {path} is garbled ({error})") from None
+            check_result(result, cell, corner, path)
+            results.append(result)
     return results
+
+
+def check_result(result, cell, corner, path):
+    """A result must be the cell and corner its file names, with every master device and finite figures."""
+    try:
+        if (result["cell"], result["corner"]) != (cell, corner):
+            raise ValueError(f"release-1 result {path} holds {result['cell']} at {result['corner']}")
+        names = [row["device"] for row in result["devices"]]
+        if not names or sorted(names) != sorted(result["master"]):
+            raise ValueError(f"release-1 result {path} has devices {names} where the master latch has "
+                             f"{result['master']}")
+        figures = {"vbal": result["vbal"], "itie": result["itie"]}
+        for row in result["devices"]:
+            for key in ("gm_error_pct", "cgg_error_pct", "gm", "cgg"):
+                figures[f"{row['device']} {key}"] = row[key]
+        for name, value in figures.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"release-1 result {path}: {name} is {value!r}, not a number")
+        characterise.worst(result["devices"])
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"release-1 result {path} is incomplete ({error!r})") from None
 
 
 def commit():
@@ -141,18 +164,18 @@ def _shared_master(results):
                      f"| {loads[light][0]} {_f(loads[light][1], 1e15)} ({light}) to {_f(loads[heavy][1], 1e15)} ({heavy}) |")
 
     widest = max(row["spread"] for row in rows)
-    within = widest <= limit * 1e-3
-    lines += ["", f"The widest spread is {1e6 * widest:.1f} uV, "
-              + ("within" if within else "outside") + f" the {limit:g} mV bound."]
+    lines += ["", f"The widest spread is {1e6 * widest:.1f} uV, within the {limit:g} mV bound."]
     row, light_load, heavy_load, light, heavy = max(spans, key=lambda span: span[2][1] - span[1][1])
     if widest == 0:
-        moved = ("The slave's load does not move the balance point to the 0.1 uV to which ngspice prints it")
+        moved = "The slave's load does not move the balance point to the 0.1 uV to which ngspice prints it"
     else:
         moved = f"The slave's load moves the balance point by at most {1e6 * widest:.1f} uV"
-    lines += [f"{moved}, although it takes the slave-side node from {_f(light_load[1], 1e15)} fF in {light} "
-              f"to {_f(heavy_load[1], 1e15)} fF in {heavy} at {row['corner']}. At DC the slave's input is gates "
-              "alone, so its load reaches the operating point only through gate leakage. It acts on the "
-              "dynamics instead, which release 2 measures as tau."]
+    if heavy_load[1] > light_load[1]:
+        moved += (f", although it takes the slave-side node from {_f(light_load[1], 1e15)} fF in {light} "
+                  f"to {_f(heavy_load[1], 1e15)} fF in {heavy} at {row['corner']}")
+    lines += [f"{moved}. At DC the slave's input is gates and the drains of its own off feedback switches, "
+              "so its load reaches the operating point only through leakage. It acts on the dynamics instead, "
+              "which release 2 measures as tau."]
     return lines
 
 
@@ -197,8 +220,8 @@ def _hand_model(results):
              "The velocity-saturation term and the body sweep to VDD/2 were added after the first run of "
              "sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, which gave gm errors up to 33% (XN6) with neither. The "
              "model has not changed since, and the corners ss, ff, sf and fs were first run after that change, "
-             "so they test it on biases it was not shaped on. At tt the other flip-flops add no new device, "
-             "because they share the master latch of sg13g2_dfrbp_1 device for device.", "",
+             "so they test it on biases it was not shaped on. At tt the other flip-flops add no new test, "
+             "because their master-latch devices give the figures of sg13g2_dfrbp_1 (the device table below).", "",
              "| Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | kappa | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) |",
              "|" + "---|" * 11]
     for corner, reference in _references(results).items():
@@ -229,8 +252,9 @@ def _junction(results):
              "at both of the document's exponents, with the fitted Cj0 and phi, over 0 to VDD of reverse bias. "
              "The measured average is a second simulation: the drain of the reference device, its channel off, is "
              f"ramped across the same swing in {1e12 * characterise.devices.JUNCTION_RAMP:g} ps, and the charge "
-             "delivered by the bulk is divided by VDD. A run fails when K at the fitted m misses the measured "
-             f"average by more than {characterise.JUNCTION_CHECK_PCT:g}%.", "",
+             "delivered by the bulk is divided by VDD. That charge also carries PSP's small intrinsic drain-bulk "
+             "term, which the junction law leaves out, so the law reads slightly low against it. A run fails when "
+             f"K at the fitted m misses the measured average by more than {characterise.JUNCTION_CHECK_PCT:g}%.", "",
              "| Corner | Type | Cj0 (fF) | phi (V) | m | Fit rms (%) | K at m | K 1/3 | K 1/2 | K Cj0 at m (fF) | Measured average (fF) | Error at m (%) | Error with K 1/3 (%) | Error with K 1/2 (%) |",
              "|" + "---|" * 14]
     for corner, reference in _references(results).items():
@@ -319,14 +343,15 @@ def _worst(results, plot):
 def write(results, path, command, wall, workers):
     if not results:
         raise ValueError("no release-1 result to report")
+    characterise.check_shared_master(characterise.shared_master(results))
     path = Path(path)
     plot = path.with_name(path.stem + "_errors.png")
     lines = (_header(results, command, wall, workers) + _balance(results) + _shared_master(results)
              + _node_capacitance(results) + _hand_model(results) + _junction(results) + _devices(results)
              + _worst(results, plot))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
     plot_errors(results, plot)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def two_phase_factor(tau_master, tau_slave, period, resolve):
