@@ -1,7 +1,7 @@
 # Release 1: balance point, device benches and hand model
 
-Made by `balancepoint release1 --jobs 8` at commit e8d8fa9, 2026-12-19 23:10 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
-The run took 27.6 s of wall time on 8 workers.
+Made by `balancepoint release1 --jobs 8` at commit 50d42a9, 2026-12-19 23:17 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
+The run took 29.2 s of wall time on 8 workers.
 
 Each cell is held with its master loop closed (clock at its closed level, data low, reset inactive). The balance point ties the two master storage nodes through 0 V, and the saddle is the operating point reached from `.nodeset` at Vbal without the tie. Every device of the master loop is then simulated alone at its balance-point bias.
 
@@ -53,7 +53,7 @@ The flip-flops share one master latch, so their balance voltages must agree with
 | fs | 4 | 0.5638899 (sg13g2_dfrbp_1) | 0.5638899 (sg13g2_dfrbp_1) | 0.0 | net4 11.3 (sg13g2_dfrbpq_1) to 15.9 (sg13g2_dfrbp_2) |
 
 The widest spread is 0.0 uV, within the 1 mV bound.
-The slave's load does not move the balance point to the 0.1 uV to which ngspice prints it, although it takes the slave-side node from 11.9 fF in sg13g2_dfrbpq_1 to 17 fF in sg13g2_dfrbp_2 at ff. At DC the slave's input is gates alone, so its load reaches the operating point only through gate leakage. It acts on the dynamics instead, which release 2 measures as tau.
+The slave's load does not move the balance point to the 0.1 uV to which ngspice prints it, although it takes the slave-side node from 11.9 fF in sg13g2_dfrbpq_1 to 17 fF in sg13g2_dfrbp_2 at ff. At DC the slave's input is gates and the drains of its own off feedback switches, so its load reaches the operating point only through leakage. It acts on the dynamics instead, which release 2 measures as tau.
 
 ## Storage-node capacitance
 
@@ -126,7 +126,7 @@ The capacitance of each storage node is summed from the devices' own operating-p
 
 The bound is 20% for gm and 15% for Cgg, the figures we started from. We keep them because tau_a = C/(gm_n + gm_p) inherits the gm error one for one, and a hand estimate of tau that is off by more than a fifth no longer tells the designer which cell is faster. The model is the square law with body effect, channel-length modulation, mobility degradation and velocity saturation (VDSAT = kappa (VGS - Vt), with Idsat (2 - x) x below it, x = VDS/VDSAT), fitted on one reference device of each type (W 740n nMOS, W 1u pMOS, L 130n) biased at Vgs = Vds = VDD/2. Its gate, linear-region, drain and body sweeps (the body to VDD/2 of reverse bias) are fitted above 2% of the largest current, where a square law can hold. The reference device is simulated on its own, so no cell device is fitted at its own bias, but the forward inverters of sg13g2_dfrbp_1 (XN8, XP8) share its size and lie within 10 mV of its bias at tt.
 
-The velocity-saturation term and the body sweep to VDD/2 were added after the first run of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, which gave gm errors up to 33% (XN6) with neither. The model has not changed since, and the corners ss, ff, sf and fs were first run after that change, so they test it on biases it was not shaped on. At tt the other flip-flops add no new device, because they share the master latch of sg13g2_dfrbp_1 device for device.
+The velocity-saturation term and the body sweep to VDD/2 were added after the first run of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, which gave gm errors up to 33% (XN6) with neither. The model has not changed since, and the corners ss, ff, sf and fs were first run after that change, so they test it on biases it was not shaped on. At tt the other flip-flops add no new test, because their master-latch devices give the figures of sg13g2_dfrbp_1 (the device table below).
 
 | Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | kappa | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ The model's equations follow "Semiconductor Devices and Models" (sections "Small
 
 ## Drain junction
 
-The junction law Cj = Cj0/(1 + V/phi)^m of "Semiconductor Devices and Models" (section "Junction Capacitance") is fitted to PSP's drain junction capacitance cjd of each reference device, swept over seven reverse biases from 0 to VDD. "F5: Models for estimating R, C and L in CMOS processes" (translated title, the slides on depletion capacitance) averages such a junction over a logic swing as K Cj0, and gives K for m = 1/2 (abrupt) and m = 1/3 (graded). We evaluate its K at the fitted m and at both of the document's exponents, with the fitted Cj0 and phi, over 0 to VDD of reverse bias. The measured average is a second simulation: the drain of the reference device, its channel off, is ramped across the same swing in 100 ps, and the charge delivered by the bulk is divided by VDD. A run fails when K at the fitted m misses the measured average by more than 5%.
+The junction law Cj = Cj0/(1 + V/phi)^m of "Semiconductor Devices and Models" (section "Junction Capacitance") is fitted to PSP's drain junction capacitance cjd of each reference device, swept over seven reverse biases from 0 to VDD. "F5: Models for estimating R, C and L in CMOS processes" (translated title, the slides on depletion capacitance) averages such a junction over a logic swing as K Cj0, and gives K for m = 1/2 (abrupt) and m = 1/3 (graded). We evaluate its K at the fitted m and at both of the document's exponents, with the fitted Cj0 and phi, over 0 to VDD of reverse bias. The measured average is a second simulation: the drain of the reference device, its channel off, is ramped across the same swing in 100 ps, and the charge delivered by the bulk is divided by VDD. That charge also carries PSP's small intrinsic drain-bulk term, which the junction law leaves out, so the law reads slightly low against it. A run fails when K at the fitted m misses the measured average by more than 5%.
 
 | Corner | Type | Cj0 (fF) | phi (V) | m | Fit rms (%) | K at m | K 1/3 | K 1/2 | K Cj0 at m (fF) | Measured average (fF) | Error at m (%) | Error with K 1/3 (%) | Error with K 1/2 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
