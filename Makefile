@@ -4,6 +4,17 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAGE := bash .ci/stage
 
+# balancepoint refuses a PDK that names another kit. These jobs run on ihp-sg13g2 whatever
+# the shell's PDK holds (this machine's shell sets sky130A), and say so when it differs;
+# `make release1 PDK=nokit` on the command line still reaches balancepoint and is refused.
+ifneq ($(origin PDK),command line)
+ifneq ($(filter-out ihp-sg13g2,$(PDK)),)
+$(info make: the shell's PDK is $(PDK); these jobs run on kit ihp-sg13g2)
+endif
+PDK := ihp-sg13g2
+endif
+export PDK
+
 .PHONY: release1 test unit signoff install
 
 release1: install

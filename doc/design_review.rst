@@ -220,3 +220,83 @@ part stands in signoff/pending until it is built.
      - sg13g2_dlhq_1 with a 5 ns gate period is closed for only 2.5 ns, after which D overwrites
        the storage node, yet its tau and T0 carry no limit on t.
      - A latch's window holds only to its closed time, and the MTBF refuses a longer t_resolve.
+
+Repairs after the first review of release 1
+-------------------------------------------
+
+Release 1 was tried as a new user would, on the README's examples and on bad input. Rows F1 to
+F7 are its cases in the order that review gave them. The new tests named below were run
+against the code without this repair, and each failed there except the release1 case of F2,
+whose check was already in place. F1's report path had been fixed with the release of all six
+cells; the README test of F1 was also run with that fix undone, and failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - ``balancepoint release1 --cells sg13g2_dfrbp_2 --corners ss`` rewrote the committed
+       reports/release1.md and its plot with a one-cell report whose fixed prose spoke of other
+       cells and of a pending list that had no row for them.
+     - Only the full default run writes reports/; any other run writes under ``--build``
+       (build/reports/) or where ``--report`` says, and a ``--build`` that would land in reports/
+       is refused. The report's sentences that depend on which cells ran are written only when
+       the run holds them: the sentence that the other flip-flops repeat sg13g2_dfrbp_1's
+       devices is computed from the device figures of the run.
+     - tests/test_cli.py runs the README's example as written there, in a copy of reports/, and
+       holds the copy byte for byte; it also checks the written report's coverage line, its
+       rows and the dropped sentence. test_only_the_default_run_writes_the_committed_report and
+       test_build_in_the_project_folder_keeps_the_committed_report hold the paths.
+   * - F2
+     - medium
+     - ``balancepoint loops --cells sg13g2_dlhr_1`` ended in a KeyError traceback.
+     - One cell check (kit listing, then our cell table) serves release1, job, report and loops.
+     - tests/test_cli.py, test_cell_outside_the_table_is_refused_by_every_command: the same
+       message from all four commands and nothing written.
+   * - F3
+     - medium
+     - ``balancepoint report --corners xx`` said that the result was missing and suggested
+       running release1 at xx.
+     - One corner check against the kit's corner table serves release1, job, report and loops.
+     - tests/test_cli.py, test_unknown_corner_is_refused_as_such.
+   * - F4
+     - high
+     - ``PDK=nokit balancepoint release1`` ran on ihp-sg13g2 without a word, because the kit name
+       is fixed and the runner overwrote PDK.
+     - Every command first refuses a PDK that names another kit, naming it; an unset or empty PDK
+       and ihp-sg13g2 go on. This machine's shell sets PDK=sky130A, so the Makefile sets
+       PDK=ihp-sg13g2 for its jobs and prints a line when the shell's value differs; a PDK given
+       on make's command line still reaches balancepoint and is refused.
+     - tests/test_kit.py (unset, empty, ihp-sg13g2; nokit and two near misses refused) and
+       tests/test_cli.py, test_pdk_of_another_kit_is_refused_by_every_command.
+   * - F5
+     - low
+     - ``--jobs 0`` and ``--jobs -3`` were accepted and silently run on one worker.
+     - The parser takes a whole number of at least one; the silent floor of one is gone.
+     - tests/test_cli.py, test_jobs_below_one_is_refused (0, -3, two, 1.5) and
+       test_one_job_is_accepted.
+   * - F6
+     - medium
+     - A netlist that is not UTF-8, handed over as SIGNOFF_NETLIST, failed with "'utf-8' codec
+       can't decode byte 0xff" and no file name.
+     - The netlist reader catches a decoding error with a read error and names the file and the
+       cell; the report's reader of results does the same.
+     - tests/test_netlist.py, test_non_utf8_netlist_is_named; tests/test_cli.py,
+       test_bench_netlist_not_utf8_is_named and test_result_not_utf8_is_named.
+   * - F7
+     - medium
+     - With RESET_B held at 0 in sg13g2_dfrbp_1, as a wrong cell-table entry would hold it, the
+       tracer still returned the master pair, and the run would have looked for a balance point
+       of a loop that reset forces.
+     - The tracer refuses a pair of which either node takes a fixed level from the clock and the
+       held pins alone, naming the levels and the forced nodes.
+     - tests/test_netlist.py, test_reset_held_active_forces_the_loop (sg13g2_dfrbp_1,
+       sg13g2_sdfrbp_1, sg13g2_dllrq_1 on the kit's netlist); tests/test_cli.py,
+       test_release1_of_a_cell_held_in_reset_fails_clearly runs release1 on such an entry and
+       shows that it stops at the tracer, before ngspice.

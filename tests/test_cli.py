@@ -1,4 +1,7 @@
+import dataclasses
 import json
+import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -7,7 +10,8 @@ import pytest
 from balancepoint import characterise, cli, kit, netlist
 from balancepoint.spice import SpiceError
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "balancepoint.limits.toml"
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "balancepoint.limits.toml"
 FLIPFLOP = "sg13g2_dfrbp_1"
 LATCH = "sg13g2_dlhq_1"
 
@@ -183,3 +187,140 @@ def test_bench_garbled_supply(no_signoff, capsys, tmp_path):
         no_signoff.setenv(key, value)
     assert cli.main(["bench", FLIPFLOP]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+# Repairs from the first review, case by case
+
+@pytest.mark.slow
+def test_readme_example_keeps_the_committed_reports(tmp_path, monkeypatch, capsys):
+    # Case 1: the README's example for other cells and corners, run as written there.
+    example = re.search(r"`\.venv/bin/balancepoint (release1 --cells [^`]+)`", (ROOT / "README.md").read_text())
+    assert example, "the README names no release1 example with --cells"
+    argv = example.group(1).split()
+    monkeypatch.chdir(tmp_path)
+    shutil.copytree(ROOT / "reports", tmp_path / "reports")
+    before = {path.name: path.read_bytes() for path in (tmp_path / "reports").iterdir()}
+    assert cli.main([*argv, "--jobs", "2"]) == 0
+    assert {path.name: path.read_bytes() for path in (tmp_path / "reports").iterdir()} == before
+
+    written = (tmp_path / "build" / "reports" / "release1.md").read_text()
+    cells = argv[argv.index("--cells") + 1:argv.index("--corners")]
+    corners = argv[argv.index("--corners") + 1:]
+    assert f"`balancepoint {' '.join(argv)} --jobs 2`" in written
+    assert f"It covers {len(cells) * len(corners)} cell-corners: {', '.join(cells)} at {', '.join(corners)}." in written
+    rows = re.findall(r"^\| (sg13g2_\w+) \| (\w+) \|", written, re.MULTILINE)
+    assert rows and {cell for cell, _ in rows} == set(cells)
+    # a sentence that holds only when sg13g2_dfrbp_1 is in the run
+    assert "(the device table below)" not in written
+    assert (tmp_path / "build" / "reports" / "release1_errors.png").is_file()
+
+
+@pytest.mark.parametrize("argv", [
+    ["loops", "--cells", "sg13g2_dlhr_1"],
+    ["report", "--cells", "sg13g2_dlhr_1"],
+    ["release1", "--cells", "sg13g2_dlhr_1", "--job-list"],
+    ["job", "sg13g2_dlhr_1 tt"],
+])
+def test_cell_outside_the_table_is_refused_by_every_command(argv, tmp_path, capsys):
+    # Case 2: the same clear error from every command, before anything runs.
+    if argv[0] in ("report", "loops"):
+        argv = [*argv, "--report", str(tmp_path / "out" / "r.md")]
+    assert cli.main(["--build", str(tmp_path), *argv]) == 1
+    captured = capsys.readouterr()
+    assert "cell sg13g2_dlhr_1 of kit ihp-sg13g2 has no entry in balancepoint's cell table" in captured.err
+    assert "Traceback" not in captured.err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("argv", [
+    ["report", "--corners", "xx"],
+    ["report", "--corners", "tt", "xx"],
+    ["loops", "--corner", "xx"],
+    ["job", f"{FLIPFLOP} xx"],
+])
+def test_unknown_corner_is_refused_as_such(argv, tmp_path, capsys):
+    # Case 3: an unknown corner is named as unknown, not as a missing result.
+    if argv[0] in ("report", "loops"):
+        argv = [*argv, "--report", str(tmp_path / "r.md")]
+    assert cli.main(["--build", str(tmp_path), *argv]) == 1
+    error = capsys.readouterr().err
+    assert "corner xx is not one of tt, ss, ff, sf, fs of kit ihp-sg13g2" in error
+    assert "missing" not in error
+
+
+@pytest.mark.parametrize("command", [["release1", "--job-list"], ["limits"], ["report"], ["loops"]])
+def test_pdk_of_another_kit_is_refused_by_every_command(command, monkeypatch, tmp_path, capsys):
+    # Case 4: PDK=nokit is refused with its name; unset and ihp-sg13g2 go on. Every report goes
+    # to tmp_path, so a regression here cannot touch the committed reports.
+    monkeypatch.setenv("PDK", "nokit")
+    if command[0] in ("report", "loops"):
+        command = [*command, "--report", str(tmp_path / "r.md")]
+    if command[0] == "limits":
+        command = [*command, "--output", str(tmp_path / "limits.toml")]
+    assert cli.main(["--build", str(tmp_path), *command]) == 1
+    captured = capsys.readouterr()
+    assert "PDK is set to nokit, but balancepoint runs only on kit ihp-sg13g2" in captured.err
+    assert captured.out == ""
+
+
+@pytest.mark.parametrize("value", [None, "ihp-sg13g2"])
+def test_pdk_unset_or_ours_goes_on(value, monkeypatch, capsys):
+    if value is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", value)
+    assert cli.main(["release1", "--cells", FLIPFLOP, "--corners", "tt", "--job-list"]) == 0
+    assert capsys.readouterr().out == f"{FLIPFLOP} tt\n"
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0", "0 is below one"), ("-3", "-3 is below one"), ("two", "'two' is not a whole number"), ("1.5", "'1.5' is not")])
+def test_jobs_below_one_is_refused(value, message, capsys):
+    # Case 5: a worker count below one is refused by the parser.
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["release1", "--jobs", value, "--job-list"])
+    assert stop.value.code == 2
+    assert message in capsys.readouterr().err
+
+
+def test_one_job_is_accepted(capsys):
+    assert cli.main(["release1", "--cells", LATCH, "--corners", "tt", "--jobs", "1", "--job-list"]) == 0
+
+
+def test_bench_netlist_not_utf8_is_named(no_signoff, capsys, tmp_path):
+    # Case 6: signoff hands over a netlist that is not UTF-8.
+    netlist_path = tmp_path / "cell.spice"
+    netlist_path.write_bytes(b".subckt sg13g2_dfrbp_1 D CLK\n* \xff\xfe\n.ends\n")
+    header = tmp_path / "models.lib"
+    header.write_text("* models\n")
+    for key, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+                       "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path / "run"),
+                       "SIGNOFF_NETLIST": str(netlist_path)}.items():
+        no_signoff.setenv(key, value)
+    assert cli.main(["bench", FLIPFLOP]) == 1
+    error = capsys.readouterr().err
+    assert f"{netlist_path}: cannot read netlist for cell {FLIPFLOP}" in error
+    assert "can't decode byte 0xff" in error
+
+
+def test_result_not_utf8_is_named(tmp_path, capsys):
+    path = tmp_path / "release1" / "tt" / f"{FLIPFLOP}.json"
+    path.parent.mkdir(parents=True)
+    path.write_bytes(b'{"cell": "\xff"}')
+    assert cli.main(["--build", str(tmp_path), "report", "--cells", FLIPFLOP, "--corners", "tt",
+                     "--report", str(tmp_path / "r.md")]) == 1
+    assert f"release-1 result {path} is garbled" in capsys.readouterr().err
+
+
+def test_release1_of_a_cell_held_in_reset_fails_clearly(tmp_path, monkeypatch, capsys):
+    # Case 7: a wrong table entry holds RESET_B at 0; the run stops at the tracer, before ngspice.
+    wrong = dataclasses.replace(netlist.CELLS[FLIPFLOP], held={"RESET_B": 0})
+    monkeypatch.setitem(netlist.CELLS, FLIPFLOP, wrong)
+    status = cli.main(["--build", str(tmp_path), "release1", "--cells", FLIPFLOP, "--corners", "tt",
+                       "--jobs", "1", "--report", str(tmp_path / "r.md")])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert (f"{FLIPFLOP} tt: FAILED" in error and "with CLK=1 and held pins RESET_B=0 the loop is forced "
+            "(net4 at 0 and net6 at 1), so it has no balance point" in error)
+    assert not (tmp_path / "runs" / "release1" / "tt" / FLIPFLOP / "balance").exists()
+    assert not (tmp_path / "r.md").exists()

@@ -5,6 +5,7 @@ from balancepoint.kit import (
     KIT,
     KitError,
     check_cell,
+    check_pdk,
     corner_table,
     kit_files,
     kit_root,
@@ -375,3 +376,16 @@ def test_garbled_kit_header_fails_corner_table(tmp_path):
     pdk_root = make_kit(tmp_path, liberty=liberty)
     with pytest.raises(KitError, match=r"sg13g2_stdcell_typ_1p20V_25C\.lib: nom_temperature is missing"):
         corner_table(pdk_root=pdk_root)
+
+
+# PDK in the environment (case 4 of the repairs review)
+
+@pytest.mark.parametrize("environ", [{}, {"PDK": ""}, {"PDK": "ihp-sg13g2"}])
+def test_pdk_unset_or_ours_goes_on(environ):
+    check_pdk(environ)
+
+
+@pytest.mark.parametrize("value", ["nokit", "ihp-sg13g2x", "IHP-SG13G2"])
+def test_pdk_of_another_kit_is_refused(value):
+    with pytest.raises(KitError, match=f"PDK is set to {value}, but balancepoint runs only on kit ihp-sg13g2"):
+        check_pdk({"PDK": value})

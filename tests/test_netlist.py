@@ -314,3 +314,28 @@ def test_spice_number(text, value):
 def test_spice_number_rejects(text):
     with pytest.raises(ValueError):
         spice_number(text)
+
+
+# Unreadable netlists and wrong held levels (cases 6 and 7 of the repairs review)
+
+def test_non_utf8_netlist_is_named(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_bytes(b".subckt sg13g2_dfrbp_1 D\n\xff\n.ends\n")
+    with pytest.raises(NetlistError, match=re.escape(f"{path}: cannot read netlist for cell sg13g2_dfrbp_1")):
+        read_subckt(path, "sg13g2_dfrbp_1")
+
+
+@pytest.mark.parametrize("cell, forced", [
+    ("sg13g2_dfrbp_1", "net4 at 0 and net6 at 1"),
+    ("sg13g2_sdfrbp_1", "net4 at 0 and net6 at 1"),
+    ("sg13g2_dllrq_1", "qint at 0 and qint_b at 1"),
+])
+def test_reset_held_active_forces_the_loop(cell, forced):
+    spec = CELLS[cell]
+    wrong = CellSpec(spec.name, spec.kind, spec.clock, spec.closed, {**spec.held, "RESET_B": 0},
+                     spec.data, spec.outputs)
+    subckt = read_subckt(KIT_NETLIST, cell)
+    with pytest.raises(NetlistError, match=re.escape(f"the loop is forced ({forced})")):
+        trace_storage_nodes(subckt, wrong)
+    # the table's own level still traces the pair
+    assert trace_storage_nodes(subckt, spec) == (STORAGE[cell]["node_a"], STORAGE[cell]["node_b"])

@@ -192,6 +192,22 @@ def test_report_round_trip(tmp_path):
     assert "Fewer than two flip-flops ran at every corner" in text
 
 
+SAME_DEVICES = "At tt the other flip-flops add no new test"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_same_devices_sentence_follows_the_run(order):
+    first, second = made_up_result(5.0), made_up_result(5.0)
+    second["cell"] = "sg13g2_dfrbp_2"
+    assert SAME_DEVICES in report._same_devices_as_first([first, second][::order])
+    # one device figure differs by 1%, so the sentence is not true of this run
+    second["devices"][1]["gm"] *= 1.01
+    assert report._same_devices_as_first([first, second][::order]) == ""
+    # without sg13g2_dfrbp_1, or without another flip-flop, there is nothing to say
+    assert report._same_devices_as_first([second]) == ""
+    assert report._same_devices_as_first([first]) == ""
+
+
 def test_report_shared_master(tmp_path):
     second = made_up_result(5.0)
     second["cell"] = "sg13g2_dfrbp_2"

@@ -35,6 +35,33 @@ def report_path(args, name, default_run):
     return path
 
 
+def check_cells(cells):
+    """Every cell must be in the kit's listing and in our cell table."""
+    for cell in cells:
+        kitmod.check_cell(cell)
+        if cell not in netlist.CELLS:
+            raise netlist.NetlistError(f"cell {cell} of kit {kitmod.KIT} has no entry in balancepoint's cell table")
+
+
+def check_corners(corners):
+    """Every corner must be one of the kit's corner table."""
+    table = kitmod.corner_table()
+    for corner in corners:
+        if corner not in table:
+            raise kitmod.KitError(f"corner {corner} is not one of {', '.join(table)} of kit {kitmod.KIT}")
+
+
+def positive_count(text):
+    """argparse type of --jobs: a whole number of at least one."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below one; a run needs at least one worker")
+    return value
+
+
 def is_default(cells, corners):
     return list(cells) == list(DEFAULT_CELLS) and list(corners) == list(DEFAULT_CORNERS)
 
@@ -49,6 +76,8 @@ def run_job(line, build=BUILD):
     if len(fields) != 2:
         raise ValueError(f"job line '{line}' is not 'CELL CORNER'")
     cell, corner = fields
+    check_cells([cell])
+    check_corners([corner])
     start = time.monotonic()
     setting = devices.Setting.from_kit(corner)
     folder = build / "runs" / "release1" / corner / cell
@@ -59,14 +88,8 @@ def run_job(line, build=BUILD):
 
 
 def release1(args):
-    for cell in args.cells:
-        kitmod.check_cell(cell)
-        if cell not in netlist.CELLS:
-            raise netlist.NetlistError(f"cell {cell} of kit {kitmod.KIT} has no entry in balancepoint's cell table")
-    corners = kitmod.corner_table()
-    for corner in args.corners:
-        if corner not in corners:
-            raise kitmod.KitError(f"corner {corner} is not one of {', '.join(corners)} of kit {kitmod.KIT}")
+    check_cells(args.cells)
+    check_corners(args.corners)
 
     jobs = job_list(args.cells, args.corners)
     if args.job_list:
@@ -77,7 +100,7 @@ def release1(args):
 
     start = time.monotonic()
     failures = []
-    workers = max(1, min(args.jobs, len(jobs)))
+    workers = min(args.jobs, len(jobs))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {line: pool.submit(run_job, line, args.build) for line in jobs}
         for line, future in futures.items():
@@ -146,6 +169,8 @@ def limits(args):
 
 def loops(args):
     """Regeneration time constants of the master and slave loops, for the review cases."""
+    check_cells(args.cells)
+    check_corners([args.corner])
     setting = devices.Setting.from_kit(args.corner)
     default_run = args.corner == "tt" and list(args.cells) == list(LOOP_CELLS) and list(args.loads) == list(LOOP_LOADS)
     path = report_path(args, "loops.md", default_run)
@@ -172,6 +197,8 @@ def loops(args):
 
 
 def write_report(args):
+    check_cells(args.cells)
+    check_corners(args.corners)
     default_run = is_default(args.cells, args.corners)
     path = report_path(args, "release1.md", default_run)
     results = report.load(args.build / "release1", args.cells, args.corners)
@@ -190,7 +217,7 @@ def main(argv=None):
     command = commands.add_parser("release1", help="balance point, device benches and hand model")
     command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1)
     command.add_argument("--report", type=Path, help="default: reports/release1.md for the default run, else under --build")
     command.add_argument("--job-list", action="store_true", help="print the job list and stop")
     command.set_defaults(handler=release1)
@@ -222,6 +249,7 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
+        kitmod.check_pdk()
         return args.handler(args)
     except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"balancepoint: {error}", file=sys.stderr)

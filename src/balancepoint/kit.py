@@ -77,6 +77,15 @@ class Corner:
     kit_table: str | None
 
 
+def check_pdk(environ=os.environ, kit=KIT) -> None:
+    """PDK, where it is set, must name the kit we run on: a user who set it to another kit
+    meant that kit, and would otherwise get ihp-sg13g2 figures under its name."""
+    value = environ.get("PDK")
+    if value and value != kit:
+        raise KitError(f"PDK is set to {value}, but balancepoint runs only on kit {kit}; "
+                       f"unset PDK or set it to {kit}")
+
+
 def kit_root(kit=KIT, pdk_root=None) -> Path:
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT")

@@ -110,8 +110,8 @@ CELLS = {
 def read_subckt(path, cell: str) -> Subckt:
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: cannot read netlist for cell {cell}: {error}") from error
     return parse_subckt_text(text, cell, source=str(path))
 
@@ -348,6 +348,18 @@ def trace_storage_nodes(subckt: Subckt, spec: CellSpec) -> tuple[str, str]:
         )
         raise NetlistError(f"{where}: {len(pairs)} cross-coupled pairs with {level} ({listed})")
     pair = sorted(pairs.pop())
+
+    # A held pin at its active level (reset asserted) drives a storage node to a rail
+    # through switches that are on whatever the loop does. Such a loop is forced and
+    # has neither balance point nor saddle, so the cell table entry is wrong.
+    forced = [net for net in pair if net in closed]
+    if forced:
+        held = ", ".join(f"{pin}={level}" for pin, level in spec.held.items())
+        states = " and ".join(f"{circuit.name(net)} at {closed[net]}" for net in forced)
+        raise NetlistError(
+            f"{where}: with {level} and held pins {held or 'none'} the loop is forced ({states}), "
+            "so it has no balance point; check the held levels of the cell table"
+        )
 
     # The input switch is off while the loop is closed and conducts when the clock
     # opens it. Devices held off by reset alone do not count, because the reset

@@ -10,6 +10,7 @@ import pandas
 
 from . import characterise
 from . import handmodel
+from . import netlist
 
 
 def load(folder, cells, corners):
@@ -20,8 +21,8 @@ def load(folder, cells, corners):
             if not path.is_file():
                 raise ValueError(f"release-1 result {path} is missing; run release1 for {cell} at {corner}")
             try:
-                result = json.loads(path.read_text())
-            except json.JSONDecodeError as error:
+                result = json.loads(path.read_text(encoding="utf-8"))
+            except (json.JSONDecodeError, UnicodeDecodeError) as error:
                 raise ValueError(f"release-1 result {path} is garbled ({error})") from None
             check_result(result, cell, corner, path)
             results.append(result)
@@ -202,6 +203,27 @@ def _references(results):
     return seen
 
 
+def _device_figures(result):
+    """The master-latch devices' biases and figures, without their names, to 0.1%."""
+    return sorted(tuple(float(f"{row[key]:.3g}") for key in ("vgs", "vds", "vsb", "gm", "cgg"))
+                  for row in result["devices"])
+
+
+def _same_devices_as_first(results):
+    """A sentence for the report where the other flip-flops at tt repeat sg13g2_dfrbp_1's devices."""
+    at_tt = {result["cell"]: result for result in results if result["corner"] == "tt"}
+    first = at_tt.get("sg13g2_dfrbp_1")
+    others = [cell for cell, result in at_tt.items()
+              if cell != "sg13g2_dfrbp_1" and netlist.CELLS[cell].kind == "flip-flop"]
+    if first is None or not others:
+        return ""
+    same = [cell for cell in others if _device_figures(at_tt[cell]) == _device_figures(first)]
+    if same != others:
+        return ""
+    return (" At tt the other flip-flops add no new test, because their master-latch devices give the "
+            "figures of sg13g2_dfrbp_1 (the device table below).")
+
+
 def _hand_model(results):
     lines = ["", "## Hand model", "",
              f"The bound is {characterise.GM_BOUND_PCT:g}% for gm and {characterise.CGG_BOUND_PCT:g}% for Cgg, "
@@ -220,8 +242,7 @@ def _hand_model(results):
              "The velocity-saturation term and the body sweep to VDD/2 were added after the first run of "
              "sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, which gave gm errors up to 33% (XN6) with neither. The "
              "model has not changed since, and the corners ss, ff, sf and fs were first run after that change, "
-             "so they test it on biases it was not shaped on. At tt the other flip-flops add no new test, "
-             "because their master-latch devices give the figures of sg13g2_dfrbp_1 (the device table below).", "",
+             "so they test it on biases it was not shaped on." + _same_devices_as_first(results), "",
              "| Corner | Type | k' (uA/V^2) | Vt0 (V) | gamma (V^0.5) | lambda (1/V) | theta (1/V) | kappa | Cox (fF/um^2) | Cov (fF/um) | Current fit rms (%) |",
              "|" + "---|" * 11]
     for corner, reference in _references(results).items():

@@ -15,6 +15,8 @@ Two commands do all the set-up on a fresh machine (they make `.venv/` and instal
 
 Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45 and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt. At a release, `signoff run signoff/library.toml` judges the release-1 benches of all six cells at all five corners.
 
+balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that names another kit, so that no figure is taken for another kit's. The Makefile sets `PDK=ihp-sg13g2` for its jobs. This machine's shell sets `PDK=sky130A`, so before calling `.venv/bin/balancepoint` yourself, run `export PDK=ihp-sg13g2` (or `unset PDK`).
+
 The work is a job list of one line a cell and corner, run on a process pool with one worker a core (`--jobs`), each job in its own folder under `build/runs/`. Other cells and corners are named on the command line, for example `.venv/bin/balancepoint release1 --cells sg13g2_dfrbp_2 --corners tt ss`, and such a run writes its report to `build/reports/release1.md`, because `reports/` holds only what the default run wrote.
 
 `.venv/bin/balancepoint release1 --job-list > jobs.txt` prints the job list, and a batch scheduler runs it as a job array whose task N calls `.venv/bin/balancepoint job "$(sed -n Np jobs.txt)"` (in Slurm, N is `$SLURM_ARRAY_TASK_ID`), each task reading and writing only its own folder. When every task has ended, `.venv/bin/balancepoint report` gathers the results into the report.
