@@ -225,7 +225,8 @@ Repairs after the first review of release 1
 -------------------------------------------
 
 Release 1 was tried as a new user would, on the README's examples and on bad input. Rows F1 to
-F7 are its cases in the order that review gave them. The new tests named below were run
+F7 are its cases in the order that review gave them; F8 was found while running the README's
+examples after the repair. The new tests named below were run
 against the code without this repair, and each failed there except the release1 case of F2,
 whose check was already in place. F1's report path had been fixed with the release of all six
 cells; the README test of F1 was also run with that fix undone, and failed.
@@ -300,3 +301,10 @@ cells; the README test of F1 was also run with that fix undone, and failed.
        sg13g2_sdfrbp_1, sg13g2_dllrq_1 on the kit's netlist); tests/test_cli.py,
        test_release1_of_a_cell_held_in_reset_fails_clearly runs release1 on such an entry and
        shows that it stops at the tracer, before ngspice.
+   * - F8
+     - low
+     - Found while running the README's examples for this repair: ``balancepoint loops --loads
+       abc`` ran the unloaded cases and then failed inside ngspice, naming only a deck's log.
+     - The loads are checked before any run: a SPICE value above 0 and at most 1 pF.
+     - tests/test_cli.py, test_loops_refuses_a_bad_load (garbled, a unit spelt out, 0, negative,
+       just past 1 pF) and test_loops_takes_a_load_at_the_limit.

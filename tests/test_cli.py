@@ -324,3 +324,23 @@ def test_release1_of_a_cell_held_in_reset_fails_clearly(tmp_path, monkeypatch, c
             "(net4 at 0 and net6 at 1), so it has no balance point" in error)
     assert not (tmp_path / "runs" / "release1" / "tt" / FLIPFLOP / "balance").exists()
     assert not (tmp_path / "r.md").exists()
+
+
+@pytest.mark.parametrize("load, message", [
+    ("abc", "load 'abc' is not a SPICE value such as 10f"),
+    ("10fF", "load '10fF' is not a SPICE value"),
+    ("0", "load 0 is 0 F"),
+    ("-10f", "load -10f is -1e-14 F"),
+    ("1.001p", "load 1.001p is 1.001e-12 F"),
+])
+def test_loops_refuses_a_bad_load(load, message, tmp_path, capsys):
+    # Found by running the README's loops example with a bad load: ngspice failed after the first runs.
+    status = cli.main(["--build", str(tmp_path), "loops", "--cells", LATCH, f"--loads={load}",
+                       "--report", str(tmp_path / "r.md")])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_loops_takes_a_load_at_the_limit():
+    cli.check_loads(["1p", "1e-12", "0.1f"])

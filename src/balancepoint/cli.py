@@ -51,6 +51,20 @@ def check_corners(corners):
             raise kitmod.KitError(f"corner {corner} is not one of {', '.join(table)} of kit {kitmod.KIT}")
 
 
+LOAD_MAX = 1e-12  # F; far above any output load in the kit's own tables
+
+
+def check_loads(loads):
+    """Every load is a SPICE capacitance above zero and at most LOAD_MAX."""
+    for load in loads:
+        try:
+            value = netlist.spice_number(load)
+        except ValueError:
+            raise ValueError(f"load {load!r} is not a SPICE value such as 10f") from None
+        if not 0 < value <= LOAD_MAX:
+            raise ValueError(f"load {load} is {value:g} F; a load must lie above 0 and at most {LOAD_MAX:g} F")
+
+
 def positive_count(text):
     """argparse type of --jobs: a whole number of at least one."""
     try:
@@ -171,6 +185,7 @@ def loops(args):
     """Regeneration time constants of the master and slave loops, for the review cases."""
     check_cells(args.cells)
     check_corners([args.corner])
+    check_loads(args.loads)
     setting = devices.Setting.from_kit(args.corner)
     default_run = args.corner == "tt" and list(args.cells) == list(LOOP_CELLS) and list(args.loads) == list(LOOP_LOADS)
     path = report_path(args, "loops.md", default_run)
