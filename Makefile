@@ -6,7 +6,7 @@ STAGE := bash .ci/stage
 
 # balancepoint refuses a PDK that names another kit. These jobs run on ihp-sg13g2 whatever
 # the shell's PDK holds (this machine's shell sets sky130A), and say so when it differs;
-# `make release1 PDK=nokit` on the command line still reaches balancepoint and is refused.
+# `make release PDK=nokit` on the command line still reaches balancepoint and is refused.
 ifneq ($(origin PDK),command line)
 ifneq ($(filter-out ihp-sg13g2,$(PDK)),)
 $(info make: the shell's PDK is $(PDK); these jobs run on kit ihp-sg13g2)
@@ -15,10 +15,17 @@ PDK := ihp-sg13g2
 endif
 export PDK
 
-.PHONY: release1 test unit signoff install
+.PHONY: release release1 release2ab test unit signoff install
+
+release: install
+	$(BIN)/balancepoint release1
+	$(BIN)/balancepoint release2ab
 
 release1: install
 	$(BIN)/balancepoint release1
+
+release2ab: install
+	$(BIN)/balancepoint release2ab
 
 test: install
 	$(STAGE) "unit tests" $(BIN)/python -m pytest -q

@@ -4,9 +4,11 @@ Design review
 This is the project's own table of the faults found in the plan before it was built, with the
 fix we adopted and the test or run that covers each. Rows R1 to R10 come from the first review
 of the plan, which worked its cases with short ngspice runs at tt and ss. Rows P1 to P4 come from
-a second reading of the plan that simulated nothing. Rows Q1 onwards come from a fresh review
-of the plan as changed by P1 to P4 (doc/plan_changes.rst). A test named as covering a row exists
-in tests/; a part not built yet is named instead, and it stands in signoff/pending.
+a second reading of the plan that simulated nothing. Rows Q1 to Q8 come from a fresh review of
+the plan as changed by P1 to P4 (doc/plan_changes.rst), rows S1 to S5 from a review of the
+release-2 work items, and rows F1 onwards from trying release 1 as a new user would. A test
+named as covering a row exists in tests/; a part not built yet is named instead, and it stands
+in signoff/pending.
 
 First review
 ------------
@@ -44,6 +46,10 @@ First review
        (characterise.py). tests/test_devices.py holds XN8's Cgg and net4's capacitance to AC
        within 5% and shows that the intrinsic terms alone miss. Our release-1 run at tt
        (reports/release1.md) gives 1.18 fF for XN8 and 14.1 fF for net4 with net5.
+       tests/test_release2.py, test_matrix_without_junctions_or_overlaps_misses_the_growth,
+       holds tau_b at the saddle of sg13g2_dfrbp_1 at tt to the linear growth within 2% and
+       shows that the same matrix without the junctions gives 0.70 to 0.92 of the growth, and
+       without the overlaps 0.1 to 0.5.
    * - R3
      - high
      - sg13g2_dlhq_1 at tt: from the closing edge, clock-to-Q moves with slope -1 because D passes
@@ -156,6 +162,13 @@ sg13g2_dfrbp_1 from 66.1 ps to 64.9 ps, so the load changes tau itself as well a
        times the rising one.
      - MTBF reads both edges' pairs and uses the larger window at each corner's t_resolve.
 
+The slave loop of P1 is now characterised by the hand estimate and the linearised cell
+(reports/release2_ab.md). tests/test_release2.py holds the slave of sg13g2_dfrbp_1 at tt
+(net5 and net2) to its own growth from the saddle within 2% at both loads
+(test_saddle_tau_b_matches_the_linear_growth) and shows that it regenerates more slowly than
+the master by both measures (test_slave_loop_is_its_own). The two-phase exponent and the
+handover bench come with the transient method.
+
 Review of the changed plan
 --------------------------
 
@@ -220,6 +233,68 @@ part stands in signoff/pending until it is built.
      - sg13g2_dlhq_1 with a 5 ns gate period is closed for only 2.5 ns, after which D overwrites
        the storage node, yet its tau and T0 carry no limit on t.
      - A latch's window holds only to its closed time, and the MTBF refuses a longer t_resolve.
+
+Review of the release-2 work items
+----------------------------------
+
+Before the release-2 work was planned in detail, a fresh review of the plan and the three work
+items worked cases with short releases from the saddle at tt. The plan was changed as each fix
+says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - sg13g2_dfrbp_1 at tt with a 5 ns clock: a run is still unresolved at the falling edge
+       only from an offset near 6e-28 s, below the 2e-25 s spacing of doubles near 1 ns, so a
+       bench that waits for the design's falling edge never reaches the slave phase at tt, ff,
+       sf or fs.
+     - The handover bench puts its falling edge at long-offset clock-to-Q plus 10 to 15 tau,
+       at two edge times, and publishes tau_s with a handover factor K that must agree at both
+       within 10%.
+     - Comes with the handover bench of release 2 (c) (signoff/pending, liberty:slave_tau).
+   * - S2
+     - high
+     - The output load moves tau: 1 fF on Q_N takes the slave of sg13g2_dfrbp_1 at tt from
+       91.3 to 86.9 ps, and 1 fF on Q takes sg13g2_dlhq_1 from 64.9 to 61.8 ps. A tau_b with
+       open outputs set beside a loaded bench misses by about 5%.
+     - Every tau is given with its load on each output, and two methods are compared only at
+       equal loads.
+     - reports/release2_ab.md gives tau_b with the outputs open and with 1 fF on every output,
+       each against the growth at the same load. tests/test_release2.py: test_load_moves_tau
+       (the slave of sg13g2_dfrbp_1 by 3% to 8% in tau_b and in the growth alike) and
+       test_load_is_added_to_the_outputs_as_in_the_deck (10 fF added to C against a growth run
+       with the capacitors in the deck, within 2%).
+   * - S3
+     - medium
+     - 45 halvings end at a 5.7e-24 s bracket, so unseen offsets 1000 brackets deep cannot lie
+       beyond the deepest fitted point, and the last 400 ps of the fit go unchecked.
+     - Fitted points stop at 1e4 final brackets, and the unseen points beyond them lie between
+       1e3 and 1e4 brackets.
+     - Comes with the unseen-offset check of release 2 (c) (signoff/pending, tau:transient).
+   * - S4
+     - medium
+     - Presence was required by corner only, so with the falling edge dropped at ss the MTBF
+       runs on the rising edge alone and is 7.3 times too long in the P4 case, and a missing
+       slave pair overstates it 3.3e4 times.
+     - A cell is published at a corner only with both edges' master pairs and, for a flip-flop,
+       its handover; otherwise the cell-corner is left out whole and listed.
+     - Comes with release 2 (c) for every cell and the MTBF of release 3 (signoff/pending,
+       tau:transient and sync2:mtbf).
+   * - S5
+     - medium
+     - The CI budget of (c) did not close: probe-copy and kit-netlist bisections, their unseen
+       runs and both faults rerunning the check come to about 1,470 CPU seconds on 2 cores.
+     - The kit-netlist bisection and unseen runs are kept, keyed by the netlist, deck and
+       setting, and shared by the base check and both faults.
+     - Comes with release 2 (c); .ci/run prints the stage times.
 
 Repairs after the first review of release 1
 -------------------------------------------

@@ -44,17 +44,17 @@ def test_job_list(capsys):
     status = cli.main(["release1", "--cells", FLIPFLOP, LATCH, "--corners", "tt", "ss", "--job-list"])
     assert status == 0
     assert capsys.readouterr().out.splitlines() == [
-        f"{FLIPFLOP} tt", f"{LATCH} tt", f"{FLIPFLOP} ss", f"{LATCH} ss"]
+        f"release1 {FLIPFLOP} tt", f"release1 {LATCH} tt", f"release1 {FLIPFLOP} ss", f"release1 {LATCH} ss"]
 
 
 def test_default_job_list_is_every_cell_at_every_corner(capsys):
     assert cli.main(["release1", "--job-list"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 30
-    assert lines[0] == f"{FLIPFLOP} tt"
-    assert lines[-1] == "sg13g2_dllrq_1 fs"
-    assert {line.split()[0] for line in lines} == set(netlist.CELLS)
-    assert {line.split()[1] for line in lines} == set(kit.CORNERS)
+    assert lines[0] == f"release1 {FLIPFLOP} tt"
+    assert lines[-1] == "release1 sg13g2_dllrq_1 fs"
+    assert {line.split()[1] for line in lines} == set(netlist.CELLS)
+    assert {line.split()[2] for line in lines} == set(kit.CORNERS)
 
 
 @pytest.mark.parametrize("cells, corners, expected", [
@@ -101,9 +101,10 @@ def test_job_list_cell_without_table_entry(capsys):
     assert "sg13g2_inv_1" in capsys.readouterr().err
 
 
-def test_job_line_garbled(capsys):
-    assert cli.main(["job", FLIPFLOP]) == 1
-    assert f"job line '{FLIPFLOP}' is not 'CELL CORNER'" in capsys.readouterr().err
+@pytest.mark.parametrize("line", [FLIPFLOP, f"{FLIPFLOP} tt", f"release3 {FLIPFLOP} tt", f"release1 {FLIPFLOP} tt x"])
+def test_job_line_garbled(line, capsys):
+    assert cli.main(["job", line]) == 1
+    assert f"job line '{line}' is not 'STAGE CELL CORNER' with STAGE one of release1, release2ab" in capsys.readouterr().err
 
 
 # Failed jobs
@@ -219,7 +220,7 @@ def test_readme_example_keeps_the_committed_reports(tmp_path, monkeypatch, capsy
     ["loops", "--cells", "sg13g2_dlhr_1"],
     ["report", "--cells", "sg13g2_dlhr_1"],
     ["release1", "--cells", "sg13g2_dlhr_1", "--job-list"],
-    ["job", "sg13g2_dlhr_1 tt"],
+    ["job", "release1 sg13g2_dlhr_1 tt"],
 ])
 def test_cell_outside_the_table_is_refused_by_every_command(argv, tmp_path, capsys):
     # Case 2: the same clear error from every command, before anything runs.
@@ -236,7 +237,7 @@ def test_cell_outside_the_table_is_refused_by_every_command(argv, tmp_path, caps
     ["report", "--corners", "xx"],
     ["report", "--corners", "tt", "xx"],
     ["loops", "--corner", "xx"],
-    ["job", f"{FLIPFLOP} xx"],
+    ["job", f"release2ab {FLIPFLOP} xx"],
 ])
 def test_unknown_corner_is_refused_as_such(argv, tmp_path, capsys):
     # Case 3: an unknown corner is named as unknown, not as a missing result.
@@ -270,7 +271,7 @@ def test_pdk_unset_or_ours_goes_on(value, monkeypatch, capsys):
     else:
         monkeypatch.setenv("PDK", value)
     assert cli.main(["release1", "--cells", FLIPFLOP, "--corners", "tt", "--job-list"]) == 0
-    assert capsys.readouterr().out == f"{FLIPFLOP} tt\n"
+    assert capsys.readouterr().out == f"release1 {FLIPFLOP} tt\n"
 
 
 @pytest.mark.parametrize("value, message", [

@@ -332,7 +332,7 @@ def test_saddle_beside_balance_point(balanced, setting, cell, q_high):
     assert 0.4 * setting.vdd < vbal < 0.6 * setting.vdd
     assert abs(run.point["itie"]) < 10e-6
 
-    saddle = devices.saddle_point(run.context, setting, vbal, run.folder)
+    saddle = devices.saddle_point(run.context, setting, run.point, run.folder)
     assert abs(saddle["va"] - vbal) < 0.05
     assert abs(saddle["vb"] - vbal) < 0.05
     assert (saddle["outputs"]["Q"] > setting.vdd / 2) == q_high

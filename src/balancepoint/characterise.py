@@ -10,6 +10,7 @@ from . import handmodel
 from . import kit as kitmod
 from . import netlist
 from . import spice
+from . import tau as taumod
 from .netlist import spice_number
 
 GM_BOUND_PCT = 20.0
@@ -20,6 +21,8 @@ NODE_CHECK_PCT = 5.0
 JUNCTION_CHECK_PCT = 5.0
 # the four flip-flops share one master latch
 SHARED_MASTER_MV = 1.0
+# release 2 reruns release 1's balance point, which must come out as before
+RELEASE1_VBAL_UV = 10.0
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 # The square law has no subthreshold region, so the fit takes only points above 2% of the
@@ -84,7 +87,7 @@ def release1(cell, setting, source, folder, fitted=None):
     balance = devices.balance_point(context, setting, folder)
     result.update(vbal=balance["vbal"], itie=balance["itie"])
     save(result, partial)
-    saddle = devices.saddle_point(context, setting, balance["vbal"], folder)
+    saddle = devices.saddle_point(context, setting, balance, folder)
     result["saddle"] = {a: saddle["va"], b: saddle["vb"], "distance": saddle["distance"],
                         "outputs": saddle["outputs"]}
     save(result, partial)
@@ -213,8 +216,86 @@ def loop_tau(cell, setting, source, folder, closed=None, load=None):
     if load is not None:
         context.loads = {pin: load for pin in spec.outputs}
     balance = devices.balance_point(context, setting, folder)
-    saddle = devices.saddle_point(context, setting, balance["vbal"], folder)
+    saddle = devices.saddle_point(context, setting, balance, folder)
     tau = devices.regeneration(context, setting, saddle, folder)
     return {"cell": cell, "corner": setting.corner, "nodes": list(context.nodes), "load": load,
             "vbal": balance["vbal"], "saddle": [saddle["va"], saddle["vb"]], "tau": tau,
             "balance": balance, "saddle_point": saddle, "context": context}
+
+
+def loops_of(cell):
+    """The master loop at the clock's closed level, and a flip-flop's slave at the other."""
+    spec = netlist.CELLS[cell]
+    found = [("master", spec.closed)]
+    if spec.kind == "flip-flop":
+        found.append(("slave", 1 - spec.closed))
+    return found
+
+
+def release2_ab(cell, setting, source, folder, first):
+    """tau_a and tau_b of every loop of one cell at one corner, with the growth from the saddle
+    that checks tau_b. first is the cell's release-1 result at the same corner."""
+    folder = Path(folder)
+    where = f"{cell} at {setting.corner}"
+    if (first.get("cell"), first.get("corner")) != (cell, setting.corner):
+        raise ValueError(f"{where}: the release-1 result given is {first.get('cell')} at {first.get('corner')}")
+    result = {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
+              "loads": dict(taumod.LOADS), "loops": []}
+    partial = folder / "partial.json"
+
+    for loop, closed in loops_of(cell):
+        spec = dataclasses.replace(netlist.CELLS[cell], closed=closed)
+        context = devices.CellContext.build(cell, source, folder / loop / "netlist", spec=spec)
+        a, b = context.nodes
+        balance = devices.balance_point(context, setting, folder / loop)
+        saddle = devices.saddle_point(context, setting, balance, folder / loop)
+        entry = {"loop": loop, "nodes": [a, b], "vbal": balance["vbal"], "itie": balance["itie"],
+                 "saddle": {a: saddle["va"], b: saddle["vb"], "distance": saddle["distance"]}}
+        result["loops"].append(entry)
+
+        # The master's figures are release 1's own; the slave has no device benches, so its gm
+        # comes from the same operating-point figures at its balance point.
+        driven_by = {a: taumod.drivers(context, balance, a, b, setting.vdd),
+                     b: taumod.drivers(context, balance, b, a, setting.vdd)}
+        if loop == "master":
+            if list(first["nodes"]) != [a, b]:
+                raise ValueError(f"{where}: master nodes {a}, {b} differ from release 1's {first['nodes']}")
+            shift = abs(balance["vbal"] - first["vbal"])
+            if not shift <= RELEASE1_VBAL_UV * 1e-6:
+                raise ValueError(f"{where}: Vbal {balance['vbal']:.6f} V differs from release 1's "
+                                 f"{first['vbal']:.6f} V by {1e6 * shift:.1f} uV, over {RELEASE1_VBAL_UV:g} uV")
+            capacitance = {node: first["node_capacitance"][node]["summed"] for node in (a, b)}
+            transconductance = {row["device"]: row["gm"] for row in first["devices"]}
+            missing = sorted(set(sum(driven_by.values(), [])) - set(transconductance))
+            if missing:
+                raise ValueError(f"{where}: release 1 has no device bench for driver {', '.join(missing)}")
+        else:
+            capacitance = {node: devices.node_capacitance(context, balance, node, setting.vdd)[0] for node in (a, b)}
+            transconductance = {name: params["gm"] for name, params in balance["devices"].items()}
+        entry["tau_a"] = taumod.hand_estimate(capacitance, transconductance, driven_by)
+        entry["gm_source"] = "release-1 device benches" if loop == "master" else "balance-point operating point"
+        save(result, partial)
+
+        entry["tau_b"], entry["growth"] = {}, {}
+        for label, load in taumod.LOADS:
+            at = f"{where}, {loop} loop, {label} outputs"
+            entry["tau_b"][label] = {
+                "balance": taumod.linearised(context, balance, load, f"{at}, balance point"),
+                "saddle": taumod.linearised(context, saddle, load, f"{at}, saddle")}
+            context.loads = {pin: load for pin in spec.outputs} if load else {}
+            growth = taumod.linear_growth(context, setting, saddle, folder / loop / f"growth_{label}",
+                                          entry["tau_b"][label]["saddle"])
+            entry["growth"][label] = {"tau": growth,
+                                      "error_pct": 100 * devices.relative_error(entry["tau_b"][label]["saddle"], growth)}
+            save(result, partial)
+    return result
+
+
+def growth_misses(result):
+    """Loops and loads where tau_b at the saddle misses the linear growth."""
+    found = []
+    for entry in result["loops"]:
+        for label, growth in entry["growth"].items():
+            if not abs(growth["error_pct"]) <= taumod.GROWTH_CHECK_PCT:
+                found.append((entry["loop"], label, growth["error_pct"]))
+    return found

@@ -80,37 +80,60 @@ def is_default(cells, corners):
     return list(cells) == list(DEFAULT_CELLS) and list(corners) == list(DEFAULT_CORNERS)
 
 
-def job_list(cells, corners):
-    return [f"{cell} {corner}" for corner in corners for cell in cells]
+STAGES = ("release1", "release2ab")
+REPORT_NAMES = {"release1": "release1.md", "release2ab": "release2_ab.md"}
+
+
+def job_list(stage, cells, corners):
+    return [f"{stage} {cell} {corner}" for corner in corners for cell in cells]
 
 
 def run_job(line, build=BUILD):
-    """One release-1 job: one cell at one corner, in its own folder."""
+    """One job: one stage of one cell at one corner, in its own folder."""
     fields = line.split()
-    if len(fields) != 2:
-        raise ValueError(f"job line '{line}' is not 'CELL CORNER'")
-    cell, corner = fields
+    if len(fields) != 3 or fields[0] not in STAGES:
+        raise ValueError(f"job line '{line}' is not 'STAGE CELL CORNER' with STAGE one of {', '.join(STAGES)}")
+    stage, cell, corner = fields
     check_cells([cell])
     check_corners([corner])
     start = time.monotonic()
     setting = devices.Setting.from_kit(corner)
-    folder = build / "runs" / "release1" / corner / cell
-    result = characterise.release1(cell, setting, characterise.kit_source(cell), folder)
+    folder = build / "runs" / stage / corner / cell
+    if stage == "release1":
+        result = characterise.release1(cell, setting, characterise.kit_source(cell), folder)
+    else:
+        first = report.load(build / "release1", [cell], [corner])[0]
+        result = characterise.release2_ab(cell, setting, characterise.kit_source(cell), folder, first)
     result["seconds"] = time.monotonic() - start
-    characterise.save(result, build / "release1" / corner / f"{cell}.json")
+    characterise.save(result, build / stage / corner / f"{cell}.json")
     return line, result["seconds"]
 
 
-def release1(args):
+def load_results(stage, build, cells, corners):
+    if stage == "release1":
+        return report.load(build / "release1", cells, corners)
+    return report.load_release2_ab(build / "release2ab", cells, corners)
+
+
+def write_stage_report(stage, results, path, command, wall, workers):
+    if stage == "release1":
+        report.write(results, path, command, wall, workers)
+    else:
+        report.write_release2_ab(results, path, command, wall, workers)
+
+
+def run_stage(args, stage):
     check_cells(args.cells)
     check_corners(args.corners)
-
-    jobs = job_list(args.cells, args.corners)
+    jobs = job_list(stage, args.cells, args.corners)
     if args.job_list:
         print("\n".join(jobs))
         return 0
     default_run = is_default(args.cells, args.corners)
-    path = report_path(args, "release1.md", default_run)
+    path = report_path(args, REPORT_NAMES[stage], default_run)
+    if stage == "release2ab":
+        # every job needs its cell's release-1 result, so a missing one stops the run before it starts
+        report.load(args.build / "release1", args.cells, args.corners)
 
     start = time.monotonic()
     failures = []
@@ -125,16 +148,24 @@ def release1(args):
                 failures.append(f"{line}: {error}")
                 print(f"{line}: FAILED {error}", file=sys.stderr)
     wall = time.monotonic() - start
-    print(f"release 1: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
+    print(f"{stage}: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
     if failures:
         return 1
 
-    results = report.load(args.build / "release1", args.cells, args.corners)
-    command = "balancepoint release1" + ("" if default_run else
+    results = load_results(stage, args.build, args.cells, args.corners)
+    command = f"balancepoint {stage}" + ("" if default_run else
                                          f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
-    report.write(results, path, f"{command} --jobs {workers}", wall, workers)
+    write_stage_report(stage, results, path, f"{command} --jobs {workers}", wall, workers)
     print(f"wrote {path}")
     return 0
+
+
+def release1(args):
+    return run_stage(args, "release1")
+
+
+def release2ab(args):
+    return run_stage(args, "release2ab")
 
 
 def one_job(args):
@@ -144,7 +175,7 @@ def one_job(args):
 
 
 def bench(args):
-    """Release-1 bench under signoff: kit netlist and models as signoff hands them over."""
+    """Release-1 and release-2 (a)(b) bench under signoff: kit netlist and models as signoff hands them over."""
     setting = devices.Setting.from_signoff()
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST"):
         if name not in os.environ:
@@ -160,7 +191,19 @@ def bench(args):
     print(f"saddle_{b}_v = {result['saddle'][b]:.6g}")
     for figure in ("gm", "cgg"):
         worst = result["worst"][figure]
-        print(f"{figure}_worst_err_pct = {abs(worst['error_pct']):.4g}")
+        print(f"{figure}_worst_err_pct = {abs(worst['error_pct']):.4g}", flush=True)
+
+    second = characterise.release2_ab(args.cell, setting, source, folder / "release2ab", result)
+    characterise.save(second, folder / "release2ab.json")
+    for entry in second["loops"]:
+        loop = entry["loop"]
+        print(f"{loop}_tau_a_ps = {1e12 * entry['tau_a']['tau']:.5g}")
+        for label, _ in characterise.taumod.LOADS:
+            for point in ("balance", "saddle"):
+                print(f"{loop}_tau_b_{point}_{label}_ps = {1e12 * entry['tau_b'][label][point]:.5g}")
+            print(f"{loop}_tau_growth_{label}_ps = {1e12 * entry['growth'][label]['tau']:.5g}")
+        worst = max(abs(growth["error_pct"]) for growth in entry["growth"].values())
+        print(f"{loop}_saddle_growth_err_pct = {worst:.4g}")
     return 0
 
 
@@ -215,11 +258,11 @@ def write_report(args):
     check_cells(args.cells)
     check_corners(args.corners)
     default_run = is_default(args.cells, args.corners)
-    path = report_path(args, "release1.md", default_run)
-    results = report.load(args.build / "release1", args.cells, args.corners)
-    command = "balancepoint report" + ("" if default_run else
-                                       f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
-    report.write(results, path, command, None, None)
+    path = report_path(args, REPORT_NAMES[args.stage], default_run)
+    results = load_results(args.stage, args.build, args.cells, args.corners)
+    command = f"balancepoint report --stage {args.stage}" + ("" if default_run else
+                                                             f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
+    write_stage_report(args.stage, results, path, command, None, None)
     print(f"wrote {path}")
     return 0
 
@@ -237,6 +280,14 @@ def main(argv=None):
     command.add_argument("--job-list", action="store_true", help="print the job list and stop")
     command.set_defaults(handler=release1)
 
+    command = commands.add_parser("release2ab", help="tau by hand estimate and by the linearised cell, from release-1 results")
+    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
+    command.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1)
+    command.add_argument("--report", type=Path, help="default: reports/release2_ab.md for the default run, else under --build")
+    command.add_argument("--job-list", action="store_true", help="print the job list and stop")
+    command.set_defaults(handler=release2ab)
+
     command = commands.add_parser("job", help="run one line of the job list")
     command.add_argument("line")
     command.set_defaults(handler=one_job)
@@ -245,10 +296,11 @@ def main(argv=None):
     command.add_argument("cell")
     command.set_defaults(handler=bench)
 
-    command = commands.add_parser("report", help="write the release-1 report from the build folder")
+    command = commands.add_parser("report", help="write a stage's report from the build folder")
+    command.add_argument("--stage", choices=STAGES, default="release1")
     command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
-    command.add_argument("--report", type=Path, help="default: reports/release1.md for the default run, else under --build")
+    command.add_argument("--report", type=Path, help="default: the stage's report in reports/ for the default run, else under --build")
     command.set_defaults(handler=write_report)
 
     command = commands.add_parser("loops", help="regeneration time constants of master and slave loops")

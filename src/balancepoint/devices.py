@@ -161,11 +161,16 @@ def balance_point(context, setting, folder):
             "devices": _devices_from(result.values, context)}
 
 
-def saddle_point(context, setting, vbal, folder):
-    """Operating point from .nodeset at Vbal without the tie: the loop's unstable equilibrium."""
+def saddle_point(context, setting, balance, folder):
+    """Operating point without the tie, started from the balance point: the loop's unstable
+    equilibrium. Every net is nodeset at its balance-point voltage, because from the two
+    storage nodes alone the solver can fall into a stable state (the slave of sg13g2_sdfrbp_1 at fs)."""
     a, b = context.nodes
+    nets = sorted({getattr(device, terminal) for device in context.subckt.devices
+                   for terminal in ("drain", "gate", "source", "bulk")} - set(RAILS) - set(context.inputs()))
+    starts = " ".join(f"{node_expression(context, net)}={balance['nodes'][_safe(net)]:.9g}" for net in nets)
     fields = _cell_deck(context, setting, f"saddle point {context.spec.name} {setting.corner}",
-                        f".nodeset v({a})={vbal} v({b})={vbal}",
+                        f".nodeset {starts}",
                         [f"let va = v({a})", f"let vb = v({b})"])
     deck = spice.Deck("saddle", str(spice.template("balance.sp")), fields,
                       measures=("va", "vb"), nominal_seconds=1.0, run_class="balance")
@@ -178,7 +183,8 @@ def saddle_point(context, setting, vbal, folder):
                 f"a stable state, not the saddle; log {result.log}")
     nodes = _nodes_from(result.values, context)
     outputs = {pin: nodes[_safe(pin)] for pin in context.spec.outputs}
-    return {"va": va, "vb": vb, "distance": va - vb, "outputs": outputs}
+    return {"va": va, "vb": vb, "distance": va - vb, "outputs": outputs, "nodes": nodes,
+            "devices": _devices_from(result.values, context)}
 
 
 GROWTH_SMALL = 5e-3
@@ -193,19 +199,20 @@ def growth_tau(t_small, t_large, small=GROWTH_SMALL, large=GROWTH_LARGE):
     return (t_large - t_small) / math.log(large / small)
 
 
-def regeneration(context, setting, saddle, folder, stop=1.5e-9, step=0.2e-12):
+def regeneration(context, setting, saddle, folder, stop=1.5e-9, step=0.2e-12,
+                 start=GROWTH_START, small=GROWTH_SMALL, large=GROWTH_LARGE):
     """Regeneration time constant of the closed loop: release it from the saddle with a small
-    imbalance and time the separation's growth from 5 mV to 50 mV, inside the linear region."""
+    imbalance and time the separation's growth from small to large."""
     a, b = context.nodes
     fields = _cell_deck(context, setting, f"regeneration {context.spec.name} {setting.corner}", "")
     del fields["tie"], fields["prints"]
     fields.update({"node_a": a, "node_b": b, "distance": saddle["distance"],
-                   "start_a": saddle["va"] + GROWTH_START / 2, "start_b": saddle["vb"] - GROWTH_START / 2,
-                   "small": GROWTH_SMALL, "large": GROWTH_LARGE, "step": step, "stop": stop})
+                   "start_a": saddle["va"] + start / 2, "start_b": saddle["vb"] - start / 2,
+                   "small": small, "large": large, "step": step, "stop": stop})
     deck = spice.Deck("growth", str(spice.template("growth.sp")), fields,
                       measures=("t_small", "t_large", "v_final_a", "v_final_b"), nominal_seconds=3.0)
     values = spice.run(deck, Path(folder) / "growth", setting.kit).values
-    return growth_tau(values["t_small"], values["t_large"])
+    return growth_tau(values["t_small"], values["t_large"], small, large)
 
 
 def capacitance_matrix(params):

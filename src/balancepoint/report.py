@@ -412,3 +412,209 @@ def write_loops(rows, path, command, corner):
             lines.append(f"| {cell} | {1e12 * taus['master']:.1f} | {1e12 * taus['slave']:.1f} | {factor:.3g} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Release 2 (a) and (b)
+
+def load_release2_ab(folder, cells, corners):
+    results = []
+    for corner in corners:
+        for cell in cells:
+            path = Path(folder) / corner / f"{cell}.json"
+            if not path.is_file():
+                raise ValueError(f"release-2 (a)(b) result {path} is missing; run release2ab for {cell} at {corner}")
+            try:
+                result = json.loads(path.read_text(encoding="utf-8"))
+            except (json.JSONDecodeError, UnicodeDecodeError) as error:
+                raise ValueError(f"release-2 (a)(b) result {path} is garbled ({error})") from None
+            check_release2_ab(result, cell, corner, path)
+            results.append(result)
+    return results
+
+
+def check_release2_ab(result, cell, corner, path):
+    """Every loop of the cell, each with tau_a, tau_b at both loads and points, and the growth."""
+    try:
+        if (result["cell"], result["corner"]) != (cell, corner):
+            raise ValueError(f"release-2 (a)(b) result {path} holds {result['cell']} at {result['corner']}")
+        loops = [entry["loop"] for entry in result["loops"]]
+        expected = [loop for loop, _ in characterise.loops_of(cell)]
+        if loops != expected:
+            raise ValueError(f"release-2 (a)(b) result {path} has loops {loops}, not {expected}")
+        for entry in result["loops"]:
+            figures = {"tau_a": entry["tau_a"]["tau"], "vbal": entry["vbal"]}
+            for label, _ in characterise.taumod.LOADS:
+                figures[f"tau_b {label} balance"] = entry["tau_b"][label]["balance"]
+                figures[f"tau_b {label} saddle"] = entry["tau_b"][label]["saddle"]
+                figures[f"growth {label}"] = entry["growth"][label]["tau"]
+                figures[f"growth error {label}"] = entry["growth"][label]["error_pct"]
+            for name, value in figures.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ValueError(f"release-2 (a)(b) result {path}: {entry['loop']} {name} is {value!r}, not a number")
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"release-2 (a)(b) result {path} is incomplete ({error!r})") from None
+
+
+def _ps(seconds):
+    return f"{1e12 * seconds:.2f}"
+
+
+def _loop_rows(results):
+    for result in results:
+        for entry in result["loops"]:
+            yield result, entry
+
+
+def plot_tau(results, path):
+    """tau_a and tau_b against corner, a panel a cell."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    cells = list(dict.fromkeys(result["cell"] for result in results))
+    corners = list(dict.fromkeys(result["corner"] for result in results))
+    columns = min(3, len(cells))
+    rows = math.ceil(len(cells) / columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=(4.2 * columns, 0.6 + 3.0 * rows), squeeze=False)
+    styles = {"master": "tab:blue", "slave": "tab:red"}
+    for k, cell in enumerate(cells):
+        axis = axes[k // columns][k % columns]
+        points = 0
+        for loop, colour in styles.items():
+            entries = {result["corner"]: entry for result, entry in _loop_rows(results)
+                       if result["cell"] == cell and entry["loop"] == loop}
+            if not entries:
+                continue
+            x = [corners.index(corner) for corner in entries]
+            for label, key, marker in (("tau_a", None, "o"), ("tau_b, balance, open", "open", "s"),
+                                       ("tau_b, balance, reference load", "reference", "^")):
+                if key is None:
+                    values = [1e12 * entry["tau_a"]["tau"] for entry in entries.values()]
+                    line = "--"
+                else:
+                    values = [1e12 * entry["tau_b"][key]["balance"] for entry in entries.values()]
+                    line = "-"
+                points += len(values)
+                axis.plot(x, values, line, marker=marker, color=colour, label=f"{loop} {label}", markersize=4)
+        axis.set_xticks(range(len(corners)), corners, fontsize=8)
+        axis.set_ylabel("tau (ps)", fontsize=8)
+        axis.set_title(f"{cell}, {points} points", fontsize=9)
+        axis.legend(fontsize=6)
+    for k in range(len(cells), rows * columns):
+        axes[k // columns][k % columns].set_visible(False)
+    figure.suptitle("Regeneration time constant by hand estimate (a) and linearised cell (b)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=72)
+    pyplot.close(figure)
+
+
+def _ratio_span(values):
+    low, high = min(values), max(values)
+    return f"{100 * (low - 1):+.1f}% to {100 * (high - 1):+.1f}%"
+
+
+def write_release2_ab(results, path, command, wall, workers):
+    if not results:
+        raise ValueError("no release-2 (a)(b) result to report")
+    path = Path(path)
+    plot = path.with_name(path.stem + "_tau.png")
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    cells = list(dict.fromkeys(result["cell"] for result in results))
+    corners = list(dict.fromkeys(result["corner"] for result in results))
+    load_ff = 1e15 * characterise.taumod.REFERENCE_LOAD
+    lines = ["# Release 2 (a) and (b): tau by hand estimate and by the linearised cell", "",
+             f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
+             f"{', '.join(cells)} at {', '.join(corners)}."]
+    if wall is not None:
+        lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
+    lines += ["",
+              "Each loop is held closed: the master with the clock at its closed level, and a flip-flop's slave "
+              "with the clock at the other level, its storage nodes found by the same tracer. Its balance point "
+              "and saddle are found as in release 1.", "",
+              "The hand estimate (a) gives each storage node tau = C / (gm_n + gm_p), with C the node's total "
+              "capacitance summed from the devices' operating-point figures (overlaps and junctions included, "
+              "with the nets that a closed switch joins to it) and gm of the devices that drive the node with "
+              "their gates on the other node. In a clocked inverter those are the data devices. We count each "
+              "data device's own gm at its bias in the stack, and the clock switch between it and the node "
+              "adds nothing, so the source degeneration of the stack is not counted. The loop's tau_a is the "
+              "geometric mean of the two nodes' figures. For the master loop, C and gm are release 1's own "
+              "figures (the summed node capacitance and the device benches); the slave has no device benches, "
+              "so its gm is PSP's operating-point gm at its balance point, which is the figure that the device "
+              "benches reproduce.", "",
+              "The linearised cell (b) assembles the nodal matrices G and C of the whole cell from PSP's "
+              "operating-point figures of every device: gm, gds and gmb, and the 4 by 4 terminal capacitance "
+              "matrix with the overlaps cgsol and cgdol and the junctions cjd and cjs added. Inputs and supplies "
+              "are held, and the balance point's tie is left out. We chose the operating-point figures over AC "
+              "runs because release 1 already holds them against AC and finite differences device by device, "
+              "and one operating point gives every device, so the eigenproblem needs no further simulation. "
+              "The one root of det(s C + G) = 0 with a positive real part gives tau_b = 1/s, and a run fails "
+              "when there is none, more than one, or a complex one. It is solved at the balance point and at "
+              f"the saddle, with the outputs open and with {load_ff:g} fF on every output (Q, and Q_N where the "
+              "cell has it), the reference load of the transient bench.", "",
+              "The second simulation releases the loop from the saddle with "
+              f"{1e3 * characterise.taumod.LINEAR_START:g} mV of imbalance and times the separation of the "
+              f"storage nodes from {1e3 * characterise.taumod.LINEAR_SMALL:g} mV to "
+              f"{1e3 * characterise.taumod.LINEAR_LARGE:g} mV, where the growth is still linear. tau_b at the "
+              f"saddle must lie within {characterise.taumod.GROWTH_CHECK_PCT:g}% of it at the same load.", "",
+              "## Time constants", "",
+              "All times in ps. Open: no load on the outputs. Ref: "
+              f"{load_ff:g} fF on every output.", "",
+              "| Cell | Corner | Loop | Nodes | Vbal (V) | Saddle (V) | tau_a node A | tau_a node B | tau_a | "
+              "tau_b balance open | tau_b balance ref | tau_b saddle open | tau_b saddle ref | growth open | "
+              "growth ref | saddle against growth, open (%) | ref (%) |",
+              "|" + "---|" * 17]
+    for result, entry in _loop_rows(results):
+        a, b = entry["nodes"]
+        nodes = entry["tau_a"]["nodes"]
+        tau_b, growth = entry["tau_b"], entry["growth"]
+        lines.append(f"| {result['cell']} | {result['corner']} | {entry['loop']} | {a} {b} | {entry['vbal']:.4f} "
+                     f"| {entry['saddle'][a]:.4f}, {entry['saddle'][b]:.4f} | {_ps(nodes[a]['tau'])} "
+                     f"| {_ps(nodes[b]['tau'])} | {_ps(entry['tau_a']['tau'])} "
+                     f"| {_ps(tau_b['open']['balance'])} | {_ps(tau_b['reference']['balance'])} "
+                     f"| {_ps(tau_b['open']['saddle'])} | {_ps(tau_b['reference']['saddle'])} "
+                     f"| {_ps(growth['open']['tau'])} | {_ps(growth['reference']['tau'])} "
+                     f"| {growth['open']['error_pct']:+.2f} | {growth['reference']['error_pct']:+.2f} |")
+
+    lines += ["", "## Hand estimate by node", "",
+              "| Cell | Corner | Loop | Node | C (fF) | Drivers | gm_n + gm_p (uA/V) | tau (ps) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for result, entry in _loop_rows(results):
+        for node in entry["nodes"]:
+            figure = entry["tau_a"]["nodes"][node]
+            lines.append(f"| {result['cell']} | {result['corner']} | {entry['loop']} | {node} "
+                         f"| {_f(figure['capacitance'], 1e15)} | {' '.join(figure['drivers'])} "
+                         f"| {_f(figure['gm'], 1e6)} | {_ps(figure['tau'])} |")
+
+    lines += ["", "## Where the methods part", ""]
+    for loop in ("master", "slave"):
+        entries = [entry for _, entry in _loop_rows(results) if entry["loop"] == loop]
+        if not entries:
+            continue
+        hand = [entry["tau_a"]["tau"] / entry["tau_b"]["open"]["balance"] for entry in entries]
+        loaded = [entry["tau_b"]["reference"]["balance"] / entry["tau_b"]["open"]["balance"] for entry in entries]
+        saddle = [entry["tau_b"]["open"]["saddle"] / entry["tau_b"]["open"]["balance"] for entry in entries]
+        lines.append(f"- {loop.capitalize()} loops ({len(entries)}): tau_a differs from tau_b at the balance point "
+                     f"(outputs open) by {_ratio_span(hand)}. The reference load moves tau_b by {_ratio_span(loaded)}, "
+                     f"and tau_b at the saddle differs from the balance point's by {_ratio_span(saddle)}.")
+    lines += ["", "The hand estimate leaves out the output conductance of each stage and the feedback "
+              "through the transcapacitances, and counts the data device of a clocked stack as if its "
+              "source sat at the rail. tau_b keeps all of them, so the table above, not tau_a, is the "
+              "reference that the transient method is judged beside."]
+
+    found = [(result, miss) for result in results for miss in characterise.growth_misses(result)]
+    lines += ["", "## The saddle against the growth", ""]
+    if found:
+        lines += [f"{len(found)} comparisons miss the {characterise.taumod.GROWTH_CHECK_PCT:g}% bound:", "",
+                  "| Cell | Corner | Loop | Load | Error (%) |", "|---|---|---|---|---|"]
+        for result, (loop, label, error) in found:
+            lines.append(f"| {result['cell']} | {result['corner']} | {loop} | {label} | {error:+.2f} |")
+    else:
+        worst = max((abs(growth["error_pct"]) for _, entry in _loop_rows(results)
+                     for growth in entry["growth"].values()))
+        lines.append(f"Every loop meets the {characterise.taumod.GROWTH_CHECK_PCT:g}% bound at both loads; "
+                     f"the largest difference is {worst:.2f}%.")
+    lines += ["", f"![tau_a and tau_b against corner]({plot.name})"]
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    plot_tau(results, plot)
+    path.write_text("\n".join(lines) + "\n")
