@@ -53,7 +53,8 @@ def check_result(result, cell, corner, path):
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        # a run's own reports are not changes to what made them
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
@@ -597,8 +598,8 @@ def write_release2_ab(results, path, command, wall, workers):
                      f"(outputs open) by {_ratio_span(hand)}. The reference load moves tau_b by {_ratio_span(loaded)}, "
                      f"and tau_b at the saddle differs from the balance point's by {_ratio_span(saddle)}.")
     lines += ["", "The hand estimate leaves out the output conductance of each stage and the feedback "
-              "through the transcapacitances, and counts the data device of a clocked stack as if its "
-              "source sat at the rail. tau_b keeps all of them, so the table above, not tau_a, is the "
+              "through the transcapacitances, and takes a stacked data device's gm as if the clock switch "
+              "between it and the node were a short. tau_b keeps all of them, so the table above, not tau_a, is the "
               "reference that the transient method is judged beside."]
 
     found = [(result, miss) for result in results for miss in characterise.growth_misses(result)]
