@@ -109,7 +109,7 @@ def reference(kind):
 def made_up_result(gm_error):
     rows = [device_row("XN8", gm_error, -3.0), device_row("XP8", 4.0, 2.0)]
     return {
-        "cell": FLIPFLOP, "corner": "tt", "vdd": 1.2, "temp": 25.0,
+        "cell": FLIPFLOP, "corner": "tt", "vdd": 1.2, "temp": 25.0, "netlist_sha256": "0" * 64,
         "nodes": ["net6", "net4"], "master": ["XN8", "XP8"],
         "vbal": 0.597, "itie": -7.4e-7,
         "saddle": {"net6": 0.6004, "net4": 0.5891, "distance": 0.0113, "outputs": {"Q": 0.0003, "Q_N": 0.88}},

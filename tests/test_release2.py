@@ -107,7 +107,7 @@ def test_load_moves_tau(flipflop):
 @pytest.mark.parametrize("dropped, low, high", [(("cjd", "cjs"), 0.7, 0.92), (("cgsol", "cgdol"), 0.1, 0.5)])
 def test_matrix_without_junctions_or_overlaps_misses_the_growth(master_points, setting, monkeypatch,
                                                                 dropped, low, high):
-    full = taumod.linearised(master_points.context, master_points.saddle, 0.0, "full")
+    full = taumod.linearised(master_points.context, master_points.saddle, setting.vdd, 0.0, "full")
     growth = taumod.linear_growth(master_points.context, setting, master_points.saddle,
                                   master_points.folder / "growth", full)
     assert full == pytest.approx(growth, rel=0.02)
@@ -116,7 +116,7 @@ def test_matrix_without_junctions_or_overlaps_misses_the_growth(master_points, s
     monkeypatch.setattr(devices, "capacitance_matrix",
                         lambda params: original({key: 0.0 if key in dropped else value
                                                  for key, value in params.items()}))
-    assert low < taumod.linearised(master_points.context, master_points.saddle, 0.0, "dropped") / growth < high
+    assert low < taumod.linearised(master_points.context, master_points.saddle, setting.vdd, 0.0, "dropped") / growth < high
 
 
 @pytest.mark.slow
@@ -124,10 +124,10 @@ def test_load_is_added_to_the_outputs_as_in_the_deck(master_points, setting):
     # the analytic load on C against a growth run with the capacitors in the deck
     context = copy.copy(master_points.context)
     context.loads = {pin: 10e-15 for pin in context.spec.outputs}
-    loaded = taumod.linearised(master_points.context, master_points.saddle, 10e-15, "10 fF")
+    loaded = taumod.linearised(master_points.context, master_points.saddle, setting.vdd, 10e-15, "10 fF")
     growth = taumod.linear_growth(context, setting, master_points.saddle, master_points.folder / "growth_10f", loaded)
     assert loaded == pytest.approx(growth, rel=0.02)
-    assert loaded < 0.99 * taumod.linearised(master_points.context, master_points.saddle, 0.0, "open")
+    assert loaded < 0.99 * taumod.linearised(master_points.context, master_points.saddle, setting.vdd, 0.0, "open")
 
 
 # Bad input
@@ -153,6 +153,52 @@ def test_release1_vbal_must_agree(flipflop, setting, tmp_path, shift_uv, fails):
         assert characterise.release2_ab(FLIPFLOP, setting, flipflop.source, tmp_path, first)["loops"]
 
 
+@pytest.mark.slow
+def test_release1_result_of_another_netlist_is_refused(flipflop, setting, tmp_path):
+    # sg13g2_dfrbp_2 shares the master and its Vbal to the last digit, so only the digest tells them apart
+    first = dict(flipflop.first, netlist_sha256="0" * 64)
+    with pytest.raises(ValueError, match="the release-1 result was made from another netlist of sg13g2_dfrbp_1"):
+        characterise.release2_ab(FLIPFLOP, setting, flipflop.source, tmp_path, first)
+    # the balance point and saddle computed before the refusal are kept
+    kept = json.loads((tmp_path / "partial.json").read_text())
+    assert kept["loops"][0]["vbal"] == pytest.approx(flipflop.first["vbal"], abs=1e-6)
+
+
+def test_release1_result_at_another_supply_is_refused(setting, tmp_path):
+    first = {"cell": FLIPFLOP, "corner": "tt", "vdd": 1.08, "temp": 25.0}
+    with pytest.raises(ValueError, match="the release-1 result given is sg13g2_dfrbp_1 at tt, 1.08 V, 25.0 C, not 1.2 V, 25 C"):
+        characterise.release2_ab(FLIPFLOP, setting, Path("unused.spice"), tmp_path, first)
+    assert not (tmp_path / "partial.json").exists()
+
+
+@pytest.mark.slow
+def test_drain_and_source_named_the_other_way_round(flipflop, setting, tmp_path):
+    # The same circuit with the clock switches of both clocked inverters written source first.
+    # PSP takes the higher end as an nMOS drain, so tau_b must not move.
+    text = Path(flipflop.source).read_text()
+    start = text.index(f".subckt {FLIPFLOP} ")
+    cell = text[start:text.index(".ends", start) + len(".ends")]
+    lines = []
+    for line in cell.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("XN5", "XP6", "XN10", "XP11"):
+            fields[1], fields[3] = fields[3], fields[1]
+        lines.append(" ".join(fields))
+    turned = tmp_path / "turned.spice"
+    turned.write_text("\n".join(lines) + "\n")
+
+    for name, closed in characterise.loops_of(FLIPFLOP):
+        spec = characterise.dataclasses.replace(characterise.netlist.CELLS[FLIPFLOP], closed=closed)
+        context = devices.CellContext.build(FLIPFLOP, turned, tmp_path / name / "netlist", spec=spec)
+        balance = devices.balance_point(context, setting, tmp_path / name)
+        saddle = devices.saddle_point(context, setting, balance, tmp_path / name)
+        entry = loop(flipflop.second, name)
+        assert taumod.linearised(context, saddle, setting.vdd, 0.0, name) == pytest.approx(
+            entry["tau_b"]["open"]["saddle"], rel=1e-3)
+        assert taumod.linearised(context, balance, setting.vdd, 0.0, name) == pytest.approx(
+            entry["tau_b"]["open"]["balance"], rel=1e-3)
+
+
 def test_release2ab_without_release1_results(tmp_path, capsys):
     status = cli.main(["--build", str(tmp_path), "release2ab", "--cells", FLIPFLOP, "--corners", "tt",
                        "--report", str(tmp_path / "r.md")])
@@ -172,6 +218,24 @@ def test_report_of_release2ab_without_results(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "report", "--stage", "release2ab", "--cells", LATCH,
                      "--corners", "tt", "--report", str(tmp_path / "r.md")]) == 1
     assert "release-2 (a)(b) result" in capsys.readouterr().err
+
+
+def test_failed_rerun_leaves_no_result_behind(tmp_path, capsys):
+    stale = tmp_path / "release2ab" / "tt" / f"{LATCH}.json"
+    characterise.save(made_up(cell=LATCH), stale)
+    assert cli.main(["--build", str(tmp_path), "job", f"release2ab {LATCH} tt"]) == 1
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["release2ab", "--cells", LATCH, LATCH], "cell sg13g2_dlhq_1 is named more than once"),
+    (["release1", "--corners", "tt", "ss", "tt"], "corner tt is named more than once"),
+    (["report", "--stage", "release2ab", "--cells", FLIPFLOP, LATCH, FLIPFLOP], "cell sg13g2_dfrbp_1 is named more than once"),
+])
+def test_a_name_given_twice_is_refused(argv, message, tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), *argv, "--report", str(tmp_path / "r.md")]) == 1
+    assert message in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_job_list_of_release2ab(capsys):
@@ -228,8 +292,31 @@ def test_report_lists_a_growth_miss(tmp_path, error, listed):
     assert characterise.growth_misses(results[0]) == ([("master", "open", error)] if listed else [])
 
 
+def ranked(cell, hand, linear):
+    result = made_up(cell=LATCH)
+    result["cell"] = cell
+    result["loops"][0]["tau_a"]["tau"] = hand
+    result["loops"][0]["tau_b"]["open"]["balance"] = linear
+    return result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rank_order_of_the_hand_estimate(order):
+    same = [ranked(FLIPFLOP, 48.9e-12, 65.9e-12), ranked(LATCH, 31.0e-12, 66.9e-12)][::order]
+    assert "in another order than tau_b at 1 of 1 corners (tt)" in report._rank_order(same)[0]
+    assert ("sg13g2_dlhq_1 against sg13g2_dfrbp_1 at tt: tau_a 31.00 against 48.90 ps, "
+            "tau_b 66.90 against 65.90 ps") in report._rank_order(same)[0]
+    agreeing = [ranked(FLIPFLOP, 48.9e-12, 65.9e-12), ranked(LATCH, 31.0e-12, 64.9e-12)][::order]
+    assert report._rank_order(agreeing) == [
+        "- tau_a ranks the master loops of the cells in the order of tau_b at every corner of this run."]
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda result: result["loops"].pop(), "has loops ['master'], not ['master', 'slave']"),
+    (lambda result: result.update(loads={"open": 0.0, "reference": 1e-14}), "was made at loads"),
+    (lambda result: result["loops"][0].pop("saddle"), "is incomplete"),
+    (lambda result: result["loops"][1]["tau_a"]["nodes"].pop("net2"), "is incomplete"),
+    (lambda result: result["loops"][0]["tau_a"]["nodes"]["net4"].update(drivers=[]), "master node net4 has no drivers"),
     (lambda result: result["loops"][0]["tau_b"]["open"].update(saddle=float("nan")), "tau_b open saddle is nan"),
     (lambda result: result["loops"][1]["growth"].pop("reference"), "is incomplete"),
     (lambda result: result.update(corner="ss"), "holds sg13g2_dfrbp_1 at ss"),

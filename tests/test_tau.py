@@ -226,6 +226,9 @@ XN6 QN s Q pw {N}
 """
 
 
+VDD = 1.2
+
+
 def pair_context():
     subckt = parse_subckt_text(PAIR, "toy_pair")
     return SimpleNamespace(subckt=subckt, spec=SimpleNamespace(name="toy_pair", outputs=("Q", "QN")),
@@ -239,7 +242,7 @@ def pair_point(context, **given):
 
 def test_small_signal_nets():
     context = pair_context()
-    nets, conductance, capacitance = tau.small_signal(context, pair_point(context))
+    nets, conductance, capacitance = tau.small_signal(context, pair_point(context), VDD)
     assert nets == ["Q", "QN", "m", "pw", "s", "sb"]
     assert not set(nets) & {"D", "G", "VDD", "VSS"}
     assert conductance.shape == capacitance.shape == (6, 6)
@@ -248,7 +251,7 @@ def test_small_signal_nets():
 def test_small_signal_stamp_of_a_stacked_device():
     gm, gds, gmb = 300 * U, 20 * U, 60 * U
     context = pair_context()
-    nets, conductance, _ = tau.small_signal(context, pair_point(context, XN2={"gm": gm, "gds": gds, "gmb": gmb}))
+    nets, conductance, _ = tau.small_signal(context, pair_point(context, XN2={"gm": gm, "gds": gds, "gmb": gmb}), VDD)
     s, sb, m = (nets.index(net) for net in ("s", "sb", "m"))
 
     expected = np.zeros((6, 6))
@@ -266,7 +269,7 @@ def test_small_signal_stamp_of_a_device_with_every_terminal_a_net():
               "cdd": 0.9 * F, "css": 1.3 * F, "cbb": 0.7 * F, "cgsol": 0.2 * F, "cgdol": 0.2 * F,
               "cjd": 0.4 * F, "cjs": 0.5 * F}
     context = pair_context()
-    nets, conductance, capacitance = tau.small_signal(context, pair_point(context, XN6=params))
+    nets, conductance, capacitance = tau.small_signal(context, pair_point(context, XN6=params), VDD)
 
     np.testing.assert_allclose(conductance.sum(axis=1), 0.0, atol=1e-20)
     np.testing.assert_allclose(conductance.sum(axis=0), 0.0, atol=1e-20)
@@ -277,6 +280,34 @@ def test_small_signal_stamp_of_a_device_with_every_terminal_a_net():
     np.testing.assert_array_equal(capacitance, expected)
 
 
+def test_small_signal_stamp_of_a_device_named_the_other_way_round():
+    # m above s: PSP takes m as XN2's drain, so its figures belong to the swapped ends
+    gm, gds, gmb = 300 * U, 20 * U, 60 * U
+    context = pair_context()
+    point = pair_point(context, XN2={"gm": gm, "gds": gds, "gmb": gmb})
+    point["nodes"]["m"] = 0.9
+    nets, conductance, _ = tau.small_signal(context, point, VDD)
+    s, sb, m = (nets.index(net) for net in ("s", "sb", "m"))
+
+    expected = np.zeros((6, 6))
+    expected[m, m] = gds
+    expected[m, sb] = gm
+    expected[m, s] = -(gm + gds + gmb)
+    expected[s, m] = -gds
+    expected[s, sb] = -gm
+    expected[s, s] = gm + gds + gmb
+    np.testing.assert_allclose(conductance, expected, rtol=1e-15, atol=0)
+
+
+@pytest.mark.parametrize("kind, drain, source, swapped", [
+    ("n", 0.7, 0.6, False), ("n", 0.6, 0.7, True), ("p", 0.6, 0.7, False), ("p", 0.7, 0.6, True)])
+def test_terminals_follow_the_potentials(kind, drain, source, swapped):
+    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    device = parse_subckt_text(f".subckt one a b g\nX1 a g b VSS {model} w=1u l=130n\n.ends\n", "one").devices[0]
+    order = devices.terminals(device, {"nodes": {"a": drain, "b": source, "g": 0.6}}, VDD)
+    assert order == (("b", "g", "a", "VSS") if swapped else ("a", "g", "b", "VSS"))
+
+
 def test_small_signal_load_lands_on_the_outputs_only():
     load = tau.REFERENCE_LOAD
     context = pair_context()
@@ -284,8 +315,8 @@ def test_small_signal_load_lands_on_the_outputs_only():
                            "cgg": (k + 1) * 0.1 * F, "cdd": 0.5 * F, "cgd": 0.2 * F, "cjd": 0.3 * F}
              for k, device in enumerate(context.subckt.devices)}
     point = pair_point(context, **given)
-    nets, open_conductance, open_capacitance = tau.small_signal(context, point)
-    loaded_nets, conductance, capacitance = tau.small_signal(context, point, load)
+    nets, open_conductance, open_capacitance = tau.small_signal(context, point, VDD)
+    loaded_nets, conductance, capacitance = tau.small_signal(context, point, VDD, load)
 
     outputs = np.zeros((6, 6))
     for pin in ("Q", "QN"):

@@ -81,7 +81,7 @@ def release1(cell, setting, source, folder, fitted=None):
     where = f"{cell} at {setting.corner}"
     a, b = context.nodes
     result = {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
-              "nodes": [a, b], "master": context.master}
+              "netlist_sha256": context.subckt.digest(), "nodes": [a, b], "master": context.master}
     partial = folder / "partial.json"
 
     balance = devices.balance_point(context, setting, folder)
@@ -237,8 +237,10 @@ def release2_ab(cell, setting, source, folder, first):
     that checks tau_b. first is the cell's release-1 result at the same corner."""
     folder = Path(folder)
     where = f"{cell} at {setting.corner}"
-    if (first.get("cell"), first.get("corner")) != (cell, setting.corner):
-        raise ValueError(f"{where}: the release-1 result given is {first.get('cell')} at {first.get('corner')}")
+    given = {key: first.get(key) for key in ("cell", "corner", "vdd", "temp")}
+    if given != {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp}:
+        raise ValueError(f"{where}: the release-1 result given is {given['cell']} at {given['corner']}, "
+                         f"{given['vdd']} V, {given['temp']} C, not {setting.vdd:g} V, {setting.temp:g} C")
     result = {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
               "loads": dict(taumod.LOADS), "loops": []}
     partial = folder / "partial.json"
@@ -252,12 +254,16 @@ def release2_ab(cell, setting, source, folder, first):
         entry = {"loop": loop, "nodes": [a, b], "vbal": balance["vbal"], "itie": balance["itie"],
                  "saddle": {a: saddle["va"], b: saddle["vb"], "distance": saddle["distance"]}}
         result["loops"].append(entry)
+        save(result, partial)
 
         # The master's figures are release 1's own; the slave has no device benches, so its gm
         # comes from the same operating-point figures at its balance point.
         driven_by = {a: taumod.drivers(context, balance, a, b, setting.vdd),
                      b: taumod.drivers(context, balance, b, a, setting.vdd)}
         if loop == "master":
+            if first.get("netlist_sha256") != context.subckt.digest():
+                raise ValueError(f"{where}: the release-1 result was made from another netlist of {cell} "
+                                 f"than {source}; run release1 again")
             if list(first["nodes"]) != [a, b]:
                 raise ValueError(f"{where}: master nodes {a}, {b} differ from release 1's {first['nodes']}")
             shift = abs(balance["vbal"] - first["vbal"])
@@ -280,8 +286,8 @@ def release2_ab(cell, setting, source, folder, first):
         for label, load in taumod.LOADS:
             at = f"{where}, {loop} loop, {label} outputs"
             entry["tau_b"][label] = {
-                "balance": taumod.linearised(context, balance, load, f"{at}, balance point"),
-                "saddle": taumod.linearised(context, saddle, load, f"{at}, saddle")}
+                "balance": taumod.linearised(context, balance, setting.vdd, load, f"{at}, balance point"),
+                "saddle": taumod.linearised(context, saddle, setting.vdd, load, f"{at}, saddle")}
             context.loads = {pin: load for pin in spec.outputs} if load else {}
             growth = taumod.linear_growth(context, setting, saddle, folder / loop / f"growth_{label}",
                                           entry["tau_b"][label]["saddle"])

@@ -36,7 +36,10 @@ def report_path(args, name, default_run):
 
 
 def check_cells(cells):
-    """Every cell must be in the kit's listing and in our cell table."""
+    """Every cell must be in the kit's listing and in our cell table, and named once."""
+    twice = sorted({cell for cell in cells if list(cells).count(cell) > 1})
+    if twice:
+        raise ValueError(f"cell {', '.join(twice)} is named more than once")
     for cell in cells:
         kitmod.check_cell(cell)
         if cell not in netlist.CELLS:
@@ -46,6 +49,9 @@ def check_cells(cells):
 def check_corners(corners):
     """Every corner must be one of the kit's corner table."""
     table = kitmod.corner_table()
+    twice = sorted({corner for corner in corners if list(corners).count(corner) > 1})
+    if twice:
+        raise ValueError(f"corner {', '.join(twice)} is named more than once")
     for corner in corners:
         if corner not in table:
             raise kitmod.KitError(f"corner {corner} is not one of {', '.join(table)} of kit {kitmod.KIT}")
@@ -99,13 +105,17 @@ def run_job(line, build=BUILD):
     start = time.monotonic()
     setting = devices.Setting.from_kit(corner)
     folder = build / "runs" / stage / corner / cell
+    # a failed rerun must not leave the last run's result for the report to find
+    saved = build / stage / corner / f"{cell}.json"
+    saved.unlink(missing_ok=True)
     if stage == "release1":
         result = characterise.release1(cell, setting, characterise.kit_source(cell), folder)
     else:
         first = report.load(build / "release1", [cell], [corner])[0]
         result = characterise.release2_ab(cell, setting, characterise.kit_source(cell), folder, first)
     result["seconds"] = time.monotonic() - start
-    characterise.save(result, build / stage / corner / f"{cell}.json")
+    result["commit"] = report.commit()
+    characterise.save(result, saved)
     return line, result["seconds"]
 
 

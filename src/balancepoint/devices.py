@@ -231,6 +231,23 @@ def capacitance_matrix(params):
     return matrix
 
 
+def terminals(device, point, vdd):
+    """Drain, gate, source and bulk nets in the order in which PSP reports the device's figures.
+    PSP takes the end at the higher potential as an nMOS drain (the lower one for a pMOS), so
+    where the netlist names the ends the other way round its figures belong to swapped ends."""
+    drain, source = device.drain, device.source
+
+    def voltage(net):
+        if net in RAILS:
+            return vdd if net == "VDD" else 0.0
+        return point["nodes"][_safe(net)]
+
+    reversed_ends = voltage(drain) < voltage(source) if device.kind == "n" else voltage(drain) > voltage(source)
+    if reversed_ends:
+        drain, source = source, drain
+    return drain, device.gate, source, device.bulk
+
+
 def switch_group(context, point, node, vdd):
     """The node and the nets joined to it through closed clocked switches."""
     nodes = point["nodes"]
@@ -256,8 +273,7 @@ def node_capacitance(context, point, node, vdd):
     group = switch_group(context, point, node, vdd)
     total = 0.0
     for device in context.subckt.devices:
-        terminals = [device.drain, device.gate, device.source, device.bulk]
-        inside = [k for k, net in enumerate(terminals) if net in group]
+        inside = [k for k, net in enumerate(terminals(device, point, vdd)) if net in group]
         if inside:
             matrix = capacitance_matrix(point["devices"][device.name])
             total += matrix[np.ix_(inside, inside)].sum()

@@ -7,6 +7,7 @@ survives among the devices not switched off is the master latch. The probe copy 
 the same subcircuit with those two nodes brought out as extra ports.
 """
 
+import hashlib
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -70,6 +71,11 @@ class Subckt:
     ports: list[str]
     devices: list[Device]
     source: str = field(default="<text>", compare=False)
+
+    def digest(self) -> str:
+        """SHA-256 of the cell's ports and device lines, to tell one netlist of a cell from another."""
+        text = "\n".join([" ".join(self.ports), *(device.line for device in self.devices)])
+        return hashlib.sha256(text.encode()).hexdigest()
 
     def device(self, name: str) -> Device:
         for device in self.devices:

@@ -34,6 +34,12 @@ def check_result(result, cell, corner, path):
     try:
         if (result["cell"], result["corner"]) != (cell, corner):
             raise ValueError(f"release-1 result {path} holds {result['cell']} at {result['corner']}")
+        if not isinstance(result["netlist_sha256"], str):
+            raise ValueError(f"release-1 result {path} names no netlist digest")
+        for node in result["nodes"]:
+            figures_of_node = result["node_capacitance"][node]
+            if not isinstance(figures_of_node["summed"], (int, float)) or not math.isfinite(figures_of_node["summed"]):
+                raise ValueError(f"release-1 result {path}: capacitance of {node} is {figures_of_node['summed']!r}")
         names = [row["device"] for row in result["devices"]]
         if not names or sorted(names) != sorted(result["master"]):
             raise ValueError(f"release-1 result {path} has devices {names} where the master latch has "
@@ -59,6 +65,14 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def _computed_at(results):
+    """Where the results came from, when that is not the commit that writes the report."""
+    made = list(dict.fromkeys(result.get("commit", "unknown") for result in results))
+    if made == [commit()]:
+        return []
+    return [f"Its results were computed at commit {', '.join(made)}."]
 
 
 def _f(value, scale, digits=3):
@@ -115,6 +129,7 @@ def _header(results, command, wall, workers):
     lines = ["# Release 1: balance point, device benches and hand model", "",
              f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
              f"{', '.join(cells)} at {', '.join(corners)}."]
+    lines += _computed_at(results)
     if wall is not None:
         lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
     lines += ["",
@@ -442,8 +457,17 @@ def check_release2_ab(result, cell, corner, path):
         expected = [loop for loop, _ in characterise.loops_of(cell)]
         if loops != expected:
             raise ValueError(f"release-2 (a)(b) result {path} has loops {loops}, not {expected}")
+        loads = dict(characterise.taumod.LOADS)
+        if result["loads"] != loads:
+            raise ValueError(f"release-2 (a)(b) result {path} was made at loads {result['loads']}, not {loads}")
         for entry in result["loops"]:
             figures = {"tau_a": entry["tau_a"]["tau"], "vbal": entry["vbal"]}
+            for node in entry["nodes"]:
+                figures[f"saddle {node}"] = entry["saddle"][node]
+                for key in ("tau", "capacitance", "gm"):
+                    figures[f"tau_a {node} {key}"] = entry["tau_a"]["nodes"][node][key]
+                if not entry["tau_a"]["nodes"][node]["drivers"]:
+                    raise ValueError(f"release-2 (a)(b) result {path}: {entry['loop']} node {node} has no drivers")
             for label, _ in characterise.taumod.LOADS:
                 figures[f"tau_b {label} balance"] = entry["tau_b"][label]["balance"]
                 figures[f"tau_b {label} saddle"] = entry["tau_b"][label]["saddle"]
@@ -514,6 +538,32 @@ def _ratio_span(values):
     return f"{100 * (low - 1):+.1f}% to {100 * (high - 1):+.1f}%"
 
 
+def _rank_order(results):
+    """Corners at which tau_a ranks the cells' master loops otherwise than tau_b."""
+    by_corner = {}
+    for result, entry in _loop_rows(results):
+        if entry["loop"] == "master":
+            by_corner.setdefault(result["corner"], []).append((result["cell"], entry))
+    swapped = []
+    for corner, entries in by_corner.items():
+        for first, one in entries:
+            for second, other in entries:
+                hand = one["tau_a"]["tau"] - other["tau_a"]["tau"]
+                linear = one["tau_b"]["open"]["balance"] - other["tau_b"]["open"]["balance"]
+                if hand < 0 < linear:
+                    swapped.append((corner, first, second, one, other))
+    if not swapped:
+        return ["- tau_a ranks the master loops of the cells in the order of tau_b at every corner of this run."]
+    corner, first, second, one, other = max(
+        swapped, key=lambda case: case[4]["tau_a"]["tau"] / case[3]["tau_a"]["tau"])
+    corners = list(dict.fromkeys(case[0] for case in swapped))
+    return [f"- tau_a ranks the master loops in another order than tau_b at {len(corners)} of {len(by_corner)} "
+            f"corners ({', '.join(corners)}), so it cannot tell which cell regenerates faster. The widest case is "
+            f"{first} against {second} at {corner}: tau_a {_ps(one['tau_a']['tau'])} against "
+            f"{_ps(other['tau_a']['tau'])} ps, tau_b {_ps(one['tau_b']['open']['balance'])} against "
+            f"{_ps(other['tau_b']['open']['balance'])} ps."]
+
+
 def write_release2_ab(results, path, command, wall, workers):
     if not results:
         raise ValueError("no release-2 (a)(b) result to report")
@@ -526,6 +576,7 @@ def write_release2_ab(results, path, command, wall, workers):
     lines = ["# Release 2 (a) and (b): tau by hand estimate and by the linearised cell", "",
              f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
              f"{', '.join(cells)} at {', '.join(corners)}."]
+    lines += _computed_at(results)
     if wall is not None:
         lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
     lines += ["",
@@ -545,13 +596,19 @@ def write_release2_ab(results, path, command, wall, workers):
               "The linearised cell (b) assembles the nodal matrices G and C of the whole cell from PSP's "
               "operating-point figures of every device: gm, gds and gmb, and the 4 by 4 terminal capacitance "
               "matrix with the overlaps cgsol and cgdol and the junctions cjd and cjs added. Inputs and supplies "
-              "are held, and the balance point's tie is left out. We chose the operating-point figures over AC "
-              "runs because release 1 already holds them against AC and finite differences device by device, "
-              "and one operating point gives every device, so the eigenproblem needs no further simulation. "
+              "are held, and the balance point's tie is left out. Each device's figures are stamped on the ends "
+              "that PSP takes as drain and source, the one at the higher potential being an nMOS drain, "
+              "whatever order the netlist names them in. We chose the operating-point figures over AC runs "
+              "because one operating point gives every device of the cell, so the eigenproblem needs no "
+              "further simulation. Release 1 holds the master devices' gm and gds against finite differences "
+              "and their gate capacitances and drain junctions against AC; gmb, the drain and source charge "
+              "rows and the devices outside the master latch are PSP's figures as it reports them, and the "
+              "growth from the saddle below is their check. "
               "The one root of det(s C + G) = 0 with a positive real part gives tau_b = 1/s, and a run fails "
               "when there is none, more than one, or a complex one. It is solved at the balance point and at "
               f"the saddle, with the outputs open and with {load_ff:g} fF on every output (Q, and Q_N where the "
-              "cell has it), the reference load of the transient bench.", "",
+              "cell has it). That reference load is the first load index of the kit's clock-to-Q tables, and "
+              "the transient method of release 2 (c) is to use it too.", "",
               "The second simulation releases the loop from the saddle with "
               f"{1e3 * characterise.taumod.LINEAR_START:g} mV of imbalance and times the separation of the "
               f"storage nodes from {1e3 * characterise.taumod.LINEAR_SMALL:g} mV to "
@@ -597,6 +654,7 @@ def write_release2_ab(results, path, command, wall, workers):
         lines.append(f"- {loop.capitalize()} loops ({len(entries)}): tau_a differs from tau_b at the balance point "
                      f"(outputs open) by {_ratio_span(hand)}. The reference load moves tau_b by {_ratio_span(loaded)}, "
                      f"and tau_b at the saddle differs from the balance point's by {_ratio_span(saddle)}.")
+    lines += _rank_order(results)
     lines += ["", "The hand estimate leaves out the output conductance of each stage and the feedback "
               "through the transcapacitances, and takes a stacked data device's gm as if the clock switch "
               "between it and the node were a short. tau_b keeps all of them, so the table above, not tau_a, is the "

@@ -94,7 +94,7 @@ def hand_estimate(capacitance, transconductance, driven_by):
 
 # Linearised cell
 
-def small_signal(context, point, load=0.0):
+def small_signal(context, point, vdd, load=0.0):
     """Nodal G and C of the whole cell at an operating point, with inputs and supplies held and
     the given capacitance on every output. Every device contributes gm, gds and gmb, and its
     terminal capacitance matrix with overlaps and junctions."""
@@ -107,7 +107,8 @@ def small_signal(context, point, load=0.0):
     capacitance = np.zeros((size, size))
     for device in context.subckt.devices:
         params = point["devices"][device.name]
-        terminals = (device.drain, device.gate, device.source, device.bulk)
+        terminals = devices.terminals(device, point, vdd)
+        drain, _, source, _ = terminals
         gm, gds, gmb = params["gm"], params["gds"], params["gmb"]
 
         # drain current's derivatives by d, g, s, b
@@ -115,10 +116,10 @@ def small_signal(context, point, load=0.0):
         for column, net in enumerate(terminals):
             if net not in index:
                 continue
-            if device.drain in index:
-                conductance[index[device.drain], index[net]] += row[column]
-            if device.source in index:
-                conductance[index[device.source], index[net]] -= row[column]
+            if drain in index:
+                conductance[index[drain], index[net]] += row[column]
+            if source in index:
+                conductance[index[source], index[net]] -= row[column]
 
         matrix = devices.capacitance_matrix(params)
         for i, first in enumerate(terminals):
@@ -160,8 +161,8 @@ def regenerative_root(conductance, capacitance, nets, where):
     return float(growing[0].real)
 
 
-def linearised(context, point, load, where):
-    nets, conductance, capacitance = small_signal(context, point, load)
+def linearised(context, point, vdd, load, where):
+    nets, conductance, capacitance = small_signal(context, point, vdd, load)
     return 1.0 / regenerative_root(conductance, capacitance, nets, where)
 
 
