@@ -52,13 +52,13 @@ def test_tau_a_by_hand_from_the_release1_report(flipflop):
     # capacitance of net6 and of net4 with net5, and gm of the devices whose gates sit on
     # the other node (XN6 and XP5 in the clocked inverter onto net6, XN8 and XP8 onto net4).
     printed = (ROOT / "reports" / "release1.md").read_text()
-    for row in (f"| {FLIPFLOP} | tt | net6 | net6 | 4.51 |", f"| {FLIPFLOP} | tt | net4 | net4 net5 | 14.1 |",
+    for row in (f"| {FLIPFLOP} | tt | net6 | net6 | 4.45 |", f"| {FLIPFLOP} | tt | net4 | net4 net5 | 14.1 |",
                 f"| {FLIPFLOP} | tt | XN6 | saturation | 0.588 | 0.492 | 0.009 | 61.5 |",
                 f"| {FLIPFLOP} | tt | XP5 | saturation | 0.603 | 0.478 | -0.000 | 44.6 |",
                 f"| {FLIPFLOP} | tt | XN8 | saturation | 0.597 | 0.597 | 0.000 | 131 |",
                 f"| {FLIPFLOP} | tt | XP8 | saturation | 0.603 | 0.603 | -0.000 | 119 |"):
         assert row in printed
-    tau_net6 = 4.51e-15 / (61.5e-6 + 44.6e-6)
+    tau_net6 = 4.45e-15 / (61.5e-6 + 44.6e-6)
     tau_net4 = 14.1e-15 / (131e-6 + 119e-6)
     by_hand = math.sqrt(tau_net6 * tau_net4)
 

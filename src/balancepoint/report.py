@@ -135,8 +135,9 @@ def _header(results, command, wall, workers):
     lines += ["",
               "Each cell is held with its master loop closed (clock at its closed level, data low, reset "
               "inactive). The balance point ties the two master storage nodes through 0 V, and the saddle is "
-              "the operating point reached from `.nodeset` at Vbal without the tie. Every device of the "
-              "master loop is then simulated alone at its balance-point bias."]
+              "the operating point without the tie, reached from a `.nodeset` of every net at its "
+              "balance-point voltage. Every device of the master loop is then simulated alone at its "
+              "balance-point bias."]
     return lines
 
 
@@ -200,7 +201,8 @@ def _node_capacitance(results):
     lines = ["", "## Storage-node capacitance", "",
              "The capacitance of each storage node is summed from the devices' own operating-point "
              "figures (intrinsic terms, overlaps and junctions), with the nets that a closed switch joins "
-             "to it. The second simulation forces every other net at its balance-point voltage and reads "
+             "to it. Each device's figures go on the ends that PSP takes as drain and source, the end at "
+             "the higher potential being an nMOS drain, whatever order the netlist names them in. The second simulation forces every other net at its balance-point voltage and reads "
              f"Im(I)/(omega V) at {characterise.devices.AC_FREQUENCY / 1e6:g} MHz. The check fails a run "
              f"beyond {characterise.NODE_CHECK_PCT:g}%.", "",
              "| Cell | Corner | Node | Nets | Summed (fF) | AC (fF) | Difference (%) |", "|---|---|---|---|---|---|---|"]
