@@ -1,9 +1,9 @@
 # Release 1: balance point, device benches and hand model
 
-Made by `balancepoint release1 --jobs 8` at commit 50d42a9, 2026-12-19 23:17 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
-The run took 29.2 s of wall time on 8 workers.
+Made by `balancepoint release1 --jobs 8` at commit fff5cc9, 2026-12-20 00:25 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
+The run took 24.3 s of wall time on 8 workers.
 
-Each cell is held with its master loop closed (clock at its closed level, data low, reset inactive). The balance point ties the two master storage nodes through 0 V, and the saddle is the operating point reached from `.nodeset` at Vbal without the tie. Every device of the master loop is then simulated alone at its balance-point bias.
+Each cell is held with its master loop closed (clock at its closed level, data low, reset inactive). The balance point ties the two master storage nodes through 0 V, and the saddle is the operating point without the tie, reached from a `.nodeset` of every net at its balance-point voltage. Every device of the master loop is then simulated alone at its balance-point bias.
 
 ## Balance and saddle points
 
@@ -57,67 +57,67 @@ The slave's load does not move the balance point to the 0.1 uV to which ngspice 
 
 ## Storage-node capacitance
 
-The capacitance of each storage node is summed from the devices' own operating-point figures (intrinsic terms, overlaps and junctions), with the nets that a closed switch joins to it. The second simulation forces every other net at its balance-point voltage and reads Im(I)/(omega V) at 10 MHz. The check fails a run beyond 5%.
+The capacitance of each storage node is summed from the devices' own operating-point figures (intrinsic terms, overlaps and junctions), with the nets that a closed switch joins to it. Each device's figures go on the ends that PSP takes as drain and source, the end at the higher potential being an nMOS drain, whatever order the netlist names them in. The second simulation forces every other net at its balance-point voltage and reads Im(I)/(omega V) at 10 MHz. The check fails a run beyond 5%.
 
 | Cell | Corner | Node | Nets | Summed (fF) | AC (fF) | Difference (%) |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | tt | net6 | net6 | 4.51 | 4.46 | 1.03 |
+| sg13g2_dfrbp_1 | tt | net6 | net6 | 4.45 | 4.46 | -0.14 |
 | sg13g2_dfrbp_1 | tt | net4 | net4 net5 | 14.1 | 14.1 | -0.12 |
-| sg13g2_dfrbp_2 | tt | net6 | net6 | 4.51 | 4.46 | 1.03 |
+| sg13g2_dfrbp_2 | tt | net6 | net6 | 4.45 | 4.46 | -0.14 |
 | sg13g2_dfrbp_2 | tt | net4 | net4 net5 | 16 | 16 | -0.12 |
-| sg13g2_dfrbpq_1 | tt | net6 | net6 | 4.51 | 4.46 | 1.03 |
+| sg13g2_dfrbpq_1 | tt | net6 | net6 | 4.45 | 4.46 | -0.14 |
 | sg13g2_dfrbpq_1 | tt | net4 | net4 net5 | 11.4 | 11.4 | -0.13 |
-| sg13g2_sdfrbp_1 | tt | net6 | net6 | 4.51 | 4.46 | 1.03 |
+| sg13g2_sdfrbp_1 | tt | net6 | net6 | 4.45 | 4.46 | -0.14 |
 | sg13g2_sdfrbp_1 | tt | net4 | net4 net5 | 13.8 | 13.8 | -0.13 |
-| sg13g2_dlhq_1 | tt | qint | qint | 5.12 | 5.01 | 2.15 |
+| sg13g2_dlhq_1 | tt | qint | qint | 5.01 | 5.01 | -0.13 |
 | sg13g2_dlhq_1 | tt | qint_b | qint_b | 5.58 | 5.6 | -0.23 |
 | sg13g2_dllrq_1 | tt | qint | qint | 4.74 | 4.75 | -0.14 |
 | sg13g2_dllrq_1 | tt | qint_b | qint_b | 6.23 | 6.25 | -0.20 |
-| sg13g2_dfrbp_1 | ss | net6 | net6 | 4.35 | 4.3 | 1.20 |
+| sg13g2_dfrbp_1 | ss | net6 | net6 | 4.3 | 4.3 | -0.10 |
 | sg13g2_dfrbp_1 | ss | net4 | net4 net5 | 13.3 | 13.4 | -0.09 |
-| sg13g2_dfrbp_2 | ss | net6 | net6 | 4.35 | 4.3 | 1.20 |
+| sg13g2_dfrbp_2 | ss | net6 | net6 | 4.3 | 4.3 | -0.10 |
 | sg13g2_dfrbp_2 | ss | net4 | net4 net5 | 15.1 | 15.1 | -0.09 |
-| sg13g2_dfrbpq_1 | ss | net6 | net6 | 4.35 | 4.3 | 1.20 |
+| sg13g2_dfrbpq_1 | ss | net6 | net6 | 4.3 | 4.3 | -0.10 |
 | sg13g2_dfrbpq_1 | ss | net4 | net4 net5 | 10.8 | 10.8 | -0.10 |
-| sg13g2_sdfrbp_1 | ss | net6 | net6 | 4.35 | 4.3 | 1.20 |
+| sg13g2_sdfrbp_1 | ss | net6 | net6 | 4.3 | 4.3 | -0.10 |
 | sg13g2_sdfrbp_1 | ss | net4 | net4 net5 | 13 | 13.1 | -0.09 |
-| sg13g2_dlhq_1 | ss | qint | qint | 4.97 | 4.86 | 2.38 |
+| sg13g2_dlhq_1 | ss | qint | qint | 4.85 | 4.86 | -0.09 |
 | sg13g2_dlhq_1 | ss | qint_b | qint_b | 5.31 | 5.32 | -0.17 |
 | sg13g2_dllrq_1 | ss | qint | qint | 4.6 | 4.6 | -0.09 |
 | sg13g2_dllrq_1 | ss | qint_b | qint_b | 6 | 6.01 | -0.14 |
-| sg13g2_dfrbp_1 | ff | net6 | net6 | 4.68 | 4.63 | 0.97 |
+| sg13g2_dfrbp_1 | ff | net6 | net6 | 4.62 | 4.63 | -0.20 |
 | sg13g2_dfrbp_1 | ff | net4 | net4 net5 | 14.9 | 14.9 | -0.17 |
-| sg13g2_dfrbp_2 | ff | net6 | net6 | 4.68 | 4.63 | 0.97 |
+| sg13g2_dfrbp_2 | ff | net6 | net6 | 4.62 | 4.63 | -0.20 |
 | sg13g2_dfrbp_2 | ff | net4 | net4 net5 | 17 | 17 | -0.16 |
-| sg13g2_dfrbpq_1 | ff | net6 | net6 | 4.68 | 4.63 | 0.97 |
+| sg13g2_dfrbpq_1 | ff | net6 | net6 | 4.62 | 4.63 | -0.20 |
 | sg13g2_dfrbpq_1 | ff | net4 | net4 net5 | 11.9 | 12 | -0.20 |
-| sg13g2_sdfrbp_1 | ff | net6 | net6 | 4.68 | 4.63 | 0.97 |
+| sg13g2_sdfrbp_1 | ff | net6 | net6 | 4.62 | 4.63 | -0.20 |
 | sg13g2_sdfrbp_1 | ff | net4 | net4 net5 | 14.5 | 14.6 | -0.18 |
-| sg13g2_dlhq_1 | ff | qint | qint | 5.29 | 5.18 | 2.14 |
+| sg13g2_dlhq_1 | ff | qint | qint | 5.17 | 5.18 | -0.20 |
 | sg13g2_dlhq_1 | ff | qint_b | qint_b | 5.87 | 5.89 | -0.36 |
 | sg13g2_dllrq_1 | ff | qint | qint | 4.9 | 4.91 | -0.22 |
 | sg13g2_dllrq_1 | ff | qint_b | qint_b | 6.49 | 6.51 | -0.30 |
-| sg13g2_dfrbp_1 | sf | net6 | net6 | 4.51 | 4.47 | 0.97 |
+| sg13g2_dfrbp_1 | sf | net6 | net6 | 4.46 | 4.47 | -0.14 |
 | sg13g2_dfrbp_1 | sf | net4 | net4 net5 | 14.1 | 14.1 | -0.12 |
-| sg13g2_dfrbp_2 | sf | net6 | net6 | 4.51 | 4.47 | 0.97 |
+| sg13g2_dfrbp_2 | sf | net6 | net6 | 4.46 | 4.47 | -0.14 |
 | sg13g2_dfrbp_2 | sf | net4 | net4 net5 | 16 | 16 | -0.12 |
-| sg13g2_dfrbpq_1 | sf | net6 | net6 | 4.51 | 4.47 | 0.97 |
+| sg13g2_dfrbpq_1 | sf | net6 | net6 | 4.46 | 4.47 | -0.14 |
 | sg13g2_dfrbpq_1 | sf | net4 | net4 net5 | 11.3 | 11.4 | -0.13 |
-| sg13g2_sdfrbp_1 | sf | net6 | net6 | 4.51 | 4.47 | 0.97 |
+| sg13g2_sdfrbp_1 | sf | net6 | net6 | 4.46 | 4.47 | -0.14 |
 | sg13g2_sdfrbp_1 | sf | net4 | net4 net5 | 13.8 | 13.8 | -0.13 |
-| sg13g2_dlhq_1 | sf | qint | qint | 5.12 | 5.02 | 2.03 |
+| sg13g2_dlhq_1 | sf | qint | qint | 5.02 | 5.02 | -0.13 |
 | sg13g2_dlhq_1 | sf | qint_b | qint_b | 5.6 | 5.61 | -0.24 |
 | sg13g2_dllrq_1 | sf | qint | qint | 4.75 | 4.76 | -0.14 |
 | sg13g2_dllrq_1 | sf | qint_b | qint_b | 6.24 | 6.26 | -0.20 |
-| sg13g2_dfrbp_1 | fs | net6 | net6 | 4.51 | 4.46 | 1.10 |
+| sg13g2_dfrbp_1 | fs | net6 | net6 | 4.46 | 4.46 | -0.13 |
 | sg13g2_dfrbp_1 | fs | net4 | net4 net5 | 14 | 14 | -0.12 |
-| sg13g2_dfrbp_2 | fs | net6 | net6 | 4.51 | 4.46 | 1.10 |
+| sg13g2_dfrbp_2 | fs | net6 | net6 | 4.46 | 4.46 | -0.13 |
 | sg13g2_dfrbp_2 | fs | net4 | net4 net5 | 15.9 | 15.9 | -0.12 |
-| sg13g2_dfrbpq_1 | fs | net6 | net6 | 4.51 | 4.46 | 1.10 |
+| sg13g2_dfrbpq_1 | fs | net6 | net6 | 4.46 | 4.46 | -0.13 |
 | sg13g2_dfrbpq_1 | fs | net4 | net4 net5 | 11.3 | 11.3 | -0.13 |
-| sg13g2_sdfrbp_1 | fs | net6 | net6 | 4.51 | 4.46 | 1.10 |
+| sg13g2_sdfrbp_1 | fs | net6 | net6 | 4.46 | 4.46 | -0.13 |
 | sg13g2_sdfrbp_1 | fs | net4 | net4 net5 | 13.7 | 13.7 | -0.13 |
-| sg13g2_dlhq_1 | fs | qint | qint | 5.12 | 5.01 | 2.27 |
+| sg13g2_dlhq_1 | fs | qint | qint | 5 | 5.01 | -0.12 |
 | sg13g2_dlhq_1 | fs | qint_b | qint_b | 5.58 | 5.59 | -0.23 |
 | sg13g2_dllrq_1 | fs | qint | qint | 4.74 | 4.75 | -0.13 |
 | sg13g2_dllrq_1 | fs | qint_b | qint_b | 6.23 | 6.24 | -0.20 |
