@@ -536,8 +536,9 @@ def plot_tau(results, path):
 
 
 def _ratio_span(values):
-    low, high = min(values), max(values)
-    return f"{100 * (low - 1):+.1f}% to {100 * (high - 1):+.1f}%"
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    low, high = (round(100 * (value - 1), 1) + 0.0 for value in (min(values), max(values)))
+    return f"{low:+.1f}% to {high:+.1f}%"
 
 
 def _rank_order(results):
