@@ -119,7 +119,7 @@ Each case held for the plan as it stood. None of the parts involved is built, so
 answered by a rule in doc/plan_changes.rst and a row in signoff/pending. P1 and P3 were also
 run in their shortest form: each loop released from its saddle at tt, its regeneration time
 constant taken from the growth of the separation (reports/loops.md, made by
-``balancepoint loops --loads 10f 30f``). The slave's tau is 92.6 ps against the master's 66.1 ps
+``balancepoint loops``). The slave's tau is 92.6 ps against the master's 66.1 ps
 in sg13g2_dfrbp_1, and 110.5 ps against 67.3 ps in sg13g2_dfrbp_2, so a master-only exponent
 overstates the MTBF of the case's 5 ns clock 3.3e4 and 1.1e6 times. A load of 10 fF on every
 output moves the master's tau of sg13g2_dlhq_1 from 63.5 ps to 55.5 ps and that of

@@ -1,6 +1,6 @@
 # Regeneration of the master and slave loops
 
-Made by `balancepoint loops --corner tt --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 --loads 10f 30f` at commit a186c5a with uncommitted changes, 2026-12-19 22:20 UTC.
+Made by `balancepoint loops` at commit 3a1ac80, 2026-12-20 00:37 UTC.
 
 Each loop is held closed (the master with the clock at its closed level, a flip-flop's slave with the clock at the other level), its balance point and saddle are found as in release 1, and the loop is released from the saddle with 0.2 mV of imbalance. The time constant is the time the separation of the two storage nodes takes to grow from 5 mV to 50 mV, divided by ln 10. This is the linear growth around the saddle, not one of the three tau methods of release 2.
 
