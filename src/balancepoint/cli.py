@@ -282,21 +282,17 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=BUILD)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("release1", help="balance point, device benches and hand model")
-    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
-    command.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1)
-    command.add_argument("--report", type=Path, help="default: reports/release1.md for the default run, else under --build")
-    command.add_argument("--job-list", action="store_true", help="print the job list and stop")
-    command.set_defaults(handler=release1)
-
-    command = commands.add_parser("release2ab", help="tau by hand estimate and by the linearised cell, from release-1 results")
-    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
-    command.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1)
-    command.add_argument("--report", type=Path, help="default: reports/release2_ab.md for the default run, else under --build")
-    command.add_argument("--job-list", action="store_true", help="print the job list and stop")
-    command.set_defaults(handler=release2ab)
+    for stage, handler, about in (("release1", release1, "balance point, device benches and hand model"),
+                                  ("release2ab", release2ab,
+                                   "tau by hand estimate and by the linearised cell, from release-1 results")):
+        command = commands.add_parser(stage, help=about)
+        command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+        command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
+        command.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1)
+        command.add_argument("--report", type=Path,
+                             help=f"default: reports/{REPORT_NAMES[stage]} for the default run, else under --build")
+        command.add_argument("--job-list", action="store_true", help="print the job list and stop")
+        command.set_defaults(handler=handler)
 
     command = commands.add_parser("job", help="run one line of the job list")
     command.add_argument("line")

@@ -13,20 +13,24 @@ from . import handmodel
 from . import netlist
 
 
-def load(folder, cells, corners):
+def _load_results(folder, cells, corners, what, stage, check):
     results = []
     for corner in corners:
         for cell in cells:
             path = Path(folder) / corner / f"{cell}.json"
             if not path.is_file():
-                raise ValueError(f"release-1 result {path} is missing; run release1 for {cell} at {corner}")
+                raise ValueError(f"{what} result {path} is missing; run {stage} for {cell} at {corner}")
             try:
                 result = json.loads(path.read_text(encoding="utf-8"))
             except (json.JSONDecodeError, UnicodeDecodeError) as error:
-                raise ValueError(f"release-1 result {path} is garbled ({error})") from None
-            check_result(result, cell, corner, path)
+                raise ValueError(f"{what} result {path} is garbled ({error})") from None
+            check(result, cell, corner, path)
             results.append(result)
     return results
+
+
+def load(folder, cells, corners):
+    return _load_results(folder, cells, corners, "release-1", "release1", check_result)
 
 
 def check_result(result, cell, corner, path):
@@ -435,19 +439,7 @@ def write_loops(rows, path, command, corner):
 # Release 2 (a) and (b)
 
 def load_release2_ab(folder, cells, corners):
-    results = []
-    for corner in corners:
-        for cell in cells:
-            path = Path(folder) / corner / f"{cell}.json"
-            if not path.is_file():
-                raise ValueError(f"release-2 (a)(b) result {path} is missing; run release2ab for {cell} at {corner}")
-            try:
-                result = json.loads(path.read_text(encoding="utf-8"))
-            except (json.JSONDecodeError, UnicodeDecodeError) as error:
-                raise ValueError(f"release-2 (a)(b) result {path} is garbled ({error})") from None
-            check_release2_ab(result, cell, corner, path)
-            results.append(result)
-    return results
+    return _load_results(folder, cells, corners, "release-2 (a)(b)", "release2ab", check_release2_ab)
 
 
 def check_release2_ab(result, cell, corner, path):
