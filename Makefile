@@ -15,11 +15,12 @@ PDK := ihp-sg13g2
 endif
 export PDK
 
-.PHONY: release release1 release2ab test unit signoff install
+.PHONY: release release1 release2ab release2c transient fault-refit fault-rerun test unit signoff install
 
 release: install
 	$(BIN)/balancepoint release1
 	$(BIN)/balancepoint release2ab
+	$(BIN)/balancepoint release2c
 
 release1: install
 	$(BIN)/balancepoint release1
@@ -27,7 +28,23 @@ release1: install
 release2ab: install
 	$(BIN)/balancepoint release2ab
 
+release2c: install
+	$(BIN)/balancepoint release2c
+
+# The CI sample's tau and T0 for signoff's unseen-offset bench; its report goes under build/.
+transient: install
+	$(BIN)/balancepoint release2c --no-unseen
+
+# Builds of signoff's faults, run in its patched copy of the project: the copy's own sources
+# come first on the path, because the venv's editable install points at the original.
+fault-refit:
+	PYTHONPATH=src $(BIN)/balancepoint release2c --refit --no-unseen
+
+fault-rerun:
+	PYTHONPATH=src $(BIN)/balancepoint release2c --cells sg13g2_dfrbp_1 --edges rise --no-unseen
+
 test: install
+	$(STAGE) "transient build" $(BIN)/balancepoint release2c --no-unseen
 	$(STAGE) "unit tests" $(BIN)/python -m pytest -q
 	$(STAGE) "signoff ci" signoff run signoff/ci.toml
 

@@ -11,6 +11,8 @@ from . import kit as kitmod
 from . import netlist
 from . import spice
 from . import tau as taumod
+from . import fit as fitmod
+from . import transient
 from .netlist import spice_number
 
 GM_BOUND_PCT = 20.0
@@ -305,3 +307,87 @@ def growth_misses(result):
             if not abs(growth["error_pct"]) <= taumod.GROWTH_CHECK_PCT:
                 found.append((entry["loop"], label, growth["error_pct"]))
     return found
+
+
+def _timed(bisection, context, setting, edge):
+    return [transient.timing(run, bisection["polarity"], setting.vdd, context.spec.outputs, edge)
+            if run["outcome"] == transient.CAPTURE else None for run in bisection["runs"]]
+
+
+def fit_bisection(bisection, timings, q_follows, where):
+    """Fit one edge's kept bisection; the long-offset clock-to-Q is the bracket's capturing end."""
+    low, high = transient.final_bracket(bisection)
+    try:
+        edge = fitmod.fit_edge(bisection["runs"], timings, low, high, q_follows)
+    except fitmod.FitError as error:
+        raise fitmod.FitError(f"{where}: {error}") from None
+    edge["long_clock_to_q"] = fitmod.clock_to_q(timings[0], edge["timing"], edge["delay"])
+    edge["slopes"] = (fitmod.slopes(bisection["runs"], timings, edge["meta"], edge["bracket"], edge["points"][0][0])
+                      if q_follows else None)
+    return edge
+
+
+def q_follows_master(saddle_q, edge, vdd):
+    """Whether Q, with the master held at its saddle, sits on the old data's side of VDD/2, so that
+    its crossing waits for the master (R1: the latches hold Q at 0.96 V at tt, and a flip-flop's
+    slave pulls Q low on its own)."""
+    old_high = edge == "fall"
+    return (saddle_q > vdd / 2) == old_high
+
+
+def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES):
+    """tau and T0 of both data edges of one cell by transient bisection and fit, on the probe copy
+    at the reference load. With refit, the kept bisections are fitted again and nothing is simulated;
+    edges other than those named are taken from the kept bisections as well."""
+    folder = Path(folder)
+    where = f"{cell} at {setting.corner}"
+    kept = folder / "bisections.json"
+    if refit or tuple(edges) != transient.EDGES:
+        if not kept.is_file():
+            raise ValueError(f"{where}: no kept bisections in {kept}; run release2c first")
+        try:
+            bisections = json.loads(kept.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{where}: kept bisections {kept} are garbled ({error})") from None
+    if not refit:
+        context = devices.CellContext.build(cell, source, folder / "netlist")
+        bench = transient.Bench.probe(context)
+        balance = devices.balance_point(context, setting, folder / "saddle")
+        context.loads = {pin: taumod.REFERENCE_LOAD for pin in context.spec.outputs}
+        saddle = devices.saddle_point(context, setting, balance, folder / "saddle")
+        if tuple(edges) == transient.EDGES:
+            bisections = {"nodes": list(context.nodes), "outputs": list(context.spec.outputs), "edges": {}}
+        bisections["saddle_q"] = saddle["outputs"]["Q"]
+        shape = None
+        for edge in edges:
+            at = f"{where}, {edge} data"
+            pilot = transient.pilot(context, setting, bench, edge, folder / edge / "pilot", taumod.REFERENCE_LOAD, at,
+                                    shape)
+            shape = shape or pilot
+            bisection = transient.bisect(context, setting, bench, edge, folder / edge / "bisection", pilot["low"],
+                                         pilot["high"], transient.HALVINGS, shape["stop"],
+                                         shape["tau"], taumod.REFERENCE_LOAD, at)
+            bisection["pilot"] = pilot
+            bisection["timings"] = _timed(bisection, context, setting, edge)
+            bisections["edges"][edge] = bisection
+            save(bisections, kept)
+
+    result = {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
+              "load": taumod.REFERENCE_LOAD, "slew": transient.SLEW, "step": transient.STEP,
+              "reltol": transient.RELTOL, "halvings": transient.HALVINGS, "bracket": transient.BRACKET,
+              "nodes": bisections["nodes"], "saddle_q": bisections["saddle_q"], "edges": {}}
+    for edge in transient.EDGES:
+        if edge not in bisections["edges"]:
+            raise ValueError(f"{where}: the kept bisections lack the {edge} edge")
+        bisection = bisections["edges"][edge]
+        follows = q_follows_master(bisections["saddle_q"], edge, setting.vdd)
+        fitted = fit_bisection(bisection, bisection["timings"], follows, f"{where}, {edge} data")
+        fitted["q_follows"] = follows
+        fitted["runs"] = len(bisection["runs"])
+        fitted["floor"] = next((run["offset"] - fitted["meta"] for run in bisection["runs"]
+                                if run["outcome"] == transient.UNRESOLVED), None)
+        fitted["seconds"] = bisection["seconds"] + bisection["pilot"]["seconds"]
+        fitted["stop"] = bisection["stop"]
+        result["edges"][edge] = fitted
+    result["quick_look"] = fitmod.quick_look(result["edges"])
+    return result

@@ -13,6 +13,8 @@ from . import kit as kitmod
 from . import netlist
 from . import report
 from . import spice
+from . import transient
+from . import unseen
 
 DEFAULT_CELLS = tuple(netlist.CELLS)
 DEFAULT_CORNERS = kitmod.CORNERS
@@ -82,12 +84,17 @@ def positive_count(text):
     return value
 
 
-def is_default(cells, corners):
-    return list(cells) == list(DEFAULT_CELLS) and list(corners) == list(DEFAULT_CORNERS)
+STAGES = ("release1", "release2ab", "release2c")
+REPORT_NAMES = {"release1": "release1.md", "release2ab": "release2_ab.md", "release2c": "release2_c.md"}
+# the transient method runs on the CI sample until it is built for every cell and corner
+TRANSIENT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
+STAGE_DEFAULTS = {"release1": (DEFAULT_CELLS, DEFAULT_CORNERS), "release2ab": (DEFAULT_CELLS, DEFAULT_CORNERS),
+                  "release2c": (TRANSIENT_CELLS, ("tt",))}
 
 
-STAGES = ("release1", "release2ab")
-REPORT_NAMES = {"release1": "release1.md", "release2ab": "release2_ab.md"}
+def is_default(cells, corners, stage="release1"):
+    default_cells, default_corners = STAGE_DEFAULTS[stage]
+    return list(cells) == list(default_cells) and list(corners) == list(default_corners)
 
 
 def job_list(stage, cells, corners):
@@ -110,26 +117,59 @@ def run_job(line, build=BUILD):
     saved.unlink(missing_ok=True)
     if stage == "release1":
         result = characterise.release1(cell, setting, characterise.kit_source(cell), folder)
-    else:
+    elif stage == "release2ab":
         first = report.load(build / "release1", [cell], [corner])[0]
         result = characterise.release2_ab(cell, setting, characterise.kit_source(cell), folder, first)
+    else:
+        result = characterise.release2c(cell, setting, characterise.kit_source(cell), folder)
     result["seconds"] = time.monotonic() - start
     result["commit"] = report.commit()
     characterise.save(result, saved)
     return line, result["seconds"]
 
 
+def unseen_job(line, build=BUILD):
+    """The unseen-offset check of one cell and corner on the kit's own netlist."""
+    cell, corner = line.split()
+    setting = devices.Setting.from_kit(corner)
+    source = characterise.kit_source(cell)
+    pairs, deepest = unseen.published(build / "release2c" / corner / f"{cell}.json", cell, corner)
+    context = devices.CellContext.build(cell, source, build / "unseen" / corner / cell / "netlist")
+    runs = unseen.kit_runs(context, setting, source, build / "unseen" / corner / cell, f"{cell} at {corner}")
+    checked = unseen.check(pairs, deepest, runs)
+    characterise.save(checked, build / "release2c" / corner / f"{cell}.unseen.json")
+    return line, max(edge["worst_pct"] for edge in checked.values())
+
+
 def load_results(stage, build, cells, corners):
     if stage == "release1":
         return report.load(build / "release1", cells, corners)
-    return report.load_release2_ab(build / "release2ab", cells, corners)
+    if stage == "release2ab":
+        return report.load_release2_ab(build / "release2ab", cells, corners)
+    return report.load_release2c(build / "release2c", cells, corners)
 
 
 def write_stage_report(stage, results, path, command, wall, workers):
     if stage == "release1":
         report.write(results, path, command, wall, workers)
-    else:
+    elif stage == "release2ab":
         report.write_release2_ab(results, path, command, wall, workers)
+    else:
+        report.write_release2c(results, path, command, wall, workers)
+
+
+def _pool(function, lines, workers, build):
+    failures = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {line: pool.submit(function, line, build) for line in lines}
+        for line, future in futures.items():
+            try:
+                _, figure = future.result()
+                print(f"{line}: {figure:.1f} {'%' if function is unseen_job else 's'}")
+            except Exception as error:  # every job's failure is reported under its own name
+                failures.append(f"{line}: {error}")
+                print(f"{line}: FAILED {error}", file=sys.stderr)
+    return failures
 
 
 def run_stage(args, stage):
@@ -139,24 +179,33 @@ def run_stage(args, stage):
     if args.job_list:
         print("\n".join(jobs))
         return 0
-    default_run = is_default(args.cells, args.corners)
+    default_run = is_default(args.cells, args.corners, stage) and not getattr(args, "refit", False) \
+        and not getattr(args, "no_unseen", False) \
+        and tuple(getattr(args, "edges", transient.EDGES)) == transient.EDGES
     path = report_path(args, REPORT_NAMES[stage], default_run)
     if stage == "release2ab":
         # every job needs its cell's release-1 result, so a missing one stops the run before it starts
         report.load(args.build / "release1", args.cells, args.corners)
 
     start = time.monotonic()
-    failures = []
     workers = min(args.jobs, len(jobs))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {line: pool.submit(run_job, line, args.build) for line in jobs}
-        for line, future in futures.items():
-            try:
-                _, seconds = future.result()
-                print(f"{line}: {seconds:.1f} s")
-            except Exception as error:  # every job's failure is reported under its own name
-                failures.append(f"{line}: {error}")
-                print(f"{line}: FAILED {error}", file=sys.stderr)
+    partial = getattr(args, "refit", False) or tuple(getattr(args, "edges", transient.EDGES)) != transient.EDGES
+    if partial:
+        # a refit or a rerun of some edges works on one cell's kept bisections at a time
+        failures = []
+        for corner in args.corners:
+            for cell in args.cells:
+                folder = args.build / "runs" / stage / corner / cell
+                result = characterise.release2c(cell, devices.Setting.from_kit(corner), characterise.kit_source(cell),
+                                                folder, refit=args.refit, edges=tuple(args.edges))
+                result["commit"] = report.commit()
+                characterise.save(result, args.build / stage / corner / f"{cell}.json")
+                print(f"{cell} {corner}: {'refitted' if args.refit else 'rerun ' + ' '.join(args.edges)}")
+    else:
+        failures = _pool(run_job, jobs, workers, args.build)
+    if stage == "release2c" and not failures and not getattr(args, "no_unseen", False):
+        failures = _pool(unseen_job, [f"{cell} {corner}" for corner in args.corners for cell in args.cells],
+                         workers, args.build)
     wall = time.monotonic() - start
     print(f"{stage}: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
     if failures:
@@ -164,7 +213,11 @@ def run_stage(args, stage):
 
     results = load_results(stage, args.build, args.cells, args.corners)
     command = f"balancepoint {stage}" + ("" if default_run else
-                                         f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
+                                         f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}"
+                                         + (" --refit" if getattr(args, "refit", False) else "")
+                                         + (f" --edges {' '.join(args.edges)}"
+                                            if tuple(getattr(args, "edges", transient.EDGES)) != transient.EDGES else "")
+                                         + (" --no-unseen" if getattr(args, "no_unseen", False) else ""))
     write_stage_report(stage, results, path, f"{command} --jobs {workers}", wall, workers)
     print(f"wrote {path}")
     return 0
@@ -176,6 +229,10 @@ def release1(args):
 
 def release2ab(args):
     return run_stage(args, "release2ab")
+
+
+def release2c(args):
+    return run_stage(args, "release2c")
 
 
 def one_job(args):
@@ -214,6 +271,29 @@ def bench(args):
             print(f"{loop}_tau_growth_{label}_ps = {1e12 * entry['growth'][label]['tau']:.5g}")
         worst = max(abs(growth["error_pct"]) for growth in entry["growth"].values())
         print(f"{loop}_saddle_growth_err_pct = {worst:.4g}")
+    return 0
+
+
+def unseen_bench(args):
+    """The unseen-offset check under signoff: the kit netlist and models as signoff hands them over,
+    against the pair that release2c published for the corner."""
+    setting = devices.Setting.from_signoff()
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            raise spice.SpiceError(f"signoff bench: environment variable {name} is not set")
+    source = Path(os.environ["SIGNOFF_NETLIST"])
+    pairs, deepest = unseen.published(args.build / "release2c" / setting.corner / f"{args.cell}.json",
+                                      args.cell, setting.corner)
+    keep = args.build / "unseen" / "signoff" / setting.corner / args.cell
+    context = devices.CellContext.build(args.cell, source, Path(os.environ["SIGNOFF_DIR"]) / "netlist")
+    runs = unseen.kit_runs(context, setting, source, keep, f"{args.cell} at {setting.corner}")
+    checked = unseen.check(pairs, deepest, runs)
+    characterise.save(checked, Path(os.environ["SIGNOFF_DIR"]) / "unseen.json")
+    for edge, entry in checked.items():
+        print(f"{edge}_unseen_worst_err_pct = {entry['worst_pct']:.4g}")
+        print(f"{edge}_unseen_points = {len(entry['points'])}")
+        print(f"{edge}_unseen_beyond_deepest = {entry['beyond_deepest']}")
+        print(f"{edge}_tau_ps = {1e12 * pairs[edge][0]:.5g}")
     return 0
 
 
@@ -265,9 +345,11 @@ def loops(args):
 
 
 def write_report(args):
+    args.cells = args.cells or list(STAGE_DEFAULTS[args.stage][0])
+    args.corners = args.corners or list(STAGE_DEFAULTS[args.stage][1])
     check_cells(args.cells)
     check_corners(args.corners)
-    default_run = is_default(args.cells, args.corners)
+    default_run = is_default(args.cells, args.corners, args.stage)
     path = report_path(args, REPORT_NAMES[args.stage], default_run)
     results = load_results(args.stage, args.build, args.cells, args.corners)
     command = f"balancepoint report --stage {args.stage}" + ("" if default_run else
@@ -284,10 +366,17 @@ def main(argv=None):
 
     for stage, handler, about in (("release1", release1, "balance point, device benches and hand model"),
                                   ("release2ab", release2ab,
-                                   "tau by hand estimate and by the linearised cell, from release-1 results")):
+                                   "tau by hand estimate and by the linearised cell, from release-1 results"),
+                                  ("release2c", release2c,
+                                   "tau and T0 by transient bisection and fit, with the unseen-offset check")):
         command = commands.add_parser(stage, help=about)
-        command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-        command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
+        command.add_argument("--cells", nargs="+", default=list(STAGE_DEFAULTS[stage][0]))
+        command.add_argument("--corners", nargs="+", default=list(STAGE_DEFAULTS[stage][1]))
+        if stage == "release2c":
+            command.add_argument("--refit", action="store_true", help="fit the kept bisections again, simulating nothing")
+            command.add_argument("--no-unseen", action="store_true", help="leave out the unseen-offset check")
+            command.add_argument("--edges", nargs="+", choices=transient.EDGES, default=list(transient.EDGES),
+                                 help="bisect these data edges again and refit the others from the kept runs")
         command.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1)
         command.add_argument("--report", type=Path,
                              help=f"default: reports/{REPORT_NAMES[stage]} for the default run, else under --build")
@@ -302,10 +391,14 @@ def main(argv=None):
     command.add_argument("cell")
     command.set_defaults(handler=bench)
 
+    command = commands.add_parser("unseen", help="unseen-offset check of one cell under signoff")
+    command.add_argument("cell")
+    command.set_defaults(handler=unseen_bench)
+
     command = commands.add_parser("report", help="write a stage's report from the build folder")
     command.add_argument("--stage", choices=STAGES, default="release1")
-    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    command.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
+    command.add_argument("--cells", nargs="+", help="default: the stage's own")
+    command.add_argument("--corners", nargs="+", help="default: the stage's own")
     command.add_argument("--report", type=Path, help="default: the stage's report in reports/ for the default run, else under --build")
     command.set_defaults(handler=write_report)
 
@@ -324,7 +417,8 @@ def main(argv=None):
     try:
         kitmod.check_pdk()
         return args.handler(args)
-    except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, ValueError, OSError) as error:
+    except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, transient.BisectionError, ValueError,
+            OSError) as error:
         print(f"balancepoint: {error}", file=sys.stderr)
         return 1
 

@@ -11,6 +11,7 @@ import pandas
 from . import characterise
 from . import handmodel
 from . import netlist
+from . import unseen
 
 
 def _load_results(folder, cells, corners, what, stage, check):
@@ -671,4 +672,167 @@ def write_release2_ab(results, path, command, wall, workers):
 
     path.parent.mkdir(parents=True, exist_ok=True)
     plot_tau(results, plot)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Release 2 (c)
+
+def check_release2c(result, cell, corner, path):
+    """Both data edges, each with its fit, and the quick-look pair."""
+    try:
+        if (result["cell"], result["corner"]) != (cell, corner):
+            raise ValueError(f"release-2 (c) result {path} holds {result['cell']} at {result['corner']}")
+        for edge in characterise.transient.EDGES:
+            entry = result["edges"][edge]
+            for name in ("tau", "t0", "a", "meta", "bracket", "residual_rms"):
+                value = entry[name]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ValueError(f"release-2 (c) result {path}: {edge} {name} is {value!r}, not a number")
+            if len(entry["points"]) < characterise.fitmod.LEAST_POINTS:
+                raise ValueError(f"release-2 (c) result {path}: {edge} has {len(entry['points'])} fitted points")
+        if result["quick_look"]["edge"] not in characterise.transient.EDGES:
+            raise ValueError(f"release-2 (c) result {path}: quick-look edge {result['quick_look']['edge']!r}")
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"release-2 (c) result {path} is incomplete ({error!r})") from None
+
+
+def load_release2c(folder, cells, corners):
+    results = _load_results(folder, cells, corners, "release-2 (c)", "release2c", check_release2c)
+    for result in results:
+        path = Path(folder) / result["corner"] / f"{result['cell']}.unseen.json"
+        if path.is_file():
+            try:
+                result["unseen"] = json.loads(path.read_text(encoding="utf-8"))
+            except (json.JSONDecodeError, UnicodeDecodeError) as error:
+                raise ValueError(f"unseen-offset result {path} is garbled ({error})") from None
+    return results
+
+
+def plot_fits(results, path):
+    """Clock-to-Q against ln d with the fitted line, a panel a cell and edge."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    panels = [(result, edge) for result in results for edge in result["edges"]]
+    figure, axes = pyplot.subplots(1, len(panels), figsize=(4.2 * len(panels), 3.6), squeeze=False)
+    for axis, (result, edge) in zip(axes[0], panels):
+        entry = result["edges"][edge]
+        x = [math.log(distance) for distance, _ in entry["points"]]
+        y = [1e12 * value for _, value in entry["points"]]
+        axis.plot(x, y, "o", markersize=3, label="fitted runs")
+        axis.plot(x, [1e12 * (entry["a"] - entry["tau"] * value) for value in x], "-", label="a - tau ln d")
+        axis.set_xlabel("ln(d / 1 s)", fontsize=8)
+        axis.set_ylabel("clock-to-Q (ps)", fontsize=8)
+        axis.set_title(f"{result['cell']} {result['corner']} {edge}, {len(x)} points", fontsize=9)
+        axis.legend(fontsize=7)
+    figure.suptitle("Transient bisection: clock-to-Q against the offset from the metastable point", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=72)
+    pyplot.close(figure)
+
+
+def write_release2c(results, path, command, wall, workers):
+    if not results:
+        raise ValueError("no release-2 (c) result to report")
+    path = Path(path)
+    plot = path.with_name(path.stem + "_fits.png")
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    cells = list(dict.fromkeys(result["cell"] for result in results))
+    corners = list(dict.fromkeys(result["corner"] for result in results))
+    first = results[0]
+    lines = ["# Release 2 (c): tau and T0 by transient bisection and fit", "",
+             f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
+             f"{', '.join(cells)} at {', '.join(corners)}."]
+    lines += _computed_at(results)
+    if wall is not None:
+        lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
+    lines += ["",
+              "Each data edge is bisected in one ngspice session on the probe copy of the cell: both ends of a "
+              f"{1e12 * first['bracket']:g} ps bracket first, which must capture and fail, then "
+              f"{first['halvings']} halvings. A first clock pulse stores the old data, and the measured clock "
+              "edge then holds the master closed to the stop time. A run captures or fails when the master pair "
+              "has resolved to within 20% of VDD of the new or the old data at its stop time, and is unresolved "
+              "otherwise or when it stops early; an unresolved run ends the bisection and marks the floor. A "
+              "short pilot bisection of each edge places the bracket, and the first edge's pilot sets the stop "
+              "time of every run from its slope, later for deeper runs.", "",
+              f"The setting is fixed: a {1e12 * first['step']:g} ps step limit, reltol {first['reltol']:g}, "
+              f"{1e15 * first['load']:g} fF on every output (Q, and Q_N where the cell has it), and linear clock "
+              f"and data ramps of {1e12 * first['slew']:g} ps from 20% to 80% of VDD. The offset d is counted "
+              "from the midpoint of the final bracket.", "",
+              "Clock-to-Q is Q's last 50% crossing where Q ends at the new data and the master pair has already "
+              "moved half of VDD towards it; otherwise it is the pair's 80% separation plus the master-to-Q "
+              "delay of the shallowest run that has both. The fit t = a - tau ln(d / 1 s) is made with lmfit from "
+              "the first point whose local slope lies within 10% of the deep slope down to the floor, and no "
+              "fitted point lies nearer the metastable offset than 1e4 final brackets. T0 = 2 exp(a / tau).", "",
+              "## Fits", "",
+              "Q at the saddle is Q's level with the master held at its saddle (1 fF on the outputs). Where it "
+              "lies on the new data's side of VDD/2, Q crosses without waiting for the master, and the edge is "
+              "timed by the pair.", "",
+              "| Cell | Corner | Edge | Q at the saddle (V) | Metastable offset (ps) | Final bracket (s) | Timing | Master-to-Q (ps) "
+              "| Points | d from (s) | d to (s) | tau (ps) | T0 (ps) | Residual rms (ps) | Residual max (ps) "
+              "| Long-offset clock-to-Q (ps) | Runs | Seconds |",
+              "|" + "---|" * 18]
+    for result in results:
+        for edge, entry in result["edges"].items():
+            delay = f"{1e12 * entry['delay']:.1f}" if entry["timing"] == "pair" else "-"
+            lines.append(
+                f"| {result['cell']} | {result['corner']} | {edge} | {result['saddle_q']:.3f} | {1e12 * entry['meta']:.4f} "
+                f"| {entry['bracket']:.3g} | {'Q' if entry['timing'] == 'q' else 'pair + delay'} | {delay} "
+                f"| {len(entry['points'])} | {entry['points'][0][0]:.3g} | {entry['points'][-1][0]:.3g} "
+                f"| {_ps(entry['tau'])} | {1e12 * entry['t0']:.4g} | {1e12 * entry['residual_rms']:.2f} "
+                f"| {1e12 * entry['residual_max']:.2f} | {1e12 * entry['long_clock_to_q']:.1f} | {entry['runs']} "
+                f"| {entry['seconds']:.0f} |")
+
+    lines += ["", "## The two timings", "",
+              "Where both are defined, the slopes of Q's crossing and of the pair's separation against ln d "
+              f"must agree within {100 * characterise.fitmod.SLOPES_AGREE:g}%.", "",
+              "| Cell | Corner | Edge | Points | Slope of Q (ps) | Slope of the pair (ps) | Difference (%) |",
+              "|---|---|---|---|---|---|---|"]
+    for result in results:
+        for edge, entry in result["edges"].items():
+            slopes = entry["slopes"]
+            if slopes is None:
+                lines.append(f"| {result['cell']} | {result['corner']} | {edge} | fewer than 3 | - | - | - |")
+            else:
+                lines.append(f"| {result['cell']} | {result['corner']} | {edge} | {slopes['points']} "
+                             f"| {_ps(slopes['q'])} | {_ps(slopes['pair'])} | {100 * slopes['difference']:+.2f} |")
+
+    lines += ["", "## Unseen offsets", "",
+              "clock-to-Q is simulated afresh on the kit's own cell netlist at offsets that no fit saw: midpoints "
+              "between the capturing runs of the kit netlist's own bisection (from 1e4 final brackets to 1 ps), "
+              "and two points between 1e3 and 1e4 final brackets, beyond the deepest fitted point. d is counted "
+              "from that bisection's metastable offset. Each must lie within 5% or 2 ps, whichever is larger, of "
+              "tau ln(T0 / (2 d)) from the published tau and T0 alone; the error below is a percentage of the "
+              "prediction counted against no less than 40 ps, so the bound is 5 throughout.", ""]
+    checked = [result for result in results if "unseen" in result]
+    if not checked:
+        lines.append("The unseen-offset check was left out of this run.")
+    else:
+        lines += ["| Cell | Corner | Edge | d (s) | Simulated (ps) | Predicted (ps) | Error (%) |",
+                  "|---|---|---|---|---|---|---|"]
+        for result in checked:
+            for edge, entry in result["unseen"].items():
+                for point in entry["points"]:
+                    lines.append(f"| {result['cell']} | {result['corner']} | {edge} | {point['distance']:.3g} "
+                                 f"| {1e12 * point['clock_to_q']:.1f} | {1e12 * point['predicted']:.1f} "
+                                 f"| {point['error_pct']:.2f} |")
+        worst = max((entry["worst_pct"], result["cell"], edge) for result in checked
+                    for edge, entry in result["unseen"].items())
+        lines += ["", f"The worst error is {worst[0]:.2f} ({worst[1]}, {worst[2]} data), against a bound of "
+                  f"{unseen.BOUND_PCT:g}."]
+        missing = [result["cell"] for result in results if "unseen" not in result]
+        if missing:
+            lines.append(f"The check was not run for {', '.join(missing)}.")
+
+    lines += ["", "## Quick-look pair", "",
+              "The cell's pair for a quick look is that of the edge with the larger window at its own long-offset "
+              "clock-to-Q plus 10 tau.", "", "| Cell | Corner | Edge | At (ps) | Window (s) |", "|---|---|---|---|---|"]
+    for result in results:
+        quick = result["quick_look"]
+        lines.append(f"| {result['cell']} | {result['corner']} | {quick['edge']} | {1e12 * quick['at']:.1f} "
+                     f"| {quick['window']:.3g} |")
+    lines += ["", f"![clock-to-Q against ln d]({plot.name})"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    plot_fits(results, plot)
     path.write_text("\n".join(lines) + "\n")

@@ -24,6 +24,9 @@ _FIELD = re.compile(r"\{([A-Za-z_]\w*)\}")
 _DECK_FAULT = re.compile(
     r"(no such command|is not available or has zero length|syntax error|unknown parameter|"
     r"could not find|no such device|no such vector)", re.IGNORECASE)
+_ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+# what ngspice prints at the end of a batch whose last analysis aborted
+_ABORT_AFTERMATH = re.compile(r"(incomplete or empty netlist|no simulations run|no \"\.plot\")", re.IGNORECASE)
 _NO_CONVERGENCE = re.compile(
     r"(iteration limit reached|simulation\(s\) aborted|timestep too small|"
     r"op simulation failed|no convergence|singular matrix)", re.IGNORECASE)
@@ -43,6 +46,8 @@ class Deck:
     judge: Callable[[dict], str] | None = None
     run_class: str | None = None
     nominal_seconds: float = 2.0
+    # a session of many runs that records each run's own end, aborted or not
+    aborts_allowed: bool = False
 
     @property
     def klass(self):
@@ -164,9 +169,10 @@ def run(deck, folder, kit=kitmod.KIT, times=RUN_TIMES, spiceinit=True):
 
 def judge(deck, text, returncode, log, wall=0.0, cpu=0.0, folder=None):
     """Turn ngspice's output into values, or an error naming the deck and log."""
-    if returncode != 0:
+    aborted = deck.aborts_allowed and _ABORTED.search(text) is not None
+    if returncode != 0 and not (aborted and returncode == 1):
         raise SpiceError(f"deck {deck.name}: ngspice exited {returncode}; log {log}")
-    if _NO_CONVERGENCE.search(text):
+    if _NO_CONVERGENCE.search(text) and not deck.aborts_allowed:
         raise SpiceError(f"deck {deck.name}: no convergence ({_NO_CONVERGENCE.search(text).group(1)}); log {log}")
 
     failed_measures = set()
@@ -174,6 +180,8 @@ def judge(deck, text, returncode, log, wall=0.0, cpu=0.0, folder=None):
         match = _MEASURE_ERROR.match(line)
         if match:
             failed_measures.add(match.group(1).lower())
+        elif aborted and _ABORT_AFTERMATH.search(line):
+            continue
         elif _ERROR.match(line) or _DECK_FAULT.search(line):
             raise SpiceError(f"deck {deck.name}: ngspice error '{line.strip()}'; log {log}")
 
