@@ -32,8 +32,12 @@ First review
        50% crossing, or the master pair's 80% separation plus the master-to-Q delay where Q
        saturates.
      - Where Q sits at the saddle is measured now for both release-1 cells at tt
-       (tests/test_release1.py, reports/release1.md). The slope test per cell and edge comes with
-       the transient bisection of release 2.
+       (tests/test_release1.py, reports/release1.md). tests/test_transient.py,
+       test_two_timings_agree_where_both_are_defined, holds the slopes of Q's crossing and the
+       pair's separation within 2% for each cell and edge of the CI sample where Q follows the
+       master, and shows the pair timing used where it does not (reports/release2_c.md gives
+       both). test_q_follows_the_master_only_from_the_old_side holds the rule on both sides of
+       VDD/2.
    * - R2
      - high
      - XN8 of sg13g2_dfrbp_1 at tt: PSP's cgg is 0.27 fF against 1.19 fF of gate capacitance by
@@ -73,8 +77,10 @@ First review
      - Three outcomes from always-defined values; a deck declares which measurements may be
        undefined, and only on a run judged a failed capture.
      - tests/test_spice.py: a capturing run with an undefined measurement fails, a failing run
-       with a declared one passes, an undeclared or unresolved one fails. The bracket check comes
-       with the bisection of release 2.
+       with a declared one passes, an undeclared or unresolved one fails. tests/test_transient.py:
+       test_bracket_that_does_not_straddle_fails (both ends of sg13g2_dlhq_1's bracket capture,
+       and the error names the cell, corner and edge), test_garbled_records_fail,
+       test_stalled_bisection_is_killed and test_fit_stops_at_the_floor_and_at_1e4_brackets.
    * - R6
      - high
      - With ss missing or only tt built, the worst tau over corners falls to a faster corner and
@@ -278,7 +284,10 @@ says.
        beyond the deepest fitted point, and the last 400 ps of the fit go unchecked.
      - Fitted points stop at 1e4 final brackets, and the unseen points beyond them lie between
        1e3 and 1e4 brackets.
-     - Comes with the unseen-offset check of release 2 (c) (signoff/pending, tau:transient).
+     - tests/test_transient.py, test_fit_stops_at_the_floor_and_at_1e4_brackets and
+       test_offsets_are_chosen_between_and_beyond. signoff/ci.toml's unseen rows judge the CI
+       sample at tt; the other cells and corners stand in signoff/pending
+       (tau:transient_cells).
    * - S4
      - medium
      - Presence was required by corner only, so with the falling edge dropped at ss the MTBF
@@ -287,14 +296,18 @@ says.
      - A cell is published at a corner only with both edges' master pairs and, for a flip-flop,
        its handover; otherwise the cell-corner is left out whole and listed.
      - Comes with release 2 (c) for every cell and the MTBF of release 3 (signoff/pending,
-       tau:transient and sync2:mtbf).
+       tau:transient_cells and sync2:mtbf).
    * - S5
      - medium
      - The CI budget of (c) did not close: probe-copy and kit-netlist bisections, their unseen
        runs and both faults rerunning the check come to about 1,470 CPU seconds on 2 cores.
      - The kit-netlist bisection and unseen runs are kept, keyed by the netlist, deck and
        setting, and shared by the base check and both faults.
-     - Comes with release 2 (c); .ci/run prints the stage times.
+     - unseen.key keys the kept runs by the cell's netlist, the deck, the model header's text
+       and the setting, so signoff's copy for each fault finds them. The fault fit_log10 refits the
+       kept bisections (make fault-refit), and master_pmos_length bisects the rising edge of
+       sg13g2_dfrbp_1 again (make fault-rerun); signoff/ci.toml lists both, each caught by
+       unseen_rise_sg13g2_dfrbp_1. .ci/run prints the stage times.
 
 Repairs after the first review of release 1
 -------------------------------------------

@@ -87,3 +87,33 @@ above are amended as follows.
   loads that OpenSTA reports, where it must lie within 2% of the reference value (Q6).
 * A latch's window holds only up to its closed time, and the MTBF refuses a latch whose
   t_resolve is longer (Q8).
+
+The transient method as built
+-----------------------------
+
+Building (c) on sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt changed five details of the plan.
+
+* A first clock pulse, 300 ps long, stores the old data before the measured edge. Without it a
+  flip-flop's slave starts from whatever state the operating point gives, and a 100 ps pulse
+  was too short for the slave of sg13g2_dfrbp_1 to flip.
+* Each edge's pilot (16 halvings from a 450 ps bracket) places the production bracket a third
+  of the way along it, not centred, because a centred bracket puts the first halving within the
+  pilot's own uncertainty of the metastable offset. The first edge's pilot also gives the slope
+  from which every run's stop time is set: the stop grows by that slope for each e-fold by which
+  the bracket has shrunk, with room for 8 tau and 200 ps beyond the deepest run the bracket
+  allows. A run that lands deeper than that by chance is unresolved and marks the floor.
+* The data edge's time goes into the deck as a vector. Written out by `$&` it kept six digits,
+  which quantised offsets near 1e-16 s and froze clock-to-Q below that.
+* Q's crossing times an edge only where Q, left at the saddle, lies on the old data's side of
+  VDD/2 (R1): the rising edge of the flip-flops and the falling edge of the latches. The pair's
+  80% separation is its last crossing, because a latch closing on moving data swings its pair
+  through 80% and back first.
+* The unseen offsets come from the kit netlist's own bisection: four midpoints between its
+  capturing runs from 1e4 final brackets to 1 ps, and two points at 2e3 and 5e3 final brackets.
+  They depend only on the kit netlist, the deck and the setting, so the runs are kept under that
+  key and shared by the base check and both faults. Until the Liberty exists, the check reads
+  tau and T0 from the written release-2 (c) result.
+
+The production setting is a 1 ps step limit with reltol 1e-4. A 2 ps limit ran a bisection in
+half the time, but the falling edge of sg13g2_dlhq_1 then stopped growing past 770 ps of
+clock-to-Q whatever the offset, which 1 ps and 1.5 ps do not show.

@@ -245,12 +245,20 @@ def test_bad_published_result_fails(tmp_path, write, message):
 def test_check_judges_the_worst_point_in_both_orders(order):
     tau, t0 = 65e-12, 3e-10
     points = [{"distance": distance, "clock_to_q": unseen.predict(tau, t0, distance) * factor}
-              for distance, factor in ((1e-13, 1.01), (1e-16, 1.04), (1e-20, 0.999))][::order]
+              for distance, factor in ((1e-13, 1.01), (1e-14, 1.0), (1e-15, 1.0), (1e-16, 1.04), (1e-17, 1.0),
+                                       (1e-20, 0.999))][::order]
     runs = {edge: {"points": points} for edge in transient.EDGES}
     checked = unseen.check({edge: (tau, t0) for edge in transient.EDGES},
                            {edge: 1e-19 for edge in transient.EDGES}, runs)
     assert checked["rise"]["worst_pct"] == pytest.approx(4.0, rel=1e-6)
     assert checked["fall"]["beyond_deepest"] == 1
+
+
+@pytest.mark.parametrize("count, deepest", [(5, 1e-19), (6, 1e-21)])
+def test_check_needs_six_points_and_one_beyond(count, deepest):
+    points = [{"distance": 10.0 ** -(13 + k), "clock_to_q": 1e-9} for k in range(count)]
+    with pytest.raises(unseen.UnseenError, match="the check needs 6, and one beyond"):
+        unseen.check({"rise": (65e-12, 3e-10)}, {"rise": deepest}, {"rise": {"points": points}})
 
 
 def test_offsets_are_chosen_between_and_beyond():
@@ -331,3 +339,48 @@ def test_tau_c_lies_near_tau_b_at_the_saddle(tmp_path):
     result = built(FLIPFLOP)
     assert result["load"] == taumod.REFERENCE_LOAD
     assert result["edges"]["rise"]["tau"] == pytest.approx(tau_b, rel=0.05)
+
+
+# Command line
+
+def test_default_job_list_is_the_ci_sample(capsys):
+    assert cli.main(["release2c", "--job-list"]) == 0
+    assert capsys.readouterr().out.splitlines() == [f"release2c {FLIPFLOP} tt", f"release2c {LATCH} tt"]
+
+
+def test_refit_without_kept_bisections_fails(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "release2c", "--refit", "--no-unseen"]) == 1
+    kept = tmp_path / "runs" / "release2c" / "tt" / FLIPFLOP / "bisections.json"
+    assert f"no kept bisections in {kept}; run release2c first" in capsys.readouterr().err
+
+
+def test_garbled_kept_bisections_fail(tmp_path, capsys):
+    kept = tmp_path / "runs" / "release2c" / "tt" / FLIPFLOP / "bisections.json"
+    kept.parent.mkdir(parents=True)
+    kept.write_text("{")
+    assert cli.main(["--build", str(tmp_path), "release2c", "--cells", FLIPFLOP, "--refit", "--no-unseen"]) == 1
+    assert "are garbled" in capsys.readouterr().err
+
+
+def test_unseen_bench_without_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main(["unseen", FLIPFLOP]) == 1
+    assert "environment variable SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_unseen_bench_without_published_result(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    for key, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+                       "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path / "run"),
+                       "SIGNOFF_NETLIST": str(characterise.kit_source(FLIPFLOP))}.items():
+        monkeypatch.setenv(key, value)
+    assert cli.main(["--build", str(tmp_path), "unseen", FLIPFLOP]) == 1
+    missing = tmp_path / "release2c" / "tt" / f"{FLIPFLOP}.json"
+    assert f"published result {missing} is missing; run release2c for {FLIPFLOP} at tt" in capsys.readouterr().err
+
+
+def test_report_of_release2c_without_results(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "report", "--stage", "release2c", "--report", str(tmp_path / "r.md")]) == 1
+    assert "release-2 (c) result" in capsys.readouterr().err

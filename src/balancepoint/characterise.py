@@ -386,7 +386,8 @@ def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES)
         fitted["runs"] = len(bisection["runs"])
         fitted["floor"] = next((run["offset"] - fitted["meta"] for run in bisection["runs"]
                                 if run["outcome"] == transient.UNRESOLVED), None)
-        fitted["seconds"] = bisection["seconds"] + bisection["pilot"]["seconds"]
+        fitted["seconds"] = bisection["seconds"]
+        fitted["pilot_seconds"] = bisection["pilot"]["seconds"]
         fitted["stop"] = bisection["stop"]
         result["edges"][edge] = fitted
     result["quick_look"] = fitmod.quick_look(result["edges"])

@@ -5,6 +5,8 @@ import math
 import lmfit
 import numpy as np
 
+from .transient import DELAY_AT
+
 # fitted points stay this many final brackets away from the metastable offset
 DEEPEST_BRACKETS = 1e4
 REGION_SLOPE = 0.10
@@ -46,10 +48,11 @@ def choose_timing(candidates, q_follows):
     the pair's 80% separation plus the master-to-Q delay at the shallowest point that has both."""
     if q_follows and all(timing["q"] is not None for _, timing in candidates):
         return "q", 0.0
-    both = [timing for _, timing in candidates if timing["q"] is not None and timing["pair"] is not None]
+    both = [timing for distance, timing in candidates
+            if distance <= DELAY_AT and timing["q"] is not None and timing["pair"] is not None]
     if not both:
-        raise FitError("no capturing run has both Q's crossing and the pair's separation, so the master-to-Q "
-                       "delay is unknown")
+        raise FitError(f"no capturing run within {DELAY_AT:g} s of the metastable offset has both Q's crossing "
+                       "and the pair's separation, so the master-to-Q delay is unknown")
     return "pair", both[0]["q"] - both[0]["pair"]
 
 

@@ -46,7 +46,11 @@ STOP_GUARD = 200e-12
 
 CAPTURE, FAIL, UNRESOLVED = 1, -1, 0
 RESOLVED = 0.8
-Q_FOLLOWS = 0.5
+Q_FOLLOWS = 0.1
+# The master-to-Q delay is taken at the shallowest capturing run this close to the metastable
+# offset, inside the regenerative region of every cell; further out a transparent master resolves
+# before the clock and Q's delay from it is no master-to-Q delay.
+DELAY_AT = 1e-12
 
 _RECORD = re.compile(r"^\s*run_(index|stop|offset|outcome|reached|separation)\s*=\s*(\S+)\s*$")
 _POLARITY = re.compile(r"^\s*polarity\s*=\s*(\S+)\s*$")

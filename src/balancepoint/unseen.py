@@ -24,6 +24,7 @@ DEEPEST_BRACKETS = 1e4
 MIDPOINTS = 4
 # and beyond the deepest fitted point, between 1e3 and 1e4 final brackets
 BEYOND = (2e3, 5e3)
+LEAST_POINTS = 6
 
 
 class UnseenError(ValueError):
@@ -79,7 +80,8 @@ def key(context, setting):
     """What the kit-netlist runs depend on: the cell's netlist, the deck, the setting."""
     parts = [context.subckt.digest(), spice.template("bisect.sp").read_text(), _header_text(setting.header),
              repr((setting.vdd, setting.temp, transient.STEP, transient.RELTOL, transient.RAMP,
-                   transient.CLOCK_DELAY, transient.HALVINGS, transient.BRACKET, taumod.REFERENCE_LOAD,
+                   transient.CLOCK_DELAY, transient.HALVINGS, transient.BRACKET, transient.DELAY_AT, transient.Q_FOLLOWS,
+                   transient.RESOLVED, taumod.REFERENCE_LOAD,
                    SHALLOWEST, DEEPEST_BRACKETS, MIDPOINTS, BEYOND))]
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:16]
 
@@ -102,13 +104,15 @@ def choose_offsets(bisection, timings):
     return meta, bracket, sorted(chosen, reverse=True)
 
 
-def _delay(bisection, timings):
-    """Master-to-Q delay at the shallowest capturing run that has both timings."""
-    for run, timing in zip(bisection["runs"], timings):
-        if run["outcome"] == transient.CAPTURE and timing["q"] is not None and timing["pair"] is not None \
-                and run["offset"] - transient.final_bracket(bisection)[1] >= 0:
-            return timing["q"] - timing["pair"]
-    raise UnseenError("no capturing run of the kit bisection has both Q's crossing and the pair's separation")
+def _delay(bisection, timings, meta):
+    """Master-to-Q delay at the shallowest capturing run within DELAY_AT that has both timings."""
+    both = sorted((run["offset"] - meta, timing) for run, timing in zip(bisection["runs"], timings)
+                  if run["outcome"] == transient.CAPTURE and run["offset"] - meta <= transient.DELAY_AT
+                  and timing["q"] is not None and timing["pair"] is not None)
+    if not both:
+        raise UnseenError(f"no capturing run of the kit bisection within {transient.DELAY_AT:g} s of the metastable "
+                          "offset has both Q's crossing and the pair's separation")
+    return both[-1][1]["q"] - both[-1][1]["pair"]
 
 
 def kit_runs(context, setting, netlist, folder, where):
@@ -134,7 +138,7 @@ def kit_runs(context, setting, netlist, folder, where):
         timings = [transient.timing(run, bisection["polarity"], setting.vdd, context.spec.outputs, edge)
                    if run["outcome"] == transient.CAPTURE else None for run in bisection["runs"]]
         meta, bracket, distances = choose_offsets(bisection, timings)
-        delay = _delay(bisection, timings)
+        delay = _delay(bisection, timings, meta)
         stop = shape["stop"] + shape["tau"] * math.log(transient.BRACKET / (DEEPEST_BRACKETS * bracket))
         fresh = transient.run_offsets(context, setting, bench, edge, folder / edge / "unseen",
                                       [meta + distance for distance in distances], stop, taumod.REFERENCE_LOAD, at)
@@ -163,6 +167,9 @@ def check(pairs, deepest, runs):
             predicted = predict(tau, t0, point["distance"])
             rows.append({**point, "predicted": predicted, "error_pct": error_pct(point["clock_to_q"], predicted)})
         beyond = [row for row in rows if row["distance"] < deepest[edge]]
+        if len(rows) < LEAST_POINTS or not beyond:
+            raise UnseenError(f"{edge} edge: {len(rows)} unseen points, {len(beyond)} beyond the deepest fitted "
+                              f"point at {deepest[edge]:.3g} s; the check needs {LEAST_POINTS}, and one beyond")
         edges[edge] = {"points": rows, "worst_pct": max(row["error_pct"] for row in rows),
                        "beyond_deepest": len(beyond)}
     return edges
