@@ -36,8 +36,8 @@ First review
        test_two_timings_agree_where_both_are_defined, holds the slopes of Q's crossing and the
        pair's separation within 2% for each cell and edge of the CI sample where Q follows the
        master, and shows the pair timing used where it does not (reports/release2_c.md gives
-       both). test_q_follows_the_master_only_from_the_old_side holds the rule on both sides of
-       VDD/2.
+       both). test_q_level_by_the_saddle holds the level at which Q times each edge, on both
+       sides of each limit.
    * - R2
      - high
      - XN8 of sg13g2_dfrbp_1 at tt: PSP's cgg is 0.27 fF against 1.19 fF of gate capacitance by

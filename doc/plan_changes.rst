@@ -99,19 +99,26 @@ Building (c) on sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt changed five details of t
 * Each edge's pilot (16 halvings from a 450 ps bracket) places the production bracket a third
   of the way along it, not centred, because a centred bracket puts the first halving within the
   pilot's own uncertainty of the metastable offset. The first edge's pilot also gives the slope
-  from which every run's stop time is set: the stop grows by that slope for each e-fold by which
-  the bracket has shrunk, with room for 8 tau and 200 ps beyond the deepest run the bracket
-  allows. A run that lands deeper than that by chance is unresolved and marks the floor.
+  from which every run's stop time is set: the stop grows by 1.25 times that slope for each
+  e-fold by which the bracket has shrunk, because the pilot's slope still falls short of the deep
+  one, with room for 8 tau and 200 ps beyond the deepest run the bracket allows. A run that lands deeper than that by chance is unresolved and marks the floor.
 * The data edge's time goes into the deck as a vector. Written out by `$&` it kept six digits,
   which quantised offsets near 1e-16 s and froze clock-to-Q below that.
-* Q's crossing times an edge only where Q, left at the saddle, lies on the old data's side of
-  VDD/2 (R1): the rising edge of the flip-flops and the falling edge of the latches. The pair's
-  80% separation is its last crossing, because a latch closing on moving data swings its pair
-  through 80% and back first.
-* The unseen offsets come from the kit netlist's own bisection: four midpoints between its
-  capturing runs from 1e4 final brackets to 1 ps, and two points at 2e3 and 5e3 final brackets.
-  They depend only on the kit netlist, the deck and the setting, so the runs are kept under that
-  key and shared by the base check and both faults. Until the Liberty exists, the check reads
+* Where Q times an edge depends on Q left at the saddle (R1). On the old data's side of VDD/2
+  (the rising edge of the flip-flops, the falling edge of the latches) Q's level is VDD/2. On the
+  new data's side but more than a tenth of VDD from the new rail (the latches' rising edge, with
+  Q at 0.96 V at tt) it is halfway from there to the rail, which Q reaches only when the master
+  resolves. Within a tenth of VDD of the new rail (the flip-flops' falling edge) Q cannot time
+  the edge, and the pair's 80% separation plus the master-to-Q delay of the shallowest run
+  within 1 ps of the metastable offset does. The pair's 80% separation is its last crossing,
+  because a latch closing on moving data swings its pair through 80% and back first.
+* The unseen offsets come from the kit netlist's own bisection, which must run all 45 halvings:
+  four midpoints between its capturing runs from 1e4 final brackets to 0.1 ps, and two points at
+  2e3 and 5e3 final brackets. A published fit that starts nearer than the shallowest of them
+  fails the check.
+  They depend only on the kit netlist, the deck, the model files, the .spiceinit, the ngspice
+  version and the setting, so the runs are kept under that key and shared by the base check and
+  both faults. Until the Liberty exists, the check reads
   tau and T0 from the written release-2 (c) result.
 
 The production setting is a 1 ps step limit with reltol 1e-4. A 2 ps limit ran a bisection in

@@ -189,11 +189,15 @@ def test_slopes_by_hand():
     assert slopes["difference"] == pytest.approx(0.01, rel=1e-6)
 
 
-@pytest.mark.parametrize("saddle_q, edge, follows", [
-    (0.0003, "rise", True), (0.0003, "fall", False), (0.96, "rise", False), (0.96, "fall", True),
-    (0.59, "rise", True), (0.61, "rise", False)])
-def test_q_follows_the_master_only_from_the_old_side(saddle_q, edge, follows):
-    assert characterise.q_follows_master(saddle_q, edge, 1.2) == follows
+@pytest.mark.parametrize("saddle_q, edge, level", [
+    (0.0003, "rise", 0.6), (0.96, "fall", 0.6), (0.59, "rise", 0.6), (0.61, "fall", 0.6),
+    (0.96, "rise", 1.08), (0.61, "rise", 0.905), (0.0003, "fall", None), (1.19, "rise", None),
+    (0.119, "fall", None), (0.121, "fall", 0.0605)])
+def test_q_level_by_the_saddle(saddle_q, edge, level):
+    if level is None:
+        assert characterise.q_level(saddle_q, edge, 1.2) is None
+    else:
+        assert characterise.q_level(saddle_q, edge, 1.2) == pytest.approx(level)
 
 
 # Unseen-offset prediction
@@ -221,8 +225,8 @@ def published_result(path, cell=FLIPFLOP, corner="tt", **change):
 
 
 def test_published_pair_is_read(tmp_path):
-    pairs, deepest = unseen.published(published_result(tmp_path / "r.json"), FLIPFLOP, "tt")
-    assert pairs["rise"] == (65e-12, 3e-10) and deepest["fall"] == 1e-19
+    pairs, deepest, shallowest = unseen.published(published_result(tmp_path / "r.json"), FLIPFLOP, "tt")
+    assert pairs["rise"] == (65e-12, 3e-10) and deepest["fall"] == 1e-19 and shallowest["rise"] == 1e-12
 
 
 @pytest.mark.parametrize("write, message", [
@@ -252,6 +256,12 @@ def test_check_judges_the_worst_point_in_both_orders(order):
                            {edge: 1e-19 for edge in transient.EDGES}, runs)
     assert checked["rise"]["worst_pct"] == pytest.approx(4.0, rel=1e-6)
     assert checked["fall"]["beyond_deepest"] == 1
+
+
+def test_unseen_point_outside_the_fit_fails():
+    points = [{"distance": 10.0 ** -(12 + k), "clock_to_q": 1e-9} for k in range(8)]
+    with pytest.raises(unseen.UnseenError, match="the published fit starts at 1e-13 s"):
+        unseen.check({"rise": (65e-12, 3e-10)}, {"rise": 1e-18}, {"rise": {"points": points}}, {"rise": 1e-13})
 
 
 @pytest.mark.parametrize("count, deepest", [(5, 1e-19), (6, 1e-21)])

@@ -309,8 +309,8 @@ def growth_misses(result):
     return found
 
 
-def _timed(bisection, context, setting, edge):
-    return [transient.timing(run, bisection["polarity"], setting.vdd, context.spec.outputs, edge)
+def _timed(bisection, context, setting, edge, level):
+    return [transient.timing(run, bisection["polarity"], setting.vdd, context.spec.outputs, edge, level)
             if run["outcome"] == transient.CAPTURE else None for run in bisection["runs"]]
 
 
@@ -327,12 +327,18 @@ def fit_bisection(bisection, timings, q_follows, where):
     return edge
 
 
-def q_follows_master(saddle_q, edge, vdd):
-    """Whether Q, with the master held at its saddle, sits on the old data's side of VDD/2, so that
-    its crossing waits for the master (R1: the latches hold Q at 0.96 V at tt, and a flip-flop's
-    slave pulls Q low on its own)."""
-    old_high = edge == "fall"
-    return (saddle_q > vdd / 2) == old_high
+def q_level(saddle_q, edge, vdd):
+    """The level at which Q's last crossing times an edge, or None where Q cannot (R1). Where Q
+    left at the saddle lies on the old data's side, it is VDD/2. Where it already lies on the new
+    data's side (the latches hold Q at 0.96 V at tt), it is halfway from there to the new rail,
+    which Q reaches only once the master resolves. Where Q sits within a tenth of VDD of the new
+    rail (a flip-flop's slave pulls Q low on its own), Q cannot time the edge."""
+    new = vdd if edge == "rise" else 0.0
+    if (saddle_q > vdd / 2) == (edge == "fall"):
+        return vdd / 2
+    if abs(saddle_q - new) > 0.1 * vdd:
+        return (saddle_q + new) / 2
+    return None
 
 
 def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES):
@@ -368,7 +374,8 @@ def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES)
                                          pilot["high"], transient.HALVINGS, shape["stop"],
                                          shape["tau"], taumod.REFERENCE_LOAD, at)
             bisection["pilot"] = pilot
-            bisection["timings"] = _timed(bisection, context, setting, edge)
+            bisection["q_level"] = q_level(saddle["outputs"]["Q"], edge, setting.vdd)
+            bisection["timings"] = _timed(bisection, context, setting, edge, bisection["q_level"])
             bisections["edges"][edge] = bisection
             save(bisections, kept)
 
@@ -380,9 +387,10 @@ def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES)
         if edge not in bisections["edges"]:
             raise ValueError(f"{where}: the kept bisections lack the {edge} edge")
         bisection = bisections["edges"][edge]
-        follows = q_follows_master(bisections["saddle_q"], edge, setting.vdd)
+        follows = bisection["q_level"] is not None
         fitted = fit_bisection(bisection, bisection["timings"], follows, f"{where}, {edge} data")
         fitted["q_follows"] = follows
+        fitted["q_level"] = bisection["q_level"]
         fitted["runs"] = len(bisection["runs"])
         fitted["floor"] = next((run["offset"] - fitted["meta"] for run in bisection["runs"]
                                 if run["outcome"] == transient.UNRESOLVED), None)

@@ -133,10 +133,10 @@ def unseen_job(line, build=BUILD):
     cell, corner = line.split()
     setting = devices.Setting.from_kit(corner)
     source = characterise.kit_source(cell)
-    pairs, deepest = unseen.published(build / "release2c" / corner / f"{cell}.json", cell, corner)
+    pairs, deepest, shallowest = unseen.published(build / "release2c" / corner / f"{cell}.json", cell, corner)
     context = devices.CellContext.build(cell, source, build / "unseen" / corner / cell / "netlist")
     runs = unseen.kit_runs(context, setting, source, build / "unseen" / corner / cell, f"{cell} at {corner}")
-    checked = unseen.check(pairs, deepest, runs)
+    checked = unseen.check(pairs, deepest, runs, shallowest)
     characterise.save(checked, build / "release2c" / corner / f"{cell}.unseen.json")
     return line, max(edge["worst_pct"] for edge in checked.values())
 
@@ -282,12 +282,12 @@ def unseen_bench(args):
         if name not in os.environ:
             raise spice.SpiceError(f"signoff bench: environment variable {name} is not set")
     source = Path(os.environ["SIGNOFF_NETLIST"])
-    pairs, deepest = unseen.published(args.build / "release2c" / setting.corner / f"{args.cell}.json",
-                                      args.cell, setting.corner)
+    pairs, deepest, shallowest = unseen.published(args.build / "release2c" / setting.corner / f"{args.cell}.json",
+                                                  args.cell, setting.corner)
     keep = args.build / "unseen" / "signoff" / setting.corner / args.cell
     context = devices.CellContext.build(args.cell, source, Path(os.environ["SIGNOFF_DIR"]) / "netlist")
     runs = unseen.kit_runs(context, setting, source, keep, f"{args.cell} at {setting.corner}")
-    checked = unseen.check(pairs, deepest, runs)
+    checked = unseen.check(pairs, deepest, runs, shallowest)
     characterise.save(checked, Path(os.environ["SIGNOFF_DIR"]) / "unseen.json")
     for edge, entry in checked.items():
         print(f"{edge}_unseen_worst_err_pct = {entry['worst_pct']:.4g}")

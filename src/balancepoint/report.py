@@ -760,26 +760,30 @@ def write_release2c(results, path, command, wall, workers):
               f"{1e15 * first['load']:g} fF on every output (Q, and Q_N where the cell has it), and linear clock "
               f"and data ramps of {1e12 * first['slew']:g} ps from 20% to 80% of VDD. The offset d is counted "
               "from the midpoint of the final bracket.", "",
-              "Clock-to-Q is Q's last 50% crossing where Q ends at the new data, the master pair has already "
-              "moved a tenth of VDD towards it, and Q left at the saddle lies on the old data's side of VDD/2. "
-              "Otherwise it is the pair's last 80% separation plus the master-to-Q delay of the shallowest run "
+              "Clock-to-Q is Q's last crossing of its level (below) where Q ends at the new data and the master "
+              "pair has already moved a tenth of VDD towards it. Otherwise it is the pair's last 80% separation plus the master-to-Q delay of the shallowest run "
               "within 1 ps of the metastable offset that has both. The fit t = a - tau ln(d / 1 s) is made with "
               "lmfit from the first point whose local slope lies within 10% of the deep slope down to the floor, "
               "and no fitted point lies nearer the metastable offset than 1e4 final brackets. "
               "T0 = 2 exp(a / tau).", "",
               "## Fits", "",
-              "Q at the saddle is Q's level with the master held at its saddle (1 fF on the outputs). Where it "
-              "lies on the new data's side of VDD/2, Q crosses without waiting for the master, and the edge is "
-              "timed by the pair.", "",
-              "| Cell | Corner | Edge | Q at the saddle (V) | Metastable offset (ps) | Final bracket (s) | Timing | Master-to-Q (ps) "
+              "Q at the saddle is Q's level with the master held at its saddle (1 fF on the outputs). It sets "
+              "the level at which Q times an edge: VDD/2 where Q at the saddle lies on the old data's side; "
+              "halfway from there to the new rail where it already lies on the new data's side, because Q "
+              "reaches that only once the master resolves; and no level where Q sits within a tenth of VDD of "
+              "the new rail, because then Q gets there without the master and the pair times the edge.", "",
+              "| Cell | Corner | Edge | Q at the saddle (V) | Q level (V) | Metastable offset (ps) | Final bracket (s) "
+              "| Timing | Master-to-Q (ps) "
+
               "| Points | d from (s) | d to (s) | tau (ps) | T0 (ps) | Residual rms (ps) | Residual max (ps) "
               "| Long-offset clock-to-Q (ps) | Runs | Pilot (s) | Bisection (s) |",
-              "|" + "---|" * 19]
+              "|" + "---|" * 20]
     for result in results:
         for edge, entry in result["edges"].items():
             delay = f"{1e12 * entry['delay']:.1f}" if entry["timing"] == "pair" else "-"
             lines.append(
-                f"| {result['cell']} | {result['corner']} | {edge} | {result['saddle_q']:.3f} | {1e12 * entry['meta']:.4f} "
+                f"| {result['cell']} | {result['corner']} | {edge} | {result['saddle_q']:.3f} "
+                f"| {'-' if entry['q_level'] is None else format(entry['q_level'], '.3f')} | {1e12 * entry['meta']:.4f} "
                 f"| {entry['bracket']:.3g} | {'Q' if entry['timing'] == 'q' else 'pair + delay'} | {delay} "
                 f"| {len(entry['points'])} | {entry['points'][0][0]:.3g} | {entry['points'][-1][0]:.3g} "
                 f"| {_ps(entry['tau'])} | {1e12 * entry['t0']:.4g} | {1e12 * entry['residual_rms']:.2f} "

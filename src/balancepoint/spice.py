@@ -1,5 +1,6 @@
 """ngspice runner: one folder a run, one thread a run, a watchdog on stalls."""
 
+import functools
 import os
 import re
 import shutil
@@ -102,6 +103,20 @@ def template(name):
     if not path.is_file():
         raise SpiceError(f"deck template {name} is not in {DECKS}")
     return path
+
+
+@functools.lru_cache(maxsize=None)
+def version():
+    """ngspice's own version line."""
+    try:
+        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60,
+                                stdin=subprocess.DEVNULL).stdout
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"ngspice -v failed ({error})") from None
+    lines = [line.strip() for line in output.splitlines() if "ngspice" in line.lower()]
+    if not lines:
+        raise SpiceError("ngspice -v printed no version")
+    return lines[0]
 
 
 def environment(kit=kitmod.KIT):

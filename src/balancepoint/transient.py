@@ -43,6 +43,7 @@ BRACKET_STOP = CLOCK_50 + 1.5e-9
 # for Q to follow; a run that deep by chance is unresolved and ends the bisection early.
 STOP_DEPTH_TAU = 8
 STOP_GUARD = 200e-12
+STOP_SLOPE_MARGIN = 1.25
 
 CAPTURE, FAIL, UNRESOLVED = 1, -1, 0
 RESOLVED = 0.8
@@ -204,9 +205,10 @@ def _last_crossing(time, values, level):
                            [time[k], time[k + 1]] if values[k] < values[k + 1] else [time[k + 1], time[k]]))
 
 
-def timing(run, polarity, vdd, outputs, edge):
-    """Clock-to-Q of a capturing run two ways: Q's last 50% crossing, where Q ends at the new data
-    and crosses after the master pair has resolved, and the pair's 80% separation."""
+def timing(run, polarity, vdd, outputs, edge, level=None):
+    """Clock-to-Q of a capturing run two ways: Q's last crossing of level (VDD/2 unless given),
+    where Q ends at the new data and the master pair has left balance towards it, and the pair's
+    80% separation."""
     time, waves = read_waves(run["file"], 2 + len(outputs))
     separation = polarity * (waves[0] - waves[1])
     # The last crossing, because a latch that closes while D is still moving swings its pair
@@ -215,7 +217,7 @@ def timing(run, polarity, vdd, outputs, edge):
     pair = _last_crossing(time, separation, RESOLVED * vdd) if separation[-1] >= RESOLVED * vdd else None
     q = waves[2]
     new = vdd if edge == "rise" else 0.0
-    crossing = _last_crossing(time, q, vdd / 2)
+    crossing = _last_crossing(time, q, vdd / 2 if level is None else level)
     q_time = None
     if crossing is not None and abs(q[-1] - new) < 0.1 * vdd:
         # Q counts only where the master has already left balance towards the new data; at
@@ -257,7 +259,10 @@ def pilot(context, setting, bench, edge, folder, load, where, shape=None):
     if not tau_pilot > 0:
         raise BisectionError(f"{where} pilot: clock-to-Q does not grow towards the metastable offset")
     stop = (CLOCK_50 + intercept - tau_pilot * math.log(BRACKET) + STOP_DEPTH_TAU * tau_pilot + STOP_GUARD)
-    return {"low": low, "high": high, "tau": tau_pilot, "stop": stop, "meta": meta, "seconds": run["seconds"]}
+    # The pilot reaches only a few e-folds past the bend, where the slope is still up to a quarter
+    # short of the deep one, so the stop times grow a quarter faster than it.
+    return {"low": low, "high": high, "tau": STOP_SLOPE_MARGIN * tau_pilot, "stop": stop, "meta": meta,
+            "seconds": run["seconds"]}
 
 
 def run_offsets(context, setting, bench, edge, folder, offsets, stop, load, where):

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import characterise
 from . import devices
+from . import kit as kitmod
 from . import spice
 from . import tau as taumod
 from . import transient
@@ -18,8 +19,9 @@ from . import transient
 BOUND_PCT = 5.0
 FLOOR = 2e-12
 # Midpoints between the kit bisection's own capturing runs, taken from 1e4 final brackets up to
-# 1 ps, where every cell at every corner is well inside its regenerative region.
-SHALLOWEST = 1e-12
+# 0.1 ps. Every published fit must reach that far out, because further out the latches' clock-to-Q
+# still bends away from the log law.
+SHALLOWEST = 1e-13
 DEEPEST_BRACKETS = 1e4
 MIDPOINTS = 4
 # and beyond the deepest fitted point, between 1e3 and 1e4 final brackets
@@ -53,6 +55,7 @@ def published(path, cell, corner):
         pairs = {edge: (float(result["edges"][edge]["tau"]), float(result["edges"][edge]["t0"]))
                  for edge in transient.EDGES}
         deepest = {edge: min(point[0] for point in result["edges"][edge]["points"]) for edge in transient.EDGES}
+        shallowest = {edge: max(point[0] for point in result["edges"][edge]["points"]) for edge in transient.EDGES}
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
         if isinstance(error, UnseenError):
             raise
@@ -60,25 +63,30 @@ def published(path, cell, corner):
     for edge, (tau, t0) in pairs.items():
         if not (math.isfinite(tau) and tau > 0 and math.isfinite(t0) and t0 > 0):
             raise UnseenError(f"published result {path}: {edge} edge has tau {tau!r} and T0 {t0!r}")
-    return pairs, deepest
+    return pairs, deepest, shallowest
 
 
-def _header_text(header):
-    """The model header with each included file's text in place of its path, which differs
-    between a run and signoff's copy of it."""
+def _header_text(header, models=None):
+    """The model header with the text of each file it includes or reads a library from in place of
+    its path, which differs between a run and signoff's copy of it."""
     lines = []
     for line in header.splitlines():
         fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and Path(fields[1]).is_file():
-            lines.append(Path(fields[1]).read_text(errors="replace"))
-        else:
-            lines.append(line)
+        if len(fields) >= 2 and fields[0].lower() in (".include", ".lib"):
+            path = Path(fields[1])
+            if not path.is_absolute() and models is not None:
+                path = models / path
+            if path.is_file():
+                lines.append(path.read_text(errors="replace") + " ".join(fields[2:]))
+                continue
+        lines.append(line)
     return "\n".join(lines)
 
 
 def key(context, setting):
     """What the kit-netlist runs depend on: the cell's netlist, the deck, the setting."""
-    parts = [context.subckt.digest(), spice.template("bisect.sp").read_text(), _header_text(setting.header),
+    parts = [context.subckt.digest(), spice.template("bisect.sp").read_text(), _header_text(setting.header, kitmod.kit_files(setting.kit).corner_lib.parent),
+             kitmod.kit_files(setting.kit).spiceinit.read_text(errors="replace"), spice.version(),
              repr((setting.vdd, setting.temp, transient.STEP, transient.RELTOL, transient.RAMP,
                    transient.CLOCK_DELAY, transient.HALVINGS, transient.BRACKET, transient.DELAY_AT, transient.Q_FOLLOWS,
                    transient.RESOLVED, taumod.REFERENCE_LOAD,
@@ -135,19 +143,24 @@ def kit_runs(context, setting, netlist, folder, where):
         bisection = transient.bisect(context, setting, bench, edge, folder / edge / "bisection", pilot["low"],
                                      pilot["high"], transient.HALVINGS, shape["stop"], shape["tau"],
                                      taumod.REFERENCE_LOAD, at)
-        timings = [transient.timing(run, bisection["polarity"], setting.vdd, context.spec.outputs, edge)
+        # an early floor leaves the metastable offset too loose for points 2e3 brackets deep
+        if len(bisection["runs"]) != transient.HALVINGS + 2:
+            raise UnseenError(f"{at}: the bisection ended after {len(bisection['runs'])} runs, before its "
+                              f"{transient.HALVINGS} halvings, so the unseen offsets cannot be placed")
+        level = characterise.q_level(saddle_q, edge, setting.vdd)
+        timings = [transient.timing(run, bisection["polarity"], setting.vdd, context.spec.outputs, edge, level)
                    if run["outcome"] == transient.CAPTURE else None for run in bisection["runs"]]
         meta, bracket, distances = choose_offsets(bisection, timings)
         delay = _delay(bisection, timings, meta)
         stop = shape["stop"] + shape["tau"] * math.log(transient.BRACKET / (DEEPEST_BRACKETS * bracket))
         fresh = transient.run_offsets(context, setting, bench, edge, folder / edge / "unseen",
                                       [meta + distance for distance in distances], stop, taumod.REFERENCE_LOAD, at)
-        follows = characterise.q_follows_master(saddle_q, edge, setting.vdd)
+        follows = level is not None
         points = []
         for distance, run in zip(distances, fresh["runs"]):
             if run["outcome"] != transient.CAPTURE:
                 raise UnseenError(f"{at}: the unseen run at d = {distance:.3g} s did not capture")
-            timing = transient.timing(run, fresh["polarity"], setting.vdd, context.spec.outputs, edge)
+            timing = transient.timing(run, fresh["polarity"], setting.vdd, context.spec.outputs, edge, level)
             measured = timing["q"] if follows and timing["q"] is not None else timing["pair"] + delay
             points.append({"distance": distance, "clock_to_q": measured, "q": timing["q"], "pair": timing["pair"]})
         runs[edge] = {"meta": meta, "bracket": bracket, "delay": delay, "points": points, "saddle_q": saddle_q,
@@ -158,10 +171,15 @@ def kit_runs(context, setting, netlist, folder, where):
     return runs
 
 
-def check(pairs, deepest, runs):
-    """Every unseen point against the published pair of its edge; the worst error is judged."""
+def check(pairs, deepest, runs, shallowest=None):
+    """Every unseen point against the published pair of its edge; the worst error is judged. No
+    unseen point may lie further out than the published fit reaches."""
     edges = {}
     for edge, (tau, t0) in pairs.items():
+        if shallowest is not None and max(point["distance"] for point in runs[edge]["points"]) > shallowest[edge]:
+            raise UnseenError(f"{edge} edge: the published fit starts at {shallowest[edge]:.3g} s, nearer the "
+                              f"metastable offset than the unseen point at "
+                              f"{max(point['distance'] for point in runs[edge]['points']):.3g} s")
         rows = []
         for point in runs[edge]["points"]:
             predicted = predict(tau, t0, point["distance"])
