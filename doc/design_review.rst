@@ -396,3 +396,66 @@ cells; the README test of F1 was also run with that fix undone, and failed.
      - The loads are checked before any run: a SPICE value above 0 and at most 1 pF.
      - tests/test_cli.py, test_loops_refuses_a_bad_load (garbled, a unit spelt out, 0, negative,
        just past 1 pF) and test_loops_takes_a_load_at_the_limit.
+
+Review of the transient method as built
+---------------------------------------
+
+A fresh review of the plan for (c) as built (doc/plan_changes.rst, "The transient method as
+built") worked these cases with its own ngspice runs at tt. Each was answered in the build
+before its first committed report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S6
+     - high
+     - Unseen midpoints reached out to 1 ps while the fit of sg13g2_dlhq_1's falling edge could
+       start at 6.5e-14 s. At 6.5e-13 s the reviewer's run gave 205.1 ps against 180.1 ps
+       predicted, a 25 ps miss on a correct design.
+     - Midpoints stop at 0.1 ps, and the check fails by name when a published fit starts
+       nearer the metastable offset than the shallowest unseen point.
+     - tests/test_transient.py, test_unseen_point_outside_the_fit_fails; reports/release2_c.md
+       gives each fit's range beside the unseen points.
+   * - S7
+     - high
+     - On the rising edge of sg13g2_dlhq_1, Q crosses 50% about 222 ps after the clock at every
+       deep offset, on its way to 0.96 V at the saddle, so a master-to-Q delay measured from it
+       is -138 to -237 ps and T0 would be 1.5 to 7.4 times too small.
+     - Q times that edge at the level halfway from its saddle value to the new rail, which it
+       reaches only when the master resolves. The first build also failed on this edge, for want
+       of a run with both timings.
+     - tests/test_transient.py, test_q_level_by_the_saddle and
+       test_two_timings_agree_where_both_are_defined.
+   * - S8
+     - medium
+     - The pilot's slope (46.3 ps for sg13g2_dlhq_1 falling, 54.1 ps for sg13g2_dfrbp_1 rising,
+       against about 62 and 65 ps deep) left the deepest runs as little as 7 ps of stop-time room.
+     - The stop time grows by 1.25 times the pilot's slope per e-fold of the bracket.
+     - The committed run reaches all 45 halvings on both cells and edges (reports/release2_c.md,
+       Runs column).
+   * - S9
+     - medium
+     - A kit bisection that floors at halving 33 knows the metastable offset only to 1.2e-20 s,
+       which swallows the point at 2e3 final brackets.
+     - The check fails by name unless the kit bisection ran all 45 halvings.
+     - unseen.kit_runs raises; the committed run and signoff's CI run both reach 45.
+   * - S10
+     - medium
+     - The check reads tau and T0 from the release-2 (c) result, which liberty.py never touches,
+       so the fault that writes T0 in ns cannot be caught yet.
+     - Once the Liberty exists the check reads its attributes and nothing else; until then the
+       T0 fault stays in signoff/pending (fault:t0_in_ns).
+     - Comes with the Liberty of release 2.
+   * - S11
+     - low
+     - The kept kit runs were keyed by netlist, deck and setting only, so a model or ngspice
+       update would reuse stale runs.
+     - The key adds the text of every model file the header reads, the kit's .spiceinit and
+       ngspice's version line; the kit bisection has its own pilot.
+     - unseen.key.

@@ -806,7 +806,8 @@ def write_release2c(results, path, command, wall, workers):
 
     lines += ["", "## Unseen offsets", "",
               "clock-to-Q is simulated afresh on the kit's own cell netlist at offsets that no fit saw: midpoints "
-              "between the capturing runs of the kit netlist's own bisection (from 1e4 final brackets to 1 ps), "
+              "between the capturing runs of the kit netlist's own bisection (from 1e4 final brackets to "
+              f"{1e12 * unseen.SHALLOWEST:g} ps), timed by Q or by the pair as its fit is, "
               "and two points between 1e3 and 1e4 final brackets, beyond the deepest fitted point. d is counted "
               "from that bisection's metastable offset. Each must lie within 5% or 2 ps, whichever is larger, of "
               "tau ln(T0 / (2 d)) from the published tau and T0 alone; the error below is a percentage of the "

@@ -155,16 +155,24 @@ def kit_runs(context, setting, netlist, folder, where):
         stop = shape["stop"] + shape["tau"] * math.log(transient.BRACKET / (DEEPEST_BRACKETS * bracket))
         fresh = transient.run_offsets(context, setting, bench, edge, folder / edge / "unseen",
                                       [meta + distance for distance in distances], stop, taumod.REFERENCE_LOAD, at)
-        follows = level is not None
-        points = []
+        fresh_timings = []
         for distance, run in zip(distances, fresh["runs"]):
             if run["outcome"] != transient.CAPTURE:
                 raise UnseenError(f"{at}: the unseen run at d = {distance:.3g} s did not capture")
-            timing = transient.timing(run, fresh["polarity"], setting.vdd, context.spec.outputs, edge, level)
-            measured = timing["q"] if follows and timing["q"] is not None else timing["pair"] + delay
-            points.append({"distance": distance, "clock_to_q": measured, "q": timing["q"], "pair": timing["pair"]})
+            fresh_timings.append(transient.timing(run, fresh["polarity"], setting.vdd, context.spec.outputs, edge,
+                                                  level))
+
+        # As in the fit, Q times the edge only where it has a crossing at every point; otherwise
+        # every point is timed by the pair, so that both sides use one event.
+        ranged = [timing for run, timing in zip(bisection["runs"], timings)
+                  if run["outcome"] == transient.CAPTURE
+                  and DEEPEST_BRACKETS * bracket <= run["offset"] - meta <= SHALLOWEST]
+        by_q = level is not None and all(timing["q"] is not None for timing in ranged + fresh_timings)
+        points = [{"distance": distance, "q": timing["q"], "pair": timing["pair"],
+                   "clock_to_q": timing["q"] if by_q else timing["pair"] + delay}
+                  for distance, timing in zip(distances, fresh_timings)]
         runs[edge] = {"meta": meta, "bracket": bracket, "delay": delay, "points": points, "saddle_q": saddle_q,
-                      "q_follows": follows,
+                      "timing": "q" if by_q else "pair",
                       "seconds": pilot["seconds"] + bisection["seconds"] + fresh["seconds"]}
     folder.mkdir(parents=True, exist_ok=True)
     kept.write_text(json.dumps(runs, indent=1))
