@@ -321,7 +321,9 @@ def fit_bisection(bisection, timings, q_follows, where):
         edge = fitmod.fit_edge(bisection["runs"], timings, low, high, q_follows)
     except fitmod.FitError as error:
         raise fitmod.FitError(f"{where}: {error}") from None
-    edge["long_clock_to_q"] = fitmod.clock_to_q(timings[0], edge["timing"], edge["delay"])
+    # Q's own crossing at the bracket's capturing end, where the master settles long before Q moves
+    edge["long_clock_to_q"] = timings[0]["q"] if timings[0]["q"] is not None else \
+        fitmod.clock_to_q(timings[0], edge["timing"], edge["delay"])
     edge["slopes"] = (fitmod.slopes(bisection["runs"], timings, edge["meta"], edge["bracket"], edge["points"][0][0])
                       if q_follows else None)
     return edge
@@ -364,20 +366,12 @@ def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES)
         if tuple(edges) == transient.EDGES:
             bisections = {"nodes": list(context.nodes), "outputs": list(context.spec.outputs), "edges": {}}
         bisections["saddle_q"] = saddle["outputs"]["Q"]
-        shape = None
-        for edge in edges:
-            at = f"{where}, {edge} data"
-            pilot = transient.pilot(context, setting, bench, edge, folder / edge / "pilot", taumod.REFERENCE_LOAD, at,
-                                    shape)
-            shape = shape or pilot
-            bisection = transient.bisect(context, setting, bench, edge, folder / edge / "bisection", pilot["low"],
-                                         pilot["high"], transient.HALVINGS, shape["stop"],
-                                         shape["tau"], taumod.REFERENCE_LOAD, at)
-            bisection["pilot"] = pilot
+        fresh = transient.bisect_edges(context, setting, bench, tuple(edges), folder, taumod.REFERENCE_LOAD, where)
+        for edge, bisection in fresh.items():
             bisection["q_level"] = q_level(saddle["outputs"]["Q"], edge, setting.vdd)
             bisection["timings"] = _timed(bisection, context, setting, edge, bisection["q_level"])
             bisections["edges"][edge] = bisection
-            save(bisections, kept)
+        save(bisections, kept)
 
     result = {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
               "load": taumod.REFERENCE_LOAD, "slew": transient.SLEW, "step": transient.STEP,

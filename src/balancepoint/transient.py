@@ -3,6 +3,7 @@
 import math
 import re
 import warnings
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -278,3 +279,23 @@ def run_offsets(context, setting, bench, edge, folder, offsets, stop, load, wher
     for run in runs:
         run["file"] = str(Path(result.folder) / f"run_{run['index']}.txt")
     return {"polarity": polarity, "runs": runs, "folder": str(result.folder), "seconds": result.wall}
+
+
+def bisect_edges(context, setting, bench, edges, folder, load, where):
+    """Pilot and bisection of each edge. The first edge's pilot sets the stop times of all, and
+    then the edges run side by side, each ngspice session in its own thread and folder."""
+    first = edges[0]
+    shape = pilot(context, setting, bench, first, Path(folder) / first / "pilot", load, f"{where}, {first} data")
+
+    def one(edge):
+        at = f"{where}, {edge} data"
+        placed = shape if edge == first else pilot(context, setting, bench, edge, Path(folder) / edge / "pilot",
+                                                   load, at, shape)
+        run = bisect(context, setting, bench, edge, Path(folder) / edge / "bisection", placed["low"],
+                     placed["high"], HALVINGS, shape["stop"], shape["tau"], load, at)
+        run["pilot"] = placed
+        return run
+
+    with ThreadPoolExecutor(max_workers=len(edges)) as pool:
+        runs = list(pool.map(one, edges))
+    return dict(zip(edges, runs))

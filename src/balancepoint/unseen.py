@@ -134,15 +134,12 @@ def kit_runs(context, setting, netlist, folder, where):
     context.loads = {pin: taumod.REFERENCE_LOAD for pin in context.spec.outputs}
     saddle_q = devices.saddle_point(context, setting, balance, folder / "saddle")["outputs"]["Q"]
     runs = {}
-    shape = None
-    for edge in transient.EDGES:
+    bisections = transient.bisect_edges(context, setting, bench, transient.EDGES, folder, taumod.REFERENCE_LOAD,
+                                        f"{where}, kit netlist")
+    shape = bisections[transient.EDGES[0]]["pilot"]
+    for edge, bisection in bisections.items():
         at = f"{where}, {edge} data, kit netlist"
-        pilot = transient.pilot(context, setting, bench, edge, folder / edge / "pilot", taumod.REFERENCE_LOAD, at,
-                                shape)
-        shape = shape or pilot
-        bisection = transient.bisect(context, setting, bench, edge, folder / edge / "bisection", pilot["low"],
-                                     pilot["high"], transient.HALVINGS, shape["stop"], shape["tau"],
-                                     taumod.REFERENCE_LOAD, at)
+        pilot = bisection["pilot"]
         # an early floor leaves the metastable offset too loose for points 2e3 brackets deep
         if len(bisection["runs"]) != transient.HALVINGS + 2:
             raise UnseenError(f"{at}: the bisection ended after {len(bisection['runs'])} runs, before its "
