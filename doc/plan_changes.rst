@@ -101,7 +101,9 @@ Building (c) on sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt changed five details of t
   pilot's own uncertainty of the metastable offset. The first edge's pilot also gives the slope
   from which every run's stop time is set: the stop grows by 1.25 times that slope for each
   e-fold by which the bracket has shrunk, because the pilot's slope still falls short of the deep
-  one, with room for 8 tau and 200 ps beyond the deepest run the bracket allows. A run that lands deeper than that by chance is unresolved and marks the floor.
+  one, with room for 8 tau and 200 ps beyond the deepest run the bracket allows. A run that
+  lands deeper than that by chance is unresolved and marks the floor. After the first pilot the
+  two edges run side by side, each ngspice session in its own folder.
 * The data edge's time goes into the deck as a vector. Written out by `$&` it kept six digits,
   which quantised offsets near 1e-16 s and froze clock-to-Q below that.
 * Where Q times an edge depends on Q left at the saddle (R1). On the old data's side of VDD/2
