@@ -1,7 +1,7 @@
 # Release 2 (c): tau and T0 by transient bisection and fit
 
-Made by `balancepoint release2c --jobs 2` at commit de3b29d with uncommitted changes, 2026-12-20 02:22 UTC. It covers 2 cell-corners: sg13g2_dfrbp_1, sg13g2_dlhq_1 at tt.
-The run took 132.9 s of wall time on 2 workers.
+Made by `balancepoint release2c --jobs 2` at commit c5c0146, 2026-12-20 02:28 UTC. It covers 2 cell-corners: sg13g2_dfrbp_1, sg13g2_dlhq_1 at tt.
+The run took 192.6 s of wall time on 2 workers.
 
 Each data edge is bisected in one ngspice session on the probe copy of the cell: both ends of a 200 ps bracket first, which must capture and fail, then 45 halvings. A first clock pulse stores the old data, and the measured clock edge then holds the master closed to the stop time. A run captures or fails when the master pair has resolved to within 20% of VDD of the new or the old data at its stop time, and is unresolved otherwise or when it stops early; an unresolved run ends the bisection and marks the floor. A short pilot bisection of each edge places the bracket, and the first edge's pilot sets the stop time of every run from its slope, later for deeper runs.
 
@@ -15,10 +15,10 @@ Q at the saddle is Q's level with the master held at its saddle (1 fF on the out
 
 | Cell | Corner | Edge | Q at the saddle (V) | Q level (V) | Metastable offset (ps) | Final bracket (s) | Timing | Master-to-Q (ps) | Points | d from (s) | d to (s) | tau (ps) | T0 (ps) | Residual rms (ps) | Residual max (ps) | Long-offset clock-to-Q (ps) | Runs | Pilot (s) | Bisection (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | tt | rise | 0.000 | 0.600 | 93.5998 | 5.69e-24 | Q | - | 10 | 5.2e-13 | 7.6e-20 | 63.71 | 325.1 | 3.29 | 7.01 | 179.1 | 47 | 30 | 80 |
-| sg13g2_dfrbp_1 | tt | fall | 0.000 | - | 97.2176 | 5.69e-24 | pair + delay | -16.9 | 16 | 3.34e-11 | 7.44e-20 | 64.73 | 321.8 | 1.60 | 3.19 | 159.4 | 47 | 18 | 84 |
-| sg13g2_dlhq_1 | tt | rise | 0.961 | 1.081 | 92.6074 | 5.69e-24 | pair + delay | -103.1 | 15 | 8.34e-12 | 1.05e-19 | 61.69 | 32.17 | 1.20 | 3.70 | -46.2 | 47 | 16 | 40 |
-| sg13g2_dlhq_1 | tt | fall | 0.961 | 0.600 | 38.0181 | 5.69e-24 | Q | - | 11 | 7.6e-14 | 2.26e-19 | 61.21 | 28.04 | 1.96 | 4.34 | -25.3 | 47 | 8 | 38 |
+| sg13g2_dfrbp_1 | tt | rise | 0.000 | 0.600 | 93.5998 | 5.69e-24 | Q | - | 10 | 5.2e-13 | 7.6e-20 | 63.71 | 325.1 | 3.29 | 7.01 | 179.1 | 47 | 44 | 113 |
+| sg13g2_dfrbp_1 | tt | fall | 0.000 | - | 97.2176 | 5.69e-24 | pair + delay | -16.9 | 16 | 3.34e-11 | 7.44e-20 | 64.73 | 321.8 | 1.60 | 3.19 | 159.4 | 47 | 23 | 123 |
+| sg13g2_dlhq_1 | tt | rise | 0.961 | 1.081 | 92.6074 | 5.69e-24 | pair + delay | -103.1 | 15 | 8.34e-12 | 1.05e-19 | 61.69 | 32.17 | 1.20 | 3.70 | -46.2 | 47 | 24 | 54 |
+| sg13g2_dlhq_1 | tt | fall | 0.961 | 0.600 | 38.0181 | 5.69e-24 | Q | - | 11 | 7.6e-14 | 2.26e-19 | 61.21 | 28.04 | 1.96 | 4.34 | -25.3 | 47 | 12 | 55 |
 
 ## The two timings
 
