@@ -30,6 +30,15 @@ def _load_results(folder, cells, corners, what, stage, check):
     return results
 
 
+def _identity(result, cell, corner, path, what):
+    if (result["cell"], result["corner"]) != (cell, corner):
+        raise ValueError(f"{what} result {path} holds {result['cell']} at {result['corner']}")
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def load(folder, cells, corners):
     return _load_results(folder, cells, corners, "release-1", "release1", check_result)
 
@@ -37,13 +46,12 @@ def load(folder, cells, corners):
 def check_result(result, cell, corner, path):
     """A result must be the cell and corner its file names, with every master device and finite figures."""
     try:
-        if (result["cell"], result["corner"]) != (cell, corner):
-            raise ValueError(f"release-1 result {path} holds {result['cell']} at {result['corner']}")
+        _identity(result, cell, corner, path, "release-1")
         if not isinstance(result["netlist_sha256"], str):
             raise ValueError(f"release-1 result {path} names no netlist digest")
         for node in result["nodes"]:
             figures_of_node = result["node_capacitance"][node]
-            if not isinstance(figures_of_node["summed"], (int, float)) or not math.isfinite(figures_of_node["summed"]):
+            if not _number(figures_of_node["summed"]):
                 raise ValueError(f"release-1 result {path}: capacitance of {node} is {figures_of_node['summed']!r}")
         names = [row["device"] for row in result["devices"]]
         if not names or sorted(names) != sorted(result["master"]):
@@ -54,7 +62,7 @@ def check_result(result, cell, corner, path):
             for key in ("gm_error_pct", "cgg_error_pct", "gm", "cgg"):
                 figures[f"{row['device']} {key}"] = row[key]
         for name, value in figures.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not _number(value):
                 raise ValueError(f"release-1 result {path}: {name} is {value!r}, not a number")
         characterise.worst(result["devices"])
     except (KeyError, TypeError) as error:
@@ -446,8 +454,7 @@ def load_release2_ab(folder, cells, corners):
 def check_release2_ab(result, cell, corner, path):
     """Every loop of the cell, each with tau_a, tau_b at both loads and points, and the growth."""
     try:
-        if (result["cell"], result["corner"]) != (cell, corner):
-            raise ValueError(f"release-2 (a)(b) result {path} holds {result['cell']} at {result['corner']}")
+        _identity(result, cell, corner, path, "release-2 (a)(b)")
         loops = [entry["loop"] for entry in result["loops"]]
         expected = [loop for loop, _ in characterise.loops_of(cell)]
         if loops != expected:
@@ -469,7 +476,7 @@ def check_release2_ab(result, cell, corner, path):
                 figures[f"growth {label}"] = entry["growth"][label]["tau"]
                 figures[f"growth error {label}"] = entry["growth"][label]["error_pct"]
             for name, value in figures.items():
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                if not _number(value):
                     raise ValueError(f"release-2 (a)(b) result {path}: {entry['loop']} {name} is {value!r}, not a number")
     except (KeyError, TypeError) as error:
         raise ValueError(f"release-2 (a)(b) result {path} is incomplete ({error!r})") from None
@@ -680,13 +687,12 @@ def write_release2_ab(results, path, command, wall, workers):
 def check_release2c(result, cell, corner, path):
     """Both data edges, each with its fit, and the quick-look pair."""
     try:
-        if (result["cell"], result["corner"]) != (cell, corner):
-            raise ValueError(f"release-2 (c) result {path} holds {result['cell']} at {result['corner']}")
+        _identity(result, cell, corner, path, "release-2 (c)")
         for edge in characterise.transient.EDGES:
             entry = result["edges"][edge]
             for name in ("tau", "t0", "a", "meta", "bracket", "residual_rms"):
                 value = entry[name]
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                if not _number(value):
                     raise ValueError(f"release-2 (c) result {path}: {edge} {name} is {value!r}, not a number")
             if len(entry["points"]) < characterise.fitmod.LEAST_POINTS:
                 raise ValueError(f"release-2 (c) result {path}: {edge} has {len(entry['points'])} fitted points")
