@@ -135,16 +135,22 @@ def plot_errors(results, path):
     pyplot.close(figure)
 
 
-def _header(results, command, wall, workers):
+def _made_by(title, results, command, wall, workers):
+    """A report's title and the run that made it."""
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     cells = list(dict.fromkeys(result["cell"] for result in results))
     corners = list(dict.fromkeys(result["corner"] for result in results))
-    lines = ["# Release 1: balance point, device benches and hand model", "",
+    lines = [f"# {title}", "",
              f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
              f"{', '.join(cells)} at {', '.join(corners)}."]
     lines += _computed_at(results)
     if wall is not None:
         lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
+    return lines
+
+
+def _header(results, command, wall, workers):
+    lines = _made_by("Release 1: balance point, device benches and hand model", results, command, wall, workers)
     lines += ["",
               "Each cell is held with its master loop closed (clock at its closed level, data low, reset "
               "inactive). The balance point ties the two master storage nodes through 0 V, and the saddle is "
@@ -572,16 +578,9 @@ def write_release2_ab(results, path, command, wall, workers):
         raise ValueError("no release-2 (a)(b) result to report")
     path = Path(path)
     plot = path.with_name(path.stem + "_tau.png")
-    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    cells = list(dict.fromkeys(result["cell"] for result in results))
-    corners = list(dict.fromkeys(result["corner"] for result in results))
     load_ff = 1e15 * characterise.taumod.REFERENCE_LOAD
-    lines = ["# Release 2 (a) and (b): tau by hand estimate and by the linearised cell", "",
-             f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
-             f"{', '.join(cells)} at {', '.join(corners)}."]
-    lines += _computed_at(results)
-    if wall is not None:
-        lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
+    lines = _made_by("Release 2 (a) and (b): tau by hand estimate and by the linearised cell", results, command,
+                     wall, workers)
     lines += ["",
               "Each loop is held closed: the master with the clock at its closed level, and a flip-flop's slave "
               "with the clock at the other level, its storage nodes found by the same tracer. Its balance point "
@@ -743,16 +742,8 @@ def write_release2c(results, path, command, wall, workers):
         raise ValueError("no release-2 (c) result to report")
     path = Path(path)
     plot = path.with_name(path.stem + "_fits.png")
-    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    cells = list(dict.fromkeys(result["cell"] for result in results))
-    corners = list(dict.fromkeys(result["corner"] for result in results))
     first = results[0]
-    lines = ["# Release 2 (c): tau and T0 by transient bisection and fit", "",
-             f"Made by `{command}` at commit {commit()}, {when}. It covers {len(results)} cell-corners: "
-             f"{', '.join(cells)} at {', '.join(corners)}."]
-    lines += _computed_at(results)
-    if wall is not None:
-        lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
+    lines = _made_by("Release 2 (c): tau and T0 by transient bisection and fit", results, command, wall, workers)
     lines += ["",
               "Each data edge is bisected in one ngspice session on the probe copy of the cell: both ends of a "
               f"{1e12 * first['bracket']:g} ps bracket first, which must capture and fail, then "
