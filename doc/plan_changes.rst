@@ -123,6 +123,9 @@ Building (c) on sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt changed five details of t
   both faults. Until the Liberty exists, the check reads
   tau and T0 from the written release-2 (c) result.
 
-The production setting is a 1 ps step limit with reltol 1e-4. A 2 ps limit ran a bisection in
-half the time, but the falling edge of sg13g2_dlhq_1 then stopped growing past 770 ps of
-clock-to-Q whatever the offset, which 1 ps and 1.5 ps do not show.
+The production setting is a 1 ps step limit with reltol 1e-4. It was chosen from trial
+bisections of sg13g2_dfrbp_1 (rising data) and sg13g2_dlhq_1 at tt, run while building this part
+and kept out of the committed reports. A 2 ps limit ran a bisection of sg13g2_dfrbp_1 in 50 s
+against 104 s at 1 ps, with tau 0.5% lower, but the falling edge of sg13g2_dlhq_1 then stopped
+growing at 767 ps of clock-to-Q below an offset of about 1e-17 s, which runs at 1 ps and 1.5 ps
+with reltol 1e-4 do not show (tau 61.47 and 61.54 ps).
