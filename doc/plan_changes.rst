@@ -127,5 +127,5 @@ The production setting is a 1 ps step limit with reltol 1e-4. It was chosen from
 bisections of sg13g2_dfrbp_1 (rising data) and sg13g2_dlhq_1 at tt, run while building this part
 and kept out of the committed reports. A 2 ps limit ran a bisection of sg13g2_dfrbp_1 in 50 s
 against 104 s at 1 ps, with tau 0.5% lower, but the falling edge of sg13g2_dlhq_1 then stopped
-growing at 767 ps of clock-to-Q below an offset of about 1e-17 s, which runs at 1 ps and 1.5 ps
+growing below an offset of about 1e-16 s and levelled off at 767 ps, which runs at 1 ps and 1.5 ps
 with reltol 1e-4 do not show (tau 61.47 and 61.54 ps).
