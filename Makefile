@@ -17,6 +17,9 @@ export PDK
 
 .PHONY: release release1 release2ab release2c transient fault-refit fault-rerun test unit signoff install
 
+# the CI sample of signoff/ci.toml
+SAMPLE := --cells sg13g2_dfrbp_1 sg13g2_dlhq_1 --corners tt
+
 release: install
 	$(BIN)/balancepoint release1
 	$(BIN)/balancepoint release2ab
@@ -31,20 +34,23 @@ release2ab: install
 release2c: install
 	$(BIN)/balancepoint release2c
 
-# The CI sample's tau and T0 for signoff's unseen-offset bench; its report goes under build/.
+# The CI sample's release 1, (a)(b), and (c) with its handover, for signoff's benches; the
+# reports go under build/.
 transient: install
-	$(BIN)/balancepoint release2c --no-unseen
+	$(BIN)/balancepoint release1 $(SAMPLE)
+	$(BIN)/balancepoint release2ab $(SAMPLE)
+	$(BIN)/balancepoint release2c $(SAMPLE) --no-unseen
 
 # Builds of signoff's faults, run in its patched copy of the project: the copy's own sources
 # come first on the path, because the venv's editable install points at the original.
 fault-refit:
-	PYTHONPATH=src $(BIN)/balancepoint release2c --refit --no-unseen
+	PYTHONPATH=src $(BIN)/balancepoint release2c $(SAMPLE) --refit --no-unseen
 
 fault-rerun:
-	PYTHONPATH=src $(BIN)/balancepoint release2c --cells sg13g2_dfrbp_1 --edges rise --no-unseen
+	PYTHONPATH=src $(BIN)/balancepoint release2c --cells sg13g2_dfrbp_1 --corners tt --edges rise --no-unseen
 
 test: install
-	$(STAGE) "transient build" $(BIN)/balancepoint release2c --no-unseen
+	$(STAGE) "transient build" $(MAKE) --no-print-directory transient
 	$(STAGE) "unit tests" $(BIN)/python -m pytest -q
 	$(STAGE) "signoff ci" signoff run signoff/ci.toml
 

@@ -6,7 +6,7 @@ Vdd vdd_supply 0 {vdd}
 {sources}
 * a first clock pulse stores the old data in a flip-flop's slave
 V_clock {clock} 0 PWL(0 {clock_from} {prime_start} {clock_from} {prime_closed} {clock_to} {prime_end} {clock_to}
-+ {prime_open} {clock_from} {clock_delay} {clock_from} {clock_edge} {clock_to})
++ {prime_open} {clock_from} {clock_delay} {clock_from} {clock_edge} {clock_to}{clock_tail})
 V_data {data} 0 PULSE({data_old} {data_new} {data_delay} {ramp} {ramp} 1 2)
 Xdut {connections} {subckt}
 {loads}
@@ -25,6 +25,11 @@ let high = {high}
 let ramp = {ramp}
 let runs = {halvings} + 2
 let outcome_high = 0
+* no run stops before stop_min; a handover run must outlast the falling clock edge
+let stop_min = {stop_min}
+* 1: the pair's polarity is taken from the first run, which captures, where an operating point
+* cannot give it (a flip-flop's slave pair is held by the master or by itself)
+let polarity_first = {polarity_first}
 
 * the data edge goes in as a vector, because $& would round its time to six digits
 let data_pulse = vector(7)
@@ -36,19 +41,25 @@ let data_pulse[5] = 1
 let data_pulse[6] = 2
 
 * polarity of new data: the master follows D while the clock holds it open
-alter @v_data[pulse] = [ {data_new} {data_old} 1 {ramp} {ramp} 1 2 ]
-op
-set point = $curplot
-setplot const
-let difference = {$point}.{pair_a} - {$point}.{pair_b}
-let polarity = difference / abs(difference)
-destroy $point
-print polarity
+let polarity = 1
+if polarity_first = 0
+  alter @v_data[pulse] = [ {data_new} {data_old} 1 {ramp} {ramp} 1 2 ]
+  op
+  set point = $curplot
+  setplot const
+  let difference = {$point}.{pair_a} - {$point}.{pair_b}
+  let polarity = difference / abs(difference)
+  destroy $point
+  print polarity
+end
 
 * listed offsets, when given, are run as they are, without a bracket or halvings
 let listed = {listed}
 let offsets = vector({count})
 {offsets}
+* a listed offset's own stop time, where one is given
+let stops = vector({count})
+{stops}
 if listed > 0
   let runs = listed
 end
@@ -69,7 +80,17 @@ while index < runs
     end
   end
 * deeper runs resolve later, by tau for each e-fold of the bracket
-  let stop = 1e-11 * floor(1e11 * (stop_base + stop_slope * ln(bracket / (high - low))) + 1)
+  let stop = stop_base + stop_slope * ln(bracket / (high - low))
+  if listed > 0
+    if stops[index] > 0
+      let stop = stops[index]
+    end
+  end
+  if stop < stop_min
+    let stop = stop_min
+  end
+* whole 10 ps, because tran takes the stop time with six digits
+  let stop = 1e-11 * floor(1e11 * stop + 1)
   let data_pulse[2] = clock50 - offset - ramp / 2
   alter @v_data[pulse] = data_pulse
   tran {step} $&stop
@@ -81,6 +102,13 @@ while index < runs
   let final_b = {pair_b}[last]
   let final_time = time[last]
   setplot const
+  if polarity_first = 1
+    if index = 0
+      let difference = {$run}.final_a - {$run}.final_b
+      let polarity = difference / abs(difference)
+      print polarity
+    end
+  end
   let reached = {$run}.final_time
   let separation = polarity * ({$run}.final_a - {$run}.final_b)
   destroy $run

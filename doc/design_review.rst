@@ -35,7 +35,7 @@ First review
        (tests/test_release1.py, reports/release1.md). tests/test_transient.py,
        test_two_timings_agree_where_both_are_defined, holds the slopes of Q's crossing and the
        pair's separation within 2% for each cell and edge of the CI sample where Q follows the
-       master, and shows the pair timing used where it does not (reports/release2_c.md gives
+       master, and shows the pair timing used where it does not (reports/release2.md gives
        both). test_q_level_by_the_saddle holds the level at which Q times each edge, on both
        sides of each limit.
    * - R2
@@ -420,8 +420,8 @@ before its first committed report.
        predicted, a 25 ps miss on a correct design.
      - Midpoints stop at 0.1 ps, and the check fails by name when a published fit starts
        nearer the metastable offset than the shallowest unseen point.
-     - tests/test_transient.py, test_unseen_point_outside_the_fit_fails; reports/release2_c.md
-       gives each fit's range beside the unseen points.
+     - tests/test_transient.py, test_unseen_point_outside_the_fit_fails; reports/release2.md
+       gives each fit's range and its worst unseen point.
    * - S7
      - high
      - On the rising edge of sg13g2_dlhq_1, Q crosses 50% about 222 ps after the clock at every
@@ -437,8 +437,8 @@ before its first committed report.
      - The pilot's slope (46.3 ps for sg13g2_dlhq_1 falling, 54.1 ps for sg13g2_dfrbp_1 rising,
        against about 62 and 65 ps deep) left the deepest runs as little as 7 ps of stop-time room.
      - The stop time grows by 1.25 times the pilot's slope per e-fold of the bracket.
-     - The committed run reaches all 45 halvings on both cells and edges (reports/release2_c.md,
-       Runs column).
+     - The committed run reaches all 45 halvings on both cells and edges (reports/release2.md,
+       Master fits, Runs column).
    * - S9
      - medium
      - A kit bisection that floors at halving 33 knows the metastable offset only to 1.2e-20 s,
@@ -459,3 +459,128 @@ before its first committed report.
      - The key adds the text of every model file the header reads, the kit's .spiceinit and
        ngspice's version line; the kit bisection has its own pilot.
      - unseen.key.
+
+Review of the handover plan
+---------------------------
+
+A fresh review of the handover bench as first planned (doc/plan_changes.rst, "The handover bench
+and the published table") ran the bench on sg13g2_dfrbp_1 at tt, rising data, with the falling
+edge at the long-offset clock-to-Q plus 10.5 and 14 tau, and reasoned the other cases. The plan
+was changed as each fix says. Where a row is answered by a later release, it stands in
+signoff/pending under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - H1
+     - high
+     - K came out 0.487 and 0.579 from the deepest four Q-timed points at the two edge times, and
+       0.463 against 0.407 to 0.425 with the 10% region: each bench's own slope, extrapolated back
+       over about ten e-folds, moves K by 10% for a 1% slope error. The slave's nodes also drift
+       while the clock is high (net2 from 1.224 V at 100 ps to 0.901 V at 700 ps), so K can depend
+       on t_high itself.
+     - Both benches of an edge are fitted with one tau_s and an intercept each, so that a slope
+       error moves both K alike, and the edges move to 11.5 and 15 tau, where the slave has
+       drifted further. A K that still differs by more than 10% leaves the cell-corner out.
+     - reports/release2.md, Handover section, K spread of every flip-flop, corner and edge.
+   * - H2
+     - high
+     - The fitted tau_s was 90.3 ps at 10.5 tau and 94.4 to 95.0 ps at 14 tau against tau_b(slave)
+       87.49 ps, because the local slope falls from 118 ps after the edge to 89 ps with Q timing and
+       87.8 ps with pair timing at the deepest points.
+     - Fill-in runs at evenly spaced ln d, the pair timing, and a fitted region within 3% of the
+       deep slope.
+     - reports/release2.md, tau_s error of every flip-flop, corner and edge.
+   * - H3
+     - medium
+     - Runs whose master resolved before the edge (Q at 1039.9 ps before t_high 1071.0 ps) entered
+       the slave segment, and the Q-to-pair delay taken at the shallowest of them (-37 ps against
+       -112 to -116 ps deep) misstates the window about 2.3 times.
+     - A run is in the slave phase only when its master pair has not resolved before the edge, and
+       the delay is taken at the deepest run.
+     - tests/test_handover.py.
+   * - H4
+     - high
+     - No handover check sees a factor common to both edge times, such as T0_s or K written in ns
+       where ps is declared; the window point in the slave phase (Q3) and the read-back from the
+       Liberty (Q4) are not part of this bench.
+     - Comes with the Liberty and the window check of release 3.
+     - signoff/pending, liberty:slave_tau and sync2:window_check.
+   * - H5
+     - medium
+     - tau_s is measured with 1 fF on every output, while 1 fF on Q_N moves the slave's tau by
+       4.8%, about 3.5 times in MTBF per fF at tt.
+     - tau_s is scaled by tau_b(slave) at the loads that OpenSTA reports, as tau_b is (Q6).
+     - signoff/pending, liberty:t0_reference_load.
+   * - H6
+     - low
+     - A two-point slave fit could have been published, and the fine-setting comparison covers the
+       master's tau only.
+     - At least 6 points in each fitted slave segment. tau_s at the fine setting is not built; it
+       is named in signoff/pending (tau:fine_setting_slave).
+     - tests/test_handover.py.
+   * - H7
+     - high
+     - Found while building, on sg13g2_dfrbpq_1 at tt, rising data: K against the published master
+       pair came out 0.84 and 0.96 at the two edge times, 14% apart. The pair is fitted from 0.1 ps
+       of offset down, so its tau is a few percent short of the deep slope (63.71 ps against
+       tau_b 65.49 ps at the saddle in sg13g2_dfrbp_1), and its window drifts against the true one
+       by e^(3.5 (1 - tau / tau_deep)), about 10%, between edge times 3.5 tau apart.
+     - K is taken against the master's window measured on its own fitted runs at t_high. The
+       same runs then gave K 0.90 and 0.97, 7.9% apart.
+     - tests/test_handover.py, test_k_is_taken_against_the_master_s_own_runs.
+
+Runs that cover the slave-loop rows
+-----------------------------------
+
+Rows P1, Q1 to Q4, Q7, S1 and S4 are covered by release 2 (c) for every cell and corner. The run
+is the default `make release` whose header in reports/release2.md names its commit; the CI
+sample repeats the handover of sg13g2_dfrbp_1 at tt in every CI run (`make transient`, then the
+handover rows of signoff/ci.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Row
+     - What covers it
+     - Run or test
+   * - P1
+     - Every flip-flop's slave loop has its own tau_s from the handover bench, held against its
+       tau_b within 2%.
+     - reports/release2.md, Handover section and the slave rows of the table; signoff/library.toml,
+       handover_tau_s rows.
+   * - Q1
+     - The master bench keeps the clock high to the stop time at every corner, ss included; only
+       the handover bench lets it fall, and classifies on the slave pair.
+     - reports/release2.md, Stop times section (the latest stop at ss); tests/test_handover.py.
+   * - Q2
+     - The master's fit sees no falling edge at all, and the slave segment is fitted on its own,
+       on runs whose master had not resolved before the edge.
+     - tests/test_handover.py, test_slave_points_stop_at_the_floor_and_skip_the_master_phase.
+   * - Q3
+     - tau_s is held against the slave's tau_b within 2% at every flip-flop, corner and edge. The
+       window check point in the slave phase comes with release 3.
+     - reports/release2.md, tau_s error column; signoff/pending, sync2:window_check.
+   * - Q4
+     - tau_s, T0_s, K and t_high are in the results and the report. The Liberty attributes come
+       with the Liberty.
+     - signoff/pending, liberty:slave_tau.
+   * - Q7
+     - The slave segment has its own intercept, given as T0_s and K.
+     - tests/test_handover.py, test_tau_s_t0_s_and_k_by_hand.
+   * - S1
+     - The falling edge sits at long-offset clock-to-Q plus 11.5 and 15 tau, and K is held within
+       10% at the two.
+     - reports/release2.md, Handover section; signoff/library.toml, handover_k rows.
+   * - S4
+     - A cell-corner is published only with both edges' master pairs, their unseen-offset checks,
+       and a flip-flop's handover of both edges; otherwise it is left out whole and listed.
+     - reports/release2.md, Left out section; tests/test_release2_table.py,
+       test_one_missing_edge_leaves_the_cell_corner_out.

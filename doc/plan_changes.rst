@@ -96,7 +96,7 @@ Building (c) on sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt changed five details of t
 * A first clock pulse, 300 ps long, stores the old data before the measured edge. Without it a
   flip-flop's slave starts from whatever state the operating point gives, and a 100 ps pulse
   was too short for the slave of sg13g2_dfrbp_1 to flip.
-* Each edge's pilot (16 halvings from a 450 ps bracket) places the production bracket a third
+* Each edge's pilot (16 halvings from a 650 ps bracket, -200 ps to 450 ps) places the production bracket a third
   of the way along it, not centred, because a centred bracket puts the first halving within the
   pilot's own uncertainty of the metastable offset. The first edge's pilot also gives the slope
   from which every run's stop time is set: the stop grows by 1.25 times that slope for each
@@ -129,3 +129,62 @@ and kept out of the committed reports. A 2 ps limit ran a bisection of sg13g2_df
 against 104 s at 1 ps, with tau 0.5% lower, but the falling edge of sg13g2_dlhq_1 then stopped
 growing below an offset of about 1e-16 s and levelled off at 767 ps, which runs at 1 ps and 1.5 ps
 with reltol 1e-4 do not show (tau 61.47 and 61.54 ps).
+
+The handover bench and the published table
+------------------------------------------
+
+This section plans release 2 (c) for every cell and corner, with the handover into the slave loop
+(P1, Q1 to Q4, Q7, S1, S4). It was changed after the review in rows H1 to H6 of
+doc/design_review.rst.
+
+* The master bench is unchanged: the clock stays at its closed level to the stop time, both
+  data edges are bisected and fitted, and the unseen-offset check runs on the kit netlist. The
+  clock edge comes at 850 ps, after a pilot bracket of -200 ps to 450 ps, because the scan
+  flip-flop's metastable offset lies beyond 250 ps at ss.
+* A flip-flop's handover bench is the master bench with one change: the clock falls back to its
+  open level at CLOCK_50 + t_high, with the same ramp. t_high is the long-offset clock-to-Q plus
+  11.5 tau and plus 15 tau of the master, from the master fit of the same data edge. Each data
+  edge gets its own pair of benches, four bisections per flip-flop and corner.
+* Each handover bisection starts from the master's metastable offset, with a bracket 100 master
+  windows at the edge wide, W_m(t_high) = T0 exp(-t_high / tau), and is halved down to the
+  master's final bracket, 200 ps / 2^45. Up to the falling edge, the deck is the master's. On
+  sg13g2_dfrbp_1 at tt the handover's metastable offset lay 0.1 W_m from the master's.
+* Runs are classified on the slave pair (net5 and net2 in sg13g2_dfrbp_1, found by the tracer
+  with the clock at its open level). An operating point cannot give that pair's polarity for new
+  data, so the polarity is the sign of the pair's separation at the end of the bracket's
+  capturing end, and Q there must end within a tenth of VDD of the new data's rail.
+* A run stops no earlier than t_high + 8 tau_b(slave) + 200 ps, and 1.25 tau_b(slave) later for
+  every e-fold by which the bracket has shrunk below W_m(t_high). tau_b(slave) is the slave's
+  linearised tau at its saddle with 1 fF on every output, from release 2 (a)(b).
+* Bisection points are sparse wherever the halvings fall on the failing side several times in a
+  row. So 16 fill-in runs at evenly spaced ln d follow the bisection, from its shallowest capturing
+  run in the slave phase down to 100 final brackets, each stopping where a bisection run twice as
+  deep would, and the slave segment is fitted on them.
+* A run is in the slave phase when its master pair has not come within 20% of VDD of a rail
+  before the edge and its slave pair's last 80% crossing comes after it (H3). Clock-to-Q there is
+  the slave pair's 80% crossing plus Q's lead on it at the deepest run, because Q's crossing drifts
+  against the pair for several e-folds after the edge while the pair's slope has settled (H3).
+  Where Q with the slave at its saddle already sits at the new data's rail (falling data in the
+  flip-flops), a capturing run never moves Q, so the lead is taken from the deepest failing run of
+  the slave phase, whose Q returns to the old data.
+* The slave leaves the edge off its unstable direction and its slope approaches tau_s from above
+  (H2). The fit of each segment starts at the first run from which the least-squares slope to the
+  end lies within 1% of the deep slope (the last five runs), and at least 6 runs must remain (H6).
+  The slope between neighbouring runs is too noisy for that test, at about 1 ps in 0.4 e-folds.
+* The two benches of an edge are fitted together, clock-to-Q = a_k - tau_s ln d, with one tau_s
+  and an intercept each, so that a slope error moves both K alike (H1). Then
+  T0_s,k = 2 exp((a_k - t_high,k) / tau_s) and K_k = T0_s,k / W_m(t_high,k), where W_m(t_high) is
+  the master's window measured on its own fitted runs: twice the offset at which its clock-to-Q
+  reaches t_high, with ln d interpolated between the two runs around it (H7). The window after the
+  edge of a design with high time t_high is
+  W(t) = K W_m(t_high) exp(-(t - t_high) / tau_s).
+* Checks at each flip-flop, corner and data edge: the larger K over the smaller, less one, at
+  most 10%, and tau_s within 2% of tau_b(slave) at the same loads. The published T0_s and K are
+  those of the earlier edge time.
+* A cell is published at a corner only if both data edges have a master pair that passes the
+  unseen-offset check and, for a flip-flop, both data edges have a handover that passes its
+  checks. Otherwise the whole cell-corner is left out of the table and the library, and it is
+  listed by name in the report and in signoff/pending, with the measured error or the reason.
+* The fine-setting comparison bisects and fits sg13g2_dfrbp_1 at tt, rising data, at a step
+  limit of 0.1 ps and reltol 1e-6, with its own pilot. Its tau must agree with the production tau
+  within 2%. It runs with the default release job.

@@ -358,13 +358,15 @@ def test_tau_c_lies_near_tau_b_at_the_saddle(tmp_path):
 
 # Command line
 
-def test_default_job_list_is_the_ci_sample(capsys):
+def test_default_job_list_is_every_cell_and_corner(capsys):
     assert cli.main(["release2c", "--job-list"]) == 0
-    assert capsys.readouterr().out.splitlines() == [f"release2c {FLIPFLOP} tt", f"release2c {LATCH} tt"]
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 30 and f"release2c {FLIPFLOP} tt" in lines and "release2c sg13g2_dllrq_1 fs" in lines
 
 
 def test_refit_without_kept_bisections_fails(tmp_path, capsys):
-    assert cli.main(["--build", str(tmp_path), "release2c", "--refit", "--no-unseen"]) == 1
+    assert cli.main(["--build", str(tmp_path), "release2c", "--cells", FLIPFLOP, "--corners", "tt", "--refit",
+                     "--no-unseen"]) == 1
     kept = tmp_path / "runs" / "release2c" / "tt" / FLIPFLOP / "bisections.json"
     assert f"no kept bisections in {kept}; run release2c first" in capsys.readouterr().err
 
@@ -373,7 +375,8 @@ def test_garbled_kept_bisections_fail(tmp_path, capsys):
     kept = tmp_path / "runs" / "release2c" / "tt" / FLIPFLOP / "bisections.json"
     kept.parent.mkdir(parents=True)
     kept.write_text("{")
-    assert cli.main(["--build", str(tmp_path), "release2c", "--cells", FLIPFLOP, "--refit", "--no-unseen"]) == 1
+    assert cli.main(["--build", str(tmp_path), "release2c", "--cells", FLIPFLOP, "--corners", "tt", "--refit",
+                     "--no-unseen"]) == 1
     assert "are garbled" in capsys.readouterr().err
 
 
@@ -398,4 +401,4 @@ def test_unseen_bench_without_published_result(tmp_path, monkeypatch, capsys):
 
 def test_report_of_release2c_without_results(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "report", "--stage", "release2c", "--report", str(tmp_path / "r.md")]) == 1
-    assert "release-2 (c) result" in capsys.readouterr().err
+    assert "release-2 (a)(b) result" in capsys.readouterr().err

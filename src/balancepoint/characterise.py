@@ -391,6 +391,124 @@ def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES)
         fitted["seconds"] = bisection["seconds"]
         fitted["pilot_seconds"] = bisection["pilot"]["seconds"]
         fitted["stop"] = bisection["stop"]
+        fitted["latest_stop"] = max(run["stop"] for run in bisection["runs"])
         result["edges"][edge] = fitted
     result["quick_look"] = fitmod.quick_look(result["edges"])
+    return result
+
+
+def slave_tau_b(second, cell, setting):
+    """The slave loop's tau_b at its saddle with the reference load on every output, from the
+    release-2 (a)(b) result of the same cell and corner."""
+    where = f"{cell} at {setting.corner}"
+    given = {key: second.get(key) for key in ("cell", "corner", "vdd", "temp")}
+    if given != {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp}:
+        raise ValueError(f"{where}: the release-2 (a)(b) result given is {given['cell']} at {given['corner']}, "
+                         f"{given['vdd']} V, {given['temp']} C")
+    loops = {entry["loop"]: entry for entry in second.get("loops", [])}
+    if "slave" not in loops:
+        raise ValueError(f"{where}: the release-2 (a)(b) result has no slave loop")
+    return loops["slave"]["nodes"], loops["slave"]["tau_b"]["reference"]["saddle"]
+
+
+def handover(cell, setting, source, folder, master, second, edges=transient.EDGES):
+    """The handover bench of a flip-flop at one corner: for each data edge, a bisection with the
+    clock falling at each of the two edge times, classified on the slave pair, and the slave
+    segment's tau_s and K. master is the cell's release-2 (c) result and second its release-2
+    (a)(b) result at the same corner."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import handover as handmod
+
+    folder = Path(folder)
+    where = f"{cell} at {setting.corner}"
+    spec = netlist.CELLS[cell]
+    if spec.kind != "flip-flop":
+        raise ValueError(f"{where}: {cell} is a {spec.kind}; only a flip-flop hands over to a slave loop")
+    given = {key: master.get(key) for key in ("cell", "corner", "vdd", "temp")}
+    if given != {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp}:
+        raise ValueError(f"{where}: the release-2 (c) result given is {given['cell']} at {given['corner']}, "
+                         f"{given['vdd']} V, {given['temp']} C")
+    slave_nodes, tau_b = slave_tau_b(second, cell, setting)
+
+    context = devices.CellContext.build(cell, source, folder / "netlist")
+    if list(context.nodes) != list(master["nodes"]):
+        raise ValueError(f"{where}: master nodes {context.nodes} differ from release 2 (c)'s {master['nodes']}")
+    slave_spec = dataclasses.replace(spec, closed=1 - spec.closed)
+    slave = devices.CellContext.build(cell, source, folder / "slave" / "netlist", spec=slave_spec)
+    if list(slave.nodes) != list(slave_nodes):
+        raise ValueError(f"{where}: slave nodes {slave.nodes} differ from release 2 (a)(b)'s {slave_nodes}")
+    balance = devices.balance_point(slave, setting, folder / "slave")
+    slave.loads = {pin: taumod.REFERENCE_LOAD for pin in spec.outputs}
+    saddle_q = devices.saddle_point(slave, setting, balance, folder / "slave")["outputs"]["Q"]
+
+    cases = [(edge, k, t_high) for edge in edges for k, t_high in enumerate(handmod.edge_times(master["edges"][edge]))]
+
+    def one(case):
+        edge, k, t_high = case
+        return handmod.run_edge(context, setting, slave.nodes, master["edges"][edge], edge, t_high, tau_b,
+                                saddle_q, folder / edge / f"edge_{k}",
+                                taumod.REFERENCE_LOAD, f"{where}, {edge} data, handover at {1e12 * t_high:.0f} ps")
+
+    # two ngspice sessions at a time, as every other job of the pool
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fitted = list(pool.map(one, cases))
+    result = {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
+              "load": taumod.REFERENCE_LOAD, "slave_nodes": list(slave.nodes), "saddle_q": saddle_q,
+              "tau_b_slave": tau_b, "edge_taus": list(handmod.EDGE_TAUS), "edges": {}}
+    for edge in edges:
+        benches = [entry for (name, _, _), entry in zip(cases, fitted) if name == edge]
+        result["edges"][edge] = {"benches": benches, **handmod.judge(benches, master["edges"][edge], tau_b)}
+    return result
+
+
+# The fine setting against which the production one is held: a tenth of the step limit and
+# reltol 1e-6, on one cell and data edge at tt.
+FINE = (transient.STEP / 10, 1e-6)
+FINE_CELL, FINE_CORNER, FINE_EDGE = "sg13g2_dfrbp_1", "tt", "rise"
+FINE_AGREE = 0.02
+
+
+def fine_setting(cell, setting, source, folder, edge=FINE_EDGE):
+    """tau and T0 of one data edge by the production method at the fine setting: its own pilot,
+    bisection and fit."""
+    folder = Path(folder)
+    where = f"{cell} at {setting.corner}, fine setting"
+    context = devices.CellContext.build(cell, source, folder / "netlist")
+    bench = transient.Bench.probe(context)
+    balance = devices.balance_point(context, setting, folder / "saddle")
+    context.loads = {pin: taumod.REFERENCE_LOAD for pin in context.spec.outputs}
+    saddle_q = devices.saddle_point(context, setting, balance, folder / "saddle")["outputs"]["Q"]
+    bisection = transient.bisect_edges(context, setting, bench, (edge,), folder, taumod.REFERENCE_LOAD, where,
+                                       numerics=FINE)[edge]
+    level = q_level(saddle_q, edge, setting.vdd)
+    timings = _timed(bisection, context, setting, edge, level)
+    fitted = fit_bisection(bisection, timings, level is not None, f"{where}, {edge} data")
+    return {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp, "edge": edge,
+            "step": FINE[0], "reltol": FINE[1], "load": taumod.REFERENCE_LOAD, "tau": fitted["tau"],
+            "t0": fitted["t0"], "timing": fitted["timing"], "points": len(fitted["points"]),
+            "runs": len(bisection["runs"]), "seconds": bisection["seconds"] + bisection["pilot"]["seconds"]}
+
+
+def fine_difference(fine, production):
+    """The production tau over the fine one, less one, on the same cell, corner and edge."""
+    same = [(fine.get(key), production.get(key)) for key in ("cell", "corner", "vdd", "temp")]
+    if any(a != b for a, b in same):
+        raise ValueError(f"the fine-setting result is {fine.get('cell')} at {fine.get('corner')}, the production one "
+                         f"{production.get('cell')} at {production.get('corner')}")
+    tau_fine = fine["tau"]
+    tau = production["edges"][fine["edge"]]["tau"]
+    if not (math.isfinite(tau_fine) and tau_fine > 0 and math.isfinite(tau) and tau > 0):
+        raise ValueError(f"tau {tau!r} s at the production setting against {tau_fine!r} s at the fine one")
+    return tau / tau_fine - 1
+
+
+def rejudge_handover(result, master):
+    """Fit the kept slave segments of a handover result again against a refitted master,
+    simulating nothing."""
+    from . import handover as handmod
+    if (result.get("cell"), result.get("corner")) != (master.get("cell"), master.get("corner")):
+        raise ValueError(f"the handover result is {result.get('cell')} at {result.get('corner')}, the master "
+                         f"{master.get('cell')} at {master.get('corner')}")
+    for edge, judged in result["edges"].items():
+        judged.update(handmod.judge(judged["benches"], master["edges"][edge], result["tau_b_slave"]))
     return result

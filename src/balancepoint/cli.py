@@ -1,18 +1,22 @@
 """balancepoint command line."""
 
 import argparse
+import dataclasses
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from . import characterise
 from . import devices
+from . import handover
 from . import kit as kitmod
 from . import netlist
+from . import release2
 from . import report
 from . import spice
+from . import tau as taumod
 from . import transient
 from . import unseen
 
@@ -85,11 +89,14 @@ def positive_count(text):
 
 
 STAGES = ("release1", "release2ab", "release2c")
-REPORT_NAMES = {"release1": "release1.md", "release2ab": "release2_ab.md", "release2c": "release2_c.md"}
-# the transient method runs on the CI sample until it is built for every cell and corner
-TRANSIENT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
+REPORT_NAMES = {"release1": "release1.md", "release2ab": "release2_ab.md", "release2c": "release2.md"}
 STAGE_DEFAULTS = {"release1": (DEFAULT_CELLS, DEFAULT_CORNERS), "release2ab": (DEFAULT_CELLS, DEFAULT_CORNERS),
-                  "release2c": (TRANSIENT_CELLS, ("tt",))}
+                  "release2c": (DEFAULT_CELLS, DEFAULT_CORNERS)}
+# parts of release 2 (c) that run after a cell-corner's master bisections, and the fine setting
+LATER_PARTS = ("handover", "fine")
+# Failures of the method at one cell-corner leave it out of the table with the reason; any
+# other failure stops the run.
+METHOD_ERRORS = (transient.BisectionError, characterise.fitmod.FitError, handover.HandoverError, unseen.UnseenError)
 
 
 def is_default(cells, corners, stage="release1"):
@@ -101,11 +108,18 @@ def job_list(stage, cells, corners):
     return [f"{stage} {cell} {corner}" for corner in corners for cell in cells]
 
 
+def _saved(build, stage, cell, corner):
+    if stage in LATER_PARTS:
+        return build / "release2c" / corner / f"{cell}.{stage}.json"
+    return build / stage / corner / f"{cell}.json"
+
+
 def run_job(line, build=BUILD):
     """One job: one stage of one cell at one corner, in its own folder."""
     fields = line.split()
-    if len(fields) != 3 or fields[0] not in STAGES:
-        raise ValueError(f"job line '{line}' is not 'STAGE CELL CORNER' with STAGE one of {', '.join(STAGES)}")
+    if len(fields) != 3 or fields[0] not in STAGES + LATER_PARTS:
+        raise ValueError(f"job line '{line}' is not 'STAGE CELL CORNER' with STAGE one of "
+                         f"{', '.join(STAGES + LATER_PARTS)}")
     stage, cell, corner = fields
     check_cells([cell])
     check_corners([corner])
@@ -113,15 +127,29 @@ def run_job(line, build=BUILD):
     setting = devices.Setting.from_kit(corner)
     folder = build / "runs" / stage / corner / cell
     # a failed rerun must not leave the last run's result for the report to find
-    saved = build / stage / corner / f"{cell}.json"
+    saved = _saved(build, stage, cell, corner)
     saved.unlink(missing_ok=True)
-    if stage == "release1":
-        result = characterise.release1(cell, setting, characterise.kit_source(cell), folder)
-    elif stage == "release2ab":
-        first = report.load(build / "release1", [cell], [corner])[0]
-        result = characterise.release2_ab(cell, setting, characterise.kit_source(cell), folder, first)
-    else:
-        result = characterise.release2c(cell, setting, characterise.kit_source(cell), folder)
+    failed = release2.failure_path(build, corner, cell, stage)
+    failed.unlink(missing_ok=True)
+    source = characterise.kit_source(cell)
+    try:
+        if stage == "release1":
+            result = characterise.release1(cell, setting, source, folder)
+        elif stage == "release2ab":
+            first = report.load(build / "release1", [cell], [corner])[0]
+            result = characterise.release2_ab(cell, setting, source, folder, first)
+        elif stage == "release2c":
+            result = characterise.release2c(cell, setting, source, folder)
+        elif stage == "handover":
+            master = report.load_release2c(build / "release2c", [cell], [corner])[0]
+            second = report.load_release2_ab(build / "release2ab", [cell], [corner])[0]
+            result = characterise.handover(cell, setting, source, folder, master, second)
+        else:
+            result = characterise.fine_setting(cell, setting, source, folder)
+    except METHOD_ERRORS as error:
+        failed.parent.mkdir(parents=True, exist_ok=True)
+        failed.write_text(f"{error}\n", encoding="utf-8")
+        raise
     result["seconds"] = time.monotonic() - start
     result["commit"] = report.commit()
     characterise.save(result, saved)
@@ -129,33 +157,50 @@ def run_job(line, build=BUILD):
 
 
 def unseen_job(line, build=BUILD):
-    """The unseen-offset check of one cell and corner on the kit's own netlist."""
-    cell, corner = line.split()
+    """The unseen-offset check of one cell and corner on the kit's own netlist: 'unseen CELL CORNER'."""
+    fields = line.split()
+    if len(fields) != 3 or fields[0] != "unseen":
+        raise ValueError(f"job line '{line}' is not 'unseen CELL CORNER'")
+    _, cell, corner = fields
     setting = devices.Setting.from_kit(corner)
     source = characterise.kit_source(cell)
-    pairs, deepest, shallowest = unseen.published(build / "release2c" / corner / f"{cell}.json", cell, corner)
-    context = devices.CellContext.build(cell, source, build / "unseen" / corner / cell / "netlist")
-    runs = unseen.kit_runs(context, setting, source, build / "unseen" / corner / cell, f"{cell} at {corner}")
-    checked = unseen.check(pairs, deepest, runs, shallowest)
-    characterise.save(checked, build / "release2c" / corner / f"{cell}.unseen.json")
+    saved = build / "release2c" / corner / f"{cell}.unseen.json"
+    saved.unlink(missing_ok=True)
+    failed = release2.failure_path(build, corner, cell, "unseen")
+    failed.unlink(missing_ok=True)
+    try:
+        pairs, deepest, shallowest = unseen.published(build / "release2c" / corner / f"{cell}.json", cell, corner)
+        context = devices.CellContext.build(cell, source, build / "unseen" / corner / cell / "netlist")
+        runs = unseen.kit_runs(context, setting, source, build / "unseen" / corner / cell, f"{cell} at {corner}")
+        checked = unseen.check(pairs, deepest, runs, shallowest)
+    except METHOD_ERRORS as error:
+        failed.parent.mkdir(parents=True, exist_ok=True)
+        failed.write_text(f"{error}\n", encoding="utf-8")
+        raise
+    characterise.save(checked, saved)
     return line, max(edge["worst_pct"] for edge in checked.values())
 
 
-def load_results(stage, build, cells, corners):
+def load_results(stage, build, cells, corners, unseen_run=True):
     if stage == "release1":
         return report.load(build / "release1", cells, corners)
     if stage == "release2ab":
         return report.load_release2_ab(build / "release2ab", cells, corners)
-    return report.load_release2c(build / "release2c", cells, corners)
+    return release2.collect(build, cells, corners, unseen_run)
 
 
-def write_stage_report(stage, results, path, command, wall, workers):
+def write_stage_report(stage, results, path, command, wall, workers, build=BUILD):
     if stage == "release1":
         report.write(results, path, command, wall, workers)
     elif stage == "release2ab":
         report.write_release2_ab(results, path, command, wall, workers)
     else:
-        report.write_release2c(results, path, command, wall, workers)
+        fine = build / "release2c" / characterise.FINE_CORNER / f"{characterise.FINE_CELL}.fine.json"
+        release2.write(results, path, command, wall, workers, fine if fine.is_file() else None)
+
+
+def _print(function, line, figure):
+    print(f"{line}: {figure:.1f} {'%' if function is unseen_job else 's'}", flush=True)
 
 
 def _pool(function, lines, workers, build):
@@ -165,10 +210,42 @@ def _pool(function, lines, workers, build):
         for line, future in futures.items():
             try:
                 _, figure = future.result()
-                print(f"{line}: {figure:.1f} {'%' if function is unseen_job else 's'}")
+                _print(function, line, figure)
             except Exception as error:  # every job's failure is reported under its own name
-                failures.append(f"{line}: {error}")
-                print(f"{line}: FAILED {error}", file=sys.stderr)
+                failures.append((line, error))
+                print(f"{line}: FAILED {error}", file=sys.stderr, flush=True)
+    return failures
+
+
+def _pool_release2c(lines, extra, workers, build, with_unseen):
+    """Master bisections first, and each cell-corner's handover and unseen-offset check as soon as
+    its master result is written, in the same pool; extra lines run alongside."""
+    failures = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        pending = {}
+
+        def submit(function, line):
+            pending[pool.submit(function, line, build)] = (function, line)
+
+        for line in [*extra, *lines]:
+            submit(run_job, line)
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                function, line = pending.pop(future)
+                try:
+                    _, figure = future.result()
+                except Exception as error:  # every job's failure is reported under its own name
+                    failures.append((line, error))
+                    print(f"{line}: FAILED {error}", file=sys.stderr, flush=True)
+                    continue
+                _print(function, line, figure)
+                stage, cell, corner = line.split()
+                if stage == "release2c":
+                    if netlist.CELLS[cell].kind == "flip-flop":
+                        submit(run_job, f"handover {cell} {corner}")
+                    if with_unseen:
+                        submit(unseen_job, f"unseen {cell} {corner}")
     return failures
 
 
@@ -179,46 +256,63 @@ def run_stage(args, stage):
     if args.job_list:
         print("\n".join(jobs))
         return 0
-    default_run = is_default(args.cells, args.corners, stage) and not getattr(args, "refit", False) \
-        and not getattr(args, "no_unseen", False) \
-        and tuple(getattr(args, "edges", transient.EDGES)) == transient.EDGES
+    refit = getattr(args, "refit", False)
+    no_unseen = getattr(args, "no_unseen", False)
+    edges = tuple(getattr(args, "edges", transient.EDGES))
+    default_run = is_default(args.cells, args.corners, stage) and not refit and not no_unseen \
+        and edges == transient.EDGES
     path = report_path(args, REPORT_NAMES[stage], default_run)
     if stage == "release2ab":
         # every job needs its cell's release-1 result, so a missing one stops the run before it starts
         report.load(args.build / "release1", args.cells, args.corners)
+    if stage == "release2c" and not (getattr(args, "refit", False) or edges != transient.EDGES):
+        # the handover and the report need release 2 (a)(b) of every cell-corner
+        report.load_release2_ab(args.build / "release2ab", args.cells, args.corners)
 
     start = time.monotonic()
-    workers = min(args.jobs, len(jobs))
-    partial = getattr(args, "refit", False) or tuple(getattr(args, "edges", transient.EDGES)) != transient.EDGES
-    if partial:
+    partial = refit or edges != transient.EDGES
+    if stage != "release2c":
+        workers = min(args.jobs, len(jobs))
+        failures = _pool(run_job, jobs, workers, args.build)
+    elif partial:
         # a refit or a rerun of some edges works on one cell's kept bisections at a time
+        workers = 1
         failures = []
         for corner in args.corners:
             for cell in args.cells:
                 folder = args.build / "runs" / stage / corner / cell
                 result = characterise.release2c(cell, devices.Setting.from_kit(corner), characterise.kit_source(cell),
-                                                folder, refit=args.refit, edges=tuple(args.edges))
+                                                folder, refit=refit, edges=edges)
                 result["commit"] = report.commit()
                 characterise.save(result, args.build / stage / corner / f"{cell}.json")
-                print(f"{cell} {corner}: {'refitted' if args.refit else 'rerun ' + ' '.join(args.edges)}")
+                print(f"{cell} {corner}: {'refitted' if refit else 'rerun ' + ' '.join(edges)}")
+                kept = args.build / stage / corner / f"{cell}.handover.json"
+                if refit and kept.is_file():
+                    fitted = characterise.rejudge_handover(release2._read(kept, "handover result"), result)
+                    characterise.save(fitted, kept)
+                    print(f"{cell} {corner}: handover refitted")
     else:
-        failures = _pool(run_job, jobs, workers, args.build)
-    if stage == "release2c" and not failures and not getattr(args, "no_unseen", False):
-        failures = _pool(unseen_job, [f"{cell} {corner}" for corner in args.corners for cell in args.cells],
-                         workers, args.build)
+        # every job runs at most two ngspice sessions at once
+        fine = [f"fine {characterise.FINE_CELL} {characterise.FINE_CORNER}"] if default_run else []
+        workers = max(1, min(args.jobs // 2, len(jobs))) + len(fine)
+        failures = _pool_release2c(jobs, fine, workers, args.build, not no_unseen)
     wall = time.monotonic() - start
     print(f"{stage}: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
-    if failures:
+    stopped = [(line, error) for line, error in failures
+               if stage != "release2c" or not isinstance(error, METHOD_ERRORS)]
+    if stopped:
         return 1
+    if failures:
+        print(f"{stage}: {len(failures)} parts failed by the method and are left out with their reasons")
 
-    results = load_results(stage, args.build, args.cells, args.corners)
+    results = load_results(stage, args.build, args.cells, args.corners, not no_unseen)
     command = f"balancepoint {stage}" + ("" if default_run else
                                          f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}"
-                                         + (" --refit" if getattr(args, "refit", False) else "")
-                                         + (f" --edges {' '.join(args.edges)}"
-                                            if tuple(getattr(args, "edges", transient.EDGES)) != transient.EDGES else "")
-                                         + (" --no-unseen" if getattr(args, "no_unseen", False) else ""))
-    write_stage_report(stage, results, path, f"{command} --jobs {workers}", wall, workers)
+                                         + (" --refit" if refit else "")
+                                         + (f" --edges {' '.join(edges)}" if edges != transient.EDGES else "")
+                                         + (" --no-unseen" if no_unseen else ""))
+    cores = args.jobs if stage == "release2c" and not partial else workers
+    write_stage_report(stage, results, path, f"{command} --jobs {args.jobs}", wall, cores, args.build)
     print(f"wrote {path}")
     return 0
 
@@ -236,8 +330,9 @@ def release2c(args):
 
 
 def one_job(args):
-    line, seconds = run_job(args.line, args.build)
-    print(f"{line}: {seconds:.1f} s")
+    function = unseen_job if args.line.split()[:1] == ["unseen"] else run_job
+    line, figure = function(args.line, args.build)
+    _print(function, line, figure)
     return 0
 
 
@@ -292,9 +387,36 @@ def unseen_bench(args):
     for edge, entry in checked.items():
         print(f"{edge}_unseen_worst_err_pct = {entry['worst_pct']:.4g}")
         print(f"{edge}_unseen_points = {len(entry['points'])}")
-        print(f"{edge}_unseen_beyond_deepest = {entry['beyond_deepest']}")
+        print(f"{edge}_unseen_beyond_deepest = {entry['beyond_deepest']}", flush=True)
         print(f"{edge}_tau_ps = {1e12 * pairs[edge][0]:.5g}")
+    if netlist.CELLS[args.cell].kind == "flip-flop":
+        handover_figures(args, setting, source)
     return 0
+
+
+def handover_figures(args, setting, source):
+    """The published handover against the slave's tau_b, linearised afresh at its saddle on the
+    netlist that signoff hands over, at the reference load on every output."""
+    path = args.build / "release2c" / setting.corner / f"{args.cell}.handover.json"
+    if not path.is_file():
+        raise ValueError(f"published handover {path} is missing; run release2c for {args.cell} at {setting.corner}")
+    published = release2._read(path, "published handover")
+    spec = netlist.CELLS[args.cell]
+    slave = devices.CellContext.build(args.cell, source, Path(os.environ["SIGNOFF_DIR"]) / "slave" / "netlist",
+                                      spec=dataclasses.replace(spec, closed=1 - spec.closed))
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "slave"
+    balance = devices.balance_point(slave, setting, folder)
+    slave.loads = {pin: taumod.REFERENCE_LOAD for pin in spec.outputs}
+    saddle = devices.saddle_point(slave, setting, balance, folder)
+    tau_b = taumod.linearised(slave, saddle, setting.vdd, taumod.REFERENCE_LOAD, f"{args.cell} slave saddle")
+    print(f"slave_tau_b_ps = {1e12 * tau_b:.5g}")
+    for edge in transient.EDGES:
+        if edge not in published.get("edges", {}):
+            raise ValueError(f"published handover {path} has no {edge} data edge")
+        judged = published["edges"][edge]
+        print(f"{edge}_tau_s_ps = {1e12 * judged['tau_s']:.5g}")
+        print(f"{edge}_tau_s_err_pct = {100 * abs(handover.tau_s_error(judged['tau_s'], tau_b)):.4g}")
+        print(f"{edge}_k_spread_pct = {100 * judged['k_spread']:.4g}")
 
 
 def limits(args):
@@ -354,7 +476,7 @@ def write_report(args):
     results = load_results(args.stage, args.build, args.cells, args.corners)
     command = f"balancepoint report --stage {args.stage}" + ("" if default_run else
                                                              f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
-    write_stage_report(args.stage, results, path, command, None, None)
+    write_stage_report(args.stage, results, path, command, None, None, args.build)
     print(f"wrote {path}")
     return 0
 
@@ -377,7 +499,7 @@ def main(argv=None):
             command.add_argument("--no-unseen", action="store_true", help="leave out the unseen-offset check")
             command.add_argument("--edges", nargs="+", choices=transient.EDGES, default=list(transient.EDGES),
                                  help="bisect these data edges again and refit the others from the kept runs")
-        command.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1)
+        command.add_argument("--jobs", type=positive_count, default=len(os.sched_getaffinity(0)) or 1)
         command.add_argument("--report", type=Path,
                              help=f"default: reports/{REPORT_NAMES[stage]} for the default run, else under --build")
         command.add_argument("--job-list", action="store_true", help="print the job list and stop")

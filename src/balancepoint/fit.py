@@ -64,8 +64,9 @@ def clock_to_q(timing, kind, delay):
     return timing["pair"] + delay
 
 
-def region(distances, times):
-    """Index of the first point whose local slope against ln d lies within 10% of the deep slope."""
+def region(distances, times, tolerance=REGION_SLOPE):
+    """Index of the first point whose local slope against ln d lies within tolerance (10%) of the
+    deep slope, as every later one does."""
     x = np.log(distances)
     if len(x) < LEAST_POINTS:
         raise FitError(f"{len(x)} points down to the floor, fewer than {LEAST_POINTS}")
@@ -74,22 +75,16 @@ def region(distances, times):
         raise FitError(f"the deepest points give a slope of {deep:.3g} s, so clock-to-Q does not grow")
     local = -np.diff(times) / np.diff(x)
     for start, slope in enumerate(local):
-        if abs(slope - deep) <= REGION_SLOPE * deep and all(abs(later - deep) <= REGION_SLOPE * deep
-                                                           for later in local[start:]):
+        if abs(slope - deep) <= tolerance * deep and all(abs(later - deep) <= tolerance * deep
+                                                        for later in local[start:]):
             return start, deep
-    raise FitError("no point has a local slope within 10% of the deep slope")
+    raise FitError(f"no point has a local slope within {100 * tolerance:g}% of the deep slope")
 
 
-def fit_edge(runs, timings, low, high, q_follows):
-    """tau and T0 of one data edge from its bisection. q_follows says whether Q, left at the
-    saddle, stays on the old data's side, so that its crossing is the master's doing."""
-    meta = (low + high) / 2
-    bracket = high - low
-    candidates = points(runs, timings, meta, bracket)
-    if len(candidates) < LEAST_POINTS:
-        raise FitError(f"{len(candidates)} capturing points lie between the floor and 1e4 final brackets "
-                       f"({DEEPEST_BRACKETS * bracket:.3g} s), fewer than {LEAST_POINTS}")
-    kind, delay = choose_timing(candidates, q_follows)
+def fit_points(candidates, q_follows, chosen=None):
+    """The log law through (d, timing) points, deepest last: the timing chosen (unless given as
+    (kind, delay)), the regenerative region found, then a and tau fitted by least squares."""
+    kind, delay = chosen or choose_timing(candidates, q_follows)
     usable = [(distance, clock_to_q(timing, kind, delay)) for distance, timing in candidates]
     usable = [(distance, value) for distance, value in usable if value is not None]
     distances = np.array([distance for distance, _ in usable])
@@ -106,11 +101,23 @@ def fit_edge(runs, timings, low, high, q_follows):
     if not (math.isfinite(a) and math.isfinite(tau) and tau > 0):
         raise FitError(f"the fit gave a = {a!r} s and tau = {tau!r} s")
     residuals = times - line(np.log(distances), a, tau)
-    return {"meta": meta, "bracket": bracket, "timing": kind, "delay": delay,
-            "a": a, "tau": tau, "t0": 2 * math.exp(a / tau),
+    return {"timing": kind, "delay": delay, "a": a, "tau": tau,
             "points": [[float(distance), float(value)] for distance, value in zip(distances, times)],
             "residual_rms": float(np.sqrt(np.mean(residuals ** 2))), "residual_max": float(np.max(np.abs(residuals))),
             "deep_slope": float(deep)}
+
+
+def fit_edge(runs, timings, low, high, q_follows):
+    """tau and T0 of one data edge from its bisection. q_follows says whether Q, left at the
+    saddle, stays on the old data's side, so that its crossing is the master's doing."""
+    meta = (low + high) / 2
+    bracket = high - low
+    candidates = points(runs, timings, meta, bracket)
+    if len(candidates) < LEAST_POINTS:
+        raise FitError(f"{len(candidates)} capturing points lie between the floor and 1e4 final brackets "
+                       f"({DEEPEST_BRACKETS * bracket:.3g} s), fewer than {LEAST_POINTS}")
+    fitted = fit_points(candidates, q_follows)
+    return {"meta": meta, "bracket": bracket, **fitted, "t0": 2 * math.exp(fitted["a"] / fitted["tau"])}
 
 
 def slopes(runs, timings, meta, bracket, shallowest):

@@ -28,14 +28,16 @@ RAMP = SLEW / 0.6
 # short for its slave to flip. The measured edge follows.
 PRIME_START = 20e-12
 PRIME_END = 320e-12
-CLOCK_DELAY = 650e-12
+# The scan flip-flop's mux puts its metastable offset near 280 ps at ss, so the pilot reaches
+# 450 ps of setup, and the data edge still comes after the first pulse.
+CLOCK_DELAY = 850e-12
 CLOCK_50 = CLOCK_DELAY + RAMP / 2
 
 BRACKET = 200e-12
 HALVINGS = 45
 PILOT_HALVINGS = 16
 PILOT_LOW = -200e-12
-PILOT_HIGH = 250e-12
+PILOT_HIGH = 450e-12
 PILOT_STOP = CLOCK_50 + 2e-9
 # the second edge's pilot only places its bracket
 BRACKET_HALVINGS = 10
@@ -70,6 +72,8 @@ class Bench:
     subckt: str
     extra_ports: tuple
     pair: tuple
+    # waves written after the pair and the outputs, for a look at another loop
+    extra: tuple = ()
 
     @classmethod
     def probe(cls, context):
@@ -91,7 +95,13 @@ def levels(context, edge, vdd):
     return clock, data
 
 
-def deck_fields(context, setting, bench, edge, low, high, halvings, stop, stop_slope, load, title, listed=()):
+def deck_fields(context, setting, bench, edge, low, high, halvings, stop, stop_slope, load, title, listed=(),
+                fall=None, stop_min=0.0, polarity_first=False, numerics=None, stops=()):
+    """The deck's fields. fall, where given, is the time at which the clock starts back to its open
+    level; stop_min is the earliest stop of any run; polarity_first takes the pair's polarity from
+    the first run, which must capture. numerics is (step limit, reltol), the production setting
+    unless given. stops, where given, holds each listed offset's own stop time."""
+    step, reltol = numerics or (STEP, RELTOL)
     clock, data = levels(context, edge, setting.vdd)
     spec = context.spec
     held = [pin for pin in context.inputs() if pin not in (spec.clock, spec.data)]
@@ -99,19 +109,22 @@ def deck_fields(context, setting, bench, edge, low, high, halvings, stop, stop_s
     loads = "\n".join(f"C_load_{pin} {pin} 0 {load}" for pin in spec.outputs) if load else ""
     connections = " ".join("vdd_supply" if port == "VDD" else "0" if port == "VSS" else port
                            for port in context.subckt.ports)
-    waves = " ".join([*bench.pair, *(f"v({pin})" for pin in spec.outputs)])
+    waves = " ".join([*bench.pair, *(f"v({pin})" for pin in spec.outputs), *bench.extra])
+    tail = "" if fall is None else f" {fall!r} {clock[1]} {fall + RAMP!r} {clock[0]}"
     return {"title": title, "header": setting.header, "netlist": bench.netlist, "vdd": setting.vdd,
             "sources": sources, "loads": loads,
             "connections": " ".join([connections, *bench.extra_ports]), "subckt": bench.subckt,
             "clock": spec.clock, "clock_from": clock[0], "clock_to": clock[1], "clock_delay": CLOCK_DELAY,
             "clock_edge": CLOCK_DELAY + RAMP, "prime_start": PRIME_START, "prime_closed": PRIME_START + RAMP,
             "prime_end": PRIME_END, "prime_open": PRIME_END + RAMP, "stop_slope": stop_slope,
+            "clock_tail": tail, "stop_min": repr(float(stop_min)), "polarity_first": int(bool(polarity_first)),
             "data": spec.data, "data_old": data[0], "data_new": data[1],
             "data_delay": CLOCK_50 - high - RAMP / 2, "ramp": RAMP,
-            "reltol": RELTOL, "step": STEP, "stop": stop, "low": repr(float(low)), "high": repr(float(high)),
+            "reltol": reltol, "step": step, "stop": stop, "low": repr(float(low)), "high": repr(float(high)),
             "halvings": halvings, "pair_a": bench.pair[0], "pair_b": bench.pair[1], "waves": waves,
             "listed": len(listed), "count": max(1, len(listed)),
-            "offsets": "\n".join(f"let offsets[{k}] = {float(offset)!r}" for k, offset in enumerate(listed))}
+            "offsets": "\n".join(f"let offsets[{k}] = {float(offset)!r}" for k, offset in enumerate(listed)),
+            "stops": "\n".join(f"let stops[{k}] = {float(value)!r}" for k, value in enumerate(stops))}
 
 
 def parse_records(text, where):
@@ -150,14 +163,19 @@ def parse_records(text, where):
     return polarity, runs
 
 
-def bisect(context, setting, bench, edge, folder, low, high, halvings, stop, stop_slope, load, where):
+def bisect(context, setting, bench, edge, folder, low, high, halvings, stop, stop_slope, load, where, **clock):
     """One ngspice session: both bracket ends, then halvings until the count or an unresolved run.
-    Each run stops at stop plus stop_slope for every e-fold by which the bracket has shrunk."""
+    Each run stops at stop plus stop_slope for every e-fold by which the bracket has shrunk. clock
+    holds deck_fields' fall, stop_min and polarity_first for the handover bench."""
     fields = deck_fields(context, setting, bench, edge, low, high, halvings, stop, stop_slope, load,
-                         f"bisection {context.spec.name} {setting.corner} {edge}")
+                         f"bisection {context.spec.name} {setting.corner} {edge}", **clock)
     # A bisection that meets its floor early is short, so each session is its own class and
     # the watchdog guards it at twenty times its nominal time.
-    deck = spice.Deck("bisect", str(spice.template("bisect.sp")), fields, nominal_seconds=3.0 * (halvings + 2),
+    # a finer step limit and reltol take longer in proportion to the step, and three times that
+    # again for reltol
+    step, reltol = clock.get("numerics") or (STEP, RELTOL)
+    slower = STEP / step * (3.0 if reltol < RELTOL else 1.0)
+    deck = spice.Deck("bisect", str(spice.template("bisect.sp")), fields, nominal_seconds=3.0 * (halvings + 2) * slower,
                       run_class=f"bisect {folder}", aborts_allowed=True)
     result = spice.run(deck, Path(folder), setting.kit)
     polarity, runs = parse_records(result.log.read_text(errors="replace"), where)
@@ -206,11 +224,11 @@ def _last_crossing(time, values, level):
                            [time[k], time[k + 1]] if values[k] < values[k + 1] else [time[k + 1], time[k]]))
 
 
-def timing(run, polarity, vdd, outputs, edge, level=None):
+def timing(run, polarity, vdd, outputs, edge, level=None, extra=0):
     """Clock-to-Q of a capturing run two ways: Q's last crossing of level (VDD/2 unless given),
     where Q ends at the new data and the master pair has left balance towards it, and the pair's
-    80% separation."""
-    time, waves = read_waves(run["file"], 2 + len(outputs))
+    80% separation. extra counts the waves written after the outputs."""
+    time, waves = read_waves(run["file"], 2 + len(outputs) + extra)
     separation = polarity * (waves[0] - waves[1])
     # The last crossing, because a latch that closes while D is still moving swings its pair
     # through 80% and back before it settles; a transparent latch that resolves before the clock
@@ -228,13 +246,13 @@ def timing(run, polarity, vdd, outputs, edge, level=None):
     return {"pair": None if pair is None else pair - CLOCK_50, "q": q_time}
 
 
-def pilot(context, setting, bench, edge, folder, load, where, shape=None):
+def pilot(context, setting, bench, edge, folder, load, where, shape=None, numerics=None):
     """A short bisection from a wide bracket: the production bracket around its metastable offset,
     and the stop times from its slope. Given the shape of an earlier pilot of the same cell, it
     only places the bracket, with fewer halvings and a shorter stop."""
     halvings, stop = (PILOT_HALVINGS, PILOT_STOP) if shape is None else (BRACKET_HALVINGS, BRACKET_STOP)
     run = bisect(context, setting, bench, edge, folder, PILOT_LOW, PILOT_HIGH, halvings, stop, 0.0,
-                 load, f"{where} pilot")
+                 load, f"{where} pilot", numerics=numerics)
     final_low, final_high = final_bracket(run)
     meta = (final_low + final_high) / 2
 
@@ -244,15 +262,17 @@ def pilot(context, setting, bench, edge, folder, load, where, shape=None):
     low, high = meta - BRACKET / 3, meta + 2 * BRACKET / 3
     if shape is not None:
         return {"low": low, "high": high, "meta": meta, "seconds": run["seconds"]}
+    # Failing runs resolve as fast as capturing ones at the same distance, and the halvings can
+    # fall on one side for several steps in a row, so both sides give points.
     points = []
     for entry in run["runs"]:
-        distance = entry["offset"] - meta
-        if entry["outcome"] == CAPTURE and 30 * (final_high - final_low) <= distance <= 1e-11:
-            times = timing(entry, run["polarity"], setting.vdd, context.spec.outputs, edge)
+        distance = abs(entry["offset"] - meta)
+        if entry["outcome"] in (CAPTURE, FAIL) and 30 * (final_high - final_low) <= distance <= 1e-11:
+            times = timing(entry, run["polarity"] * entry["outcome"], setting.vdd, context.spec.outputs, edge)
             if times["pair"] is not None:
                 points.append((math.log(distance), times["pair"]))
     if len(points) < 2:
-        raise BisectionError(f"{where} pilot: {len(points)} capturing runs between 30 brackets and 10 ps "
+        raise BisectionError(f"{where} pilot: {len(points)} resolved runs between 30 brackets and 10 ps "
                              "of the metastable offset, too few for a slope")
     x, y = np.array(points).T
     slope, intercept = np.polyfit(x, y, 1)
@@ -266,10 +286,10 @@ def pilot(context, setting, bench, edge, folder, load, where, shape=None):
             "seconds": run["seconds"]}
 
 
-def run_offsets(context, setting, bench, edge, folder, offsets, stop, load, where):
+def run_offsets(context, setting, bench, edge, folder, offsets, stop, load, where, **clock):
     """One ngspice session that runs the given offsets as they are."""
     fields = deck_fields(context, setting, bench, edge, 0.0, BRACKET, 0, stop, 0.0, load,
-                         f"offsets {context.spec.name} {setting.corner} {edge}", listed=offsets)
+                         f"offsets {context.spec.name} {setting.corner} {edge}", listed=offsets, **clock)
     deck = spice.Deck("offsets", str(spice.template("bisect.sp")), fields, nominal_seconds=4.0 * len(offsets),
                       run_class=f"offsets {folder}", aborts_allowed=True)
     result = spice.run(deck, Path(folder), setting.kit)
@@ -281,18 +301,20 @@ def run_offsets(context, setting, bench, edge, folder, offsets, stop, load, wher
     return {"polarity": polarity, "runs": runs, "folder": str(result.folder), "seconds": result.wall}
 
 
-def bisect_edges(context, setting, bench, edges, folder, load, where):
+def bisect_edges(context, setting, bench, edges, folder, load, where, numerics=None):
     """Pilot and bisection of each edge. The first edge's pilot sets the stop times of all, and
-    then the edges run side by side, each ngspice session in its own thread and folder."""
+    then the edges run side by side, each ngspice session in its own thread and folder.
+    numerics is (step limit, reltol), the production setting unless given."""
     first = edges[0]
-    shape = pilot(context, setting, bench, first, Path(folder) / first / "pilot", load, f"{where}, {first} data")
+    shape = pilot(context, setting, bench, first, Path(folder) / first / "pilot", load, f"{where}, {first} data",
+                  numerics=numerics)
 
     def one(edge):
         at = f"{where}, {edge} data"
         placed = shape if edge == first else pilot(context, setting, bench, edge, Path(folder) / edge / "pilot",
-                                                   load, at, shape)
+                                                   load, at, shape, numerics=numerics)
         run = bisect(context, setting, bench, edge, Path(folder) / edge / "bisection", placed["low"],
-                     placed["high"], HALVINGS, shape["stop"], shape["tau"], load, at)
+                     placed["high"], HALVINGS, shape["stop"], shape["tau"], load, at, numerics=numerics)
         run["pilot"] = placed
         return run
 

@@ -1,6 +1,6 @@
 # balancepoint
 
-balancepoint measures how fast the IHP SG13G2 flip-flops and latches leave metastability. For each cell and corner we find the master latch's balance point and saddle point with ngspice, measure every master-latch device at its bias, and prove a hand model of the MOSFET against those measurements (release 1). Release 2 gives the regeneration time constant tau of each storage loop (the master, and a flip-flop's slave) by a hand estimate (a) and by the linearised cell (b), the latter checked against the growth from the saddle, and tau and T0 of both data edges by transient bisection and fit (c), so far for sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt. The published tau and T0 are then held against clock-to-Q simulated afresh on the kit's own netlist at offsets that no fit saw. Later parts add (c) for the other cells and corners, a Liberty library whose sequential timing comes from our own ngspice runs, and a two-flop synchroniser timed in OpenSTA with its MTBF.
+balancepoint measures how fast the IHP SG13G2 flip-flops and latches leave metastability. For each cell and corner we find the master latch's balance point and saddle point with ngspice, measure every master-latch device at its bias, and prove a hand model of the MOSFET against those measurements (release 1). Release 2 gives the regeneration time constant tau of each storage loop (the master, and a flip-flop's slave) by a hand estimate (a) and by the linearised cell (b), the latter checked against the growth from the saddle, and tau and T0 of both data edges by transient bisection and fit (c), for all six cells at all five corners. A flip-flop's late transition finishes resolving in its slave loop, so a handover bench lets the clock fall while the master is still unresolved and measures the slave's tau_s and the handover factor K. The published tau and T0 are held against clock-to-Q simulated afresh on the kit's own netlist at offsets that no fit saw, and (a) and (b) are compared with (c) as error histograms per cell. Later parts add a Liberty library whose sequential timing comes from our own ngspice runs, and a two-flop synchroniser timed in OpenSTA with its MTBF.
 
 Every number comes from our own ngspice 45 runs on the kit installed at `$PDK_ROOT/ihp-sg13g2`. The kit's cell netlist is read where it lies, a copy of each cell with its master storage nodes as extra ports is written under `build/`, and each run gets its own folder under `build/runs/` with the kit's `.spiceinit` beside the deck.
 
@@ -10,24 +10,24 @@ Two commands do all the set-up on a fresh machine (they make `.venv/` and instal
 
 | Command | What it does |
 |---|---|
-| `make release` | the main job on its default: release 1 and release 2 (a) and (b) for all six cells at all five corners, and release 2 (c) for sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, written to `reports/release1.md`, `reports/release2_ab.md` and `reports/release2_c.md` with their plots |
-| `make test` | release 2 (c) of the CI sample without its own unseen check (`make transient`), the unit tests, then `signoff run signoff/ci.toml` |
+| `make release` | the main job on its default: release 1, release 2 (a) and (b), and release 2 (c) with the handover, the unseen-offset check and the fine-setting comparison, for all six cells at all five corners, written to `reports/release1.md`, `reports/release2_ab.md` and `reports/release2.md` with their plots |
+| `make test` | release 1, (a)(b) and (c) of the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, without its own unseen check (`make transient`), the unit tests, then `signoff run signoff/ci.toml` |
 
-Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45 and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners. Each bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. In CI, `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that `make transient` wrote, and two planted faults (tests/faults/) must each make it fail: the fit taking log10 in place of ln, and the master pMOS length doubled in the probe copy. Its kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them.
+Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45 and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. In CI, and two planted faults (tests/faults/) must each make it fail: the fit taking log10 in place of ln, and the master pMOS length doubled in the probe copy. Its kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them.
 
 balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that names another kit, so that no figure is taken for another kit's. The Makefile sets `PDK=ihp-sg13g2` for its jobs. This machine's shell sets `PDK=sky130A`, so before calling `.venv/bin/balancepoint` yourself, run `export PDK=ihp-sg13g2` (or `unset PDK`).
 
-`make release1`, `make release2ab` and `make release2c` run one stage alone. `.venv/bin/balancepoint release2c --refit` fits the kept bisections again without simulating, and `--edges rise` bisects one data edge again and refits the other from its kept runs. Release 2 (a) and (b) reads release 1's results from `build/release1/`, so it runs after release 1 for the same cells and corners, and refuses to start without them.
+`make release1`, `make release2ab` and `make release2c` run one stage alone. Release 2 (a) and (b) reads release 1's results from `build/release1/`, and release 2 (c) reads those of (a) and (b), so each runs after the one before for the same cells and corners, and refuses to start without them. `.venv/bin/balancepoint release2c --refit` fits the kept master bisections again without simulating, and `--edges rise` bisects one data edge again and refits the other from its kept runs. A cell-corner whose master fit, unseen-offset check or handover fails is left out of the table whole and listed in the report with the reason or the measured error; any other failure stops the run.
 
-The work is a job list of one line a stage, cell and corner, run on a process pool with one worker a core (`--jobs`), each job in its own folder under `build/runs/`. Other cells and corners are named on the command line, for example `.venv/bin/balancepoint release1 --cells sg13g2_dfrbp_2 --corners tt ss`, and such a run writes its report to `build/reports/release1.md`, because `reports/` holds only what the default run wrote.
+The work is a job list of one line a stage, cell and corner, run on a process pool with one worker a core (`--jobs`), each job in its own folder under `build/runs/`. In release 2 (c) each job runs up to two ngspice sessions at once, so the pool has half as many workers as `--jobs`, and each cell-corner's handover and unseen-offset check join the pool as soon as its master bisections are done. Other cells and corners are named on the command line, for example `.venv/bin/balancepoint release1 --cells sg13g2_dfrbp_2 --corners tt ss`, and such a run writes its report to `build/reports/release1.md`, because `reports/` holds only what the default run wrote.
 
-`.venv/bin/balancepoint release1 --job-list > jobs.txt` prints the job list (lines such as `release1 sg13g2_dfrbp_1 tt`), and a batch scheduler runs it as a job array whose task N calls `.venv/bin/balancepoint job "$(sed -n Np jobs.txt)"` (in Slurm, N is `$SLURM_ARRAY_TASK_ID`), each task reading and writing only its own folder. When every task has ended, `.venv/bin/balancepoint report` gathers the results into the report. `release2ab` works the same way once release 1 has ended, and `report --stage release2ab` writes its report.
+`.venv/bin/balancepoint release1 --job-list > jobs.txt` prints the job list (lines such as `release1 sg13g2_dfrbp_1 tt`), and a batch scheduler runs it as a job array whose task N calls `.venv/bin/balancepoint job "$(sed -n Np jobs.txt)"` (in Slurm, N is `$SLURM_ARRAY_TASK_ID`), each task reading and writing only its own folder. When every task has ended, `.venv/bin/balancepoint report` gathers the results into the report. `release2ab` works the same way once release 1 has ended, and `report --stage release2ab` writes its report. So does `release2c` once (a) and (b) have ended, in two rounds: first its own job list, then for each cell-corner `job "unseen CELL CORNER"` and, for a flip-flop, `job "handover CELL CORNER"`, and last `report --stage release2c`.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), unseen.py (the unseen-offset check), characterise.py, report.py, cli.py |
+| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), report.py, cli.py |
 | decks/ | SPICE deck templates with `{name}` fields |
 | signoff/ | signoff configurations (ci.toml for CI, library.toml for a release), the generated limits file, the pending list |
 | reports/ | short reports, each naming the command and commit that made it |
