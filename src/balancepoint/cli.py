@@ -146,9 +146,10 @@ def run_job(line, build=BUILD):
             result = characterise.handover(cell, setting, source, folder, master, second)
         else:
             result = characterise.fine_setting(cell, setting, source, folder)
-    except METHOD_ERRORS as error:
-        failed.parent.mkdir(parents=True, exist_ok=True)
-        failed.write_text(f"{error}\n", encoding="utf-8")
+    except Exception as error:  # the report names every part that failed, and why
+        if stage in STAGES[2:] + LATER_PARTS:
+            failed.parent.mkdir(parents=True, exist_ok=True)
+            failed.write_text(f"{error}\n", encoding="utf-8")
         raise
     result["seconds"] = time.monotonic() - start
     result["commit"] = report.commit()
@@ -173,7 +174,7 @@ def unseen_job(line, build=BUILD):
         context = devices.CellContext.build(cell, source, build / "unseen" / corner / cell / "netlist")
         runs = unseen.kit_runs(context, setting, source, build / "unseen" / corner / cell, f"{cell} at {corner}")
         checked = unseen.check(pairs, deepest, runs, shallowest)
-    except METHOD_ERRORS as error:
+    except Exception as error:  # the report names every part that failed, and why
         failed.parent.mkdir(parents=True, exist_ok=True)
         failed.write_text(f"{error}\n", encoding="utf-8")
         raise
@@ -300,10 +301,10 @@ def run_stage(args, stage):
     print(f"{stage}: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
     stopped = [(line, error) for line, error in failures
                if stage != "release2c" or not isinstance(error, METHOD_ERRORS)]
-    if stopped:
+    if stopped and stage != "release2c":
         return 1
     if failures:
-        print(f"{stage}: {len(failures)} parts failed by the method and are left out with their reasons")
+        print(f"{stage}: {len(failures)} parts failed and are left out with their reasons")
 
     results = load_results(stage, args.build, args.cells, args.corners, not no_unseen)
     command = f"balancepoint {stage}" + ("" if default_run else
@@ -314,6 +315,11 @@ def run_stage(args, stage):
     cores = args.jobs if stage == "release2c" and not partial else workers
     write_stage_report(stage, results, path, f"{command} --jobs {args.jobs}", wall, cores, args.build)
     print(f"wrote {path}")
+    if stopped:
+        # a crash, a time-out or an ngspice error is no method's result, so the run fails
+        print(f"{stage}: {len(stopped)} parts failed other than by the method: "
+              + "; ".join(f"{line}: {error}" for line, error in stopped), file=sys.stderr)
+        return 1
     return 0
 
 
