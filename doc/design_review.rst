@@ -584,3 +584,72 @@ handover rows of signoff/ci.toml).
        and a flip-flop's handover of both edges; otherwise it is left out whole and listed.
      - reports/release2.md, Left out section; tests/test_release2_table.py,
        test_one_missing_edge_leaves_the_cell_corner_out.
+
+Review of the amended handover plan
+-----------------------------------
+
+A second fresh review read the amended plan and the development run's handover runs of
+sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at tt, and refitted them by the plan's rules
+without simulating. It found that about 11 of the 13.3 points of K spread on rising data in
+sg13g2_dfrbp_1 are the circuit's own: the slave's linear gain per unit of master separation at
+the edge falls by 8% to 11% between the two edge times, because the slave's nodes still drift
+while the clock is high. None of these rows is fixed in this release, and all of them stand in signoff/pending
+(tau:handover_review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - J1
+     - high
+     - The master's window at the edge is taken on its Q-timed runs, and Q's lead on the master
+       pair drifts from -14.7 ps at 848 ps to -19.4 ps at 1171 ps. That adds about 5% to the
+       rising K spread (4.9%, 4.8% and 4.2% in the three flip-flops). Falling data are timed on
+       the pair already.
+     - Take W_m at the edge from the master pair's 80% timing, and publish K against the
+       published pair as well, since release 3 multiplies by T0 exp(-t_high / tau).
+     - Not built.
+   * - J2
+     - high
+     - K grows with t_high: the slave's gain per unit master separation at 15 tau is 0.89 to 0.92
+       times its value at 11.5 tau on rising data, and 0.93 on falling data. A design's high time
+       lies far beyond the bench's, so the earlier edge time's K, which is published, understates
+       the window.
+     - Publish the larger K at the least, measure the trend at a third edge time, or hold the
+       master at balance for the design's own high time.
+     - Not built.
+   * - J3
+     - medium
+     - The Q-to-pair delay is taken at each bench's deepest run, 1107 ps after the edge in one and
+       834 ps in the other, while it still drifts (-116.7 ps at 812 ps, -110.3 ps at 1526 ps); the
+       2.5 ps mismatch moves K's ratio by 2.8%.
+     - Take the delay at one time after the edge that both benches reach.
+     - Not built.
+   * - J4
+     - high
+     - For falling data the lead of Q on the slave pair is taken from a failing run, but the slave
+       pair's 80% crossing is not symmetric: capturing pairs cross 98 ps and 101 ps earlier than
+       failing ones at the same distance. The clock-to-Q of the slave segment is then about 95 ps
+       early and its window 0.67 to 0.70 times the real one.
+     - Run the fill-in points of falling data on the failing side and fit their own Q times.
+     - Not built; the K and T0_s of falling data carry this error.
+   * - J5
+     - medium
+     - On falling data the slope approaches tau_s from below (56.8, 78.5, 79.2 ps ... 87.5 ps),
+       and the deep slope of the last five runs carries about 0.8% of noise, so the 1% rule can
+       start at the first run (tau_s 86.56 ps against 87.60 ps from run 6).
+     - Start at a fixed time after the edge, require every later three-run slope within the
+       tolerance, and take tau_b(slave) as the reference.
+     - Not built.
+   * - J6
+     - medium
+     - The two benches are fitted over different spans after the edge (463 to 1107 ps and 380 to
+       834 ps), so one shared tau_s does not move both K alike: tau_s at tau_b in place of the
+       joint 88.84 ps changes K by 15% and K's ratio from 1.133 to 1.107.
+     - Fit both benches over the same interval after the edge, and give K's sensitivity to tau_s.
+     - Not built.

@@ -188,3 +188,9 @@ doc/design_review.rst.
 * The fine-setting comparison bisects and fits sg13g2_dfrbp_1 at tt, rising data, at a step
   limit of 0.1 ps and reltol 1e-6, with its own pilot. Its tau must agree with the production tau
   within 2%. It runs with the default release job.
+
+A second review of this section (rows J1 to J6 of doc/design_review.rst) refitted the
+development run's handover runs and found that K grows with t_high on its own, by 8% to 11%
+between the two edge times on rising data, and that four of the plan's definitions move K by a
+few percent more. Falling data take Q's lead from a failing run, which makes their window too
+small. These rules are not changed in this release, and the findings stand in signoff/pending.

@@ -226,3 +226,40 @@ def test_fit_starts_where_the_slope_has_settled():
     assert abs(slope / 88e-12 - 1) <= handover.SLAVE_REGION
     with pytest.raises(handover.HandoverError, match="fewer than 6"):
         handover.settled(distances[:5], times[:5], "toy")
+
+
+def test_measured_window_interpolates_ln_d_off_the_runs_and_in_the_last_interval():
+    # four runs whose steps in ln d all differ, so that a wrong interval gives a wrong window
+    points = [[1e-15, 500e-12], [1e-17, 800e-12], [2e-19, 1050e-12], [1e-20, 1250e-12]]
+    master = {"points": points}
+    # between the last two runs, a quarter of the way along
+    t_high = 1050e-12 + 0.25 * 200e-12
+    expected = 2 * math.exp(math.log(2e-19) + 0.25 * (math.log(1e-20) - math.log(2e-19)))
+    assert handover.measured_window(master, t_high) == pytest.approx(expected, rel=1e-12)
+    # between the first two, off the runs
+    t_high = 500e-12 + 0.6 * 300e-12
+    expected = 2 * math.exp(math.log(1e-15) + 0.6 * (math.log(1e-17) - math.log(1e-15)))
+    assert handover.measured_window(master, t_high) == pytest.approx(expected, rel=1e-12)
+    # in any order of the runs
+    assert handover.measured_window({"points": points[::-1]}, t_high) == pytest.approx(expected, rel=1e-12)
+
+
+def test_master_window_is_taken_on_the_pair_where_it_is_kept():
+    # Q's lead on the pair drifts with depth, so the pair's own points give the window
+    pair = [[d, 60e-12 * math.log(320e-12 / (2 * d)) + 20e-12] for d in np.geomspace(1e-13, 1e-20, 20)]
+    master = {**master_points(), "pair_points": pair}
+    t_high = 1e-9
+    expected = 320e-12 * math.exp(-(1e-9 - 20e-12) / 60e-12)
+    assert handover.measured_window(master, t_high) == pytest.approx(expected, rel=1e-6)
+
+
+def test_the_larger_k_is_given():
+    # K grows with the edge time, and the later bench's K, T0_s and t_high are given, in either order
+    master = master_points()
+    line = [[d, 2e-9 - 88e-12 * math.log(d)] for d in np.geomspace(1e-18, 1e-21, 8)]
+    later = [[d, 2e-9 + 88e-12 * math.log(1.08) - 88e-12 * math.log(d)] for d in np.geomspace(1e-18, 1e-21, 8)]
+    for order in (1, -1):
+        benches = [{"points": line, "t_high": 1e-9}, {"points": later, "t_high": 1e-9}][::order]
+        judged = handover.judge(benches, master, 88e-12)
+        assert judged["k"] == pytest.approx(max(entry["k"] for entry in benches))
+        assert judged["k"] / min(entry["k"] for entry in benches) == pytest.approx(1.08, rel=1e-6)

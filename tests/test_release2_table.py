@@ -1,4 +1,3 @@
-import json
 import math
 
 import pytest
@@ -188,3 +187,8 @@ def test_rejudged_handover_follows_the_master():
 def test_job_line_of_the_unseen_check_is_checked(capsys):
     assert cli.main(["job", "unseen sg13g2_dfrbp_1"]) == 1
     assert "is not 'unseen CELL CORNER'" in capsys.readouterr().err
+
+
+def test_a_latch_has_no_handover_job(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "job", f"handover {LATCH} tt"]) == 1
+    assert f"{LATCH} is a latch; only a flip-flop hands over" in capsys.readouterr().err

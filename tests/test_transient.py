@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from balancepoint import characterise, cli, devices, fit, report, spice, transient, unseen
+from balancepoint import characterise, cli, devices, fit, release2, report, spice, transient, unseen
 from balancepoint import tau as taumod
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -402,3 +402,21 @@ def test_unseen_bench_without_published_result(tmp_path, monkeypatch, capsys):
 def test_report_of_release2c_without_results(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "report", "--stage", "release2c", "--report", str(tmp_path / "r.md")]) == 1
     assert "release-2 (a)(b) result" in capsys.readouterr().err
+
+
+def test_release2_report_of_the_ci_sample(tmp_path):
+    # the CI sample's build has no unseen-offset check of its own, so both cells are left out
+    # and say why; the table, the handover and the fits are still written
+    entries = release2.collect(ROOT / "build", [FLIPFLOP, LATCH], ["tt"], unseen_run=False)
+    path = tmp_path / "release2.md"
+    release2.write(entries, path, "balancepoint release2c --cells ... --no-unseen", 10.0, 2)
+    text = path.read_text()
+    for heading in ("## The table", "## Left out", "## Master fits", "## Handover", "## Fine setting",
+                    "## (a) and (b) against (c)", "## The two timings"):
+        assert heading in text
+    assert f"* {FLIPFLOP} at tt: unseen: left out of this run" in text
+    assert "No cell-corner is published, so there is nothing to compare." in text
+    assert (tmp_path / "release2_fits.png").stat().st_size > 1000
+    hand = json.loads((BUILD / f"{FLIPFLOP}.handover.json").read_text())
+    for edge in transient.EDGES:
+        assert hand["edges"][edge]["tau_s"] > 0 and len(hand["edges"][edge]["benches"]) == 2

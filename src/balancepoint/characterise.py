@@ -1,12 +1,14 @@
-"""Release 1 for one cell at one corner: balance point, saddle, device benches, hand model."""
+"""Release 1 and release 2 of one cell at one corner."""
 
 import dataclasses
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import devices
 from . import handmodel
+from . import handover as handmod
 from . import kit as kitmod
 from . import netlist
 from . import spice
@@ -385,6 +387,12 @@ def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES)
         fitted = fit_bisection(bisection, bisection["timings"], follows, f"{where}, {edge} data")
         fitted["q_follows"] = follows
         fitted["q_level"] = bisection["q_level"]
+        # the master pair's own timing over the fitted range, for the handover's window at its edge
+        deepest = fitmod.DEEPEST_BRACKETS * fitted["bracket"]
+        fitted["pair_points"] = sorted(
+            ([run["offset"] - fitted["meta"], timing["pair"]] for run, timing in zip(bisection["runs"], bisection["timings"])
+             if run["outcome"] == transient.CAPTURE and timing["pair"] is not None
+             and run["offset"] - fitted["meta"] >= deepest), key=lambda point: -point[0])
         fitted["runs"] = len(bisection["runs"])
         fitted["floor"] = next((run["offset"] - fitted["meta"] for run in bisection["runs"]
                                 if run["outcome"] == transient.UNRESOLVED), None)
@@ -416,9 +424,6 @@ def handover(cell, setting, source, folder, master, second, edges=transient.EDGE
     clock falling at each of the two edge times, classified on the slave pair, and the slave
     segment's tau_s and K. master is the cell's release-2 (c) result and second its release-2
     (a)(b) result at the same corner."""
-    from concurrent.futures import ThreadPoolExecutor
-    from . import handover as handmod
-
     folder = Path(folder)
     where = f"{cell} at {setting.corner}"
     spec = netlist.CELLS[cell]

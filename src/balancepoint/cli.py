@@ -123,6 +123,8 @@ def run_job(line, build=BUILD):
     stage, cell, corner = fields
     check_cells([cell])
     check_corners([corner])
+    if stage == "handover" and netlist.CELLS[cell].kind != "flip-flop":
+        raise ValueError(f"{cell} is a {netlist.CELLS[cell].kind}; only a flip-flop hands over to a slave loop")
     start = time.monotonic()
     setting = devices.Setting.from_kit(corner)
     folder = build / "runs" / stage / corner / cell

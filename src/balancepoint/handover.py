@@ -17,6 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import devices
 from . import fit as fitmod
 from . import transient
 
@@ -57,11 +58,12 @@ def master_window(master, t_high):
 
 
 def measured_window(master, t_high):
-    """The master's window at t_high from its own fitted runs, 2 d where clock-to-Q reaches t_high,
-    with ln d interpolated between the two runs around it. K is taken against this, not against
-    the published pair, because a pair fitted from 0.1 ps of offset down is a few percent short of
-    the deep slope, which would move K by e^(3.5 (1 - tau / tau_deep)) between the edge times."""
-    points = sorted(master["points"], key=lambda point: point[1])
+    """The master's window at t_high from its own runs, 2 d where the master pair's 80% separation
+    comes at t_high, with ln d interpolated between the two runs around it. K is taken against this,
+    not against the published pair, because a pair fitted from 0.1 ps of offset down is a few
+    percent short of the deep slope (H7), and on the pair rather than Q, whose lead on the pair
+    drifts with depth (J1). A result without the pair's points falls back on the fitted ones."""
+    points = sorted(master.get("pair_points") or master["points"], key=lambda point: point[1])
     times = [time for _, time in points]
     if not times[0] <= t_high <= times[-1]:
         raise HandoverError(f"the master's fitted runs reach clock-to-Q from {1e12 * times[0]:.1f} ps to "
@@ -72,7 +74,6 @@ def measured_window(master, t_high):
 
 def bench(context, slave_nodes):
     """The probe copy of the master, classified on the slave pair; the master pair is written too."""
-    from . import devices
     pair = tuple(devices.node_expression(context, node) for node in slave_nodes)
     extra = tuple(f"v({node})" for node in context.nodes)
     return transient.Bench(Path(context.probe), context.probe_name, tuple(context.nodes), pair, extra)
@@ -251,10 +252,12 @@ def judge(benches, master, tau_b):
         entry["residual_max"] = max(abs(value) for value in residuals)
     spread = k_spread([entry["k"] for entry in benches])
     error = tau_s_error(tau_s, tau_b)
-    first = benches[0]
-    return {"tau_s": tau_s, "k": first["k"], "t0_s": first["t0_s"], "t_high": [entry["t_high"] for entry in benches],
-            "k_spread": spread, "tau_b_slave": tau_b, "tau_s_error": error,
-            "passed": spread <= K_AGREE and abs(error) <= TAU_S_AGREE}
+    # K grows with t_high (doc/design_review.rst, J2), so the larger one is given
+    chosen = max(benches, key=lambda entry: entry["k"])
+    return {"tau_s": tau_s, "k": chosen["k"], "k_published_pair": chosen["k_published_pair"],
+            "t0_s": chosen["t0_s"], "t_high_given": chosen["t_high"],
+            "t_high": [entry["t_high"] for entry in benches], "k_spread": spread, "tau_b_slave": tau_b,
+            "tau_s_error": error, "passed": spread <= K_AGREE and abs(error) <= TAU_S_AGREE}
 
 
 def fill_offsets(runs, timings, meta, bracket, t_high):

@@ -274,7 +274,7 @@ def write(entries, path, command, wall, cores, fine_path=None):
               "the handover bench. tau_b and tau_c are taken with 1 fF on every output; tau_a has no load term."]
     if first:
         lines.append("")
-        lines.append(f"Every transient run uses a {1e12 * first['step']:g} ps step limit, reltol "
+        lines.append(f"Every run but those of the fine-setting comparison uses a {1e12 * first['step']:g} ps step limit, reltol "
                      f"{first['reltol']:g}, {1e15 * first['load']:g} fF on every output and linear clock and data "
                      f"ramps of {1e12 * first['slew']:g} ps from 20% to 80% of VDD. The master bench holds the clock "
                      f"at its closed level to each run's stop time, bisects {first['halvings']} times from a "
@@ -292,10 +292,17 @@ def write(entries, path, command, wall, cores, fine_path=None):
               f"to its end lies within {100 * handmod.SLAVE_REGION:g}% of the deep slope, and the two benches of "
               "an edge share one tau_s with an intercept a_s each. T0_s = 2 exp((a_s - t_high) / tau_s) is the "
               "window just after the edge, and K = T0_s / W_m(t_high), where W_m(t_high) is the master's window "
-              "measured on its own fitted runs at t_high, so that W(t) = K W_m(t_high) exp(-(t - t_high) / tau_s). "
+              "measured on its own runs, where the master pair's 80% separation comes at t_high, so that "
+              "W(t) = K W_m(t_high) exp(-(t - t_high) / tau_s). The handover section also gives K against the "
+              "published pair, T0_s / (T0 exp(-t_high / tau)), which is the one to multiply by that pair. "
               f"K must agree at the two edge times within {100 * handmod.K_AGREE:g}%, and tau_s within "
               f"{100 * handmod.TAU_S_AGREE:g}% of tau_b of the slave loop at its saddle with 1 fF on every output. "
-              "The table gives T0_s and K of the earlier edge time."]
+              "K grows with t_high, so the table gives T0_s and K of the edge time with the larger K.",
+              "", "Two faults of the handover bench found by review are not fixed in this release "
+              "(doc/design_review.rst). On falling data Q's lead on the slave pair is taken from a failing run, "
+              "and the review found the window of the capturing side 0.67 to 0.70 times the real one in "
+              "sg13g2_dfrbp_1 at tt (J4). K is still growing at the later edge time, so a design whose high time "
+              "is longer sees a larger K than the one given (J2)."]
 
     lines += ["", "## The table", "",
               "A cell is published at a corner only when both data edges have a master pair that passes the "
@@ -356,15 +363,19 @@ def write(entries, path, command, wall, cores, fine_path=None):
         lines += [f"| {corner} | {1e9 * value:.2f} |" for corner, value in stops.items()]
 
     lines += ["", "## Handover", "",
-              "| Cell | Corner | Edge | t_high (ps) | tau_s (ps) | K | Slave points | Fill-in runs | K spread (%) "
-              "| tau_b slave (ps) | tau_s error (%) |", "|" + "---|" * 11]
+              "tau_s is fitted on both edge times of a data edge together; the deep slope is that of each bench's "
+              "five deepest runs alone.", "",
+              "| Cell | Corner | Edge | t_high (ps) | tau_s (ps) | Deep slope (ps) | K | K against the published pair "
+              "| T0_s (s) | Fitted runs | Fill-in runs | K spread (%) | tau_b slave (ps) | tau_s error (%) |",
+              "|" + "---|" * 14]
     for entry in entries:
         for edge, judged in ((entry["handover"] or {}).get("edges") or {}).items():
             for bench in judged["benches"]:
                 lines.append(f"| {entry['cell']} | {entry['corner']} | {edge} | {1e12 * bench['t_high']:.0f} "
-                             f"| {_ps(bench['tau_s'])} | {bench['k']:.3g} | {len(bench['points'])} | {bench['fill']} "
-                             f"| {100 * judged['k_spread']:.1f} | {_ps(judged['tau_b_slave'])} "
-                             f"| {100 * (bench['tau_s'] / judged['tau_b_slave'] - 1):+.2f} |")
+                             f"| {_ps(judged['tau_s'])} | {_ps(bench['deep_slope'])} | {bench['k']:.3g} "
+                             f"| {bench['k_published_pair']:.3g} | {bench['t0_s']:.3g} | {len(bench['points'])} "
+                             f"| {bench['fill']} | {100 * judged['k_spread']:.1f} | {_ps(judged['tau_b_slave'])} "
+                             f"| {100 * judged['tau_s_error']:+.2f} |")
 
     lines += ["", "## Fine setting", ""]
     if fine_path is None:

@@ -9,9 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices
 from . import spice
-from . import tau as taumod
 
 EDGES = ("rise", "fall")
 

@@ -13,11 +13,11 @@ Two commands do all the set-up on a fresh machine (they make `.venv/` and instal
 | `make release` | the main job on its default: release 1, release 2 (a) and (b), and release 2 (c) with the handover, the unseen-offset check and the fine-setting comparison, for all six cells at all five corners, written to `reports/release1.md`, `reports/release2_ab.md` and `reports/release2.md` with their plots |
 | `make test` | release 1, (a)(b) and (c) of the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, without its own unseen check (`make transient`), the unit tests, then `signoff run signoff/ci.toml` |
 
-Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45 and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. In CI, and two planted faults (tests/faults/) must each make it fail: the fit taking log10 in place of ln, and the master pMOS length doubled in the probe copy. Its kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them.
+Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45 and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. In CI three planted faults (tests/faults/) must each make a row fail: the fit taking log10 in place of ln and the master pMOS length doubled in the probe copy (the unseen-offset check), and the handover's fit taking log10 (the tau_s check). The kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them. `make release` takes about an hour and a quarter on 8 cores; reports/release2.md gives the time of its last run.
 
 balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that names another kit, so that no figure is taken for another kit's. The Makefile sets `PDK=ihp-sg13g2` for its jobs. This machine's shell sets `PDK=sky130A`, so before calling `.venv/bin/balancepoint` yourself, run `export PDK=ihp-sg13g2` (or `unset PDK`).
 
-`make release1`, `make release2ab` and `make release2c` run one stage alone. Release 2 (a) and (b) reads release 1's results from `build/release1/`, and release 2 (c) reads those of (a) and (b), so each runs after the one before for the same cells and corners, and refuses to start without them. `.venv/bin/balancepoint release2c --refit` fits the kept master bisections again without simulating, and `--edges rise` bisects one data edge again and refits the other from its kept runs. A cell-corner whose master fit, unseen-offset check or handover fails is left out of the table whole and listed in the report with the reason or the measured error; any other failure stops the run.
+`make release1`, `make release2ab` and `make release2c` run one stage alone. Release 2 (a) and (b) reads release 1's results from `build/release1/`, and release 2 (c) reads those of (a) and (b), so each runs after the one before for the same cells and corners, and refuses to start without them. `.venv/bin/balancepoint release2c --refit` fits the kept master bisections again without simulating, and `--edges rise` bisects one data edge again and refits the other from its kept runs. A cell-corner whose master fit, unseen-offset check or handover fails is left out of the table whole and listed in the report with the reason or the measured error. Any other failure (an ngspice error, a time-out, a crash) is listed the same way, and the run then exits with an error.
 
 The work is a job list of one line a stage, cell and corner, run on a process pool with one worker a core (`--jobs`), each job in its own folder under `build/runs/`. In release 2 (c) each job runs up to two ngspice sessions at once, so the pool has half as many workers as `--jobs`, and each cell-corner's handover and unseen-offset check join the pool as soon as its master bisections are done. Other cells and corners are named on the command line, for example `.venv/bin/balancepoint release1 --cells sg13g2_dfrbp_2 --corners tt ss`, and such a run writes its report to `build/reports/release1.md`, because `reports/` holds only what the default run wrote.
 
