@@ -593,8 +593,8 @@ sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at tt, and refitted them by t
 without simulating. It found that about 11 of the 13.3 points of K spread on rising data in
 sg13g2_dfrbp_1 are the circuit's own: the slave's linear gain per unit of master separation at
 the edge falls by 8% to 11% between the two edge times, because the slave's nodes still drift
-while the clock is high. None of these rows is fixed in this release, and all of them stand in signoff/pending
-(tau:handover_review).
+while the clock is high. J1 is fixed and J2 is answered in part in this release; what remains of J2 to J6 stands in
+signoff/pending (tau:handover_review).
 
 .. list-table::
    :header-rows: 1
@@ -613,7 +613,8 @@ while the clock is high. None of these rows is fixed in this release, and all of
        the pair already.
      - Take W_m at the edge from the master pair's 80% timing, and publish K against the
        published pair as well, since release 3 multiplies by T0 exp(-t_high / tau).
-     - Not built.
+     - Built: handover.measured_window, and the handover section of reports/release2.md gives
+       both K.
    * - J2
      - high
      - K grows with t_high: the slave's gain per unit master separation at 15 tau is 0.89 to 0.92
@@ -622,7 +623,7 @@ while the clock is high. None of these rows is fixed in this release, and all of
        the window.
      - Publish the larger K at the least, measure the trend at a third edge time, or hold the
        master at balance for the design's own high time.
-     - Not built.
+     - The larger K is given (handover.judge); the trend to the design's high time is not built.
    * - J3
      - medium
      - The Q-to-pair delay is taken at each bench's deepest run, 1107 ps after the edge in one and

@@ -174,13 +174,13 @@ doc/design_review.rst.
 * The two benches of an edge are fitted together, clock-to-Q = a_k - tau_s ln d, with one tau_s
   and an intercept each, so that a slope error moves both K alike (H1). Then
   T0_s,k = 2 exp((a_k - t_high,k) / tau_s) and K_k = T0_s,k / W_m(t_high,k), where W_m(t_high) is
-  the master's window measured on its own fitted runs: twice the offset at which its clock-to-Q
-  reaches t_high, with ln d interpolated between the two runs around it (H7). The window after the
+  the master's window measured on its own runs: twice the offset at which its pair's 80%
+  separation comes at t_high, with ln d interpolated between the two runs around it (H7, J1). The window after the
   edge of a design with high time t_high is
   W(t) = K W_m(t_high) exp(-(t - t_high) / tau_s).
 * Checks at each flip-flop, corner and data edge: the larger K over the smaller, less one, at
   most 10%, and tau_s within 2% of tau_b(slave) at the same loads. The published T0_s and K are
-  those of the earlier edge time.
+  those of the edge time with the larger K (J2).
 * A cell is published at a corner only if both data edges have a master pair that passes the
   unseen-offset check and, for a flip-flop, both data edges have a handover that passes its
   checks. Otherwise the whole cell-corner is left out of the table and the library, and it is
@@ -193,4 +193,6 @@ A second review of this section (rows J1 to J6 of doc/design_review.rst) refitte
 development run's handover runs and found that K grows with t_high on its own, by 8% to 11%
 between the two edge times on rising data, and that four of the plan's definitions move K by a
 few percent more. Falling data take Q's lead from a failing run, which makes their window too
-small. These rules are not changed in this release, and the findings stand in signoff/pending.
+small. In this release K is taken against the master's window where its pair resolves at the
+edge (J1), and the larger K of the two edge times is given (J2). The other findings stand in
+signoff/pending.
