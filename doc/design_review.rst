@@ -593,8 +593,8 @@ sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at tt, and refitted them by t
 without simulating. It found that about 11 of the 13.3 points of K spread on rising data in
 sg13g2_dfrbp_1 are the circuit's own: the slave's linear gain per unit of master separation at
 the edge falls by 8% to 11% between the two edge times, because the slave's nodes still drift
-while the clock is high. J1 is fixed and J2 is answered in part in this release; what remains of J2 to J6 stands in
-signoff/pending (tau:handover_review).
+while the clock is high. J1 and J4 are fixed and J2 is answered in part in this release; what remains of J2, J3, J5 and
+J6 stands in signoff/pending (tau:handover_review).
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +638,8 @@ signoff/pending (tau:handover_review).
        failing ones at the same distance. The clock-to-Q of the slave segment is then about 95 ps
        early and its window 0.67 to 0.70 times the real one.
      - Run the fill-in points of falling data on the failing side and fit their own Q times.
-     - Not built; the K and T0_s of falling data carry this error.
+     - Built: handover.run_edge puts the fill-in runs on the failing side wherever Q cannot time
+       the capturing side, and the lead is taken from those runs themselves.
    * - J5
      - medium
      - On falling data the slope approaches tau_s from below (56.8, 78.5, 79.2 ps ... 87.5 ps),
@@ -646,7 +647,10 @@ signoff/pending (tau:handover_review).
        start at the first run (tau_s 86.56 ps against 87.60 ps from run 6).
      - Start at a fixed time after the edge, require every later three-run slope within the
        tolerance, and take tau_b(slave) as the reference.
-     - Not built.
+     - Not built. A trial refit of the development runs with the fit from 4 tau_b(slave) after
+       the edge to the latest time both benches reach (with J3 and J6) gave tau_s 2.50% and 2.72%
+       over tau_b in sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt, because that interval ends before
+       the rising data's slope has settled, so it was not taken.
    * - J6
      - medium
      - The two benches are fitted over different spans after the edge (463 to 1107 ps and 380 to

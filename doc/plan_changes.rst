@@ -165,8 +165,8 @@ doc/design_review.rst.
   the slave pair's 80% crossing plus Q's lead on it at the deepest run, because Q's crossing drifts
   against the pair for several e-folds after the edge while the pair's slope has settled (H3).
   Where Q with the slave at its saddle already sits at the new data's rail (falling data in the
-  flip-flops), a capturing run never moves Q, so the lead is taken from the deepest failing run of
-  the slave phase, whose Q returns to the old data.
+  flip-flops), a capturing run never moves Q, so the fill-in runs go on the failing side, whose Q
+  returns to the old data, and that side is fitted (J4).
 * The slave leaves the edge off its unstable direction and its slope approaches tau_s from above
   (H2). The fit of each segment starts at the first run from which the least-squares slope to the
   end lies within 1% of the deep slope (the last five runs), and at least 6 runs must remain (H6).
@@ -194,5 +194,5 @@ development run's handover runs and found that K grows with t_high on its own, b
 between the two edge times on rising data, and that four of the plan's definitions move K by a
 few percent more. Falling data take Q's lead from a failing run, which makes their window too
 small. In this release K is taken against the master's window where its pair resolves at the
-edge (J1), and the larger K of the two edge times is given (J2). The other findings stand in
-signoff/pending.
+edge (J1), the larger K of the two edge times is given (J2), and falling data are fitted on the
+failing side (J4). The other findings stand in signoff/pending.

@@ -79,20 +79,18 @@ def test_slave_points_stop_at_100_final_brackets():
 
 def test_delay_is_taken_at_the_deepest_point():
     candidates = [(1e-18, timing(1.2e-9, q=1.16e-9)), (1e-20, timing(1.6e-9, q=1.49e-9)), (1e-21, timing(1.7e-9))]
-    delay, from_failing = handover.deep_delay(candidates)
-    assert delay == pytest.approx(-110e-12) and not from_failing
+    assert handover.deep_delay(candidates) == pytest.approx(-110e-12)
     # in either order
-    delay, _ = handover.deep_delay(list(reversed(candidates)))
-    assert delay == pytest.approx(-110e-12)
+    assert handover.deep_delay(list(reversed(candidates))) == pytest.approx(-110e-12)
+    with pytest.raises(handover.HandoverError, match="has both"):
+        handover.deep_delay([(1e-18, timing(1.2e-9))])
 
 
-def test_delay_from_the_failing_side_where_q_never_moves():
-    candidates = [(1e-18, timing(1.2e-9)), (1e-20, timing(1.6e-9))]
-    failing = [(1e-19, timing(1.4e-9, q=1.33e-9)), (1e-21, timing(1.8e-9, q=1.72e-9))]
-    delay, from_failing = handover.deep_delay(candidates, failing)
-    assert delay == pytest.approx(-80e-12) and from_failing
-    with pytest.raises(handover.HandoverError, match="on either side"):
-        handover.deep_delay(candidates, [])
+def test_failing_side_is_counted_away_from_the_metastable_offset():
+    runs = [run(-1e-18, transient.FAIL), run(-1e-19, transient.FAIL), run(1e-19)]
+    timings = [timing(1.2e-9), timing(1.3e-9), timing(1.25e-9)]
+    kept = handover.slave_points(runs, timings, 1e-10, 1e-25, 1.0e-9, transient.FAIL)
+    assert [round(math.log10(distance)) for distance, _ in kept] == [-18, -19]
 
 
 def test_a_slave_pair_that_never_closes_fails():

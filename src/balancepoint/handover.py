@@ -124,17 +124,18 @@ def in_slave_phase(timing, t_high):
             and (timing["master"] is None or timing["master"] > t_high))
 
 
-def slave_points(runs, timings, meta, bracket, t_high):
-    """Capturing fill-in runs in the slave phase as (d, timing), deepest last, down to the floor:
-    the bisection's first unresolved run, the first point that resolves no later than a shallower
-    one, or DEEPEST_BRACKETS final brackets."""
-    floor = min((run["offset"] - meta for run in runs if run["outcome"] == transient.UNRESOLVED), default=None)
-    captured = sorted(((run["offset"] - meta, timing) for run, timing in zip(runs, timings)
-                       if run["outcome"] == transient.CAPTURE and run.get("fill")), key=lambda entry: -entry[0])
+def slave_points(runs, timings, meta, bracket, t_high, side=transient.CAPTURE):
+    """Fill-in runs of one side of the metastable offset in the slave phase, as (d, timing) with d
+    counted away from it on that side, deepest last, down to the floor: the bisection's first
+    unresolved run, the first run that resolves no later than a shallower one, or DEEPEST_BRACKETS
+    final brackets."""
+    floor = min((abs(run["offset"] - meta) for run in runs if run["outcome"] == transient.UNRESOLVED), default=None)
+    chosen = sorted(((side * (run["offset"] - meta), timing) for run, timing in zip(runs, timings)
+                     if run["outcome"] == side and run.get("fill")), key=lambda entry: -entry[0])
     kept = []
-    for distance, timing in captured:
+    for distance, timing in chosen:
         if distance <= 0:
-            raise HandoverError(f"a capturing run lies {distance:.3g} s from the metastable offset, on the failing side")
+            raise HandoverError(f"a fill-in run lies {distance:.3g} s from the metastable offset, on the other side")
         if floor is not None and distance <= floor or distance < DEEPEST_BRACKETS * bracket:
             break
         if not in_slave_phase(timing, t_high):
@@ -145,43 +146,35 @@ def slave_points(runs, timings, meta, bracket, t_high):
     return kept
 
 
-def deep_delay(candidates, failing=()):
-    """Q's lead or lag on the slave pair's 80% separation at the deepest point that has both. The
+def deep_delay(candidates):
+    """Q's lead or lag on the slave pair's 80% separation at the deepest run that has both. The
     pair's slope settles within an e-fold or two of the edge, while Q's crossing still drifts
-    against it for several, so the slave segment is timed by the pair plus this delay. Where Q
-    already sits at the new data's rail with the slave at its saddle (falling data), only a run
-    that resolves to the old data moves Q, so the delay comes from the deepest such run."""
-    for points in (candidates, failing):
-        both = [timing for _, timing in sorted(points, key=lambda entry: -entry[0])
-                if timing["q"] is not None and timing["pair"] is not None]
-        if both:
-            return both[-1]["q"] - both[-1]["pair"], points is not candidates
-    raise HandoverError("no run of the slave phase has both Q's crossing and the slave pair's separation, on "
-                        "either side of the metastable offset")
+    against it for several, so the slave segment is timed by the pair plus this delay."""
+    both = [timing for _, timing in sorted(candidates, key=lambda entry: -entry[0])
+            if timing["q"] is not None and timing["pair"] is not None]
+    if not both:
+        raise HandoverError("no run of the slave segment has both Q's crossing and the slave pair's separation")
+    return both[-1]["q"] - both[-1]["pair"]
 
 
-def segment(bisection, timings, t_high, where, failing=(), q_times=True):
-    """The fitted part of one bench's slave segment: (ln d, clock-to-Q) from the run where the
-    slope has settled. failing holds (distance, timing) of the bisection's failing runs, timed
-    towards the old data; q_times is False where Q with the slave at its saddle already sits at
-    the new data's rail, so that a capturing run's crossing of Q is a glitch, not its timing."""
+def segment(bisection, timings, t_high, where, side=transient.CAPTURE):
+    """The fitted part of one bench's slave segment, on one side of the metastable offset:
+    (d, clock-to-Q) from the run where the slope has settled."""
     low, high = transient.final_bracket(bisection)
     meta, bracket = (low + high) / 2, high - low
-    candidates = slave_points(bisection["runs"], timings, meta, bracket, t_high)
+    candidates = slave_points(bisection["runs"], timings, meta, bracket, t_high, side)
     if not candidates:
         raise HandoverError(f"{where}: no fill-in run has its slave pair close after the falling edge at "
                             f"{1e12 * t_high:.1f} ps with the master still unresolved there, so the handover "
                             "was not reached")
     try:
-        delay, from_failing = deep_delay(candidates if q_times else [],
-                                         [(distance, timing) for distance, timing in failing
-                                          if in_slave_phase(timing, t_high)])
+        delay = deep_delay(candidates)
     except HandoverError as error:
         raise HandoverError(f"{where}: {error}") from None
     distances = np.array([distance for distance, _ in candidates])
     times = np.array([timing["pair"] + delay for _, timing in candidates])
     start, deep = settled(distances, times, where)
-    return {"t_high": t_high, "meta": meta, "bracket": bracket, "delay": delay, "delay_from_failing": from_failing,
+    return {"t_high": t_high, "meta": meta, "bracket": bracket, "side": side, "delay": delay,
             "deep_slope": float(deep), "segment": len(candidates),
             "points": [[float(d), float(t)] for d, t in zip(distances[start:], times[start:])],
             "floor": next((run["offset"] - meta for run in bisection["runs"]
@@ -275,11 +268,13 @@ def fill_offsets(runs, timings, meta, bracket, t_high):
 
 def run_edge(context, setting, slave_nodes, master, edge, t_high, tau_slave, saddle_q, folder, load, where):
     """One handover bisection, its fill-in runs and its slave segment. saddle_q is Q with the slave
-    at its saddle, which sets the level at which Q times either side."""
+    at its saddle. Where Q there already sits at the new data's rail (falling data), a capturing run
+    never moves Q, so the fill-in runs go on the failing side, whose Q returns to the old data (J4)."""
     from .characterise import q_level
     folder = Path(folder)
     level = q_level(saddle_q, edge, setting.vdd)
     other = "fall" if edge == "rise" else "rise"
+    side = transient.CAPTURE if level is not None else transient.FAIL
     shape = plan(master, t_high, tau_slave)
     clock = {"fall": shape["fall"], "stop_min": shape["stop_min"], "polarity_first": True}
     outputs = context.spec.outputs
@@ -288,7 +283,8 @@ def run_edge(context, setting, slave_nodes, master, edge, t_high, tau_slave, sad
                                  load, where, **clock)
     check_first_run(bisection, setting.vdd, edge, outputs, where)
     runs = bisection["runs"]
-    timings = [timed(run, bisection["polarity"], setting, outputs, edge, level)
+    polarity = bisection["polarity"]
+    timings = [timed(run, polarity, setting, outputs, edge, level)
                if run["outcome"] == transient.CAPTURE else None for run in runs]
 
     low, high = transient.final_bracket(bisection)
@@ -302,23 +298,22 @@ def run_edge(context, setting, slave_nodes, master, edge, t_high, tau_slave, sad
                                                                                    / (2 * distance)))
              for distance in distances]
     fill = transient.run_offsets(context, setting, bench(context, slave_nodes), edge, folder / "fill",
-                                 [meta + distance for distance in distances], max(run["stop"] for run in runs),
+                                 [meta + side * distance for distance in distances], max(run["stop"] for run in runs),
                                  load, f"{where}, fill-in runs", stops=stops, **clock)
-    if fill["polarity"] != bisection["polarity"]:
-        raise HandoverError(f"{where}: the fill-in runs give the slave pair polarity {fill['polarity']:+g}, "
-                            f"the bisection {bisection['polarity']:+g}")
+    # the fill-in session takes the pair's polarity from its own first run, which lies on the chosen side
+    flip = int(fill["polarity"] * polarity)
+    side_timing = (edge, level) if side == transient.CAPTURE else (other, q_level(saddle_q, other, setting.vdd))
     for distance, run in zip(distances, fill["runs"]):
-        if run["outcome"] != transient.CAPTURE:
-            raise HandoverError(f"{where}: the fill-in run at d = {distance:.3g} s, on the capturing side of "
-                                "the bisection's final bracket, did not capture")
+        run["outcome"] = run["outcome"] * flip
+        if run["outcome"] != side:
+            raise HandoverError(f"{where}: the fill-in run at d = {side * distance:.3g} s did not resolve to the "
+                                f"{'new' if side == transient.CAPTURE else 'old'} data, as the bisection's final "
+                                "bracket says it must")
         run["index"] = len(runs)
         run["fill"] = True
         runs.append(run)
-        timings.append(timed(run, fill["polarity"], setting, outputs, edge, level))
-    failing = [(meta - run["offset"], timed(run, -bisection["polarity"], setting, outputs, other,
-                                            q_level(saddle_q, other, setting.vdd)))
-               for run in bisection["runs"] if run["outcome"] == transient.FAIL]
-    found = segment({**bisection, "runs": runs}, timings, t_high, where, failing, level is not None)
+        timings.append(timed(run, polarity * side, setting, outputs, *side_timing))
+    found = segment({**bisection, "runs": runs}, timings, t_high, where, side)
     found.update({"runs": len(runs), "fill": len(distances), "seconds": bisection["seconds"] + fill["seconds"],
                   "plan": shape, "latest_stop": max(run["stop"] for run in runs)})
     return found

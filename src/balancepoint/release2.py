@@ -286,9 +286,11 @@ def write(entries, path, command, wall, cores, fine_path=None):
               f"bracket {handmod.START_WINDOWS} master windows wide around the master's metastable offset; "
               f"{handmod.FILL_POINTS} runs at evenly spaced ln d, down to {handmod.DEEPEST_BRACKETS} final "
               "brackets, then fill the slave segment: the runs whose master had not resolved before the edge "
-              "and whose slave pair resolves after it. Clock-to-Q there is the slave pair's 80% crossing plus "
-              "Q's lead on it at the deepest run (from a failing run where Q already sits at the new data's rail "
-              "with the slave at its saddle). Each segment is fitted from the first run from which the slope "
+              "and whose slave pair resolves after it. They lie on the capturing side where Q times the slave, "
+              "and on the failing side where Q with the slave at its saddle already sits at the new data's rail "
+              "(falling data in the flip-flops), because only there does Q move. Clock-to-Q is the slave pair's "
+              "80% crossing plus Q's lead on it at the deepest run. Each segment is fitted from the first run from "
+              "which the slope "
               f"to its end lies within {100 * handmod.SLAVE_REGION:g}% of the deep slope, and the two benches of "
               "an edge share one tau_s with an intercept a_s each. T0_s = 2 exp((a_s - t_high) / tau_s) is the "
               "window just after the edge, and K = T0_s / W_m(t_high), where W_m(t_high) is the master's window "
@@ -298,11 +300,8 @@ def write(entries, path, command, wall, cores, fine_path=None):
               f"K must agree at the two edge times within {100 * handmod.K_AGREE:g}%, and tau_s within "
               f"{100 * handmod.TAU_S_AGREE:g}% of tau_b of the slave loop at its saddle with 1 fF on every output. "
               "K grows with t_high, so the table gives T0_s and K of the edge time with the larger K.",
-              "", "Two faults of the handover bench found by review are not fixed in this release "
-              "(doc/design_review.rst). On falling data Q's lead on the slave pair is taken from a failing run, "
-              "and the review found the window of the capturing side 0.67 to 0.70 times the real one in "
-              "sg13g2_dfrbp_1 at tt (J4). K is still growing at the later edge time, so a design whose high time "
-              "is longer sees a larger K than the one given (J2)."]
+              "", "K is still growing at the later edge time, so a design whose high time is longer sees a larger "
+              "K than the one given (doc/design_review.rst, J2). Rows J3, J5 and J6 there are not fixed either."]
 
     lines += ["", "## The table", "",
               "A cell is published at a corner only when both data edges have a master pair that passes the "
