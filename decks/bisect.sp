@@ -58,7 +58,7 @@ let listed = {listed}
 let offsets = vector({count})
 {offsets}
 * a listed offset's own stop time, where one is given
-let stops = vector({count})
+let stops = vector({count}) * 0
 {stops}
 if listed > 0
   let runs = listed
