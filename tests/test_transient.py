@@ -420,3 +420,17 @@ def test_release2_report_of_the_ci_sample(tmp_path):
     hand = json.loads((BUILD / f"{FLIPFLOP}.handover.json").read_text())
     for edge in transient.EDGES:
         assert hand["edges"][edge]["tau_s"] > 0 and len(hand["edges"][edge]["benches"]) == 2
+
+
+@pytest.mark.slow
+def test_listed_offsets_stop_where_told(tmp_path):
+    # without stop times of their own every listed run stops at the session's; with them, at its own
+    setting = devices.Setting.from_kit("tt")
+    context = devices.CellContext.build(LATCH, characterise.kit_source(LATCH), tmp_path / "netlist")
+    bench = transient.Bench.probe(context)
+    plain = transient.run_offsets(context, setting, bench, "rise", tmp_path / "plain", [100e-12, 90e-12, 80e-12],
+                                  1.2e-9, taumod.REFERENCE_LOAD, "listed")
+    assert [run["stop"] for run in plain["runs"]] == pytest.approx([1.21e-9] * 3)
+    own = transient.run_offsets(context, setting, bench, "rise", tmp_path / "own", [100e-12, 90e-12], 1.2e-9,
+                                taumod.REFERENCE_LOAD, "listed", stops=[1.3e-9, 1.5e-9])
+    assert [run["stop"] for run in own["runs"]] == pytest.approx([1.31e-9, 1.51e-9])
