@@ -318,9 +318,9 @@ def built(cell):
     return result
 
 
-# Listed in signoff/pending (tau:r1_slopes_sg13g2_dlhq_1_rise): Q's crossing of 1.08 V and the
-# pair's separation differ in slope by about 19% where both are defined on this edge.
-SLOPE_MISS = pytest.mark.xfail(strict=True, reason="sg13g2_dlhq_1 rising: Q's and the pair's slopes differ by 19%")
+# Listed in signoff/pending (tau:r1_slopes): Q's crossing of 1.08 V and the pair's separation
+# differ in slope by about 20% where both are defined on this edge.
+SLOPE_MISS = pytest.mark.xfail(strict=True, reason="sg13g2_dlhq_1 rising: Q's and the pair's slopes differ by 20%")
 
 
 @pytest.mark.parametrize("cell, edge", [(FLIPFLOP, "rise"), (FLIPFLOP, "fall"),
