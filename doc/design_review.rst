@@ -527,7 +527,8 @@ signoff/pending under the row named.
      - tests/test_handover.py.
    * - H7
      - high
-     - Found while building, on sg13g2_dfrbpq_1 at tt, rising data: K against the published master
+     - Found in the development run (see the next section), on sg13g2_dfrbpq_1 at tt, rising
+       data: K against the published master
        pair came out 0.84 and 0.96 at the two edge times, 14% apart. The pair is fitted from 0.1 ps
        of offset down, so its tau is a few percent short of the deep slope (63.71 ps against
        tau_b 65.49 ps at the saddle in sg13g2_dfrbp_1), and its window drifts against the true one
@@ -588,9 +589,11 @@ handover rows of signoff/ci.toml).
 Review of the amended handover plan
 -----------------------------------
 
-A second fresh review read the amended plan and the development run's handover runs of
-sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at tt, and refitted them by the plan's rules
-without simulating. It found that about 11 of the 13.3 points of K spread on rising data in
+A second fresh review read the amended plan and the handover runs of sg13g2_dfrbp_1,
+sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at tt from the development run, and refitted them by the
+plan's rules without simulating. The development run is a `balancepoint release2c` of every cell
+and corner made while building this part, with 20 fill-in runs a bench, and kept out of the
+committed reports; rows H7 and J1 to J6 quote it. It found that about 11 of the 13.3 points of K spread on rising data in
 sg13g2_dfrbp_1 are the circuit's own: the slave's linear gain per unit of master separation at
 the edge falls by 8% to 11% between the two edge times, because the slave's nodes still drift
 while the clock is high. J1 and J4 are fixed and J2 is answered in part in this release; what remains of J2, J3, J5 and

@@ -147,8 +147,9 @@ doc/design_review.rst.
   edge gets its own pair of benches, four bisections per flip-flop and corner.
 * Each handover bisection starts from the master's metastable offset, with a bracket 100 master
   windows at the edge wide, W_m(t_high) = T0 exp(-t_high / tau), and is halved down to the
-  master's final bracket, 200 ps / 2^45. Up to the falling edge, the deck is the master's. On
-  sg13g2_dfrbp_1 at tt the handover's metastable offset lay 0.1 W_m from the master's.
+  master's final bracket, 200 ps / 2^45. Up to the falling edge, the deck is the master's. In
+  the first review's run (doc/design_review.rst, H1 to H6) the handover's metastable offset of
+  sg13g2_dfrbp_1 at tt lay 0.1 W_m from the master's.
 * Runs are classified on the slave pair (net5 and net2 in sg13g2_dfrbp_1, found by the tracer
   with the clock at its open level). An operating point cannot give that pair's polarity for new
   data, so the polarity is the sign of the pair's separation at the end of the bracket's
@@ -189,8 +190,8 @@ doc/design_review.rst.
   limit of 0.1 ps and reltol 1e-6, with its own pilot. Its tau must agree with the production tau
   within 2%. It runs with the default release job.
 
-A second review of this section (rows J1 to J6 of doc/design_review.rst) refitted the
-development run's handover runs and found that K grows with t_high on its own, by 8% to 11%
+A second review of this section (rows J1 to J6 of doc/design_review.rst) refitted the handover
+runs of the development run named there and found that K grows with t_high on its own, by 8% to 11%
 between the two edge times on rising data, and that four of the plan's definitions move K by a
 few percent more. Falling data take Q's lead from a failing run, which makes their window too
 small. In this release K is taken against the master's window where its pair resolves at the
