@@ -192,3 +192,16 @@ def test_job_line_of_the_unseen_check_is_checked(capsys):
 def test_a_latch_has_no_handover_job(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "job", f"handover {LATCH} tt"]) == 1
     assert f"{LATCH} is a latch; only a flip-flop hands over" in capsys.readouterr().err
+
+
+def test_a_run_without_the_fine_job_leaves_its_result_out(tmp_path, monkeypatch):
+    # a fine-setting result from an earlier run is not compared with this run's table
+    seen = {}
+    monkeypatch.setattr(release2, "write", lambda entries, path, command, wall, cores, fine: seen.update(fine=fine))
+    fine = tmp_path / "release2c" / "tt" / f"{CELL}.fine.json"
+    fine.parent.mkdir(parents=True)
+    fine.write_text("{}")
+    cli.write_stage_report("release2c", [], tmp_path / "r.md", "x", None, None, tmp_path)
+    assert seen["fine"] is None
+    cli.write_stage_report("release2c", [], tmp_path / "r.md", "x", None, None, tmp_path, with_fine=True)
+    assert seen["fine"] == fine

@@ -361,7 +361,8 @@ def test_tau_c_lies_near_tau_b_at_the_saddle(tmp_path):
 def test_default_job_list_is_every_cell_and_corner(capsys):
     assert cli.main(["release2c", "--job-list"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 30 and f"release2c {FLIPFLOP} tt" in lines and "release2c sg13g2_dllrq_1 fs" in lines
+    assert len(lines) == 31 and f"release2c {FLIPFLOP} tt" in lines and "release2c sg13g2_dllrq_1 fs" in lines
+    assert lines[-1] == f"fine {FLIPFLOP} tt"
 
 
 def test_refit_without_kept_bisections_fails(tmp_path, capsys):
@@ -414,8 +415,10 @@ def test_release2_report_of_the_ci_sample(tmp_path):
     for heading in ("## The table", "## Left out", "## Master fits", "## Handover", "## Fine setting",
                     "## (a) and (b) against (c)", "## The two timings"):
         assert heading in text
-    assert f"* {FLIPFLOP} at tt: unseen: left out of this run" in text
-    assert "No cell-corner is published, so there is nothing to compare." in text
+    # the CI build has no unseen-offset result; a release build in the same folder has one
+    if not (BUILD / f"{FLIPFLOP}.unseen.json").is_file():
+        assert f"* {FLIPFLOP} at tt: unseen: left out of this run" in text
+        assert "No cell-corner is published, so there is nothing to compare." in text
     assert (tmp_path / "release2_fits.png").stat().st_size > 1000
     hand = json.loads((BUILD / f"{FLIPFLOP}.handover.json").read_text())
     for edge in transient.EDGES:

@@ -192,14 +192,16 @@ def load_results(stage, build, cells, corners, unseen_run=True):
     return release2.collect(build, cells, corners, unseen_run)
 
 
-def write_stage_report(stage, results, path, command, wall, workers, build=BUILD):
+def write_stage_report(stage, results, path, command, wall, workers, build=BUILD, with_fine=False):
+    """with_fine: the run is the default one, whose job list holds the fine-setting comparison, so
+    its result belongs to the same run as the table."""
     if stage == "release1":
         report.write(results, path, command, wall, workers)
     elif stage == "release2ab":
         report.write_release2_ab(results, path, command, wall, workers)
     else:
         fine = build / "release2c" / characterise.FINE_CORNER / f"{characterise.FINE_CELL}.fine.json"
-        release2.write(results, path, command, wall, workers, fine if fine.is_file() else None)
+        release2.write(results, path, command, wall, workers, fine if with_fine and fine.is_file() else None)
 
 
 def _print(function, line, figure):
@@ -257,7 +259,10 @@ def run_stage(args, stage):
     check_corners(args.corners)
     jobs = job_list(stage, args.cells, args.corners)
     if args.job_list:
-        print("\n".join(jobs))
+        # the default release 2 (c) holds the fine-setting comparison too
+        fine = [f"fine {characterise.FINE_CELL} {characterise.FINE_CORNER}"] \
+            if stage == "release2c" and is_default(args.cells, args.corners, stage) else []
+        print("\n".join(jobs + fine))
         return 0
     refit = getattr(args, "refit", False)
     no_unseen = getattr(args, "no_unseen", False)
@@ -315,7 +320,8 @@ def run_stage(args, stage):
                                          + (f" --edges {' '.join(edges)}" if edges != transient.EDGES else "")
                                          + (" --no-unseen" if no_unseen else ""))
     cores = args.jobs if stage == "release2c" and not partial else workers
-    write_stage_report(stage, results, path, f"{command} --jobs {args.jobs}", wall, cores, args.build)
+    write_stage_report(stage, results, path, f"{command} --jobs {args.jobs}", wall, cores, args.build,
+                       with_fine=default_run)
     print(f"wrote {path}")
     if stopped:
         # a crash, a time-out or an ngspice error is no method's result, so the run fails
@@ -484,7 +490,7 @@ def write_report(args):
     results = load_results(args.stage, args.build, args.cells, args.corners)
     command = f"balancepoint report --stage {args.stage}" + ("" if default_run else
                                                              f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}")
-    write_stage_report(args.stage, results, path, command, None, None, args.build)
+    write_stage_report(args.stage, results, path, command, None, None, args.build, with_fine=default_run)
     print(f"wrote {path}")
     return 0
 

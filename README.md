@@ -21,7 +21,7 @@ balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that na
 
 The work is a job list of one line a stage, cell and corner, run on a process pool with one worker a core (`--jobs`), each job in its own folder under `build/runs/`. In release 2 (c) each job runs up to two ngspice sessions at once, so the pool has half as many workers as `--jobs`, and each cell-corner's handover and unseen-offset check join the pool as soon as its master bisections are done. Other cells and corners are named on the command line, for example `.venv/bin/balancepoint release1 --cells sg13g2_dfrbp_2 --corners tt ss`, and such a run writes its report to `build/reports/release1.md`, because `reports/` holds only what the default run wrote.
 
-`.venv/bin/balancepoint release1 --job-list > jobs.txt` prints the job list (lines such as `release1 sg13g2_dfrbp_1 tt`), and a batch scheduler runs it as a job array whose task N calls `.venv/bin/balancepoint job "$(sed -n Np jobs.txt)"` (in Slurm, N is `$SLURM_ARRAY_TASK_ID`), each task reading and writing only its own folder. When every task has ended, `.venv/bin/balancepoint report` gathers the results into the report. `release2ab` works the same way once release 1 has ended, and `report --stage release2ab` writes its report. So does `release2c` once (a) and (b) have ended, in two rounds: first its own job list, then for each cell-corner `job "unseen CELL CORNER"` and, for a flip-flop, `job "handover CELL CORNER"`, and last `report --stage release2c`.
+`.venv/bin/balancepoint release1 --job-list > jobs.txt` prints the job list (lines such as `release1 sg13g2_dfrbp_1 tt`), and a batch scheduler runs it as a job array whose task N calls `.venv/bin/balancepoint job "$(sed -n Np jobs.txt)"` (in Slurm, N is `$SLURM_ARRAY_TASK_ID`), each task reading and writing only its own folder. When every task has ended, `.venv/bin/balancepoint report` gathers the results into the report. `release2ab` works the same way once release 1 has ended, and `report --stage release2ab` writes its report. So does `release2c` once (a) and (b) have ended, in two rounds: first its own job list (which in the default run ends with the fine-setting comparison, `fine sg13g2_dfrbp_1 tt`), then for each cell-corner `job "unseen CELL CORNER"` and, for a flip-flop, `job "handover CELL CORNER"`, and last `report --stage release2c`.
 
 ## Layout
 
