@@ -64,9 +64,9 @@ def clock_to_q(timing, kind, delay):
     return timing["pair"] + delay
 
 
-def region(distances, times, tolerance=REGION_SLOPE):
-    """Index of the first point whose local slope against ln d lies within tolerance (10%) of the
-    deep slope, as every later one does."""
+def region(distances, times):
+    """Index of the first point whose local slope against ln d lies within 10% of the deep slope,
+    as every later one does."""
     x = np.log(distances)
     if len(x) < LEAST_POINTS:
         raise FitError(f"{len(x)} points down to the floor, fewer than {LEAST_POINTS}")
@@ -75,16 +75,16 @@ def region(distances, times, tolerance=REGION_SLOPE):
         raise FitError(f"the deepest points give a slope of {deep:.3g} s, so clock-to-Q does not grow")
     local = -np.diff(times) / np.diff(x)
     for start, slope in enumerate(local):
-        if abs(slope - deep) <= tolerance * deep and all(abs(later - deep) <= tolerance * deep
-                                                        for later in local[start:]):
+        if abs(slope - deep) <= REGION_SLOPE * deep and all(abs(later - deep) <= REGION_SLOPE * deep
+                                                           for later in local[start:]):
             return start, deep
-    raise FitError(f"no point has a local slope within {100 * tolerance:g}% of the deep slope")
+    raise FitError("no point has a local slope within 10% of the deep slope")
 
 
-def fit_points(candidates, q_follows, chosen=None):
-    """The log law through (d, timing) points, deepest last: the timing chosen (unless given as
-    (kind, delay)), the regenerative region found, then a and tau fitted by least squares."""
-    kind, delay = chosen or choose_timing(candidates, q_follows)
+def fit_points(candidates, q_follows):
+    """The log law through (d, timing) points, deepest last: the timing chosen, the regenerative
+    region found, then a and tau fitted by least squares."""
+    kind, delay = choose_timing(candidates, q_follows)
     usable = [(distance, clock_to_q(timing, kind, delay)) for distance, timing in candidates]
     usable = [(distance, value) for distance, value in usable if value is not None]
     distances = np.array([distance for distance, _ in usable])
