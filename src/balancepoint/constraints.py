@@ -1,0 +1,740 @@
+"""Setup, hold, recovery, removal and minimum pulse width tables by bisection in ngspice."""
+
+import json
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import devices
+from . import netlist
+from . import spice
+from . import tau as taumod
+from . import transient
+
+ROOT = Path(__file__).resolve().parents[2]
+
+LIMIT = 0.10
+BAND = 0.10
+HARD_FAIL = 1000.0
+# Inside the final bracket we interpolate the metric only where the failing end is still a
+# push-out or a partial glitch. A failing end beyond this has flipped or lost Q, and then the
+# passing end is taken as it is.
+INTERPOLATE_BELOW = 3 * LIMIT
+
+# Numerics. A 200 ps step limit is safe only because chgtol is lowered from its default of 10 fC,
+# which is more than the charge on any node of these cells and leaves the truncation-error control
+# idle. With these settings the setup of rising data of sg13g2_dfrbp_1 came within 0.1 ps of runs
+# at a 5 ps step limit and reltol 1e-4 at the first point, and within 2 ps at four slow points.
+STEP = 20e-12
+MAX_STEP = 200e-12
+RELTOL = 1e-3
+CHGTOL = 1e-17
+TRTOL = 3
+
+# Timeline
+FIRST = 50e-12
+LONG = 400e-12
+SETTLE = 300e-12
+SETTLE_REFERENCE = 1e-9
+# A glitch bench fails where a storage loop released near its balance flips Q, which it may do
+# late: a removal run of sg13g2_dfrbp_1 0.2 ps past its limit flipped Q between 0.3 and 1 ns after
+# the last edge.
+SETTLE_GLITCH = 1.5e-9
+
+# Brackets: the first point of a table from the wide bracket of its check, a point with one finished
+# neighbour centred on it, and every other point centred on the value extrapolated from its
+# neighbours. Widths grow with the ramps of the point. A push-out is smooth in the offset, so the
+# interpolation inside a final bracket of a few ps does the rest; a glitch or a pulse fails at once
+# past its limit and takes one halving more.
+HALVINGS_WIDE = 9
+WIDTH_NEIGHBOUR = 256e-12
+HALVINGS_NEIGHBOUR = 8
+WIDTH_PREDICTED = 16e-12
+HALVINGS_PREDICTED = 3
+HALVINGS_SHARP = 4
+WIDTH_RAMP_SCALE = 4e-9
+WIDENINGS = 6
+
+_RECORD = re.compile(r"^\s*run_(index|phase|offset|stop|reached|start|final|delay|glitch|excursion|metric|pass)"
+                     r"\s*=\s*(\S+)\s*$")
+RECORD_KEYS = ("index", "phase", "offset", "stop", "reached", "start", "final", "delay", "glitch", "excursion",
+               "metric", "pass")
+REFERENCE, HIGH, LOW, HALVING = 0, 1, 2, 3
+
+
+class ConstraintError(ValueError):
+    pass
+
+
+# The checks of each cell
+
+@dataclass(frozen=True)
+class Check:
+    kind: str
+    pin: str
+    related: str
+    tables: tuple
+
+    def timing_type(self, spec):
+        if self.kind == "pulse":
+            return "min_pulse_width"
+        return f"{self.kind}_{'rising' if spec.closed == 1 else 'falling'}"
+
+
+EDGE_TABLES = (("rise_constraint", "rise"), ("fall_constraint", "fall"))
+
+CHECKS = {
+    "sg13g2_dfrbp_1": (
+        Check("setup", "D", "CLK", EDGE_TABLES),
+        Check("hold", "D", "CLK", EDGE_TABLES),
+        Check("recovery", "RESET_B", "CLK", (("rise_constraint", "release"),)),
+        Check("removal", "RESET_B", "CLK", (("rise_constraint", "release"),)),
+        Check("pulse", "CLK", "CLK", (("rise_constraint", "high"), ("fall_constraint", "low"))),
+        Check("pulse", "RESET_B", "RESET_B", (("fall_constraint", "low"),)),
+    ),
+    "sg13g2_dlhq_1": (
+        Check("setup", "D", "GATE", EDGE_TABLES),
+        Check("hold", "D", "GATE", EDGE_TABLES),
+        Check("pulse", "GATE", "GATE", (("rise_constraint", "high"),)),
+    ),
+}
+
+# wide brackets of the first point of a table, low end failing and high end passing
+WIDE = {"setup": (-200e-12, 400e-12), "hold": (-300e-12, 300e-12), "recovery": (-200e-12, 400e-12),
+        "removal": (-300e-12, 300e-12), "pulse": (10e-12, 510e-12)}
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One table of one check in one state of the cell. Levels are logic levels at time zero; the
+    related edge moves its pin to the other level, and the moving edge follows or leads it by the
+    offset (sign +1 or -1). Q starts at q_start, and a push-out bench must end at q_target."""
+    name: str
+    levels: tuple
+    related: str
+    moving: str
+    sign: int
+    from_moving: bool
+    q_start: int
+    q_target: int
+    push: bool
+    reference: str | None
+
+    def level(self, pin):
+        return dict(self.levels)[pin]
+
+
+def _levels(spec, **given):
+    levels = {pin: level for pin, level in spec.held.items()}
+    levels[spec.clock] = 1 - spec.closed
+    levels.update(given)
+    return tuple(sorted(levels.items()))
+
+
+def benches(spec, check, variant):
+    """The benches of one table; where there are several, the table takes the largest value."""
+    clock, data = spec.clock, spec.data
+    flop = spec.kind == "flip-flop"
+    name = f"{check.kind} {check.pin} {variant}"
+    if check.kind in ("setup", "hold"):
+        new = 1 if variant == "rise" else 0
+        if check.kind == "setup":
+            # the new data is captured; Q starts at the old
+            return [Bench(name, _levels(spec, **{data: 1 - new}), clock, data, -1, not flop, 1 - new, new, True,
+                          "long")]
+        # the old data is captured and Q starts at the new; a latch's Q must not move at all
+        if flop:
+            return [Bench(name, _levels(spec, **{data: 1 - new}), clock, data, +1, False, new, 1 - new, True,
+                          "far")]
+        return [Bench(name, _levels(spec, **{data: 1 - new}), clock, data, +1, False, 1 - new, 1 - new, False,
+                      None)]
+    if check.kind in ("recovery", "removal"):
+        asserted = 1 - spec.held[check.pin]
+        reset_q = 0
+        levels = _levels(spec, **{check.pin: asserted, data: 1 - reset_q})
+        if check.kind == "recovery":
+            return [Bench(name, levels, clock, check.pin, -1, False, reset_q, 1 - reset_q, True, "long")]
+        # Removal: the clock edge must capture nothing, which we take as Q showing no glitch above
+        # 10% of VDD
+        return [Bench(name, levels, clock, check.pin, +1, False, reset_q, reset_q, False, None)]
+    if check.kind == "pulse" and check.pin == clock:
+        start = 0 if variant == "high" else 1
+        return [_pulse(spec, f"{name} {data}={new}", start, new, flop) for new in (1, 0)]
+    if check.kind == "pulse":
+        # A reset pulse from each clock level with D at 1. Q must reach 0 with at most 10% push-out
+        # of its delay from the leading edge, and hold it.
+        return [Bench(f"{name} {clock}={level}", _levels(spec, **{clock: level, data: 1}), check.pin, check.pin,
+                      +1, False, 1, 0, True, "far") for level in (0, 1)]
+    raise ConstraintError(f"{spec.name}: no bench for {check.kind} of {check.pin}")
+
+
+def _pulse(spec, name, start, new, flop):
+    """A clock pulse from level start and back. A flip-flop's high pulse and a latch's open pulse are
+    timed from their leading edge; a flip-flop's low pulse lets the master take the data and is timed
+    from the rising edge that ends it."""
+    levels = _levels(spec, **{spec.clock: start, spec.data: new})
+    from_moving = flop and start == 1
+    reference = "long" if from_moving else "far"
+    return Bench(name, levels, spec.clock, spec.clock, +1, from_moving, 1 - new, new, True, reference)
+
+
+# One table point: one ngspice session
+
+def ramp(slew):
+    return slew / 0.6
+
+
+def _connections(context):
+    return " ".join("vdd_supply" if port == "VDD" else "0" if port == "VSS" else port
+                    for port in context.subckt.ports)
+
+
+def _loads(context):
+    return "\n".join(f"C_load_{pin} {pin} 0 {taumod.REFERENCE_LOAD!r}" for pin in context.spec.outputs)
+
+
+def _inputs(context):
+    return [port for port in context.subckt.ports if port not in ("VDD", "VSS") and port not in context.spec.outputs]
+
+
+def sources(context, bench, vdd):
+    """Each input at its level, the related and moving edges as steps in series with it. A pulse is
+    the sum of its two edges, so one narrower than its ramp has a flat top at its width over the
+    ramp, and its 50% points still lie the width apart."""
+    lines = []
+    for pin in _inputs(context):
+        if pin not in dict(bench.levels):
+            raise ConstraintError(f"{context.spec.name}: bench {bench.name} gives no level for input {pin}")
+        edges = [name for name, on in (("related", bench.related), ("moving", bench.moving)) if on == pin]
+        nodes = [f"{pin}_{k}" for k in range(len(edges))] + [pin]
+        lines.append(f"V_{pin} {nodes[0]} 0 {bench.level(pin) * vdd!r}")
+        for k, name in enumerate(edges):
+            lines.append(f"V_{name} {nodes[k + 1]} {nodes[k]} 0")
+    return "\n".join(lines)
+
+
+def steps(bench, vdd):
+    """The voltage step of the related and of the moving edge."""
+    related = (1 - 2 * bench.level(bench.related)) * vdd
+    if bench.moving == bench.related:
+        return related, -related
+    return related, (1 - 2 * bench.level(bench.moving)) * vdd
+
+
+def reference_offset(bench, ramp_moving, ramp_related):
+    if bench.reference == "long":
+        return (ramp_moving + ramp_related) / 2 + LONG
+    return 0.0
+
+
+def _numerics():
+    return {"reltol": RELTOL, "chgtol": CHGTOL, "trtol": TRTOL, "step": STEP, "max_step": MAX_STEP}
+
+
+def point_fields(context, setting, bench, initial, slews, low, high, width, halvings, title):
+    slew_moving, slew_related = slews
+    ramp_moving, ramp_related = ramp(slew_moving), ramp(slew_related)
+    related_step, moving_step = steps(bench, setting.vdd)
+    vdd = setting.vdd
+    fields = {"title": title, "header": setting.header, "netlist": Path(context.subckt.source).resolve(),
+              "vdd": vdd, "sources": sources(context, bench, vdd), "connections": _connections(context),
+              "subckt": context.subckt.name, "loads": _loads(context), "initial": initial,
+              "output": context.spec.outputs[0], **_numerics()}
+    timeline = {"first": FIRST, "ramp_related": ramp_related, "ramp_moving": ramp_moving,
+                "related_step": related_step, "moving_step": moving_step,
+                "reference_offset": reference_offset(bench, ramp_moving, ramp_related),
+                "settle": SETTLE if bench.push else SETTLE_GLITCH, "settle_reference": SETTLE_REFERENCE,
+                "high": high, "low": low, "width": width}
+    judged = {"q_start": bench.q_start * vdd, "q_target": bench.q_target * vdd, "limit": LIMIT, "band": BAND * vdd,
+              "hard_fail": HARD_FAIL}
+    flags = {"sign": bench.sign, "from_moving": bench.from_moving, "rising": bench.q_target > bench.q_start,
+             "push": bench.push, "reference": bench.reference is not None, "reference_far": bench.reference == "far"}
+    fields.update({name: repr(float(value)) for name, value in {**timeline, **judged}.items()})
+    fields.update({name: int(value) for name, value in flags.items()})
+    fields.update({"widenings": WIDENINGS, "halvings": halvings})
+    return fields
+
+
+def parse_records(text, where):
+    runs, current = [], {}
+    for line in text.splitlines():
+        match = _RECORD.match(line)
+        if not match:
+            continue
+        key, value = match.groups()
+        if key in current:
+            raise ConstraintError(f"{where}: run record repeats {key} before it ends {current}")
+        try:
+            current[key] = float(value)
+        except ValueError:
+            raise ConstraintError(f"{where}: run record {key} = {value!r} is not a number") from None
+        if not math.isfinite(current[key]):
+            raise ConstraintError(f"{where}: run record {key} = {value!r} is not finite")
+        if key == "pass":
+            if set(current) != set(RECORD_KEYS):
+                raise ConstraintError(f"{where}: incomplete run record {current}")
+            runs.append(current)
+            current = {}
+    if current:
+        raise ConstraintError(f"{where}: run record cut short {current}")
+    for position, run in enumerate(runs):
+        if (run["index"] != position or run["phase"] not in (REFERENCE, HIGH, LOW, HALVING)
+                or run["pass"] not in (0, 1)):
+            raise ConstraintError(f"{where}: garbled run record {run}")
+        run["index"], run["phase"], run["pass"] = int(run["index"]), int(run["phase"]), int(run["pass"])
+        if run["pass"] != int(run["metric"] <= LIMIT):
+            raise ConstraintError(f"{where}: run {position} is judged {run['pass']} with metric {run['metric']}")
+    return runs
+
+
+def replay(runs, low, high, width, halvings, reference, where):
+    """The deck's own bisection followed from its records: the final bracket with the metric at
+    each end, and the widenings, or an error naming the point."""
+    position = 0
+
+    def take(phase, offset):
+        nonlocal position
+        if position >= len(runs):
+            raise ConstraintError(f"{where}: the session ended after {len(runs)} runs, before its run at "
+                                  f"{1e12 * offset:.3f} ps")
+        run = runs[position]
+        if run["phase"] != phase or not math.isclose(run["offset"], offset, rel_tol=1e-9, abs_tol=1e-18):
+            raise ConstraintError(f"{where}: run {position} is phase {run['phase']} at "
+                                  f"{1e12 * run['offset']:.4f} ps, expected phase {phase} at {1e12 * offset:.4f} ps")
+        position += 1
+        return run
+
+    long = None
+    if reference is not None:
+        run = runs[0] if runs else None
+        if run is None or run["phase"] != REFERENCE:
+            raise ConstraintError(f"{where}: the session has no reference run")
+        take(REFERENCE, run["offset"])
+        if not run["pass"]:
+            raise ConstraintError(f"{where}: the reference run at {1e12 * run['offset']:.1f} ps does not do the "
+                                  f"right thing (Q ends at {run['final']:.3f} V)")
+        long = run["delay"]
+    high_run = take(HIGH, high)
+    low_run = take(LOW, low)
+    widened = 0
+    while not (high_run["pass"] and not low_run["pass"]):
+        if widened >= WIDENINGS:
+            raise ConstraintError(
+                f"{where}: the bracket does not straddle after {widened} widenings: {1e12 * high:.2f} ps "
+                f"{'passes' if high_run['pass'] else 'fails'}, {1e12 * low:.2f} ps "
+                f"{'passes' if low_run['pass'] else 'fails'}")
+        widened += 1
+        if not high_run["pass"]:
+            low, low_run, high = high, high_run, high + width
+            high_run = take(HIGH, high)
+        else:
+            high, high_run, low = low, low_run, low - width
+            low_run = take(LOW, low)
+    for _ in range(halvings):
+        run = take(HALVING, (low + high) / 2)
+        if run["pass"]:
+            high, high_run = run["offset"], run
+        else:
+            low, low_run = run["offset"], run
+    if position != len(runs):
+        raise ConstraintError(f"{where}: {len(runs) - position} runs after the last halving")
+    return {"low": low, "high": high, "low_metric": low_run["metric"], "high_metric": high_run["metric"],
+            "long": long, "widened": widened}
+
+
+def interpolate(low, high, low_metric, high_metric, limit=LIMIT):
+    """The offset where the metric meets the limit inside the final bracket, or the passing end
+    where the failing end is no longer a push-out or partial glitch."""
+    if not low < high or not high_metric <= limit < low_metric:
+        raise ConstraintError(f"bracket {low!r} to {high!r} with metrics {low_metric!r} and {high_metric!r} "
+                              f"does not hold the limit {limit}")
+    if low_metric >= INTERPOLATE_BELOW:
+        return high
+    return low + (high - low) * (low_metric - limit) / (low_metric - high_metric)
+
+
+def check_start(runs, bench, vdd, where):
+    for run in runs:
+        if abs(run["start"] - bench.q_start * vdd) > BAND * vdd:
+            raise ConstraintError(f"{where}: run {run['index']} starts with Q at {run['start']:.3f} V, "
+                                  f"not at {bench.q_start * vdd:.3f} V")
+
+
+def run_point(context, setting, bench, initial, slews, low, high, width, halvings, folder, where):
+    fields = point_fields(context, setting, bench, initial, slews, low, high, width, halvings, where)
+    deck = spice.Deck("constraint", str(spice.template("constraint.sp")), fields,
+                      nominal_seconds=1.0 * (halvings + WIDENINGS + 4), run_class=f"constraint {folder}")
+    result = spice.run(deck, Path(folder), setting.kit)
+    runs = parse_records(result.log.read_text(errors="replace"), where)
+    check_start(runs, bench, setting.vdd, where)
+    final = replay(runs, low, high, width, halvings, bench.reference, where)
+    value = interpolate(final["low"], final["high"], final["low_metric"], final["high_metric"])
+    return {"value": value, **final, "runs": len(runs), "seconds": result.cpu, "wall": result.wall,
+            "start": [low, high], "width": width, "halvings": halvings}
+
+
+# The state at time zero
+
+# A flip-flop is clocked once to store Q's starting value, as it would be in use, because the
+# floating nodes inside its clocked stacks keep what that cycle left on them. From a plain operating
+# point the node between the master's feedback devices of sg13g2_dfrbp_1 sat at 1.16 V against
+# 0.85 V after a clock pulse, and the setup of falling data at the first point came out 1.7 ps
+# shorter.
+HISTORY_EDGE = 20e-12
+HISTORY_PULSE = 250e-12
+HISTORY_SPACING = 150e-12
+HISTORY_SETTLE = 400e-12
+
+
+def nets(context):
+    """The outputs and every inner net of the cell, as ngspice names them from the test bench."""
+    inner = sorted({getattr(device, terminal) for device in context.subckt.devices
+                    for terminal in ("drain", "gate", "source", "bulk")} - set(context.subckt.ports),
+                   key=str.lower)
+    return [f"v({pin})" for pin in context.spec.outputs] + [f"v(xdut.{net})" for net in inner]
+
+
+def history(context, bench, vdd):
+    """The inputs' waves that leave the cell in the bench's state, and the time they end: a
+    flip-flop clocked once with D at Q's starting value, then the clock and held pins, then D, moved
+    to the bench's levels."""
+    spec = context.spec
+    ramp_fast = ramp(transient.SLEW)
+    open_level = 1 - spec.closed
+    start = {pin: spec.held.get(pin, 0) for pin in _inputs(context)}
+    start[spec.clock] = open_level
+    start[spec.data] = bench.q_start
+    moves = {pin: [] for pin in start}
+    t = HISTORY_EDGE
+    if spec.kind == "flip-flop":
+        moves[spec.clock] += [(t, spec.closed), (t + HISTORY_PULSE, open_level)]
+        t += HISTORY_PULSE
+    t += HISTORY_SPACING
+    for pin in start:
+        if pin != spec.data and bench.level(pin) != start[pin]:
+            moves[pin].append((t, bench.level(pin)))
+    t += HISTORY_SPACING
+    if bench.level(spec.data) != start[spec.data]:
+        moves[spec.data].append((t, bench.level(spec.data)))
+    lines = []
+    for pin, level in start.items():
+        if not moves[pin]:
+            lines.append(f"V_{pin} {pin} 0 {level * vdd!r}")
+            continue
+        points = [(0.0, level)]
+        for when, to in moves[pin]:
+            points += [(when, points[-1][1]), (when + ramp_fast, to)]
+        wave = " ".join(f"{when!r} {value * vdd!r}" for when, value in points)
+        lines.append(f"V_{pin} {pin} 0 PWL({wave})")
+    return "\n".join(lines), t + ramp_fast + HISTORY_SETTLE
+
+
+def starting_state(context, setting, bench, folder):
+    """Every output and inner net at the end of the bench's history, as an .ic line."""
+    vdd = setting.vdd
+    named = nets(context)
+    sources_text, stop = history(context, bench, vdd)
+    prints = [f"let node_{k} = {vector}[last]" for k, vector in enumerate(named)]
+    prints += [f"print node_{k}" for k in range(len(named))]
+    fields = {"title": f"history {context.spec.name} {setting.corner} {bench.name}", "header": setting.header,
+              "netlist": Path(context.subckt.source).resolve(), "vdd": vdd, "sources": sources_text,
+              "connections": _connections(context), "subckt": context.subckt.name, "loads": _loads(context),
+              **_numerics(), "stop": repr(stop), "prints": "\n".join(prints)}
+    deck = spice.Deck("history", str(spice.template("constraint_state.sp")), fields,
+                      measures=tuple(f"node_{k}" for k in range(len(named))), nominal_seconds=2.0,
+                      run_class=f"constraint history {folder}")
+    result = spice.run(deck, Path(folder), setting.kit)
+    state = {vector: result.values[f"node_{k}"] for k, vector in enumerate(named)}
+    q = state[named[0]]
+    if abs(q - bench.q_start * vdd) > BAND * vdd:
+        raise ConstraintError(f"{context.spec.name}: the history of bench {bench.name} leaves Q at {q:.3f} V, "
+                              f"not at {bench.q_start * vdd:.3f} V")
+    return ".ic " + " ".join(f"{vector}={value!r}" for vector, value in state.items()), result.cpu
+
+
+class States:
+    """Each bench's state at time zero, kept by its levels and Q's starting value."""
+
+    def __init__(self, context, setting, folder):
+        self.context, self.setting, self.folder = context, setting, Path(folder)
+        self.known = {}
+        self.seconds = 0.0
+
+    def initial(self, bench):
+        key = (bench.levels, bench.q_start)
+        if key not in self.known:
+            self.known[key], seconds = starting_state(self.context, self.setting, bench,
+                                                      self.folder / "states" / f"state_{len(self.known)}")
+            self.seconds += seconds
+        return self.known[key]
+
+
+# Tables: order of the points and their starting brackets
+
+def grid(shape):
+    """Row by row from the smallest slews."""
+    if len(shape) == 1:
+        return [(i,) for i in range(shape[0])]
+    return [(i, j) for i in range(shape[0]) for j in range(shape[1])]
+
+
+def _extrapolate(values, axis, point, slews, power):
+    """Linear extrapolation along one axis from the two finished points before this one, in the
+    slew raised to the given power."""
+    i = point[axis]
+    one, two = list(point), list(point)
+    one[axis], two[axis] = i - 1, i - 2
+    x0, x1, x2 = (slews[k] ** power for k in (i - 2, i - 1, i))
+    v1, v2 = values[tuple(one)], values[tuple(two)]
+    return v1 + (v1 - v2) * (x2 - x1) / (x1 - x0)
+
+
+def start(point, values, slews, bench, kind, ramps):
+    """The starting bracket, width and halvings of a point from the finished points before it.
+    Setup, hold, recovery and removal bend least along the square root of the slew, and a pulse
+    grows in proportion to its ramps."""
+    pulse = kind == "pulse"
+    scale = 1 + sum(ramps) / WIDTH_RAMP_SCALE
+    if all(k == 0 for k in point):
+        low, high = WIDE[kind]
+        width, halvings, how = high - low, HALVINGS_WIDE, "wide"
+    else:
+        if len(point) == 2 and point[0] > 0 and point[1] > 0:
+            i, j = point
+            centre = values[(i, j - 1)] + values[(i - 1, j)] - values[(i - 1, j - 1)]
+            how = "predicted"
+        else:
+            axis = next(k for k, index in enumerate(point) if index > 0)
+            if point[axis] == 1:
+                previous = list(point)
+                previous[axis] -= 1
+                centre = values[tuple(previous)]
+                how = "neighbour"
+            else:
+                centre = _extrapolate(values, axis, point, slews, 1.0 if pulse else 0.5)
+                how = "predicted"
+        if how == "neighbour":
+            width, halvings = WIDTH_NEIGHBOUR * scale, HALVINGS_NEIGHBOUR
+        else:
+            sharp = pulse or not bench.push
+            width, halvings = WIDTH_PREDICTED * scale, HALVINGS_SHARP if sharp else HALVINGS_PREDICTED
+        low, high = centre - width / 2, centre + width / 2
+    if pulse and low < ramps[0] / 2:
+        # a pulse shorter than half its ramp never reaches the middle
+        low, high = ramps[0] / 2, ramps[0] / 2 + (high - low)
+    return low, high, width, halvings, how
+
+
+def run_table(context, setting, bench, states, check, slews, folder, where):
+    """Every point of one bench's table, each from the bracket its finished neighbours give."""
+    two_d = check.kind != "pulse"
+    shape = (len(slews), len(slews)) if two_d else (len(slews),)
+    initial = states.initial(bench)
+    values, points = {}, {}
+    for point in grid(shape):
+        if two_d:
+            point_slews = (slews[point[0]], slews[point[1]])
+        else:
+            point_slews = (slews[point[0]], slews[point[0]])
+        ramps = tuple(ramp(slew) for slew in point_slews)
+        low, high, width, halvings, how = start(point, values, slews, bench, check.kind, ramps)
+        label = "_".join(str(k) for k in point)
+        at = f"{where}, {bench.name}, point {label} ({', '.join(f'{1e12 * s:.1f} ps' for s in point_slews)})"
+        found = run_point(context, setting, bench, initial, point_slews, low, high, width, halvings,
+                          Path(folder) / f"point_{label}", at)
+        found["how"] = how
+        values[point] = found["value"]
+        points[point] = found
+    return values, points
+
+
+def _as_table(values, shape):
+    if len(shape) == 1:
+        return [values[(i,)] for i in range(shape[0])]
+    return [[values[(i, j)] for j in range(shape[1])] for i in range(shape[0])]
+
+
+def worst(tables):
+    """The largest value of each point over the benches of one table."""
+    if not tables:
+        raise ConstraintError("no bench to take the largest value from")
+    keys = set(tables[0])
+    if any(set(table) != keys for table in tables):
+        raise ConstraintError("the benches of one table cover different points")
+    return {key: max(table[key] for table in tables) for key in keys}
+
+
+def characterise(cell, setting, source, folder, slews, sessions=1):
+    """The constraint tables of one cell at one corner, in seconds, from the kit's SPICE netlist.
+    sessions is how many ngspice sessions run at once; seconds is their CPU time, runs their
+    transient runs, each history included."""
+    if cell not in CHECKS:
+        raise ConstraintError(f"cell {cell} has no constraint checks")
+    slews = [float(slew) for slew in slews]
+    if len(slews) < 2 or any(not slew > 0 for slew in slews) or sorted(slews) != slews:
+        raise ConstraintError(f"{cell}: slews {slews} are not a rising index of at least two")
+    folder = Path(folder)
+    where = f"{cell} at {setting.corner}"
+    context = devices.CellContext.build(cell, source, folder / "netlist")
+    spec = context.spec
+    states = States(context, setting, folder)
+
+    # one job a bench
+    jobs = []
+    for check in CHECKS[cell]:
+        for table, variant in check.tables:
+            for k, bench in enumerate(benches(spec, check, variant)):
+                jobs.append((check, table, k, bench))
+    # the histories first, so that the sessions do not race for them
+    for _, _, _, bench in jobs:
+        states.initial(bench)
+
+    def one(job):
+        check, table, k, bench = job
+        name = f"{check.kind}_{check.pin}_{table}_{k}"
+        return run_table(context, setting, bench, states, check, slews, folder / name, where)
+
+    with ThreadPoolExecutor(max_workers=max(1, int(sessions))) as pool:
+        found = list(pool.map(one, jobs))
+
+    # each table the largest over its benches
+    constraints, runs, seconds = [], len(states.known), states.seconds
+    kept = {}
+    for check in CHECKS[cell]:
+        entry = {"pin": check.pin, "related_pin": check.related, "timing_type": check.timing_type(spec),
+                 "index_1": list(slews), "tables": {}}
+        two_d = check.kind != "pulse"
+        if two_d:
+            entry["index_2"] = list(slews)
+        shape = (len(slews), len(slews)) if two_d else (len(slews),)
+        for table, variant in check.tables:
+            results = [(job, result) for job, result in zip(jobs, found) if job[0] == check and job[1] == table]
+            entry["tables"][table] = _as_table(worst([values for _, (values, _) in results]), shape)
+            for (_, _, k, bench), (_, points) in results:
+                for point, detail in points.items():
+                    runs += detail["runs"]
+                    seconds += detail["seconds"]
+                kept[f"{check.kind} {check.pin} {table} {k}"] = {
+                    "bench": bench.name,
+                    "points": {"_".join(map(str, point)): detail for point, detail in points.items()}}
+        constraints.append(entry)
+
+    # the setup at the reference slew and load
+    reference = {"slew": slews[0], "load": taumod.REFERENCE_LOAD, "edges": {}}
+    for (check, table, k, bench), (values, points) in zip(jobs, found):
+        if check.kind == "setup":
+            edge = "rise" if table == "rise_constraint" else "fall"
+            first = points[(0, 0)]
+            reference["edges"][edge] = {"setup": first["value"], "long_delay": first["long"],
+                                        "bracket": [first["low"], first["high"]]}
+    (folder / "points.json").write_text(json.dumps(kept, indent=1, default=float))
+    return {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
+            "constraints": constraints, "reference": reference, "seconds": seconds, "runs": runs}
+
+
+# The cross-check against release 2 (c)
+
+CROSS_CHECK = 2e-12
+
+
+def _read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ConstraintError(f"{what} {path} is missing")
+    try:
+        return json.loads(path.read_text(encoding="utf-8"))
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ConstraintError(f"{what} {path} is garbled ({error})") from None
+
+
+def last_crossing(time_axis, values, level, rising):
+    """The last time the wave crosses level in the given direction, or None."""
+    side = values >= level if rising else values <= level
+    changes = np.nonzero(side[1:] & ~side[:-1])[0]
+    if not len(changes):
+        return None
+    k = changes[-1]
+    return float(time_axis[k] + (level - values[k]) * (time_axis[k + 1] - time_axis[k]) / (values[k + 1] - values[k]))
+
+
+def run_clock_to_q(path, count, edge, vdd, where):
+    """Q's last 50% crossing towards the new data in one kept run of release 2 (c), from its clock's
+    50% point."""
+    try:
+        time_axis, waves = transient.read_waves(path, count)
+    except transient.BisectionError as error:
+        raise ConstraintError(f"{where}: {error}") from None
+    q = waves[2]
+    new = vdd if edge == "rise" else 0.0
+    if abs(q[-1] - new) > BAND * vdd:
+        raise ConstraintError(f"{where}: Q ends at {q[-1]:.3f} V in the capturing run {path}")
+    crossing = last_crossing(time_axis, q, vdd / 2, edge == "rise")
+    if crossing is None:
+        raise ConstraintError(f"{where}: Q does not cross VDD/2 in the capturing run {path}")
+    return crossing - transient.CLOCK_50
+
+
+def push_out_distance(points, limit):
+    """The distance from the metastable offset at which clock-to-Q first reaches limit, coming in
+    from the shallow side, interpolated in ln d between the two runs around it."""
+    ordered = sorted(points, key=lambda point: -point[0])
+    for (far, far_q), (near, near_q) in zip(ordered, ordered[1:]):
+        if far_q <= limit < near_q:
+            fraction = (limit - far_q) / (near_q - far_q)
+            return math.exp(math.log(far) + fraction * (math.log(near) - math.log(far)))
+    return None
+
+
+def setup_cross_check(result, edge, release, bisections, root=ROOT):
+    """Our setup at the reference slew and load against release 2 (c) for the same data edge: above
+    its metastable offset, and, for a flip-flop, within 2 ps of the offset at which the clock-to-Q
+    of its own capturing runs, interpolated in ln d, reaches a 10% push-out over its long-offset
+    clock-to-Q. release is its result file, bisections its kept bisections; run files named there
+    relative to root."""
+    cell = result["cell"]
+    where = f"{cell} at {result['corner']}, {edge} data"
+    published = _read_json(release, f"{where}: release 2 (c) result")
+    if (published.get("cell"), published.get("corner")) != (cell, result["corner"]):
+        raise ConstraintError(f"{where}: release 2 (c) result {release} holds {published.get('cell')} "
+                              f"at {published.get('corner')}")
+    if edge not in published.get("edges", {}):
+        raise ConstraintError(f"{where}: release 2 (c) result {release} has no {edge} edge")
+    reference = result.get("reference", {})
+    if edge not in reference.get("edges", {}):
+        raise ConstraintError(f"{where}: our result has no reference setup for the {edge} edge")
+    for name in ("slew", "load"):
+        if not math.isclose(float(reference[name]), float(published[name]), rel_tol=1e-6):
+            raise ConstraintError(f"{where}: our reference {name} {reference[name]!r} is not release 2 (c)'s "
+                                  f"{published[name]!r}")
+    setup = float(reference["edges"][edge]["setup"])
+    entry = published["edges"][edge]
+    meta = float(entry["meta"])
+    found = {"edge": edge, "setup": setup, "meta": meta, "crossing_offset": None, "difference": None,
+             "passed": setup > meta}
+    if netlist.CELLS[cell].kind != "flip-flop":
+        return found
+
+    kept = _read_json(bisections, f"{where}: release 2 (c) bisections")
+    if edge not in kept.get("edges", {}):
+        raise ConstraintError(f"{where}: release 2 (c) bisections {bisections} have no {edge} edge")
+    count = 2 + len(kept["outputs"])
+    points = []
+    for run in kept["edges"][edge]["runs"]:
+        if run["outcome"] != transient.CAPTURE:
+            continue
+        path = Path(run["file"])
+        path = path if path.is_absolute() else Path(root) / path
+        points.append((run["offset"] - meta, run_clock_to_q(path, count, edge, float(published["vdd"]), where)))
+    limit = (1 + LIMIT) * float(entry["long_clock_to_q"])
+    distance = push_out_distance([point for point in points if point[0] > 0], limit)
+    if distance is None:
+        raise ConstraintError(f"{where}: no two capturing runs of release 2 (c) lie around a clock-to-Q of "
+                              f"{1e12 * limit:.2f} ps")
+    found["crossing_offset"] = meta + distance
+    found["difference"] = setup - found["crossing_offset"]
+    found["passed"] = setup > meta and abs(found["difference"]) <= CROSS_CHECK
+    return found

@@ -1,0 +1,391 @@
+import json
+import math
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from balancepoint import characterise, constraints, devices, netlist, spice
+
+CASES = Path(__file__).resolve().parent / "cases" / "constraints"
+RELEASE = CASES / "release2c"
+TOY = CASES / "toy_cells.spice"
+SLEW = 18.6e-12
+VDD = 1.2
+
+# Made-up cells. The flip-flop's Q crosses VDD/2 100 ps after the later of D and the clock, so a D
+# that comes late pushes Q out by its lateness. D rising w before the latch's gate closes raises its
+# Q by w / 10 ps tenths of VDD.
+LINE = 100e-12
+TOY_FLOP = netlist.CellSpec("toy_flop", "flip-flop", "CLK", 1, {}, "D", ("Q",))
+TOY_LATCH = netlist.CellSpec("toy_latch", "latch", "GATE", 0, {}, "D", ("Q",))
+TOY_SETTING = devices.Setting("tt", VDD, 25.0, "")
+
+
+def toy(spec, ports):
+    return SimpleNamespace(spec=spec, subckt=netlist.Subckt(spec.name, ports, [], str(TOY)))
+
+
+def toy_point(tmp_path, monkeypatch, spec, ports, kind, low, high, halvings, width=None):
+    # The made-up cells charge Q in straight lines, which give the truncation-error control nothing
+    # to see, so their runs take a 1 ps step limit.
+    monkeypatch.setattr(constraints, "MAX_STEP", 1e-12)
+    context = toy(spec, ports)
+    bench = constraints.benches(spec, constraints.Check(kind, "D", spec.clock, constraints.EDGE_TABLES), "rise")[0]
+    initial = constraints.States(context, TOY_SETTING, tmp_path).initial(bench)
+    return constraints.run_point(context, TOY_SETTING, bench, initial, (SLEW, SLEW), low, high,
+                                 width or high - low, halvings, tmp_path / "point", "toy point")
+
+
+# The criteria, run by the deck on the made-up cells
+
+def test_push_out_limit_is_found_where_q_is_late_by_a_tenth(tmp_path, monkeypatch):
+    found = toy_point(tmp_path, monkeypatch, TOY_FLOP, ["Q", "CLK", "D", "VDD", "VSS"], "setup", -100e-12, 100e-12, 9)
+    assert found["long"] == pytest.approx(LINE, abs=0.2e-12)
+    assert found["value"] == pytest.approx(-0.1 * found["long"], abs=0.1e-12)
+
+
+def test_push_out_just_inside_passes_and_just_past_fails(tmp_path, monkeypatch):
+    found = toy_point(tmp_path, monkeypatch, TOY_FLOP, ["Q", "CLK", "D", "VDD", "VSS"], "setup",
+                      -0.103 * LINE, -0.097 * LINE, 0)
+    log = (tmp_path / "point" / "constraint.log").read_text()
+    runs = constraints.parse_records(log, "toy")
+    high, low = runs[1], runs[2]
+    assert (high["pass"], low["pass"]) == (1, 0)
+    assert high["metric"] == pytest.approx(0.097, abs=0.0015)
+    assert low["metric"] == pytest.approx(0.103, abs=0.0015)
+    assert found["value"] == pytest.approx(-0.1 * LINE, abs=0.1e-12)
+
+
+def test_glitch_limit_is_found_where_q_rises_by_a_tenth(tmp_path, monkeypatch):
+    found = toy_point(tmp_path, monkeypatch, TOY_LATCH, ["Q", "D", "GATE", "VDD", "VSS"], "hold", -100e-12, 100e-12, 9)
+    assert found["long"] is None
+    assert found["value"] == pytest.approx(-10e-12, abs=0.1e-12)
+
+
+def test_glitch_just_inside_passes_and_just_past_fails(tmp_path, monkeypatch):
+    toy_point(tmp_path, monkeypatch, TOY_LATCH, ["Q", "D", "GATE", "VDD", "VSS"], "hold", -10.3e-12, -9.7e-12, 0)
+    runs = constraints.parse_records((tmp_path / "point" / "constraint.log").read_text(), "toy")
+    high, low = runs
+    assert (high["pass"], low["pass"]) == (1, 0)
+    assert high["metric"] == pytest.approx(0.097, abs=0.0015)
+    assert low["metric"] == pytest.approx(0.103, abs=0.0015)
+
+
+def test_a_bracket_that_never_straddles_fails_naming_the_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(constraints, "WIDENINGS", 1)
+    with pytest.raises(constraints.ConstraintError, match="toy point: the bracket does not straddle after 1 widen"):
+        toy_point(tmp_path, monkeypatch, TOY_FLOP, ["Q", "CLK", "D", "VDD", "VSS"], "setup", 50e-12, 100e-12, 2,
+                  width=10e-12)
+
+
+# A table point of the kit cell, held against a plain transient of its own
+
+PLAIN = ("long", "at", "short")
+
+
+def plain_delays(tmp_path, context, setting, offsets):
+    """Clock-to-Q of rising data at each offset, from one clock pulse and a plain transient."""
+    ramp = constraints.ramp(SLEW)
+    clock_start = 850e-12
+    clock_50 = clock_start + ramp / 2
+    fields = {"title": "setup", "header": setting.header, "netlist": context.subckt.source, "vdd": setting.vdd,
+              "ramp": repr(ramp), "clock_start": repr(clock_start), "clock_end": repr(clock_start + ramp),
+              "stop": repr(clock_50 + 600e-12)}
+    fields.update({f"start_{name}": repr(clock_50 - offset - ramp / 2) for name, offset in zip(PLAIN, offsets)})
+    measures = [f"q_{name}" for name in PLAIN] + [f"final_{name}" for name in PLAIN]
+    deck = spice.Deck("plain", str(CASES / "plain_setup.sp"), fields, measures=tuple(measures), nominal_seconds=5.0)
+    values = spice.run(deck, tmp_path / "plain", setting.kit).values
+    for name in PLAIN:
+        assert values[f"final_{name}"] == pytest.approx(setting.vdd, abs=0.05)
+    return [values[f"q_{name}"] - clock_50 for name in PLAIN]
+
+
+def test_setup_of_rising_data_holds_in_a_plain_transient(tmp_path):
+    cell = "sg13g2_dfrbp_1"
+    setting = devices.Setting.from_kit("tt")
+    context = devices.CellContext.build(cell, characterise.kit_source(cell), tmp_path / "netlist")
+    check = constraints.CHECKS[cell][0]
+    bench = constraints.benches(context.spec, check, "rise")[0]
+    initial = constraints.States(context, setting, tmp_path).initial(bench)
+    found = constraints.run_point(context, setting, bench, initial, (SLEW, SLEW), 112e-12, 128e-12, 16e-12, 4,
+                                  tmp_path / "point", "setup point")
+    setup = found["value"]
+
+    long, at, short = plain_delays(tmp_path, context, setting, (400e-12, setup, 0.95 * setup))
+    assert at / long - 1 == pytest.approx(0.10, abs=0.004)
+    assert short / long - 1 > 0.11
+
+
+# Records and bisection
+
+RECORD = """run_index = 0
+run_phase = 0
+run_offset = 5e-10
+run_stop = 1e-9
+run_reached = 1e-9
+run_start = 0.0
+run_final = 1.2
+run_delay = 1.8e-10
+run_glitch = 1.2
+run_excursion = 0.05
+run_metric = 0
+run_pass = 1
+"""
+
+
+def record(index, phase, offset, metric, delay=1.8e-10):
+    passed = int(metric <= constraints.LIMIT)
+    return {"index": index, "phase": phase, "offset": offset, "stop": 1e-9, "reached": 1e-9, "start": 0.0,
+            "final": 1.2, "delay": delay, "glitch": 1.2, "excursion": 0.05, "metric": metric, "pass": passed}
+
+
+def as_text(runs):
+    return "".join(f"run_{key} = {run[key]!r}\n" for run in runs for key in constraints.RECORD_KEYS)
+
+
+def test_records_are_read():
+    runs = constraints.parse_records(RECORD, "toy")
+    assert runs[0]["phase"] == constraints.REFERENCE and runs[0]["pass"] == 1 and runs[0]["delay"] == 1.8e-10
+
+
+@pytest.mark.parametrize("text, message", [
+    (RECORD.replace("run_pass = 1\n", ""), "run record cut short"),
+    (RECORD.replace("run_metric = 0", "run_metric = abc"), "is not a number"),
+    (RECORD.replace("run_metric = 0", "run_metric = nan"), "is not finite"),
+    (RECORD.replace("run_stop = 1e-9\n", ""), "incomplete run record"),
+    (RECORD.replace("run_reached = 1e-9", "run_offset = 1e-9"), "repeats offset"),
+    (RECORD.replace("run_index = 0", "run_index = 1"), "garbled run record"),
+    (RECORD.replace("run_phase = 0", "run_phase = 5"), "garbled run record"),
+    (RECORD.replace("run_metric = 0", "run_metric = 0.2"), "is judged 1 with metric 0.2"),
+])
+def test_garbled_records_fail(text, message):
+    with pytest.raises(constraints.ConstraintError, match=message):
+        constraints.parse_records(text, "toy")
+
+
+def test_replay_follows_widening_and_halvings():
+    width = 10e-12
+    runs = [record(0, 0, 5e-10, 0.0),
+            record(1, 1, 20e-12, 0.02), record(2, 2, 10e-12, 0.05),
+            # both pass: the bracket moves down by its width
+            record(3, 2, 0.0, 0.4),
+            record(4, 3, 5e-12, 0.08), record(5, 3, 2.5e-12, 0.12)]
+    runs = constraints.parse_records(as_text(runs), "toy")
+    final = constraints.replay(runs, 10e-12, 20e-12, width, 2, "long", "toy")
+    assert (final["low"], final["high"]) == (2.5e-12, 5e-12)
+    assert (final["low_metric"], final["high_metric"], final["widened"]) == (0.12, 0.08, 1)
+    assert final["long"] == 1.8e-10
+
+    up = [record(0, 1, 20e-12, 0.3), record(1, 2, 10e-12, 0.5), record(2, 1, 30e-12, 0.01)]
+    final = constraints.replay(up, 10e-12, 20e-12, width, 0, None, "toy")
+    assert (final["low"], final["high"], final["widened"]) == (20e-12, 30e-12, 1)
+
+
+def test_replay_rejects_a_session_that_strays():
+    runs = [record(0, 1, 20e-12, 0.02), record(1, 2, 10e-12, 0.5), record(2, 3, 14e-12, 0.2)]
+    with pytest.raises(constraints.ConstraintError, match="expected phase 3 at 15.0000 ps"):
+        constraints.replay(runs, 10e-12, 20e-12, 10e-12, 1, None, "toy")
+    with pytest.raises(constraints.ConstraintError, match="1 runs after the last halving"):
+        constraints.replay(runs[:2] + [record(2, 3, 15e-12, 0.2), record(3, 3, 17.5e-12, 0.2)],
+                           10e-12, 20e-12, 10e-12, 1, None, "toy")
+    with pytest.raises(constraints.ConstraintError, match="reference run at 500.0 ps does not do the right thing"):
+        constraints.replay([record(0, 0, 5e-10, constraints.HARD_FAIL)], 10e-12, 20e-12, 10e-12, 1, "long", "toy")
+
+
+def test_a_wrong_starting_q_fails():
+    bench = SimpleNamespace(q_start=1)
+    with pytest.raises(constraints.ConstraintError, match="run 0 starts with Q at 0.000 V"):
+        constraints.check_start([record(0, 1, 1e-11, 0.0)], bench, VDD, "toy")
+
+
+# Interpolation inside the final bracket
+
+def test_interpolation_inside_the_bracket():
+    assert constraints.interpolate(10e-12, 11e-12, 0.14, 0.06) == pytest.approx(10.5e-12)
+    assert constraints.interpolate(10e-12, 11e-12, 0.12, 0.02) == pytest.approx(10.2e-12)
+    # a failing end that flipped Q is no push-out to interpolate
+    assert constraints.interpolate(10e-12, 11e-12, constraints.INTERPOLATE_BELOW, 0.02) == 11e-12
+    assert constraints.interpolate(10e-12, 11e-12, constraints.HARD_FAIL, 0.02) == 11e-12
+
+
+@pytest.mark.parametrize("low_metric, high_metric", [(0.09, 0.02), (0.2, 0.11)])
+def test_interpolation_needs_a_bracket_around_the_limit(low_metric, high_metric):
+    with pytest.raises(constraints.ConstraintError, match="does not hold the limit"):
+        constraints.interpolate(10e-12, 11e-12, low_metric, high_metric)
+
+
+# Starting brackets
+
+SLEWS = [0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9]
+PUSH = SimpleNamespace(push=True)
+GLITCH = SimpleNamespace(push=False)
+
+
+def test_first_point_starts_from_the_wide_bracket():
+    low, high, width, halvings, how = constraints.start((0, 0), {}, SLEWS, PUSH, "setup", (31e-12, 31e-12))
+    assert (low, high, halvings, how) == (*constraints.WIDE["setup"], constraints.HALVINGS_WIDE, "wide")
+
+
+def test_neighbour_bracket_is_centred_on_the_finished_neighbour():
+    ramps = (860.6e-12, 31e-12)
+    low, high, width, halvings, how = constraints.start((1, 0), {(0, 0): 120e-12}, SLEWS, PUSH, "setup", ramps)
+    scale = 1 + sum(ramps) / constraints.WIDTH_RAMP_SCALE
+    assert width == pytest.approx(constraints.WIDTH_NEIGHBOUR * scale)
+    assert (low + high) / 2 == pytest.approx(120e-12)
+    assert (halvings, how) == (constraints.HALVINGS_NEIGHBOUR, "neighbour")
+
+
+def test_inner_points_start_from_the_sum_of_their_neighbours():
+    values = {(0, 0): 120e-12, (0, 1): 47e-12, (1, 0): 282e-12}
+    low, high, width, halvings, how = constraints.start((1, 1), values, SLEWS, PUSH, "setup", (1e-9, 1e-9))
+    assert (low + high) / 2 == pytest.approx(209e-12)
+    assert (halvings, how) == (constraints.HALVINGS_PREDICTED, "predicted")
+    low, high, width, halvings, how = constraints.start((1, 1), values, SLEWS, GLITCH, "removal", (1e-9, 1e-9))
+    assert halvings == constraints.HALVINGS_SHARP
+
+
+def test_edge_points_extrapolate_along_the_root_of_the_slew():
+    values = {(0, 0): 120e-12, (0, 1): 47e-12}
+    low, high, *_ = constraints.start((0, 2), values, SLEWS, PUSH, "setup", (31e-12, 2.1e-9))
+    root = [math.sqrt(slew) for slew in SLEWS[:3]]
+    expected = 47e-12 + (47e-12 - 120e-12) * (root[2] - root[1]) / (root[1] - root[0])
+    assert (low + high) / 2 == pytest.approx(expected)
+
+
+def test_pulses_extrapolate_along_the_slew_and_start_no_shorter_than_half_their_ramp():
+    values = {(0,): 110e-12, (1,): 541e-12}
+    ramp = constraints.ramp(SLEWS[2])
+    low, high, width, *_ = constraints.start((2,), values, SLEWS, PUSH, "pulse", (ramp, ramp))
+    expected = 541e-12 + (541e-12 - 110e-12) * (SLEWS[2] - SLEWS[1]) / (SLEWS[1] - SLEWS[0])
+    assert (low + high) / 2 == pytest.approx(expected)
+    ramp = constraints.ramp(SLEWS[1])
+    low, high, width, *_ = constraints.start((1,), {(0,): 110e-12}, SLEWS, PUSH, "pulse", (ramp, ramp))
+    assert low == pytest.approx(ramp / 2) and high - low == pytest.approx(width)
+
+
+def test_worst_takes_the_larger_value_in_either_order():
+    first = {(0,): 1e-10, (1,): 5e-10}
+    second = {(0,): 2e-10, (1,): 4e-10}
+    assert constraints.worst([first, second]) == {(0,): 2e-10, (1,): 5e-10}
+    assert constraints.worst([second, first]) == {(0,): 2e-10, (1,): 5e-10}
+    with pytest.raises(constraints.ConstraintError, match="different points"):
+        constraints.worst([first, {(0,): 1e-10}])
+
+
+# Benches of the sample cells
+
+def test_benches_of_the_flip_flop():
+    spec = netlist.CELLS["sg13g2_dfrbp_1"]
+    setup, hold, recovery, removal, clock, reset = constraints.CHECKS["sg13g2_dfrbp_1"]
+    bench = constraints.benches(spec, setup, "fall")[0]
+    assert dict(bench.levels) == {"CLK": 0, "D": 1, "RESET_B": 1}
+    assert (bench.sign, bench.q_start, bench.q_target, bench.push) == (-1, 1, 0, True)
+    bench = constraints.benches(spec, hold, "rise")[0]
+    # hold of rising D: 0 is captured and Q starts at 1, as the data ends
+    assert (dict(bench.levels)["D"], bench.q_start, bench.q_target, bench.sign) == (0, 1, 0, 1)
+    bench = constraints.benches(spec, removal, "release")[0]
+    assert (dict(bench.levels)["RESET_B"], bench.q_start, bench.push, bench.reference) == (0, 0, False, None)
+    assert constraints.steps(bench, VDD) == (VDD, VDD)
+    low = constraints.benches(spec, clock, "low")
+    assert [dict(bench.levels)["D"] for bench in low] == [1, 0]
+    assert all(bench.from_moving and constraints.steps(bench, VDD) == (-VDD, VDD) for bench in low)
+    assert [dict(bench.levels)["CLK"] for bench in constraints.benches(spec, reset, "low")] == [0, 1]
+    assert setup.timing_type(spec) == "setup_rising" and clock.timing_type(spec) == "min_pulse_width"
+
+
+def test_benches_of_the_latch():
+    spec = netlist.CELLS["sg13g2_dlhq_1"]
+    setup, hold, gate = constraints.CHECKS["sg13g2_dlhq_1"]
+    bench = constraints.benches(spec, setup, "rise")[0]
+    assert (dict(bench.levels)["GATE"], bench.from_moving, constraints.steps(bench, VDD)) == (1, True, (-VDD, VDD))
+    assert hold.timing_type(spec) == "hold_falling"
+    bench = constraints.benches(spec, hold, "fall")[0]
+    assert (bench.q_start, bench.q_target, bench.push) == (1, 1, False)
+
+
+def test_characterise_refuses_what_it_cannot_run(tmp_path):
+    setting = devices.Setting.from_kit("tt")
+    with pytest.raises(constraints.ConstraintError, match="sg13g2_inv_1 has no constraint checks"):
+        constraints.characterise("sg13g2_inv_1", setting, TOY, tmp_path, SLEWS)
+    with pytest.raises(constraints.ConstraintError, match="not a rising index"):
+        constraints.characterise("sg13g2_dlhq_1", setting, TOY, tmp_path, SLEWS[::-1])
+
+
+# The cross-check against release 2 (c)
+
+def result(cell, setup, edge="rise", slew=SLEW):
+    return {"cell": cell, "corner": "tt",
+            "reference": {"slew": slew, "load": 1e-15, "edges": {edge: {"setup": setup}}}}
+
+
+def cross(setup, edge="rise", cell="sg13g2_dfrbp_1", **given):
+    return constraints.setup_cross_check(result(cell, setup, edge, **given), edge, RELEASE / f"{cell}.json",
+                                         RELEASE / "bisections.json", root=RELEASE)
+
+
+def test_cross_check_passes_within_2_ps_and_misses_past_it():
+    crossing = cross(120e-12)["crossing_offset"]
+    # between the runs at 127.0 ps and 102.0 ps, in ln d
+    assert 102e-12 < crossing < 127e-12
+    for setup, passed in ((crossing + 1.99e-12, True), (crossing - 1.99e-12, True),
+                          (crossing + 2.01e-12, False), (crossing - 2.01e-12, False)):
+        found = cross(setup)
+        assert found["passed"] is passed
+        assert found["difference"] == pytest.approx(setup - crossing)
+        assert found["edge"] == "rise" and found["meta"] == pytest.approx(93.66137417861083e-12)
+
+
+def test_cross_check_interpolates_in_ln_d():
+    points = [(133e-12, 179e-12), (33e-12, 192e-12), (8e-12, 230e-12), (2e-12, 295e-12)]
+    distance = constraints.push_out_distance(points, 197e-12)
+    assert math.log(distance) == pytest.approx(math.log(33e-12) + 5 / 38 * math.log(8 / 33))
+    # in the last interval, and in any order
+    distance = constraints.push_out_distance(points[::-1], 260e-12)
+    assert math.log(distance) == pytest.approx(math.log(8e-12) + 30 / 65 * math.log(2 / 8))
+    assert constraints.push_out_distance(points, 300e-12) is None
+
+
+def test_q_crossing_is_the_last_one_towards_the_new_data():
+    time_axis = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    wave = np.array([0.0, 1.2, 0.2, 0.4, 1.0, 1.2])
+    assert constraints.last_crossing(time_axis, wave, 0.6, True) == pytest.approx(3 + 0.2 / 0.6)
+    assert constraints.last_crossing(time_axis, wave, 0.6, False) == pytest.approx(1 + 0.6 / 1.0)
+    assert constraints.last_crossing(time_axis, np.full(6, 0.1), 0.6, True) is None
+
+
+def test_cross_check_fails_without_its_data(tmp_path):
+    with pytest.raises(constraints.ConstraintError, match="has no fall edge"):
+        cross(120e-12, edge="fall")
+    with pytest.raises(constraints.ConstraintError, match="is missing"):
+        constraints.setup_cross_check(result("sg13g2_dfrbp_1", 120e-12), "rise", tmp_path / "none.json",
+                                      RELEASE / "bisections.json", root=RELEASE)
+    (tmp_path / "garbled.json").write_text("{")
+    with pytest.raises(constraints.ConstraintError, match="is garbled"):
+        constraints.setup_cross_check(result("sg13g2_dfrbp_1", 120e-12), "rise", tmp_path / "garbled.json",
+                                      RELEASE / "bisections.json", root=RELEASE)
+    with pytest.raises(constraints.ConstraintError, match="reference slew"):
+        cross(120e-12, slew=2 * SLEW)
+    # a capturing run whose waves are gone
+    copy = tmp_path / "release"
+    shutil.copytree(RELEASE, copy)
+    (copy / "rise" / "run_4.txt").unlink()
+    with pytest.raises(constraints.ConstraintError, match="run_4.txt"):
+        constraints.setup_cross_check(result("sg13g2_dfrbp_1", 120e-12), "rise", copy / "sg13g2_dfrbp_1.json",
+                                      copy / "bisections.json", root=copy)
+    kept = json.loads((RELEASE / "bisections.json").read_text())
+    del kept["edges"]["rise"]
+    (tmp_path / "bisections.json").write_text(json.dumps(kept))
+    with pytest.raises(constraints.ConstraintError, match="bisections .* have no rise edge"):
+        constraints.setup_cross_check(result("sg13g2_dfrbp_1", 120e-12), "rise", RELEASE / "sg13g2_dfrbp_1.json",
+                                      tmp_path / "bisections.json", root=RELEASE)
+
+
+def test_cross_check_of_the_latch_asks_only_for_the_metastable_offset():
+    meta = 38.01805660254349e-12
+    above = cross(meta + 0.1e-12, edge="fall", cell="sg13g2_dlhq_1")
+    below = cross(meta - 0.1e-12, edge="fall", cell="sg13g2_dlhq_1")
+    assert (above["passed"], below["passed"]) == (True, False)
+    assert above["crossing_offset"] is None and above["difference"] is None
