@@ -15,7 +15,7 @@ PDK := ihp-sg13g2
 endif
 export PDK
 
-.PHONY: release release1 release2ab release2c transient fault-refit fault-rerun test unit signoff install
+.PHONY: release release1 release2ab release2c liberty transient fault-refit fault-rerun fault-liberty test unit signoff install
 
 # the CI sample of signoff/ci.toml
 SAMPLE := --cells sg13g2_dfrbp_1 sg13g2_dlhq_1 --corners tt
@@ -24,6 +24,7 @@ release: install
 	$(BIN)/balancepoint release1
 	$(BIN)/balancepoint release2ab
 	$(BIN)/balancepoint release2c
+	$(MAKE) --no-print-directory liberty
 
 release1: install
 	$(BIN)/balancepoint release1
@@ -33,6 +34,14 @@ release2ab: install
 
 release2c: install
 	$(BIN)/balancepoint release2c
+
+# The Liberty of the CI sample from release 2 (c)'s results, then signoff's judgement of it, which
+# reports/liberty.md quotes; the report is written whatever signoff says, and the job then fails
+# with signoff's status.
+liberty: install
+	$(BIN)/balancepoint liberty
+	signoff run signoff/ci.toml --only liberty,arcs,reference,goals; status=$$?; \
+	$(BIN)/balancepoint report --stage liberty && exit $$status
 
 # The CI sample's release 1, (a)(b), and (c) with its handover, for signoff's benches; the
 # reports go under build/.
@@ -45,12 +54,18 @@ transient: install
 # come first on the path, because the venv's editable install points at the original.
 fault-refit:
 	PYTHONPATH=src $(BIN)/balancepoint release2c $(SAMPLE) --refit --no-unseen
+	PYTHONPATH=src $(BIN)/balancepoint liberty --rewrite
 
 fault-rerun:
 	PYTHONPATH=src $(BIN)/balancepoint release2c --cells sg13g2_dfrbp_1 --corners tt --edges rise --no-unseen
+	PYTHONPATH=src $(BIN)/balancepoint liberty --rewrite
+
+fault-liberty:
+	PYTHONPATH=src $(BIN)/balancepoint liberty --rewrite
 
 test: install
 	$(STAGE) "transient build" $(MAKE) --no-print-directory transient
+	$(STAGE) "liberty build" $(BIN)/balancepoint liberty --build-only
 	$(STAGE) "unit tests" $(BIN)/python -m pytest -q
 	$(STAGE) "signoff ci" signoff run signoff/ci.toml
 

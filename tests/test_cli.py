@@ -11,7 +11,7 @@ from balancepoint import characterise, cli, kit, netlist
 from balancepoint.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "balancepoint.limits.toml"
+LIMITS = ("ci.limits.toml", "library.limits.toml")
 FLIPFLOP = "sg13g2_dfrbp_1"
 LATCH = "sg13g2_dlhq_1"
 
@@ -26,15 +26,29 @@ def no_signoff(monkeypatch):
 
 # Limits file
 
-def test_limits_match_committed_file(tmp_path):
-    written = tmp_path / "balancepoint.limits.toml"
-    assert cli.main(["limits", "--output", str(written)]) == 0
-    assert written.read_text() == LIMITS.read_text()
+def test_limits_match_committed_files(tmp_path):
+    assert cli.main(["limits", "--folder", str(tmp_path)]) == 0
+    for name in LIMITS:
+        assert (tmp_path / name).read_text() == (ROOT / "signoff" / name).read_text()
+
+
+def test_ci_limits_hold_tt_alone_and_the_release_every_corner(tmp_path):
+    assert cli.main(["limits", "--folder", str(tmp_path)]) == 0
+    corners = {name: re.findall(r'^name = "(\w+)"', (tmp_path / name).read_text(), re.MULTILINE) for name in LIMITS}
+    assert corners == {"ci.limits.toml": ["tt"], "library.limits.toml": list(kit.CORNERS)}
+    goals = {name: re.findall(r'^figure = "kit_median_error_(\w+)_constraints_pct"\nmax = (\d+)$',
+                              (tmp_path / name).read_text(), re.MULTILINE) for name in LIMITS}
+    assert goals == {"ci.limits.toml": [("tt", "25")], "library.limits.toml": []}
+
+
+def test_a_constraint_goal_at_a_corner_without_kit_tables_is_refused():
+    with pytest.raises(kit.KitError, match="corner sf: the kit ships no Liberty"):
+        cli.limits_text(kit.CORNERS, ("tt", "sf"))
 
 
 def test_limits_to_a_missing_folder(tmp_path, capsys):
-    target = tmp_path / "missing" / "balancepoint.limits.toml"
-    assert cli.main(["limits", "--output", str(target)]) == 1
+    target = tmp_path / "missing"
+    assert cli.main(["limits", "--folder", str(target)]) == 1
     assert str(target) in capsys.readouterr().err
 
 
@@ -257,7 +271,7 @@ def test_pdk_of_another_kit_is_refused_by_every_command(command, monkeypatch, tm
     if command[0] in ("report", "loops"):
         command = [*command, "--report", str(tmp_path / "r.md")]
     if command[0] == "limits":
-        command = [*command, "--output", str(tmp_path / "limits.toml")]
+        command = [*command, "--folder", str(tmp_path)]
     assert cli.main(["--build", str(tmp_path), *command]) == 1
     captured = capsys.readouterr()
     assert "PDK is set to nokit, but balancepoint runs only on kit ihp-sg13g2" in captured.err

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import json
 import os
 import sys
 import time
@@ -12,6 +13,8 @@ from . import characterise
 from . import devices
 from . import handover
 from . import kit as kitmod
+from . import liberty
+from . import library
 from . import netlist
 from . import release2
 from . import report
@@ -26,6 +29,7 @@ LOOP_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1")
 LOOP_LOADS = ("10f", "30f")
 BUILD = Path("build")
 REPORTS = Path("reports")
+LIBRARIES = Path("libraries")
 
 
 def report_path(args, name, default_run):
@@ -182,6 +186,79 @@ def unseen_job(line, build=BUILD):
         raise
     characterise.save(checked, saved)
     return line, max(edge["worst_pct"] for edge in checked.values())
+
+
+def liberty_job(line, build=BUILD):
+    """One bench of the Liberty stage: 'arcs CELL CORNER' or 'constraints CELL CORNER'."""
+    fields = line.split()
+    if len(fields) != 3 or fields[0] not in library.PARTS:
+        raise ValueError(f"job line '{line}' is not 'PART CELL CORNER' with PART one of {', '.join(library.PARTS)}")
+    part, cell, corner = fields
+    check_cells([cell])
+    check_corners([corner])
+    start = time.monotonic()
+    saved = library.result_path(build, corner, cell, part)
+    failed = library.failure_path(build, corner, cell, part)
+    try:
+        result = library.run_part(part, cell, corner, build)
+    except Exception as error:  # the library lists every part that failed, and why
+        failed.parent.mkdir(parents=True, exist_ok=True)
+        failed.write_text(f"{error}\n", encoding="utf-8")
+        saved.unlink(missing_ok=True)
+        raise
+    result["seconds"] = time.monotonic() - start
+    result["commit"] = report.commit()
+    failed.unlink(missing_ok=True)
+    characterise.save(result, saved)
+    return line, result["seconds"]
+
+
+def liberty_stage(args):
+    """The benches of every cell and corner, then one library a corner from them and from release 2 (c)."""
+    check_cells(args.cells)
+    check_corners(args.corners)
+    jobs = [f"{part} {cell} {corner}" for corner in args.corners for cell in args.cells for part in library.PARTS]
+    if args.job_list:
+        print("\n".join(jobs))
+        return 0
+    default_run = (list(args.cells) == list(library.SAMPLE_CELLS) and list(args.corners) == list(library.SAMPLE_CORNERS)
+                   and not args.rewrite and not args.build_only)
+    start = time.monotonic()
+    failures = []
+    workers = 0
+    if not args.rewrite:
+        workers = min(args.jobs, len(jobs))
+        failures = _pool(liberty_job, jobs, workers, args.build)
+    wall = time.monotonic() - start
+    command = "balancepoint liberty" + ("" if default_run else
+                                        f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}"
+                                        + (" --rewrite" if args.rewrite else "")
+                                        + (" --build-only" if args.build_only else ""))
+    for corner in args.corners:
+        path, written, left_out = library.write_corner(args.build, corner, args.cells, library.made_by(command))
+        checks = library.cross_checks(args.build, corner, [entry["cell"] for entry in written])
+        summary = {"corner": corner, "command": command, "commit": report.commit(), "wall": wall,
+                   "workers": workers, "jobs": len(jobs), "written": [entry["cell"] for entry in written],
+                   "left_out": left_out, "default_run": default_run, "cross_checks": checks}
+        characterise.save(summary, library.folder(args.build, corner) / "summary.json")
+        print(f"wrote {path}: {', '.join(summary['written'])}")
+        for name, reasons in left_out.items():
+            print(f"left out {name}: {'; '.join(reasons)}")
+        for check in checks:
+            difference = "" if check["difference"] is None else f", {1e12 * check['difference']:+.2f} ps from release 2 (c)"
+            print(f"setup of {check['cell']} {check['edge']} data at the reference slews: "
+                  f"{1e12 * check['setup']:.2f} ps{difference}, {'passed' if check['passed'] else 'MISSED'}")
+        if default_run:
+            LIBRARIES.mkdir(exist_ok=True)
+            committed = LIBRARIES / path.name
+            committed.write_text(path.read_text())
+            print(f"wrote {committed}")
+    print(f"liberty: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
+    if failures:
+        print(f"liberty: {len(failures)} benches failed: "
+              + "; ".join(f"{line}: {error}" for line, error in failures), file=sys.stderr)
+        return 1
+    return 0
 
 
 def load_results(stage, build, cells, corners, unseen_run=True):
@@ -344,7 +421,8 @@ def release2c(args):
 
 
 def one_job(args):
-    function = unseen_job if args.line.split()[:1] == ["unseen"] else run_job
+    first = args.line.split()[:1]
+    function = unseen_job if first == ["unseen"] else liberty_job if first and first[0] in library.PARTS else run_job
     line, figure = function(args.line, args.build)
     _print(function, line, figure)
     return 0
@@ -391,8 +469,11 @@ def unseen_bench(args):
         if name not in os.environ:
             raise spice.SpiceError(f"signoff bench: environment variable {name} is not set")
     source = Path(os.environ["SIGNOFF_NETLIST"])
-    pairs, deepest, shallowest = unseen.published(args.build / "release2c" / setting.corner / f"{args.cell}.json",
-                                                  args.cell, setting.corner)
+    # each edge's pair as a user reads it from the Liberty; the fitted range comes from release 2 (c)
+    published, deepest, shallowest = unseen.published(
+        args.build / "release2c" / setting.corner / f"{args.cell}.json", args.cell, setting.corner)
+    written = args.liberty or library.library_path(args.build, setting.corner)
+    pairs = published if args.pairs_from == "release2c" else unseen.written_pairs(written, args.cell)
     keep = args.build / "unseen" / "signoff" / setting.corner / args.cell
     context = devices.CellContext.build(args.cell, source, Path(os.environ["SIGNOFF_DIR"]) / "netlist")
     runs = unseen.kit_runs(context, setting, source, keep, f"{args.cell} at {setting.corner}")
@@ -404,13 +485,14 @@ def unseen_bench(args):
         print(f"{edge}_unseen_beyond_deepest = {entry['beyond_deepest']}", flush=True)
         print(f"{edge}_tau_ps = {1e12 * pairs[edge][0]:.5g}")
     if netlist.CELLS[args.cell].kind == "flip-flop":
-        handover_figures(args, setting, source)
+        handover_figures(args, setting, source, None if args.pairs_from == "release2c" else written)
     return 0
 
 
-def handover_figures(args, setting, source):
-    """The published handover against the slave's tau_b, linearised afresh at its saddle on the
-    netlist that signoff hands over, at the reference load on every output."""
+def handover_figures(args, setting, source, written):
+    """tau_s as the Liberty gives it (or release 2 (c), where written is None) against the slave's tau_b, linearised afresh at its saddle on
+    the netlist that signoff hands over, at the reference load on every output, and the spread of K
+    between the handover bench's two edge times."""
     path = args.build / "release2c" / setting.corner / f"{args.cell}.handover.json"
     if not path.is_file():
         raise ValueError(f"published handover {path} is missing; run release2c for {args.cell} at {setting.corner}")
@@ -424,29 +506,53 @@ def handover_figures(args, setting, source):
     saddle = devices.saddle_point(slave, setting, balance, folder)
     tau_b = taumod.linearised(slave, saddle, setting.vdd, taumod.REFERENCE_LOAD, f"{args.cell} slave saddle")
     print(f"slave_tau_b_ps = {1e12 * tau_b:.5g}")
+    slave_figures = None if written is None else liberty.read_metastability(written, args.cell)["slave"]
     for edge in transient.EDGES:
         if edge not in published.get("edges", {}):
             raise ValueError(f"published handover {path} has no {edge} data edge")
         judged = published["edges"][edge]
-        print(f"{edge}_tau_s_ps = {1e12 * judged['tau_s']:.5g}")
-        print(f"{edge}_tau_s_err_pct = {100 * abs(handover.tau_s_error(judged['tau_s'], tau_b)):.4g}")
+        tau_s = judged["tau_s"] if slave_figures is None else slave_figures[edge]["tau_s"]
+        print(f"{edge}_tau_s_ps = {1e12 * tau_s:.5g}")
+        print(f"{edge}_tau_s_err_pct = {100 * abs(handover.tau_s_error(tau_s, tau_b)):.4g}")
         print(f"{edge}_k_spread_pct = {100 * judged['k_spread']:.4g}")
 
 
-def limits(args):
-    """signoff/balancepoint.limits.toml from the kit's corner table."""
+# The median error of the constraints against the kit's tables. A wider bound, at most 50%, needs a
+# measured reason, which is then written beside the goal.
+CONSTRAINT_MEDIAN_PCT = 25
+CONSTRAINT_MEDIAN_REASON = None
+# Each file's corners, and the corners whose constraint median it bounds. The release's goals come
+# with its libraries, which are not written yet; the CI sample's library at tt is.
+LIMITS_FILES = {"ci.limits.toml": (("tt",), ("tt",)), "library.limits.toml": (kitmod.CORNERS, ())}
+
+
+def limits_text(corners, goals=()):
+    """A limits file for signoff: the kit, the corners from the kit's corner table, and the goal on the
+    constraints' median error at each corner of goals, which must be one whose kit ships a Liberty."""
     lines = ["# Written by `balancepoint limits` from the kit's corner table; do not edit by hand.",
              'kind = "models"', f'kit = "{kitmod.KIT}"']
-    for corner in kitmod.corner_table().values():
+    table = kitmod.corner_table()
+    for name in corners:
+        corner = table[name]
         lines += ["", "[[corner]]", f'name = "{corner.name}"', f'process = "{corner.name}"',
                   f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}"]
         if corner.kit_table is None:
             lines.append(f'unlike_kit = "the kit ships no Liberty at {corner.name}, so no table is compared"')
-    text = "\n".join(lines) + "\n"
-    if args.output:
-        Path(args.output).write_text(text)
-    else:
-        print(text, end="")
+    for name in goals:
+        if table[name].kit_table is None:
+            raise kitmod.KitError(f"corner {name}: the kit ships no Liberty there to bound a median against")
+        lines += ["", "[[goal]]", f'figure = "kit_median_error_{name}_constraints_pct"', f"max = {CONSTRAINT_MEDIAN_PCT}"]
+        if CONSTRAINT_MEDIAN_REASON:
+            lines.insert(-2, f"# {CONSTRAINT_MEDIAN_REASON}")
+    return "\n".join(lines) + "\n"
+
+
+def limits(args):
+    """signoff/ci.limits.toml (tt, the CI sample's corner) and signoff/library.limits.toml (every corner)."""
+    for name, (corners, goals) in LIMITS_FILES.items():
+        path = Path(args.folder) / name
+        path.write_text(limits_text(corners, goals))
+        print(f"wrote {path}")
     return 0
 
 
@@ -480,7 +586,31 @@ def loops(args):
     return 0
 
 
+def write_liberty_report(args):
+    """reports/liberty.md from the Liberty stage's results and signoff's judgement of the library."""
+    args.cells = args.cells or list(library.SAMPLE_CELLS)
+    args.corners = args.corners or list(library.SAMPLE_CORNERS)
+    check_cells(args.cells)
+    check_corners(args.corners)
+    if len(args.corners) != 1:
+        raise ValueError("the Liberty report covers one corner; name one with --corners")
+    default_run = list(args.cells) == list(library.SAMPLE_CELLS) and list(args.corners) == list(library.SAMPLE_CORNERS)
+    path = report_path(args, "liberty.md", default_run)
+    summary = library.folder(args.build, args.corners[0]) / "summary.json"
+    if summary.is_file():
+        written = json.loads(summary.read_text(encoding="utf-8")).get("written", [])
+        if sorted(written) != sorted(args.cells) and not set(written) <= set(args.cells):
+            raise ValueError(f"the library at {args.corners[0]} holds {', '.join(written)}, not the cells named")
+    command = "balancepoint report --stage liberty" + ("" if default_run else
+                                                        f" --cells {' '.join(args.cells)} --corners {args.corners[0]}")
+    library.write_report(args.build, args.corners[0], args.signoff, path, command)
+    print(f"wrote {path}")
+    return 0
+
+
 def write_report(args):
+    if args.stage == "liberty":
+        return write_liberty_report(args)
     args.cells = args.cells or list(STAGE_DEFAULTS[args.stage][0])
     args.corners = args.corners or list(STAGE_DEFAULTS[args.stage][1])
     check_cells(args.cells)
@@ -519,6 +649,18 @@ def main(argv=None):
         command.add_argument("--job-list", action="store_true", help="print the job list and stop")
         command.set_defaults(handler=handler)
 
+    command = commands.add_parser("liberty", help="delay, slew, capacitance and constraint tables, and one "
+                                  "Liberty library a corner with the release-2 (c) figures")
+    command.add_argument("--cells", nargs="+", default=list(library.SAMPLE_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(library.SAMPLE_CORNERS))
+    command.add_argument("--jobs", type=positive_count, default=len(os.sched_getaffinity(0)) or 1)
+    command.add_argument("--rewrite", action="store_true",
+                         help="write the libraries again from the kept bench results, simulating nothing")
+    command.add_argument("--build-only", action="store_true",
+                         help=f"write under the build folder only, leaving {LIBRARIES}/ as it is")
+    command.add_argument("--job-list", action="store_true", help="print the job list and stop")
+    command.set_defaults(handler=liberty_stage)
+
     command = commands.add_parser("job", help="run one line of the job list")
     command.add_argument("line")
     command.set_defaults(handler=one_job)
@@ -529,10 +671,17 @@ def main(argv=None):
 
     command = commands.add_parser("unseen", help="unseen-offset check of one cell under signoff")
     command.add_argument("cell")
+    command.add_argument("--liberty", type=Path, help="the library to read tau and T0 from; default: the "
+                         "corner's library under the build folder")
+    command.add_argument("--pairs-from", choices=("liberty", "release2c"), default="liberty",
+                         help="read tau, T0 and tau_s from the library (default) or from release 2 (c)'s results, "
+                         "where no library is written yet")
     command.set_defaults(handler=unseen_bench)
 
     command = commands.add_parser("report", help="write a stage's report from the build folder")
-    command.add_argument("--stage", choices=STAGES, default="release1")
+    command.add_argument("--stage", choices=(*STAGES, "liberty"), default="release1")
+    command.add_argument("--signoff", type=Path, default=library.SIGNOFF_REPORT,
+                         help="signoff's report.json on the library, for --stage liberty")
     command.add_argument("--cells", nargs="+", help="default: the stage's own")
     command.add_argument("--corners", nargs="+", help="default: the stage's own")
     command.add_argument("--report", type=Path, help="default: the stage's report in reports/ for the default run, else under --build")
@@ -545,8 +694,8 @@ def main(argv=None):
     command.add_argument("--report", type=Path, help="default: reports/loops.md for the default run, else under --build")
     command.set_defaults(handler=loops)
 
-    command = commands.add_parser("limits", help="write the signoff limits file from the kit")
-    command.add_argument("--output", type=Path)
+    command = commands.add_parser("limits", help="write the signoff limits files from the kit")
+    command.add_argument("--folder", type=Path, default=Path("signoff"))
     command.set_defaults(handler=limits)
 
     args = parser.parse_args(argv)
@@ -554,7 +703,7 @@ def main(argv=None):
         kitmod.check_pdk()
         return args.handler(args)
     except (spice.SpiceError, kitmod.KitError, netlist.NetlistError, transient.BisectionError, ValueError,
-            OSError) as error:
+            liberty.LibertyError, OSError) as error:
         print(f"balancepoint: {error}", file=sys.stderr)
         return 1
 

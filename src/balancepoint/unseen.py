@@ -66,6 +66,20 @@ def published(path, cell, corner):
     return pairs, deepest, shallowest
 
 
+def written_pairs(path, cell):
+    """tau and T0 of each data edge as the Liberty gives them."""
+    from . import liberty
+    try:
+        figures = liberty.read_metastability(path, cell)
+    except liberty.LibertyError as error:
+        raise UnseenError(f"written library: {error}") from None
+    pairs = {edge: (figures["edges"][edge]["tau"], figures["edges"][edge]["t0"]) for edge in transient.EDGES}
+    for edge, (tau, t0) in pairs.items():
+        if not (math.isfinite(tau) and tau > 0 and math.isfinite(t0) and t0 > 0):
+            raise UnseenError(f"written library {path}: {cell} {edge} edge has tau {tau!r} and T0 {t0!r}")
+    return pairs
+
+
 def _header_text(header, models=None):
     """The model header with the text of each file it includes or reads a library from in place of
     its path, which differs between a run and signoff's copy of it."""

@@ -1,0 +1,224 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from balancepoint import library, liberty
+
+CASES = Path(__file__).resolve().parent / "cases" / "liberty"
+FLIPFLOP = "sg13g2_dfrbp_1"
+LATCH = "sg13g2_dlhq_1"
+
+
+def bench(t_high, k):
+    return {"t_high": t_high, "k_published_pair": k}
+
+
+def master(tau_rise=64e-12, tau_fall=65e-12, chosen="fall"):
+    return {"load": 1e-15, "slew": 18.6e-12, "quick_look": {"edge": chosen},
+            "edges": {"rise": {"tau": tau_rise, "t0": 320e-12}, "fall": {"tau": tau_fall, "t0": 250e-12}}}
+
+
+def handover():
+    edges = {}
+    for edge, (early, late) in {"rise": (0.6, 0.72), "fall": (0.5, 0.45)}.items():
+        edges[edge] = {"tau_s": 88e-12, "k_published_pair": late, "t_high_given": 1.13e-9,
+                       "benches": [bench(0.91e-9, early), bench(1.13e-9, late)]}
+    return {"edges": edges}
+
+
+# K's growth per tau
+
+def test_k_growth_by_hand():
+    # K from 0.6 to 0.72 over 220 ps at tau 55 ps: four tau, so 1.2 ** 0.25 - 1 = 4.66% a tau
+    assert library.k_growth([bench(0.91e-9, 0.6), bench(1.13e-9, 0.72)], 55e-12) == pytest.approx(0.046635, rel=1e-4)
+
+
+def test_k_growth_takes_the_benches_in_either_order():
+    forward = library.k_growth([bench(0.91e-9, 0.6), bench(1.13e-9, 0.72)], 55e-12)
+    backward = library.k_growth([bench(1.13e-9, 0.72), bench(0.91e-9, 0.6)], 55e-12)
+    assert forward == backward > 0
+
+
+def test_falling_k_gives_a_negative_growth():
+    assert library.k_growth([bench(0.91e-9, 0.5), bench(1.13e-9, 0.45)], 55e-12) < 0
+
+
+@pytest.mark.parametrize("benches", [
+    [bench(0.91e-9, 0.6)],
+    [bench(1e-9, 0.6), bench(1e-9, 0.7)],
+    [bench(0.91e-9, 0.6), bench(1.13e-9, math.nan)],
+    [bench(0.91e-9, 0.0), bench(1.13e-9, 0.7)],
+    [bench(0.91e-9, 0.6), {"t_high": 1.13e-9}],
+])
+def test_k_growth_refuses_what_it_cannot_take(benches):
+    with pytest.raises((library.LibraryError, KeyError)):
+        library.k_growth(benches, 55e-12)
+
+
+# Figures for the writer
+
+@pytest.mark.parametrize("chosen", ["rise", "fall"])
+def test_quick_look_pair_is_the_chosen_edge(chosen):
+    figures = library.metastability(master(chosen=chosen), handover(), "case")
+    assert figures["quick_look"] == chosen
+    assert (figures["tau"], figures["t0"]) == (figures["edges"][chosen]["tau"], figures["edges"][chosen]["t0"])
+
+
+def test_slave_figures_per_edge():
+    figures = library.metastability(master(), handover(), "case")
+    assert figures["slave"]["rise"]["k"] == 0.72
+    assert figures["slave"]["fall"]["k"] == 0.45
+    assert figures["slave"]["rise"]["k_growth"] > 0 > figures["slave"]["fall"]["k_growth"]
+    assert figures["reference_load"] == 1e-15 and figures["reference_slew"] == 18.6e-12
+
+
+def test_latch_has_no_slave_figures():
+    assert library.metastability(master(), None, "case")["slave"] is None
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda m, h: m["edges"]["rise"].update(tau=math.nan),
+    lambda m, h: m["edges"]["fall"].update(t0=-1.0),
+    lambda m, h: m["quick_look"].update(edge="both"),
+    lambda m, h: h["edges"].pop("fall"),
+    lambda m, h: h["edges"]["rise"].update(tau_s=math.inf),
+    lambda m, h: m.update(load=None),
+])
+def test_a_missing_or_garbled_figure_is_refused(spoil):
+    figures, hand = master(), handover()
+    spoil(figures, hand)
+    with pytest.raises(library.LibraryError):
+        library.metastability(figures, hand, "case")
+
+
+# Which cells are written
+
+def writer_cells():
+    return json.loads((CASES / "cells.json").read_text())["cells"]
+
+
+def bench_results(cell_entry, passed=True):
+    arcs = copy.deepcopy(cell_entry["arcs"])
+    for arc in arcs:
+        arc["between"] = {"passed": passed, "worst_pct": 1.0 if passed else 7.5, "worst_ps": 3.1,
+                          "where": "slew 0.25 ns, load 0.1 pF"}
+    return ({"cell": cell_entry["cell"], "corner": "tt", "capacitance": cell_entry["capacitance"], "arcs": arcs},
+            {"cell": cell_entry["cell"], "corner": "tt", "constraints": cell_entry["constraints"]})
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder with the bench results of both fixture cells and release 2 (c) entries that
+    publish them."""
+    cells = {entry["cell"]: entry for entry in writer_cells()}
+    for cell, entry in cells.items():
+        arcs, constraints = bench_results(entry)
+        for part, result in (("arcs", arcs), ("constraints", constraints)):
+            path = library.result_path(tmp_path, "tt", cell, part)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result))
+
+    def collect(build_folder, names, corners, unseen_run=True):
+        return [{"cell": cell, "corner": "tt", "kind": cells[cell]["kind"], "master": master(),
+                 "handover": handover() if cells[cell]["kind"] == "flip-flop" else None,
+                 "unseen": None, "missing": {"unseen": "left out of this run"}} for cell in names]
+
+    monkeypatch.setattr(library.release2, "collect", collect)
+    monkeypatch.setattr(library.release2, "reasons", lambda entry: [f"{part}: {why}" for part, why
+                                                                     in entry["missing"].items()])
+    return tmp_path
+
+
+def test_both_cells_are_written_when_all_is_there(build):
+    written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [FLIPFLOP, LATCH]
+    assert left_out == {}
+
+
+def test_a_missing_bench_leaves_the_cell_out_by_name(build):
+    library.result_path(build, "tt", LATCH, "constraints").unlink()
+    library.failure_path(build, "tt", LATCH, "constraints").write_text("bracket does not straddle\n")
+    written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [FLIPFLOP]
+    assert left_out == {LATCH: ["constraints: bracket does not straddle"]}
+
+
+def test_an_arc_that_misses_between_points_is_left_out_with_its_error(build):
+    arcs = json.loads(library.result_path(build, "tt", LATCH, "arcs").read_text())
+    arcs["arcs"][0]["between"].update(passed=False, worst_pct=7.5, worst_ps=9.2)
+    library.result_path(build, "tt", LATCH, "arcs").write_text(json.dumps(arcs))
+    written, left_out = library.gather(build, [LATCH], "tt")
+    assert len(written[0]["arcs"]) == len(arcs["arcs"]) - 1
+    (name, (reason,)), = left_out.items()
+    assert name.startswith(f"{LATCH}/{arcs['arcs'][0]['related_pin']}-Q/")
+    assert "7.50%" in reason and "9.20 ps" in reason
+
+
+def test_an_arc_never_judged_between_points_is_refused(build):
+    arcs = json.loads(library.result_path(build, "tt", LATCH, "arcs").read_text())
+    del arcs["arcs"][0]["between"]
+    library.result_path(build, "tt", LATCH, "arcs").write_text(json.dumps(arcs))
+    with pytest.raises(library.LibraryError, match="no judged check between grid points"):
+        library.gather(build, [LATCH], "tt")
+
+
+def test_a_result_of_another_cell_is_refused(build):
+    path = library.result_path(build, "tt", LATCH, "arcs")
+    result = json.loads(path.read_text())
+    result["cell"] = FLIPFLOP
+    path.write_text(json.dumps(result))
+    with pytest.raises(library.LibraryError, match="holds sg13g2_dfrbp_1"):
+        library.gather(build, [LATCH], "tt")
+
+
+def test_a_garbled_result_is_refused(build):
+    library.result_path(build, "tt", LATCH, "arcs").write_text("{ not json")
+    with pytest.raises(library.LibraryError, match="cannot be read"):
+        library.gather(build, [LATCH], "tt")
+
+
+def test_written_library_carries_the_release_2c_pairs(build):
+    path, written, _ = library.write_corner(build, "tt", [FLIPFLOP, LATCH], "test library")
+    read = liberty.read_metastability(path, FLIPFLOP)
+    assert read["edges"]["rise"]["t0"] == pytest.approx(320e-12, rel=1e-9)
+    assert read["t0"] == pytest.approx(250e-12, rel=1e-9)
+    assert read["slave"]["rise"]["k"] == pytest.approx(0.72, rel=1e-9)
+
+
+def test_no_cell_to_write_is_an_error(build):
+    for part in library.PARTS:
+        library.result_path(build, "tt", LATCH, part).unlink()
+    with pytest.raises(library.LibraryError, match="no cell can be written at tt"):
+        library.write_corner(build, "tt", [LATCH], "test library")
+
+
+# The unseen-offset check reads what a user reads
+
+def test_unseen_check_takes_each_edge_pair_from_the_written_library(build):
+    from balancepoint import unseen
+    path, _, _ = library.write_corner(build, "tt", [FLIPFLOP], "test library")
+    pairs = unseen.written_pairs(path, FLIPFLOP)
+    assert pairs["rise"] == pytest.approx((64e-12, 320e-12), rel=1e-9)
+    assert pairs["fall"] == pytest.approx((65e-12, 250e-12), rel=1e-9)
+
+    # T0 written in ns under a ps name reaches the check a thousand times small
+    text = path.read_text().replace("metastability_t0_rise_ps : 320;", "metastability_t0_rise_ps : 0.32;")
+    assert text != path.read_text()
+    path.write_text(text)
+    assert unseen.written_pairs(path, FLIPFLOP)["rise"][1] == pytest.approx(0.32e-12, rel=1e-9)
+
+
+def test_unseen_check_without_a_library_names_it(tmp_path):
+    from balancepoint import unseen
+    with pytest.raises(unseen.UnseenError, match="balancepoint_tt.lib"):
+        unseen.written_pairs(tmp_path / "liberty" / "balancepoint_tt.lib", FLIPFLOP)
+
+
+def test_unseen_check_of_a_cell_left_out_of_the_library_fails(build):
+    from balancepoint import unseen
+    path, _, _ = library.write_corner(build, "tt", [LATCH], "test library")
+    with pytest.raises(unseen.UnseenError, match=FLIPFLOP):
+        unseen.written_pairs(path, FLIPFLOP)
