@@ -61,14 +61,18 @@ First review
        88 ps. On the hold side a passing run has no Q edge.
      - A latch's setup is a 10% push-out of data-to-Q, its hold a Q glitch over 10% of VDD, and
        its fit starts where the local slope is within 10% of the deep slope.
-     - Comes with the Liberty of release 2 (latch setup and hold at one grid point against the
-       kit's table and signoff's constraint simulation).
+     - The CI sample's library (reports/liberty.md): sg13g2_dlhq_1's setup at the first grid
+       point is 95.8 ps on rising and 44.2 ps on falling data, and signoff's constraint
+       simulation finds the cell working just above each of its sampled setups and holds and
+       disturbed 30% short. constraints.py times the latch's setup by D to Q and its hold by the
+       glitch; tests/test_constraints.py, test_glitch_just_inside_passes_and_just_past_fails.
    * - R4
      - medium
      - The library's time_unit is 1 ns and ps was declared only in a comment, so a user reads
        tau = 60 as 60 ns, and the planted T0 fault would be right by the file's own unit.
      - The attributes carry the unit in their names (metastability_tau_ps, metastability_t0_ps).
-     - Comes with the Liberty of release 2 (the T0 fault, caught by the unseen-offset check).
+     - The fault t0_in_ns of signoff/ci.toml, caught by unseen_rise_sg13g2_dfrbp_1;
+       tests/test_liberty.py, test_metastability_attributes_in_ps.
    * - R5
      - high
      - A failing-side run leaves its measurement undefined and ngspice still exits 0, so a strict
@@ -109,7 +113,9 @@ First review
        sample about 19.5 minutes on 2 cores, and dropping midpoints leaves a 4.3% error.
      - Each constraint bisection runs in one session from its neighbour's bracket with secant
        steps; midpoints where the second difference predicts more than 3%.
-     - Comes with the Liberty of release 2; .ci/run prints every stage's time now.
+     - The CI sample's constraints run about 310 CPU-seconds for 176 table points (one session
+       a point, from the neighbour's bracket) and its delay tables about 310 (reports/liberty.md
+       gives each bench's runs and time); .ci/run prints the liberty build's time.
    * - R10
      - medium
      - A stalled run had no time limit and would run on to the CI stop with no report.
@@ -451,7 +457,9 @@ before its first committed report.
        so the fault that writes T0 in ns cannot be caught yet.
      - Once the Liberty exists the check reads its attributes and nothing else; until then the
        T0 fault stays in signoff/pending (fault:t0_in_ns).
-     - Comes with the Liberty of release 2.
+     - Built: `balancepoint unseen` reads each edge's tau and T0 from the written library, and the
+       fault t0_in_ns of signoff/ci.toml is caught by it. signoff/library.toml still reads
+       release 2 (c)'s results until the release's libraries are written (liberty:library).
    * - S11
      - low
      - The kept kit runs were keyed by netlist, deck and setting only, so a model or ngspice
@@ -661,3 +669,88 @@ J6 stands in signoff/pending (tau:handover_review).
        joint 88.84 ps changes K by 15% and K's ratio from 1.133 to 1.107.
      - Fit both benches over the same interval after the edge, and give K's sensitivity to tau_s.
      - Not built.
+
+Review of the Liberty and release-3 plan
+----------------------------------------
+
+After release 2 was built, the plan's sections on the Liberty, release 3, the checks and the
+budgets were rewritten from what was measured, and a fresh review read them with the project as
+built. It ran short bisections of sg13g2_dfrbp_1 at tt on the kit netlist and read small libraries
+with define()d attributes in OpenSTA and Yosys. Rows L1 to L5 are its findings, each fixed in the
+plan before the Liberty was built. Rows L6 and L7 were found while building the CI sample's library
+and are measured on its default run (reports/liberty.md, made by `make liberty`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - The setup cross-check used the log law, which holds only in the deep region. For rising
+       data of sg13g2_dfrbp_1 at tt the 10% push-out comes near d = 27 ps, where the published
+       pair puts it at 7.3 ps, 73% short on a correct cell. A latch's long-offset clock-to-Q at
+       its closing edge is negative, so the law means nothing there.
+     - The setup at the reference slews and load must lie above release 2 (c)'s metastable
+       offset, and for a flip-flop within 2 ps of where the clock-to-Q of release 2 (c)'s own
+       capturing runs, interpolated in ln d, reaches the 10% push-out.
+     - constraints.setup_cross_check, run by every Liberty build; tests/test_constraints.py,
+       test_cross_check_passes_within_2_ps_and_misses_past_it and
+       test_cross_check_interpolates_in_ln_d. The default run gives -1.16 ps on rising data and
+       a miss on falling data (L6).
+   * - L2
+     - high
+     - dfflibmap takes the smallest matching flip-flop, and release 2 leaves sg13g2_dfrbpq_1 out
+       at fs, so the synchroniser would map to different cells at different corners.
+     - Map once for each flip-flop present at all five corners, with -dont_use on the others.
+     - Not built: release 3 (signoff/pending, sync2:sta).
+   * - L3
+     - medium
+     - A faster search cannot hold T0 within 0.5%, because T0 is extrapolated to t = 0 and moves
+       about 12 times as much as tau.
+     - The search is judged by tau within 0.5% and by the clock-to-Q it predicts at every unseen
+       offset within 1 ps.
+     - Not built: the faster search (signoff/pending, release2:budget).
+   * - L4
+     - medium
+     - One tau_s and one t_high per cell cannot carry both data edges, and K's growth with the
+       edge time, which the MTBF needs, was not published.
+     - tau_s, K against the published master pair, t_high and K's growth per tau are written for
+       each data edge.
+     - tests/test_liberty.py, test_metastability_attributes_in_ps; tests/test_library.py,
+       test_k_growth_by_hand, test_k_growth_takes_the_benches_in_either_order and
+       test_slave_figures_per_edge.
+   * - L5
+     - medium
+     - Read from the quick-look pair, the unseen check would miss the other edge of a correct
+       cell by up to 78 ps, and read per edge nothing would check the quick-look pair.
+     - The unseen check reads each edge's pair from the written library, and a test holds the
+       quick-look pair to the edge that the choice rule picked.
+     - tests/test_library.py, test_unseen_check_takes_each_edge_pair_from_the_written_library and
+       test_quick_look_pair_is_the_chosen_edge; tests/test_liberty.py,
+       test_quick_look_pair_is_the_named_edge. The fault t0_in_ns of signoff/ci.toml is caught
+       by unseen_rise_sg13g2_dfrbp_1.
+   * - L6
+     - medium
+     - On falling data of sg13g2_dfrbp_1 at tt, release 2 (c)'s capturing runs around the 10%
+       push-out sit at d = 33.5 ps and 8.5 ps, and clock-to-Q is not straight in ln d between
+       them, so L1's interpolation puts the push-out at 122.93 ps, 4.01 ps past our setup of
+       118.92 ps. Release 2 (c)'s bench run afresh at 118.92 ps gives 9.85%.
+     - Open. The check as planned stands and its miss is listed; a run of release 2 (c)'s bench
+       at the setup is made beside it and reported.
+     - signoff/pending, liberty:setup_cross_check_sg13g2_dfrbp_1_fall; reports/liberty.md,
+       Setup against release 2 (c).
+   * - L7
+     - medium
+     - The quadratic through three neighbouring points asked for no grid point on either cell,
+       but the transition tables bend below 23.4 fF: simulated at the middle of that interval,
+       the fall transition of Q_N from CLK missed linear interpolation by 8.6% (6.3 ps).
+     - A simulated midpoint that misses by more than 3% and 1.2 ps adds that point, and the
+       check runs again, four times at most.
+     - tests/test_arcs.py, test_proposals_just_past_and_short_of_the_limit and
+       test_check_between_grid_points_finds_the_worst_in_either_order; reports/liberty.md, Grid
+       points added.

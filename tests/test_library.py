@@ -222,3 +222,26 @@ def test_unseen_check_of_a_cell_left_out_of_the_library_fails(build):
     path, _, _ = library.write_corner(build, "tt", [LATCH], "test library")
     with pytest.raises(unseen.UnseenError, match=FLIPFLOP):
         unseen.written_pairs(path, FLIPFLOP)
+
+
+# The commit a library names
+
+def test_a_runs_own_reports_and_libraries_leave_its_commit_clean(tmp_path, monkeypatch):
+    import subprocess
+    from balancepoint import report
+
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    for name in ("reports/liberty.md", "libraries/balancepoint_tt.lib", "src/code.py"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    git("add", ".")
+    git("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "first")
+    monkeypatch.chdir(tmp_path)
+    for name in ("reports/liberty.md", "libraries/balancepoint_tt.lib"):
+        (tmp_path / name).write_text("rewritten\n")
+    assert "uncommitted" not in report.commit()
+    (tmp_path / "src/code.py").write_text("changed\n")
+    assert report.commit().endswith("with uncommitted changes")

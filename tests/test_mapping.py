@@ -103,7 +103,6 @@ def test_fixture_library_maps_design(fixture_library, tmp_path, top):
     assert set(mapped_types(tmp_path / f"{top}.json", top)) == {expected}
 
 
-@pytest.mark.xfail(strict=False, reason="libraries/balancepoint_tt.lib is not written yet")
 @pytest.mark.parametrize("top", sorted(EXPECTED))
 def test_released_library_maps_design(tmp_path, top):
     assert RELEASED.is_file(), f"{RELEASED} is missing"

@@ -191,9 +191,34 @@ def write_corner(build, corner, cells, first_line):
     return path, written, left_out
 
 
+def push_out_at(cell, corner, edge, offset, build):
+    """Clock-to-Q of release 2 (c)'s own bench at one offset over that at its bracket's capturing end,
+    less one, both run afresh in one session: a check where its kept runs lie too far apart to
+    interpolate."""
+    result = _read(Path(build) / "release2c" / corner / f"{cell}.json", "release-2 (c) result")
+    kept = _read(Path(build) / "runs" / "release2c" / corner / cell / "bisections.json", "release 2 (c)'s bisections")
+    where = f"{cell} at {corner}, {edge} data, release 2 (c)'s bench at our setup"
+    long_offset = kept["edges"][edge]["runs"][0]["offset"]
+    setting = devices.Setting.from_kit(corner)
+    runs = Path(build) / "runs" / "liberty" / corner / cell / f"setup_{edge}"
+    context = devices.CellContext.build(cell, characterise.kit_source(cell), runs / "netlist")
+    fresh = transient.run_offsets(context, setting, transient.Bench.probe(context), edge, runs / "run",
+                                  [long_offset, offset], result["edges"][edge]["stop"], result["load"], where)
+    times = []
+    for run in fresh["runs"]:
+        if run["outcome"] != transient.CAPTURE:
+            raise LibraryError(f"{where}: the run at {1e12 * run['offset']:.2f} ps does not capture")
+        timing = transient.timing(run, fresh["polarity"], setting.vdd, context.spec.outputs, edge)
+        if timing["q"] is None:
+            raise LibraryError(f"{where}: Q does not cross VDD/2 in the run at {1e12 * run['offset']:.2f} ps")
+        times.append(timing["q"])
+    return times[1] / times[0] - 1
+
+
 def cross_checks(build, corner, cells):
     """Our setup at the reference slews against release 2 (c)'s runs of the same data edge, for every
-    written cell; a result or run that is missing stops the stage."""
+    written cell, and for a flip-flop the push-out that release 2 (c)'s bench gives at our setup; a
+    result or run that is missing stops the stage."""
     from . import constraints as constraintsmod
     found = []
     for cell in cells:
@@ -202,6 +227,8 @@ def cross_checks(build, corner, cells):
             checked = constraintsmod.setup_cross_check(
                 ours, edge, Path(build) / "release2c" / corner / f"{cell}.json",
                 Path(build) / "runs" / "release2c" / corner / cell / "bisections.json", root=Path.cwd())
+            if checked["crossing_offset"] is not None:
+                checked["push_out_at_setup"] = push_out_at(cell, corner, edge, checked["setup"], build)
             found.append({"cell": cell, **checked})
     return found
 
@@ -381,14 +408,17 @@ def write_report(build, corner, signoff_path, path, command):
               "At the reference slews (18.6 ps on both pins) and 1 fF, each setup must lie above the metastable "
               "offset of release 2 (c) for the same data edge, and for the flip-flop within 2 ps of the offset at "
               "which the clock-to-Q of release 2 (c)'s own capturing runs, interpolated linearly in ln d, reaches "
-              "the 10% push-out.", "",
-              "| Cell | Data edge | Setup (ps) | Metastable offset (ps) | Offset from release 2 (c) (ps) | Difference (ps) | Result |",
-              "|---|---|---|---|---|---|---|"]
+              "the 10% push-out. For the flip-flop, release 2 (c)'s bench is also run afresh at our setup and at its "
+              "bracket's capturing end, and the last column gives the push-out between the two.", "",
+              "| Cell | Data edge | Setup (ps) | Metastable offset (ps) | Offset from release 2 (c)'s runs (ps) | "
+              "Difference (ps) | Result | Push-out of release 2 (c)'s bench at our setup |",
+              "|---|---|---|---|---|---|---|---|"]
     for check in summary["cross_checks"]:
         crossing = "" if check["crossing_offset"] is None else _ps(check["crossing_offset"])
         difference = "" if check["difference"] is None else f"{1e12 * check['difference']:+.2f}"
+        push = f"{100 * check['push_out_at_setup']:.2f}%" if "push_out_at_setup" in check else ""
         lines.append(f"| {check['cell']} | {check['edge']} | {1e12 * check['setup']:.2f} | {_ps(check['meta'])} | "
-                     f"{crossing} | {difference} | {'passed' if check['passed'] else 'missed'} |")
+                     f"{crossing} | {difference} | {'passed' if check['passed'] else 'missed'} | {push} |")
 
     lines += ["", "## Metastability attributes", "",
               "| Cell | Edge | tau (ps) | T0 (ps) | tau_s (ps) | K | t_high (ps) | K's growth a tau |",

@@ -1,6 +1,6 @@
 # balancepoint
 
-balancepoint measures how fast the IHP SG13G2 flip-flops and latches leave metastability. For each cell and corner we find the master latch's balance point and saddle point with ngspice, measure every master-latch device at its bias, and prove a hand model of the MOSFET against those measurements (release 1). Release 2 gives the regeneration time constant tau of each storage loop (the master, and a flip-flop's slave) by a hand estimate (a) and by the linearised cell (b), the latter checked against the growth from the saddle, and tau and T0 of both data edges by transient bisection and fit (c), for all six cells at all five corners. A flip-flop's late transition finishes resolving in its slave loop, so a handover bench lets the clock fall while the master is still unresolved and measures the slave's tau_s and the handover factor K. The published tau and T0 are held against clock-to-Q simulated afresh on the kit's own netlist at offsets that no fit saw, and (a) and (b) are compared with (c) as error histograms per cell. Later parts add a Liberty library whose sequential timing comes from our own ngspice runs, and a two-flop synchroniser timed in OpenSTA with its MTBF.
+balancepoint measures how fast the IHP SG13G2 flip-flops and latches leave metastability. For each cell and corner we find the master latch's balance point and saddle point with ngspice, measure every master-latch device at its bias, and prove a hand model of the MOSFET against those measurements (release 1). Release 2 gives the regeneration time constant tau of each storage loop (the master, and a flip-flop's slave) by a hand estimate (a) and by the linearised cell (b), the latter checked against the growth from the saddle, and tau and T0 of both data edges by transient bisection and fit (c), for all six cells at all five corners. A flip-flop's late transition finishes resolving in its slave loop, so a handover bench lets the clock fall while the master is still unresolved and measures the slave's tau_s and the handover factor K. The published tau and T0 are held against clock-to-Q simulated afresh on the kit's own netlist at offsets that no fit saw, and (a) and (b) are compared with (c) as error histograms per cell. A Liberty library of the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt) carries delay, slew, capacitance and constraint tables from our own ngspice runs, with the tau and T0 of each data edge and a flip-flop's handover as cell attributes, and signoff judges it whole. Later parts add the other cells and corners to the library, and a two-flop synchroniser timed in OpenSTA with its MTBF.
 
 Every number comes from our own ngspice 45 runs on the kit installed at `$PDK_ROOT/ihp-sg13g2`. The kit's cell netlist is read where it lies, a copy of each cell with its master storage nodes as extra ports is written under `build/`, and each run gets its own folder under `build/runs/` with the kit's `.spiceinit` beside the deck.
 
@@ -10,12 +10,28 @@ Two commands do all the set-up on a fresh machine (they make `.venv/` and instal
 
 | Command | What it does |
 |---|---|
-| `make release` | the main job on its default: release 1, release 2 (a) and (b), and release 2 (c) with the handover, the unseen-offset check and the fine-setting comparison, for all six cells at all five corners, written to `reports/release1.md`, `reports/release2_ab.md` and `reports/release2.md` with their plots |
-| `make test` | release 1, (a)(b) and (c) of the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, without its own unseen check (`make transient`), the unit tests, then `signoff run signoff/ci.toml` |
+| `make release` | the main job on its default: release 1, release 2 (a) and (b), and release 2 (c) with the handover, the unseen-offset check and the fine-setting comparison, for all six cells at all five corners, written to `reports/release1.md`, `reports/release2_ab.md` and `reports/release2.md` with their plots; then `make liberty`, the library of the CI sample at tt (`libraries/balancepoint_tt.lib`, `reports/liberty.md`) |
+| `make test` | release 1, (a)(b) and (c) of the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, without its own unseen check (`make transient`), the sample's library under `build/liberty/` (`balancepoint liberty --build-only`), the unit tests, then `signoff run signoff/ci.toml` |
 
-Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45 and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. In CI three planted faults (tests/faults/) must each make a row fail: the fit taking log10 in place of ln and the master pMOS length doubled in the probe copy (the unseen-offset check), and the handover's fit taking log10 (the tau_s check). The kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them. The last `make release` took 82 minutes on 8 cores, 79.6 of them in release 2 (c), whose report gives its own time; that is over the 60 minutes set for it, and the miss stands in `signoff/pending`.
+Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45, Yosys (the mapping test) and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt: OpenSTA and Yosys read the library, every delay and slew table is re-simulated on and between grid points, the constraints, capacitances and function are simulated, the median error against the kit's tt tables is bounded, and the committed `libraries/balancepoint_tt.lib` must equal the one just built. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. `balancepoint unseen` reads each data edge's tau and T0, and tau_s, from the written library (`build/liberty/balancepoint_CORNER.lib`, or `--liberty`), so it checks what a user reads; `signoff/library.toml` passes `--pairs-from release2c` until the release's libraries are written. In CI four planted faults (tests/faults/) must each make an item fail: the fit taking log10 in place of ln, the master pMOS length doubled in the probe copy and T0 written in ns under a ps name (the unseen-offset check), and the handover's fit taking log10, whose tau_s then misses the slave's tau_b in release 2 (c)'s own check, so that the cell is left out of the library. The kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them. The last `make release` took 82 minutes on 8 cores, 79.6 of them in release 2 (c), whose report gives its own time; that is over the 60 minutes set for it, and the miss stands in `signoff/pending`.
 
 balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that names another kit, so that no figure is taken for another kit's. The Makefile sets `PDK=ihp-sg13g2` for its jobs. This machine's shell sets `PDK=sky130A`, so before calling `.venv/bin/balancepoint` yourself, run `export PDK=ihp-sg13g2` (or `unset PDK`).
+
+## The Liberty library
+
+`make liberty` runs `balancepoint liberty` on its default, the CI sample at tt, after release 2 (c) of those cells (`make release`, or `make transient` for the sample alone). Its job list has two benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance) and `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width), each in its own folder under `build/runs/liberty/`. The library is then written to `build/liberty/balancepoint_tt.lib` and, for the default run, to `libraries/balancepoint_tt.lib`, whose first line names the command and commit. signoff judges it (`signoff run signoff/ci.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. The sample's benches take about 11 CPU-minutes, 6 minutes on 2 cores.
+
+The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points; constraints use the kit's 4x4 index. A cell is written only where release 2 (c) published it, and an arc that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, for example:
+
+```
+metastability_tau_rise_ps : 63.7...;
+metastability_t0_rise_ps : 320.7...;
+metastability_reference_load_ff : 1;
+```
+
+`balancepoint liberty --cells sg13g2_dlhq_1 --corners tt` runs other cells or corners and writes under `build/` only, as does `--build-only`; `--rewrite` writes the libraries again from the kept bench results without simulating. `designs/sync2.v` (a two-flop synchroniser with an asynchronous active-low reset) and `designs/latch.v` are mapped onto the written library by Yosys in the tests.
+
+## Stages
 
 `make release1`, `make release2ab` and `make release2c` run one stage alone. Release 2 (a) and (b) reads release 1's results from `build/release1/`, and release 2 (c) reads those of (a) and (b), so each runs after the one before for the same cells and corners, and refuses to start without them. `.venv/bin/balancepoint release2c --refit` fits the kept master bisections again without simulating, and `--edges rise` bisects one data edge again and refits the other from its kept runs. A cell-corner whose master fit, unseen-offset check or handover fails is left out of the table whole and listed in the report with the reason or the measured error. Any other failure (an ngspice error, a time-out, a crash) is listed the same way, and the run then exits with an error.
 
@@ -27,16 +43,18 @@ The work is a job list of one line a stage, cell and corner, run on a process po
 
 | Path | Contents |
 |---|---|
-| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), report.py, cli.py |
+| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), arcs.py (delay, slew and capacitance benches), constraints.py (constraint bisections and the setup against release 2 (c)), liberty.py (the writer and the kit's header), library.py (the Liberty stage and its report), report.py, cli.py |
 | decks/ | SPICE deck templates with `{name}` fields |
-| signoff/ | signoff configurations (ci.toml for CI, library.toml for a release), the generated limits file, the pending list |
+| signoff/ | signoff configurations (ci.toml for CI, library.toml for a release), their generated limits files, the pending list |
+| libraries/ | the committed Liberty, balancepoint_tt.lib, written by the default `balancepoint liberty` |
+| designs/ | Verilog that the mapping test synthesises onto our library (sync2.v, latch.v) |
 | reports/ | short reports, each naming the command and commit that made it |
 | tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files from elsewhere) and faults/ (planted bugs) |
 | doc/ | design notes and the project's review table |
 
 `.venv/bin/balancepoint loops` releases the master loop (and a flip-flop's slave loop) from its saddle and times the growth, for the cases of the design review, and releases the master loop again with 10 fF and with 30 fF on every output (reports/loops.md).
 
-`signoff/balancepoint.limits.toml` is written by `.venv/bin/balancepoint limits --output signoff/balancepoint.limits.toml` from the kit's corner table, and a test holds the committed file to the generator.
+`signoff/ci.limits.toml` (tt, with the 25% goal on the constraints' median error against the kit) and `signoff/library.limits.toml` (all five corners) are written by `.venv/bin/balancepoint limits` from the kit's corner table, and a test holds the committed files to the generator.
 
 ## Packages
 
