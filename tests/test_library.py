@@ -54,7 +54,7 @@ def test_falling_k_gives_a_negative_growth():
     [bench(0.91e-9, 0.6), {"t_high": 1.13e-9}],
 ])
 def test_k_growth_refuses_what_it_cannot_take(benches):
-    with pytest.raises((library.LibraryError, KeyError)):
+    with pytest.raises(library.LibraryError):
         library.k_growth(benches, 55e-12)
 
 
@@ -245,3 +245,26 @@ def test_a_runs_own_reports_and_libraries_leave_its_commit_clean(tmp_path, monke
     assert "uncommitted" not in report.commit()
     (tmp_path / "src/code.py").write_text("changed\n")
     assert report.commit().endswith("with uncommitted changes")
+
+
+def test_a_cell_release_2c_did_not_publish_is_named_with_its_reason(build, monkeypatch):
+    collect = library.release2.collect
+
+    def without_master(build_folder, names, corners, unseen_run=True):
+        entries = collect(build_folder, names, corners, unseen_run)
+        entries[0]["missing"]["master"] = "bracket does not straddle"
+        return entries
+
+    monkeypatch.setattr(library.release2, "collect", without_master)
+    assert library.unpublished(build, [FLIPFLOP, LATCH], "tt") == {
+        FLIPFLOP: ["release 2 (c) master: bracket does not straddle"]}
+    written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [LATCH]
+    assert left_out == {FLIPFLOP: ["release 2 (c) master: bracket does not straddle"]}
+
+
+def test_liberty_stage_without_release_2_runs_no_bench(tmp_path, capsys):
+    from balancepoint import cli
+    assert cli.main(["--build", str(tmp_path), "liberty", "--jobs", "1"]) == 1
+    assert "release-2 (a)(b) result" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()

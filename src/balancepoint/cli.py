@@ -223,6 +223,12 @@ def liberty_stage(args):
         return 0
     default_run = (list(args.cells) == list(library.SAMPLE_CELLS) and list(args.corners) == list(library.SAMPLE_CORNERS)
                    and not args.rewrite and not args.build_only)
+    # no bench runs for a corner at which release 2 (c) published none of the cells
+    for corner in args.corners:
+        left = library.unpublished(args.build, args.cells, corner)
+        if len(left) == len(args.cells):
+            raise library.LibraryError(f"release 2 (c) published none of the cells at {corner}, so no library can be "
+                                       "written: " + "; ".join(f"{cell}: {', '.join(why)}" for cell, why in left.items()))
     start = time.monotonic()
     failures = []
     workers = 0
@@ -490,9 +496,9 @@ def unseen_bench(args):
 
 
 def handover_figures(args, setting, source, written):
-    """tau_s as the Liberty gives it (or release 2 (c), where written is None) against the slave's tau_b, linearised afresh at its saddle on
-    the netlist that signoff hands over, at the reference load on every output, and the spread of K
-    between the handover bench's two edge times."""
+    """tau_s as the library gives it (release 2 (c)'s where written is None) against the slave's
+    tau_b, linearised afresh at its saddle on the netlist that signoff hands over, at the reference
+    load on every output, and the spread of K between the handover bench's two edge times."""
     path = args.build / "release2c" / setting.corner / f"{args.cell}.handover.json"
     if not path.is_file():
         raise ValueError(f"published handover {path} is missing; run release2c for {args.cell} at {setting.corner}")

@@ -4,10 +4,11 @@ import json
 import math
 from pathlib import Path
 
+from . import arcs as arcsmod
 from . import characterise
+from . import constraints as constraintsmod
 from . import devices
 from . import liberty
-from . import netlist
 from . import release2
 from . import report
 from . import transient
@@ -42,7 +43,6 @@ def failure_path(build, corner, cell, part):
 
 def run_part(part, cell, corner, build):
     """One bench of one cell at one corner: the delay, slew and capacitance tables, or the constraints."""
-    from . import arcs as arcsmod, constraints as constraintsmod
     if part not in PARTS:
         raise ValueError(f"part {part!r} is not one of {', '.join(PARTS)}")
     setting = devices.Setting.from_kit(corner)
@@ -74,9 +74,10 @@ def _positive(value, what):
 def k_growth(benches, tau):
     """K's relative growth for each tau of later edge time, from the two benches of one data edge, by
     K taken against the published master pair: (K_late / K_early) ** (tau / (t_late - t_early)) - 1."""
-    if len(benches) != 2:
-        raise LibraryError(f"K's growth needs the two edge times, not {len(benches)}")
-    early, late = sorted(benches, key=lambda entry: entry["t_high"])
+    if len(benches) != 2 or not all(isinstance(entry, dict) and {"t_high", "k_published_pair"} <= set(entry)
+                                    for entry in benches):
+        raise LibraryError(f"K's growth needs two benches with their edge time and K, not {benches!r}")
+    early, late = sorted(benches, key=lambda entry: _finite(entry["t_high"], "edge time"))
     span = _finite(late["t_high"], "late edge time") - _finite(early["t_high"], "early edge time")
     if not span > 0:
         raise LibraryError(f"the two edge times are {early['t_high']!r} s and {late['t_high']!r} s")
@@ -87,6 +88,13 @@ def k_growth(benches, tau):
 def metastability(master, hand, where):
     """The cell attributes of one cell-corner in SI: each data edge's pair, the quick-look pair of the
     edge that the choice rule picked, a flip-flop's handover per edge, and the bench's reference."""
+    try:
+        return _metastability(master, hand, where)
+    except (KeyError, TypeError) as error:
+        raise LibraryError(f"{where}: the release-2 (c) or handover result is incomplete ({error!r})") from None
+
+
+def _metastability(master, hand, where):
     edges = {}
     for edge in transient.EDGES:
         entry = master["edges"][edge]
@@ -145,18 +153,30 @@ def _arc_misses(arc):
             f"({between['worst_ps']:.2f} ps) at {between['where']}")
 
 
+def _published(build, cells, corner):
+    """Each cell's release-2 (c) entry with the reasons it was not published: a missing or failed part,
+    or a measured miss. The unseen-offset check counts only where it ran."""
+    found = []
+    for entry in release2.collect(build, cells, [corner], unseen_run=False):
+        if entry["missing"].get("unseen") == "left out of this run":
+            del entry["missing"]["unseen"]
+        found.append((entry, [f"release 2 (c) {reason}" for reason in release2.reasons(entry)]))
+    return found
+
+
+def unpublished(build, cells, corner):
+    """The cells that release 2 (c) did not publish at a corner, with the reasons."""
+    return {entry["cell"]: reasons for entry, reasons in _published(build, cells, corner) if reasons}
+
+
 def gather(build, cells, corner):
     """Each cell's input to the writer, or why it is left out. A cell is written only where release 2 (c)
     published it (both data edges, a flip-flop's handover, and the unseen-offset check where it ran) and
     its benches ran; an arc that misses its bound between grid points is left out by name."""
-    entries = release2.collect(build, cells, [corner], unseen_run=False)
     written, left_out = [], {}
-    for entry in entries:
+    for entry, reasons in _published(build, cells, corner):
         cell = entry["cell"]
         where = f"{cell} at {corner}"
-        if "unseen" in entry["missing"] and entry["missing"]["unseen"] == "left out of this run":
-            del entry["missing"]["unseen"]
-        reasons = [f"release 2 (c) {reason}" for reason in release2.reasons(entry)]
         results = {}
         for part in PARTS:
             result, missing = _part(build, corner, cell, part)
@@ -219,7 +239,6 @@ def cross_checks(build, corner, cells):
     """Our setup at the reference slews against release 2 (c)'s runs of the same data edge, for every
     written cell, and for a flip-flop the push-out that release 2 (c)'s bench gives at our setup; a
     result or run that is missing stops the stage."""
-    from . import constraints as constraintsmod
     found = []
     for cell in cells:
         ours = _read(result_path(build, corner, cell, "constraints"), "constraints result")
@@ -235,10 +254,6 @@ def cross_checks(build, corner, cells):
 
 def made_by(command):
     return f"Written by `{command}` at commit {report.commit()} from balancepoint's own ngspice runs."
-
-
-def cell_kind(cell):
-    return netlist.CELLS[cell].kind
 
 
 # Report
