@@ -259,7 +259,8 @@ def liberty_stage(args):
             committed = LIBRARIES / path.name
             committed.write_text(path.read_text())
             print(f"wrote {committed}")
-    print(f"liberty: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
+    print(f"liberty: {len(jobs)} jobs on {workers} workers in {wall:.1f} s" if not args.rewrite else
+          "liberty: written again from the kept bench results; no bench ran")
     if failures:
         print(f"liberty: {len(failures)} benches failed: "
               + "; ".join(f"{line}: {error}" for line, error in failures), file=sys.stderr)
