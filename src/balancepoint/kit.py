@@ -39,10 +39,7 @@ _CELL_GROUP = re.compile(r"^\s*cell\s*\(")
 _UNIT = re.compile(r"(\d+(?:\.\d+)?)?([fpnum]?)", re.IGNORECASE)
 _PREFIX_EXPONENT = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 
-_HEADER_NUMBERS = (
-    "nom_voltage",
-    "nom_temperature",
-    "slew_derate_from_library",
+THRESHOLD_NAMES = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -52,6 +49,7 @@ _HEADER_NUMBERS = (
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
 )
+_HEADER_NUMBERS = ("nom_voltage", "nom_temperature", "slew_derate_from_library", *THRESHOLD_NAMES)
 
 
 class KitError(Exception):

@@ -12,8 +12,8 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from . import netlist
-from .kit import CONDITIONS_FROM, KIT, KitError, _header_text, corner_table, kit_files, kit_root, \
-    read_liberty_header
+from .kit import CONDITIONS_FROM, KIT, THRESHOLD_NAMES, KitError, _header_text, corner_table, kit_files, \
+    kit_root, read_liberty_header
 
 LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 VERILOG = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
@@ -38,16 +38,7 @@ VARIABLE_SCALES = {
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "capacitive_load_unit",
          "pulling_resistance_unit")
-THRESHOLDS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-)
+THRESHOLDS = THRESHOLD_NAMES
 NOMINALS = ("slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature")
 CONDITIONS = ("process", "temperature", "voltage")
 
@@ -616,20 +607,13 @@ def _metastability(cell, kind, meta) -> dict[str, float]:
     written["metastability_t0_fall_ps"] = figure("metastability_t0_fall_ps", "edges", "fall", "t0") / PICOSECOND
 
     if kind == "flip-flop":
-        written["metastability_tau_slave_rise_ps"] = (
-            figure("metastability_tau_slave_rise_ps", "slave", "rise", "tau_s") / PICOSECOND)
-        written["metastability_k_rise"] = figure("metastability_k_rise", "slave", "rise", "k")
-        written["metastability_t_high_rise_ps"] = (
-            figure("metastability_t_high_rise_ps", "slave", "rise", "t_high") / PICOSECOND)
-        written["metastability_k_growth_rise"] = figure(
-            "metastability_k_growth_rise", "slave", "rise", "k_growth", positive=False)
-        written["metastability_tau_slave_fall_ps"] = (
-            figure("metastability_tau_slave_fall_ps", "slave", "fall", "tau_s") / PICOSECOND)
-        written["metastability_k_fall"] = figure("metastability_k_fall", "slave", "fall", "k")
-        written["metastability_t_high_fall_ps"] = (
-            figure("metastability_t_high_fall_ps", "slave", "fall", "t_high") / PICOSECOND)
-        written["metastability_k_growth_fall"] = figure(
-            "metastability_k_growth_fall", "slave", "fall", "k_growth", positive=False)
+        for edge in EDGES:
+            tau_s, k = f"metastability_tau_slave_{edge}_ps", f"metastability_k_{edge}"
+            t_high, growth = f"metastability_t_high_{edge}_ps", f"metastability_k_growth_{edge}"
+            written[tau_s] = figure(tau_s, "slave", edge, "tau_s") / PICOSECOND
+            written[k] = figure(k, "slave", edge, "k")
+            written[t_high] = figure(t_high, "slave", edge, "t_high") / PICOSECOND
+            written[growth] = figure(growth, "slave", edge, "k_growth", positive=False)
     elif meta.get("slave") is not None:
         raise LibertyError(f"cell {cell}: a latch has no slave loop, but slave figures were given")
 
