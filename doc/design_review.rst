@@ -113,9 +113,10 @@ First review
        sample about 19.5 minutes on 2 cores, and dropping midpoints leaves a 4.3% error.
      - Each constraint bisection runs in one session from its neighbour's bracket with secant
        steps; midpoints where the second difference predicts more than 3%.
-     - The CI sample's constraints run about 310 CPU-seconds for 176 table points (one session
-       a point, from the neighbour's bracket) and its delay tables about 310 (reports/liberty.md
-       gives each bench's runs and time); .ci/run prints the liberty build's time.
+     - In the default run of the CI sample's library (reports/liberty.md) its 176 constraint
+       points, one session a point from the neighbour's bracket, took 312 s and its delay,
+       slew and capacitance benches 278 s, each bench on one core; .ci/run prints the liberty
+       build's time.
    * - R10
      - medium
      - A stalled run had no time limit and would run on to the CI stop with no report.
