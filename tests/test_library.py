@@ -268,3 +268,31 @@ def test_liberty_stage_without_release_2_runs_no_bench(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "liberty", "--jobs", "1"]) == 1
     assert "release-2 (a)(b) result" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()
+
+
+# Release 2 (c)'s bench at our setup
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_release_2c_bench_at_our_setup_pushes_clock_to_q_out_by_a_tenth():
+    # The setup of rising data at the reference slews, from the CI sample's Liberty build that
+    # `make test` runs first, against a second simulation on release 2 (c)'s own bench: a factor of 2
+    # in the setup or a swapped edge would move the push-out far from 10%.
+    ours = json.loads((ROOT / "build" / "liberty" / "tt" / f"{FLIPFLOP}.constraints.json").read_text())
+    setup = ours["reference"]["edges"]["rise"]["setup"]
+    assert library.push_out_at(FLIPFLOP, "tt", "rise", setup, ROOT / "build") == pytest.approx(0.10, abs=0.005)
+
+
+def test_no_capture_at_our_setup_is_a_measured_miss(monkeypatch, tmp_path):
+    for name, text in ((f"release2c/tt/{FLIPFLOP}.json", {"load": 1e-15, "edges": {"rise": {"stop": 2e-9}}}),
+                       (f"runs/release2c/tt/{FLIPFLOP}/bisections.json",
+                        {"edges": {"rise": {"runs": [{"offset": 2.27e-10}]}}})):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(json.dumps(text))
+    runs = [{"offset": 2.27e-10, "outcome": 1}, {"offset": 8e-11, "outcome": -1}]
+    monkeypatch.setattr(library.transient, "run_offsets", lambda *args, **kwargs: {"runs": runs, "polarity": 1.0})
+    assert library.push_out_at(FLIPFLOP, "tt", "rise", 8e-11, tmp_path) is None
+    runs[0]["outcome"] = -1
+    with pytest.raises(library.LibraryError, match="capturing end"):
+        library.push_out_at(FLIPFLOP, "tt", "rise", 8e-11, tmp_path)

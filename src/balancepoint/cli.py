@@ -252,6 +252,10 @@ def liberty_stage(args):
             print(f"left out {name}: {'; '.join(reasons)}")
         for check in checks:
             difference = "" if check["difference"] is None else f", {1e12 * check['difference']:+.2f} ps from release 2 (c)"
+            if "push_out_at_setup" in check:
+                push = check["push_out_at_setup"]
+                difference += (", where release 2 (c)'s bench does not capture" if push is None else
+                               f", where release 2 (c)'s bench gives {100 * push:.2f}% push-out")
             print(f"setup of {check['cell']} {check['edge']} data at the reference slews: "
                   f"{1e12 * check['setup']:.2f} ps{difference}, {'passed' if check['passed'] else 'MISSED'}")
         if default_run:

@@ -214,7 +214,7 @@ def write_corner(build, corner, cells, first_line):
 def push_out_at(cell, corner, edge, offset, build):
     """Clock-to-Q of release 2 (c)'s own bench at one offset over that at its bracket's capturing end,
     less one, both run afresh in one session: a check where its kept runs lie too far apart to
-    interpolate."""
+    interpolate. An offset at which that bench does not capture gives None, which is a measured miss."""
     result = _read(Path(build) / "release2c" / corner / f"{cell}.json", "release-2 (c) result")
     kept = _read(Path(build) / "runs" / "release2c" / corner / cell / "bisections.json", "release 2 (c)'s bisections")
     where = f"{cell} at {corner}, {edge} data, release 2 (c)'s bench at our setup"
@@ -224,13 +224,17 @@ def push_out_at(cell, corner, edge, offset, build):
     context = devices.CellContext.build(cell, characterise.kit_source(cell), runs / "netlist")
     fresh = transient.run_offsets(context, setting, transient.Bench.probe(context), edge, runs / "run",
                                   [long_offset, offset], result["edges"][edge]["stop"], result["load"], where)
+    long_run, run = fresh["runs"]
+    if long_run["outcome"] != transient.CAPTURE:
+        raise LibraryError(f"{where}: the run at the bracket's capturing end, {1e12 * long_offset:.2f} ps, does not "
+                           "capture")
+    if run["outcome"] != transient.CAPTURE:
+        return None
     times = []
-    for run in fresh["runs"]:
-        if run["outcome"] != transient.CAPTURE:
-            raise LibraryError(f"{where}: the run at {1e12 * run['offset']:.2f} ps does not capture")
-        timing = transient.timing(run, fresh["polarity"], setting.vdd, context.spec.outputs, edge)
+    for entry in (long_run, run):
+        timing = transient.timing(entry, fresh["polarity"], setting.vdd, context.spec.outputs, edge)
         if timing["q"] is None:
-            raise LibraryError(f"{where}: Q does not cross VDD/2 in the run at {1e12 * run['offset']:.2f} ps")
+            raise LibraryError(f"{where}: Q does not cross VDD/2 in the run at {1e12 * entry['offset']:.2f} ps")
         times.append(timing["q"])
     return times[1] / times[0] - 1
 
@@ -431,7 +435,8 @@ def write_report(build, corner, signoff_path, path, command):
     for check in summary["cross_checks"]:
         crossing = "" if check["crossing_offset"] is None else _ps(check["crossing_offset"])
         difference = "" if check["difference"] is None else f"{1e12 * check['difference']:+.2f}"
-        push = f"{100 * check['push_out_at_setup']:.2f}%" if "push_out_at_setup" in check else ""
+        push = "" if "push_out_at_setup" not in check else "no capture" if check["push_out_at_setup"] is None \
+            else f"{100 * check['push_out_at_setup']:.2f}%"
         lines.append(f"| {check['cell']} | {check['edge']} | {1e12 * check['setup']:.2f} | {_ps(check['meta'])} | "
                      f"{crossing} | {difference} | {'passed' if check['passed'] else 'missed'} | {push} |")
 
