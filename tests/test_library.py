@@ -296,3 +296,15 @@ def test_no_capture_at_our_setup_is_a_measured_miss(monkeypatch, tmp_path):
     runs[0]["outcome"] = -1
     with pytest.raises(library.LibraryError, match="capturing end"):
         library.push_out_at(FLIPFLOP, "tt", "rise", 8e-11, tmp_path)
+
+
+def test_a_cell_whose_output_keeps_no_arc_is_left_out_whole(build):
+    path = library.result_path(build, "tt", LATCH, "arcs")
+    arcs = json.loads(path.read_text())
+    for arc in arcs["arcs"]:
+        arc["between"].update(passed=False, worst_pct=6.0, worst_ps=4.0)
+    path.write_text(json.dumps(arcs))
+    written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [FLIPFLOP]
+    assert left_out[LATCH][0] == "no arc of Q is left"
+    assert len(left_out[LATCH]) == 1 + len(arcs["arcs"])

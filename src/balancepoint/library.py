@@ -9,6 +9,7 @@ from . import characterise
 from . import constraints as constraintsmod
 from . import devices
 from . import liberty
+from . import netlist
 from . import release2
 from . import report
 from . import transient
@@ -186,13 +187,20 @@ def gather(build, cells, corner):
         if reasons:
             left_out[cell] = reasons
             continue
-        kept = []
+        kept, misses = [], {}
         for arc in results["arcs"]["arcs"]:
             miss = _arc_misses(arc)
             if miss:
-                left_out[f"{cell}/{arc['related_pin']}-{arc['pin']}/{arc['timing_type']}"] = [miss]
+                misses[f"{cell}/{arc['related_pin']}-{arc['pin']}/{arc['timing_type']}"] = [miss]
             else:
                 kept.append(arc)
+        # an output with no arc left cannot be timed, so its cell goes whole
+        bare = [pin for pin in netlist.CELLS[cell].outputs if not any(arc["pin"] == pin for arc in kept)]
+        if bare:
+            left_out[cell] = [f"no arc of {', '.join(bare)} is left"] + [reason for reasons in misses.values()
+                                                                          for reason in reasons]
+            continue
+        left_out.update(misses)
         written.append({"cell": cell, "kind": entry["kind"], "capacitance": results["arcs"]["capacitance"],
                         "arcs": kept, "constraints": results["constraints"]["constraints"],
                         "metastability": metastability(entry["master"], entry["handover"], where)})

@@ -21,11 +21,11 @@ balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that na
 
 `make liberty` runs `balancepoint liberty` on its default, the CI sample at tt, after release 2 (c) of those cells (`make release`, or `make transient` for the sample alone). Its job list has two benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance) and `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width), each in its own folder under `build/runs/liberty/`. The library is then written to `build/liberty/balancepoint_tt.lib` and, for the default run, to `libraries/balancepoint_tt.lib`, whose first line names the command and commit. signoff judges it (`signoff run signoff/ci.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. The sample's four benches took 10 CPU-minutes in the default run (reports/liberty.md), and the stage took 5.2 minutes on 2 cores in `.ci/run` at 3827e4f.
 
-The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points; constraints use the kit's 4x4 index. A cell is written only where release 2 (c) published it, and an arc that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, for example:
+The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points; constraints use the kit's 4x4 index. A cell is written only where release 2 (c) published it, and an arc that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, as in sg13g2_dfrbp_1 of `libraries/balancepoint_tt.lib`:
 
 ```
-metastability_tau_rise_ps : 63.7...;
-metastability_t0_rise_ps : 320.7...;
+metastability_tau_rise_ps : 63.6959143;
+metastability_t0_rise_ps : 320.7388891;
 metastability_reference_load_ff : 1;
 ```
 
