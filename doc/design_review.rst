@@ -369,8 +369,9 @@ cells; the README test of F1 was also run with that fix undone, and failed.
        and ihp-sg13g2 go on. This machine's shell sets PDK=sky130A, so the Makefile sets
        PDK=ihp-sg13g2 for its jobs and prints a line when the shell's value differs; a PDK given
        on make's command line still reaches balancepoint and is refused.
-     - tests/test_kit.py (unset, empty, ihp-sg13g2; nokit and two near misses refused) and
-       tests/test_cli.py, test_pdk_of_another_kit_is_refused_by_every_command.
+     - tests/test_kit.py (unset, empty, ihp-sg13g2 go on; nokit refused, and a kit name that
+       differs from the kit's own by case or one character refused, shown with nokit in place of
+       the kit) and tests/test_cli.py, test_pdk_of_another_kit_is_refused_by_every_command.
    * - F5
      - low
      - ``--jobs 0`` and ``--jobs -3`` were accepted and silently run on one worker.
@@ -629,10 +630,13 @@ J6 stands in signoff/pending (tau:handover_review).
        both K.
    * - J2
      - high
-     - K grows with t_high: the slave's gain per unit master separation at 15 tau is 0.89 to 0.92
-       times its value at 11.5 tau on rising data, and 0.93 on falling data. A design's high time
-       lies far beyond the bench's, so the earlier edge time's K, which is published, understates
-       the window.
+     - On the development runs K grew with t_high: the slave's gain per unit master separation at
+       15 tau was 0.89 to 0.92 times its value at 11.5 tau on rising data, and 0.93 on falling
+       data. A design's high time lies far beyond the bench's, so the earlier edge time's K, which
+       was published, understates the window. The release run (reports/release2.md, made at
+       21697c3) does not bear out a rule either way: K at the later edge time is larger on 34 of
+       40 edges and smaller on 6, most of all on sg13g2_dfrbpq_1 rising at fs (0.754 to 0.684, a
+       spread of 10.3%).
      - Publish the larger K at the least, measure the trend at a third edge time, or hold the
        master at balance for the design's own high time.
      - The larger K is given (handover.judge); the trend to the design's high time is not built.
@@ -755,3 +759,210 @@ and are measured on its default run (reports/liberty.md, made by `make liberty`)
      - tests/test_arcs.py, test_proposals_just_past_and_short_of_the_limit and
        test_check_between_grid_points_finds_the_worst_in_either_order; reports/liberty.md, Grid
        points added.
+
+Review of release 2 as a new user runs it
+-----------------------------------------
+
+Release 2 was tried on a clean clone at e6d2587 as a new user would, with bad input and faults:
+stopped runs, two runs of one cell-corner, refused jobs, garbled and NaN results, a build folder
+without reports/ and the README's examples. Rows U1 to U13 are the cases that did not hold, each
+with a test that fails without its fix. U14 was found while fixing U7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U1
+     - high
+     - SIGTERM to ``balancepoint release1`` six seconds in left a pool worker and its ngspice
+       running under init; the worker wrote its result after the command had exited and then
+       hung. ``job "fine sg13g2_dfrbp_1 tt"`` did the same. ngspice runs in a session of its
+       own, so neither SIGTERM to the command nor Ctrl-C reached it, and the workers never
+       heard of the stop.
+     - Every command installs a stop on SIGTERM and SIGINT (jobs.py) that kills the ngspice
+       runs of its process, terminates every pool worker, waits for each to end and then exits
+       with 128 plus the signal number, writing nothing more. Pool workers install the same
+       stop. Each worker and each ngspice asks the kernel to kill it when the thread that
+       started it ends (PR_SET_PDEATHSIG), so a command killed outright takes them with it, and
+       a result is written whole or not at all (characterise.save renames a finished file).
+     - tests/test_jobs.py, test_a_stopped_stage_leaves_no_worker_or_ngspice (SIGTERM and
+       SIGINT) and test_a_stopped_job_leaves_no_ngspice, on real processes: the test records
+       every process under the command once ngspice runs, stops it, and finds none alive and
+       no result written afterwards. At 5dea9f7 the SIGTERM case fails with the two workers
+       left under init.
+   * - U2
+     - high
+     - Two ``job "release1 sg13g2_dfrbpq_1 ff"`` started half a second apart collided: one
+       failed with "measurement itie undefined", because the other had cleared the run folder
+       under it, and nothing named the cause.
+     - A job holds a lock file beside its run folder (flock, dropped by the kernel whenever its
+       holder ends) and writes its pid, command and start time into it. A second job of the
+       same folder is refused at once, naming that holder, and a stage refuses to start if any
+       folder of its job list, its handover and unseen-offset jobs included, is held. A refit
+       holds each folder it works in.
+     - tests/test_jobs.py, test_a_second_run_of_one_folder_is_refused_naming_the_first (two
+       real runs of that job), test_a_stage_naming_a_held_folder_starts_no_job,
+       test_a_held_folder_is_refused_in_process_and_freed_after and
+       test_a_garbled_lock_file_is_no_holder.
+   * - U3
+     - high
+     - ``job "release2ab sg13g2_dfrbpq_1 ff"`` with no release-1 result, and ``job "handover
+       ..."`` with no release-2 (c) result, deleted the result they would have replaced before
+       refusing, so a later report failed with "missing". A Liberty bench deleted its result
+       when its kit header failed to load.
+     - A job loads and checks every result it reads (and the Liberty bench its kit header and
+       templates) before it removes its own last result or failure note. A job that fails
+       after that still leaves no stale result behind.
+     - tests/test_jobs.py, test_a_job_without_its_inputs_deletes_nothing (release2ab, handover
+       and unseen), test_a_liberty_job_whose_kit_header_fails_deletes_nothing and
+       test_a_failed_rerun_leaves_no_result_behind. The release-2 test that asserted the old
+       deletion on a refused job is removed.
+   * - U4
+     - high
+     - release2.collect only parsed the JSON of {cell}.handover.json and {cell}.unseen.json,
+       while the master result went through report.check_release2c. A NaN K in a handover
+       result was published with "yes", and a NaN tau_s stopped the report with a message that
+       named neither the file nor the cell-corner. The release-2 (c) stage report
+       (report.load_release2c) read the unseen-offset result the same way.
+     - report.check_handover and report.check_unseen run on every file that collect and
+       report.load_release2c read. Cell and corner must match the file's, both data edges must
+       be there, every figure that the report, the library and signoff read must be a finite
+       number (tau_s, K, T0_s, t_high and tau_b positive, the K spread and every unseen error
+       not negative), passed must be true or false, and the benches, edge times and points must
+       be lists of the right length. An unseen result's worst error must be the largest error of
+       its points. A refusal is a Release2Error that names the file. The unseen-offset result as
+       cli.unseen_job writes it names no cell or corner, so its file name ties it to the
+       cell-corner, and its identity is checked only where the file carries one.
+     - tests/test_release2_table.py, test_good_handover_and_unseen_results_are_read,
+       test_bad_handover_result_is_refused_with_its_path,
+       test_bad_unseen_result_is_refused_with_its_path,
+       test_garbled_handover_or_unseen_result_is_refused and
+       test_release2c_stage_report_checks_the_unseen_result
+   * - U5
+     - medium
+     - `balancepoint report --stage release2c` stopped with FileNotFoundError in a build folder
+       without reports/ when no cell-corner was published. No histogram was drawn then, and the
+       histogram was the only step that made the folder before plot_fits saved
+       release2_fits.png into it.
+     - release2.write makes the report's folder before it draws anything.
+     - tests/test_release2_table.py, test_report_into_a_fresh_folder_with_nothing_published
+   * - U6
+     - low
+     - The release-2 report gave the ``--jobs`` value as cores: ``--jobs 1000000`` on one
+       cell-corner printed "on 1000000 cores" with one worker. A full release2c run starts at
+       most half as many workers as ``--jobs``, since every job runs two ngspice sessions, and
+       one more for the fine-setting job of the default run.
+     - The CLI passes the workers it started, and the report says "on N workers" (one
+       "worker"), as the release-1 and (a)(b) reports do.
+     - tests/test_jobs.py, test_the_report_names_the_workers_started_not_jobs;
+       tests/test_release2_table.py, test_run_time_is_given_with_the_workers_started.
+   * - U7
+     - medium
+     - reports/release2.md, signoff/pending (tau:handover_review and the three handover_k_rise
+       rows) said that K grows with t_high. In the handover table of reports/release2.md, K at
+       the later edge time is larger on 34 of the 40 data edges and smaller on 6: sg13g2_dfrbp_2
+       falling data at tt, ff and sf, sg13g2_dfrbpq_1 rising data at ff and fs, and
+       sg13g2_sdfrbp_1 rising data at fs. On sg13g2_dfrbpq_1 at fs, K falls from 0.754 at 899 ps
+       to 0.684 at 1127 ps, 10.3% apart, and that cell-corner is left out for it.
+     - release2.k_trend counts, from the entries it is given, the data edges on which K at the
+       later edge time is larger, smaller or equal, and how often K against the published pair
+       is larger there. It states the rule of handover.judge (the bench with the larger K is
+       given, whichever edge time it has, and the library takes K against the published pair
+       and t_high from that bench) and counts the edges on which that bench has the smaller K
+       against the published pair. The pending rows give each miss's two K and edge times.
+     - tests/test_release2_table.py, test_k_trend_counts_each_way,
+       test_k_trend_of_equal_k_and_of_bad_benches and
+       test_k_trend_counts_where_the_chosen_bench_has_the_smaller_pair_k. reports/release2.md
+       changes when its default job runs again.
+   * - U8a
+     - low
+     - test_pdk_of_another_kit_is_refused in tests/test_kit.py refused PDK=ihp-sg13g2x and
+       PDK=IHP-SG13G2, near misses of the real kit's name, where a wrong kit name in a test is
+       the made-up name nokit. No other near miss was found in tests/, src/, doc/, README.md or
+       signoff/. The sky130A and sky130_fd_sc_hd named in the Makefile, README.md, doc/ and
+       signoff/pending are installed under /opt/pdk.
+     - The test refuses PDK=nokit against ihp-sg13g2. The exact comparison is held with the
+       made-up kit nokit standing in for ours (check_pdk takes the kit name): PDK=nokit goes on,
+       and NOKIT, Nokit, nokitx and nokit with a leading or trailing space are refused. A case
+       variant of ihp-sg13g2 itself is not needed, because the same comparison serves every
+       kit name.
+     - tests/test_kit.py, test_pdk_of_another_kit_is_refused and
+       test_pdk_must_name_the_kit_exactly.
+   * - U8b
+     - low
+     - test_release2_report_of_the_ci_sample (tests/test_transient.py) asserted the "unseen:
+       left out of this run" line and "No cell-corner is published" only when
+       build/release2c/tt held no unseen-offset result, so on a release build both were
+       skipped.
+     - The test copies the CI sample's release-2 (a)(b), (c) and handover results into a build
+       folder of its own that has no unseen-offset result, so both assertions always run. The
+       old test in tests/test_transient.py is to be removed.
+     - tests/test_release2_table.py, test_release2_report_of_the_ci_sample_in_a_build_of_its_own
+   * - U9
+     - low
+     - ``job "fine CELL CORNER"`` ran any cell and corner, although the report compares the
+       fine setting with the production run of sg13g2_dfrbp_1 at tt alone.
+     - The fine job refuses any other cell or corner before it touches a file.
+     - tests/test_jobs.py, test_the_fine_setting_elsewhere_is_refused.
+   * - U10
+     - low
+     - A non-default run's release-2 report named reports/release2_ab.md as its (a)(b) source,
+       while that run's (a)(b) report was build/reports/release2_ab.md.
+     - The report names the (a)(b) report of a run over the same cells and corners:
+       reports/release2_ab.md for the default run, else the one under the build folder.
+     - tests/test_release2_table.py,
+       test_a_run_of_other_cells_names_the_ab_report_of_its_own_kind.
+   * - U11
+     - low
+     - With PDK_ROOT unset, .ci/run stopped with ``PDK_ROOT: unbound variable`` from bash, not
+       with its own message, because the script runs under ``set -u`` and the message expanded
+       ``$PDK_ROOT``.
+     - The check of system packages, tools and kit is its own script, .ci/check, which .ci/run
+       calls as its "system packages" stage. An unset or empty PDK_ROOT now stops it with
+       ``ci: PDK_ROOT is not set, so kit ihp-sg13g2 cannot be found`` and exit 1. The stage
+       times and the printout of signoff/pending are unchanged.
+     - tests/test_ci.py, test_pdk_root_unset_names_the_kit (unset and empty),
+       test_pdk_root_without_the_kit, test_pdk_root_with_the_kit and test_run_calls_the_check.
+       The tests run .ci/check alone, never .ci/run. With the old lines of .ci/run as
+       .ci/check, four of the five fail.
+   * - U12
+     - medium
+     - pyproject.toml declared ``decks/*.sp`` as package data of balancepoint, but the decks
+       lay in decks/ at the top of the repository and spice.py found them from the source
+       layout (``parents[2] / "decks"``). A non-editable install carried no deck, and its
+       spice.template("arc.sp") looked in the folder above site-packages.
+     - decks/ is moved to src/balancepoint/decks/ and spice.DECKS is the package's own decks
+       folder, so the package data rule installs them. The editable install of .venv reads the
+       same folder. constraints.setup_cross_check no longer defaults to a root found from the
+       source layout; the Liberty stage passes the working folder.
+     - tests/test_install.py, test_installed_copy_carries_every_deck: the project's files are
+       copied to a temporary folder and installed non-editable with setuptools (pip needs the
+       wheel package to build, which .venv lacks), then a subprocess imports balancepoint from
+       the install and resolves every deck there. It fails at 5dea9f7, and with the package
+       data rule removed.
+   * - U13
+     - low
+     - characterise.py imported handover.py, and handover.run_edge imported q_level back from
+       characterise inside the function, a cycle that only deferred the import to run time.
+     - q_level, the Q level at which clock-to-Q times an edge, moved to transient.py, which
+       both import and which imports only spice. characterise, handover and unseen call
+       transient.q_level. The four patches of tests/faults still apply.
+     - tests/test_install.py, test_handover_imports_nothing_from_characterise and
+       test_package_imports_have_no_cycle (every import in src/balancepoint, read with ast,
+       including those inside functions); tests/test_transient.py, test_q_level_by_the_saddle
+       now calls transient.q_level.
+   * - U14
+     - medium
+     - Found while counting U7's edges. handover.judge gives the bench with the larger K
+       (measured window), and the library takes K against the published pair from that same
+       bench. On 5 of the 40 edges of reports/release2.md, as the table prints them, that is
+       the smaller of the two K against the published pair (sg13g2_dfrbpq_1 rising at ff:
+       1.01 against 1.09), so the MTBF would take the smaller window of the two.
+     - Open. The release-2 report counts these edges (release2.k_trend); the choice of K for
+       the MTBF is part of release 3 (b).
+     - signoff/pending, tau:handover_review.

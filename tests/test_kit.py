@@ -385,7 +385,15 @@ def test_pdk_unset_or_ours_goes_on(environ):
     check_pdk(environ)
 
 
-@pytest.mark.parametrize("value", ["nokit", "ihp-sg13g2x", "IHP-SG13G2"])
-def test_pdk_of_another_kit_is_refused(value):
-    with pytest.raises(KitError, match=f"PDK is set to {value}, but balancepoint runs only on kit ihp-sg13g2"):
-        check_pdk({"PDK": value})
+def test_pdk_of_another_kit_is_refused():
+    with pytest.raises(KitError, match="PDK is set to nokit, but balancepoint runs only on kit ihp-sg13g2"):
+        check_pdk({"PDK": "nokit"})
+
+
+# The name must match exactly, in case and spacing. The made-up kit nokit stands in for ours,
+# so that no near-miss of a real kit name appears here.
+@pytest.mark.parametrize("value", ["NOKIT", "Nokit", "nokitx", "nokit ", " nokit"])
+def test_pdk_must_name_the_kit_exactly(value):
+    check_pdk({"PDK": "nokit"}, kit="nokit")
+    with pytest.raises(KitError, match=f"PDK is set to {value}, but balancepoint runs only on kit nokit"):
+        check_pdk({"PDK": value}, kit="nokit")

@@ -220,13 +220,6 @@ def test_report_of_release2ab_without_results(tmp_path, capsys):
     assert "release-2 (a)(b) result" in capsys.readouterr().err
 
 
-def test_failed_rerun_leaves_no_result_behind(tmp_path, capsys):
-    stale = tmp_path / "release2ab" / "tt" / f"{LATCH}.json"
-    characterise.save(made_up(cell=LATCH), stale)
-    assert cli.main(["--build", str(tmp_path), "job", f"release2ab {LATCH} tt"]) == 1
-    assert not stale.exists()
-
-
 @pytest.mark.parametrize("argv, message", [
     (["release2ab", "--cells", LATCH, LATCH], "cell sg13g2_dlhq_1 is named more than once"),
     (["release1", "--corners", "tt", "ss", "tt"], "corner tt is named more than once"),

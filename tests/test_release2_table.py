@@ -1,9 +1,15 @@
+import json
 import math
+import re
+import shutil
+from pathlib import Path
 
 import pytest
 
-from balancepoint import characterise, cli, release2, transient
+from balancepoint import characterise, cli, release2, report, transient, unseen
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 CELL, LATCH = "sg13g2_dfrbp_1", "sg13g2_dlhq_1"
 
 
@@ -157,6 +163,226 @@ def test_garbled_handover_result_fails(tmp_path):
         release2._read(folder / f"{CELL}.handover.json", "handover result")
 
 
+# Handover and unseen-offset results as read
+
+def sample_build(tmp_path):
+    """Release 2 (a)(b), (c) and the handover of sg13g2_dfrbp_1 at tt from the CI sample, without an
+    unseen-offset result."""
+    build = tmp_path / "build"
+    shutil.copytree(CASES / "release2", build)
+    return build
+
+
+def good_unseen():
+    pairs = {"rise": (63.7e-12, 325e-12), "fall": (64.7e-12, 322e-12)}
+    distances = (1e-13, 1e-15, 1e-17, 1e-19, 1e-21, 1e-23)
+    runs = {edge: {"points": [{"distance": distance, "q": None, "pair": None,
+                               "clock_to_q": 1.01 * unseen.predict(tau, t0, distance)} for distance in distances]}
+            for edge, (tau, t0) in pairs.items()}
+    return unseen.check(pairs, {"rise": 1e-22, "fall": 1e-22}, runs)
+
+
+def written(build, part, result):
+    path = build / "release2c" / "tt" / f"{CELL}.{part}.json"
+    path.write_text(result if isinstance(result, str) else json.dumps(result))
+    return path
+
+
+def test_good_handover_and_unseen_results_are_read(tmp_path):
+    build = sample_build(tmp_path)
+    written(build, "unseen", good_unseen())
+    found, = release2.collect(build, [CELL], ["tt"])
+    assert found["missing"] == {}
+    assert found["handover"]["edges"]["rise"]["k"] == pytest.approx(0.5453714602020798)
+    assert found["unseen"]["fall"]["worst_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert release2.reasons(found) == []
+
+    # a K spread of exactly zero is a figure, not a fault
+    path = build / "release2c" / "tt" / f"{CELL}.handover.json"
+    hand = json.loads(path.read_text())
+    hand["edges"]["fall"]["k_spread"] = 0.0
+    written(build, "handover", hand)
+    assert release2.collect(build, [CELL], ["tt"])[0]["handover"]["edges"]["fall"]["k_spread"] == 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda hand: hand["edges"]["rise"].update(k=float("nan")), "rise data k is nan, not a positive number"),
+    (lambda hand: hand["edges"]["fall"].update(tau_s=float("nan")), "fall data tau_s is nan, not a positive number"),
+    (lambda hand: hand["edges"]["rise"]["benches"][1].update(k_published_pair=float("inf")),
+     "rise data bench 1 k_published_pair is inf"),
+    (lambda hand: hand["edges"]["fall"].update(t0_s=0.0), "fall data t0_s is 0.0, not a positive number"),
+    (lambda hand: hand["edges"]["rise"].update(k_spread=-0.01), "rise data k_spread is -0.01, not a non-negative"),
+    (lambda hand: hand["edges"]["fall"].pop("k_spread"), "is incomplete (KeyError('k_spread'))"),
+    (lambda hand: hand["edges"].pop("fall"), "is incomplete (KeyError('fall'))"),
+    (lambda hand: hand.update(cell="sg13g2_dfrbp_2"), "holds sg13g2_dfrbp_2 at tt, not sg13g2_dfrbp_1 at tt"),
+    (lambda hand: hand.update(corner="ss"), "holds sg13g2_dfrbp_1 at ss, not sg13g2_dfrbp_1 at tt"),
+    (lambda hand: hand["edges"]["rise"].update(passed="yes"), "rise data passed is 'yes', not true or false"),
+    (lambda hand: hand["edges"]["rise"].update(t_high=9e-10), "rise data t_high is 9e-10, not a list"),
+    (lambda hand: hand["edges"]["rise"]["benches"].pop(), "rise data benches has 1 entries, not 2"),
+    (lambda hand: hand["edges"]["fall"]["benches"][0].update(fill=True), "fall data bench 0 fill is True"),
+    (lambda hand: hand["edges"]["fall"]["benches"][0]["points"][2].pop(), "fall data bench 0 point has 1 entries"),
+])
+def test_bad_handover_result_is_refused_with_its_path(tmp_path, change, message):
+    build = sample_build(tmp_path)
+    path = build / "release2c" / "tt" / f"{CELL}.handover.json"
+    hand = json.loads(path.read_text())
+    change(hand)
+    written(build, "handover", hand)
+    with pytest.raises(release2.Release2Error, match=re.escape(f"handover result {path}")) as caught:
+        release2.collect(build, [CELL], ["tt"], unseen_run=False)
+    assert message in str(caught.value)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda checked: checked["rise"].update(worst_pct=float("nan")), "rise data worst_pct is nan"),
+    (lambda checked: checked["fall"]["points"][3].update(error_pct=float("nan")), "fall data point 3 error_pct is nan"),
+    (lambda checked: checked["rise"].update(worst_pct=0.5), "rise data worst_pct is 0.5, not the largest error"),
+    (lambda checked: checked["fall"]["points"].pop(), "fall data points has 5 entries, not at least 6"),
+    (lambda checked: checked["rise"]["points"][0].pop("predicted"), "is incomplete (KeyError('predicted'))"),
+    (lambda checked: checked.pop("fall"), "is incomplete (KeyError('fall'))"),
+    (lambda checked: checked["fall"].update(beyond_deepest=0), "fall data beyond_deepest is 0"),
+    (lambda checked: checked.update(cell=LATCH, corner="tt"), f"holds {LATCH} at tt, not {CELL} at tt"),
+])
+def test_bad_unseen_result_is_refused_with_its_path(tmp_path, change, message):
+    build = sample_build(tmp_path)
+    checked = good_unseen()
+    change(checked)
+    path = written(build, "unseen", checked)
+    with pytest.raises(release2.Release2Error, match=re.escape(f"unseen-offset result {path}")) as caught:
+        release2.collect(build, [CELL], ["tt"])
+    assert message in str(caught.value)
+
+
+def test_release2c_stage_report_checks_the_unseen_result(tmp_path):
+    build = sample_build(tmp_path)
+    checked = good_unseen()
+    path = written(build, "unseen", checked)
+    assert report.load_release2c(build / "release2c", [CELL], ["tt"])[0]["unseen"] == checked
+    checked["fall"].update(worst_pct=float("nan"))
+    written(build, "unseen", checked)
+    with pytest.raises(release2.Release2Error, match=re.escape(f"unseen-offset result {path}: fall data worst_pct is nan")):
+        report.load_release2c(build / "release2c", [CELL], ["tt"])
+
+
+@pytest.mark.parametrize("part", ["handover", "unseen"])
+@pytest.mark.parametrize("text, message", [("{", "is garbled"), ("[]", "is incomplete"), ("null", "is incomplete")])
+def test_garbled_handover_or_unseen_result_is_refused(tmp_path, part, text, message):
+    build = sample_build(tmp_path)
+    path = written(build, part, text)
+    with pytest.raises(release2.Release2Error, match=re.escape(f"{path} {message}")):
+        release2.collect(build, [CELL], ["tt"])
+
+
+# The written report
+
+def test_report_into_a_fresh_folder_with_nothing_published(tmp_path):
+    entries = release2.collect(sample_build(tmp_path), [CELL], ["tt"], unseen_run=False)
+    assert release2.reasons(entries[0]) == ["unseen: left out of this run"]
+    path = tmp_path / "fresh" / "reports" / "release2.md"
+    release2.write(entries, path, "balancepoint report --stage release2c", None, None)
+    text = path.read_text()
+    assert "No cell-corner is published, so there is nothing to compare." in text
+    assert (path.parent / "release2_fits.png").stat().st_size > 1000
+    assert not (path.parent / "release2_histograms.png").exists()
+
+
+@pytest.mark.parametrize("wall, workers, sentence", [
+    (600.0, 5, "The run took 10.0 minutes of wall time on 5 workers."),
+    (90.0, 3, "The run took 1.5 minutes of wall time on 3 workers."),
+    (90.0, 1, "The run took 1.5 minutes of wall time on 1 worker."),
+])
+def test_run_time_is_given_with_the_workers_started(tmp_path, wall, workers, sentence):
+    entries = release2.collect(sample_build(tmp_path), [CELL], ["tt"], unseen_run=False)
+    release2.write(entries, tmp_path / "r.md", "balancepoint release2c", wall, workers)
+    text = (tmp_path / "r.md").read_text()
+    assert sentence in text
+    assert "cores" not in text
+
+
+def test_a_run_of_other_cells_names_the_ab_report_of_its_own_kind(tmp_path, capsys):
+    build = sample_build(tmp_path)
+    assert cli.main(["--build", str(build), "report", "--stage", "release2c", "--cells", CELL, "--corners", "tt"]) == 0
+    text = (build / "reports" / "release2.md").read_text()
+    assert f"release 2 (a)(b) at the same corner ({build / 'reports' / 'release2_ab.md'})" in text
+    assert "(reports/release2_ab.md)" not in text
+
+
+def bench(t_high, k, pair):
+    return {"t_high": t_high, "k": k, "k_published_pair": pair}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_k_trend_counts_each_way(order):
+    # K rises on rising data and falls on falling data, as in sg13g2_dfrbpq_1 at fs (0.754 to 0.684);
+    # K against the published pair rises on one edge only
+    case = entry()
+    case["handover"]["edges"]["rise"]["benches"] = [bench(9.0e-10, 0.50, 0.60), bench(1.1e-9, 0.55, 0.70)][::order]
+    case["handover"]["edges"]["fall"]["benches"] = [bench(9.0e-10, 0.754, 0.998), bench(1.1e-9, 0.684, 0.964)][::order]
+    text = release2.k_trend([case, entry(kind="latch")])
+    assert text.startswith("Of the 2 data edges with a handover at both edge times, K at the later edge time is "
+                           "larger on 1 and smaller on 1. K against the published pair is larger at the later edge "
+                           "time on 1 of them. The table gives T0_s and K of the edge time with the larger K, "
+                           "whichever that is")
+    assert "grows" not in text
+
+    falling = entry()
+    for judged in falling["handover"]["edges"].values():
+        judged["benches"] = [bench(9.0e-10, 0.754, 0.998), bench(1.1e-9, 0.684, 0.964)][::order]
+    assert "is larger on 0 and smaller on 2." in release2.k_trend([falling])
+
+
+def test_k_trend_of_equal_k_and_of_bad_benches():
+    case = entry()
+    case["handover"]["edges"]["rise"]["benches"] = [bench(9.0e-10, 0.5, 0.6), bench(1.1e-9, 0.5, 0.7)]
+    case["handover"]["edges"]["fall"]["benches"] = [bench(9.0e-10, 0.5, 0.6), bench(1.1e-9, 0.55, 0.7)]
+    assert "is larger on 1 and smaller on 0, and equal on 1." in release2.k_trend([case])
+    assert release2.k_trend([entry(kind="latch")]) == "No data edge of this run has a handover."
+
+    case["handover"]["edges"]["fall"]["benches"] = [bench(9.0e-10, 0.5, 0.6)]
+    with pytest.raises(release2.Release2Error, match="fall data: the handover has 1 benches, not 2"):
+        release2.k_trend([case])
+    case["handover"]["edges"]["fall"]["benches"] = [bench(9.0e-10, 0.5, 0.6), bench(9.0e-10, 0.55, 0.7)]
+    with pytest.raises(release2.Release2Error, match="fall data: both benches have their edge at 9e-10 s"):
+        release2.k_trend([case])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_k_trend_counts_where_the_chosen_bench_has_the_smaller_pair_k(order):
+    # as in sg13g2_dfrbpq_1 at ff, rising data: K 0.483 then 0.478, against the pair 1.01 then 1.09
+    case = entry()
+    case["handover"]["edges"]["rise"]["benches"] = [bench(5.05e-10, 0.483, 1.01), bench(6.29e-10, 0.478, 1.09)][::order]
+    case["handover"]["edges"]["fall"]["benches"] = [bench(5.10e-10, 0.421, 0.90), bench(6.36e-10, 0.429, 0.908)][::order]
+    text = release2.k_trend([case])
+    assert "is larger on 1 and smaller on 1." in text
+    assert "K against the published pair is larger at the later edge time on 2 of them." in text
+    assert "On 1 of the edges that bench has the smaller of the two K against the published pair." in text
+
+
+def test_release2_report_of_the_ci_sample_in_a_build_of_its_own(tmp_path):
+    # The CI sample's results are copied into a build folder that holds no unseen-offset result,
+    # so that both cells are left out and say why even where a release build sits in build/.
+    build = tmp_path / "build"
+    for stage, names in (("release2ab", (CELL, LATCH)), ("release2c", (CELL, LATCH, f"{CELL}.handover"))):
+        (build / stage / "tt").mkdir(parents=True)
+        for name in names:
+            shutil.copy(ROOT / "build" / stage / "tt" / f"{name}.json", build / stage / "tt")
+    entries = release2.collect(build, [CELL, LATCH], ["tt"], unseen_run=False)
+    path = tmp_path / "release2.md"
+    release2.write(entries, path, "balancepoint release2c --cells ... --no-unseen", 10.0, 2)
+    text = path.read_text()
+    for heading in ("## The table", "## Left out", "## Master fits", "## Handover", "## Fine setting",
+                    "## (a) and (b) against (c)", "## The two timings"):
+        assert heading in text
+    assert f"* {CELL} at tt: unseen: left out of this run" in text
+    assert f"* {LATCH} at tt: unseen: left out of this run" in text
+    assert "No cell-corner is published, so there is nothing to compare." in text
+    assert "Of the 2 data edges with a handover at both edge times" in text
+    assert (tmp_path / "release2_fits.png").stat().st_size > 1000
+    for edge in transient.EDGES:
+        assert entries[0]["handover"]["edges"][edge]["tau_s"] > 0
+        assert len(entries[0]["handover"]["edges"][edge]["benches"]) == 2
+
+
 
 # The fine setting and the refit of a kept handover
 
@@ -197,7 +423,7 @@ def test_a_latch_has_no_handover_job(tmp_path, capsys):
 def test_a_run_without_the_fine_job_leaves_its_result_out(tmp_path, monkeypatch):
     # a fine-setting result from an earlier run is not compared with this run's table
     seen = {}
-    monkeypatch.setattr(release2, "write", lambda entries, path, command, wall, cores, fine: seen.update(fine=fine))
+    monkeypatch.setattr(release2, "write", lambda entries, path, command, wall, workers, fine, ab_report: seen.update(fine=fine))
     fine = tmp_path / "release2c" / "tt" / f"{CELL}.fine.json"
     fine.parent.mkdir(parents=True)
     fine.write_text("{}")

@@ -195,9 +195,9 @@ def test_slopes_by_hand():
     (0.119, "fall", None), (0.121, "fall", 0.0605)])
 def test_q_level_by_the_saddle(saddle_q, edge, level):
     if level is None:
-        assert characterise.q_level(saddle_q, edge, 1.2) is None
+        assert transient.q_level(saddle_q, edge, 1.2) is None
     else:
-        assert characterise.q_level(saddle_q, edge, 1.2) == pytest.approx(level)
+        assert transient.q_level(saddle_q, edge, 1.2) == pytest.approx(level)
 
 
 # Unseen-offset prediction
@@ -403,26 +403,6 @@ def test_unseen_bench_without_published_result(tmp_path, monkeypatch, capsys):
 def test_report_of_release2c_without_results(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "report", "--stage", "release2c", "--report", str(tmp_path / "r.md")]) == 1
     assert "release-2 (a)(b) result" in capsys.readouterr().err
-
-
-def test_release2_report_of_the_ci_sample(tmp_path):
-    # the CI sample's build has no unseen-offset check of its own, so both cells are left out
-    # and say why; the table, the handover and the fits are still written
-    entries = release2.collect(ROOT / "build", [FLIPFLOP, LATCH], ["tt"], unseen_run=False)
-    path = tmp_path / "release2.md"
-    release2.write(entries, path, "balancepoint release2c --cells ... --no-unseen", 10.0, 2)
-    text = path.read_text()
-    for heading in ("## The table", "## Left out", "## Master fits", "## Handover", "## Fine setting",
-                    "## (a) and (b) against (c)", "## The two timings"):
-        assert heading in text
-    # the CI build has no unseen-offset result; a release build in the same folder has one
-    if not (BUILD / f"{FLIPFLOP}.unseen.json").is_file():
-        assert f"* {FLIPFLOP} at tt: unseen: left out of this run" in text
-        assert "No cell-corner is published, so there is nothing to compare." in text
-    assert (tmp_path / "release2_fits.png").stat().st_size > 1000
-    hand = json.loads((BUILD / f"{FLIPFLOP}.handover.json").read_text())
-    for edge in transient.EDGES:
-        assert hand["edges"][edge]["tau_s"] > 0 and len(hand["edges"][edge]["benches"]) == 2
 
 
 @pytest.mark.slow

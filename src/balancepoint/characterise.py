@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -200,9 +201,12 @@ def check_shared_master(rows, limit_mv=SHARED_MASTER_MV):
 
 
 def save(result, path):
+    """Write a result whole or not at all: a stop in the middle leaves only a temporary file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1, default=float))
+    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
+    partial.write_text(json.dumps(result, indent=1, default=float))
+    os.replace(partial, path)
 
 
 def kit_source(cell, kit=kitmod.KIT):
@@ -331,20 +335,6 @@ def fit_bisection(bisection, timings, q_follows, where):
     return edge
 
 
-def q_level(saddle_q, edge, vdd):
-    """The level at which Q's last crossing times an edge, or None where Q cannot (R1). Where Q
-    left at the saddle lies on the old data's side, it is VDD/2. Where it already lies on the new
-    data's side (the latches hold Q at 0.96 V at tt), it is halfway from there to the new rail,
-    which Q reaches only once the master resolves. Where Q sits within a tenth of VDD of the new
-    rail (a flip-flop's slave pulls Q low on its own), Q cannot time the edge."""
-    new = vdd if edge == "rise" else 0.0
-    if (saddle_q > vdd / 2) == (edge == "fall"):
-        return vdd / 2
-    if abs(saddle_q - new) > 0.1 * vdd:
-        return (saddle_q + new) / 2
-    return None
-
-
 def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES):
     """tau and T0 of both data edges of one cell by transient bisection and fit, on the probe copy
     at the reference load. With refit, the kept bisections are fitted again and nothing is simulated;
@@ -370,7 +360,7 @@ def release2c(cell, setting, source, folder, refit=False, edges=transient.EDGES)
         bisections["saddle_q"] = saddle["outputs"]["Q"]
         fresh = transient.bisect_edges(context, setting, bench, tuple(edges), folder, taumod.REFERENCE_LOAD, where)
         for edge, bisection in fresh.items():
-            bisection["q_level"] = q_level(saddle["outputs"]["Q"], edge, setting.vdd)
+            bisection["q_level"] = transient.q_level(saddle["outputs"]["Q"], edge, setting.vdd)
             bisection["timings"] = _timed(bisection, context, setting, edge, bisection["q_level"])
             bisections["edges"][edge] = bisection
         save(bisections, kept)
@@ -485,7 +475,7 @@ def fine_setting(cell, setting, source, folder, edge=FINE_EDGE):
     saddle_q = devices.saddle_point(context, setting, balance, folder / "saddle")["outputs"]["Q"]
     bisection = transient.bisect_edges(context, setting, bench, (edge,), folder, taumod.REFERENCE_LOAD, where,
                                        numerics=FINE)[edge]
-    level = q_level(saddle_q, edge, setting.vdd)
+    level = transient.q_level(saddle_q, edge, setting.vdd)
     timings = _timed(bisection, context, setting, edge, level)
     fitted = fit_bisection(bisection, timings, level is not None, f"{where}, {edge} data")
     return {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp, "edge": edge,

@@ -12,6 +12,7 @@ from pathlib import Path
 from . import characterise
 from . import devices
 from . import handover
+from . import jobs as job_control
 from . import kit as kitmod
 from . import liberty
 from . import library
@@ -118,6 +119,26 @@ def _saved(build, stage, cell, corner):
     return build / stage / corner / f"{cell}.json"
 
 
+def run_folder(build, line):
+    """The run folder of a job line, which one run at a time may hold."""
+    part, cell, corner = line.split()
+    if part == "unseen":
+        return build / "unseen" / corner / cell
+    if part in library.PARTS:
+        return build / "runs" / "liberty" / corner / cell / part
+    return build / "runs" / part / corner / cell
+
+
+def _inputs(stage, cell, corner, build):
+    """The results that a job reads, loaded and checked before it touches any file."""
+    if stage == "release2ab":
+        return {"first": report.load(build / "release1", [cell], [corner])[0]}
+    if stage == "handover":
+        return {"master": report.load_release2c(build / "release2c", [cell], [corner])[0],
+                "second": report.load_release2_ab(build / "release2ab", [cell], [corner])[0]}
+    return {}
+
+
 def run_job(line, build=BUILD):
     """One job: one stage of one cell at one corner, in its own folder."""
     fields = line.split()
@@ -129,37 +150,41 @@ def run_job(line, build=BUILD):
     check_corners([corner])
     if stage == "handover" and netlist.CELLS[cell].kind != "flip-flop":
         raise ValueError(f"{cell} is a {netlist.CELLS[cell].kind}; only a flip-flop hands over to a slave loop")
+    if stage == "fine" and (cell, corner) != (characterise.FINE_CELL, characterise.FINE_CORNER):
+        raise ValueError(f"the fine-setting comparison is made on {characterise.FINE_CELL} at "
+                         f"{characterise.FINE_CORNER} alone, which the report holds against the production run; "
+                         f"not on {cell} at {corner}")
     start = time.monotonic()
     setting = devices.Setting.from_kit(corner)
-    folder = build / "runs" / stage / corner / cell
-    # a failed rerun must not leave the last run's result for the report to find
-    saved = _saved(build, stage, cell, corner)
-    saved.unlink(missing_ok=True)
-    failed = release2.failure_path(build, corner, cell, stage)
-    failed.unlink(missing_ok=True)
     source = characterise.kit_source(cell)
-    try:
-        if stage == "release1":
-            result = characterise.release1(cell, setting, source, folder)
-        elif stage == "release2ab":
-            first = report.load(build / "release1", [cell], [corner])[0]
-            result = characterise.release2_ab(cell, setting, source, folder, first)
-        elif stage == "release2c":
-            result = characterise.release2c(cell, setting, source, folder)
-        elif stage == "handover":
-            master = report.load_release2c(build / "release2c", [cell], [corner])[0]
-            second = report.load_release2_ab(build / "release2ab", [cell], [corner])[0]
-            result = characterise.handover(cell, setting, source, folder, master, second)
-        else:
-            result = characterise.fine_setting(cell, setting, source, folder)
-    except Exception as error:  # the report names every part that failed, and why
-        if stage in STAGES[2:] + LATER_PARTS:
-            failed.parent.mkdir(parents=True, exist_ok=True)
-            failed.write_text(f"{error}\n", encoding="utf-8")
-        raise
-    result["seconds"] = time.monotonic() - start
-    result["commit"] = report.commit()
-    characterise.save(result, saved)
+    folder = run_folder(build, line)
+    with job_control.hold(folder, line):
+        inputs = _inputs(stage, cell, corner, build)
+
+        # a failed rerun must not leave the last run's result for the report to find
+        saved = _saved(build, stage, cell, corner)
+        saved.unlink(missing_ok=True)
+        failed = release2.failure_path(build, corner, cell, stage)
+        failed.unlink(missing_ok=True)
+        try:
+            if stage == "release1":
+                result = characterise.release1(cell, setting, source, folder)
+            elif stage == "release2ab":
+                result = characterise.release2_ab(cell, setting, source, folder, inputs["first"])
+            elif stage == "release2c":
+                result = characterise.release2c(cell, setting, source, folder)
+            elif stage == "handover":
+                result = characterise.handover(cell, setting, source, folder, inputs["master"], inputs["second"])
+            else:
+                result = characterise.fine_setting(cell, setting, source, folder)
+        except Exception as error:  # the report names every part that failed, and why
+            if stage in STAGES[2:] + LATER_PARTS:
+                failed.parent.mkdir(parents=True, exist_ok=True)
+                failed.write_text(f"{error}\n", encoding="utf-8")
+            raise
+        result["seconds"] = time.monotonic() - start
+        result["commit"] = report.commit()
+        characterise.save(result, saved)
     return line, result["seconds"]
 
 
@@ -169,22 +194,27 @@ def unseen_job(line, build=BUILD):
     if len(fields) != 3 or fields[0] != "unseen":
         raise ValueError(f"job line '{line}' is not 'unseen CELL CORNER'")
     _, cell, corner = fields
+    check_cells([cell])
+    check_corners([corner])
     setting = devices.Setting.from_kit(corner)
     source = characterise.kit_source(cell)
-    saved = build / "release2c" / corner / f"{cell}.unseen.json"
-    saved.unlink(missing_ok=True)
-    failed = release2.failure_path(build, corner, cell, "unseen")
-    failed.unlink(missing_ok=True)
-    try:
+    folder = run_folder(build, line)
+    with job_control.hold(folder, line):
         pairs, deepest, shallowest = unseen.published(build / "release2c" / corner / f"{cell}.json", cell, corner)
-        context = devices.CellContext.build(cell, source, build / "unseen" / corner / cell / "netlist")
-        runs = unseen.kit_runs(context, setting, source, build / "unseen" / corner / cell, f"{cell} at {corner}")
-        checked = unseen.check(pairs, deepest, runs, shallowest)
-    except Exception as error:  # the report names every part that failed, and why
-        failed.parent.mkdir(parents=True, exist_ok=True)
-        failed.write_text(f"{error}\n", encoding="utf-8")
-        raise
-    characterise.save(checked, saved)
+
+        saved = build / "release2c" / corner / f"{cell}.unseen.json"
+        saved.unlink(missing_ok=True)
+        failed = release2.failure_path(build, corner, cell, "unseen")
+        failed.unlink(missing_ok=True)
+        try:
+            context = devices.CellContext.build(cell, source, folder / "netlist")
+            runs = unseen.kit_runs(context, setting, source, folder, f"{cell} at {corner}")
+            checked = unseen.check(pairs, deepest, runs, shallowest)
+        except Exception as error:  # the report names every part that failed, and why
+            failed.parent.mkdir(parents=True, exist_ok=True)
+            failed.write_text(f"{error}\n", encoding="utf-8")
+            raise
+        characterise.save(checked, saved)
     return line, max(edge["worst_pct"] for edge in checked.values())
 
 
@@ -197,19 +227,21 @@ def liberty_job(line, build=BUILD):
     check_cells([cell])
     check_corners([corner])
     start = time.monotonic()
-    saved = library.result_path(build, corner, cell, part)
-    failed = library.failure_path(build, corner, cell, part)
-    try:
-        result = library.run_part(part, cell, corner, build)
-    except Exception as error:  # the library lists every part that failed, and why
-        failed.parent.mkdir(parents=True, exist_ok=True)
-        failed.write_text(f"{error}\n", encoding="utf-8")
-        saved.unlink(missing_ok=True)
-        raise
-    result["seconds"] = time.monotonic() - start
-    result["commit"] = report.commit()
-    failed.unlink(missing_ok=True)
-    characterise.save(result, saved)
+    with job_control.hold(run_folder(build, line), line):
+        bench = library.prepare_part(part, cell, corner, build)
+        saved = library.result_path(build, corner, cell, part)
+        failed = library.failure_path(build, corner, cell, part)
+        try:
+            result = bench()
+        except Exception as error:  # the library lists every part that failed, and why
+            failed.parent.mkdir(parents=True, exist_ok=True)
+            failed.write_text(f"{error}\n", encoding="utf-8")
+            saved.unlink(missing_ok=True)
+            raise
+        result["seconds"] = time.monotonic() - start
+        result["commit"] = report.commit()
+        failed.unlink(missing_ok=True)
+        characterise.save(result, saved)
     return line, result["seconds"]
 
 
@@ -233,6 +265,7 @@ def liberty_stage(args):
     failures = []
     workers = 0
     if not args.rewrite:
+        job_control.check_free(run_folder(args.build, line) for line in jobs)
         workers = min(args.jobs, len(jobs))
         failures = _pool(liberty_job, jobs, workers, args.build)
     wall = time.monotonic() - start
@@ -289,7 +322,11 @@ def write_stage_report(stage, results, path, command, wall, workers, build=BUILD
         report.write_release2_ab(results, path, command, wall, workers)
     else:
         fine = build / "release2c" / characterise.FINE_CORNER / f"{characterise.FINE_CELL}.fine.json"
-        release2.write(results, path, command, wall, workers, fine if with_fine and fine.is_file() else None)
+        # the (a)(b) report of a run over the same cells and corners
+        cells = list(dict.fromkeys(entry["cell"] for entry in results))
+        corners = list(dict.fromkeys(entry["corner"] for entry in results))
+        ab_report = (REPORTS if is_default(cells, corners, "release2ab") else build / "reports") / REPORT_NAMES["release2ab"]
+        release2.write(results, path, command, wall, workers, fine if with_fine and fine.is_file() else None, ab_report)
 
 
 def _print(function, line, figure):
@@ -298,7 +335,8 @@ def _print(function, line, figure):
 
 def _pool(function, lines, workers, build):
     failures = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=workers, initializer=job_control.worker_start,
+                             initargs=(os.getpid(),)) as pool:
         futures = {line: pool.submit(function, line, build) for line in lines}
         for line, future in futures.items():
             try:
@@ -310,11 +348,25 @@ def _pool(function, lines, workers, build):
     return failures
 
 
+def later_lines(lines, with_unseen):
+    """The handover and unseen-offset jobs that follow release 2 (c)'s master bisections."""
+    later = []
+    for line in lines:
+        stage, cell, corner = line.split()
+        if stage == "release2c":
+            if netlist.CELLS[cell].kind == "flip-flop":
+                later.append(f"handover {cell} {corner}")
+            if with_unseen:
+                later.append(f"unseen {cell} {corner}")
+    return later
+
+
 def _pool_release2c(lines, extra, workers, build, with_unseen):
     """Master bisections first, and each cell-corner's handover and unseen-offset check as soon as
     its master result is written, in the same pool; extra lines run alongside."""
     failures = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=workers, initializer=job_control.worker_start,
+                             initargs=(os.getpid(),)) as pool:
         pending = {}
 
         def submit(function, line):
@@ -333,12 +385,8 @@ def _pool_release2c(lines, extra, workers, build, with_unseen):
                     print(f"{line}: FAILED {error}", file=sys.stderr, flush=True)
                     continue
                 _print(function, line, figure)
-                stage, cell, corner = line.split()
-                if stage == "release2c":
-                    if netlist.CELLS[cell].kind == "flip-flop":
-                        submit(run_job, f"handover {cell} {corner}")
-                    if with_unseen:
-                        submit(unseen_job, f"unseen {cell} {corner}")
+                for later in later_lines([line], with_unseen):
+                    submit(unseen_job if later.startswith("unseen") else run_job, later)
     return failures
 
 
@@ -365,8 +413,12 @@ def run_stage(args, stage):
         # the handover and the report need release 2 (a)(b) of every cell-corner
         report.load_release2_ab(args.build / "release2ab", args.cells, args.corners)
 
-    start = time.monotonic()
     partial = refit or edges != transient.EDGES
+    fine = [f"fine {characterise.FINE_CELL} {characterise.FINE_CORNER}"] \
+        if stage == "release2c" and default_run else []
+    job_control.check_free(run_folder(args.build, line) for line in jobs + fine + later_lines(jobs, not no_unseen))
+
+    start = time.monotonic()
     if stage != "release2c":
         workers = min(args.jobs, len(jobs))
         failures = _pool(run_job, jobs, workers, args.build)
@@ -376,20 +428,21 @@ def run_stage(args, stage):
         failures = []
         for corner in args.corners:
             for cell in args.cells:
-                folder = args.build / "runs" / stage / corner / cell
-                result = characterise.release2c(cell, devices.Setting.from_kit(corner), characterise.kit_source(cell),
-                                                folder, refit=refit, edges=edges)
-                result["commit"] = report.commit()
-                characterise.save(result, args.build / stage / corner / f"{cell}.json")
-                print(f"{cell} {corner}: {'refitted' if refit else 'rerun ' + ' '.join(edges)}")
-                kept = args.build / stage / corner / f"{cell}.handover.json"
-                if refit and kept.is_file():
-                    fitted = characterise.rejudge_handover(release2._read(kept, "handover result"), result)
-                    characterise.save(fitted, kept)
-                    print(f"{cell} {corner}: handover refitted")
+                line = f"{stage} {cell} {corner}"
+                with job_control.hold(run_folder(args.build, line), line):
+                    result = characterise.release2c(cell, devices.Setting.from_kit(corner),
+                                                    characterise.kit_source(cell), run_folder(args.build, line),
+                                                    refit=refit, edges=edges)
+                    result["commit"] = report.commit()
+                    characterise.save(result, args.build / stage / corner / f"{cell}.json")
+                    print(f"{cell} {corner}: {'refitted' if refit else 'rerun ' + ' '.join(edges)}")
+                    kept = args.build / stage / corner / f"{cell}.handover.json"
+                    if refit and kept.is_file():
+                        fitted = characterise.rejudge_handover(release2._read(kept, "handover result"), result)
+                        characterise.save(fitted, kept)
+                        print(f"{cell} {corner}: handover refitted")
     else:
         # every job runs at most two ngspice sessions at once
-        fine = [f"fine {characterise.FINE_CELL} {characterise.FINE_CORNER}"] if default_run else []
         workers = max(1, min(args.jobs // 2, len(jobs))) + len(fine)
         failures = _pool_release2c(jobs, fine, workers, args.build, not no_unseen)
     wall = time.monotonic() - start
@@ -407,8 +460,7 @@ def run_stage(args, stage):
                                          + (" --refit" if refit else "")
                                          + (f" --edges {' '.join(edges)}" if edges != transient.EDGES else "")
                                          + (" --no-unseen" if no_unseen else ""))
-    cores = args.jobs if stage == "release2c" and not partial else workers
-    write_stage_report(stage, results, path, f"{command} --jobs {args.jobs}", wall, cores, args.build,
+    write_stage_report(stage, results, path, f"{command} --jobs {args.jobs}", wall, workers, args.build,
                        with_fine=default_run)
     print(f"wrote {path}")
     if stopped:
@@ -710,6 +762,7 @@ def main(argv=None):
     command.set_defaults(handler=limits)
 
     args = parser.parse_args(argv)
+    before = job_control.on_stop()
     try:
         kitmod.check_pdk()
         return args.handler(args)
@@ -717,6 +770,8 @@ def main(argv=None):
             liberty.LibertyError, OSError) as error:
         print(f"balancepoint: {error}", file=sys.stderr)
         return 1
+    finally:
+        job_control.restore(before)
 
 
 if __name__ == "__main__":

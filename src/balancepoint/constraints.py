@@ -15,7 +15,6 @@ from . import spice
 from . import tau as taumod
 from . import transient
 
-ROOT = Path(__file__).resolve().parents[2]
 
 LIMIT = 0.10
 BAND = 0.10
@@ -689,7 +688,7 @@ def push_out_distance(points, limit):
     return None
 
 
-def setup_cross_check(result, edge, release, bisections, root=ROOT):
+def setup_cross_check(result, edge, release, bisections, root):
     """Our setup at the reference slew and load against release 2 (c) for the same data edge: above
     its metastable offset, and, for a flip-flop, within 2 ps of the offset at which the clock-to-Q
     of its own capturing runs, interpolated in ln d, reaches a 10% push-out over its long-offset

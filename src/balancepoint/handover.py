@@ -245,7 +245,7 @@ def judge(benches, master, tau_b):
         entry["residual_max"] = max(abs(value) for value in residuals)
     spread = k_spread([entry["k"] for entry in benches])
     error = tau_s_error(tau_s, tau_b)
-    # K grows with t_high (doc/design_review.rst, J2), so the larger one is given
+    # the larger K of the two edge times is given (doc/design_review.rst, J2)
     chosen = max(benches, key=lambda entry: entry["k"])
     return {"tau_s": tau_s, "k": chosen["k"], "k_published_pair": chosen["k_published_pair"],
             "t0_s": chosen["t0_s"], "t_high_given": chosen["t_high"],
@@ -270,9 +270,8 @@ def run_edge(context, setting, slave_nodes, master, edge, t_high, tau_slave, sad
     """One handover bisection, its fill-in runs and its slave segment. saddle_q is Q with the slave
     at its saddle. Where Q there already sits at the new data's rail (falling data), a capturing run
     never moves Q, so the fill-in runs go on the failing side, whose Q returns to the old data (J4)."""
-    from .characterise import q_level
     folder = Path(folder)
-    level = q_level(saddle_q, edge, setting.vdd)
+    level = transient.q_level(saddle_q, edge, setting.vdd)
     other = "fall" if edge == "rise" else "rise"
     side = transient.CAPTURE if level is not None else transient.FAIL
     shape = plan(master, t_high, tau_slave)
@@ -302,7 +301,10 @@ def run_edge(context, setting, slave_nodes, master, edge, t_high, tau_slave, sad
                                  load, f"{where}, fill-in runs", stops=stops, **clock)
     # the fill-in session takes the pair's polarity from its own first run, which lies on the chosen side
     flip = int(fill["polarity"] * polarity)
-    side_timing = (edge, level) if side == transient.CAPTURE else (other, q_level(saddle_q, other, setting.vdd))
+    if side == transient.CAPTURE:
+        side_timing = (edge, level)
+    else:
+        side_timing = (other, transient.q_level(saddle_q, other, setting.vdd))
     for distance, run in zip(distances, fill["runs"]):
         run["outcome"] = run["outcome"] * flip
         if run["outcome"] != side:

@@ -42,8 +42,9 @@ def failure_path(build, corner, cell, part):
     return folder(build, corner) / f"{cell}.{part}.failed"
 
 
-def run_part(part, cell, corner, build):
-    """One bench of one cell at one corner: the delay, slew and capacitance tables, or the constraints."""
+def prepare_part(part, cell, corner, build):
+    """One bench of one cell at one corner, its inputs read from the kit: a call that runs the delay,
+    slew and capacitance tables, or the constraints."""
     if part not in PARTS:
         raise ValueError(f"part {part!r} is not one of {', '.join(PARTS)}")
     setting = devices.Setting.from_kit(corner)
@@ -52,9 +53,9 @@ def run_part(part, cell, corner, build):
     runs = Path(build) / "runs" / "liberty" / corner / cell / part
     if part == "arcs":
         slews, loads = liberty.template_si(header, liberty.DELAY_TEMPLATE)
-        return arcsmod.characterise(cell, setting, source, runs, slews, loads)
+        return lambda: arcsmod.characterise(cell, setting, source, runs, slews, loads)
     slews, _ = liberty.template_si(header, liberty.CONSTRAINT_TEMPLATE)
-    return constraintsmod.characterise(cell, setting, source, runs, slews)
+    return lambda: constraintsmod.characterise(cell, setting, source, runs, slews)
 
 
 # Metastability figures

@@ -18,15 +18,8 @@ SLOW_CORNER = "ss"
 SLOW_STOP = 4e-9
 
 
-class Release2Error(ValueError):
-    pass
-
-
-def _read(path, what):
-    try:
-        return json.loads(Path(path).read_text(encoding="utf-8"))
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise Release2Error(f"{what} {path} is garbled ({error})") from None
+Release2Error = report.Release2Error
+_read = report.read_result
 
 
 def failure_path(build, corner, cell, part):
@@ -58,14 +51,18 @@ def collect(build, cells, corners, unseen_run=True):
             entry["missing"]["master"] = _failure(build, corner, cell, "release2c") or "not run"
         path = folder / f"{cell}.unseen.json"
         if path.is_file():
-            entry["unseen"] = _read(path, "unseen-offset result")
+            checked = _read(path, "unseen-offset result")
+            report.check_unseen(checked, cell, corner, path)
+            entry["unseen"] = checked
         else:
             entry["missing"]["unseen"] = (_failure(build, corner, cell, "unseen")
                                           or ("not run" if unseen_run else "left out of this run"))
         if entry["kind"] == "flip-flop":
             path = folder / f"{cell}.handover.json"
             if path.is_file():
-                entry["handover"] = _read(path, "handover result")
+                hand = _read(path, "handover result")
+                report.check_handover(hand, cell, corner, path)
+                entry["handover"] = hand
             else:
                 entry["missing"]["handover"] = _failure(build, corner, cell, "handover") or "not run"
         entries.append(entry)
@@ -251,12 +248,13 @@ def plot_fits(entries, path):
     plt.close(figure)
 
 
-def write(entries, path, command, wall, cores, fine_path=None):
+def write(entries, path, command, wall, workers, fine_path=None, ab_report=Path("reports/release2_ab.md")):
     """reports/release2.md: the whole table, the cell-corners left out, the handover, the fine
     setting, and (a) and (b) against (c)."""
     if not entries:
         raise Release2Error("no release-2 result to report")
     path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     histograms = path.with_name(path.stem + "_histograms.png")
     fits = path.with_name(path.stem + "_fits.png")
     table = [row for entry in entries for row in rows(entry)]
@@ -266,10 +264,10 @@ def write(entries, path, command, wall, cores, fine_path=None):
     lines = report._made_by("Release 2: tau and T0 three ways, and the handover into the slave loop", results,
                             command, None, None)
     if wall is not None:
-        lines.append(f"The run took {wall / 60:.1f} minutes of wall time on {cores} cores.")
+        lines.append(f"The run took {wall / 60:.1f} minutes of wall time on {report.workers_started(workers)}.")
     first = next((entry["master"] for entry in entries if entry["master"]), None)
     lines += ["", "tau_a is the hand estimate and tau_b the linearised cell at its balance point, from "
-              "release 2 (a)(b) at the same corner (reports/release2_ab.md). tau_c is fitted on transient "
+              f"release 2 (a)(b) at the same corner ({ab_report}). tau_c is fitted on transient "
               "bisections of each data edge (method (c)); a flip-flop's slave loop gets its tau_c, tau_s, from "
               "the handover bench. tau_b and tau_c are taken with 1 fF on every output; tau_a has no load term."]
     if first:
@@ -298,10 +296,8 @@ def write(entries, path, command, wall, cores, fine_path=None):
               "W(t) = K W_m(t_high) exp(-(t - t_high) / tau_s). The handover section also gives K against the "
               "published pair, T0_s / (T0 exp(-t_high / tau)), which is the one to multiply by that pair. "
               f"K must agree at the two edge times within {100 * handmod.K_AGREE:g}%, and tau_s within "
-              f"{100 * handmod.TAU_S_AGREE:g}% of tau_b of the slave loop at its saddle with 1 fF on every output. "
-              "K grows with t_high, so the table gives T0_s and K of the edge time with the larger K.",
-              "", "K is still growing at the later edge time, so a design whose high time is longer sees a larger "
-              "K than the one given (doc/design_review.rst, J2). Rows J3, J5 and J6 there are not fixed either."]
+              f"{100 * handmod.TAU_S_AGREE:g}% of tau_b of the slave loop at its saddle with 1 fF on every output.",
+              "", k_trend(entries)]
 
     lines += ["", "## The table", "",
               "A cell is published at a corner only when both data edges have a master pair that passes the "
@@ -435,8 +431,46 @@ def write(entries, path, command, wall, cores, fine_path=None):
 
     lines += ["", f"![clock-to-Q against ln d]({fits.name})"]
     plot_fits(entries, fits)
-    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def k_trend(entries):
+    """K at the later edge time against K at the earlier one, counted over the data edges with a
+    handover, and the rule that picks the edge time given."""
+    later = {name: {"larger": 0, "smaller": 0, "equal": 0} for name in ("k", "k_published_pair")}
+    crossed = 0
+    for entry in entries:
+        for edge, judged in ((entry["handover"] or {}).get("edges") or {}).items():
+            if len(judged["benches"]) != 2:
+                raise Release2Error(f"{entry['cell']} at {entry['corner']}, {edge} data: the handover has "
+                                    f"{len(judged['benches'])} benches, not 2")
+            early, late = sorted(judged["benches"], key=lambda bench: bench["t_high"])
+            if not late["t_high"] > early["t_high"]:
+                raise Release2Error(f"{entry['cell']} at {entry['corner']}, {edge} data: both benches have their "
+                                    f"edge at {early['t_high']!r} s")
+            for name, counts in later.items():
+                if late[name] > early[name]:
+                    counts["larger"] += 1
+                elif late[name] < early[name]:
+                    counts["smaller"] += 1
+                else:
+                    counts["equal"] += 1
+            # the same choice as handover.judge makes
+            chosen = max(judged["benches"], key=lambda bench: bench["k"])
+            crossed += chosen["k_published_pair"] < max(bench["k_published_pair"] for bench in judged["benches"])
+    counts = later["k"]
+    total = sum(counts.values())
+    if not total:
+        return "No data edge of this run has a handover."
+    tied = f", and equal on {counts['equal']}" if counts["equal"] else ""
+    return (f"Of the {total} data edges with a handover at both edge times, K at the later edge time is larger "
+            f"on {counts['larger']} and smaller on {counts['smaller']}{tied}. K against the published pair is "
+            f"larger at the later edge time on {later['k_published_pair']['larger']} of them. The table gives T0_s and K of the edge time "
+            "with the larger K, whichever that is, and the library takes K against the published pair and t_high "
+            f"from that same bench. On {crossed} of the edges that bench has the smaller of the two K against "
+            "the published pair. Where K is larger at the later edge time, a design whose high time is longer "
+            "can see a larger K than the one given, and K beyond the later edge time is not measured "
+            "(doc/design_review.rst, J2). Rows J3, J5 and J6 there are not fixed either.")
 
 
 def discussion(by_cell, summaries):

@@ -136,6 +136,10 @@ def plot_errors(results, path):
     pyplot.close(figure)
 
 
+def workers_started(count):
+    return f"{count} worker" + ("" if count == 1 else "s")
+
+
 def _made_by(title, results, command, wall, workers):
     """A report's title and the run that made it."""
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -146,7 +150,7 @@ def _made_by(title, results, command, wall, workers):
              f"{', '.join(cells)} at {', '.join(corners)}."]
     lines += _computed_at(results)
     if wall is not None:
-        lines += [f"The run took {wall:.1f} s of wall time on {workers} workers."]
+        lines += [f"The run took {wall:.1f} s of wall time on {workers_started(workers)}."]
     return lines
 
 
@@ -707,11 +711,101 @@ def load_release2c(folder, cells, corners):
     for result in results:
         path = Path(folder) / result["corner"] / f"{result['cell']}.unseen.json"
         if path.is_file():
-            try:
-                result["unseen"] = json.loads(path.read_text(encoding="utf-8"))
-            except (json.JSONDecodeError, UnicodeDecodeError) as error:
-                raise ValueError(f"unseen-offset result {path} is garbled ({error})") from None
+            checked = read_result(path, "unseen-offset result")
+            check_unseen(checked, result["cell"], result["corner"], path)
+            result["unseen"] = checked
     return results
+
+
+# Handover and unseen-offset results
+
+class Release2Error(ValueError):
+    pass
+
+
+def read_result(path, what):
+    try:
+        return json.loads(Path(path).read_text(encoding="utf-8"))
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise Release2Error(f"{what} {path} is garbled ({error})") from None
+
+
+def _figure(value, where, sign=None):
+    fits = _number(value) and (sign is None or (value > 0 if sign == "positive" else value >= 0))
+    if not fits:
+        raise Release2Error(f"{where} is {value!r}, not a {sign + ' ' if sign else ''}number")
+
+
+def _list(value, where, length=None, least=0):
+    if not isinstance(value, list):
+        raise Release2Error(f"{where} is {value!r}, not a list")
+    if len(value) < least or (length is not None and len(value) != length):
+        wanted = length if length is not None else f"at least {least}"
+        raise Release2Error(f"{where} has {len(value)} entries, not {wanted}")
+    return value
+
+
+def check_handover(result, cell, corner, path):
+    """Both data edges of a handover result, with every figure that the report, the library and
+    signoff read from it."""
+    where = f"handover result {path}"
+    try:
+        if (result["cell"], result["corner"]) != (cell, corner):
+            raise Release2Error(f"{where} holds {result['cell']} at {result['corner']}, not {cell} at {corner}")
+        _figure(result["tau_b_slave"], f"{where}: tau_b_slave", sign="positive")
+        for edge in characterise.transient.EDGES:
+            judged = result["edges"][edge]
+            at = f"{where}: {edge} data"
+            for name in ("tau_s", "k", "k_published_pair", "t0_s", "t_high_given", "tau_b_slave"):
+                _figure(judged[name], f"{at} {name}", sign="positive")
+            _figure(judged["k_spread"], f"{at} k_spread", sign="non-negative")
+            _figure(judged["tau_s_error"], f"{at} tau_s_error")
+            if not isinstance(judged["passed"], bool):
+                raise Release2Error(f"{at} passed is {judged['passed']!r}, not true or false")
+            benches = _list(judged["benches"], f"{at} benches", length=len(characterise.handmod.EDGE_TAUS))
+            for value in _list(judged["t_high"], f"{at} t_high", length=len(benches)):
+                _figure(value, f"{at} t_high", sign="positive")
+            for index, bench in enumerate(benches):
+                for name in ("t_high", "deep_slope", "k", "k_published_pair", "t0_s"):
+                    _figure(bench[name], f"{at} bench {index} {name}", sign="positive")
+                if not (isinstance(bench["fill"], int) and not isinstance(bench["fill"], bool) and bench["fill"] >= 0):
+                    raise Release2Error(f"{at} bench {index} fill is {bench['fill']!r}, not a count of runs")
+                for point in _list(bench["points"], f"{at} bench {index} points", least=1):
+                    _list(point, f"{at} bench {index} point", length=2)
+                    _figure(point[0], f"{at} bench {index} point distance", sign="positive")
+                    _figure(point[1], f"{at} bench {index} point clock-to-Q")
+    except (KeyError, TypeError, IndexError) as error:
+        raise Release2Error(f"{where} is incomplete ({error!r})") from None
+
+
+def check_unseen(result, cell, corner, path):
+    """Both data edges of an unseen-offset result, each with its points and its worst error. The
+    result names no cell or corner of its own unless it was written with them, so its file name is
+    what ties it to the cell-corner."""
+    where = f"unseen-offset result {path}"
+    try:
+        if ("cell" in result or "corner" in result) and (result.get("cell"), result.get("corner")) != (cell, corner):
+            raise Release2Error(f"{where} holds {result.get('cell')} at {result.get('corner')}, not {cell} at {corner}")
+        for edge in characterise.transient.EDGES:
+            checked = result[edge]
+            at = f"{where}: {edge} data"
+            points = _list(checked["points"], f"{at} points", least=unseen.LEAST_POINTS)
+            for index, point in enumerate(points):
+                _figure(point["distance"], f"{at} point {index} distance", sign="positive")
+                _figure(point["clock_to_q"], f"{at} point {index} clock_to_q")
+                _figure(point["predicted"], f"{at} point {index} predicted")
+                _figure(point["error_pct"], f"{at} point {index} error_pct", sign="non-negative")
+            _figure(checked["worst_pct"], f"{at} worst_pct", sign="non-negative")
+            largest = max(point["error_pct"] for point in points)
+            if checked["worst_pct"] != largest:
+                raise Release2Error(f"{at} worst_pct is {checked['worst_pct']!r}, not the largest error of its "
+                                    f"points, {largest!r}")
+            beyond = checked["beyond_deepest"]
+            if not (isinstance(beyond, int) and not isinstance(beyond, bool) and beyond >= 1):
+                raise Release2Error(f"{at} beyond_deepest is {beyond!r}; the check needs a point beyond the "
+                                    "deepest fitted one")
+    except (KeyError, TypeError, IndexError, AttributeError) as error:
+        raise Release2Error(f"{where} is incomplete ({error!r})") from None
 
 
 def plot_fits(results, path):

@@ -1,5 +1,6 @@
 """ngspice runner: one folder a run, one thread a run, a watchdog on stalls."""
 
+import ctypes
 import functools
 import os
 import re
@@ -7,6 +8,7 @@ import shutil
 import signal
 import statistics
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,7 +16,7 @@ from typing import Callable
 
 from . import kit as kitmod
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
+DECKS = Path(__file__).resolve().parent / "decks"
 WATCHDOG_FACTOR = 20
 OUTCOMES = ("capture", "fail", "unresolved")
 
@@ -35,6 +37,33 @@ _NO_CONVERGENCE = re.compile(
 
 class SpiceError(Exception):
     pass
+
+
+# live ngspice runs of this process, for a stop
+_LIVE = set()
+_LIVE_LOCK = threading.Lock()
+_STOPPING = threading.Event()
+_LIBC = ctypes.CDLL(None, use_errno=True)
+PR_SET_PDEATHSIG = 1
+
+
+def die_with_parent(parent):
+    """Have the kernel kill this process when the thread that started it ends, and end now if that
+    process is gone already."""
+    _LIBC.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0)
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def stop():
+    """Kill every ngspice that this process started and start no more. Called from a signal handler,
+    so it takes no lock."""
+    _STOPPING.set()
+    for process in list(_LIVE):
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
 
 
 @dataclass
@@ -166,10 +195,20 @@ def run(deck, folder, kit=kitmod.KIT, times=RUN_TIMES, spiceinit=True):
     limit = times.limit(deck)
 
     with open(log, "w") as out:
-        process = subprocess.Popen(
-            ["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
-            stdin=subprocess.DEVNULL, env=environment(kit), start_new_session=True)
-        wall, cpu = _wait(process, limit)
+        with _LIVE_LOCK:
+            if _STOPPING.is_set():
+                raise SpiceError(f"deck {deck.name}: not started, because the command is stopping")
+            # ngspice runs in a session of its own, out of reach of the terminal's Ctrl-C, so it is
+            # tied to its parent thread and killed with it
+            process = subprocess.Popen(
+                ["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
+                stdin=subprocess.DEVNULL, env=environment(kit), start_new_session=True,
+                preexec_fn=functools.partial(die_with_parent, os.getpid()))
+            _LIVE.add(process)
+        try:
+            wall, cpu = _wait(process, limit)
+        finally:
+            _LIVE.discard(process)
         if wall is None:
             os.killpg(process.pid, signal.SIGKILL)
             os.waitpid(process.pid, 0)

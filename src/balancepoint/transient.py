@@ -222,6 +222,20 @@ def _last_crossing(time, values, level):
                            [time[k], time[k + 1]] if values[k] < values[k + 1] else [time[k + 1], time[k]]))
 
 
+def q_level(saddle_q, edge, vdd):
+    """The level at which Q's last crossing times an edge, or None where Q cannot (R1). Where Q
+    left at the saddle lies on the old data's side, it is VDD/2. Where it already lies on the new
+    data's side (the latches hold Q at 0.96 V at tt), it is halfway from there to the new rail,
+    which Q reaches only once the master resolves. Where Q sits within a tenth of VDD of the new
+    rail (a flip-flop's slave pulls Q low on its own), Q cannot time the edge."""
+    new = vdd if edge == "rise" else 0.0
+    if (saddle_q > vdd / 2) == (edge == "fall"):
+        return vdd / 2
+    if abs(saddle_q - new) > 0.1 * vdd:
+        return (saddle_q + new) / 2
+    return None
+
+
 def timing(run, polarity, vdd, outputs, edge, level=None, extra=0):
     """Clock-to-Q of a capturing run two ways: Q's last crossing of level (VDD/2 unless given),
     where Q ends at the new data and the master pair has left balance towards it, and the pair's

@@ -158,7 +158,7 @@ def kit_runs(context, setting, netlist, folder, where):
         if len(bisection["runs"]) != transient.HALVINGS + 2:
             raise UnseenError(f"{at}: the bisection ended after {len(bisection['runs'])} runs, before its "
                               f"{transient.HALVINGS} halvings, so the unseen offsets cannot be placed")
-        level = characterise.q_level(saddle_q, edge, setting.vdd)
+        level = transient.q_level(saddle_q, edge, setting.vdd)
         timings = [transient.timing(run, bisection["polarity"], setting.vdd, context.spec.outputs, edge, level)
                    if run["outcome"] == transient.CAPTURE else None for run in bisection["runs"]]
         meta, bracket, distances = choose_offsets(bisection, timings)

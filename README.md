@@ -37,14 +37,16 @@ metastability_reference_load_ff : 1;
 
 The work is a job list of one line a stage, cell and corner, run on a process pool with one worker a core (`--jobs`), each job in its own folder under `build/runs/`. In release 2 (c) each job runs up to two ngspice sessions at once, so the pool has half as many workers as `--jobs`, and each cell-corner's handover and unseen-offset check join the pool as soon as its master bisections are done. Other cells and corners are named on the command line, for example `.venv/bin/balancepoint release1 --cells sg13g2_dfrbp_2 --corners tt ss`, and such a run writes its report to `build/reports/release1.md`, because `reports/` holds only what the default run wrote.
 
+Each job holds its run folder while it runs (a lock file beside the folder, such as `build/runs/release1/ff/sg13g2_dfrbpq_1.lock`), so a second run of the same job in the same build folder is refused at once with the pid and command of the run that holds it, and a stage refuses to start if any of its folders is held. A job first loads and checks the results it reads, and only then removes its own last result. SIGTERM or Ctrl-C ends every worker and every ngspice run of the command before it exits, so no result is written after the stop.
+
 `.venv/bin/balancepoint release1 --job-list > jobs.txt` prints the job list (lines such as `release1 sg13g2_dfrbp_1 tt`), and a batch scheduler runs it as a job array whose task N calls `.venv/bin/balancepoint job "$(sed -n Np jobs.txt)"` (in Slurm, N is `$SLURM_ARRAY_TASK_ID`), each task reading and writing only its own folder. When every task has ended, `.venv/bin/balancepoint report` gathers the results into the report. `release2ab` works the same way once release 1 has ended, and `report --stage release2ab` writes its report. So does `release2c` once (a) and (b) have ended, in two rounds: first its own job list (which in the default run ends with the fine-setting comparison, `fine sg13g2_dfrbp_1 tt`), then for each cell-corner `job "unseen CELL CORNER"` and, for a flip-flop, `job "handover CELL CORNER"`, and last `report --stage release2c`.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), arcs.py (delay, slew and capacitance benches), constraints.py (constraint bisections and the setup against release 2 (c)), liberty.py (the writer and the kit's header), library.py (the Liberty stage and its report), report.py, cli.py |
-| decks/ | SPICE deck templates with `{name}` fields |
+| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), arcs.py (delay, slew and capacitance benches), constraints.py (constraint bisections and the setup against release 2 (c)), liberty.py (the writer and the kit's header), library.py (the Liberty stage and its report), report.py, jobs.py (run-folder locks and the stop), cli.py |
+| src/balancepoint/decks/ | SPICE deck templates with `{name}` fields, installed with the package |
 | signoff/ | signoff configurations (ci.toml for CI, library.toml for a release), their generated limits files, the pending list |
 | libraries/ | the committed Liberty, balancepoint_tt.lib, written by the default `balancepoint liberty` |
 | designs/ | Verilog that the mapping test synthesises onto our library (sync2.v, latch.v) |
@@ -58,4 +60,4 @@ The work is a job list of one line a stage, cell and corner, run on a process po
 
 ## Packages
 
-The package depends on numpy, scipy, lmfit, pandas, matplotlib and liberty-parser, and its tests on pytest, all as served by PyPI.
+The package depends on numpy, scipy, lmfit, pandas, matplotlib and liberty-parser, and its tests on pytest and setuptools (the test that installs a copy of the package), all as served by PyPI.
