@@ -296,7 +296,7 @@ def liberty_stage(args):
             committed = LIBRARIES / path.name
             committed.write_text(path.read_text())
             print(f"wrote {committed}")
-    print(f"liberty: {len(jobs)} jobs on {workers} workers in {wall:.1f} s" if not args.rewrite else
+    print(f"liberty: {report.counted(len(jobs), 'job')} on {report.counted(workers, 'worker')} in {wall:.1f} s" if not args.rewrite else
           "liberty: written again from the kept bench results; no bench ran")
     if failures:
         print(f"liberty: {len(failures)} benches failed: "
@@ -446,7 +446,7 @@ def run_stage(args, stage):
         workers = max(1, min(args.jobs // 2, len(jobs))) + len(fine)
         failures = _pool_release2c(jobs, fine, workers, args.build, not no_unseen)
     wall = time.monotonic() - start
-    print(f"{stage}: {len(jobs)} jobs on {workers} workers in {wall:.1f} s")
+    print(f"{stage}: {report.counted(len(jobs), 'job')} on {report.counted(workers, 'worker')} in {wall:.1f} s")
     stopped = [(line, error) for line, error in failures
                if stage != "release2c" or not isinstance(error, METHOD_ERRORS)]
     if stopped and stage != "release2c":

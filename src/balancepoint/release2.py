@@ -264,7 +264,7 @@ def write(entries, path, command, wall, workers, fine_path=None, ab_report=Path(
     lines = report._made_by("Release 2: tau and T0 three ways, and the handover into the slave loop", results,
                             command, None, None)
     if wall is not None:
-        lines.append(f"The run took {wall / 60:.1f} minutes of wall time on {report.workers_started(workers)}.")
+        lines.append(f"The run took {wall / 60:.1f} minutes of wall time on {report.counted(workers, 'worker')}.")
     first = next((entry["master"] for entry in entries if entry["master"]), None)
     lines += ["", "tau_a is the hand estimate and tau_b the linearised cell at its balance point, from "
               f"release 2 (a)(b) at the same corner ({ab_report}). tau_c is fitted on transient "

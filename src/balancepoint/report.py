@@ -136,8 +136,8 @@ def plot_errors(results, path):
     pyplot.close(figure)
 
 
-def workers_started(count):
-    return f"{count} worker" + ("" if count == 1 else "s")
+def counted(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
 def _made_by(title, results, command, wall, workers):
@@ -150,7 +150,7 @@ def _made_by(title, results, command, wall, workers):
              f"{', '.join(cells)} at {', '.join(corners)}."]
     lines += _computed_at(results)
     if wall is not None:
-        lines += [f"The run took {wall:.1f} s of wall time on {workers_started(workers)}."]
+        lines += [f"The run took {wall:.1f} s of wall time on {counted(workers, 'worker')}."]
     return lines
 
 
