@@ -113,10 +113,10 @@ First review
        sample about 19.5 minutes on 2 cores, and dropping midpoints leaves a 4.3% error.
      - Each constraint bisection runs in one session from its neighbour's bracket with secant
        steps; midpoints where the second difference predicts more than 3%.
-     - In the default run of the CI sample's library (reports/liberty.md) its 176 constraint
-       points, one session a point from the neighbour's bracket, took 312 s and its delay,
-       slew and capacitance benches 278 s, each bench on one core; .ci/run prints the liberty
-       build's time.
+     - In the default run of the CI sample's library at bc8a913 (reports/liberty.md) its 176
+       constraint points, one session a point from the neighbour's bracket, took 269 s and its
+       delay, slew and capacitance benches 197 s, each bench on one core; .ci/run prints the
+       liberty build's time.
    * - R10
      - medium
      - A stalled run had no time limit and would run on to the CI stop with no report.
@@ -633,10 +633,10 @@ J6 stands in signoff/pending (tau:handover_review).
      - On the development runs K grew with t_high: the slave's gain per unit master separation at
        15 tau was 0.89 to 0.92 times its value at 11.5 tau on rising data, and 0.93 on falling
        data. A design's high time lies far beyond the bench's, so the earlier edge time's K, which
-       was published, understates the window. The release run (reports/release2.md, made at
-       21697c3) does not bear out a rule either way: K at the later edge time is larger on 34 of
-       40 edges and smaller on 6, most of all on sg13g2_dfrbpq_1 rising at fs (0.754 to 0.684, a
-       spread of 10.3%).
+       was published, understates the window. The release runs (reports/release2.md, made at
+       21697c3 and again at bc8a913 with the same fits) bear out no rule either way: K at the
+       later edge time is larger on 34 of 40 edges and smaller on 6, most of all on
+       sg13g2_dfrbpq_1 rising at fs (0.754 to 0.684, a spread of 10.3%).
      - Publish the larger K at the least, measure the trend at a third edge time, or hold the
        master at balance for the design's own high time.
      - The larger K is given (handover.judge); the trend to the design's high time is not built.
@@ -877,8 +877,8 @@ with a test that fails without its fix. U14 was found while fixing U7.
        against the published pair. The pending rows give each miss's two K and edge times.
      - tests/test_release2_table.py, test_k_trend_counts_each_way,
        test_k_trend_of_equal_k_and_of_bad_benches and
-       test_k_trend_counts_where_the_chosen_bench_has_the_smaller_pair_k. reports/release2.md
-       changes when its default job runs again.
+       test_k_trend_counts_where_the_chosen_bench_has_the_smaller_pair_k. The default run at
+       bc8a913 wrote the counts into reports/release2.md.
    * - U8a
      - low
      - test_pdk_of_another_kit_is_refused in tests/test_kit.py refused PDK=ihp-sg13g2x and
@@ -960,7 +960,7 @@ with a test that fails without its fix. U14 was found while fixing U7.
      - medium
      - Found while counting U7's edges. handover.judge gives the bench with the larger K
        (measured window), and the library takes K against the published pair from that same
-       bench. On 5 of the 40 edges of reports/release2.md, as the table prints them, that is
+       bench. On 5 of the 40 edges of reports/release2.md (default run at bc8a913) that is
        the smaller of the two K against the published pair (sg13g2_dfrbpq_1 rising at ff:
        1.01 against 1.09), so the MTBF would take the smaller window of the two.
      - Open. The release-2 report counts these edges (release2.k_trend); the choice of K for

@@ -1,4 +1,4 @@
-/* Written by `balancepoint liberty` at commit 76bd3e5 from balancepoint's own ngspice runs. */
+/* Written by `balancepoint liberty` at commit bc8a913 from balancepoint's own ngspice runs. */
 library (balancepoint_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";

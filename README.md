@@ -13,13 +13,13 @@ Two commands do all the set-up on a fresh machine (they make `.venv/` and instal
 | `make release` | the main job on its default: release 1, release 2 (a) and (b), and release 2 (c) with the handover, the unseen-offset check and the fine-setting comparison, for all six cells at all five corners, written to `reports/release1.md`, `reports/release2_ab.md` and `reports/release2.md` with their plots; then `make liberty`, the library of the CI sample at tt (`libraries/balancepoint_tt.lib`, `reports/liberty.md`) |
 | `make test` | release 1, (a)(b) and (c) of the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, without its own unseen check (`make transient`), the sample's library under `build/liberty/` (`balancepoint liberty --build-only`), the unit tests, then `signoff run signoff/ci.toml` |
 
-Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45, Yosys (the mapping test) and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt: OpenSTA and Yosys read the library, every delay and slew table is re-simulated on and between grid points, the constraints, capacitances and function are simulated, the median error against the kit's tt tables is bounded, and the committed `libraries/balancepoint_tt.lib` must equal the one just built. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. `balancepoint unseen` reads each data edge's tau and T0, and tau_s, from the written library (`build/liberty/balancepoint_CORNER.lib`, or `--liberty`), so it checks what a user reads; `signoff/library.toml` passes `--pairs-from release2c` until the release's libraries are written. In CI four planted faults (tests/faults/) must each make an item fail: the fit taking log10 in place of ln, the master pMOS length doubled in the probe copy and T0 written in ns under a ps name (the unseen-offset check), and the handover's fit taking log10, whose tau_s then misses the slave's tau_b in release 2 (c)'s own check, so that the cell is left out of the library. The kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them. The last `make release` took 82 minutes on 8 cores, 79.6 of them in release 2 (c), whose report gives its own time; that is over the 60 minutes set for it, and the miss stands in `signoff/pending`.
+Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45, Yosys (the mapping test) and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt: OpenSTA and Yosys read the library, every delay and slew table is re-simulated on and between grid points, the constraints, capacitances and function are simulated, the median error against the kit's tt tables is bounded, and the committed `libraries/balancepoint_tt.lib` must equal the one just built. At a release, `signoff run signoff/library.toml` judges the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. `balancepoint unseen` reads each data edge's tau and T0, and tau_s, from the written library (`build/liberty/balancepoint_CORNER.lib`, or `--liberty`), so it checks what a user reads; `signoff/library.toml` passes `--pairs-from release2c` until the release's libraries are written. In CI four planted faults (tests/faults/) must each make an item fail: the fit taking log10 in place of ln, the master pMOS length doubled in the probe copy and T0 written in ns under a ps name (the unseen-offset check), and the handover's fit taking log10, whose tau_s then misses the slave's tau_b in release 2 (c)'s own check, so that the cell is left out of the library. The kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them. The last `make release`, at bc8a913 on 6 of the 8 cores, took 115 minutes, 108.8 of them in release 2 (c) on 4 workers, whose report gives its own time; the one before, on 8 cores, took 82 minutes with 79.6 in release 2 (c). Both are over the 60 minutes on 8 cores set for release 2 (c), and the miss stands in `signoff/pending`.
 
 balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that names another kit, so that no figure is taken for another kit's. The Makefile sets `PDK=ihp-sg13g2` for its jobs. This machine's shell sets `PDK=sky130A`, so before calling `.venv/bin/balancepoint` yourself, run `export PDK=ihp-sg13g2` (or `unset PDK`).
 
 ## The Liberty library
 
-`make liberty` runs `balancepoint liberty` on its default, the CI sample at tt, after release 2 (c) of those cells (`make release`, or `make transient` for the sample alone). Its job list has two benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance) and `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width), each in its own folder under `build/runs/liberty/`. The library is then written to `build/liberty/balancepoint_tt.lib` and, for the default run, to `libraries/balancepoint_tt.lib`, whose first line names the command and commit. signoff judges it (`signoff run signoff/ci.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. The sample's four benches took 10 CPU-minutes in the default run (reports/liberty.md), and the stage took 5.2 minutes on 2 cores in `.ci/run` at 3827e4f.
+`make liberty` runs `balancepoint liberty` on its default, the CI sample at tt, after release 2 (c) of those cells (`make release`, or `make transient` for the sample alone). Its job list has two benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance) and `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width), each in its own folder under `build/runs/liberty/`. The library is then written to `build/liberty/balancepoint_tt.lib` and, for the default run, to `libraries/balancepoint_tt.lib`, whose first line names the command and commit. signoff judges it (`signoff run signoff/ci.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. The sample's four benches took 466 s between them in the default run at bc8a913 (reports/liberty.md), and the stage took 4.6 minutes on 2 cores in `.ci/run` at bc8a913.
 
 The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points; constraints use the kit's 4x4 index. A cell is written only where release 2 (c) published it, and an arc that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, as in sg13g2_dfrbp_1 of `libraries/balancepoint_tt.lib`:
 

@@ -1,6 +1,6 @@
 # Liberty: sg13g2_dfrbp_1, sg13g2_dlhq_1 at tt
 
-Made by `balancepoint report --stage liberty` at commit 76bd3e5. The library balancepoint_tt.lib was written by `balancepoint liberty` at commit 76bd3e5, whose benches ran at commit 76bd3e5 and took 230 s of wall time on 4 workers. Its metastability attributes come from release 2 (c) results made at commit e6d2587. signoff 1.6c judged the library in the run `ci` whose report is build/signoff/ci/report.json, and gave PARTIAL.
+Made by `balancepoint report --stage liberty` at commit bc8a913. The library balancepoint_tt.lib was written by `balancepoint liberty` at commit bc8a913, whose benches ran at commit bc8a913 and took 197 s of wall time on 4 workers. Its metastability attributes come from release 2 (c) results made at commit bc8a913. signoff 1.6c judged the library in the run `ci` whose report is build/signoff/ci/report.json, and gave PARTIAL.
 
 ## Method
 
@@ -33,7 +33,7 @@ Constraints are bisected on the kit's 4x4 index, one ngspice session a point, fr
 | sg13g2_dlhq_1 | hold_falling (rise_constraint, fall_constraint) | D | GATE | 4 x 4 |
 | sg13g2_dlhq_1 | min_pulse_width (rise_constraint) | GATE | GATE | 4 |
 
-The benches' own run counts: sg13g2_dfrbp_1 267 delay and capacitance runs in 215 s, 927 constraint runs in 230 s; sg13g2_dlhq_1 134 delay and capacitance runs in 63 s, 530 constraint runs in 82 s.
+The benches' own run counts: sg13g2_dfrbp_1 267 delay and capacitance runs in 152 s, 927 constraint runs in 196 s; sg13g2_dlhq_1 134 delay and capacitance runs in 45 s, 530 constraint runs in 73 s.
 
 ## Grid points added
 

@@ -1,15 +1,15 @@
 # Release 2: tau and T0 three ways, and the handover into the slave loop
 
-Made by `balancepoint release2c --jobs 8` at commit 21697c3, 2026-12-20 07:07 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
-The run took 79.6 minutes of wall time on 8 cores.
+Made by `balancepoint release2c --jobs 6` at commit bc8a913, 2026-12-20 16:43 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
+The run took 108.8 minutes of wall time on 4 workers.
 
 tau_a is the hand estimate and tau_b the linearised cell at its balance point, from release 2 (a)(b) at the same corner (reports/release2_ab.md). tau_c is fitted on transient bisections of each data edge (method (c)); a flip-flop's slave loop gets its tau_c, tau_s, from the handover bench. tau_b and tau_c are taken with 1 fF on every output; tau_a has no load term.
 
 Every run but those of the fine-setting comparison uses a 1 ps step limit, reltol 0.0001, 1 fF on every output and linear clock and data ramps of 18.6 ps from 20% to 80% of VDD. The master bench holds the clock at its closed level to each run's stop time, bisects 45 times from a 200 ps bracket placed by a pilot, and fits clock-to-Q = a - tau ln d from the start of the regenerative region down to 1e4 final brackets. T0 = 2 exp(a / tau).
 
-The handover bench lets the clock fall back at t_high after the clock edge, where t_high is the long-offset clock-to-Q plus 11.5 and plus 15 tau of the master fit of the same data edge. Its runs are classified on the slave pair and bisected from a bracket 100 master windows wide around the master's metastable offset; 16 runs at evenly spaced ln d, down to 100 final brackets, then fill the slave segment: the runs whose master had not resolved before the edge and whose slave pair resolves after it. They lie on the capturing side where Q times the slave, and on the failing side where Q with the slave at its saddle already sits at the new data's rail (falling data in the flip-flops), because only there does Q move. Clock-to-Q is the slave pair's 80% crossing plus Q's lead on it at the deepest run. Each segment is fitted from the first run from which the slope to its end lies within 1% of the deep slope, and the two benches of an edge share one tau_s with an intercept a_s each. T0_s = 2 exp((a_s - t_high) / tau_s) is the window just after the edge, and K = T0_s / W_m(t_high), where W_m(t_high) is the master's window measured on its own runs, where the master pair's 80% separation comes at t_high, so that W(t) = K W_m(t_high) exp(-(t - t_high) / tau_s). The handover section also gives K against the published pair, T0_s / (T0 exp(-t_high / tau)), which is the one to multiply by that pair. K must agree at the two edge times within 10%, and tau_s within 2% of tau_b of the slave loop at its saddle with 1 fF on every output. K grows with t_high, so the table gives T0_s and K of the edge time with the larger K.
+The handover bench lets the clock fall back at t_high after the clock edge, where t_high is the long-offset clock-to-Q plus 11.5 and plus 15 tau of the master fit of the same data edge. Its runs are classified on the slave pair and bisected from a bracket 100 master windows wide around the master's metastable offset; 16 runs at evenly spaced ln d, down to 100 final brackets, then fill the slave segment: the runs whose master had not resolved before the edge and whose slave pair resolves after it. They lie on the capturing side where Q times the slave, and on the failing side where Q with the slave at its saddle already sits at the new data's rail (falling data in the flip-flops), because only there does Q move. Clock-to-Q is the slave pair's 80% crossing plus Q's lead on it at the deepest run. Each segment is fitted from the first run from which the slope to its end lies within 1% of the deep slope, and the two benches of an edge share one tau_s with an intercept a_s each. T0_s = 2 exp((a_s - t_high) / tau_s) is the window just after the edge, and K = T0_s / W_m(t_high), where W_m(t_high) is the master's window measured on its own runs, where the master pair's 80% separation comes at t_high, so that W(t) = K W_m(t_high) exp(-(t - t_high) / tau_s). The handover section also gives K against the published pair, T0_s / (T0 exp(-t_high / tau)), which is the one to multiply by that pair. K must agree at the two edge times within 10%, and tau_s within 2% of tau_b of the slave loop at its saddle with 1 fF on every output.
 
-K is still growing at the later edge time, so a design whose high time is longer sees a larger K than the one given (doc/design_review.rst, J2). Rows J3, J5 and J6 there are not fixed either.
+Of the 40 data edges with a handover at both edge times, K at the later edge time is larger on 34 and smaller on 6. K against the published pair is larger at the later edge time on 37 of them. The table gives T0_s and K of the edge time with the larger K, whichever that is, and the library takes K against the published pair and t_high from that same bench. On 5 of the edges that bench has the smaller of the two K against the published pair. Where K is larger at the later edge time, a design whose high time is longer can see a larger K than the one given, and K beyond the later edge time is not measured (doc/design_review.rst, J2). Rows J3, J5 and J6 there are not fixed either.
 
 ## The table
 
@@ -147,66 +147,66 @@ Timing is Q's last crossing of its level where Q times the edge, otherwise the m
 
 | Cell | Corner | Edge | Timing | Points | d from (s) | d to (s) | Residual rms (ps) | Residual max (ps) | Long-offset clock-to-Q (ps) | Runs | Bisection (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | tt | rise | Q | 12 | 5.23e-13 | 7.86e-20 | 3.50 | 8.07 | 179.2 | 47 | 146 |
-| sg13g2_dfrbp_1 | tt | fall | pair + delay | 13 | 3.35e-11 | 4.03e-19 | 1.66 | 3.14 | 159.4 | 47 | 144 |
-| sg13g2_dfrbp_2 | tt | rise | Q | 11 | 5.21e-13 | 7.46e-20 | 3.80 | 8.47 | 220.7 | 47 | 137 |
-| sg13g2_dfrbp_2 | tt | fall | pair + delay | 11 | 3.36e-11 | 1.87e-19 | 2.55 | 4.09 | 187.8 | 47 | 142 |
-| sg13g2_dfrbpq_1 | tt | rise | Q | 12 | 5.23e-13 | 4.23e-19 | 2.70 | 6.23 | 146.7 | 47 | 133 |
-| sg13g2_dfrbpq_1 | tt | fall | pair + delay | 13 | 3.33e-11 | 1.42e-19 | 2.14 | 6.35 | 141.8 | 47 | 142 |
-| sg13g2_sdfrbp_1 | tt | rise | Q | 17 | 5.25e-13 | 7.19e-20 | 3.00 | 8.49 | 180.1 | 47 | 182 |
-| sg13g2_sdfrbp_1 | tt | fall | pair + delay | 15 | 3.36e-11 | 1.19e-19 | 1.54 | 3.20 | 159.7 | 47 | 186 |
-| sg13g2_dlhq_1 | tt | rise | pair + delay | 12 | 8.34e-12 | 6.88e-20 | 1.26 | 3.45 | -46.1 | 47 | 55 |
-| sg13g2_dlhq_1 | tt | fall | Q | 12 | 2.23e-13 | 8.57e-20 | 3.35 | 8.75 | -25.1 | 47 | 51 |
-| sg13g2_dllrq_1 | tt | rise | pair + delay | 17 | 3.33e-11 | 1.38e-19 | 3.18 | 8.50 | -13.5 | 47 | 63 |
-| sg13g2_dllrq_1 | tt | fall | Q | 14 | 5.87e-13 | 9.08e-20 | 2.26 | 5.70 | -61.1 | 47 | 54 |
-| sg13g2_dfrbp_1 | ss | rise | Q | 15 | 2.08e-12 | 2.28e-19 | 6.48 | 16.76 | 281.7 | 47 | 167 |
-| sg13g2_dfrbp_1 | ss | fall | pair + delay | 20 | 3.35e-11 | 5.7e-20 | 2.71 | 7.43 | 253.2 | 47 | 164 |
-| sg13g2_dfrbp_2 | ss | rise | Q | 16 | 2.09e-12 | 1.41e-19 | 6.92 | 18.65 | 344.8 | 47 | 184 |
-| sg13g2_dfrbp_2 | ss | fall | pair + delay | 14 | 3.31e-11 | 2.05e-19 | 4.14 | 8.62 | 296.8 | 47 | 178 |
-| sg13g2_dfrbpq_1 | ss | rise | Q | 11 | 2.09e-12 | 6.21e-20 | 6.91 | 15.92 | 231.6 | 47 | 162 |
-| sg13g2_dfrbpq_1 | ss | fall | pair + delay | 16 | 3.36e-11 | 9.8e-20 | 1.76 | 5.34 | 224.6 | 47 | 164 |
-| sg13g2_sdfrbp_1 | ss | rise | Q | 12 | 2.08e-12 | 8.24e-20 | 6.84 | 15.73 | 283.5 | 47 | 220 |
-| sg13g2_sdfrbp_1 | ss | fall | pair + delay | 19 | 3.36e-11 | 1.99e-19 | 2.54 | 6.89 | 253.4 | 47 | 208 |
-| sg13g2_dlhq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 1.49e-19 | 2.72 | 6.61 | -1.2 | 47 | 75 |
-| sg13g2_dlhq_1 | ss | fall | pair + delay | 12 | 1.95e-12 | 9.26e-20 | 3.55 | 9.64 | 32.9 | 47 | 75 |
-| sg13g2_dllrq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 8.48e-20 | 5.73 | 15.28 | 52.8 | 47 | 88 |
-| sg13g2_dllrq_1 | ss | fall | pair + delay | 18 | 8.49e-12 | 5.78e-20 | 4.12 | 14.30 | -22.2 | 47 | 89 |
-| sg13g2_dfrbp_1 | ff | rise | Q | 9 | 1.29e-13 | 4e-19 | 1.77 | 3.28 | 118.6 | 47 | 83 |
-| sg13g2_dfrbp_1 | ff | fall | pair + delay | 10 | 3.36e-11 | 1.54e-18 | 1.19 | 2.51 | 108.7 | 47 | 85 |
-| sg13g2_dfrbp_2 | ff | rise | Q | 11 | 1.28e-13 | 4.12e-19 | 1.80 | 3.98 | 145.9 | 47 | 86 |
-| sg13g2_dfrbp_2 | ff | fall | pair + delay | 16 | 8.2e-12 | 6.64e-20 | 1.87 | 3.39 | 128.7 | 47 | 87 |
-| sg13g2_dfrbpq_1 | ff | rise | Q | 12 | 1.27e-13 | 1.15e-19 | 1.59 | 3.66 | 98.1 | 47 | 66 |
-| sg13g2_dfrbpq_1 | ff | fall | pair + delay | 14 | 3.3e-11 | 2.23e-19 | 0.77 | 2.34 | 96.6 | 47 | 62 |
-| sg13g2_sdfrbp_1 | ff | rise | Q | 10 | 1.32e-13 | 7.8e-19 | 1.56 | 3.17 | 119.2 | 47 | 109 |
-| sg13g2_sdfrbp_1 | ff | fall | pair + delay | 13 | 3.31e-11 | 2.15e-19 | 1.21 | 2.99 | 108.9 | 47 | 112 |
-| sg13g2_dlhq_1 | ff | rise | pair + delay | 11 | 8.33e-12 | 1.14e-19 | 0.84 | 2.30 | -74.1 | 47 | 34 |
-| sg13g2_dlhq_1 | ff | fall | Q | 8 | 1.03e-13 | 2.18e-19 | 0.97 | 2.05 | -60.9 | 47 | 34 |
-| sg13g2_dllrq_1 | ff | rise | pair + delay | 13 | 8.33e-12 | 8.2e-20 | 0.30 | 0.71 | -50.6 | 47 | 46 |
+| sg13g2_dfrbp_1 | tt | rise | Q | 12 | 5.23e-13 | 7.86e-20 | 3.50 | 8.07 | 179.2 | 47 | 145 |
+| sg13g2_dfrbp_1 | tt | fall | pair + delay | 13 | 3.35e-11 | 4.03e-19 | 1.66 | 3.14 | 159.4 | 47 | 188 |
+| sg13g2_dfrbp_2 | tt | rise | Q | 11 | 5.21e-13 | 7.46e-20 | 3.80 | 8.47 | 220.7 | 47 | 170 |
+| sg13g2_dfrbp_2 | tt | fall | pair + delay | 11 | 3.36e-11 | 1.87e-19 | 2.55 | 4.09 | 187.8 | 47 | 167 |
+| sg13g2_dfrbpq_1 | tt | rise | Q | 12 | 5.23e-13 | 4.23e-19 | 2.70 | 6.23 | 146.7 | 47 | 128 |
+| sg13g2_dfrbpq_1 | tt | fall | pair + delay | 13 | 3.33e-11 | 1.42e-19 | 2.14 | 6.35 | 141.8 | 47 | 144 |
+| sg13g2_sdfrbp_1 | tt | rise | Q | 17 | 5.25e-13 | 7.19e-20 | 3.00 | 8.49 | 180.1 | 47 | 206 |
+| sg13g2_sdfrbp_1 | tt | fall | pair + delay | 15 | 3.36e-11 | 1.19e-19 | 1.54 | 3.20 | 159.7 | 47 | 200 |
+| sg13g2_dlhq_1 | tt | rise | pair + delay | 12 | 8.34e-12 | 6.88e-20 | 1.26 | 3.45 | -46.1 | 47 | 77 |
+| sg13g2_dlhq_1 | tt | fall | Q | 12 | 2.23e-13 | 8.57e-20 | 3.35 | 8.75 | -25.1 | 47 | 78 |
+| sg13g2_dllrq_1 | tt | rise | pair + delay | 17 | 3.33e-11 | 1.38e-19 | 3.18 | 8.50 | -13.5 | 47 | 83 |
+| sg13g2_dllrq_1 | tt | fall | Q | 14 | 5.87e-13 | 9.08e-20 | 2.26 | 5.70 | -61.1 | 47 | 79 |
+| sg13g2_dfrbp_1 | ss | rise | Q | 15 | 2.08e-12 | 2.28e-19 | 6.48 | 16.76 | 281.7 | 47 | 210 |
+| sg13g2_dfrbp_1 | ss | fall | pair + delay | 20 | 3.35e-11 | 5.7e-20 | 2.71 | 7.43 | 253.2 | 47 | 203 |
+| sg13g2_dfrbp_2 | ss | rise | Q | 16 | 2.09e-12 | 1.41e-19 | 6.92 | 18.65 | 344.8 | 47 | 210 |
+| sg13g2_dfrbp_2 | ss | fall | pair + delay | 14 | 3.31e-11 | 2.05e-19 | 4.14 | 8.62 | 296.8 | 47 | 203 |
+| sg13g2_dfrbpq_1 | ss | rise | Q | 11 | 2.09e-12 | 6.21e-20 | 6.91 | 15.92 | 231.6 | 47 | 188 |
+| sg13g2_dfrbpq_1 | ss | fall | pair + delay | 16 | 3.36e-11 | 9.8e-20 | 1.76 | 5.34 | 224.6 | 47 | 188 |
+| sg13g2_sdfrbp_1 | ss | rise | Q | 12 | 2.08e-12 | 8.24e-20 | 6.84 | 15.73 | 283.5 | 47 | 280 |
+| sg13g2_sdfrbp_1 | ss | fall | pair + delay | 19 | 3.36e-11 | 1.99e-19 | 2.54 | 6.89 | 253.4 | 47 | 280 |
+| sg13g2_dlhq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 1.49e-19 | 2.72 | 6.61 | -1.2 | 47 | 100 |
+| sg13g2_dlhq_1 | ss | fall | pair + delay | 12 | 1.95e-12 | 9.26e-20 | 3.55 | 9.64 | 32.9 | 47 | 101 |
+| sg13g2_dllrq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 8.48e-20 | 5.73 | 15.28 | 52.8 | 47 | 116 |
+| sg13g2_dllrq_1 | ss | fall | pair + delay | 18 | 8.49e-12 | 5.78e-20 | 4.12 | 14.30 | -22.2 | 47 | 118 |
+| sg13g2_dfrbp_1 | ff | rise | Q | 9 | 1.29e-13 | 4e-19 | 1.77 | 3.28 | 118.6 | 47 | 107 |
+| sg13g2_dfrbp_1 | ff | fall | pair + delay | 10 | 3.36e-11 | 1.54e-18 | 1.19 | 2.51 | 108.7 | 47 | 106 |
+| sg13g2_dfrbp_2 | ff | rise | Q | 11 | 1.28e-13 | 4.12e-19 | 1.80 | 3.98 | 145.9 | 47 | 87 |
+| sg13g2_dfrbp_2 | ff | fall | pair + delay | 16 | 8.2e-12 | 6.64e-20 | 1.87 | 3.39 | 128.7 | 47 | 85 |
+| sg13g2_dfrbpq_1 | ff | rise | Q | 12 | 1.27e-13 | 1.15e-19 | 1.59 | 3.66 | 98.1 | 47 | 69 |
+| sg13g2_dfrbpq_1 | ff | fall | pair + delay | 14 | 3.3e-11 | 2.23e-19 | 0.77 | 2.34 | 96.6 | 47 | 67 |
+| sg13g2_sdfrbp_1 | ff | rise | Q | 10 | 1.32e-13 | 7.8e-19 | 1.56 | 3.17 | 119.2 | 47 | 88 |
+| sg13g2_sdfrbp_1 | ff | fall | pair + delay | 13 | 3.31e-11 | 2.15e-19 | 1.21 | 2.99 | 108.9 | 47 | 102 |
+| sg13g2_dlhq_1 | ff | rise | pair + delay | 11 | 8.33e-12 | 1.14e-19 | 0.84 | 2.30 | -74.1 | 47 | 45 |
+| sg13g2_dlhq_1 | ff | fall | Q | 8 | 1.03e-13 | 2.18e-19 | 0.97 | 2.05 | -60.9 | 47 | 40 |
+| sg13g2_dllrq_1 | ff | rise | pair + delay | 13 | 8.33e-12 | 8.2e-20 | 0.30 | 0.71 | -50.6 | 47 | 43 |
 | sg13g2_dllrq_1 | ff | fall | Q | 18 | 4.88e-13 | 1.17e-19 | 0.40 | 1.50 | -84.0 | 47 | 46 |
-| sg13g2_dfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 9.86e-20 | 3.50 | 8.33 | 175.3 | 47 | 115 |
-| sg13g2_dfrbp_1 | sf | fall | pair + delay | 14 | 8.36e-12 | 2.08e-19 | 1.28 | 2.49 | 160.4 | 47 | 108 |
-| sg13g2_dfrbp_2 | sf | rise | Q | 13 | 5.21e-13 | 6.71e-20 | 3.60 | 8.18 | 215.1 | 47 | 112 |
-| sg13g2_dfrbp_2 | sf | fall | pair + delay | 11 | 3.35e-11 | 3.86e-19 | 2.68 | 5.40 | 189.1 | 47 | 123 |
-| sg13g2_dfrbpq_1 | sf | rise | Q | 12 | 5.17e-13 | 6.5e-20 | 3.19 | 7.24 | 145.0 | 47 | 109 |
-| sg13g2_dfrbpq_1 | sf | fall | pair + delay | 16 | 8.25e-12 | 7.49e-20 | 0.49 | 1.26 | 142.1 | 47 | 117 |
-| sg13g2_sdfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 2.3e-19 | 3.16 | 7.37 | 176.4 | 47 | 171 |
-| sg13g2_sdfrbp_1 | sf | fall | pair + delay | 12 | 8.42e-12 | 1.14e-19 | 1.44 | 2.51 | 160.6 | 47 | 166 |
-| sg13g2_dlhq_1 | sf | rise | pair + delay | 15 | 8.34e-12 | 7.53e-20 | 1.75 | 5.28 | -49.9 | 47 | 57 |
-| sg13g2_dlhq_1 | sf | fall | pair + delay | 11 | 1.82e-12 | 1.54e-18 | 1.48 | 3.50 | -29.0 | 47 | 61 |
-| sg13g2_dllrq_1 | sf | rise | pair + delay | 18 | 3.33e-11 | 1.28e-19 | 4.27 | 12.29 | -12.9 | 47 | 63 |
-| sg13g2_dllrq_1 | sf | fall | pair + delay | 11 | 2.23e-12 | 3.79e-19 | 0.97 | 2.44 | -61.5 | 47 | 68 |
-| sg13g2_dfrbp_1 | fs | rise | Q | 15 | 5.24e-13 | 9.34e-20 | 3.38 | 8.84 | 182.2 | 47 | 130 |
-| sg13g2_dfrbp_1 | fs | fall | pair + delay | 11 | 3.33e-11 | 3.03e-18 | 1.50 | 2.98 | 159.3 | 47 | 136 |
-| sg13g2_dfrbp_2 | fs | rise | Q | 13 | 5.18e-13 | 8.7e-20 | 3.84 | 9.29 | 224.7 | 47 | 136 |
-| sg13g2_dfrbp_2 | fs | fall | pair + delay | 18 | 3.35e-11 | 1.87e-19 | 3.64 | 8.86 | 187.6 | 47 | 126 |
-| sg13g2_dfrbpq_1 | fs | rise | Q | 10 | 5.17e-13 | 1.4e-19 | 2.82 | 6.04 | 148.2 | 47 | 117 |
-| sg13g2_dfrbpq_1 | fs | fall | pair + delay | 14 | 3.33e-11 | 5.98e-20 | 1.65 | 4.78 | 142.2 | 47 | 123 |
-| sg13g2_sdfrbp_1 | fs | rise | Q | 8 | 5.16e-13 | 3e-18 | 2.79 | 5.12 | 183.0 | 47 | 174 |
-| sg13g2_sdfrbp_1 | fs | fall | pair + delay | 18 | 3.36e-11 | 5.79e-20 | 1.50 | 2.39 | 159.7 | 47 | 193 |
-| sg13g2_dlhq_1 | fs | rise | pair + delay | 13 | 8.33e-12 | 9.22e-20 | 0.61 | 1.84 | -42.9 | 47 | 57 |
-| sg13g2_dlhq_1 | fs | fall | Q | 14 | 1.58e-13 | 8.66e-20 | 2.53 | 6.75 | -22.3 | 47 | 63 |
-| sg13g2_dllrq_1 | fs | rise | pair + delay | 15 | 3.33e-11 | 1.06e-19 | 2.09 | 4.82 | -13.5 | 47 | 88 |
-| sg13g2_dllrq_1 | fs | fall | Q | 10 | 3.22e-13 | 7.86e-20 | 1.06 | 2.47 | -60.4 | 47 | 77 |
+| sg13g2_dfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 9.86e-20 | 3.50 | 8.33 | 175.3 | 47 | 110 |
+| sg13g2_dfrbp_1 | sf | fall | pair + delay | 14 | 8.36e-12 | 2.08e-19 | 1.28 | 2.49 | 160.4 | 47 | 107 |
+| sg13g2_dfrbp_2 | sf | rise | Q | 13 | 5.21e-13 | 6.71e-20 | 3.60 | 8.18 | 215.1 | 47 | 110 |
+| sg13g2_dfrbp_2 | sf | fall | pair + delay | 11 | 3.35e-11 | 3.86e-19 | 2.68 | 5.40 | 189.1 | 47 | 100 |
+| sg13g2_dfrbpq_1 | sf | rise | Q | 12 | 5.17e-13 | 6.5e-20 | 3.19 | 7.24 | 145.0 | 47 | 100 |
+| sg13g2_dfrbpq_1 | sf | fall | pair + delay | 16 | 8.25e-12 | 7.49e-20 | 0.49 | 1.26 | 142.1 | 47 | 93 |
+| sg13g2_sdfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 2.3e-19 | 3.16 | 7.37 | 176.4 | 47 | 167 |
+| sg13g2_sdfrbp_1 | sf | fall | pair + delay | 12 | 8.42e-12 | 1.14e-19 | 1.44 | 2.51 | 160.6 | 47 | 159 |
+| sg13g2_dlhq_1 | sf | rise | pair + delay | 15 | 8.34e-12 | 7.53e-20 | 1.75 | 5.28 | -49.9 | 47 | 61 |
+| sg13g2_dlhq_1 | sf | fall | pair + delay | 11 | 1.82e-12 | 1.54e-18 | 1.48 | 3.50 | -29.0 | 47 | 60 |
+| sg13g2_dllrq_1 | sf | rise | pair + delay | 18 | 3.33e-11 | 1.28e-19 | 4.27 | 12.29 | -12.9 | 47 | 75 |
+| sg13g2_dllrq_1 | sf | fall | pair + delay | 11 | 2.23e-12 | 3.79e-19 | 0.97 | 2.44 | -61.5 | 47 | 63 |
+| sg13g2_dfrbp_1 | fs | rise | Q | 15 | 5.24e-13 | 9.34e-20 | 3.38 | 8.84 | 182.2 | 47 | 139 |
+| sg13g2_dfrbp_1 | fs | fall | pair + delay | 11 | 3.33e-11 | 3.03e-18 | 1.50 | 2.98 | 159.3 | 47 | 140 |
+| sg13g2_dfrbp_2 | fs | rise | Q | 13 | 5.18e-13 | 8.7e-20 | 3.84 | 9.29 | 224.7 | 47 | 156 |
+| sg13g2_dfrbp_2 | fs | fall | pair + delay | 18 | 3.35e-11 | 1.87e-19 | 3.64 | 8.86 | 187.6 | 47 | 151 |
+| sg13g2_dfrbpq_1 | fs | rise | Q | 10 | 5.17e-13 | 1.4e-19 | 2.82 | 6.04 | 148.2 | 47 | 123 |
+| sg13g2_dfrbpq_1 | fs | fall | pair + delay | 14 | 3.33e-11 | 5.98e-20 | 1.65 | 4.78 | 142.2 | 47 | 146 |
+| sg13g2_sdfrbp_1 | fs | rise | Q | 8 | 5.16e-13 | 3e-18 | 2.79 | 5.12 | 183.0 | 47 | 199 |
+| sg13g2_sdfrbp_1 | fs | fall | pair + delay | 18 | 3.36e-11 | 5.79e-20 | 1.50 | 2.39 | 159.7 | 47 | 233 |
+| sg13g2_dlhq_1 | fs | rise | pair + delay | 13 | 8.33e-12 | 9.22e-20 | 0.61 | 1.84 | -42.9 | 47 | 64 |
+| sg13g2_dlhq_1 | fs | fall | Q | 14 | 1.58e-13 | 8.66e-20 | 2.53 | 6.75 | -22.3 | 47 | 60 |
+| sg13g2_dllrq_1 | fs | rise | pair + delay | 15 | 3.33e-11 | 1.06e-19 | 2.09 | 4.82 | -13.5 | 47 | 94 |
+| sg13g2_dllrq_1 | fs | fall | Q | 10 | 3.22e-13 | 7.86e-20 | 1.06 | 2.47 | -60.4 | 47 | 90 |
 
 ## Stop times
 
@@ -309,7 +309,7 @@ tau_s is fitted on both edge times of a data edge together; the deep slope is th
 
 ## Fine setting
 
-sg13g2_dfrbp_1 at tt, rise data, was bisected and fitted again at a 0.1 ps step limit and reltol 1e-06, with its own pilot (47 bisection runs, 12 fitted points, 25 minutes). tau is 63.66 ps there against 63.70 ps at the production setting, a difference of +0.06%, within the 2% bound. T0 is 326.4 ps against 320.7 ps.
+sg13g2_dfrbp_1 at tt, rise data, was bisected and fitted again at a 0.1 ps step limit and reltol 1e-06, with its own pilot (47 bisection runs, 12 fitted points, 26 minutes). tau is 63.66 ps there against 63.70 ps at the production setting, a difference of +0.06%, within the 2% bound. T0 is 326.4 ps against 320.7 ps.
 
 ## (a) and (b) against (c)
 
