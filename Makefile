@@ -35,12 +35,12 @@ release2ab: install
 release2c: install
 	$(BIN)/balancepoint release2c
 
-# The Liberty of the CI sample from release 2 (c)'s results, then signoff's judgement of it, which
-# reports/liberty.md quotes; the report is written whatever signoff says, and the job then fails
-# with signoff's status.
+# The libraries of all six cells at the five corners from release 2 (c)'s results, then signoff's
+# judgement of them, which reports/liberty.md quotes; the report is written whatever signoff says,
+# and the job then fails with signoff's status.
 liberty: install
 	$(BIN)/balancepoint liberty
-	signoff run signoff/ci.toml --only liberty,arcs,reference,goals; status=$$?; \
+	signoff run signoff/library.toml --only liberty,arcs,reference,goals; status=$$?; \
 	$(BIN)/balancepoint report --stage liberty && exit $$status
 
 # The CI sample's release 1, (a)(b), and (c) with its handover, for signoff's benches; the
@@ -54,18 +54,18 @@ transient: install
 # come first on the path, because the venv's editable install points at the original.
 fault-refit:
 	PYTHONPATH=src $(BIN)/balancepoint release2c $(SAMPLE) --refit --no-unseen
-	PYTHONPATH=src $(BIN)/balancepoint liberty --rewrite
+	PYTHONPATH=src $(BIN)/balancepoint liberty $(SAMPLE) --rewrite
 
 fault-rerun:
 	PYTHONPATH=src $(BIN)/balancepoint release2c --cells sg13g2_dfrbp_1 --corners tt --edges rise --no-unseen
-	PYTHONPATH=src $(BIN)/balancepoint liberty --rewrite
+	PYTHONPATH=src $(BIN)/balancepoint liberty $(SAMPLE) --rewrite
 
 fault-liberty:
-	PYTHONPATH=src $(BIN)/balancepoint liberty --rewrite
+	PYTHONPATH=src $(BIN)/balancepoint liberty $(SAMPLE) --rewrite
 
 test: install
 	$(STAGE) "transient build" $(MAKE) --no-print-directory transient
-	$(STAGE) "liberty build" $(BIN)/balancepoint liberty --build-only
+	$(STAGE) "liberty build" $(BIN)/balancepoint liberty $(SAMPLE) --build-only
 	$(STAGE) "unit tests" $(BIN)/python -m pytest -q
 	$(STAGE) "signoff ci" signoff run signoff/ci.toml
 

@@ -38,7 +38,8 @@ def test_ci_limits_hold_tt_alone_and_the_release_every_corner(tmp_path):
     assert corners == {"ci.limits.toml": ["tt"], "library.limits.toml": list(kit.CORNERS)}
     goals = {name: re.findall(r'^figure = "kit_median_error_(\w+)_constraints_pct"\nmax = (\d+)$',
                               (tmp_path / name).read_text(), re.MULTILINE) for name in LIMITS}
-    assert goals == {"ci.limits.toml": [("tt", "25")], "library.limits.toml": []}
+    assert goals == {"ci.limits.toml": [("tt", "25")],
+                     "library.limits.toml": [("tt", "25"), ("ss", "25"), ("ff", "25")]}
 
 
 def test_a_constraint_goal_at_a_corner_without_kit_tables_is_refused():
@@ -69,6 +70,16 @@ def test_default_job_list_is_every_cell_at_every_corner(capsys):
     assert lines[-1] == "release1 sg13g2_dllrq_1 fs"
     assert {line.split()[1] for line in lines} == set(netlist.CELLS)
     assert {line.split()[2] for line in lines} == set(kit.CORNERS)
+
+
+def test_default_liberty_run_is_every_cell_at_every_corner(capsys):
+    assert cli.main(["liberty", "--job-list"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 * 30
+    assert lines[:2] == [f"arcs {FLIPFLOP} tt", f"constraints {FLIPFLOP} tt"]
+    assert lines[-1] == "constraints sg13g2_dllrq_1 fs"
+    assert {tuple(line.split()[1:]) for line in lines} == {(cell, corner) for cell in netlist.CELLS
+                                                           for corner in kit.CORNERS}
 
 
 @pytest.mark.parametrize("cells, corners, expected", [
@@ -359,3 +370,26 @@ def test_loops_refuses_a_bad_load(load, message, tmp_path, capsys):
 
 def test_loops_takes_a_load_at_the_limit():
     cli.check_loads(["1p", "1e-12", "0.1f"])
+
+
+# Which library the unseen-offset bench reads
+
+def test_library_holds_the_cells_it_was_written_with(tmp_path):
+    from balancepoint import liberty
+    cells = json.loads((ROOT / "tests" / "cases" / "liberty" / "cells.json").read_text())["cells"]
+    path = liberty.write(tmp_path / "latch.lib", "tt", liberty.kit_header("tt"),
+                         [entry for entry in cells if entry["cell"] == LATCH], "made by test_cli.py")
+    assert cli.library_holds(path, LATCH)
+    assert not cli.library_holds(path, FLIPFLOP)
+
+
+@pytest.mark.parametrize("text", [None, "library (x) { cell (", b"\xff\xfe"])
+def test_library_holds_refuses_a_missing_or_garbled_library(tmp_path, text):
+    from balancepoint import liberty
+    path = tmp_path / "balancepoint_tt.lib"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    elif text is not None:
+        path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="balancepoint_tt.lib cannot be read"):
+        cli.library_holds(path, LATCH)

@@ -134,6 +134,34 @@ def test_skewed_corner_file_says_so(tmp_path):
     assert str(library["default_operating_conditions"]) == "balancepoint_sf"
 
 
+@pytest.mark.parametrize("corner", ["sf", "fs"])
+def test_skewed_corner_writes_tt_header_with_own_conditions(tmp_path, monkeypatch, corner):
+    # A corner table whose sf and fs lie away from tt in supply and temperature, so that conditions
+    # taken from tt's file, or supply and temperature swapped, would show.
+    from balancepoint import kit
+    real = corner_table()
+    table = dict(real, **{name: kit.Corner(name, f"mos_{name}", vdd, temp, None, None)
+                          for name, vdd, temp in (("sf", 1.14, 80.0), ("fs", 1.26, -10.0))})
+    monkeypatch.setattr(liberty, "corner_table", lambda kit=None, pdk_root=None: table)
+    path = write(tmp_path, liberty.kit_header(corner), fixture_cells(), corner=corner)
+
+    library, typical = parsed(path), parsed(real["tt"].liberty)
+    vdd, temp = table[corner].vdd, table[corner].temp
+    conditions = library.get_group("operating_conditions", f"balancepoint_{corner}")
+    assert (conditions["voltage"], conditions["temperature"], conditions["process"]) == (vdd, temp, 1)
+    assert (library["nom_voltage"], library["nom_temperature"], library["nom_process"]) == (vdd, temp, 1)
+    assert library.get_attributes("voltage_map")[0] == ["VDD", vdd]
+    for attribute in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "slew_derate_from_library",
+                      *liberty.THRESHOLDS):
+        assert library[attribute] == typical[attribute], attribute
+    for template in liberty.TEMPLATES:
+        ours, theirs = library.get_group("lu_table_template", template), typical.get_group("lu_table_template", template)
+        assert ours.get_array("index_1").tolist() == theirs.get_array("index_1").tolist()
+    note = path.read_text().splitlines()[1]
+    assert f"section mos_{corner}, {vdd:g} V and {temp:g} C" in note
+    assert "sg13g2_stdcell_typ_1p20V_25C.lib of corner tt" in note
+
+
 def test_unknown_corner():
     with pytest.raises(LibertyError, match="has no corner xx"):
         liberty.kit_header("xx")

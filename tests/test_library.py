@@ -263,6 +263,45 @@ def test_a_cell_release_2c_did_not_publish_is_named_with_its_reason(build, monke
     assert left_out == {FLIPFLOP: ["release 2 (c) master: bracket does not straddle"]}
 
 
+def stage_without_benches(monkeypatch, left_out):
+    """The Liberty stage with release 2 (c)'s verdicts given and the pool and writer replaced: the bench
+    lines it would run."""
+    from balancepoint import cli
+    ran = []
+    monkeypatch.setattr(library, "unpublished", lambda build, cells, corner: {
+        cell: why for cell, why in left_out.get(corner, {}).items() if cell in cells})
+    monkeypatch.setattr(cli, "_pool", lambda function, lines, workers, build: ran.extend(lines) or [])
+    monkeypatch.setattr(library, "write_corner", lambda build, corner, cells, first_line: (
+        library.library_path(build, corner), [{"cell": cell} for cell in cells
+                                              if cell not in left_out.get(corner, {})], left_out.get(corner, {})))
+    monkeypatch.setattr(library, "cross_checks", lambda build, corner, cells: [])
+    return ran
+
+
+def test_stage_runs_no_bench_for_a_cell_release_2c_left_out(tmp_path, monkeypatch, capsys):
+    from balancepoint import cli
+    why = ["release 2 (c) K differs by 12.6% between the edge times on rise data, over 10%"]
+    ran = stage_without_benches(monkeypatch, {"ss": {FLIPFLOP: why}})
+    assert cli.main(["--build", str(tmp_path), "liberty", "--cells", FLIPFLOP, LATCH, "--corners", "tt", "ss",
+                     "--build-only", "--jobs", "1"]) == 0
+    assert ran == [f"{part} {cell} {corner}" for corner in ("tt", "ss") for cell in (FLIPFLOP, LATCH)
+                   for part in library.PARTS if (cell, corner) != (FLIPFLOP, "ss")]
+    out = capsys.readouterr().out
+    assert f"no bench for {FLIPFLOP} at ss: {why[0]}" in out
+    summary = json.loads((library.folder(tmp_path, "ss") / "summary.json").read_text())
+    assert summary["written"] == [LATCH] and summary["left_out"] == {FLIPFLOP: why}
+
+
+def test_stage_stops_where_release_2c_published_no_cell_of_a_corner(tmp_path, monkeypatch, capsys):
+    from balancepoint import cli
+    ran = stage_without_benches(monkeypatch, {"fs": {FLIPFLOP: ["release 2 (c) master: not run"],
+                                                     LATCH: ["release 2 (c) master: not run"]}})
+    assert cli.main(["--build", str(tmp_path), "liberty", "--cells", FLIPFLOP, LATCH, "--corners", "tt", "fs",
+                     "--build-only", "--jobs", "1"]) == 1
+    assert "published none of the cells at fs" in capsys.readouterr().err
+    assert ran == []
+
+
 def test_liberty_stage_without_release_2_runs_no_bench(tmp_path, capsys):
     from balancepoint import cli
     assert cli.main(["--build", str(tmp_path), "liberty", "--jobs", "1"]) == 1
@@ -308,3 +347,43 @@ def test_a_cell_whose_output_keeps_no_arc_is_left_out_whole(build):
     assert [entry["cell"] for entry in written] == [FLIPFLOP]
     assert left_out[LATCH][0] == "no arc of Q is left"
     assert len(left_out[LATCH]) == 1 + len(arcs["arcs"])
+
+
+# The stage's configurations
+
+def toml(name):
+    import tomllib
+    return tomllib.loads((ROOT / "signoff" / name).read_text())
+
+
+def test_release_configuration_judges_every_default_library_whole():
+    from balancepoint import cli
+    judged = toml("library.toml")
+    assert "no_liberty" not in judged.get("models", {})
+    assert judged["library"]["cells"] == list(library.DEFAULT_CELLS)
+    assert [(entry["name"], entry["lib"]) for entry in judged["corner"]] == [
+        (corner, [str(library.library_path(cli.BUILD, corner))]) for corner in library.DEFAULT_CORNERS]
+    assert [(entry["committed"], entry["built"]) for entry in judged["rebuilt"]] == [
+        (str(cli.LIBRARIES / library.library_path(cli.BUILD, corner).name), str(library.library_path(cli.BUILD, corner)))
+        for corner in library.DEFAULT_CORNERS]
+    unseen = [entry["command"] for entry in judged["bench"] if entry["name"].startswith("unseen_")]
+    assert len(unseen) == len(library.DEFAULT_CELLS)
+    assert all(command.endswith("--pairs-from liberty-where-written") for command in unseen)
+
+
+def test_ci_configuration_judges_the_sample():
+    import re
+    judged = toml("ci.toml")
+    assert judged["library"]["cells"] == list(library.SAMPLE_CELLS)
+    assert [entry["name"] for entry in judged["corner"]] == list(library.SAMPLE_CORNERS)
+    sample = re.search(r"^SAMPLE := (.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE).group(1)
+    assert sample == f"--cells {' '.join(library.SAMPLE_CELLS)} --corners {' '.join(library.SAMPLE_CORNERS)}"
+
+
+def test_ci_holds_a_committed_library_to_its_sample_build_only_while_it_is_the_sample():
+    # CI builds the sample alone, so a committed library that holds more cells can never equal it
+    from liberty.parser import parse_liberty
+    for entry in toml("ci.toml").get("rebuilt", []):
+        committed = parse_liberty((ROOT / entry["committed"]).read_text())
+        assert [str(cell.args[0]) for cell in committed.get_groups("cell")] == list(library.SAMPLE_CELLS), (
+            f"{entry['committed']} holds more than the CI sample; drop its [[rebuilt]] from signoff/ci.toml")

@@ -9,6 +9,8 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
+from liberty.parser import LibertyParserError, parse_liberty
+
 from . import characterise
 from . import devices
 from . import handover
@@ -253,14 +255,19 @@ def liberty_stage(args):
     if args.job_list:
         print("\n".join(jobs))
         return 0
-    default_run = (list(args.cells) == list(library.SAMPLE_CELLS) and list(args.corners) == list(library.SAMPLE_CORNERS)
+    default_run = (list(args.cells) == list(library.DEFAULT_CELLS) and list(args.corners) == list(library.DEFAULT_CORNERS)
                    and not args.rewrite and not args.build_only)
-    # no bench runs for a corner at which release 2 (c) published none of the cells
-    for corner in args.corners:
-        left = library.unpublished(args.build, args.cells, corner)
-        if len(left) == len(args.cells):
+
+    # A cell-corner that release 2 (c) left out cannot be written, so its benches are not run, and no
+    # bench runs for a corner at which none of the cells was published.
+    left = {corner: library.unpublished(args.build, args.cells, corner) for corner in args.corners}
+    for corner, cells in left.items():
+        if len(cells) == len(args.cells):
             raise library.LibraryError(f"release 2 (c) published none of the cells at {corner}, so no library can be "
-                                       "written: " + "; ".join(f"{cell}: {', '.join(why)}" for cell, why in left.items()))
+                                       "written: " + "; ".join(f"{cell}: {', '.join(why)}" for cell, why in cells.items()))
+        for cell, why in cells.items():
+            print(f"no bench for {cell} at {corner}: {'; '.join(why)}")
+    jobs = [line for line in jobs if line.split()[1] not in left[line.split()[2]]]
     start = time.monotonic()
     failures = []
     workers = 0
@@ -536,7 +543,12 @@ def unseen_bench(args):
     published, deepest, shallowest = unseen.published(
         args.build / "release2c" / setting.corner / f"{args.cell}.json", args.cell, setting.corner)
     written = args.liberty or library.library_path(args.build, setting.corner)
-    pairs = published if args.pairs_from == "release2c" else unseen.written_pairs(written, args.cell)
+    source_of_pairs = args.pairs_from
+    if source_of_pairs == "liberty-where-written":
+        source_of_pairs = "liberty" if library_holds(written, args.cell) else "release2c"
+        read_from = written if source_of_pairs == "liberty" else f"release 2 (c), since {written} leaves it out"
+        print(f"{args.cell} at {setting.corner}: tau, T0 and tau_s read from {read_from}", file=sys.stderr)
+    pairs = published if source_of_pairs == "release2c" else unseen.written_pairs(written, args.cell)
     keep = args.build / "unseen" / "signoff" / setting.corner / args.cell
     context = devices.CellContext.build(args.cell, source, Path(os.environ["SIGNOFF_DIR"]) / "netlist")
     runs = unseen.kit_runs(context, setting, source, keep, f"{args.cell} at {setting.corner}")
@@ -548,8 +560,17 @@ def unseen_bench(args):
         print(f"{edge}_unseen_beyond_deepest = {entry['beyond_deepest']}", flush=True)
         print(f"{edge}_tau_ps = {1e12 * pairs[edge][0]:.5g}")
     if netlist.CELLS[args.cell].kind == "flip-flop":
-        handover_figures(args, setting, source, None if args.pairs_from == "release2c" else written)
+        handover_figures(args, setting, source, None if source_of_pairs == "release2c" else written)
     return 0
+
+
+def library_holds(path, cell):
+    """Whether a written library holds the cell; a missing or unreadable library is an error, not a no."""
+    try:
+        parsed = parse_liberty(Path(path).read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, LibertyParserError) as error:
+        raise liberty.LibertyError(f"written library {path} cannot be read ({error})") from None
+    return len(parsed.get_groups("cell", cell)) == 1
 
 
 def handover_figures(args, setting, source, written):
@@ -584,9 +605,11 @@ def handover_figures(args, setting, source, written):
 # measured reason, which is then written beside the goal.
 CONSTRAINT_MEDIAN_PCT = 25
 CONSTRAINT_MEDIAN_REASON = None
-# Each file's corners, and the corners whose constraint median it bounds. The release's goals come
-# with its libraries, which are not written yet; the CI sample's library at tt is.
-LIMITS_FILES = {"ci.limits.toml": (("tt",), ("tt",)), "library.limits.toml": (kitmod.CORNERS, ())}
+# Each file's corners, and the corners whose constraint median it bounds: every corner at which the
+# kit ships a Liberty.
+LIMITS_FILES = {"ci.limits.toml": (library.SAMPLE_CORNERS, library.SAMPLE_CORNERS),
+                "library.limits.toml": (kitmod.CORNERS, tuple(name for name in kitmod.CORNERS
+                                                               if name in kitmod.LIBERTY_STEMS))}
 
 
 def limits_text(corners, goals=()):
@@ -714,8 +737,8 @@ def main(argv=None):
 
     command = commands.add_parser("liberty", help="delay, slew, capacitance and constraint tables, and one "
                                   "Liberty library a corner with the release-2 (c) figures")
-    command.add_argument("--cells", nargs="+", default=list(library.SAMPLE_CELLS))
-    command.add_argument("--corners", nargs="+", default=list(library.SAMPLE_CORNERS))
+    command.add_argument("--cells", nargs="+", default=list(library.DEFAULT_CELLS))
+    command.add_argument("--corners", nargs="+", default=list(library.DEFAULT_CORNERS))
     command.add_argument("--jobs", type=positive_count, default=len(os.sched_getaffinity(0)) or 1)
     command.add_argument("--rewrite", action="store_true",
                          help="write the libraries again from the kept bench results, simulating nothing")
@@ -736,9 +759,10 @@ def main(argv=None):
     command.add_argument("cell")
     command.add_argument("--liberty", type=Path, help="the library to read tau and T0 from; default: the "
                          "corner's library under the build folder")
-    command.add_argument("--pairs-from", choices=("liberty", "release2c"), default="liberty",
+    command.add_argument("--pairs-from", choices=("liberty", "release2c", "liberty-where-written"), default="liberty",
                          help="read tau, T0 and tau_s from the library (default) or from release 2 (c)'s results, "
-                         "where no library is written yet")
+                         "where no library is written yet; liberty-where-written reads the library where it holds "
+                         "the cell and release 2 (c) where the cell is left out at that corner")
     command.set_defaults(handler=unseen_bench)
 
     command = commands.add_parser("report", help="write a stage's report from the build folder")

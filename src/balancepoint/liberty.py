@@ -214,18 +214,23 @@ def kit_header(corner, kit=KIT, pdk_root=None) -> dict:
     header["source_corner"] = source_corner
     header["note"] = None
 
-    # The skewed corners borrow tt's file for everything but the operating point.
+    # The skewed corners borrow tt's file for everything but the operating point. Liberty's process
+    # is a derating factor, 1 in every library of the kit, and is kept; the skew itself is in the
+    # models of the corner's section.
     if source_corner != corner:
-        voltage = table[corner].vdd / header["voltage_unit_v"]
+        own = table[corner]
+        voltage = own.vdd / header["voltage_unit_v"]
         name = f"balancepoint_{corner}"
         header["nom_voltage"] = voltage
-        header["nom_temperature"] = table[corner].temp
+        header["nom_temperature"] = own.temp
         header["operating_conditions"] = {"name": name, "process": header["nom_process"],
-                                          "temperature": table[corner].temp, "voltage": voltage}
+                                          "temperature": own.temp, "voltage": voltage}
         header["default_operating_conditions"] = name
-        header["note"] = (f"The kit ships no Liberty at corner {corner}, so the units, thresholds and "
-                          f"templates come from {Path(header['source']).name} of corner {source_corner}. "
-                          f"The operating conditions are those of {corner} in our corner table.")
+        header["note"] = (f"The kit ships no Liberty at corner {corner}, so the units, thresholds, templates and "
+                          f"index grids come from {Path(header['source']).name} of corner {source_corner}. The "
+                          f"operating conditions are {corner}'s own from the kit's corner table: process "
+                          f"{_format(header['nom_process'])} with the models of section {own.section}, "
+                          f"{_format(own.vdd)} V and {_format(own.temp)} C.")
     return header
 
 

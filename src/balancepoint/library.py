@@ -8,12 +8,16 @@ from . import arcs as arcsmod
 from . import characterise
 from . import constraints as constraintsmod
 from . import devices
+from . import kit as kitmod
 from . import liberty
 from . import netlist
 from . import release2
 from . import report
 from . import transient
 
+# the default run, which writes libraries/, and the CI sample of signoff/ci.toml
+DEFAULT_CELLS = tuple(netlist.CELLS)
+DEFAULT_CORNERS = kitmod.CORNERS
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 SAMPLE_CORNERS = ("tt",)
 PARTS = ("arcs", "constraints")
@@ -179,6 +183,9 @@ def gather(build, cells, corner):
     for entry, reasons in _published(build, cells, corner):
         cell = entry["cell"]
         where = f"{cell} at {corner}"
+        if reasons:
+            left_out[cell] = reasons
+            continue
         results = {}
         for part in PARTS:
             result, missing = _part(build, corner, cell, part)
