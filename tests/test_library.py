@@ -387,3 +387,137 @@ def test_ci_holds_a_committed_library_to_its_sample_build_only_while_it_is_the_s
         committed = parse_liberty((ROOT / entry["committed"]).read_text())
         assert [str(cell.args[0]) for cell in committed.get_groups("cell")] == list(library.SAMPLE_CELLS), (
             f"{entry['committed']} holds more than the CI sample; drop its [[rebuilt]] from signoff/ci.toml")
+
+
+# The report over several corners
+
+def signoff_item(cell, corner, kind, arc, edge, table, ngspice, between=False, status="pass"):
+    name = f"{cell}/{corner}/{kind}/{arc}/{edge}" + ("/between" if between else "")
+    return {"name": name, "status": status, "text": "case", "table_ps": table, "ngspice_ps": ngspice}
+
+
+@pytest.fixture
+def judged_build(build, monkeypatch):
+    """The fixture cells written at tt and sf, the latch left out at sf, and a signoff report on both."""
+    cells = {entry["cell"]: entry for entry in writer_cells()}
+    for cell, entry in cells.items():
+        arcs, constraints = bench_results(entry)
+        for arc in arcs["arcs"]:
+            arc["between"]["where"] = {"table": "cell_rise", "index_1": 2.5e-10, "index_2": 1e-13}
+        arcs["arcs"][0]["added"] = [{"axis": "index_1", "value": 1e-10, "table": "cell_rise", "pin": arcs["arcs"][0]["pin"]},
+                                    {"axis": "index_2", "value": 3e-14, "table": "fall_transition", "pin": "Q_N"}]
+        for corner in ("tt", "sf"):
+            for part, result in (("arcs", arcs), ("constraints", constraints)):
+                result = dict(result, corner=corner, runs=10, seconds=12.0, cpu_seconds=11.0, commit="abc1234")
+                path = library.result_path(build, corner, cell, part)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(json.dumps(result))
+    for corner, names in (("tt", [FLIPFLOP, LATCH]), ("sf", [FLIPFLOP])):
+        _, written, left_out = library.write_corner(build, corner, names, "test library")
+        if corner == "sf":
+            left_out[LATCH] = ["release 2 (c) master: bracket does not straddle"]
+        summary = {"corner": corner, "command": "balancepoint liberty", "commit": "abc1234", "wall": 1.0,
+                   "workers": 1, "jobs": 4, "written": [entry["cell"] for entry in written], "left_out": left_out,
+                   "cross_checks": []}
+        (library.folder(build, corner) / "summary.json").write_text(json.dumps(summary))
+        (build / "release2c" / corner).mkdir(parents=True, exist_ok=True)
+        for cell in names:
+            (build / "release2c" / corner / f"{cell}.json").write_text(json.dumps({"commit": "def5678"}))
+
+    # unequal errors in both orders, so that the worst is the largest in size and keeps its sign
+    items = [signoff_item(FLIPFLOP, "tt", "delay", "CLK-Q", "rise", 101.0, [100.0]),
+             signoff_item(FLIPFLOP, "tt", "slew", "CLK-Q", "rise", 97.0, [100.0]),
+             signoff_item(FLIPFLOP, "tt", "delay", "CLK-Q", "fall", 103.0, [100.0], between=True),
+             signoff_item(FLIPFLOP, "tt", "delay", "CLK-Q_N", "fall", 100.0, [98.0, 100.5], between=True),
+             signoff_item(FLIPFLOP, "tt", "delay", "RESET_B-Q", "fall", 94.0, [100.0], status="fail"),
+             signoff_item(LATCH, "tt", "delay", "D-Q", "rise", 50.0, [50.0]),
+             signoff_item(FLIPFLOP, "sf", "delay", "CLK-Q", "rise", 100.0, [102.0]),
+             signoff_item(FLIPFLOP, "sf", "delay", "CLK-Q", "rise", 100.0, [99.0], between=True),
+             {"name": f"{FLIPFLOP}/tt/setup/CLK-D/rise", "status": "fail", "text": "disturbed"}]
+    judged = {"name": "library", "version": "1.6c", "verdict": "PARTIAL",
+              "figures": {"kit_median_error_tt_plain_pct": {"value": 2.5}, "kit_median_error_tt_constraints_pct": 7.25},
+              "checks": {"liberty": {"status": "pass", "items": []}, "arcs": {"status": "fail", "items": items},
+                         "reference": {"status": "pass", "items": [{"name": "tt/plain", "status": "pass", "text": "2.5 %"}]},
+                         "goals": {"status": "pass", "items": [{"name": "kit_median_error_tt_constraints_pct",
+                                                                "status": "pass", "text": "7.25 (at most 25)"}]}}}
+    path = build / "signoff" / "report.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(judged))
+    return build, path, judged
+
+
+def report_lines(build, signoff, corners=("tt", "sf")):
+    path, plot = library.write_report(build, list(corners), [signoff], build / "reports" / "liberty.md", "case")
+    return path.read_text().splitlines(), plot
+
+
+def test_report_gives_the_worst_error_per_corner_and_class(judged_build):
+    build, signoff, _ = judged_build
+    lines, plot = report_lines(build, signoff)
+    assert "| tt | clock to output | 2 | -3.00% (-3.00 ps) | 2 | +3.00% (+3.00 ps) | 0 |" in lines
+    assert "| tt | reset to output | 1 | -6.00% (-6.00 ps) | 0 | none | 1 |" in lines
+    assert "| tt | data to output | 1 | +0.00% (+0.00 ps) | 0 | none | 0 |" in lines
+    assert "| sf | clock to output | 1 | -1.96% (-2.00 ps) | 1 | +1.01% (+1.00 ps) | 0 |" in lines
+    assert plot.is_file() and plot.stat().st_size < 200_000
+
+
+def test_report_gives_kit_medians_where_the_kit_has_tables(judged_build):
+    build, signoff, _ = judged_build
+    lines, _ = report_lines(build, signoff)
+    assert "| tt | 2.50% | 7.25% | pass, 7.25 (at most 25) |" in lines
+    assert "| sf | no kit table | no kit table | none |" in lines
+
+
+def test_report_lists_what_was_left_out_and_the_points_added(judged_build):
+    build, signoff, _ = judged_build
+    lines, _ = report_lines(build, signoff)
+    assert f"- sf, {LATCH}: release 2 (c) master: bracket does not straddle" in lines
+    assert "- tt: nothing" in lines
+    added = [line for line in lines if line.startswith(f"| sf | {FLIPFLOP} | ") and "| 1 | 1 |" in line]
+    assert len(added) == 1 and "cell_rise 1, fall_transition of Q_N 1" in added[0]
+    assert f"- {FLIPFLOP}/tt/setup/CLK-D/rise: disturbed" in lines
+    assert "## Leakage and internal power" in lines
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda judged: judged["figures"].pop("kit_median_error_tt_plain_pct"), "no kit median figures at tt"),
+    (lambda judged: judged["checks"]["arcs"].update(items=[item for item in judged["checks"]["arcs"]["items"]
+                                                           if "/sf/" not in item["name"]]),
+     "judged no delay or slew table at sf"),
+    (lambda judged: judged["checks"].pop("reference"), "has no reference check"),
+    (lambda judged: judged["checks"]["arcs"]["items"].append(
+        signoff_item(LATCH, "tt", "delay", "GATE-Q_N", "rise", 1.0, [1.0])), "which no bench of ours measured"),
+    (lambda judged: judged["checks"]["arcs"]["items"][0].pop("table_ps"), "has no table_ps"),
+])
+def test_report_refuses_an_incomplete_judgement(judged_build, spoil, message):
+    build, signoff, judged = judged_build
+    spoil(judged)
+    signoff.write_text(json.dumps(judged))
+    with pytest.raises(library.LibraryError, match=message):
+        report_lines(build, signoff)
+
+
+def test_report_without_signoff_or_summary_fails(judged_build):
+    build, signoff, _ = judged_build
+    with pytest.raises(library.LibraryError, match="is missing"):
+        report_lines(build, build / "absent.json")
+    with pytest.raises(library.LibraryError, match="summary at ff"):
+        report_lines(build, signoff, corners=("tt", "ff"))
+
+
+def test_reports_of_separate_corners_combine_and_must_agree(judged_build, tmp_path):
+    build, signoff, judged = judged_build
+    tt, sf = copy.deepcopy(judged), copy.deepcopy(judged)
+    tt["checks"]["arcs"]["items"] = [item for item in judged["checks"]["arcs"]["items"] if "/sf/" not in item["name"]]
+    sf["checks"]["arcs"]["items"] = [item for item in judged["checks"]["arcs"]["items"] if "/sf/" in item["name"]]
+    sf["figures"] = {}
+    paths = [tmp_path / "tt.json", tmp_path / "sf.json"]
+    for path, text in zip(paths, (tt, sf)):
+        path.write_text(json.dumps(text))
+    merged = library.read_signoff(paths)
+    assert len(merged["checks"]["arcs"]["items"]) == len(judged["checks"]["arcs"]["items"])
+    assert merged["figures"]["kit_median_error_tt_plain_pct"] == 2.5
+    sf["figures"] = {"kit_median_error_tt_plain_pct": 3.0}
+    paths[1].write_text(json.dumps(sf))
+    with pytest.raises(library.LibraryError, match="kit_median_error_tt_plain_pct as 2.5 and 3.0"):
+        library.read_signoff(paths)

@@ -673,24 +673,25 @@ def loops(args):
 
 
 def write_liberty_report(args):
-    """reports/liberty.md from the Liberty stage's results and signoff's judgement of the library."""
-    args.cells = args.cells or list(library.SAMPLE_CELLS)
-    args.corners = args.corners or list(library.SAMPLE_CORNERS)
+    """reports/liberty.md from the Liberty stage's results and signoff's judgement of the libraries."""
+    args.cells = args.cells or list(library.DEFAULT_CELLS)
+    args.corners = args.corners or list(library.DEFAULT_CORNERS)
     check_cells(args.cells)
     check_corners(args.corners)
-    if len(args.corners) != 1:
-        raise ValueError("the Liberty report covers one corner; name one with --corners")
-    default_run = list(args.cells) == list(library.SAMPLE_CELLS) and list(args.corners) == list(library.SAMPLE_CORNERS)
+    default_run = (list(args.cells) == list(library.DEFAULT_CELLS) and list(args.corners) == list(library.DEFAULT_CORNERS)
+                   and list(args.signoff) == [library.SIGNOFF_REPORT])
     path = report_path(args, "liberty.md", default_run)
-    summary = library.folder(args.build, args.corners[0]) / "summary.json"
-    if summary.is_file():
-        written = json.loads(summary.read_text(encoding="utf-8")).get("written", [])
-        if sorted(written) != sorted(args.cells) and not set(written) <= set(args.cells):
-            raise ValueError(f"the library at {args.corners[0]} holds {', '.join(written)}, not the cells named")
+    for corner in args.corners:
+        summary = library.folder(args.build, corner) / "summary.json"
+        if summary.is_file():
+            written = json.loads(summary.read_text(encoding="utf-8")).get("written", [])
+            if not set(written) <= set(args.cells):
+                raise ValueError(f"the library at {corner} holds {', '.join(written)}, not the cells named")
     command = "balancepoint report --stage liberty" + ("" if default_run else
-                                                        f" --cells {' '.join(args.cells)} --corners {args.corners[0]}")
-    library.write_report(args.build, args.corners[0], args.signoff, path, command)
-    print(f"wrote {path}")
+                                                        f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}"
+                                                        f" --signoff {' '.join(map(str, args.signoff))}")
+    written, plot = library.write_report(args.build, args.corners, args.signoff, path, command)
+    print(f"wrote {written} and {plot}")
     return 0
 
 
@@ -767,8 +768,8 @@ def main(argv=None):
 
     command = commands.add_parser("report", help="write a stage's report from the build folder")
     command.add_argument("--stage", choices=(*STAGES, "liberty"), default="release1")
-    command.add_argument("--signoff", type=Path, default=library.SIGNOFF_REPORT,
-                         help="signoff's report.json on the library, for --stage liberty")
+    command.add_argument("--signoff", type=Path, nargs="+", default=[library.SIGNOFF_REPORT],
+                         help="signoff's report.json on the libraries, or one a corner, for --stage liberty")
     command.add_argument("--cells", nargs="+", help="default: the stage's own")
     command.add_argument("--corners", nargs="+", help="default: the stage's own")
     command.add_argument("--report", type=Path, help="default: the stage's report in reports/ for the default run, else under --build")

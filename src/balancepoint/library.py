@@ -278,27 +278,46 @@ def made_by(command):
 
 # Report
 
-SIGNOFF_REPORT = Path("build/signoff/ci/report.json")
+SIGNOFF_REPORT = Path("build/signoff/library/report.json")
+JUDGING_CHECKS = ("liberty", "arcs", "reference")
+ARC_CLASSES = {"rising_edge": "clock to output", "falling_edge": "clock to output", "clear": "reset to output",
+               "preset": "reset to output", "combinational": "data to output"}
+CONSTRAINT_MEDIAN_BOUND_PCT = 25
+PLAIN_MEDIAN_BOUND_PCT = 25
 
 
-def read_signoff(path):
-    """signoff's verdict, its figures and the items of the checks that judge the library."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibraryError(f"signoff's report {path} is missing; run signoff on the library first")
-    judged = _read(path, "signoff's report")
-    try:
-        checks = judged["checks"]
-        found = {name: checks[name] for name in ("liberty", "arcs", "reference") if name in checks}
-        missing = [name for name in ("liberty", "arcs", "reference") if name not in found]
-        if missing:
-            raise LibraryError(f"signoff's report {path} has no {', '.join(missing)} check")
-        figures = {name: value["value"] if isinstance(value, dict) else value
-                   for name, value in judged.get("figures", {}).items()}
-        return {"verdict": judged["verdict"], "name": judged["name"], "version": judged.get("version"),
-                "checks": found, "figures": figures, "goals": checks.get("goals")}
-    except (KeyError, TypeError) as error:
-        raise LibraryError(f"signoff's report {path} is incomplete ({error!r})") from None
+def read_signoff(paths):
+    """signoff's verdicts, figures and the items of the checks that judge the libraries, from one report
+    or several (one a corner, say). A figure that two reports give must agree."""
+    runs, figures, goals = [], {}, []
+    checks = {name: {"status": [], "items": []} for name in JUDGING_CHECKS}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise LibraryError(f"signoff's report {path} is missing; run signoff on the library first")
+        judged = _read(path, "signoff's report")
+        try:
+            found = judged["checks"]
+            missing = [name for name in JUDGING_CHECKS if name not in found]
+            if missing:
+                raise LibraryError(f"signoff's report {path} has no {', '.join(missing)} check")
+            for name in JUDGING_CHECKS:
+                checks[name]["status"].append(found[name]["status"])
+                checks[name]["items"] += found[name].get("items", [])
+            for name, value in judged.get("figures", {}).items():
+                value = value["value"] if isinstance(value, dict) else value
+                if name in figures and figures[name] != value:
+                    raise LibraryError(f"signoff's reports give {name} as {figures[name]!r} and {value!r}")
+                figures[name] = value
+            if "goals" in found:
+                goals += found["goals"].get("items", [])
+            runs.append({"path": str(path), "name": judged["name"], "version": judged.get("version"),
+                         "verdict": judged["verdict"]})
+        except (KeyError, TypeError) as error:
+            raise LibraryError(f"signoff's report {path} is incomplete ({error!r})") from None
+    if not runs:
+        raise LibraryError("no signoff report was named")
+    return {"runs": runs, "checks": checks, "figures": figures, "goals": goals}
 
 
 def _ps(value):
@@ -306,8 +325,9 @@ def _ps(value):
 
 
 def arc_rows(item):
-    """One signoff item of a delay or slew table: its kind, arc, edge, whether it lies between grid
-    points, the table's value, ngspice's span and the error against the nearer end of that span."""
+    """One signoff item of a delay or slew table: its cell, corner, kind, arc, edge, whether it lies
+    between grid points, the table's value, ngspice's span and the error against the nearer end of that
+    span."""
     parts = item["name"].split("/")
     if len(parts) < 5 or parts[2] not in ("delay", "slew"):
         return None
@@ -316,10 +336,21 @@ def arc_rows(item):
         raise LibraryError(f"signoff item {item['name']} has no table_ps and ngspice_ps")
     low, high = min(ngspice), max(ngspice)
     nearest = min(max(table, low), high)
-    return {"cell": parts[0], "kind": parts[2], "arc": parts[3], "edge": parts[4],
+    return {"cell": parts[0], "corner": parts[1], "kind": parts[2], "arc": parts[3], "edge": parts[4],
             "between": len(parts) > 5 and parts[5] == "between", "table_ps": table, "low_ps": low,
             "high_ps": high, "error_ps": table - nearest, "error_pct": 100 * (table - nearest) / nearest,
             "status": item["status"]}
+
+
+def arc_class(results, row):
+    """The class of the arc that a signoff item names, from our bench result of that cell and corner."""
+    related, _, pin = row["arc"].partition("-")
+    arcs = results.get(row["corner"], {}).get(row["cell"], {}).get("arcs", {}).get("arcs", [])
+    kinds = [arc["timing_type"] for arc in arcs if (arc["related_pin"], arc["pin"]) == (related, pin)]
+    if not kinds:
+        raise LibraryError(f"signoff judged {row['arc']} of {row['cell']} at {row['corner']}, which no bench of "
+                           "ours measured")
+    return ARC_CLASSES[kinds[0]]
 
 
 def _arc_name(arc):
@@ -330,147 +361,243 @@ def _where(where):
     return f"{where['table']} at {_ps(where['index_1'])} ps, {1e15 * where['index_2']:.1f} fF"
 
 
-def write_report(build, corner, signoff_path, path, command):
-    """reports/liberty.md: what the library holds, the grid points added, our own check between grid
-    points, signoff's comparison with ngspice and with the kit, the setup against release 2 (c), and
+def _worst(rows):
+    if not rows:
+        return "none"
+    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+    return f"{worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps)"
+
+
+def added_counts(arc):
+    """The grid points added to one arc's tables, by axis, and the tables whose error asked for them."""
+    points = arc.get("added", [])
+    asked = {}
+    for point in points:
+        table = point["table"] if point.get("pin", arc["pin"]) == arc["pin"] else f"{point['table']} of {point['pin']}"
+        asked[table] = asked.get(table, 0) + 1
+    return (sum(point["axis"] == "index_1" for point in points), sum(point["axis"] == "index_2" for point in points),
+            asked)
+
+
+def plot_arc_errors(rows, cells, corners, path):
+    """One panel a cell: signoff's errors of the delay and slew tables against ngspice, on and between
+    grid points, stacked by corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    columns = min(3, len(cells))
+    count = math.ceil(len(cells) / columns)
+    figure, axes = plt.subplots(count, columns, figsize=(3.6 * columns, 2.6 * count), squeeze=False)
+    bins = [-6 + 0.5 * step for step in range(25)]
+    for axis in axes.flat[len(cells):]:
+        axis.set_visible(False)
+    for axis, cell in zip(axes.flat, cells):
+        # errors past the bound are drawn in the outer bins, which the bound's lines mark
+        stacks = [[min(max(row["error_pct"], -5.75), 5.75) for row in rows if row["cell"] == cell and row["corner"] == corner]
+                  for corner in corners]
+        axis.hist(stacks, bins=bins, stacked=True, label=list(corners))
+        for bound in (-ARC_BOUND_PCT, ARC_BOUND_PCT):
+            axis.axvline(bound, color="black", linewidth=0.8, linestyle="--")
+        axis.set_title(f"{cell} ({sum(map(len, stacks))} items)", fontsize=9)
+        axis.set_xlabel("table against ngspice (%)", fontsize=8)
+        axis.set_ylabel("items", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.legend(fontsize=6)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=72)
+    plt.close(figure)
+
+
+def power_lines(build, corners, judged):
+    """The report's section on leakage and internal power."""
+    return ["## Leakage and internal power", "",
+            "The libraries carry no leakage or internal power yet, so signoff compares neither with the kit "
+            "or with ngspice."]
+
+
+def write_report(build, corners, signoff_paths, path, command):
+    """reports/liberty.md and its plot of arc errors: what each corner's library holds, signoff's
+    comparison with ngspice and with the kit, the grid points added, the setup against release 2 (c), and
     what was left out."""
-    summary = _read(folder(build, corner) / "summary.json", "the Liberty stage's summary")
-    judged = read_signoff(signoff_path)
-    results = {cell: {part: _part(build, corner, cell, part)[0] for part in PARTS} for cell in summary["written"]}
-    library_file = library_path(build, corner)
-    made = list(dict.fromkeys(result["commit"] for parts in results.values() for result in parts.values()))
+    path = Path(path)
+    summaries = {corner: _read(folder(build, corner) / "summary.json", f"the Liberty stage's summary at {corner}")
+                 for corner in corners}
+    judged = read_signoff(signoff_paths)
+    results = {corner: {cell: {part: _part(build, corner, cell, part)[0] for part in PARTS}
+                        for cell in summary["written"]} for corner, summary in summaries.items()}
+    cells = list(dict.fromkeys(cell for summary in summaries.values() for cell in summary["written"]))
+    made = list(dict.fromkeys(result["commit"] for corner in results.values() for parts in corner.values()
+                              for result in parts.values()))
     release = [_read(Path(build) / "release2c" / corner / f"{cell}.json", "release-2 (c) result")
-               for cell in summary["written"]]
-    lines = [f"# Liberty: {', '.join(summary['written'])} at {corner}", "",
-             f"Made by `{command}` at commit {report.commit()}. The library {library_file.name} was written by "
-             f"`{summary['command']}` at commit {summary['commit']}, whose benches ran at commit "
-             f"{', '.join(made)} and took {summary['wall']:.0f} s of wall time on {summary['workers']} workers. "
-             f"Its metastability attributes come from release 2 (c) results made at commit "
+               for corner, summary in summaries.items() for cell in summary["written"]]
+    stage_runs = list(dict.fromkeys(f"`{summary['command']}` at commit {summary['commit']}"
+                                    for summary in summaries.values()))
+    verdicts = "; ".join(f"`{run['name']}` ({run['path']}) gave {run['verdict']}" for run in judged["runs"])
+    plot = path.with_name(f"{path.stem}_errors.png")
+
+    lines = [f"# Liberty: {len(cells)} cells at {', '.join(corners)}", "",
+             f"Made by `{command}` at commit {report.commit()}. The libraries were written by "
+             f"{'; '.join(stage_runs)}, from benches run at commit {', '.join(made)}. Their metastability "
+             f"attributes come from release 2 (c) results made at commit "
              f"{', '.join(dict.fromkeys(entry.get('commit', 'unknown') for entry in release))}. signoff "
-             f"{judged['version']} judged the library in the run `{judged['name']}` whose report is "
-             f"{signoff_path}, and gave {judged['verdict']}.", ""]
+             f"{', '.join(dict.fromkeys(str(run['version']) for run in judged['runs']))} judged them: {verdicts}.", ""]
 
     lines += ["## Method", "",
               "Every table comes from our own ngspice runs on the kit's cell netlist at the corner's supply "
               "and temperature. The header, its units, thresholds and operating conditions and the table "
-              "templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. "
-              "Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% "
+              "templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. The "
+              "kit ships no Liberty at sf and fs, so those two libraries take tt's units, thresholds, templates "
+              "and index grids with their own operating conditions, and say so in a comment under the first "
+              "line. Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% "
               "to 50%, output slews from 20% to 80%, and every output carries the point's load at once. A "
-              "clear or preset arc takes the slowest of its side states (CLK and D each at 0 and 1) at every "
-              "point. Input capacitance is the charge that each edge moves, over the swing, in every state of "
-              "the other inputs; the Liberty gives the mean over states and the range.", "",
+              "clear or preset arc takes the slowest of its side states at every point. Input capacitance is "
+              "the charge that each edge moves, over the swing, in every state of the other inputs; the "
+              "Liberty gives the mean over states and the range.", "",
               "After the kit's 7x7 grid of input slew and load, a grid point is added in the middle of an "
               "interval where the quadratic through three neighbouring points predicts, or a simulated "
               "midpoint shows, more than 3% and 1.2 ps of interpolation error. Each arc is then simulated at "
               "the middle of every interval of one slew row and one load column and compared with bilinear "
               f"interpolation; an arc that misses {ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps there is left out.",
               "",
-              "Constraints are bisected on the kit's 4x4 index, one ngspice session a point, from the bracket "
-              "that the neighbouring point found, with a fixed count of halvings and the measured push-out "
-              "interpolated in the final bracket. Every output carries 1 fF. A flip-flop's setup and hold, and "
-              "its recovery, are the offsets at which clock-to-Q is pushed out 10% over its long-offset value "
-              "with the right value captured; removal and the latch's hold are the offsets at which Q shows a "
-              "glitch larger than 10% of VDD; the latch's setup is a 10% push-out of D to Q. A minimum pulse "
-              "width is the narrowest pulse after which the cell still does the right thing within the same "
-              "10% push-out.", ""]
+              "Constraints are bisected on the kit's 4x4 index with 1 fF on every output. A flip-flop's setup "
+              "and hold, and its recovery, are the offsets at which clock-to-Q is pushed out 10% over its "
+              "long-offset value with the right value captured; removal and a latch's hold are the offsets at "
+              "which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A "
+              "minimum pulse width is the narrowest pulse after which the cell still does the right thing "
+              "within the same 10% push-out.", "",
+              "A cell is written at a corner only where release 2 (c) published it; where it did not, the "
+              "cell's benches are not run.", ""]
 
-    lines += ["## Contents", "", "| Cell | Arc | Grid (slew x load) | Points added | Our worst error between points |",
+    lines += ["## Libraries", "", "| Corner | Written | Left out | Arcs left out | Grid points added |",
               "|---|---|---|---|---|"]
-    for cell, parts in results.items():
-        for arc in parts["arcs"]["arcs"]:
-            between = arc["between"]
-            lines.append(f"| {cell} | {_arc_name(arc)} | {len(arc['index_1'])} x {len(arc['index_2'])} | "
-                         f"{len(arc.get('added', []))} | {between['worst_pct']:.2f}% ({between['worst_ps']:.2f} ps), "
-                         f"{_where(between['where'])} |")
-    lines += ["", "| Cell | Constraint | Constrained pin | Related pin | Grid |", "|---|---|---|---|---|"]
-    for cell, parts in results.items():
-        for entry in parts["constraints"]["constraints"]:
-            grid = f"{len(entry['index_1'])}" + (f" x {len(entry['index_2'])}" if entry.get("index_2") else "")
-            lines.append(f"| {cell} | {entry['timing_type']} ({', '.join(entry['tables'])}) | {entry['pin']} | "
-                         f"{entry['related_pin']} | {grid} |")
-    lines += ["", "The benches' own run counts: " + "; ".join(
-        f"{cell} {parts['arcs']['runs']} delay and capacitance runs in {parts['arcs']['seconds']:.0f} s, "
-        f"{parts['constraints']['runs']} constraint runs in {parts['constraints']['seconds']:.0f} s"
-        for cell, parts in results.items()) + "."]
+    for corner, summary in summaries.items():
+        whole = [name for name in summary["left_out"] if "/" not in name]
+        arcs_out = [name for name in summary["left_out"] if "/" in name]
+        added = sum(len(arc.get("added", [])) for parts in results[corner].values() for arc in parts["arcs"]["arcs"])
+        lines.append(f"| {corner} | {', '.join(summary['written'])} | {', '.join(whole) or 'none'} | "
+                     f"{len(arcs_out)} | {added} |")
 
-    lines += ["", "## Grid points added", ""]
-    added = [(cell, arc, point) for cell, parts in results.items() for arc in parts["arcs"]["arcs"]
-             for point in arc.get("added", [])]
-    if added:
-        lines += ["| Cell | Arc | Axis | Value | Asked for by | Error that asked for it |", "|---|---|---|---|---|---|"]
-        for cell, arc, point in added:
-            value = f"{1e15 * point['value']:.2f} fF" if point["axis"] == "index_2" else f"{_ps(point['value'])} ps"
-            if point.get("predicted_pct") is not None:
-                why = f"{point['predicted_pct']:.2f}% predicted"
-            else:
-                why = f"{point['measured_pct']:.2f}% ({point['measured_ps']:.2f} ps) simulated"
-            lines.append(f"| {cell} | {_arc_name(arc)} | {point['axis']} | {value} | {point['table']} of "
-                         f"{point.get('pin', arc['pin'])} | {why} |")
-    else:
-        lines.append("No point was added.")
-
-    arcs_items = judged["checks"]["arcs"].get("items", [])
-    rows = [row for row in (arc_rows(item) for item in arcs_items) if row]
-    lines += ["", "## signoff against ngspice", "",
-              f"signoff's arcs check gave {judged['checks']['arcs']['status']}: "
-              f"{sum(item['status'] == 'pass' for item in arcs_items)} of {len(arcs_items)} items passed. Its "
-              "delay and slew items, each at one grid point and one point between grid points, with the error "
-              "of the table against the nearer end of ngspice's span:", "",
-              "| Cell | Arc | Edge | Kind | Point | Table (ps) | ngspice (ps) | Error | Result |",
-              "|---|---|---|---|---|---|---|---|---|"]
+    rows = [row for row in (arc_rows(item) for item in judged["checks"]["arcs"]["items"]) if row]
+    rows = [row for row in rows if row["corner"] in corners]
     for row in rows:
-        span = f"{row['low_ps']:.1f}" if row["low_ps"] == row["high_ps"] else f"{row['low_ps']:.1f} to {row['high_ps']:.1f}"
-        lines.append(f"| {row['cell']} | {row['arc']} | {row['edge']} | {row['kind']} | "
-                     f"{'between' if row['between'] else 'grid'} | {row['table_ps']:.1f} | {span} | "
-                     f"{row['error_pct']:+.2f}% ({row['error_ps']:+.2f} ps) | {row['status']} |")
-    others = [item for item in arcs_items if not arc_rows(item)]
-    if others:
-        lines += ["", "Its constraint and capacitance items:", ""]
-        lines += [f"- {item['name']}: {item['status']}, {item['text']}" for item in others]
+        row["class"] = arc_class(results, row)
+    unjudged = [corner for corner in corners if not any(row["corner"] == corner for row in rows)]
+    if unjudged:
+        raise LibraryError(f"signoff judged no delay or slew table at {', '.join(unjudged)}")
+    lines += ["", "## signoff against ngspice", "",
+              f"signoff re-simulates each delay and slew table at one grid point and at one point between grid "
+              f"points, and holds it to {ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps. The error is that of the "
+              "table against the nearer end of ngspice's span over the side states, and the worst of each "
+              "group is given. signoff's arcs check gave "
+              f"{', '.join(judged['checks']['arcs']['status'])}.", "",
+              "| Corner | Arc class | Items on grid points | Worst on grid points | Items between grid points | "
+              "Worst between grid points | Items failed |", "|---|---|---|---|---|---|---|"]
+    classes = list(dict.fromkeys(ARC_CLASSES.values()))
+    for corner in corners:
+        for name in classes:
+            group = [row for row in rows if (row["corner"], row["class"]) == (corner, name)]
+            if not group:
+                continue
+            grid = [row for row in group if not row["between"]]
+            between = [row for row in group if row["between"]]
+            lines.append(f"| {corner} | {name} | {len(grid)} | {_worst(grid)} | {len(between)} | {_worst(between)} | "
+                         f"{sum(row['status'] != 'pass' for row in group)} |")
+    plot_arc_errors(rows, cells, corners, plot)
+    lines += ["", f"![signoff's delay and slew errors per cell]({plot.name})", ""]
+    others = [item for item in judged["checks"]["arcs"]["items"] if not arc_rows(item)
+              and item["name"].split("/")[1:2] and item["name"].split("/")[1] in corners]
+    failed = [item for item in others if item["status"] != "pass"]
+    lines.append(f"Its constraint and capacitance items: {len(others)}, of which {len(failed)} failed"
+                 + (":" if failed else "."))
+    if failed:
+        lines += [""] + [f"- {item['name']}: {item['text']}" for item in failed]
 
     figures = judged["figures"]
-    plain = figures.get(f"kit_median_error_{corner}_plain_pct")
-    constrained = figures.get(f"kit_median_error_{corner}_constraints_pct")
-    lines += ["", "## Against the kit's tables", ""]
-    if plain is None or constrained is None:
-        raise LibraryError(f"signoff's report {signoff_path} has no kit median figures at {corner}")
-    reference_items = judged["checks"]["reference"].get("items", [])
-    lines.append(f"signoff's median error against the kit's {corner} tables is {plain:.2f}% for delays and slews "
-                 f"(bound 25%) and {constrained:.2f}% for the constraints (our goal, 25%). "
-                 + " ".join(f"Its item {item['name']}: {item['text']}." for item in reference_items))
+    goals = {item["name"]: item for item in judged["goals"]}
+    lines += ["", "## Against the kit's tables", "",
+              f"signoff takes the median error of our delays and slews against the kit's tables of the same corner "
+              f"(bound {PLAIN_MEDIAN_BOUND_PCT}%), and that of the constraints, which our goal bounds at "
+              f"{CONSTRAINT_MEDIAN_BOUND_PCT}%. The kit ships no Liberty at sf and fs, so nothing is compared "
+              "there.", "", "| Corner | Delays and slews | Constraints | Goal |", "|---|---|---|---|"]
+    for corner in corners:
+        if corner not in kitmod.LIBERTY_STEMS:
+            lines.append(f"| {corner} | no kit table | no kit table | none |")
+            continue
+        plain = figures.get(f"kit_median_error_{corner}_plain_pct")
+        constrained = figures.get(f"kit_median_error_{corner}_constraints_pct")
+        if plain is None or constrained is None:
+            raise LibraryError(f"signoff's reports have no kit median figures at {corner}")
+        goal = goals.get(f"kit_median_error_{corner}_constraints_pct")
+        lines.append(f"| {corner} | {plain:.2f}% | {constrained:.2f}% | "
+                     f"{'not judged in this run' if goal is None else goal['status'] + ', ' + goal['text']} |")
+    reference_items = [item for item in judged["checks"]["reference"]["items"] if item["name"].split("/")[0] in corners]
+    if reference_items:
+        lines += [""] + [f"- {item['name']}: {item['status']}, {item['text']}" for item in reference_items]
+
+    lines += ["", "## Grid points and our check between them", "",
+              "Each arc's tables share one grid, so a point asked for by one table is added to all of them. The "
+              "last column is our own check between grid points.", "",
+              "| Corner | Cell | Arc | Grid (slew x load) | Slews added | Loads added | Asked for by | "
+              "Our worst error between points |", "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for cell, parts in results[corner].items():
+            for arc in parts["arcs"]["arcs"]:
+                slews, loads, asked = added_counts(arc)
+                between = arc["between"]
+                lines.append(f"| {corner} | {cell} | {_arc_name(arc)} | {len(arc['index_1'])} x {len(arc['index_2'])} "
+                             f"| {slews} | {loads} | {', '.join(f'{table} {count}' for table, count in asked.items())} | "
+                             f"{between['worst_pct']:.2f}% ({between['worst_ps']:.2f} ps), {_where(between['where'])} |")
 
     lines += ["", "## Setup against release 2 (c)", "",
               "At the reference slews (18.6 ps on both pins) and 1 fF, each setup must lie above the metastable "
-              "offset of release 2 (c) for the same data edge, and for the flip-flop within 2 ps of the offset at "
+              "offset of release 2 (c) for the same data edge, and for a flip-flop within 2 ps of the offset at "
               "which the clock-to-Q of release 2 (c)'s own capturing runs, interpolated linearly in ln d, reaches "
-              "the 10% push-out. For the flip-flop, release 2 (c)'s bench is also run afresh at our setup and at its "
-              "bracket's capturing end, and the last column gives the push-out between the two.", "",
-              "| Cell | Data edge | Setup (ps) | Metastable offset (ps) | Offset from release 2 (c)'s runs (ps) | "
-              "Difference (ps) | Result | Push-out of release 2 (c)'s bench at our setup |",
-              "|---|---|---|---|---|---|---|---|"]
-    for check in summary["cross_checks"]:
-        crossing = "" if check["crossing_offset"] is None else _ps(check["crossing_offset"])
-        difference = "" if check["difference"] is None else f"{1e12 * check['difference']:+.2f}"
-        push = "" if "push_out_at_setup" not in check else "no capture" if check["push_out_at_setup"] is None \
-            else f"{100 * check['push_out_at_setup']:.2f}%"
-        lines.append(f"| {check['cell']} | {check['edge']} | {1e12 * check['setup']:.2f} | {_ps(check['meta'])} | "
-                     f"{crossing} | {difference} | {'passed' if check['passed'] else 'missed'} | {push} |")
+              "the 10% push-out. For a flip-flop, release 2 (c)'s bench is also run afresh at our setup, and the "
+              "last column gives its push-out there.", "",
+              "| Corner | Cell | Data edge | Setup (ps) | Metastable offset (ps) | Offset from release 2 (c)'s runs "
+              "(ps) | Difference (ps) | Result | Push-out of release 2 (c)'s bench at our setup |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner, summary in summaries.items():
+        for check in summary["cross_checks"]:
+            crossing = "" if check["crossing_offset"] is None else _ps(check["crossing_offset"])
+            difference = "" if check["difference"] is None else f"{1e12 * check['difference']:+.2f}"
+            push = "" if "push_out_at_setup" not in check else "no capture" if check["push_out_at_setup"] is None \
+                else f"{100 * check['push_out_at_setup']:.2f}%"
+            lines.append(f"| {corner} | {check['cell']} | {check['edge']} | {1e12 * check['setup']:.2f} | "
+                         f"{_ps(check['meta'])} | {crossing} | {difference} | "
+                         f"{'passed' if check['passed'] else 'missed'} | {push} |")
 
     lines += ["", "## Metastability attributes", "",
-              "| Cell | Edge | tau (ps) | T0 (ps) | tau_s (ps) | K | t_high (ps) | K's growth a tau |",
-              "|---|---|---|---|---|---|---|---|"]
-    for cell in summary["written"]:
-        read = liberty.read_metastability(library_file, cell)
-        for edge in transient.EDGES:
-            slave = (read["slave"] or {}).get(edge)
-            extra = (f"{_ps(slave['tau_s'])} | {slave['k']:.4g} | {_ps(slave['t_high'])} | "
-                     f"{100 * slave['k_growth']:+.2f}%") if slave else " | | | "
-            lines.append(f"| {cell} | {edge}{' (quick look)' if read['tau'] == read['edges'][edge]['tau'] and read['t0'] == read['edges'][edge]['t0'] else ''} | "
-                         f"{_ps(read['edges'][edge]['tau'])} | {_ps(read['edges'][edge]['t0'])} | {extra} |")
+              "| Corner | Cell | Edge | tau (ps) | T0 (ps) | tau_s (ps) | K | t_high (ps) | K's growth a tau |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner, summary in summaries.items():
+        for cell in summary["written"]:
+            read = liberty.read_metastability(library_path(build, corner), cell)
+            for edge in transient.EDGES:
+                slave = (read["slave"] or {}).get(edge)
+                extra = (f"{_ps(slave['tau_s'])} | {slave['k']:.4g} | {_ps(slave['t_high'])} | "
+                         f"{100 * slave['k_growth']:+.2f}%") if slave else " | | | "
+                quick = read["tau"] == read["edges"][edge]["tau"] and read["t0"] == read["edges"][edge]["t0"]
+                lines.append(f"| {corner} | {cell} | {edge}{' (quick look)' if quick else ''} | "
+                             f"{_ps(read['edges'][edge]['tau'])} | {_ps(read['edges'][edge]['t0'])} | {extra} |")
+
+    lines += [""] + power_lines(build, corners, judged)
 
     lines += ["", "## Left out", ""]
-    if summary["left_out"]:
-        lines += [f"- {name}: {'; '.join(reasons)}" for name, reasons in summary["left_out"].items()]
-    else:
-        lines.append("Nothing was left out.")
-    Path(path).write_text("\n".join(lines) + "\n")
+    for corner, summary in summaries.items():
+        if summary["left_out"]:
+            lines += [f"- {corner}, {name}: {'; '.join(reasons)}" for name, reasons in summary["left_out"].items()]
+        else:
+            lines.append(f"- {corner}: nothing")
+
+    lines += ["", "## Benches", "", "| Corner | Cell | Delay and capacitance runs | CPU (s) | Constraint runs | "
+              "Wall (s) |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for cell, parts in results[corner].items():
+            lines.append(f"| {corner} | {cell} | {parts['arcs']['runs']} | {parts['arcs']['cpu_seconds']:.0f} | "
+                         f"{parts['constraints']['runs']} | {parts['constraints']['seconds']:.0f} |")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path, plot
