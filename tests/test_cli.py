@@ -393,3 +393,32 @@ def test_library_holds_refuses_a_missing_or_garbled_library(tmp_path, text):
         path.write_text(text)
     with pytest.raises(liberty.LibertyError, match="balancepoint_tt.lib cannot be read"):
         cli.library_holds(path, LATCH)
+
+
+@pytest.mark.parametrize("written, expected", [(True, "liberty"), (False, "release2c")])
+def test_unseen_bench_reads_the_library_where_it_holds_the_cell(no_signoff, monkeypatch, tmp_path, capsys,
+                                                                  written, expected):
+    # The library's pair and release 2 (c)'s differ, so the pair the check was given shows its source.
+    from balancepoint import liberty, unseen
+    cells = json.loads((ROOT / "tests" / "cases" / "liberty" / "cells.json").read_text())["cells"]
+    path = liberty.write(tmp_path / "balancepoint_ss.lib", "ss", liberty.kit_header("ss"),
+                         [entry for entry in cells if entry["cell"] == LATCH or written], "made by test_cli.py")
+    for name, value in {"SIGNOFF_HEADER": str(tmp_path / "models.lib"), "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.08",
+                        "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(tmp_path)}.items():
+        no_signoff.setenv(name, value)
+    published = {"rise": (1e-12, 2e-12), "fall": (3e-12, 4e-12)}
+    given = []
+    monkeypatch.setattr(unseen, "published", lambda *args: (published, 1e-12, 1e-10))
+    monkeypatch.setattr(cli.devices.CellContext, "build", lambda *args, **kwargs: None)
+    monkeypatch.setattr(unseen, "kit_runs", lambda *args: None)
+    monkeypatch.setattr(unseen, "check", lambda pairs, *args: given.append(pairs) or {
+        edge: {"worst_pct": 0.0, "points": [], "beyond_deepest": False} for edge in pairs})
+    monkeypatch.setattr(cli, "handover_figures", lambda *args: given.append(args[-1]))
+    assert cli.main(["unseen", FLIPFLOP, "--liberty", str(path), "--pairs-from", "liberty-where-written"]) == 0
+    library_pair = liberty.read_metastability(path, FLIPFLOP)["edges"]["rise"] if written else None
+    if expected == "liberty":
+        assert given[0]["rise"] == pytest.approx((library_pair["tau"], library_pair["t0"]))
+        assert given[1] == path
+    else:
+        assert given == [published, None]
+        assert f"release 2 (c), since {path} leaves it out" in capsys.readouterr().err

@@ -268,6 +268,7 @@ def liberty_stage(args):
         for cell, why in cells.items():
             print(f"no bench for {cell} at {corner}: {'; '.join(why)}")
     jobs = [line for line in jobs if line.split()[1] not in left[line.split()[2]]]
+
     start = time.monotonic()
     failures = []
     workers = 0
