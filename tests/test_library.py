@@ -434,9 +434,10 @@ def judged_build(build, monkeypatch):
              signoff_item(FLIPFLOP, "sf", "delay", "CLK-Q", "rise", 100.0, [102.0]),
              signoff_item(FLIPFLOP, "sf", "delay", "CLK-Q", "rise", 100.0, [99.0], between=True),
              {"name": f"{FLIPFLOP}/tt/setup/CLK-D/rise", "status": "fail", "text": "disturbed"}]
+    present = {"name": f"{LATCH}/sf/present", "status": "fail", "text": f"{LATCH} is not in the lib of corner sf"}
     judged = {"name": "library", "version": "1.6c", "verdict": "PARTIAL",
               "figures": {"kit_median_error_tt_plain_pct": {"value": 2.5}, "kit_median_error_tt_constraints_pct": 7.25},
-              "checks": {"liberty": {"status": "pass", "items": []}, "arcs": {"status": "fail", "items": items},
+              "checks": {"liberty": {"status": "fail", "items": [present]}, "arcs": {"status": "fail", "items": items},
                          "reference": {"status": "pass", "items": [{"name": "tt/plain", "status": "pass", "text": "2.5 %"}]},
                          "goals": {"status": "pass", "items": [{"name": "kit_median_error_tt_constraints_pct",
                                                                 "status": "pass", "text": "7.25 (at most 25)"}]}}}
@@ -473,6 +474,7 @@ def test_report_lists_what_was_left_out_and_the_points_added(judged_build):
     lines, _ = report_lines(build, signoff)
     assert f"- sf, {LATCH}: release 2 (c) master: bracket does not straddle" in lines
     assert "- tt: nothing" in lines
+    assert f"- {LATCH}/sf/present: {LATCH} is not in the lib of corner sf" in lines
     added = [line for line in lines if line.startswith(f"| sf | {FLIPFLOP} | ") and "| 1 | 1 |" in line]
     assert len(added) == 1 and "cell_rise 1, fall_transition of Q_N 1" in added[0]
     assert f"- {FLIPFLOP}/tt/setup/CLK-D/rise: disturbed" in lines
@@ -521,3 +523,7 @@ def test_reports_of_separate_corners_combine_and_must_agree(judged_build, tmp_pa
     paths[1].write_text(json.dumps(sf))
     with pytest.raises(library.LibraryError, match="kit_median_error_tt_plain_pct as 2.5 and 3.0"):
         library.read_signoff(paths)
+
+
+def test_every_arc_type_we_write_has_a_class():
+    assert set(library.ARC_CLASSES) == set(liberty.ARC_TYPES)

@@ -479,6 +479,13 @@ def write_report(build, corners, signoff_paths, path, command):
         lines.append(f"| {corner} | {', '.join(summary['written'])} | {', '.join(whole) or 'none'} | "
                      f"{len(arcs_out)} | {added} |")
 
+    listed = [item for item in judged["checks"]["liberty"]["items"] if item["status"] != "pass"]
+    lines += ["", f"signoff's liberty check, which reads each library with OpenSTA and Yosys and holds its pins, "
+              f"conditions and cells to the other views, gave {', '.join(judged['checks']['liberty']['status'])}"
+              + (". Its failed items:" if listed else ".")]
+    if listed:
+        lines += [""] + [f"- {item['name']}: {item['text']}" for item in listed]
+
     rows = [row for row in (arc_rows(item) for item in judged["checks"]["arcs"]["items"]) if row]
     rows = [row for row in rows if row["corner"] in corners]
     for row in rows:
