@@ -353,6 +353,11 @@ def arc_class(results, row):
     return ARC_CLASSES[kinds[0]]
 
 
+def _item_corner(item):
+    parts = item["name"].split("/")
+    return parts[1] if len(parts) > 1 else None
+
+
 def _arc_name(arc):
     return f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
 
@@ -513,8 +518,8 @@ def write_report(build, corners, signoff_paths, path, command):
                          f"{sum(row['status'] != 'pass' for row in group)} |")
     plot_arc_errors(rows, cells, corners, plot)
     lines += ["", f"![signoff's delay and slew errors per cell]({plot.name})", ""]
-    others = [item for item in judged["checks"]["arcs"]["items"] if not arc_rows(item)
-              and item["name"].split("/")[1:2] and item["name"].split("/")[1] in corners]
+    others = [item for item in judged["checks"]["arcs"]["items"]
+              if not arc_rows(item) and _item_corner(item) in corners]
     failed = [item for item in others if item["status"] != "pass"]
     lines.append(f"Its constraint and capacitance items: {len(others)}, of which {len(failed)} failed"
                  + (":" if failed else "."))
