@@ -527,3 +527,17 @@ def test_reports_of_separate_corners_combine_and_must_agree(judged_build, tmp_pa
 
 def test_every_arc_type_we_write_has_a_class():
     assert set(library.ARC_CLASSES) == set(liberty.ARC_TYPES)
+
+
+@pytest.mark.parametrize("stage_default, expected", [(True, "reports"), (False, "build")])
+def test_only_libraries_of_the_default_run_make_the_committed_report(tmp_path, monkeypatch, stage_default, expected):
+    from balancepoint import cli
+    for corner in library.DEFAULT_CORNERS:
+        library.folder(tmp_path, corner).mkdir(parents=True)
+        (library.folder(tmp_path, corner) / "summary.json").write_text(json.dumps(
+            {"written": [FLIPFLOP], "default_run": stage_default or corner != "sf"}))
+    written = []
+    monkeypatch.setattr(library, "write_report", lambda build, corners, signoff, path, command: (
+        written.append(Path(path)) or (path, path)))
+    assert cli.main(["--build", str(tmp_path), "report", "--stage", "liberty"]) == 0
+    assert written == [cli.REPORTS / "liberty.md" if expected == "reports" else tmp_path / "reports" / "liberty.md"]

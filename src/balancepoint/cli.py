@@ -679,15 +679,18 @@ def write_liberty_report(args):
     args.corners = args.corners or list(library.DEFAULT_CORNERS)
     check_cells(args.cells)
     check_corners(args.corners)
-    default_run = (list(args.cells) == list(library.DEFAULT_CELLS) and list(args.corners) == list(library.DEFAULT_CORNERS)
-                   and list(args.signoff) == [library.SIGNOFF_REPORT])
-    path = report_path(args, "liberty.md", default_run)
+    stage_runs = []
     for corner in args.corners:
         summary = library.folder(args.build, corner) / "summary.json"
         if summary.is_file():
-            written = json.loads(summary.read_text(encoding="utf-8")).get("written", [])
-            if not set(written) <= set(args.cells):
-                raise ValueError(f"the library at {corner} holds {', '.join(written)}, not the cells named")
+            summary = json.loads(summary.read_text(encoding="utf-8"))
+            stage_runs.append(summary.get("default_run") is True)
+            if not set(summary.get("written", [])) <= set(args.cells):
+                raise ValueError(f"the library at {corner} holds {', '.join(summary['written'])}, not the cells named")
+    # the committed report belongs to libraries that the default stage run wrote
+    default_run = (list(args.cells) == list(library.DEFAULT_CELLS) and list(args.corners) == list(library.DEFAULT_CORNERS)
+                   and list(args.signoff) == [library.SIGNOFF_REPORT] and all(stage_runs))
+    path = report_path(args, "liberty.md", default_run)
     command = "balancepoint report --stage liberty" + ("" if default_run else
                                                         f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}"
                                                         f" --signoff {' '.join(map(str, args.signoff))}")
