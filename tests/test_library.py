@@ -479,6 +479,7 @@ def test_report_lists_what_was_left_out_and_the_points_added(judged_build):
     assert len(added) == 1 and "cell_rise 1, fall_transition of Q_N 1" in added[0]
     assert f"- {FLIPFLOP}/tt/setup/CLK-D/rise: disturbed" in lines
     assert "## Leakage and internal power" in lines
+    assert f"| sf | {FLIPFLOP} | 10 | 11 | 12 | 10 | 11 | 12 |" in lines
 
 
 @pytest.mark.parametrize("spoil, message", [
@@ -541,3 +542,26 @@ def test_only_libraries_of_the_default_run_make_the_committed_report(tmp_path, m
         written.append(Path(path)) or (path, path)))
     assert cli.main(["--build", str(tmp_path), "report", "--stage", "liberty"]) == 0
     assert written == [cli.REPORTS / "liberty.md" if expected == "reports" else tmp_path / "reports" / "liberty.md"]
+
+
+@pytest.mark.parametrize("part, bench, cpu", [
+    ("constraints", {"seconds": 123.0, "runs": 5}, 123.0),
+    ("arcs", {"seconds": 456.0, "cpu_seconds": 78.0, "runs": 5}, 78.0),
+])
+def test_a_bench_keeps_its_cpu_time_beside_the_jobs_wall_time(tmp_path, monkeypatch, part, bench, cpu):
+    from balancepoint import cli
+    monkeypatch.setattr(library, "prepare_part", lambda *args: lambda: dict(bench, cell=LATCH, corner="tt"))
+    cli.liberty_job(f"{part} {LATCH} tt", tmp_path)
+    saved = json.loads(library.result_path(tmp_path, "tt", LATCH, part).read_text())
+    assert saved["cpu_seconds"] == cpu
+    assert saved["seconds"] < 60
+
+
+def test_report_refuses_a_bench_without_its_cpu_time(judged_build):
+    build, signoff, _ = judged_build
+    path = library.result_path(build, "sf", FLIPFLOP, "constraints")
+    result = json.loads(path.read_text())
+    del result["cpu_seconds"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(library.LibraryError, match=f"constraints result of {FLIPFLOP} at sf has no CPU time"):
+        report_lines(build, signoff)

@@ -240,6 +240,9 @@ def liberty_job(line, build=BUILD):
             failed.write_text(f"{error}\n", encoding="utf-8")
             saved.unlink(missing_ok=True)
             raise
+        if part == "constraints":
+            # the bench gives its ngspice CPU time as seconds, which the job's wall time takes over
+            result["cpu_seconds"] = result["seconds"]
         result["seconds"] = time.monotonic() - start
         result["commit"] = report.commit()
         failed.unlink(missing_ok=True)

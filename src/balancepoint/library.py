@@ -604,12 +604,17 @@ def write_report(build, corners, signoff_paths, path, command):
         else:
             lines.append(f"- {corner}: nothing")
 
-    lines += ["", "## Benches", "", "| Corner | Cell | Delay and capacitance runs | CPU (s) | Constraint runs | "
-              "Wall (s) |", "|---|---|---|---|---|---|"]
+    lines += ["", "## Benches", "", "The CPU time is that of the bench's ngspice runs, and the wall time that of the job.",
+              "", "| Corner | Cell | Delay and capacitance runs | CPU (s) | Wall (s) | Constraint runs | CPU (s) | "
+              "Wall (s) |", "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for cell, parts in results[corner].items():
-            lines.append(f"| {corner} | {cell} | {parts['arcs']['runs']} | {parts['arcs']['cpu_seconds']:.0f} | "
-                         f"{parts['constraints']['runs']} | {parts['constraints']['seconds']:.0f} |")
+            figures = []
+            for part in PARTS:
+                if "cpu_seconds" not in parts[part]:
+                    raise LibraryError(f"the {part} result of {cell} at {corner} has no CPU time; run its bench again")
+                figures.append(f"{parts[part]['runs']} | {parts[part]['cpu_seconds']:.0f} | {parts[part]['seconds']:.0f}")
+            lines.append(f"| {corner} | {cell} | {' | '.join(figures)} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path, plot
