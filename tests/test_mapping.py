@@ -144,6 +144,14 @@ def test_fixture_holds_all_six_cells():
     assert [entry["cell"] for entry in fixture_cells()] == list(liberty.STATE_GROUPS)
 
 
+def test_fixture_is_its_generators_output():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_cells", CASES / "mapping" / "make_cells.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert generator.text() == (CASES / "mapping" / "cells.json").read_text()
+
+
 COMMITTED = sorted(LIBRARIES.glob("balancepoint_*.lib"))
 
 
