@@ -38,7 +38,8 @@ def test_ci_limits_hold_tt_alone_and_the_release_every_corner(tmp_path):
     assert corners == {"ci.limits.toml": ["tt"], "library.limits.toml": list(kit.CORNERS)}
     goals = {name: re.findall(r'^figure = "kit_median_error_(\w+)_constraints_pct"\nmax = (\d+)$',
                               (tmp_path / name).read_text(), re.MULTILINE) for name in LIMITS}
-    assert goals == {"ci.limits.toml": [("tt", "25")], "library.limits.toml": []}
+    assert goals == {"ci.limits.toml": [("tt", "25")],
+                     "library.limits.toml": [("tt", "25"), ("ss", "25"), ("ff", "25")]}
 
 
 def test_a_constraint_goal_at_a_corner_without_kit_tables_is_refused():
@@ -69,6 +70,16 @@ def test_default_job_list_is_every_cell_at_every_corner(capsys):
     assert lines[-1] == "release1 sg13g2_dllrq_1 fs"
     assert {line.split()[1] for line in lines} == set(netlist.CELLS)
     assert {line.split()[2] for line in lines} == set(kit.CORNERS)
+
+
+def test_default_liberty_run_is_every_cell_at_every_corner(capsys):
+    assert cli.main(["liberty", "--job-list"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 * 30
+    assert lines[:2] == [f"arcs {FLIPFLOP} tt", f"constraints {FLIPFLOP} tt"]
+    assert lines[-1] == "constraints sg13g2_dllrq_1 fs"
+    assert {tuple(line.split()[1:]) for line in lines} == {(cell, corner) for cell in netlist.CELLS
+                                                           for corner in kit.CORNERS}
 
 
 @pytest.mark.parametrize("cells, corners, expected", [
@@ -359,3 +370,55 @@ def test_loops_refuses_a_bad_load(load, message, tmp_path, capsys):
 
 def test_loops_takes_a_load_at_the_limit():
     cli.check_loads(["1p", "1e-12", "0.1f"])
+
+
+# Which library the unseen-offset bench reads
+
+def test_library_holds_the_cells_it_was_written_with(tmp_path):
+    from balancepoint import liberty
+    cells = json.loads((ROOT / "tests" / "cases" / "liberty" / "cells.json").read_text())["cells"]
+    path = liberty.write(tmp_path / "latch.lib", "tt", liberty.kit_header("tt"),
+                         [entry for entry in cells if entry["cell"] == LATCH], "made by test_cli.py")
+    assert cli.library_holds(path, LATCH)
+    assert not cli.library_holds(path, FLIPFLOP)
+
+
+@pytest.mark.parametrize("text", [None, "library (x) { cell (", b"\xff\xfe"])
+def test_library_holds_refuses_a_missing_or_garbled_library(tmp_path, text):
+    from balancepoint import liberty
+    path = tmp_path / "balancepoint_tt.lib"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    elif text is not None:
+        path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="balancepoint_tt.lib cannot be read"):
+        cli.library_holds(path, LATCH)
+
+
+@pytest.mark.parametrize("written, expected", [(True, "liberty"), (False, "release2c")])
+def test_unseen_bench_reads_the_library_where_it_holds_the_cell(no_signoff, monkeypatch, tmp_path, capsys,
+                                                                  written, expected):
+    # The library's pair and release 2 (c)'s differ, so the pair the check was given shows its source.
+    from balancepoint import liberty, unseen
+    cells = json.loads((ROOT / "tests" / "cases" / "liberty" / "cells.json").read_text())["cells"]
+    path = liberty.write(tmp_path / "balancepoint_ss.lib", "ss", liberty.kit_header("ss"),
+                         [entry for entry in cells if entry["cell"] == LATCH or written], "made by test_cli.py")
+    for name, value in {"SIGNOFF_HEADER": str(tmp_path / "models.lib"), "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.08",
+                        "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(tmp_path)}.items():
+        no_signoff.setenv(name, value)
+    published = {"rise": (1e-12, 2e-12), "fall": (3e-12, 4e-12)}
+    given = []
+    monkeypatch.setattr(unseen, "published", lambda *args: (published, 1e-12, 1e-10))
+    monkeypatch.setattr(cli.devices.CellContext, "build", lambda *args, **kwargs: None)
+    monkeypatch.setattr(unseen, "kit_runs", lambda *args: None)
+    monkeypatch.setattr(unseen, "check", lambda pairs, *args: given.append(pairs) or {
+        edge: {"worst_pct": 0.0, "points": [], "beyond_deepest": False} for edge in pairs})
+    monkeypatch.setattr(cli, "handover_figures", lambda *args: given.append(args[-1]))
+    assert cli.main(["unseen", FLIPFLOP, "--liberty", str(path), "--pairs-from", "liberty-where-written"]) == 0
+    library_pair = liberty.read_metastability(path, FLIPFLOP)["edges"]["rise"] if written else None
+    if expected == "liberty":
+        assert given[0]["rise"] == pytest.approx((library_pair["tau"], library_pair["t0"]))
+        assert given[1] == path
+    else:
+        assert given == [published, None]
+        assert f"release 2 (c), since {path} leaves it out" in capsys.readouterr().err
