@@ -219,7 +219,7 @@ def unseen_job(line, build=BUILD):
 
 
 def liberty_job(line, build=BUILD):
-    """One bench of the Liberty stage: 'arcs CELL CORNER' or 'constraints CELL CORNER'."""
+    """One bench of the Liberty stage: 'PART CELL CORNER' with PART one of library.PARTS."""
     fields = line.split()
     if len(fields) != 3 or fields[0] not in library.PARTS:
         raise ValueError(f"job line '{line}' is not 'PART CELL CORNER' with PART one of {', '.join(library.PARTS)}")

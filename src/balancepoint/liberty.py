@@ -12,8 +12,8 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from . import netlist
-from .kit import CONDITIONS_FROM, KIT, THRESHOLD_NAMES, KitError, _header_text, corner_table, kit_files, \
-    kit_root, read_liberty_header
+from .kit import CONDITIONS_FROM, KIT, THRESHOLD_NAMES, KitError, _header_text, _unit_scale, corner_table, \
+    kit_files, kit_root, read_liberty_header
 
 LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 VERILOG = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
@@ -34,6 +34,7 @@ VARIABLE_SCALES = {
     "constrained_pin_transition": "time_unit_s",
     "related_pin_transition": "time_unit_s",
     "total_output_net_capacitance": "capacitive_load_unit_f",
+    "input_transition_time": "time_unit_s",
 }
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "capacitive_load_unit",
@@ -126,13 +127,13 @@ def _header_number(path, group, attribute, where="the Liberty header"):
     return float(value)
 
 
-def _template(path, library, name):
-    groups = library.get_groups("lu_table_template", name)
+def _template(path, library, name, kind="lu_table_template"):
+    groups = library.get_groups(kind, name)
     if len(groups) != 1:
         found = "is missing from" if not groups else f"appears {len(groups)} times in"
-        raise LibertyError(f"{path}: lu_table_template ({name}) {found} the Liberty header")
+        raise LibertyError(f"{path}: {kind} ({name}) {found} the Liberty header")
     group = groups[0]
-    where = f"lu_table_template ({name})"
+    where = f"{kind} ({name})"
 
     variables, indices = [], []
     for number in (1, 2, 3):
@@ -189,6 +190,8 @@ def _header(path) -> dict:
     header["default_operating_conditions"] = default
 
     header["templates"] = {name: _template(path, library, name) for name in TEMPLATES}
+    header["power_templates"] = _power_templates(path, library)
+    header["leakage_power_unit_w"] = _leakage_scale(path, header["leakage_power_unit"])
 
     try:
         scales = read_liberty_header(path)
@@ -233,6 +236,13 @@ def _template_of(header, name):
     templates = header.get("templates", {})
     if name not in templates:
         raise LibertyError(f"{header.get('source')}: the header has no lu_table_template ({name})")
+    return templates[name]
+
+
+def power_template(header, name):
+    templates = header.get("power_templates", {})
+    if name not in templates:
+        raise LibertyError(f"{header.get('source')}: the header has no power_lut_template ({name})")
     return templates[name]
 
 
@@ -436,6 +446,7 @@ def _library_lines(corner, header, defines) -> list[str]:
         for number, index in enumerate(template["indices"], start=1):
             lines.append(f"    index_{number} ({_quoted_row(index)});")
         lines.append("  }")
+    lines += _power_template_lines(header)
 
     lines += [f"  define ({name}, cell, float);" for name in defines]
     return lines
@@ -635,8 +646,10 @@ def _cell_lines(entry, pins, area, header) -> list[str]:
     capacitance = _capacitance(cell, entry, pins, header)
     timing, slews, loads = _timing_groups(cell, entry, pins, header)
 
+    power = _power(cell, entry.get("power"), pins, header)
     lines = [f"  cell ({cell}) {{", f"    area : {_format(area)};"]
     lines += [f"    {name} : {_format(value)};" for name, value in metastability.items()]
+    lines += _leakage_lines(power)
     for rail, kind_of_rail in ((POWER, "primary_power"), (GROUND, "primary_ground")):
         lines += [f"    pg_pin ({rail}) {{", f"      pg_type : {kind_of_rail};",
                   f"      voltage_name : {rail};", "    }"]
@@ -678,8 +691,141 @@ def _cell_lines(entry, pins, area, header) -> list[str]:
                 lines += _table_lines(name, timing_group["template"], timing_group["index_1"],
                                       timing_group["index_2"], values, "        ")
             lines.append("      }")
+        lines += _internal_power_lines(power, pin)
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+# Power
+
+def _power_templates(path, library):
+    names = [_text(group.args[0]) for group in library.get_groups("power_lut_template") if group.args]
+    return {name: _template(path, library, name, "power_lut_template") for name in names}
+
+
+def _leakage_scale(path, text):
+    try:
+        return _unit_scale(path, "leakage_power_unit", text, "W")
+    except KitError as error:
+        raise LibertyError(str(error)) from error
+
+
+def energy_unit_j(header) -> float:
+    """The unit of internal_power tables: capacitive_load_unit times voltage_unit squared."""
+    return header["capacitive_load_unit_f"] * header["voltage_unit_v"] ** 2
+
+
+def _power_template_lines(header) -> list[str]:
+    lines = []
+    for name, template in header.get("power_templates", {}).items():
+        lines.append(f"  power_lut_template ({name}) {{")
+        for number, variable in enumerate(template["variables"], start=1):
+            lines.append(f"    variable_{number} : {variable};")
+        for number, index in enumerate(template["indices"], start=1):
+            lines.append(f"    index_{number} ({_quoted_row(index)});")
+        lines.append("  }")
+    return lines
+
+
+def _power_table(table, header, where):
+    """One rise_power or fall_power table in library units: (template, index_1, index_2, values)."""
+    template = _field(table, "template", where)
+    energy = energy_unit_j(header)
+    if template == "scalar":
+        return template, None, None, [_figure(_field(table, "value", where), f"{where} value") / energy]
+    variables = power_template(header, template)["variables"]
+    scales = [header[VARIABLE_SCALES[variable]] for variable in variables if variable in VARIABLE_SCALES]
+    if len(scales) != len(variables):
+        raise LibertyError(f"{where}: power_lut_template ({template}) varies {', '.join(variables)}, "
+                           "not only slews and loads")
+    index_1 = _index(_field(table, "index_1", where), f"{where} index_1")
+    index_2 = None
+    if len(variables) == 2:
+        index_2 = _index(_field(table, "index_2", where), f"{where} index_2")
+    elif table.get("index_2") is not None:
+        raise LibertyError(f"{where}: power_lut_template ({template}) has one variable, but the table two indices")
+    values = _table(_field(table, "values", where), len(index_1), None if index_2 is None else len(index_2), where)
+    if index_2 is None:
+        values = [value / energy for value in values]
+    else:
+        values = [[value / energy for value in row] for row in values]
+        index_2 = [value / scales[1] for value in index_2]
+    return template, [value / scales[0] for value in index_1], index_2, values
+
+
+def _power(cell, power, pins, header):
+    """The cell's leakage and internal power in library units, or None where the input has none."""
+    if power is None:
+        return None
+    where = f"cell {cell} power"
+    unit = header.get("leakage_power_unit_w")
+    if not unit:
+        raise LibertyError(f"{header.get('source')}: the header has no leakage_power_unit")
+    states = _field(power, "leakage", where)
+    if not isinstance(states, list) or not states:
+        raise LibertyError(f"{where}: no leakage state")
+    leakage = []
+    for number, state in enumerate(states):
+        when = _field(state, "when", f"{where} leakage state {number}")
+        value = _figure(_field(state, "power", f"{where} leakage state {number}"), f"{where} leakage {when}")
+        if not isinstance(when, str) or not when.strip() or '"' in when:
+            raise LibertyError(f"{where}: leakage state {number} has the when string {when!r}")
+        if value <= 0:
+            raise LibertyError(f"{where}: leakage {when} is {value!r} W, not above zero")
+        leakage.append((when, value / unit))
+    mean = _figure(_field(power, "cell_leakage_power", where), f"{where} cell_leakage_power")
+    expected = sum(value for _, value in leakage) / len(leakage) * unit
+    if not math.isclose(mean, expected, rel_tol=1e-9):
+        raise LibertyError(f"{where}: cell_leakage_power {mean!r} W is not the mean of its states, {expected!r} W")
+
+    groups = {pin: [] for pin in pins}
+    given = _field(power, "internal_power", where)
+    if not isinstance(given, dict):
+        raise LibertyError(f"{where}: internal_power is not a table of pins")
+    for pin, entries in given.items():
+        if pin not in pins:
+            raise LibertyError(f"{where}: internal power given for {pin}, which is not a pin of the cell")
+        for number, entry in enumerate(entries):
+            place = f"{where} pin {pin} internal_power group {number}"
+            related, when = entry.get("related_pin"), entry.get("when")
+            if pins[pin] == "output" and pins.get(related) != "input":
+                raise LibertyError(f"{place}: related_pin {related!r} is not an input of the cell")
+            if pins[pin] == "input" and related is not None:
+                raise LibertyError(f"{place}: an input's internal power has no related_pin")
+            if when is not None and (not isinstance(when, str) or not when.strip() or '"' in when):
+                raise LibertyError(f"{place}: when {when!r} cannot be written")
+            tables = [(f"{edge}_power", _power_table(_field(entry, edge, place), header, f"{place} {edge}_power"))
+                      for edge in EDGES]
+            groups[pin].append({"related_pin": related, "when": when, "tables": tables})
+    return {"leakage": leakage, "cell": mean / unit, "groups": groups}
+
+
+def _leakage_lines(power) -> list[str]:
+    if power is None:
+        return []
+    lines = [f"    cell_leakage_power : {_format(power['cell'])};"]
+    for when, value in power["leakage"]:
+        lines += ["    leakage_power () {", f"      value : {_format(value)};", f'      when : "{when}";', "    }"]
+    return lines
+
+
+def _internal_power_lines(power, pin) -> list[str]:
+    if power is None:
+        return []
+    lines = []
+    for group in power["groups"][pin]:
+        lines.append("      internal_power () {")
+        if group["related_pin"] is not None:
+            lines.append(f'        related_pin : "{group["related_pin"]}";')
+        if group["when"] is not None:
+            lines.append(f'        when : "{group["when"]}";')
+        for name, (template, index_1, index_2, values) in group["tables"]:
+            if template == "scalar":
+                lines += [f"        {name} (scalar) {{", f"          values ({_quoted_row(values)});", "        }"]
+            else:
+                lines += _table_lines(name, template, index_1, index_2, values, "        ")
+        lines.append("      }")
     return lines
 
 

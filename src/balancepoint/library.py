@@ -10,13 +10,14 @@ from . import constraints as constraintsmod
 from . import devices
 from . import liberty
 from . import netlist
+from . import power as powermod
 from . import release2
 from . import report
 from . import transient
 
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 SAMPLE_CORNERS = ("tt",)
-PARTS = ("arcs", "constraints")
+PARTS = ("arcs", "constraints", "power")
 # the bound that signoff holds every table to, between grid points as on them
 ARC_BOUND_PCT = 5.0
 ARC_BOUND_PS = 2.0
@@ -44,7 +45,7 @@ def failure_path(build, corner, cell, part):
 
 def prepare_part(part, cell, corner, build):
     """One bench of one cell at one corner, its inputs read from the kit: a call that runs the delay,
-    slew and capacitance tables, or the constraints."""
+    slew and capacitance tables, the constraints, or leakage and internal power."""
     if part not in PARTS:
         raise ValueError(f"part {part!r} is not one of {', '.join(PARTS)}")
     setting = devices.Setting.from_kit(corner)
@@ -54,6 +55,8 @@ def prepare_part(part, cell, corner, build):
     if part == "arcs":
         slews, loads = liberty.template_si(header, liberty.DELAY_TEMPLATE)
         return lambda: arcsmod.characterise(cell, setting, source, runs, slews, loads)
+    if part == "power":
+        return lambda: powermod.characterise(cell, setting, source, runs, header)
     slews, _ = liberty.template_si(header, liberty.CONSTRAINT_TEMPLATE)
     return lambda: constraintsmod.characterise(cell, setting, source, runs, slews)
 
@@ -204,6 +207,8 @@ def gather(build, cells, corner):
         left_out.update(misses)
         written.append({"cell": cell, "kind": entry["kind"], "capacitance": results["arcs"]["capacitance"],
                         "arcs": kept, "constraints": results["constraints"]["constraints"],
+                        "power": {key: results["power"][key] for key in ("leakage", "cell_leakage_power",
+                                                                          "internal_power")},
                         "metastability": metastability(entry["master"], entry["handover"], where)})
     return written, left_out
 
