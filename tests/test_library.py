@@ -116,7 +116,9 @@ def build(tmp_path, monkeypatch):
     cells = {entry["cell"]: entry for entry in writer_cells()}
     for cell, entry in cells.items():
         arcs, constraints = bench_results(entry)
-        for part, result in (("arcs", arcs), ("constraints", constraints)):
+        leakage = {"cell": cell, "corner": "tt", "leakage": [{"when": "!D", "power": 3e-10}],
+                   "cell_leakage_power": 3e-10, "internal_power": {}}
+        for part, result in (("arcs", arcs), ("constraints", constraints), ("power", leakage)):
             path = library.result_path(tmp_path, "tt", cell, part)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result))
@@ -144,6 +146,14 @@ def test_a_missing_bench_leaves_the_cell_out_by_name(build):
     written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
     assert [entry["cell"] for entry in written] == [FLIPFLOP]
     assert left_out == {LATCH: ["constraints: bracket does not straddle"]}
+
+
+def test_a_missing_power_bench_leaves_the_cell_out_by_name(build):
+    library.result_path(build, "tt", FLIPFLOP, "power").unlink()
+    written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [LATCH]
+    assert left_out == {FLIPFLOP: ["power: not run"]}
+    assert written[0]["power"]["cell_leakage_power"] == 3e-10
 
 
 def test_an_arc_that_misses_between_points_is_left_out_with_its_error(build):

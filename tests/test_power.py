@@ -413,3 +413,16 @@ def test_toy_cell_energy_and_leakage_by_hand(tmp_path):
     assert power.energy(rise["charge"], vdd, leakage, rise["seconds"], load, ["Y"]) == \
         pytest.approx(10e-15 * vdd ** 2, rel=0.01)
     assert abs(power.energy(fall["charge"], vdd, leakage, fall["seconds"], load, [])) < 0.01 * 10e-15 * vdd ** 2
+
+
+@pytest.mark.parametrize("table, again", [(20.39e-15, 20e-15), (19.61e-15, 20e-15), (1.19e-15, 1.0e-15),
+                                          (0.81e-15, 1.0e-15)])
+def test_energy_check_just_inside(table, again):
+    assert power.energy_check(table, again, "test")["error_j"] == pytest.approx(table - again)
+
+
+@pytest.mark.parametrize("table, again", [(20.41e-15, 20e-15), (19.59e-15, 20e-15), (1.21e-15, 1.0e-15),
+                                          (0.79e-15, 1.0e-15)])
+def test_energy_check_just_past(table, again):
+    with pytest.raises(PowerError, match="differ"):
+        power.energy_check(table, again, "test")

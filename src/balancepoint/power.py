@@ -39,6 +39,9 @@ LEAKAGE_MAX_STEP = 200e-9
 LEAKAGE_SETTLED_PCT = 2.0
 # the DC operating point and the transient's mean current must agree this closely
 LEAKAGE_CHECK_PCT = 2.0
+# one table entry against a run with twice the window and the arcs bench's fine numerics
+ENERGY_CHECK_PCT = 2.0
+ENERGY_CHECK_J = 0.2e-15
 
 POWER_TABLE = "POWER_7x7ds1"
 PASSIVE_TABLE = "passive_POWER_7x1ds1"
@@ -443,11 +446,11 @@ def switches(logic, event):
 
 # Timelines
 
-def window_settle(load):
-    return WINDOW_SETTLES * arcs.settle(load)
+def window_settle(load, settles=WINDOW_SETTLES):
+    return settles * arcs.settle(load)
 
 
-def timeline(logic, events, slew, load, trips, vdd):
+def timeline(logic, events, slew, load, trips, vdd, settles=WINDOW_SETTLES):
     """Input waves that store each event's state in turn and then make its edge, with one energy
     window an edge, or two halves of a quiet window for a leakage state. Each window carries the
     stored value before and after, as the logic predicts."""
@@ -465,7 +468,7 @@ def timeline(logic, events, slew, load, trips, vdd):
             line.move(pin, level)
             changed = after != q
             levels[pin], q = level, after
-            line.wait(arcs.SET_RAMP + (window_settle(load) if changed else QUIET_WAIT))
+            line.wait(arcs.SET_RAMP + (window_settle(load, settles) if changed else QUIET_WAIT))
         if event.pin is None:
             line.wait(LEAKAGE_LEAD)
             for _ in range(2):
@@ -478,7 +481,7 @@ def timeline(logic, events, slew, load, trips, vdd):
         start = line.time
         line.move(event.pin, event.level, length)
         after = logic.move(levels, q, event.pin, event.level)
-        line.time = start + length + window_settle(load)
+        line.time = start + length + window_settle(load, settles)
         windows.append({"start": start, "end": line.time, "q": (q, after)})
         levels[event.pin], q = event.level, after
         line.wait(QUIET_WAIT)
@@ -504,7 +507,7 @@ def measures(outputs, count, quiet=False):
     return lines
 
 
-def run_points(cell, spec, subckt, setting, source, folder, name, points, quiet=False):
+def run_points(cell, spec, subckt, setting, source, folder, name, points, quiet=False, numerics=None):
     """One ngspice session over points of the same window count; each point is a dict with its
     timeline and load. Returns per point per window the supplied charge and the output levels."""
     count = len(points[0]["line"].windows)
@@ -515,7 +518,7 @@ def run_points(cell, spec, subckt, setting, source, folder, name, points, quiet=
                           for end in ("start", "end")}
     fields, keys = arcs.deck_fields(f"power {name} {cell} {setting.corner}", setting, source, subckt, spec, points,
                                     measures(spec.outputs, count, quiet),
-                                    {"max_step": LEAKAGE_MAX_STEP} if quiet else None)
+                                    {"max_step": LEAKAGE_MAX_STEP} if quiet else numerics)
     records, result = arcs.session(name, fields, keys, points, Path(folder) / name, setting,
                                    lambda point: point["label"])
     found = []
@@ -569,6 +572,15 @@ def leakage_power(charges, vdd, where):
         raise PowerError(f"{where}: the two halves of the leakage window differ by {spread:.2f}%, more than "
                          f"{LEAKAGE_SETTLED_PCT:g}%, so the cell has not settled")
     return sum(powers) / len(powers), spread
+
+
+def energy_check(table, again, where):
+    """A table entry against its second run: within ENERGY_CHECK_PCT of the second, or ENERGY_CHECK_J."""
+    error = table - again
+    if abs(error) > max(ENERGY_CHECK_PCT / 100 * abs(again), ENERGY_CHECK_J):
+        raise PowerError(f"{where}: the table's {table!r} J and the second run's {again!r} J differ by "
+                         f"{1e15 * error:+.3f} fJ")
+    return {"table": table, "again": again, "error_j": error}
 
 
 def mean_table(tables):
@@ -767,8 +779,8 @@ def characterise(cell, setting, source, folder, header, structure=None):
     smallest = loads[0]
     totals = {"runs": 0, "cpu": 0.0, "sessions": 0}
 
-    def session(name, points, quiet=False):
-        found, cpu = run_points(cell, spec, subckt, setting, source, folder, name, points, quiet)
+    def session(name, points, quiet=False, numerics=None):
+        found, cpu = run_points(cell, spec, subckt, setting, source, folder, name, points, quiet, numerics)
         totals["runs"] += len(points)
         totals["cpu"] += cpu
         totals["sessions"] += 1
@@ -806,14 +818,15 @@ def characterise(cell, setting, source, folder, header, structure=None):
     checks = {"leakage_dc": {"when": structure["leakage"][forced], "transient": transient, "dc": dc,
                              "error_pct": dc_error}}
 
-    def measure(name, chosen, slews, loads):
+    def measure(name, chosen, slews, loads, settles=WINDOW_SETTLES, numerics=None):
         """Every event at every (slew, load), all of a point's events in one run, as {(event number,
         slew, load): energy}."""
         grid = list(itertools.product(slews, loads))
         points = [{"label": f"{name} slew {1e12 * slew:.6g} ps load {1e15 * load:.6g} fF",
-                   "line": timeline(logic, chosen, slew, load, trips, vdd), "load": load} for slew, load in grid]
+                   "line": timeline(logic, chosen, slew, load, trips, vdd, settles), "load": load}
+                  for slew, load in grid]
         values = {}
-        for (slew, load), point, windows in zip(grid, points, session(name, points)):
+        for (slew, load), point, windows in zip(grid, points, session(name, points, numerics=numerics)):
             for number, (window, found) in enumerate(zip(point["line"].windows, windows)):
                 rising = check_levels(logic, window, found, vdd, f"cell {cell} {point['label']} event {number}")
                 values[(number, slew, load)] = energy(found["charge"], vdd, cell_leakage, found["seconds"], load, rising)
@@ -832,6 +845,18 @@ def characterise(cell, setting, source, folder, header, structure=None):
                 "event": event, "index": (slews, loads),
                 "values": [[values[(number, slew, load)] for load in loads] for slew in slews]}
     internal = output_tables(structure, events["outputs"], measured, header)
+
+    # the first output events again at the first slew and the largest load, where the load's charge
+    # comes last, with twice the window and fine numerics
+    (related, when), found = next((key, found) for key, found in events["outputs"].items()
+                                  if any(event is not None for event in found.values()))
+    chosen = [(q_after, event) for q_after, event in sorted(found.items(), reverse=True) if event is not None]
+    fine = measure("energy_check", [event for _, event in chosen], slews[:1], loads[-1:], 2 * WINDOW_SETTLES, arcs.FINE)
+    checks["energy_fine"] = []
+    for number, (q_after, event) in enumerate(chosen):
+        table = measured[(related, when, q_after)]["values"][0][-1]
+        again = fine[(number, slews[0], loads[-1])]
+        checks["energy_fine"].append(energy_check(table, again, f"cell {cell}: the {related} edge that stores {q_after}"))
 
     # inputs: one session a pin, both edges of every when state in each run
     measured = {}
