@@ -193,22 +193,22 @@ def test_energy_by_hand():
     assert power.energy(25e-15, 1.2, 300e-12, 5e-9, 10e-15, []) == pytest.approx(30e-15 - 1.5e-18, rel=1e-12)
 
 
-@pytest.mark.parametrize("halves", [((1.00e-18, 5e-9), (1.0199e-18, 5e-9)), ((1.0199e-18, 5e-9), (1.00e-18, 5e-9))])
+@pytest.mark.parametrize("halves", [(300e-12, 305.97e-12), (305.97e-12, 300e-12)])
 def test_leakage_halves_just_inside(halves):
-    value, spread = power.leakage_power(list(halves), 1.2, "test")
+    value, spread = power.leakage_power(list(halves), "test")
     assert spread == pytest.approx(1.99, abs=1e-6)
-    assert value == pytest.approx(1.2 * (1.00e-18 + 1.0199e-18) / 2 / 5e-9)
+    assert value == pytest.approx(302.985e-12)
 
 
-@pytest.mark.parametrize("halves", [((1.00e-18, 5e-9), (1.0201e-18, 5e-9)), ((1.0201e-18, 5e-9), (1.00e-18, 5e-9))])
+@pytest.mark.parametrize("halves", [(300e-12, 306.03e-12), (306.03e-12, 300e-12)])
 def test_leakage_halves_just_past(halves):
     with pytest.raises(PowerError, match="not settled"):
-        power.leakage_power(list(halves), 1.2, "test")
+        power.leakage_power(list(halves), "test")
 
 
 def test_leakage_that_is_not_positive_fails():
     with pytest.raises(PowerError, match="positive"):
-        power.leakage_power([(-1e-18, 5e-9), (1e-18, 5e-9)], 1.2, "test")
+        power.leakage_power([-1e-12, 1e-12], "test")
 
 
 @pytest.mark.parametrize("volts, level", [(0.119, 0), (1.081, 1)])
@@ -394,7 +394,7 @@ def test_toy_cell_energy_and_leakage_by_hand(tmp_path):
         line.wait(1e-9)
         windows.append({"start": start, "end": line.time})
     line.windows = windows
-    quiet = arcs.Timeline({"A": 0}, vdd)
+    quiet = arcs.Timeline({"A": 1}, vdd)
     quiet.wait(1e-6)
     quiet.windows = [{"start": quiet.time, "end": quiet.time + 1e-6}, {"start": quiet.time + 1e-6,
                                                                         "end": quiet.time + 2e-6}]
@@ -402,17 +402,21 @@ def test_toy_cell_energy_and_leakage_by_hand(tmp_path):
 
     found, _ = power.run_points("toy_buffer", spec, subckt, setting, source, tmp_path, "leakage",
                                 [{"label": "quiet", "line": quiet, "load": load}], quiet=True)
-    leakage, _ = power.leakage_power([(window["charge"], window["seconds"]) for window in found[0]], vdd, "toy")
-    assert leakage == pytest.approx(vdd ** 2 / 1e9, rel=1e-3)
+    leakage, _ = power.leakage_power([window["power"] for window in found[0]], "toy")
+    # A held high leaks through its own 2 Gohm, which counts as the cell's
+    assert leakage == pytest.approx(vdd ** 2 / 1e9 + vdd ** 2 / 2e9, rel=1e-3)
+    supply_leakage = found[0][1]["supply"]
+    assert supply_leakage == pytest.approx(vdd ** 2 / 1e9, rel=1e-3)
 
     found, _ = power.run_points("toy_buffer", spec, subckt, setting, source, tmp_path, "edges",
                                 [{"label": "edges", "line": line, "load": load}])
     rise, fall = found[0]
     assert rise["levels"]["end"]["Y"] == pytest.approx(vdd, abs=1e-3)
-    # the supply charges the 10 fF node and the 20 fF load; only the node is internal
-    assert power.energy(rise["charge"], vdd, leakage, rise["seconds"], load, ["Y"]) == \
+    # The supply charges the 10 fF node and the 20 fF load, and only the node is internal. A's own
+    # leakage comes from A's source, not the supply, so it is not taken out of the energy.
+    assert power.energy(rise["charge"], vdd, supply_leakage, rise["seconds"], load, ["Y"]) == \
         pytest.approx(10e-15 * vdd ** 2, rel=0.01)
-    assert abs(power.energy(fall["charge"], vdd, leakage, fall["seconds"], load, [])) < 0.01 * 10e-15 * vdd ** 2
+    assert abs(power.energy(fall["charge"], vdd, supply_leakage, fall["seconds"], load, [])) < 0.01 * 10e-15 * vdd ** 2
 
 
 @pytest.mark.parametrize("table, again", [(20.39e-15, 20e-15), (19.61e-15, 20e-15), (1.19e-15, 1.0e-15),

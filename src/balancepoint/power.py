@@ -2,8 +2,9 @@
 
 The energy of an event is the integral of VDD times the supply current over the event's window, less
 the cell's leakage power times the window, less C_load VDD^2 for every output that rises in the event
-and so charges its load from the supply. A rise_power or fall_power value is that energy; the leakage
-of a state is VDD times the mean supply current once the cell has settled in it."""
+and so charges its load from the supply. A rise_power or fall_power value is that energy. The leakage
+of a state is the mean power that every source gives the cell once it has settled in that state: the
+supply, and the inputs held at VDD, whose gate and junction leakage the cell dissipates too."""
 
 import functools
 import itertools
@@ -491,14 +492,21 @@ def timeline(logic, events, slew, load, trips, vdd, settles=WINDOW_SETTLES):
 
 # Runs
 
-def measures(outputs, count, quiet=False):
-    """Every output's level at both ends of each window, with the running supply charge there, or
-    for a quiet window the mean supply current over it. meas prints seven digits, too few for the
-    difference of two charges that a leakage current moves."""
+def measures(outputs, count, inputs=None):
+    """Every output's level at both ends of each window, with the running supply charge there, or,
+    given the inputs, for a quiet window the mean power of every source over it. meas prints seven
+    digits, too few for the difference of two charges that a leakage current moves."""
+    quiet = inputs is not None
     lines = ["let supply_charge = integ(i(vdd))"]
+    if quiet:
+        # each source's current counts into its positive terminal, so the power it gives is -v i
+        lines.append("let supply_power = -v(vdd_supply)*i(vdd)")
+        lines.append("let source_power = supply_power" + "".join(f" - v({pin.lower()})*i(v_{pin.lower()})"
+                                                                 for pin in inputs))
     for window in range(count):
         if quiet:
-            lines.append(f"meas tran m_w{window}_mean avg i(vdd) from=$&start_{window} to=$&end_{window}")
+            for name, value in (("power", "source_power"), ("supply", "supply_power")):
+                lines.append(f"meas tran m_w{window}_{name} avg {value} from=$&start_{window} to=$&end_{window}")
         for end in ("start", "end"):
             if not quiet:
                 lines.append(f"meas tran m_w{window}_{end} find supply_charge at=$&{end}_{window}")
@@ -509,7 +517,8 @@ def measures(outputs, count, quiet=False):
 
 def run_points(cell, spec, subckt, setting, source, folder, name, points, quiet=False, numerics=None):
     """One ngspice session over points of the same window count; each point is a dict with its
-    timeline and load. Returns per point per window the supplied charge and the output levels."""
+    timeline and load. Returns per point per window the charge the supply gives, or for quiet windows
+    the mean power of every source, and the output levels."""
     count = len(points[0]["line"].windows)
     for point in points:
         if len(point["line"].windows) != count:
@@ -517,7 +526,7 @@ def run_points(cell, spec, subckt, setting, source, folder, name, points, quiet=
         point["times"] = {f"{end}_{index}": window[end] for index, window in enumerate(point["line"].windows)
                           for end in ("start", "end")}
     fields, keys = arcs.deck_fields(f"power {name} {cell} {setting.corner}", setting, source, subckt, spec, points,
-                                    measures(spec.outputs, count, quiet),
+                                    measures(spec.outputs, count, arcs._inputs(subckt, spec) if quiet else None),
                                     {"max_step": LEAKAGE_MAX_STEP} if quiet else numerics)
     records, result = arcs.session(name, fields, keys, points, Path(folder) / name, setting,
                                    lambda point: point["label"])
@@ -525,15 +534,16 @@ def run_points(cell, spec, subckt, setting, source, folder, name, points, quiet=
     for point, record in zip(points, records):
         windows = []
         for index, window in enumerate(point["line"].windows):
-            # the source's current counts into its positive terminal, so the charge the supply gives is its negative
-            seconds = window["end"] - window["start"]
-            if quiet:
-                charge = -record[f"w{index}_mean"] * seconds
-            else:
-                charge = record[f"w{index}_start"] - record[f"w{index}_end"]
             levels = {edge: {pin: record[f"w{index}_o{number}_{edge}"] for number, pin in enumerate(spec.outputs)}
                       for edge in ("start", "end")}
-            windows.append({"charge": charge, "seconds": seconds, "levels": levels})
+            entry = {"seconds": window["end"] - window["start"], "levels": levels}
+            if quiet:
+                entry["power"] = record[f"w{index}_power"]
+                entry["supply"] = record[f"w{index}_supply"]
+            else:
+                # the source's current counts into its positive terminal, so the charge it gives is its negative
+                entry["charge"] = record[f"w{index}_start"] - record[f"w{index}_end"]
+            windows.append(entry)
         found.append(windows)
     return found, result.cpu
 
@@ -562,9 +572,8 @@ def energy(charge, vdd, leakage, seconds, load, rising):
     return vdd * charge - leakage * seconds - len(rising) * load * vdd ** 2
 
 
-def leakage_power(charges, vdd, where):
+def leakage_power(powers, where):
     """The mean of the two halves' powers, once they agree within LEAKAGE_SETTLED_PCT."""
-    powers = [vdd * charge / seconds for charge, seconds in charges]
     if not all(power > 0 for power in powers):
         raise PowerError(f"{where}: the supply gives {powers} W, not a positive leakage")
     spread = 100 * (max(powers) - min(powers)) / min(powers)
@@ -606,14 +615,15 @@ def forced_state(logic, states):
 
 
 def operating_point(cell, spec, subckt, setting, source, folder, event):
-    """Leakage of a state from a DC operating point, with the outputs' levels."""
+    """Leakage of a state from a DC operating point, the power of every source, with the outputs' levels."""
     levels = event.before()
     sources = "\n".join(f"V_{pin} {pin} 0 {levels[pin] * setting.vdd!r}" for pin in levels)
+    total = "let op_power = -v(vdd_supply)*i(vdd)" + "".join(f" - v({pin.lower()})*i(v_{pin.lower()})" for pin in levels)
     prints = "\n".join(f"let op_o{number} = v({pin.lower()})\nprint op_o{number}"
                        for number, pin in enumerate(spec.outputs))
     fields = {"cell": cell, "corner": setting.corner, "header": setting.header, "netlist": Path(source).resolve(),
               "vdd": setting.vdd, "sources": sources, "connections": arcs._connections(subckt), "subckt": subckt.name,
-              "prints": prints}
+              "power": total, "prints": prints}
     deck = spice.Deck("leakage_op", str(spice.template("leakage_op.sp")), fields, nominal_seconds=2.0,
                       run_class=f"power op {cell}")
     result = spice.run(deck, Path(folder) / "leakage_op", setting.kit)
@@ -625,12 +635,12 @@ def operating_point(cell, spec, subckt, setting, source, folder, event):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise PowerError(f"{result.log}: {line.strip()!r} is not a number") from None
-    wanted = ["op_supply"] + [f"op_o{number}" for number in range(len(spec.outputs))]
+    wanted = ["op_power"] + [f"op_o{number}" for number in range(len(spec.outputs))]
     missing = [key for key in wanted if key not in values]
     if missing:
         raise PowerError(f"{result.log}: no {', '.join(missing)}")
     outputs = {pin: values[f"op_o{number}"] for number, pin in enumerate(spec.outputs)}
-    return setting.vdd * values["op_supply"], outputs, result.cpu
+    return values["op_power"], outputs, result.cpu
 
 
 # The whole cell
@@ -795,11 +805,14 @@ def characterise(cell, setting, source, folder, header, structure=None):
         where = f"cell {cell} leakage state {when}"
         for window, measured in zip(point["line"].windows, windows):
             check_levels(logic, window, measured, vdd, where)
-        power, spread = leakage_power([(found["charge"], found["seconds"]) for found in windows], vdd, where)
-        leakage.append({"when": when, "power": power, "halves_spread_pct": spread, "levels": event.before(),
-                        "stored": event.q})
+        power, spread = leakage_power([found["power"] for found in windows], where)
+        supply = sum(found["supply"] for found in windows) / len(windows)
+        leakage.append({"when": when, "power": power, "supply_power": supply, "halves_spread_pct": spread,
+                        "levels": event.before(), "stored": event.q})
     # the kit's cell_leakage_power is the mean of its states, and so is ours
     cell_leakage = sum(entry["power"] for entry in leakage) / len(leakage)
+    # an event's energy comes from the supply alone, so its leakage is the supply's share
+    supply_leakage = sum(entry["supply_power"] for entry in leakage) / len(leakage)
 
     # one state against a DC operating point
     forced = forced_state(logic, events["leakage"])
@@ -829,7 +842,8 @@ def characterise(cell, setting, source, folder, header, structure=None):
         for (slew, load), point, windows in zip(grid, points, session(name, points, numerics=numerics)):
             for number, (window, found) in enumerate(zip(point["line"].windows, windows)):
                 rising = check_levels(logic, window, found, vdd, f"cell {cell} {point['label']} event {number}")
-                values[(number, slew, load)] = energy(found["charge"], vdd, cell_leakage, found["seconds"], load, rising)
+                values[(number, slew, load)] = energy(found["charge"], vdd, supply_leakage, found["seconds"], load,
+                                                      rising)
         return values
 
     # outputs: one session a related pin and when string, both stored values in each run
@@ -871,5 +885,6 @@ def characterise(cell, setting, source, folder, header, structure=None):
 
     return {"cell": cell, "corner": setting.corner, "vdd": vdd, "temp": setting.temp,
             "kit_structure": structure["source"], "leakage": leakage, "cell_leakage_power": cell_leakage,
+            "supply_leakage_power": supply_leakage,
             "internal_power": internal, "checks": checks, "seconds": time.monotonic() - started,
             "runs": totals["runs"], "cpu_seconds": totals["cpu"], "sessions": totals["sessions"]}

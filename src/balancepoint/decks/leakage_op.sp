@@ -10,8 +10,8 @@ Xdut {connections} {subckt}
 set num_threads=1
 set numdgt=12
 op
-let op_supply = -i(vdd)
+{power}
 {prints}
-print op_supply
+print op_power
 .endc
 .end
