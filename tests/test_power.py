@@ -28,6 +28,11 @@ def latch_structure():
     return power.kit_structure(LATCH, "tt")
 
 
+def near(value, rel=1e-9):
+    # pytest.approx lets anything within 1e-12 pass, which is every energy and leakage in SI
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 def flop_logic():
     return power.Logic.of(FLOP, ["CLK", "D", "RESET_B"])
 
@@ -189,15 +194,15 @@ def test_kit_cell_that_is_missing_fails(tmp_path):
 def test_energy_by_hand():
     # 25 fC from a 1.2 V supply over 5 ns with 300 pW of leakage, and one output charging 10 fF
     value = power.energy(25e-15, 1.2, 300e-12, 5e-9, 10e-15, ["Q"])
-    assert value == pytest.approx(30e-15 - 1.5e-18 - 14.4e-15, rel=1e-12)
-    assert power.energy(25e-15, 1.2, 300e-12, 5e-9, 10e-15, []) == pytest.approx(30e-15 - 1.5e-18, rel=1e-12)
+    assert value == near(30e-15 - 1.5e-18 - 14.4e-15)
+    assert power.energy(25e-15, 1.2, 300e-12, 5e-9, 10e-15, []) == near(30e-15 - 1.5e-18)
 
 
 @pytest.mark.parametrize("halves", [(300e-12, 305.97e-12), (305.97e-12, 300e-12)])
 def test_leakage_halves_just_inside(halves):
     value, spread = power.leakage_power(list(halves), "test")
     assert spread == pytest.approx(1.99, abs=1e-6)
-    assert value == pytest.approx(302.985e-12)
+    assert value == near(302.985e-12)
 
 
 @pytest.mark.parametrize("halves", [(300e-12, 306.03e-12), (306.03e-12, 300e-12)])
@@ -297,8 +302,8 @@ def test_input_table_for_a_switching_edge_fails(flop_structure, header):
 
 def test_units_by_hand(header):
     # 1 pF times (1 V) squared is 1 pJ, and the kit's leakage unit is 1 pW
-    assert liberty.energy_unit_j(header) == pytest.approx(1e-12, rel=1e-12)
-    assert header["leakage_power_unit_w"] == pytest.approx(1e-12, rel=1e-12)
+    assert liberty.energy_unit_j(header) == near(1e-12)
+    assert header["leakage_power_unit_w"] == near(1e-12)
     assert header["power_templates"][power.POWER_TABLE]["variables"] == ["input_transition_time",
                                                                          "total_output_net_capacitance"]
 
@@ -404,9 +409,9 @@ def test_toy_cell_energy_and_leakage_by_hand(tmp_path):
                                 [{"label": "quiet", "line": quiet, "load": load}], quiet=True)
     leakage, _ = power.leakage_power([window["power"] for window in found[0]], "toy")
     # A held high leaks through its own 2 Gohm, which counts as the cell's
-    assert leakage == pytest.approx(vdd ** 2 / 1e9 + vdd ** 2 / 2e9, rel=1e-3)
+    assert leakage == near(vdd ** 2 / 1e9 + vdd ** 2 / 2e9, rel=1e-3)
     supply_leakage = found[0][1]["supply"]
-    assert supply_leakage == pytest.approx(vdd ** 2 / 1e9, rel=1e-3)
+    assert supply_leakage == near(vdd ** 2 / 1e9, rel=1e-3)
 
     found, _ = power.run_points("toy_buffer", spec, subckt, setting, source, tmp_path, "edges",
                                 [{"label": "edges", "line": line, "load": load}])
@@ -415,14 +420,14 @@ def test_toy_cell_energy_and_leakage_by_hand(tmp_path):
     # The supply charges the 10 fF node and the 20 fF load, and only the node is internal. A's own
     # leakage comes from A's source, not the supply, so it is not taken out of the energy.
     assert power.energy(rise["charge"], vdd, supply_leakage, rise["seconds"], load, ["Y"]) == \
-        pytest.approx(10e-15 * vdd ** 2, rel=0.01)
+        near(10e-15 * vdd ** 2, rel=0.01)
     assert abs(power.energy(fall["charge"], vdd, supply_leakage, fall["seconds"], load, [])) < 0.01 * 10e-15 * vdd ** 2
 
 
 @pytest.mark.parametrize("table, again", [(20.39e-15, 20e-15), (19.61e-15, 20e-15), (1.19e-15, 1.0e-15),
                                           (0.81e-15, 1.0e-15)])
 def test_energy_check_just_inside(table, again):
-    assert power.energy_check(table, again, "test")["error_j"] == pytest.approx(table - again)
+    assert power.energy_check(table, again, "test")["error_j"] == near(table - again)
 
 
 @pytest.mark.parametrize("table, again", [(20.41e-15, 20e-15), (19.59e-15, 20e-15), (1.21e-15, 1.0e-15),
@@ -430,3 +435,14 @@ def test_energy_check_just_inside(table, again):
 def test_energy_check_just_past(table, again):
     with pytest.raises(PowerError, match="differ"):
         power.energy_check(table, again, "test")
+
+
+@pytest.mark.parametrize("transient", [509.9e-12, 490.1e-12])
+def test_leakage_check_just_inside(transient):
+    assert abs(power.leakage_check(transient, 500e-12, "test")["error_pct"]) == pytest.approx(1.98)
+
+
+@pytest.mark.parametrize("transient", [510.1e-12, 489.9e-12])
+def test_leakage_check_just_past(transient):
+    with pytest.raises(PowerError, match="apart"):
+        power.leakage_check(transient, 500e-12, "test")

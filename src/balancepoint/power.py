@@ -583,6 +583,14 @@ def leakage_power(powers, where):
     return sum(powers) / len(powers), spread
 
 
+def leakage_check(transient, dc, where):
+    """A state's leakage from the transient against its DC operating point, within LEAKAGE_CHECK_PCT."""
+    error = 100 * (transient - dc) / dc
+    if abs(error) > LEAKAGE_CHECK_PCT:
+        raise PowerError(f"{where} is {transient!r} W from the transient and {dc!r} W at DC, {error:+.2f}% apart")
+    return {"transient": transient, "dc": dc, "error_pct": error}
+
+
 def energy_check(table, again, where):
     """A table entry against its second run: within ENERGY_CHECK_PCT of the second, or ENERGY_CHECK_J."""
     error = table - again
@@ -823,13 +831,9 @@ def characterise(cell, setting, source, folder, header, structure=None):
     for pin, level in logic.outputs_of(events["leakage"][forced].q).items():
         if output_level(dc_outputs[pin], vdd, f"cell {cell} DC check, {pin}") != level:
             raise PowerError(f"cell {cell} DC check: {pin} stands at {dc_outputs[pin]:.3f} V")
-    transient = leakage[forced]["power"]
-    dc_error = 100 * (transient - dc) / dc
-    if abs(dc_error) > LEAKAGE_CHECK_PCT:
-        raise PowerError(f"cell {cell}: leakage in state {structure['leakage'][forced]} is {transient!r} W from the "
-                         f"transient and {dc!r} W at DC, {dc_error:+.2f}% apart")
-    checks = {"leakage_dc": {"when": structure["leakage"][forced], "transient": transient, "dc": dc,
-                             "error_pct": dc_error}}
+    when = structure["leakage"][forced]
+    checks = {"leakage_dc": {"when": when, **leakage_check(leakage[forced]["power"], dc,
+                                                           f"cell {cell}: leakage in state {when}")}}
 
     def measure(name, chosen, slews, loads, settles=WINDOW_SETTLES, numerics=None):
         """Every event at every (slew, load), all of a point's events in one run, as {(event number,

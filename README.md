@@ -19,7 +19,7 @@ balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that na
 
 ## The Liberty library
 
-`make liberty` runs `balancepoint liberty` on its default, the CI sample at tt, after release 2 (c) of those cells (`make release`, or `make transient` for the sample alone). Its job list has two benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance) and `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width), each in its own folder under `build/runs/liberty/`. The library is then written to `build/liberty/balancepoint_tt.lib` and, for the default run, to `libraries/balancepoint_tt.lib`, whose first line names the command and commit. signoff judges it (`signoff run signoff/ci.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. The sample's four benches took 10 CPU-minutes in the default run (reports/liberty.md), and the stage took 5.2 minutes on 2 cores in `.ci/run` at 3827e4f.
+`make liberty` runs `balancepoint liberty` on its default, the CI sample at tt, after release 2 (c) of those cells (`make release`, or `make transient` for the sample alone). Its job list has three benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance), `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width) and `power CELL CORNER` (leakage and internal power), each in its own folder under `build/runs/liberty/`. The library is then written to `build/liberty/balancepoint_tt.lib` and, for the default run, to `libraries/balancepoint_tt.lib`, whose first line names the command and commit. signoff judges it (`signoff run signoff/ci.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. The sample's four benches took 10 CPU-minutes in the default run (reports/liberty.md), and the stage took 5.2 minutes on 2 cores in `.ci/run` at 3827e4f.
 
 The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points; constraints use the kit's 4x4 index. A cell is written only where release 2 (c) published it, and an arc that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, as in sg13g2_dfrbp_1 of `libraries/balancepoint_tt.lib`:
 
@@ -28,6 +28,8 @@ metastability_tau_rise_ps : 63.6959143;
 metastability_t0_rise_ps : 320.7388891;
 metastability_reference_load_ff : 1;
 ```
+
+Leakage and internal power take the kit's structure for each cell: a `leakage_power` group for every `when` state that the kit lists, `cell_leakage_power` as their mean (the kit's is the mean too), and the kit's `internal_power` groups on each pin with its templates. The leakage of a state is the mean power that every source gives the cell, the supply and the inputs held high, after 10 µs in that state. A state with a stored value is reached by a clock or gate sequence first. The energy of an event is VDD times the charge the supply gives over the event's window, less the supply's leakage over the window, less C_load VDD² for each output that rises and so charges its load. An output's rise_power or fall_power holds the whole energy of the related pin's edge that makes it switch, so Q's rise_power and Q_N's fall_power from CLK describe the same event. An input's tables hold its edges that move no output. Where the kit has a scalar for an edge that moves one, we write 0, since the output's table holds that energy, and the input's group without `when` is the mean of its `when` states. Note that the kit's output tables of sg13g2_dfrbp_1 grow by half of C_load VDD² on each edge, where ours do not.
 
 `balancepoint liberty --cells sg13g2_dlhq_1 --corners tt` runs other cells or corners and writes under `build/` only, as does `--build-only`; `--rewrite` writes the libraries again from the kept bench results without simulating. `designs/sync2.v` (a two-flop synchroniser with an asynchronous active-low reset) and `designs/latch.v` are mapped onto the written library by Yosys in the tests.
 
@@ -45,7 +47,7 @@ Each job holds its run folder while it runs (a lock file beside the folder, such
 
 | Path | Contents |
 |---|---|
-| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), arcs.py (delay, slew and capacitance benches), constraints.py (constraint bisections and the setup against release 2 (c)), liberty.py (the writer and the kit's header), library.py (the Liberty stage and its report), report.py, jobs.py (run-folder locks and the stop), cli.py |
+| src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), arcs.py (delay, slew and capacitance benches), power.py (leakage and internal power), constraints.py (constraint bisections and the setup against release 2 (c)), liberty.py (the writer and the kit's header), library.py (the Liberty stage and its report), report.py, jobs.py (run-folder locks and the stop), cli.py |
 | src/balancepoint/decks/ | SPICE deck templates with `{name}` fields, installed with the package |
 | signoff/ | signoff configurations (ci.toml for CI, library.toml for a release), their generated limits files, the pending list |
 | libraries/ | the committed Liberty, balancepoint_tt.lib, written by the default `balancepoint liberty` |
