@@ -446,3 +446,13 @@ def test_leakage_check_just_inside(transient):
 def test_leakage_check_just_past(transient):
     with pytest.raises(PowerError, match="apart"):
         power.leakage_check(transient, 500e-12, "test")
+
+
+def test_common_index_of_tables(header):
+    table = {"template": power.POWER_TABLE, "index_2": [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.6]}
+    slews, loads = power.common_index([table, {"template": "scalar"}, dict(table)], header, "test")
+    assert loads[-1] == near(0.6e-12)
+    assert power.common_index([{"template": "scalar"}], header, "test") is None
+    for tables in ([table, {"template": power.POWER_TABLE}], [{"template": power.POWER_TABLE}, table]):
+        with pytest.raises(PowerError, match="different indices"):
+            power.common_index(tables, header, "test")

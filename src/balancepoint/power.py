@@ -40,9 +40,11 @@ LEAKAGE_MAX_STEP = 200e-9
 LEAKAGE_SETTLED_PCT = 2.0
 # the DC operating point and the transient's mean current must agree this closely
 LEAKAGE_CHECK_PCT = 2.0
-# one table entry against a run with twice the window and the arcs bench's fine numerics
+# one table entry against a run with twice the window and tighter numerics; the arcs bench's FINE
+# steps of 0.2 ps take minutes over the tens of nanoseconds of a power run
 ENERGY_CHECK_PCT = 2.0
 ENERGY_CHECK_J = 0.2e-15
+CHECK_NUMERICS = {"step": 1e-12, "max_step": 5e-12, "reltol": 1e-6}
 
 POWER_TABLE = "POWER_7x7ds1"
 PASSIVE_TABLE = "passive_POWER_7x1ds1"
@@ -669,6 +671,17 @@ def _index_si(kit_table, header, name):
     return found
 
 
+def common_index(tables, header, where):
+    """The one index in SI of the given kit tables, scalars aside; tables on different indices fail,
+    since one run serves them all."""
+    found = [_index_si(table, header, table["template"]) for table in tables if table["template"] != SCALAR]
+    if not found:
+        return None
+    if any(index != found[0] for index in found[1:]):
+        raise PowerError(f"{where}: the kit's tables lie on different indices")
+    return found[0]
+
+
 def _q_after(pin, edge):
     """The stored value after an edge of an output: Q rises as it stores 1, Q_N as it stores 0."""
     return int((edge == "rise") == (liberty.FUNCTIONS[pin] == "IQ"))
@@ -728,7 +741,7 @@ def output_tables(structure, events, measured, header):
                                      "gives a table")
                 found = measured[(entry["related_pin"], entry["when"], q_after)]
                 index = _index_si(kit_table, header, kit_table["template"])
-                if index != list(found["index"]):
+                if index != [list(axis) for axis in found["index"]]:
                     raise PowerError(f"{where}: the kit table's index differs from the one we ran")
                 group[edge] = {"template": kit_table["template"], "index_1": index[0], "index_2": index[1],
                                "values": found["values"], "state": arcs.state_label(found["event"].before()),
@@ -857,23 +870,30 @@ def characterise(cell, setting, source, folder, header, structure=None):
         if not chosen:
             continue
         name = f"output_{related}" + (f"_{re.sub(r'[^A-Za-z0-9]+', '_', when).strip('_')}" if when else "")
-        values = measure(name, [event for _, event in chosen], slews, loads)
+        # the kit gives a cell of larger drive its own loads
+        index = common_index([entry["tables"][edge] for groups in structure["outputs"].values() for entry in groups
+                              if (entry["related_pin"], entry["when"]) == (related, when) for edge in EDGES],
+                             header, f"cell {cell} internal power related to {related}")
+        group_slews, group_loads = index or (slews, loads)
+        values = measure(name, [event for _, event in chosen], group_slews, group_loads)
         for number, (q_after, event) in enumerate(chosen):
             measured[(related, when, q_after)] = {
-                "event": event, "index": (slews, loads),
-                "values": [[values[(number, slew, load)] for load in loads] for slew in slews]}
+                "event": event, "index": [group_slews, group_loads],
+                "values": [[values[(number, slew, load)] for load in group_loads] for slew in group_slews]}
     internal = output_tables(structure, events["outputs"], measured, header)
 
     # the first output events again at the first slew and the largest load, where the load's charge
-    # comes last, with twice the window and fine numerics
+    # comes last, with twice the window and tighter numerics
     (related, when), found = next((key, found) for key, found in events["outputs"].items()
                                   if any(event is not None for event in found.values()))
     chosen = [(q_after, event) for q_after, event in sorted(found.items(), reverse=True) if event is not None]
-    fine = measure("energy_check", [event for _, event in chosen], slews[:1], loads[-1:], 2 * WINDOW_SETTLES, arcs.FINE)
+    group_slews, group_loads = measured[(related, when, chosen[0][0])]["index"]
+    fine = measure("energy_check", [event for _, event in chosen], group_slews[:1], group_loads[-1:],
+                   2 * WINDOW_SETTLES, CHECK_NUMERICS)
     checks["energy_fine"] = []
     for number, (q_after, event) in enumerate(chosen):
         table = measured[(related, when, q_after)]["values"][0][-1]
-        again = fine[(number, slews[0], loads[-1])]
+        again = fine[(number, group_slews[0], group_loads[-1])]
         checks["energy_fine"].append(energy_check(table, again, f"cell {cell}: the {related} edge that stores {q_after}"))
 
     # inputs: one session a pin, both edges of every when state in each run
@@ -882,9 +902,12 @@ def characterise(cell, setting, source, folder, header, structure=None):
         quiet = [item for item in planned if not item[3]]
         if not quiet:
             continue
-        values = measure(f"input_{pin}", [item[2] for item in quiet], passive_slews, [smallest])
+        index = common_index([entry["tables"][edge] for entry in structure["inputs"][pin] for edge in EDGES], header,
+                             f"cell {cell} pin {pin} internal power")
+        pin_slews = index[0] if index else passive_slews
+        values = measure(f"input_{pin}", [item[2] for item in quiet], pin_slews, [smallest])
         for number, (when, edge, _, _) in enumerate(quiet):
-            measured[(pin, when, edge)] = [values[(number, slew, smallest)] for slew in passive_slews]
+            measured[(pin, when, edge)] = [values[(number, slew, smallest)] for slew in pin_slews]
     internal.update(input_tables(structure, measured, header))
 
     return {"cell": cell, "corner": setting.corner, "vdd": vdd, "temp": setting.temp,
