@@ -456,3 +456,65 @@ def test_common_index_of_tables(header):
     for tables in ([table, {"template": power.POWER_TABLE}], [{"template": power.POWER_TABLE}, table]):
         with pytest.raises(PowerError, match="different indices"):
             power.common_index(tables, header, "test")
+
+
+KIT_CELL = """library (kit) {
+  cell (sg13g2_dlhq_1) {
+    leakage_power () {
+      value : 1;
+      when : "!D&!GATE&!Q";
+    }
+    pin (Q) {
+      direction : output;
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (POWER_7x7ds1) {
+          values ("1");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      internal_power () {
+        when : "(!GATE * Q)";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("1");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("1");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_structure_of_a_small_kit_cell(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text(KIT_CELL)
+    found = power.structure_of(path, LATCH)
+    assert found["leakage"] == ["!D&!GATE&!Q"]
+    assert found["outputs"]["Q"] == [{"related_pin": "GATE", "when": None,
+                                      "tables": {"rise": {"template": power.POWER_TABLE},
+                                                 "fall": {"template": "scalar"}}}]
+    assert found["inputs"]["D"][0]["when"] == "(!GATE * Q)"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('      when : "!D&!GATE&!Q";\n', "", "0 when strings"),
+    ('        related_pin : "GATE";\n', "", "has no related_pin"),
+    ('        when : "(!GATE * Q)";\n', '        when : "(!GATE * Q)";\n        related_pin : "GATE";\n', "has a related_pin"),
+    ("        fall_power (scalar) {", "        rise_power (scalar) {", "2 rise_power"),
+    ("direction : input;", "direction : inout;", "direction inout"),
+    ("    leakage_power () {", "    leakage_power () {\n      when : \"D\";", "2 when strings"),
+])
+def test_garbled_kit_cell_fails(tmp_path, old, new, message):
+    assert old in KIT_CELL
+    path = tmp_path / "kit.lib"
+    path.write_text(KIT_CELL.replace(old, new, 1))
+    with pytest.raises(PowerError, match=message):
+        power.structure_of(path, LATCH)

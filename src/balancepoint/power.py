@@ -341,8 +341,12 @@ def kit_structure(cell, corner, kit=kitmod.KIT):
     if corner not in table:
         raise PowerError(f"kit {kit} has no corner {corner}")
     source = corner if table[corner].liberty is not None else kitmod.CONDITIONS_FROM[corner]
-    path = str(table[source].liberty)
-    group = _kit_cell_group(path, cell)
+    return structure_of(str(table[source].liberty), cell)
+
+
+def structure_of(path, cell):
+    """The power structure of one cell of a Liberty file, as kit_structure gives it."""
+    group = _kit_cell_group(str(path), cell)
     pins = {}
     for pin in group.get_groups("pin"):
         name = _text(pin.args[0])
