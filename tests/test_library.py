@@ -117,7 +117,7 @@ def build(tmp_path, monkeypatch):
     for cell, entry in cells.items():
         arcs, constraints = bench_results(entry)
         leakage = {"cell": cell, "corner": "tt", "leakage": [{"when": "!D", "power": 3e-10}],
-                   "cell_leakage_power": 3e-10, "internal_power": {}}
+                   "cell_leakage_power": 3e-10, "internal_power": {}, "leakage_left_out": []}
         for part, result in (("arcs", arcs), ("constraints", constraints), ("power", leakage)):
             path = library.result_path(tmp_path, "tt", cell, part)
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -154,6 +154,20 @@ def test_a_missing_power_bench_leaves_the_cell_out_by_name(build):
     assert [entry["cell"] for entry in written] == [LATCH]
     assert left_out == {FLIPFLOP: ["power: not run"]}
     assert written[0]["power"]["cell_leakage_power"] == 3e-10
+
+
+def test_a_leakage_state_the_bench_left_out_is_listed(build):
+    path = library.result_path(build, "tt", LATCH, "power")
+    result = json.loads(path.read_text())
+    result["leakage_left_out"] = [{"when": "D&!D", "reason": "made up"}]
+    path.write_text(json.dumps(result))
+    written, left_out = library.gather(build, [LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [LATCH]
+    assert left_out == {f"{LATCH}/leakage/D&!D": ["made up"]}
+    del result["leakage_left_out"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(library.LibraryError, match="does not list the leakage states"):
+        library.gather(build, [LATCH], "tt")
 
 
 def test_an_arc_that_misses_between_points_is_left_out_with_its_error(build):

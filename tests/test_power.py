@@ -518,3 +518,38 @@ def test_garbled_kit_cell_fails(tmp_path, old, new, message):
     path.write_text(KIT_CELL.replace(old, new, 1))
     with pytest.raises(PowerError, match=message):
         power.structure_of(path, LATCH)
+
+
+SCAN_FLOP = "sg13g2_sdfrbp_1"
+
+
+def scan_logic():
+    return power.Logic.of(SCAN_FLOP, ["CLK", "D", "RESET_B", "SCD", "SCE"])
+
+
+def test_listed_unholdable_state_is_left_out_with_its_reason():
+    structure = {"leakage": ["!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N", "CLK&D&RESET_B&!SCD&!SCE&Q&!Q_N"],
+                 "outputs": {}, "inputs": {}}
+    planned = power.plan(scan_logic(), structure)
+    assert [when for when, _ in planned["leakage"]] == ["CLK&D&RESET_B&!SCD&!SCE&Q&!Q_N"]
+    assert planned["left_out"] == [{"when": "!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N", "reason": "RESET_B low clears Q"}]
+
+
+def test_unlisted_unholdable_state_fails():
+    structure = {"leakage": ["CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N"], "outputs": {}, "inputs": {}}
+    with pytest.raises(PowerError, match="cannot hold"):
+        power.plan(scan_logic(), structure)
+
+
+def test_listed_state_that_can_be_held_fails(monkeypatch):
+    monkeypatch.setitem(power.UNHOLDABLE, (SCAN_FLOP, "CLK&D&RESET_B&!SCD&!SCE&Q&!Q_N"), "made up")
+    structure = {"leakage": ["CLK&D&RESET_B&!SCD&!SCE&Q&!Q_N"], "outputs": {}, "inputs": {}}
+    with pytest.raises(PowerError, match="but it can"):
+        power.plan(scan_logic(), structure)
+
+
+def test_scan_flop_stores_through_the_scan_path():
+    logic = scan_logic()
+    event = power.output_event(logic, "CLK", "SCE", 1)
+    assert event.before() == {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 1, "SCE": 1}
+    assert logic.move(event.before(), 0, "CLK", 1) == 1

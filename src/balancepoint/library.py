@@ -205,12 +205,22 @@ def gather(build, cells, corner):
                                                                           for reason in reasons]
             continue
         left_out.update(misses)
+        left_out.update(leakage_left_out(results["power"], cell))
         written.append({"cell": cell, "kind": entry["kind"], "capacitance": results["arcs"]["capacitance"],
                         "arcs": kept, "constraints": results["constraints"]["constraints"],
                         "power": {key: results["power"][key] for key in ("leakage", "cell_leakage_power",
                                                                           "internal_power")},
                         "metastability": metastability(entry["master"], entry["handover"], where)})
     return written, left_out
+
+
+def leakage_left_out(result, cell):
+    """The kit's leakage states that the power bench left out, each with its reason."""
+    states = result.get("leakage_left_out")
+    if not isinstance(states, list) or not all(isinstance(state, dict) and {"when", "reason"} <= set(state)
+                                               for state in states):
+        raise LibraryError(f"the power result of {cell} does not list the leakage states it left out")
+    return {f"{cell}/leakage/{state['when']}": [state["reason"]] for state in states}
 
 
 def write_corner(build, corner, cells, first_line):

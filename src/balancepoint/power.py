@@ -51,6 +51,12 @@ PASSIVE_TABLE = "passive_POWER_7x1ds1"
 SCALAR = "scalar"
 EDGES = ("rise", "fall")
 
+# Leakage states of the kit that no input sequence can hold, left out with the reason. Any other state
+# that the cell cannot hold fails the bench.
+UNHOLDABLE = {
+    ("sg13g2_sdfrbp_1", "!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N"): "RESET_B low clears Q",
+}
+
 _RECORD = re.compile(r"^\s*(op_\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -697,8 +703,22 @@ def plan(logic, structure):
 
     outputs: {(related_pin, when): {stored value after: Event or None}}, both stored values, so that
     one run of a related pin serves Q's rise and Q_N's fall alike. inputs: {pin: [(when, edge, Event,
-    whether it moves an output)]}, the when states of the pin, or its resting state where it has none."""
-    leakage = [leakage_event(logic, when) for when in structure["leakage"]]
+    whether it moves an output)]}, the when states of the pin, or its resting state where it has none.
+    leakage: [(when, Event)] of the states we measure, and left_out: the states of UNHOLDABLE."""
+    leakage, left_out = [], []
+    for when in structure["leakage"]:
+        reason = UNHOLDABLE.get((logic.cell, when))
+        if reason is None:
+            leakage.append((when, leakage_event(logic, when)))
+            continue
+        try:
+            leakage_event(logic, when)
+        except PowerError:
+            left_out.append({"when": when, "reason": reason})
+            continue
+        raise PowerError(f"cell {logic.cell}: leakage state {when} is listed as one the cell cannot hold, but it can")
+    if not leakage:
+        raise PowerError(f"cell {logic.cell}: no leakage state is left to measure")
     outputs = {}
     for pin, groups in structure["outputs"].items():
         if pin not in logic.outputs:
@@ -717,7 +737,7 @@ def plan(logic, structure):
             for edge in EDGES:
                 event = input_event(logic, pin, when, edge)
                 inputs[pin].append((when, edge, event, switches(logic, event)))
-    return {"leakage": leakage, "outputs": outputs, "inputs": inputs}
+    return {"leakage": leakage, "left_out": left_out, "outputs": outputs, "inputs": inputs}
 
 
 def output_tables(structure, events, measured, header):
@@ -823,10 +843,9 @@ def characterise(cell, setting, source, folder, header, structure=None):
 
     # leakage
     points = [{"label": f"leakage {when}", "line": timeline(logic, [event], passive_slews[0], smallest, trips, vdd),
-               "load": smallest} for when, event in zip(structure["leakage"], events["leakage"])]
+               "load": smallest} for when, event in events["leakage"]]
     leakage = []
-    for when, event, point, windows in zip(structure["leakage"], events["leakage"], points,
-                                           session("leakage", points, quiet=True)):
+    for (when, event), point, windows in zip(events["leakage"], points, session("leakage", points, quiet=True)):
         where = f"cell {cell} leakage state {when}"
         for window, measured in zip(point["line"].windows, windows):
             check_levels(logic, window, measured, vdd, where)
@@ -840,15 +859,16 @@ def characterise(cell, setting, source, folder, header, structure=None):
     supply_leakage = sum(entry["supply_power"] for entry in leakage) / len(leakage)
 
     # one state against a DC operating point
-    forced = forced_state(logic, events["leakage"])
+    states = [event for _, event in events["leakage"]]
+    forced = forced_state(logic, states)
     if forced is None:
         raise PowerError(f"cell {cell}: no leakage state is forced by its inputs, so none can be checked at DC")
-    dc, dc_outputs, cpu = operating_point(cell, spec, subckt, setting, source, folder, events["leakage"][forced])
+    dc, dc_outputs, cpu = operating_point(cell, spec, subckt, setting, source, folder, states[forced])
     totals["cpu"] += cpu
-    for pin, level in logic.outputs_of(events["leakage"][forced].q).items():
+    for pin, level in logic.outputs_of(states[forced].q).items():
         if output_level(dc_outputs[pin], vdd, f"cell {cell} DC check, {pin}") != level:
             raise PowerError(f"cell {cell} DC check: {pin} stands at {dc_outputs[pin]:.3f} V")
-    when = structure["leakage"][forced]
+    when = events["leakage"][forced][0]
     checks = {"leakage_dc": {"when": when, **leakage_check(leakage[forced]["power"], dc,
                                                            f"cell {cell}: leakage in state {when}")}}
 
@@ -915,7 +935,8 @@ def characterise(cell, setting, source, folder, header, structure=None):
     internal.update(input_tables(structure, measured, header))
 
     return {"cell": cell, "corner": setting.corner, "vdd": vdd, "temp": setting.temp,
-            "kit_structure": structure["source"], "leakage": leakage, "cell_leakage_power": cell_leakage,
+            "kit_structure": structure["source"], "leakage": leakage, "leakage_left_out": events["left_out"],
+            "cell_leakage_power": cell_leakage,
             "supply_leakage_power": supply_leakage,
             "internal_power": internal, "checks": checks, "seconds": time.monotonic() - started,
             "runs": totals["runs"], "cpu_seconds": totals["cpu"], "sessions": totals["sessions"]}
