@@ -1,14 +1,13 @@
 """Leakage and internal power of the sequential cells, from the supply current of our own runs.
 
 The energy of an event is the integral of VDD times the supply current over the event's window, less
-the cell's leakage power times the window, less C_load VDD^2 for every output that rises in the event
-and so charges its load from the supply. A rise_power or fall_power value is that energy. The leakage
+the supply's share of the leakage times the window, less C_load VDD^2 for every output that rises in
+the event and so charges its load from the supply. A rise_power or fall_power value is that energy. The leakage
 of a state is the mean power that every source gives the cell once it has settled in that state: the
 supply, and the inputs held at VDD, whose gate and junction leakage the cell dissipates too."""
 
 import functools
 import itertools
-import math
 import re
 import time
 from collections import deque
@@ -38,7 +37,7 @@ LEAKAGE_HALF = 5e-6
 LEAKAGE_MAX_STEP = 200e-9
 # the two halves of a leakage window must agree this closely, or the cell has not settled
 LEAKAGE_SETTLED_PCT = 2.0
-# the DC operating point and the transient's mean current must agree this closely
+# the DC operating point and the transient's mean power must agree this closely
 LEAKAGE_CHECK_PCT = 2.0
 # one table entry against a run with twice the window and tighter numerics; the arcs bench's FINE
 # steps of 0.2 ps take minutes over the tens of nanoseconds of a power run
