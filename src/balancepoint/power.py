@@ -832,12 +832,14 @@ def characterise(cell, setting, source, folder, header, structure=None):
     # inputs and leakage see the smallest load of the index on every output
     smallest = loads[0]
     totals = {"runs": 0, "cpu": 0.0, "sessions": 0}
+    session_cpu = {}
 
     def session(name, points, quiet=False, numerics=None):
         found, cpu = run_points(cell, spec, subckt, setting, source, folder, name, points, quiet, numerics)
         totals["runs"] += len(points)
         totals["cpu"] += cpu
         totals["sessions"] += 1
+        session_cpu[name] = cpu
         return found
 
     # leakage
@@ -864,6 +866,7 @@ def characterise(cell, setting, source, folder, header, structure=None):
         raise PowerError(f"cell {cell}: no leakage state is forced by its inputs, so none can be checked at DC")
     dc, dc_outputs, cpu = operating_point(cell, spec, subckt, setting, source, folder, states[forced])
     totals["cpu"] += cpu
+    session_cpu["leakage_op"] = cpu
     for pin, level in logic.outputs_of(states[forced].q).items():
         if output_level(dc_outputs[pin], vdd, f"cell {cell} DC check, {pin}") != level:
             raise PowerError(f"cell {cell} DC check: {pin} stands at {dc_outputs[pin]:.3f} V")
@@ -938,4 +941,5 @@ def characterise(cell, setting, source, folder, header, structure=None):
             "cell_leakage_power": cell_leakage,
             "supply_leakage_power": supply_leakage,
             "internal_power": internal, "checks": checks, "seconds": time.monotonic() - started,
-            "runs": totals["runs"], "cpu_seconds": totals["cpu"], "sessions": totals["sessions"]}
+            "runs": totals["runs"], "cpu_seconds": totals["cpu"], "sessions": totals["sessions"],
+            "session_cpu_seconds": session_cpu}
