@@ -332,3 +332,22 @@ def test_a_cell_whose_output_keeps_no_arc_is_left_out_whole(build):
     assert [entry["cell"] for entry in written] == [FLIPFLOP]
     assert left_out[LATCH][0] == "no arc of Q is left"
     assert len(left_out[LATCH]) == 1 + len(arcs["arcs"])
+
+
+def power_result(errors):
+    return {"runs": 119, "cpu_seconds": 65.4, "cell_leakage_power": 343.8e-12, "leakage": [{}] * 6,
+            "checks": {"leakage_dc": {"when": "!D&GATE&!Q", "error_pct": 0.03},
+                       "energy_fine": [{"error_j": error, "again": 20e-15} for error in errors]}}
+
+
+@pytest.mark.parametrize("errors", [(-0.064e-15, 0.09e-15), (0.09e-15, -0.064e-15)])
+def test_power_lines_give_the_largest_energy_gap(errors):
+    lines = library.power_lines({LATCH: power_result(errors)})
+    assert lines[-1] == f"| {LATCH} | 119 | 65 | 343.8 | 6 | +0.03% in !D&GATE&!Q | +0.090 fJ of 20.00 fJ |"
+
+
+def test_power_lines_refuse_an_incomplete_result():
+    result = power_result([0.0])
+    del result["checks"]["leakage_dc"]
+    with pytest.raises(library.LibraryError, match="incomplete"):
+        library.power_lines({LATCH: result})

@@ -338,6 +338,32 @@ def _where(where):
     return f"{where['table']} at {_ps(where['index_1'])} ps, {1e15 * where['index_2']:.1f} fF"
 
 
+def power_lines(results):
+    """The power bench of each written cell: its runs and CPU time, cell_leakage_power, and its own two
+    checks, the DC operating point of one state and the largest gap of an energy to its second run."""
+    lines = ["## Leakage and internal power", "",
+             "Leakage is the mean power of every source, the supply and the inputs held high, in each state "
+             f"that the kit lists, after {1e6 * powermod.LEAKAGE_LEAD:g} us in that state, and cell_leakage_power "
+             "is their mean. An event's energy is VDD times the supply's charge over its window, less the "
+             "supply's leakage and less C_load VDD^2 for each output that rises. Each bench checks one state "
+             f"against a DC operating point ({powermod.LEAKAGE_CHECK_PCT:g}%) and one table entry at the largest "
+             "load against a run with twice the window and tighter numerics "
+             f"({powermod.ENERGY_CHECK_PCT:g}% or {1e15 * powermod.ENERGY_CHECK_J:g} fJ).", "",
+             "| Cell | Runs | CPU (s) | cell_leakage_power (pW) | States | DC check | Second energy run |",
+             "|---|---|---|---|---|---|---|"]
+    for cell, power in results.items():
+        try:
+            dc = power["checks"]["leakage_dc"]
+            worst = max(power["checks"]["energy_fine"], key=lambda entry: abs(entry["error_j"]))
+            lines.append(f"| {cell} | {power['runs']} | {power['cpu_seconds']:.0f} | "
+                         f"{1e12 * power['cell_leakage_power']:.1f} | {len(power['leakage'])} | "
+                         f"{dc['error_pct']:+.2f}% in {dc['when']} | {1e15 * worst['error_j']:+.3f} fJ of "
+                         f"{1e15 * worst['again']:.2f} fJ |")
+        except (KeyError, TypeError, ValueError) as error:
+            raise LibraryError(f"the power result of {cell} is incomplete ({error!r})") from None
+    return lines
+
+
 def write_report(build, corner, signoff_path, path, command):
     """reports/liberty.md: what the library holds, the grid points added, our own check between grid
     points, signoff's comparison with ngspice and with the kit, the setup against release 2 (c), and
@@ -433,8 +459,10 @@ def write_report(build, corner, signoff_path, path, command):
                      f"{row['error_pct']:+.2f}% ({row['error_ps']:+.2f} ps) | {row['status']} |")
     others = [item for item in arcs_items if not arc_rows(item)]
     if others:
-        lines += ["", "Its constraint and capacitance items:", ""]
+        lines += ["", "Its constraint, capacitance, leakage and energy items:", ""]
         lines += [f"- {item['name']}: {item['status']}, {item['text']}" for item in others]
+
+    lines += [""] + power_lines({cell: parts["power"] for cell, parts in results.items()})
 
     figures = judged["figures"]
     plain = figures.get(f"kit_median_error_{corner}_plain_pct")
