@@ -75,9 +75,9 @@ def test_default_job_list_is_every_cell_at_every_corner(capsys):
 def test_default_liberty_run_is_every_cell_at_every_corner(capsys):
     assert cli.main(["liberty", "--job-list"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 2 * 30
-    assert lines[:2] == [f"arcs {FLIPFLOP} tt", f"constraints {FLIPFLOP} tt"]
-    assert lines[-1] == "constraints sg13g2_dllrq_1 fs"
+    assert len(lines) == 3 * 30
+    assert lines[:3] == [f"arcs {FLIPFLOP} tt", f"constraints {FLIPFLOP} tt", f"power {FLIPFLOP} tt"]
+    assert lines[-1] == "power sg13g2_dllrq_1 fs"
     assert {tuple(line.split()[1:]) for line in lines} == {(cell, corner) for cell in netlist.CELLS
                                                            for corner in kit.CORNERS}
 

@@ -116,7 +116,9 @@ def build(tmp_path, monkeypatch):
     cells = {entry["cell"]: entry for entry in writer_cells()}
     for cell, entry in cells.items():
         arcs, constraints = bench_results(entry)
-        for part, result in (("arcs", arcs), ("constraints", constraints)):
+        leakage = {"cell": cell, "corner": "tt", "leakage": [{"when": "!D", "power": 3e-10}],
+                   "cell_leakage_power": 3e-10, "internal_power": {}, "leakage_left_out": []}
+        for part, result in (("arcs", arcs), ("constraints", constraints), ("power", leakage)):
             path = library.result_path(tmp_path, "tt", cell, part)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result))
@@ -144,6 +146,28 @@ def test_a_missing_bench_leaves_the_cell_out_by_name(build):
     written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
     assert [entry["cell"] for entry in written] == [FLIPFLOP]
     assert left_out == {LATCH: ["constraints: bracket does not straddle"]}
+
+
+def test_a_missing_power_bench_leaves_the_cell_out_by_name(build):
+    library.result_path(build, "tt", FLIPFLOP, "power").unlink()
+    written, left_out = library.gather(build, [FLIPFLOP, LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [LATCH]
+    assert left_out == {FLIPFLOP: ["power: not run"]}
+    assert written[0]["power"]["cell_leakage_power"] == 3e-10
+
+
+def test_a_leakage_state_the_bench_left_out_is_listed(build):
+    path = library.result_path(build, "tt", LATCH, "power")
+    result = json.loads(path.read_text())
+    result["leakage_left_out"] = [{"when": "D&!D", "reason": "made up"}]
+    path.write_text(json.dumps(result))
+    written, left_out = library.gather(build, [LATCH], "tt")
+    assert [entry["cell"] for entry in written] == [LATCH]
+    assert left_out == {f"{LATCH}/leakage/D&!D": ["made up"]}
+    del result["leakage_left_out"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(library.LibraryError, match="does not list the leakage states"):
+        library.gather(build, [LATCH], "tt")
 
 
 def test_an_arc_that_misses_between_points_is_left_out_with_its_error(build):
@@ -406,8 +430,10 @@ def judged_build(build, monkeypatch):
             arc["between"]["where"] = {"table": "cell_rise", "index_1": 2.5e-10, "index_2": 1e-13}
         arcs["arcs"][0]["added"] = [{"axis": "index_1", "value": 1e-10, "table": "cell_rise", "pin": arcs["arcs"][0]["pin"]},
                                     {"axis": "index_2", "value": 3e-14, "table": "fall_transition", "pin": "Q_N"}]
+        power = dict(power_result([0.0]), cell=cell, leakage=[{"when": "!D", "power": 3e-10}], cell_leakage_power=3e-10, internal_power={},
+                     leakage_left_out=[])
         for corner in ("tt", "sf"):
-            for part, result in (("arcs", arcs), ("constraints", constraints)):
+            for part, result in (("arcs", arcs), ("constraints", constraints), ("power", power)):
                 result = dict(result, corner=corner, runs=10, seconds=12.0, cpu_seconds=11.0, commit="abc1234")
                 path = library.result_path(build, corner, cell, part)
                 path.parent.mkdir(parents=True, exist_ok=True)
@@ -479,7 +505,7 @@ def test_report_lists_what_was_left_out_and_the_points_added(judged_build):
     assert len(added) == 1 and "cell_rise 1, fall_transition of Q_N 1" in added[0]
     assert f"- {FLIPFLOP}/tt/setup/CLK-D/rise: disturbed" in lines
     assert "## Leakage and internal power" in lines
-    assert f"| sf | {FLIPFLOP} | 10 | 11 | 12 | 10 | 11 | 12 |" in lines
+    assert f"| sf | {FLIPFLOP} | 10 | 11 | 12 | 10 | 11 | 12 | 10 | 11 | 12 |" in lines
 
 
 @pytest.mark.parametrize("spoil, message", [
@@ -565,3 +591,21 @@ def test_report_refuses_a_bench_without_its_cpu_time(judged_build):
     path.write_text(json.dumps(result))
     with pytest.raises(library.LibraryError, match=f"constraints result of {FLIPFLOP} at sf has no CPU time"):
         report_lines(build, signoff)
+
+def power_result(errors):
+    return {"runs": 119, "cpu_seconds": 65.4, "cell_leakage_power": 343.8e-12, "leakage": [{}] * 6,
+            "checks": {"leakage_dc": {"when": "!D&GATE&!Q", "error_pct": 0.03},
+                       "energy_fine": [{"error_j": error, "again": 20e-15} for error in errors]}}
+
+
+@pytest.mark.parametrize("errors", [(-0.064e-15, 0.09e-15), (0.09e-15, -0.064e-15)])
+def test_power_lines_give_the_largest_energy_gap(errors):
+    lines = library.power_lines({"tt": {LATCH: {"power": power_result(errors)}}})
+    assert lines[-1] == f"| tt | {LATCH} | 119 | 65 | 343.8 | 6 | +0.03% in !D&GATE&!Q | +0.090 fJ of 20.00 fJ |"
+
+
+def test_power_lines_refuse_an_incomplete_result():
+    result = power_result([0.0])
+    del result["checks"]["leakage_dc"]
+    with pytest.raises(library.LibraryError, match="incomplete"):
+        library.power_lines({"tt": {LATCH: {"power": result}}})

@@ -11,6 +11,7 @@ from . import devices
 from . import kit as kitmod
 from . import liberty
 from . import netlist
+from . import power as powermod
 from . import release2
 from . import report
 from . import transient
@@ -20,7 +21,7 @@ DEFAULT_CELLS = tuple(netlist.CELLS)
 DEFAULT_CORNERS = kitmod.CORNERS
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 SAMPLE_CORNERS = ("tt",)
-PARTS = ("arcs", "constraints")
+PARTS = ("arcs", "constraints", "power")
 # the bound that signoff holds every table to, between grid points as on them
 ARC_BOUND_PCT = 5.0
 ARC_BOUND_PS = 2.0
@@ -48,7 +49,7 @@ def failure_path(build, corner, cell, part):
 
 def prepare_part(part, cell, corner, build):
     """One bench of one cell at one corner, its inputs read from the kit: a call that runs the delay,
-    slew and capacitance tables, or the constraints."""
+    slew and capacitance tables, the constraints, or leakage and internal power."""
     if part not in PARTS:
         raise ValueError(f"part {part!r} is not one of {', '.join(PARTS)}")
     setting = devices.Setting.from_kit(corner)
@@ -58,6 +59,8 @@ def prepare_part(part, cell, corner, build):
     if part == "arcs":
         slews, loads = liberty.template_si(header, liberty.DELAY_TEMPLATE)
         return lambda: arcsmod.characterise(cell, setting, source, runs, slews, loads)
+    if part == "power":
+        return lambda: powermod.characterise(cell, setting, source, runs, header)
     slews, _ = liberty.template_si(header, liberty.CONSTRAINT_TEMPLATE)
     return lambda: constraintsmod.characterise(cell, setting, source, runs, slews)
 
@@ -209,10 +212,22 @@ def gather(build, cells, corner):
                                                                           for reason in reasons]
             continue
         left_out.update(misses)
+        left_out.update(leakage_left_out(results["power"], cell))
         written.append({"cell": cell, "kind": entry["kind"], "capacitance": results["arcs"]["capacitance"],
                         "arcs": kept, "constraints": results["constraints"]["constraints"],
+                        "power": {key: results["power"][key] for key in ("leakage", "cell_leakage_power",
+                                                                          "internal_power")},
                         "metastability": metastability(entry["master"], entry["handover"], where)})
     return written, left_out
+
+
+def leakage_left_out(result, cell):
+    """The kit's leakage states that the power bench left out, each with its reason."""
+    states = result.get("leakage_left_out")
+    if not isinstance(states, list) or not all(isinstance(state, dict) and {"when", "reason"} <= set(state)
+                                               for state in states):
+        raise LibraryError(f"the power result of {cell} does not list the leakage states it left out")
+    return {f"{cell}/leakage/{state['when']}": [state["reason"]] for state in states}
 
 
 def write_corner(build, corner, cells, first_line):
@@ -415,11 +430,32 @@ def plot_arc_errors(rows, cells, corners, path):
     plt.close(figure)
 
 
-def power_lines(build, corners, judged):
-    """The report's section on leakage and internal power."""
-    return ["## Leakage and internal power", "",
-            "The libraries carry no leakage or internal power yet, so signoff compares neither with the kit "
-            "or with ngspice."]
+def power_lines(results):
+    """The power bench of each written cell at each corner: its runs and CPU time, cell_leakage_power, and
+    its own two checks, the DC operating point of one state and the largest gap of an energy to its
+    second run."""
+    lines = ["## Leakage and internal power", "",
+             "Leakage is the mean power of every source, the supply and the inputs held high, in each state "
+             f"that the kit lists, after {1e6 * powermod.LEAKAGE_LEAD:g} us in that state, and cell_leakage_power "
+             "is their mean. An event's energy is VDD times the supply's charge over its window, less the "
+             "supply's leakage and less C_load VDD^2 for each output that rises. Each bench checks one state "
+             f"against a DC operating point ({powermod.LEAKAGE_CHECK_PCT:g}%) and one table entry at the largest "
+             "load against a run with twice the window and tighter numerics "
+             f"({powermod.ENERGY_CHECK_PCT:g}% or {1e15 * powermod.ENERGY_CHECK_J:g} fJ).", "",
+             "| Corner | Cell | Runs | CPU (s) | cell_leakage_power (pW) | States | DC check | Second energy run |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, cell, power in ((corner, cell, parts["power"]) for corner, cells in results.items()
+                                for cell, parts in cells.items()):
+        try:
+            dc = power["checks"]["leakage_dc"]
+            worst = max(power["checks"]["energy_fine"], key=lambda entry: abs(entry["error_j"]))
+            lines.append(f"| {corner} | {cell} | {power['runs']} | {power['cpu_seconds']:.0f} | "
+                         f"{1e12 * power['cell_leakage_power']:.1f} | {len(power['leakage'])} | "
+                         f"{dc['error_pct']:+.2f}% in {dc['when']} | {1e15 * worst['error_j']:+.3f} fJ of "
+                         f"{1e15 * worst['again']:.2f} fJ |")
+        except (KeyError, TypeError, ValueError) as error:
+            raise LibraryError(f"the power result of {cell} at {corner} is incomplete ({error!r})") from None
+    return lines
 
 
 def write_report(build, corners, signoff_paths, path, command):
@@ -521,7 +557,7 @@ def write_report(build, corners, signoff_paths, path, command):
     others = [item for item in judged["checks"]["arcs"]["items"]
               if not arc_rows(item) and _item_corner(item) in corners]
     failed = [item for item in others if item["status"] != "pass"]
-    lines.append(f"Its constraint and capacitance items: {len(others)}, of which {len(failed)} failed"
+    lines.append(f"Its constraint, capacitance, leakage and energy items: {len(others)}, of which {len(failed)} failed"
                  + (":" if failed else "."))
     if failed:
         lines += [""] + [f"- {item['name']}: {item['text']}" for item in failed]
@@ -595,7 +631,7 @@ def write_report(build, corners, signoff_paths, path, command):
                 lines.append(f"| {corner} | {cell} | {edge}{' (quick look)' if quick else ''} | "
                              f"{_ps(read['edges'][edge]['tau'])} | {_ps(read['edges'][edge]['t0'])} | {extra} |")
 
-    lines += [""] + power_lines(build, corners, judged)
+    lines += [""] + power_lines(results)
 
     lines += ["", "## Left out", ""]
     for corner, summary in summaries.items():
@@ -606,7 +642,7 @@ def write_report(build, corners, signoff_paths, path, command):
 
     lines += ["", "## Benches", "", "The CPU time is that of the bench's ngspice runs, and the wall time that of the job.",
               "", "| Corner | Cell | Delay and capacitance runs | CPU (s) | Wall (s) | Constraint runs | CPU (s) | "
-              "Wall (s) |", "|---|---|---|---|---|---|---|---|"]
+              "Wall (s) | Power runs | CPU (s) | Wall (s) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for cell, parts in results[corner].items():
             figures = []
