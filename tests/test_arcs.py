@@ -82,6 +82,56 @@ def test_latch_clock_bench_starts_open():
     assert line.waves["D"][0] == (0.0, 0.0)
 
 
+def test_reset_latch_benches_and_their_states():
+    cell = "sg13g2_dllrq_1"
+    made = arcs.benches(cell)
+    assert list(made) == ["clock", "data", "reset", "release"]
+    # an open latch with D low already has Q low, so that state is left out
+    assert [arcs.state_label(state) for state in made["reset"].states] == [
+        "RESET_B=1 GATE_N=1 D=1", "RESET_B=1 GATE_N=1 D=0", "RESET_B=1 GATE_N=0 D=1"]
+    line = arcs.timeline(cell, made["clock"], 18.6 * PS, FF, made["clock"].states[0], trips(), 1.2, inputs(cell))
+    # the latch opens as GATE_N falls
+    gate = line.waves["GATE_N"]
+    assert gate[0] == (0.0, 0.0)
+    for window in line.windows:
+        start = [k for k, point in enumerate(gate) if point[0] == window["start"]][0]
+        assert (gate[start][1], gate[start + 1][1]) == (1.2, 0.0)
+    assert [window["outputs"] for window in line.windows] == [{"Q": "rise"}, {"Q": "fall"}]
+
+
+def test_release_bench_lets_an_open_latch_take_its_data():
+    cell = "sg13g2_dllrq_1"
+    bench = arcs.benches(cell)["release"]
+    assert bench.states == ({"GATE_N": 0, "D": 1},)
+    line = arcs.timeline(cell, bench, 0.6 * 1e-9, FF, bench.states[0], trips(), 1.2, inputs(cell))
+    assert line.waves["GATE_N"] == [(0.0, 0.0)] and line.waves["D"] == [(0.0, 1.2)]
+    reset = line.waves["RESET_B"]
+    assert reset[0] == (0.0, 0.0) and reset[-1][1] == 1.2
+    assert reset[-1][0] - reset[-2][0] == pytest.approx(1e-9)
+    assert [window["outputs"] for window in line.windows] == [{"Q": "rise"}]
+
+
+def test_release_bench_of_a_flop_fails(monkeypatch):
+    table = dict(arcs.ARCS)
+    table[FLIPFLOP] = arcs.CellArcs((arcs.Arc("Q", "RESET_B", "preset", "positive_unate", "release", arcs.RISE),),
+                                    ("CLK", "D"), "RESET_B")
+    monkeypatch.setattr(arcs, "ARCS", table)
+    with pytest.raises(arcs.ArcError, match="a flip-flop has no release bench"):
+        arcs.benches(FLIPFLOP)
+
+
+@pytest.mark.parametrize("cell, outputs", [("sg13g2_dfrbp_2", ("Q", "Q_N")), ("sg13g2_dfrbpq_1", ("Q",)),
+                                           ("sg13g2_sdfrbp_1", ("Q", "Q_N"))])
+def test_flop_benches_drive_every_output(cell, outputs):
+    made = arcs.benches(cell)
+    assert list(made) == ["clock", "reset"]
+    assert all(bench.outputs == outputs for bench in made.values())
+    # the scan flop's benches keep it in functional mode
+    assert all(state.get("SCE", 0) == 0 for bench in made.values() for state in bench.states)
+    line = arcs.timeline(cell, made["clock"], 18.6 * PS, FF, made["clock"].states[0], trips(), 1.2, inputs(cell))
+    assert [set(window["outputs"]) for window in line.windows] == [set(outputs)] * 2
+
+
 def test_arc_with_the_wrong_edge_fails(monkeypatch):
     table = dict(arcs.ARCS)
     table[LATCH] = arcs.CellArcs((arcs.Arc("Q", "GATE", "falling_edge", "non_unate", "clock"),), ("GATE", "D"))

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from balancepoint import characterise, constraints, devices, netlist, spice
+from balancepoint import characterise, constraints, devices, liberty, netlist, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "constraints"
 RELEASE = CASES / "release2c"
@@ -22,6 +22,7 @@ LINE = 100e-12
 TOY_FLOP = netlist.CellSpec("toy_flop", "flip-flop", "CLK", 1, {}, "D", ("Q",))
 TOY_LATCH = netlist.CellSpec("toy_latch", "latch", "GATE", 0, {}, "D", ("Q",))
 TOY_SETTING = devices.Setting("tt", VDD, 25.0, "")
+TOY_GROUPS = {"toy_flop": ("ff", (("next_state", "D"),)), "toy_latch": ("latch", (("data_in", "D"),))}
 
 
 def toy(spec, ports):
@@ -32,6 +33,7 @@ def toy_point(tmp_path, monkeypatch, spec, ports, kind, low, high, halvings, wid
     # The made-up cells charge Q in straight lines, which give the truncation-error control nothing
     # to see, so their runs take a 1 ps step limit.
     monkeypatch.setattr(constraints, "MAX_STEP", 1e-12)
+    monkeypatch.setattr(liberty, "STATE_GROUPS", {**liberty.STATE_GROUPS, **TOY_GROUPS})
     context = toy(spec, ports)
     bench = constraints.benches(spec, constraints.Check(kind, "D", spec.clock, constraints.EDGE_TABLES), "rise")[0]
     initial = constraints.States(context, TOY_SETTING, tmp_path).initial(bench)
@@ -304,6 +306,101 @@ def test_benches_of_the_latch():
     assert hold.timing_type(spec) == "hold_falling"
     bench = constraints.benches(spec, hold, "fall")[0]
     assert (bench.q_start, bench.q_target, bench.push) == (1, 1, False)
+
+
+def test_scan_function_at_every_level():
+    for sce, scd, d in np.ndindex(2, 2, 2):
+        levels = {"SCE": sce, "SCD": scd, "D": d}
+        assert constraints.logic("(SCE*SCD)+(!SCE*D)", levels) == (scd if sce else d)
+    assert constraints.logic("!(A+B)*C", {"A": 0, "B": 0, "C": 1}) == 1
+    assert constraints.logic("!(A+B)*C", {"A": 0, "B": 1, "C": 1}) == 0
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("(SCE*SCD SCE", "unclosed parenthesis"), ("(SCE*SCD", "ends early"), ("SCE*", "ends early"), ("SCE*SCX", "'SCX' is not a pin"),
+    ("SCE SCD", "'SCD' left over"), ("SCE^SCD", "'\\^' left over"), ("", "ends early")])
+def test_garbled_function_fails(expression, message):
+    with pytest.raises(constraints.ConstraintError, match=message):
+        constraints.logic(expression, {"SCE": 1, "SCD": 0})
+
+
+def test_benches_of_the_scan_flop():
+    spec = netlist.CELLS["sg13g2_sdfrbp_1"]
+    checks = {(check.kind, check.pin): check for check in constraints.CHECKS["sg13g2_sdfrbp_1"]}
+    # D in functional mode
+    bench, = constraints.benches(spec, checks[("setup", "D")], "rise")
+    assert dict(bench.levels) == {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0}
+    # SCD in scan mode with D at either level
+    found = constraints.benches(spec, checks[("setup", "SCD")], "fall")
+    assert [(dict(bench.levels)["SCE"], dict(bench.levels)["D"], bench.moving) for bench in found] == [
+        (1, 0, "SCD"), (1, 1, "SCD")]
+    assert all((bench.q_start, bench.q_target) == (1, 0) for bench in found)
+    # SCE rising selects SCD: with D low and SCD high Q is to rise, with them swapped to fall
+    found = constraints.benches(spec, checks[("setup", "SCE")], "rise")
+    assert [(dict(bench.levels)["D"], dict(bench.levels)["SCD"], dict(bench.levels)["SCE"]) for bench in found] == [
+        (0, 1, 0), (1, 0, 0)]
+    assert [(bench.q_start, bench.q_target) for bench in found] == [(0, 1), (1, 0)]
+    # the hold of a falling SCE captures the scan data still, and Q starts at what D would give
+    found = constraints.benches(spec, checks[("hold", "SCE")], "fall")
+    assert [(bench.q_start, bench.q_target, bench.sign) for bench in found] == [(0, 1, 1), (1, 0, 1)]
+    assert len({bench.name for bench in found}) == 2
+    timing = {(check.pin, check.timing_type(spec)) for check in checks.values()}
+    assert {("SCD", "setup_rising"), ("SCE", "hold_rising"), ("CLK", "min_pulse_width")} <= timing
+
+
+def test_bench_whose_edge_changes_nothing_fails():
+    spec = netlist.CELLS["sg13g2_sdfrbp_1"]
+    # with SCE low the flop stores D, so an SCD edge is not seen
+    check = constraints.Check("setup", "SCD", "CLK", constraints.EDGE_TABLES, ((("SCE", 0), ("D", 1)),))
+    with pytest.raises(constraints.ConstraintError, match="stores 1 either way"):
+        constraints.benches(spec, check, "rise")
+
+
+def test_benches_of_the_reset_latch():
+    spec = netlist.CELLS["sg13g2_dllrq_1"]
+    setup, hold, recovery, removal, gate, reset = constraints.CHECKS["sg13g2_dllrq_1"]
+    assert [check.timing_type(spec) for check in (setup, hold, recovery, removal)] == [
+        "setup_rising", "hold_rising", "recovery_rising", "removal_rising"]
+    bench, = constraints.benches(spec, setup, "rise")
+    # open with GATE_N low, closed by its rising edge; push-out runs from the D edge
+    assert (dict(bench.levels)["GATE_N"], bench.from_moving, constraints.steps(bench, VDD)) == (0, True, (VDD, VDD))
+    bench, = constraints.benches(spec, recovery, "release")
+    assert (dict(bench.levels)["RESET_B"], bench.from_moving, bench.q_start, bench.q_target) == (0, True, 0, 1)
+    bench, = constraints.benches(spec, removal, "release")
+    assert (bench.sign, bench.push, bench.q_start, bench.q_target) == (1, False, 0, 0)
+    # the open pulse starts closed
+    found = constraints.benches(spec, gate, "low")
+    assert [dict(bench.levels)["GATE_N"] for bench in found] == [1, 1]
+    assert all(constraints.steps(bench, VDD) == (-VDD, VDD) and not bench.from_moving for bench in found)
+    # an open latch would take D back after the pulse, so the reset pulse is taken closed only
+    assert [dict(bench.levels)["GATE_N"] for bench in constraints.benches(spec, reset, "low")] == [1]
+
+
+def test_flop_tables_follow_the_kit_outputs():
+    assert constraints.CHECKS["sg13g2_dfrbp_2"] == constraints.CHECKS["sg13g2_dfrbp_1"]
+    assert constraints.CHECKS["sg13g2_dfrbpq_1"] == constraints.CHECKS["sg13g2_dfrbp_1"]
+    clock = [check for check in constraints.CHECKS["sg13g2_sdfrbp_1"] if check.kind == "pulse" and check.pin == "CLK"]
+    assert [check.tables for check in clock] == [(("rise_constraint", "high"),)]
+
+
+def reference_job(pin, table, k, value):
+    check = constraints.Check("setup", pin, "CLK", constraints.EDGE_TABLES)
+    point = {"value": value, "long": 2e-10, "low": value - 1e-12, "high": value + 1e-12}
+    return (check, table, k, None), ({}, {(0, 0): point})
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_reference_setup_is_that_of_d(order):
+    spec = netlist.CELLS["sg13g2_sdfrbp_1"]
+    given = [reference_job("D", "rise_constraint", 0, 30e-12), reference_job("SCD", "rise_constraint", 0, 50e-12),
+             reference_job("SCE", "fall_constraint", 1, 70e-12), reference_job("D", "fall_constraint", 0, 40e-12)]
+    if order:
+        given.reverse()
+    jobs, found = zip(*given)
+    edges = constraints.reference_setups(spec, jobs, found)
+    assert {edge: entry["setup"] for edge, entry in edges.items()} == {"rise": 30e-12, "fall": 40e-12}
+    with pytest.raises(constraints.ConstraintError, match="two setups of D"):
+        constraints.reference_setups(spec, *zip(*given, reference_job("D", "rise_constraint", 0, 1e-12)))
 
 
 def test_characterise_refuses_what_it_cannot_run(tmp_path):

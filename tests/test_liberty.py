@@ -618,3 +618,82 @@ def test_cell_descriptions_cover_our_cells():
     assert set(liberty.STATE_GROUPS) == set(netlist.CELLS)
     for cell, (group, _) in liberty.STATE_GROUPS.items():
         assert liberty.GROUP_KINDS[group] == netlist.CELLS[cell].kind
+
+
+# Every cell's timing groups from our arc and check tables, against the kit's library
+
+def kit_cell(cell):
+    """The kit's cell group alone, sliced from its tt library, since the whole file takes seconds."""
+    text = Path(kit_files().liberty_dir / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    start = re.search(rf"^\s*cell\s*\(\"?{cell}\"?\)\s*{{", text, re.MULTILINE).start()
+    depth, end = 0, start
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    return parse_liberty("library (kit) {\n" + text[start:end + 1] + "\n}\n").get_group("cell", cell)
+
+
+def timing_structure(cell_group):
+    """Each pin's timing groups by related pin, type, sense and tables; groups that differ only in
+    their when condition count once."""
+    found = set()
+    for pin in cell_group.get_groups("pin"):
+        for group in pin.get_groups("timing"):
+            sense = str(group["timing_sense"]) if "timing_sense" in group else None
+            tables = tuple(sorted(table.group_name for table in group.groups
+                                  if table.group_name in liberty.DELAY_TABLES + liberty.CONSTRAINT_TABLES))
+            found.add((str(pin.args[0]), str(group["related_pin"].value), str(group["timing_type"]), sense, tables))
+    return found
+
+
+def made_up_entry(cell):
+    """A writer's input for the cell with the arcs and checks of our tables, in made-up figures that
+    differ from point to point."""
+    from balancepoint import arcs, constraints, netlist
+    spec = netlist.CELLS[cell]
+    sample = by_cell(fixture_cells(), FLOP if spec.kind == "flip-flop" else LATCH)
+    pins = liberty.cell_pins(cell, kit_files().spice, kit_root() / liberty.VERILOG)
+    capacitance = {pin: {"rise": 2e-15 + k * 1e-16, "fall": 2.1e-15, "rise_range": [1.9e-15, 2.9e-15],
+                         "fall_range": [2e-15, 2.2e-15]}
+                   for k, pin in enumerate(pin for pin, direction in pins.items() if direction == "input")}
+    slews, loads = [2e-11, 1e-10, 5e-10], [1e-15, 6e-14, 3e-13]
+    delay = [[1e-10 + i * 1e-11 + j * 1e-12 for j in range(3)] for i in range(3)]
+    found = [{"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type,
+              "timing_sense": arc.timing_sense, "index_1": slews, "index_2": loads,
+              "tables": {table: delay for table in arc.tables}} for arc in arcs.ARCS[cell].arcs]
+    checks = []
+    for check in constraints.CHECKS[cell]:
+        pulse = check.kind == "pulse"
+        values = [5e-11 + i * 1e-12 for i in range(4)] if pulse else \
+            [[5e-11 + i * 1e-12 + j * 1e-13 for j in range(4)] for i in range(4)]
+        entry = {"pin": check.pin, "related_pin": check.related, "timing_type": check.timing_type(spec),
+                 "index_1": [1e-11, 1e-10, 5e-10, 1e-9], "tables": {table: values for table, _ in check.tables}}
+        if not pulse:
+            entry["index_2"] = entry["index_1"]
+        checks.append(entry)
+    return {"cell": cell, "kind": spec.kind, "capacitance": capacitance, "arcs": found, "constraints": checks,
+            "metastability": sample["metastability"]}
+
+
+def test_every_cell_is_written_with_the_kit_timing_groups(tmp_path, header):
+    from balancepoint import netlist
+    cells = list(netlist.CELLS)
+    library = parsed(write(tmp_path, header, [made_up_entry(cell) for cell in cells]))
+    for cell in cells:
+        written = library.get_group("cell", cell)
+        assert timing_structure(written) == timing_structure(kit_cell(cell)), cell
+        pins = {str(pin.args[0]): pin for pin in written.get_groups("pin")}
+        assert {pin for pin, group in pins.items() if "clock" in group} == {netlist.CELLS[cell].clock}
+        assert {pin for pin, group in pins.items() if str(group["direction"]) == "output"} == set(
+            netlist.CELLS[cell].outputs)
+
+
+def test_reset_latch_and_scan_flop_storage(tmp_path, header):
+    library = parsed(write(tmp_path, header, [made_up_entry("sg13g2_dllrq_1"), made_up_entry("sg13g2_sdfrbp_1")]))
+    latch = library.get_group("cell", "sg13g2_dllrq_1").get_group("latch")
+    assert {key: latch[key].value for key in ("clear", "enable", "data_in")} == {
+        "clear": "!RESET_B", "enable": "!GATE_N", "data_in": "D"}
+    flop = library.get_group("cell", "sg13g2_sdfrbp_1").get_group("ff")
+    assert flop["next_state"].value == "(SCE*SCD)+(!SCE*D)"
+

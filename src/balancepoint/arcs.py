@@ -83,17 +83,37 @@ class CellArcs:
     reset: str | None = None
 
 
+FALL = ("cell_fall", "fall_transition")
+RISE = ("cell_rise", "rise_transition")
+
+# flip-flops with both outputs and an active-low clear
+_FLOP = CellArcs((
+    Arc("Q", "CLK", "rising_edge", "non_unate", "clock"),
+    Arc("Q_N", "CLK", "rising_edge", "non_unate", "clock"),
+    Arc("Q", "RESET_B", "clear", "positive_unate", "reset", FALL),
+    Arc("Q_N", "RESET_B", "preset", "negative_unate", "reset", RISE),
+), state_pins=("CLK", "D"), reset="RESET_B")
+
 ARCS = {
-    "sg13g2_dfrbp_1": CellArcs((
+    "sg13g2_dfrbp_1": _FLOP,
+    "sg13g2_dfrbp_2": _FLOP,
+    "sg13g2_dfrbpq_1": CellArcs((
         Arc("Q", "CLK", "rising_edge", "non_unate", "clock"),
-        Arc("Q_N", "CLK", "rising_edge", "non_unate", "clock"),
-        Arc("Q", "RESET_B", "clear", "positive_unate", "reset", ("cell_fall", "fall_transition")),
-        Arc("Q_N", "RESET_B", "preset", "negative_unate", "reset", ("cell_rise", "rise_transition")),
+        Arc("Q", "RESET_B", "clear", "positive_unate", "reset", FALL),
     ), state_pins=("CLK", "D"), reset="RESET_B"),
+    # the scan flop's side benches keep SCE and SCD low, so D is the data they move
+    "sg13g2_sdfrbp_1": _FLOP,
     "sg13g2_dlhq_1": CellArcs((
         Arc("Q", "GATE", "rising_edge", "non_unate", "clock"),
         Arc("Q", "D", "combinational", "positive_unate", "data"),
     ), state_pins=("GATE", "D")),
+    # As in the kit's library, RESET_B also times Q's rise where it releases an open latch with D high.
+    "sg13g2_dllrq_1": CellArcs((
+        Arc("Q", "GATE_N", "falling_edge", "non_unate", "clock"),
+        Arc("Q", "D", "combinational", "positive_unate", "data"),
+        Arc("Q", "RESET_B", "clear", "positive_unate", "reset", FALL),
+        Arc("Q", "RESET_B", "preset", "positive_unate", "release", RISE),
+    ), state_pins=("GATE_N", "D"), reset="RESET_B"),
 }
 
 
@@ -198,7 +218,7 @@ def benches(cell):
     entry = ARCS[cell]
     outputs = tuple(spec.outputs)
     held = dict(spec.held)
-    related = {"clock": spec.clock, "data": spec.data, "reset": entry.reset}
+    related = {"clock": spec.clock, "data": spec.data, "reset": entry.reset, "release": entry.reset}
     made = {}
     for arc in entry.arcs:
         where = f"cell {cell}: arc {arc.pin} from {arc.related}"
@@ -214,6 +234,13 @@ def benches(cell):
             made["clock"] = Bench("clock", spec.clock, outputs, (held,), 2)
         elif arc.bench == "data":
             made["data"] = Bench("data", spec.data, outputs, ({**held, spec.clock: 1 - spec.closed},), 2)
+        elif arc.bench == "release":
+            # only an open latch passes its data on when the clear ends
+            if spec.kind != "latch":
+                raise ArcError(f"{where}: a {spec.kind} has no release bench")
+            side = {pin: level for pin, level in held.items() if pin != entry.reset}
+            made["release"] = Bench("release", entry.reset, outputs,
+                                    ({**side, spec.clock: 1 - spec.closed, spec.data: 1},), 1)
         else:
             states = []
             # data high first, since its runs need one setup edge fewer
@@ -295,6 +322,14 @@ def timeline(cell, bench, slew, load, state, trips, vdd, inputs):
         asserted = 1 - spec.held[bench.related]
         length = ramp(slew, "rise" if asserted else "fall", trips)
         line.measure(bench.related, asserted, length, _moves(bench.outputs, "fall"), trips, load)
+        return line
+
+    if bench.name == "release":
+        asserted = 1 - spec.held[bench.related]
+        levels.update({spec.data: 1, bench.related: asserted})
+        line = Timeline(levels, vdd)
+        length = ramp(slew, "fall" if asserted else "rise", trips)
+        line.measure(bench.related, 1 - asserted, length, _moves(bench.outputs, "rise"), trips, load)
         return line
 
     raise ArcError(f"cell {cell}: no timeline for bench {bench.name}")

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import devices
+from . import liberty
 from . import netlist
 from . import spice
 from . import tau as taumod
@@ -77,6 +78,8 @@ class Check:
     pin: str
     related: str
     tables: tuple
+    # levels of other inputs, one tuple of (pin, level) pairs a bench; the table takes the largest
+    sides: tuple = ((),)
 
     def timing_type(self, spec):
         if self.kind == "pulse":
@@ -85,20 +88,52 @@ class Check:
 
 
 EDGE_TABLES = (("rise_constraint", "rise"), ("fall_constraint", "fall"))
+RELEASE_TABLE = (("rise_constraint", "release"),)
+LOW_PULSE = (("fall_constraint", "low"),)
+
+_FLOP = (
+    Check("setup", "D", "CLK", EDGE_TABLES),
+    Check("hold", "D", "CLK", EDGE_TABLES),
+    Check("recovery", "RESET_B", "CLK", RELEASE_TABLE),
+    Check("removal", "RESET_B", "CLK", RELEASE_TABLE),
+    Check("pulse", "CLK", "CLK", (("rise_constraint", "high"), ("fall_constraint", "low"))),
+    Check("pulse", "RESET_B", "RESET_B", LOW_PULSE),
+)
+
+# Scan flop side levels. D is timed with SCE low and SCD low, SCD with SCE high and D at either
+# level. SCE is timed with D and SCD apart, both ways round, so that its edge changes what is
+# captured and the table holds for storing either level.
+_SCAN_DATA = ((("SCE", 1), ("D", 0)), (("SCE", 1), ("D", 1)))
+_SCAN_SELECT = ((("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0)))
 
 CHECKS = {
-    "sg13g2_dfrbp_1": (
-        Check("setup", "D", "CLK", EDGE_TABLES),
-        Check("hold", "D", "CLK", EDGE_TABLES),
-        Check("recovery", "RESET_B", "CLK", (("rise_constraint", "release"),)),
-        Check("removal", "RESET_B", "CLK", (("rise_constraint", "release"),)),
-        Check("pulse", "CLK", "CLK", (("rise_constraint", "high"), ("fall_constraint", "low"))),
-        Check("pulse", "RESET_B", "RESET_B", (("fall_constraint", "low"),)),
+    "sg13g2_dfrbp_1": _FLOP,
+    "sg13g2_dfrbp_2": _FLOP,
+    "sg13g2_dfrbpq_1": _FLOP,
+    # the kit's library gives CLK of the scan flop a high pulse width only
+    "sg13g2_sdfrbp_1": (
+        *_FLOP[:2],
+        Check("setup", "SCD", "CLK", EDGE_TABLES, _SCAN_DATA),
+        Check("hold", "SCD", "CLK", EDGE_TABLES, _SCAN_DATA),
+        Check("setup", "SCE", "CLK", EDGE_TABLES, _SCAN_SELECT),
+        Check("hold", "SCE", "CLK", EDGE_TABLES, _SCAN_SELECT),
+        *_FLOP[2:4],
+        Check("pulse", "CLK", "CLK", (("rise_constraint", "high"),)),
+        _FLOP[5],
     ),
     "sg13g2_dlhq_1": (
         Check("setup", "D", "GATE", EDGE_TABLES),
         Check("hold", "D", "GATE", EDGE_TABLES),
         Check("pulse", "GATE", "GATE", (("rise_constraint", "high"),)),
+    ),
+    # GATE_N rising closes the latch; its pulse width is that of the open (low) pulse
+    "sg13g2_dllrq_1": (
+        Check("setup", "D", "GATE_N", EDGE_TABLES),
+        Check("hold", "D", "GATE_N", EDGE_TABLES),
+        Check("recovery", "RESET_B", "GATE_N", RELEASE_TABLE),
+        Check("removal", "RESET_B", "GATE_N", RELEASE_TABLE),
+        Check("pulse", "GATE_N", "GATE_N", LOW_PULSE),
+        Check("pulse", "RESET_B", "RESET_B", LOW_PULSE),
     ),
 }
 
@@ -134,6 +169,61 @@ def _levels(spec, **given):
     return tuple(sorted(levels.items()))
 
 
+def logic(expression, levels):
+    """A Liberty function of pins, with !, *, + and parentheses, at the given levels."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!*+()]|\S", expression)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        token = peek()
+        if token is None:
+            raise ConstraintError(f"function {expression!r} ends early")
+        position += 1
+        return token
+
+    def term():
+        token = take()
+        if token == "!":
+            return 1 - term()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise ConstraintError(f"function {expression!r} has an unclosed parenthesis")
+            return value
+        if token not in levels:
+            raise ConstraintError(f"function {expression!r}: {token!r} is not a pin with a level")
+        return levels[token]
+
+    def both():
+        value = term()
+        while peek() == "*":
+            take()
+            value &= term()
+        return value
+
+    def either():
+        value = both()
+        while peek() == "+":
+            take()
+            value |= both()
+        return value
+
+    value = either()
+    if peek() is not None:
+        raise ConstraintError(f"function {expression!r} has {peek()!r} left over")
+    return value
+
+
+def captured(spec, levels):
+    """The level that the cell stores at its closing edge: next_state of a flip-flop, data_in of a latch."""
+    functions = dict(liberty.STATE_GROUPS[spec.name][1])
+    return logic(functions["next_state" if spec.kind == "flip-flop" else "data_in"], levels)
+
+
 def benches(spec, check, variant):
     """The benches of one table; where there are several, the table takes the largest value."""
     clock, data = spec.clock, spec.data
@@ -141,22 +231,31 @@ def benches(spec, check, variant):
     name = f"{check.kind} {check.pin} {variant}"
     if check.kind in ("setup", "hold"):
         new = 1 if variant == "rise" else 0
-        if check.kind == "setup":
-            # the new data is captured; Q starts at the old
-            return [Bench(name, _levels(spec, **{data: 1 - new}), clock, data, -1, not flop, 1 - new, new, True,
-                          "long")]
-        # the old data is captured and Q starts at the new; a latch's Q must not move at all
-        if flop:
-            return [Bench(name, _levels(spec, **{data: 1 - new}), clock, data, +1, False, new, 1 - new, True,
-                          "far")]
-        return [Bench(name, _levels(spec, **{data: 1 - new}), clock, data, +1, False, 1 - new, 1 - new, False,
-                      None)]
+        made = []
+        for side in check.sides:
+            levels = _levels(spec, **dict(side), **{check.pin: 1 - new})
+            old_q, new_q = captured(spec, dict(levels)), captured(spec, {**dict(levels), check.pin: new})
+            label = name + "".join(f" {pin}={level}" for pin, level in side)
+            if old_q == new_q:
+                raise ConstraintError(f"{spec.name}: bench {label} moves {check.pin}, but the cell stores "
+                                      f"{new_q} either way")
+            if check.kind == "setup":
+                # the new level is captured; Q starts at the old
+                made.append(Bench(label, levels, clock, check.pin, -1, not flop, old_q, new_q, True, "long"))
+            elif flop:
+                # the old level is captured and Q starts at the new
+                made.append(Bench(label, levels, clock, check.pin, +1, False, new_q, old_q, True, "far"))
+            else:
+                # a latch's Q must not move at all
+                made.append(Bench(label, levels, clock, check.pin, +1, False, old_q, old_q, False, None))
+        return made
     if check.kind in ("recovery", "removal"):
         asserted = 1 - spec.held[check.pin]
         reset_q = 0
         levels = _levels(spec, **{check.pin: asserted, data: 1 - reset_q})
         if check.kind == "recovery":
-            return [Bench(name, levels, clock, check.pin, -1, False, reset_q, 1 - reset_q, True, "long")]
+            # an open latch passes D once the clear ends, so its push-out runs from that edge
+            return [Bench(name, levels, clock, check.pin, -1, not flop, reset_q, 1 - reset_q, True, "long")]
         # Removal: the clock edge must capture nothing, which we take as Q showing no glitch above
         # 10% of VDD
         return [Bench(name, levels, clock, check.pin, +1, False, reset_q, reset_q, False, None)]
@@ -165,9 +264,11 @@ def benches(spec, check, variant):
         return [_pulse(spec, f"{name} {data}={new}", start, new, flop) for new in (1, 0)]
     if check.kind == "pulse":
         # A reset pulse from each clock level with D at 1. Q must reach 0 with at most 10% push-out
-        # of its delay from the leading edge, and hold it.
+        # of its delay from the leading edge, and hold it. An open latch takes D back after the
+        # pulse, so a latch is pulsed closed only.
+        levels = (0, 1) if flop else (spec.closed,)
         return [Bench(f"{name} {clock}={level}", _levels(spec, **{clock: level, data: 1}), check.pin, check.pin,
-                      +1, False, 1, 0, True, "far") for level in (0, 1)]
+                      +1, False, 1, 0, True, "far") for level in levels]
     raise ConstraintError(f"{spec.name}: no bench for {check.kind} of {check.pin}")
 
 
@@ -567,6 +668,21 @@ def worst(tables):
     return {key: max(table[key] for table in tables) for key in keys}
 
 
+def reference_setups(spec, jobs, found):
+    """The setup of the data pin at the first point of each edge's table, where release 2 (c)'s
+    bench sets it up. A scan flop's SCD and SCE setups are not compared."""
+    edges = {}
+    for (check, table, k, _), (_, points) in zip(jobs, found):
+        if check.kind != "setup" or check.pin != spec.data or k != 0:
+            continue
+        edge = "rise" if table == "rise_constraint" else "fall"
+        if edge in edges:
+            raise ConstraintError(f"{spec.name}: two setups of {check.pin} give the reference of its {edge} edge")
+        first = points[(0, 0)]
+        edges[edge] = {"setup": first["value"], "long_delay": first["long"], "bracket": [first["low"], first["high"]]}
+    return edges
+
+
 def characterise(cell, setting, source, folder, slews, sessions=1):
     """The constraint tables of one cell at one corner, in seconds, from the kit's SPICE netlist.
     sessions is how many ngspice sessions run at once; seconds is their CPU time, runs their
@@ -622,14 +738,7 @@ def characterise(cell, setting, source, folder, slews, sessions=1):
                     "points": {"_".join(map(str, point)): detail for point, detail in points.items()}}
         constraints.append(entry)
 
-    # the setup at the reference slew and load
-    reference = {"slew": slews[0], "load": taumod.REFERENCE_LOAD, "edges": {}}
-    for (check, table, k, bench), (values, points) in zip(jobs, found):
-        if check.kind == "setup":
-            edge = "rise" if table == "rise_constraint" else "fall"
-            first = points[(0, 0)]
-            reference["edges"][edge] = {"setup": first["value"], "long_delay": first["long"],
-                                        "bracket": [first["low"], first["high"]]}
+    reference = {"slew": slews[0], "load": taumod.REFERENCE_LOAD, "edges": reference_setups(spec, jobs, found)}
     (folder / "points.json").write_text(json.dumps(kept, indent=1, default=float))
     return {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
             "constraints": constraints, "reference": reference, "seconds": seconds, "runs": runs}
