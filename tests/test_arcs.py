@@ -483,5 +483,5 @@ def test_characterise_refuses_a_short_index(setting, tmp_path):
     with pytest.raises(arcs.ArcError, match="three or more rising"):
         arcs.characterise(LATCH, setting, characterise.kit_source(LATCH), tmp_path, [1 * PS, 2 * PS], [FF, 2 * FF, 3 * FF])
     with pytest.raises(arcs.ArcError, match="no arc table"):
-        arcs.characterise("sg13g2_dfrbp_2", setting, characterise.kit_source("sg13g2_dfrbp_2"), tmp_path,
+        arcs.characterise("sg13g2_inv_1", setting, characterise.kit_source(LATCH), tmp_path,
                           [1 * PS, 2 * PS, 3 * PS], [FF, 2 * FF, 3 * FF])
