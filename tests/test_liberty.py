@@ -624,7 +624,7 @@ def test_cell_descriptions_cover_our_cells():
 
 def kit_cell(cell):
     """The kit's cell group alone, sliced from its tt library, since the whole file takes seconds."""
-    text = Path(kit_files().liberty_dir / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    text = Path(liberty.kit_header("tt")["source"]).read_text()
     start = re.search(rf"^\s*cell\s*\(\"?{cell}\"?\)\s*{{", text, re.MULTILINE).start()
     depth, end = 0, start
     for end in range(text.index("{", start), len(text)):
