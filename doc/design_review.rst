@@ -966,3 +966,72 @@ with a test that fails without its fix. U14 was found while fixing U7.
      - Open. The release-2 report counts these edges (release2.k_trend); the choice of K for
        the MTBF is part of release 3 (b).
      - signoff/pending, tau:handover_review.
+
+Findings while building the whole library
+-----------------------------------------
+
+These were found while the four remaining cells, the power bench and the five corners were added
+(issue 17), on development runs of one cell-corner at a time at tt unless a corner is named. The
+default run of the whole library will give the figures that the report quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - medium
+     - L6's miss of the setup cross-check on falling data is not peculiar to sg13g2_dfrbp_1 at
+       tt. On the development runs it missed 2 ps on sg13g2_dfrbp_1 at ff (-3.76 ps), sf
+       (-3.82 ps) and fs (-4.09 ps), and at tt on sg13g2_dfrbp_2 (-4.12 ps), sg13g2_dfrbpq_1
+       (-3.49 ps) and sg13g2_sdfrbp_1 (-3.91 ps), while release 2 (c)'s bench run afresh at our
+       setup gave 9.78% to 10.01% push-out every time.
+     - Open, as L6. Each miss of the default run goes into signoff/pending by name.
+     - The Liberty stage's cross-check, printed per cell and corner.
+   * - W2
+     - medium
+     - The kit's Liberty lists for sg13g2_sdfrbp_1 the leakage state
+       ``!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N``, which cannot be held, because RESET_B low clears Q.
+     - The power bench names that one state in a table of states that cannot be held and
+       leaves it out with its reason, which the stage lists; any other state that cannot be
+       reached stops the bench.
+     - tests/test_power.py. The bench has not yet run on sg13g2_sdfrbp_1.
+   * - W3
+     - low
+     - Input capacitance is taken in side states that vary only the clock and D (or GATE_N and
+       D), so it can fall below signoff's spread over all states: SCE of sg13g2_sdfrbp_1 gave
+       5.344 fF against signoff's 5.40 to 6.12 fF, and RESET_B of sg13g2_dfrbp_2 4.001 fF
+       against 4.16 to 4.70 fF. Both are within signoff's factor of 1.35.
+     - Open: take the capacitance over every side state that the function allows.
+     - signoff's arcs check of the development library.
+   * - W4
+     - low
+     - The kit's conventions for internal power differ from ours: its output tables of
+       sg13g2_dfrbp_1 grow by half of C_load VDD^2 on every edge, and it splits an input's
+       energy evenly between rise and fall, so our tables sit at 0.11 to 0.14 of the kit's at
+       0.3 pF on Q from CLK. signoff's comparison with ngspice passed every leakage and energy
+       item of the sample at tt (dfrbp_1 Q and Q_N energy 51.09 fJ against 51.05 fJ).
+     - Our definition is stated in the README and the report; no kit value is matched.
+     - tests/test_power.py, test_energy_by_hand and the toy cell (14.4006 fJ against 14.40 fJ
+       by hand).
+   * - W5
+     - low
+     - dfflibmap takes one cell for each generic storage type, the one with the fewest pins
+       (sg13g2_dfrbpq_1 for a flip-flop with reset), so mapping a design places neither
+       sg13g2_dfrbp_1 nor sg13g2_dfrbp_2.
+     - The mapping test checks each mapped cell's storage function, and release 3 maps once
+       for each flip-flop with -dont_use on the others (L2).
+     - tests/test_mapping.py.
+   * - W6
+     - low
+     - With the whole library as the default run, the committed tt library holds six cells,
+       and CI's two-cell build can never equal it, so signoff/ci.toml's [[rebuilt]] would fail
+       every CI run.
+     - signoff/ci.toml judges the sample's build whole and holds no committed file to it;
+       signoff/library.toml holds all five committed libraries to a fresh build at a release.
+     - tests/test_library.py,
+       test_ci_holds_a_committed_library_to_its_sample_build_only_while_it_is_the_sample.
