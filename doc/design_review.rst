@@ -971,8 +971,10 @@ Findings while building the whole library
 -----------------------------------------
 
 These were found while the four remaining cells, the power bench and the five corners were added
-(issue 17), on development runs of one cell-corner at a time at tt unless a corner is named. The
-default run of the whole library will give the figures that the report quotes.
+(issue 17), on development runs of one cell-corner at a time, at tt unless a corner is named: the
+new cells' benches at b31b84f, the power bench at 8033e19 and the two-cell libraries of the other
+corners at 2f6dfc7. The default run of the whole library will give the figures that the report
+quotes.
 
 .. list-table::
    :header-rows: 1
