@@ -1037,3 +1037,22 @@ quotes.
        signoff/library.toml holds all five committed libraries to a fresh build at a release.
      - tests/test_library.py,
        test_ci_holds_a_committed_library_to_its_sample_build_only_while_it_is_the_sample.
+   * - W7
+     - medium
+     - The first run of the whole library (``balancepoint liberty`` at 899bcf6) stopped the
+       power bench of sg13g2_sdfrbp_1 at tt: every leakage state that the kit lists for it
+       holds a stored Q with RESET_B high (its one reset state is W2's), so no state is forced
+       by the inputs alone and the bench's own DC check has nothing to run on.
+     - Open: take the DC check on a state that the function forces (RESET_B low with every
+       other input low) and measure that state in the leakage session too.
+     - The stage's failure line for ``power sg13g2_sdfrbp_1 tt``.
+   * - W8
+     - medium
+     - In the same run the reset bench of sg13g2_dfrbp_2 at ss failed at its slowest point
+       (slew 2507.4 ps, 300 fF, side state RESET_B=1 CLK=0 D=0): Q never crossed its trip
+       points, so ngspice left the measurements out of interval. The bench's set-up times do
+       not grow with the slew at the slow corner.
+     - Open: scale the set-up and settle times of the reset bench with the slew and the
+       corner's drive, and test the slowest grid point at ss.
+     - The stage's failure line for ``arcs sg13g2_dfrbp_2 ss``; its log
+       arc_reset.log under build/runs/liberty/ss/sg13g2_dfrbp_2/arcs/reset_corners_0.
