@@ -988,11 +988,12 @@ quotes.
    * - W1
      - medium
      - L6's miss of the setup cross-check on falling data is not peculiar to sg13g2_dfrbp_1 at
-       tt. On the development runs it missed 2 ps on sg13g2_dfrbp_1 at ff (-3.76 ps), sf
-       (-3.82 ps) and fs (-4.09 ps), and at tt on sg13g2_dfrbp_2 (-4.12 ps), sg13g2_dfrbpq_1
-       (-3.49 ps) and sg13g2_sdfrbp_1 (-3.91 ps), while release 2 (c)'s bench run afresh at our
-       setup gave 9.78% to 10.01% push-out every time.
-     - Open, as L6. Each miss of the default run goes into signoff/pending by name.
+       tt. The first run of the whole library (``balancepoint liberty`` at 899bcf6, 81 benches
+       in 45.0 minutes on 6 cores) missed the 2 ps bound on falling data for every flip-flop it
+       wrote at tt, ff, sf and fs, by -3.06 ps to -4.71 ps, while release 2 (c)'s bench run
+       afresh at our setup gave 9.75% to 10.04% push-out. At ss, sg13g2_dfrbpq_1 missed by
+       -15.15 ps on falling data (9.52% at our setup) and by -6.17 ps on rising data (8.75%).
+     - Open, as L6. The misses of the default run go into signoff/pending by name.
      - The Liberty stage's cross-check, printed per cell and corner.
    * - W2
      - medium
@@ -1040,7 +1041,7 @@ quotes.
    * - W7
      - medium
      - The first run of the whole library (``balancepoint liberty`` at 899bcf6) stopped the
-       power bench of sg13g2_sdfrbp_1 at tt: every leakage state that the kit lists for it
+       power bench of sg13g2_sdfrbp_1 at tt, ff, sf and fs: every leakage state that the kit lists for it
        holds a stored Q with RESET_B high (its one reset state is W2's), so no state is forced
        by the inputs alone and the bench's own DC check has nothing to run on.
      - Open: take the DC check on a state that the function forces (RESET_B low with every
@@ -1056,3 +1057,11 @@ quotes.
        corner's drive, and test the slowest grid point at ss.
      - The stage's failure line for ``arcs sg13g2_dfrbp_2 ss``; its log
        arc_reset.log under build/runs/liberty/ss/sg13g2_dfrbp_2/arcs/reset_corners_0.
+   * - W9
+     - medium
+     - In the same run the power bench of sg13g2_dllrq_1 at sf stopped on the leakage state
+       ``!RESET_B*!Q*!D*GATE_N``: the two halves of its leakage window differed by 4.91%, over
+       the bench's 2%, so the cell had not settled after 10 us in that state.
+     - Open: settle longer where the state's nodes charge through off devices, by count of
+       windows until two agree, and test the state at sf.
+     - The stage's failure line for ``power sg13g2_dllrq_1 sf``.
