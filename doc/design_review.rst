@@ -1044,24 +1044,35 @@ quotes.
        power bench of sg13g2_sdfrbp_1 at tt, ff, sf and fs: every leakage state that the kit lists for it
        holds a stored Q with RESET_B high (its one reset state is W2's), so no state is forced
        by the inputs alone and the bench's own DC check has nothing to run on.
-     - Open: take the DC check on a state that the function forces (RESET_B low with every
-       other input low) and measure that state in the leakage session too.
-     - The stage's failure line for ``power sg13g2_sdfrbp_1 tt``.
+     - Fixed: where no kit state is forced, the bench takes the forced state with the fewest
+       inputs high (for sg13g2_sdfrbp_1 every input low, so RESET_B clears Q), measures it in
+       the leakage session beside the kit's states, leaves it out of cell_leakage_power and
+       checks it against the DC operating point.
+     - tests/test_power.py, test_forcing_state_of_the_scan_flop_is_its_reset_with_every_input_low
+       and test_cell_that_no_input_forces_fails; the bench at tt, below.
    * - W8
      - medium
      - In the same run the reset bench of sg13g2_dfrbp_2 at ss failed at its slowest point
        (slew 2507.4 ps, 300 fF, side state RESET_B=1 CLK=0 D=0): Q never crossed its trip
        points, so ngspice left the measurements out of interval. The bench's set-up times do
        not grow with the slew at the slow corner.
-     - Open: scale the set-up and settle times of the reset bench with the slew and the
-       corner's drive, and test the slowest grid point at ss.
-     - The stage's failure line for ``arcs sg13g2_dfrbp_2 ss``; its log
-       arc_reset.log under build/runs/liberty/ss/sg13g2_dfrbp_2/arcs/reset_corners_0.
+     - Fixed. The log shows the slowest point was not the one that failed: at the first slew
+       (18.6 ps) and 1 fF with CLK low, Q crossed its upper trip point 450 ps after the edge
+       began and its window ended at 443 ps. Every arc window now runs 1 ns, not 400 ps, past the end of
+       its input ramp, plus 12 ps per fF of load, at every corner. The ramp's length already
+       follows the slew. The failure line named the session's last point, since ngspice goes on
+       past a failed measurement; it now names the point whose run printed the first error.
+     - tests/test_arcs.py, test_reset_bench_at_ss_settles_at_the_fastest_and_slowest_points,
+       which runs both points in both CLK-low side states at ss and fails with the old 400 ps,
+       and test_failed_point_is_the_one_whose_run_printed_the_first_error.
    * - W9
      - medium
      - In the same run the power bench of sg13g2_dllrq_1 at sf stopped on the leakage state
        ``!RESET_B*!Q*!D*GATE_N``: the two halves of its leakage window differed by 4.91%, over
        the bench's 2%, so the cell had not settled after 10 us in that state.
-     - Open: settle longer where the state's nodes charge through off devices, by count of
-       windows until two agree, and test the state at sf.
-     - The stage's failure line for ``power sg13g2_dllrq_1 sf``.
+     - Fixed: after 10 us the run takes six windows of 5 us and the first two in a row that
+       agree within 2% give the leakage; none agreeing fails the bench. The report gives the
+       latest such start per cell.
+     - tests/test_power.py, test_leakage_takes_the_first_two_windows_in_a_row_that_agree and
+       test_leakage_that_never_settles_fails; ``job "power sg13g2_dllrq_1 sf"`` at the fix:
+       that state settled from 15 us (windows 1.06% apart), DC check +0.40%.

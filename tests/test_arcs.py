@@ -370,6 +370,24 @@ def crossing_record(before=0.0, after=1.2, crossings=(100, 110, 120)):
     return record
 
 
+def test_failed_point_is_the_one_whose_run_printed_the_first_error(tmp_path):
+    # ngspice goes on after a failed measurement, so points 2 and 3 follow the failure in point 1
+    log = tmp_path / "arc_reset.log"
+    log.write_text("arc_index = 0.0e+00\nm_w0_o0_lower = 1.4e-09\narc_index = 1.0e+00\n"
+                   "Error: measure  m_w0_o0_lower  when(WHEN) : out of interval\n"
+                   "arc_index = 2.0e+00\nm_w0_o0_lower = 1.4e-09\n"
+                   "Warning from checkvalid: vector tran1.m_w0_o0_lower is not available or has zero length.\n"
+                   "arc_index = 3.0e+00\n")
+    assert arcs._point_of(log) == 1
+
+
+def test_crashed_session_names_the_last_point_it_started(tmp_path):
+    log = tmp_path / "arc_reset.log"
+    log.write_text("arc_index = 0.0e+00\nm_w0_o0_lower = 1.4e-09\narc_index = 1.0e+00\n")
+    assert arcs._point_of(log) == 1
+    assert arcs._point_of(tmp_path / "missing.log") is None
+
+
 def test_window_gives_delay_and_transition():
     crossing, transition = arcs.judge_window(crossing_record(), 0, 0, "rise", 1.2, trips(), "toy")
     assert crossing == pytest.approx(110 * PS)
@@ -425,6 +443,24 @@ def test_failed_measurement_names_the_deck_and_point(setting, tmp_path, monkeypa
     with pytest.raises(arcs.ArcError, match=r"deck arc_data: .* at point 0 \(slew 18.6 ps, load 1 fF, GATE=1\)"):
         arcs.simulate(LATCH, setting, characterise.kit_source(LATCH), tmp_path, {bench: [(18.6 * PS, FF, 0)]},
                       trips(), 1, "short")
+
+
+@pytest.mark.slow
+def test_reset_bench_at_ss_settles_at_the_fastest_and_slowest_points(tmp_path):
+    # W8: sg13g2_dfrbp_2 at ss with CLK low, at the first and last slews of the kit's ss index, the
+    # smallest and the largest load; Q fell past its window at the first slew and 1 fF with SETTLE 400 ps
+    cell = "sg13g2_dfrbp_2"
+    bench = arcs.benches(cell)["reset"]
+    states = [number for number, state in enumerate(bench.states) if state["CLK"] == 0]
+    assert states
+    keys = [(slew * PS, load * FF, state) for slew, load in ((18.6, 1), (2507.4, 300)) for state in states]
+    measured, stats = arcs.simulate(cell, devices.Setting.from_kit("ss"), characterise.kit_source(cell), tmp_path,
+                                    {bench: keys}, arcs.thresholds("ss"), 1, "ss")
+    assert stats["runs"] == len(keys)
+    for key in keys:
+        (window,) = measured["reset"][key]
+        assert window["Q"]["edge"] == "fall" and window["Q_N"]["edge"] == "rise"
+        assert 0 < window["Q"]["delay"] < arcs.settle(key[1])
 
 
 def test_capacitance_against_an_ac_sweep(setting, tmp_path):

@@ -308,8 +308,9 @@ def test_stage_runs_no_bench_for_a_cell_release_2c_left_out(tmp_path, monkeypatc
     ran = stage_without_benches(monkeypatch, {"ss": {FLIPFLOP: why}})
     assert cli.main(["--build", str(tmp_path), "liberty", "--cells", FLIPFLOP, LATCH, "--corners", "tt", "ss",
                      "--build-only", "--jobs", "1"]) == 0
-    assert ran == [f"{part} {cell} {corner}" for corner in ("tt", "ss") for cell in (FLIPFLOP, LATCH)
-                   for part in library.PARTS if (cell, corner) != (FLIPFLOP, "ss")]
+    assert ran == [line for line in library.bench_order([FLIPFLOP, LATCH], ["tt", "ss"])
+                   if line.split()[1:] != [FLIPFLOP, "ss"]]
+    assert len(ran) == 3 * 3
     out = capsys.readouterr().out
     assert f"no bench for {FLIPFLOP} at ss: {why[0]}" in out
     summary = json.loads((library.folder(tmp_path, "ss") / "summary.json").read_text())
@@ -430,7 +431,7 @@ def judged_build(build, monkeypatch):
             arc["between"]["where"] = {"table": "cell_rise", "index_1": 2.5e-10, "index_2": 1e-13}
         arcs["arcs"][0]["added"] = [{"axis": "index_1", "value": 1e-10, "table": "cell_rise", "pin": arcs["arcs"][0]["pin"]},
                                     {"axis": "index_2", "value": 3e-14, "table": "fall_transition", "pin": "Q_N"}]
-        power = dict(power_result([0.0]), cell=cell, leakage=[{"when": "!D", "power": 3e-10}], cell_leakage_power=3e-10, internal_power={},
+        power = dict(power_result([0.0]), cell=cell, leakage=[{"when": "!D", "power": 3e-10, "settled_after_s": 10e-6}], cell_leakage_power=3e-10, internal_power={},
                      leakage_left_out=[])
         for corner in ("tt", "sf"):
             for part, result in (("arcs", arcs), ("constraints", constraints), ("power", power)):
@@ -442,7 +443,7 @@ def judged_build(build, monkeypatch):
         _, written, left_out = library.write_corner(build, corner, names, "test library")
         if corner == "sf":
             left_out[LATCH] = ["release 2 (c) master: bracket does not straddle"]
-        summary = {"corner": corner, "command": "balancepoint liberty", "commit": "abc1234", "wall": 1.0,
+        summary = {"corner": corner, "command": "balancepoint liberty", "commit": "abc1234", "wall": 60.0, "stage_wall": 90.0,
                    "workers": 1, "jobs": 4, "written": [entry["cell"] for entry in written], "left_out": left_out,
                    "cross_checks": []}
         (library.folder(build, corner) / "summary.json").write_text(json.dumps(summary))
@@ -592,8 +593,9 @@ def test_report_refuses_a_bench_without_its_cpu_time(judged_build):
     with pytest.raises(library.LibraryError, match=f"constraints result of {FLIPFLOP} at sf has no CPU time"):
         report_lines(build, signoff)
 
-def power_result(errors):
-    return {"runs": 119, "cpu_seconds": 65.4, "cell_leakage_power": 343.8e-12, "leakage": [{}] * 6,
+def power_result(errors, settled=(10e-6,) * 5 + (15e-6,)):
+    return {"runs": 119, "cpu_seconds": 65.4, "cell_leakage_power": 343.8e-12,
+            "leakage": [{"settled_after_s": value} for value in settled],
             "checks": {"leakage_dc": {"when": "!D&GATE&!Q", "error_pct": 0.03},
                        "energy_fine": [{"error_j": error, "again": 20e-15} for error in errors]}}
 
@@ -601,7 +603,13 @@ def power_result(errors):
 @pytest.mark.parametrize("errors", [(-0.064e-15, 0.09e-15), (0.09e-15, -0.064e-15)])
 def test_power_lines_give_the_largest_energy_gap(errors):
     lines = library.power_lines({"tt": {LATCH: {"power": power_result(errors)}}})
-    assert lines[-1] == f"| tt | {LATCH} | 119 | 65 | 343.8 | 6 | +0.03% in !D&GATE&!Q | +0.090 fJ of 20.00 fJ |"
+    assert lines[-1] == f"| tt | {LATCH} | 119 | 65 | 343.8 | 6 | 15 | +0.03% in !D&GATE&!Q | +0.090 fJ of 20.00 fJ |"
+
+
+@pytest.mark.parametrize("settled", [(15e-6, 10e-6, 20e-6, 10e-6), (20e-6, 10e-6, 15e-6, 10e-6)])
+def test_power_lines_give_the_latest_settling(settled):
+    lines = library.power_lines({"tt": {LATCH: {"power": power_result([0.0], settled)}}})
+    assert lines[-1].split(" | ")[5:7] == ["4", "20"]
 
 
 def test_power_lines_refuse_an_incomplete_result():
@@ -609,3 +617,33 @@ def test_power_lines_refuse_an_incomplete_result():
     del result["checks"]["leakage_dc"]
     with pytest.raises(library.LibraryError, match="incomplete"):
         library.power_lines({"tt": {LATCH: {"power": result}}})
+
+
+def test_report_gives_the_stage_time(judged_build):
+    build, signoff, _ = judged_build
+    text, _ = report_lines(build, signoff)
+    assert "The stage ran 4 benches on 1 worker: 1.0 minutes of benches, and 1.5 minutes in all" in "\n".join(text)
+
+
+def test_report_refuses_summaries_of_two_stages(judged_build):
+    build, signoff, _ = judged_build
+    path = library.folder(build, "sf") / "summary.json"
+    summary = json.loads(path.read_text())
+    summary["stage_wall"] = 91.0
+    path.write_text(json.dumps(summary))
+    with pytest.raises(library.LibraryError, match="do not give one stage"):
+        report_lines(build, signoff)
+    del summary["stage_wall"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(library.LibraryError, match="do not give one stage"):
+        report_lines(build, signoff)
+
+
+@pytest.mark.parametrize("cells", [[LATCH, "sg13g2_sdfrbp_1", FLIPFLOP, "sg13g2_dllrq_1"],
+                                   ["sg13g2_dllrq_1", FLIPFLOP, "sg13g2_sdfrbp_1", LATCH]])
+def test_benches_start_with_the_cell_of_most_inputs(cells):
+    lines = library.bench_order(cells, ["tt", "ss"])
+    assert list(dict.fromkeys(line.split()[1] for line in lines)) == ["sg13g2_sdfrbp_1", FLIPFLOP, "sg13g2_dllrq_1",
+                                                                      LATCH]
+    assert lines[:3] == ["constraints sg13g2_sdfrbp_1 tt", "constraints sg13g2_sdfrbp_1 ss", "arcs sg13g2_sdfrbp_1 tt"]
+    assert len(lines) == 4 * 3 * 2

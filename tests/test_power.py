@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -151,6 +152,25 @@ def test_forced_state_is_the_first_one_the_inputs_force():
     assert power.forced_state(logic, states[:1]) is None
 
 
+def test_forcing_state_of_the_scan_flop_is_its_reset_with_every_input_low():
+    # none of the kit's holdable states of sg13g2_sdfrbp_1 is forced (W7)
+    logic = scan_logic()
+    event = power.forcing_state(logic)
+    assert event.before() == {"CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0}
+    assert event.q == 0 and event.pin is None
+
+
+def test_forcing_state_of_the_latch_opens_it_with_the_fewest_inputs_high():
+    event = power.forcing_state(latch_logic())
+    assert event.before() == {"D": 0, "GATE": 1} and event.q == 0
+
+
+def test_cell_that_no_input_forces_fails():
+    logic = dataclasses.replace(flop_logic(), clear=None)
+    with pytest.raises(PowerError, match="no input levels force"):
+        power.forcing_state(logic)
+
+
 # Kit structure
 
 def test_kit_structure_of_the_flop(flop_structure):
@@ -200,15 +220,36 @@ def test_energy_by_hand():
 
 @pytest.mark.parametrize("halves", [(300e-12, 305.97e-12), (305.97e-12, 300e-12)])
 def test_leakage_halves_just_inside(halves):
-    value, spread = power.leakage_power(list(halves), "test")
+    value, spread, first = power.leakage_power(list(halves), "test")
     assert spread == pytest.approx(1.99, abs=1e-6)
     assert value == near(302.985e-12)
+    assert first == 0
 
 
 @pytest.mark.parametrize("halves", [(300e-12, 306.03e-12), (306.03e-12, 300e-12)])
 def test_leakage_halves_just_past(halves):
     with pytest.raises(PowerError, match="not settled"):
         power.leakage_power(list(halves), "test")
+
+
+@pytest.mark.parametrize("windows", [(340e-12, 320e-12, 306.03e-12, 300e-12, 299e-12, 298.9e-12),
+                                     (260e-12, 280e-12, 294.1e-12, 300e-12, 301e-12, 301.1e-12)])
+def test_leakage_takes_the_first_two_windows_in_a_row_that_agree(windows):
+    # falling and rising drifts: 320 to 306.03 and 294.1 to 300 are each just past 2%
+    value, spread, first = power.leakage_power(list(windows), "test")
+    assert first == 3
+    assert value == near((windows[3] + windows[4]) / 2)
+
+
+def test_leakage_that_never_settles_fails():
+    with pytest.raises(PowerError, match="no two leakage windows in a row of the 4 agree"):
+        power.leakage_power([400e-12, 360e-12, 330e-12, 310e-12], "test")
+
+
+@pytest.mark.parametrize("windows", [[], [300e-12]])
+def test_leakage_of_fewer_than_two_windows_fails(windows):
+    with pytest.raises(PowerError, match="fewer than the two"):
+        power.leakage_power(windows, "test")
 
 
 def test_leakage_that_is_not_positive_fails():
@@ -407,7 +448,7 @@ def test_toy_cell_energy_and_leakage_by_hand(tmp_path):
 
     found, _ = power.run_points("toy_buffer", spec, subckt, setting, source, tmp_path, "leakage",
                                 [{"label": "quiet", "line": quiet, "load": load}], quiet=True)
-    leakage, _ = power.leakage_power([window["power"] for window in found[0]], "toy")
+    leakage, _, _ = power.leakage_power([window["power"] for window in found[0]], "toy")
     # A held high leaks through its own 2 Gohm, which counts as the cell's
     assert leakage == near(vdd ** 2 / 1e9 + vdd ** 2 / 2e9, rel=1e-3)
     supply_leakage = found[0][1]["supply"]

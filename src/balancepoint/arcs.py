@@ -33,8 +33,10 @@ HOLD = 50e-12
 # a flop's first clock edge stays high this long before the side state is set up
 HIGH = 200e-12
 SETUP = 500e-12
-# outputs settle this long after the measured edge ends, 4 ns at 0.3 pF
-SETTLE = 400e-12
+# outputs settle this long after the measured edge ends, 4.6 ns at 0.3 pF. At ss the clear of
+# sg13g2_dfrbp_2 with CLK low takes 450 ps from the start of a fast RESET_B edge to Q's last trip
+# point at 1 fF, past the 400 ps that this was first (doc/design_review.rst W8)
+SETTLE = 1e-9
 SETTLE_PER_FARAD = 12e3
 # an output stands at a rail within this fraction of VDD
 RAIL = 0.1
@@ -472,14 +474,22 @@ def parse_records(text, keys, count, where):
 
 
 def _point_of(log):
-    """The last point a failed session started."""
+    """The point during whose run the log prints its first error, or, where it prints none (a crash or
+    a time-out), the last point that the session started. ngspice goes on past a failed measurement,
+    so the last point started is not the failed one (doc/design_review.rst W8)."""
     try:
         text = Path(log).read_text(errors="replace")
     except OSError:
         return None
-    found = [match.group(2) for match in map(_RECORD.match, text.splitlines())
-             if match and match.group(1) == "index"]
-    return int(float(found[-1])) if found else None
+    current = None
+    for line in text.splitlines():
+        match = _RECORD.match(line)
+        if match and match.group(1) == "index":
+            current = int(float(match.group(2)))
+        elif current is not None and (spice._MEASURE_ERROR.match(line) or spice._ERROR.match(line)
+                                      or spice._DECK_FAULT.search(line)):
+            return current
+    return current
 
 
 def session(name, fields, keys, points, folder, setting, describe):

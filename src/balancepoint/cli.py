@@ -254,7 +254,7 @@ def liberty_stage(args):
     """The benches of every cell and corner, then one library a corner from them and from release 2 (c)."""
     check_cells(args.cells)
     check_corners(args.corners)
-    jobs = [f"{part} {cell} {corner}" for corner in args.corners for cell in args.cells for part in library.PARTS]
+    jobs = library.bench_order(args.cells, args.corners)
     if args.job_list:
         print("\n".join(jobs))
         return 0
@@ -284,11 +284,17 @@ def liberty_stage(args):
                                         f" --cells {' '.join(args.cells)} --corners {' '.join(args.corners)}"
                                         + (" --rewrite" if args.rewrite else "")
                                         + (" --build-only" if args.build_only else ""))
+    made = []
     for corner in args.corners:
         path, written, left_out = library.write_corner(args.build, corner, args.cells, library.made_by(command))
         checks = library.cross_checks(args.build, corner, [entry["cell"] for entry in written])
+        made.append((corner, path, written, left_out, checks))
+    # the whole stage: the benches, then the libraries and the cross-checks' own runs
+    stage_wall = time.monotonic() - start
+    for corner, path, written, left_out, checks in made:
         summary = {"corner": corner, "command": command, "commit": report.commit(), "wall": wall,
-                   "workers": workers, "jobs": len(jobs), "written": [entry["cell"] for entry in written],
+                   "stage_wall": stage_wall, "workers": workers, "jobs": len(jobs),
+                   "written": [entry["cell"] for entry in written],
                    "left_out": left_out, "default_run": default_run, "cross_checks": checks}
         characterise.save(summary, library.folder(args.build, corner) / "summary.json")
         print(f"wrote {path}: {', '.join(summary['written'])}")
@@ -307,7 +313,8 @@ def liberty_stage(args):
             committed = LIBRARIES / path.name
             committed.write_text(path.read_text())
             print(f"wrote {committed}")
-    print(f"liberty: {report.counted(len(jobs), 'job')} on {report.counted(workers, 'worker')} in {wall:.1f} s" if not args.rewrite else
+    print(f"liberty: {report.counted(len(jobs), 'job')} on {report.counted(workers, 'worker')} in {wall:.1f} s, "
+          f"the stage with its cross-checks in {stage_wall:.1f} s" if not args.rewrite else
           "liberty: written again from the kept bench results; no bench ran")
     if failures:
         print(f"liberty: {len(failures)} benches failed: "

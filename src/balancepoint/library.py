@@ -287,6 +287,28 @@ def cross_checks(build, corner, cells):
     return found
 
 
+# Bench parts in the order they start within a cell: the constraint bench is the longest of the three
+PART_ORDER = ("constraints", "arcs", "power")
+
+
+def bench_order(cells, corners):
+    """Every bench of the cells at the corners, the longest first, so that the pool's last benches
+    are short ones: cells by their count of inputs, most first, and flip-flops before latches of the
+    same count, then each part at every corner in turn. The order is fixed by the cells alone. At
+    899bcf6 the constraint bench of sg13g2_sdfrbp_1, with five inputs, took 740 to 840 s at each
+    corner, the flip-flops' benches 130 to 250 s and the latches' less."""
+    if sorted(PART_ORDER) != sorted(PARTS):
+        raise LibraryError(f"the bench order names {PART_ORDER}, the parts are {PARTS}")
+
+    def rank(cell):
+        functions = dict(liberty.STATE_GROUPS[cell][1]).values()
+        inputs = set().union(*(powermod.pins_of(powermod.parse_expression(text)) for text in functions))
+        return (-len(inputs), netlist.CELLS[cell].kind != "flip-flop")
+
+    ordered = sorted(cells, key=lambda cell: (rank(cell), list(cells).index(cell)))
+    return [f"{part} {cell} {corner}" for cell in ordered for part in PART_ORDER for corner in corners]
+
+
 def made_by(command):
     return f"Written by `{command}` at commit {report.commit()} from balancepoint's own ngspice runs."
 
@@ -436,14 +458,19 @@ def power_lines(results):
     second run."""
     lines = ["## Leakage and internal power", "",
              "Leakage is the mean power of every source, the supply and the inputs held high, in each state "
-             f"that the kit lists, after {1e6 * powermod.LEAKAGE_LEAD:g} us in that state, and cell_leakage_power "
+             f"that the kit lists: after {1e6 * powermod.LEAKAGE_LEAD:g} us in that state the run takes "
+             f"{powermod.LEAKAGE_WINDOWS} windows of {1e6 * powermod.LEAKAGE_HALF:g} us, and the first two in a row "
+             f"that agree within {powermod.LEAKAGE_SETTLED_PCT:g}% give the state's leakage (the column Settled "
+             "gives the latest start of such a pair over the cell's states). cell_leakage_power "
              "is their mean. An event's energy is VDD times the supply's charge over its window, less the "
              "supply's leakage and less C_load VDD^2 for each output that rises. Each bench checks one state "
-             f"against a DC operating point ({powermod.LEAKAGE_CHECK_PCT:g}%) and one table entry at the largest "
-             "load against a run with twice the window and tighter numerics "
+             f"against a DC operating point ({powermod.LEAKAGE_CHECK_PCT:g}%), a kit state that the inputs force "
+             "or, where the kit lists none, the forced state with the fewest inputs high, and one table entry at "
+             "the largest load against a run with twice the window and tighter numerics "
              f"({powermod.ENERGY_CHECK_PCT:g}% or {1e15 * powermod.ENERGY_CHECK_J:g} fJ).", "",
-             "| Corner | Cell | Runs | CPU (s) | cell_leakage_power (pW) | States | DC check | Second energy run |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| Corner | Cell | Runs | CPU (s) | cell_leakage_power (pW) | States | Settled (us) | DC check | "
+             "Second energy run |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner, cell, power in ((corner, cell, parts["power"]) for corner, cells in results.items()
                                 for cell, parts in cells.items()):
         try:
@@ -451,6 +478,7 @@ def power_lines(results):
             worst = max(power["checks"]["energy_fine"], key=lambda entry: abs(entry["error_j"]))
             lines.append(f"| {corner} | {cell} | {power['runs']} | {power['cpu_seconds']:.0f} | "
                          f"{1e12 * power['cell_leakage_power']:.1f} | {len(power['leakage'])} | "
+                         f"{1e6 * max(state['settled_after_s'] for state in power['leakage']):g} | "
                          f"{dc['error_pct']:+.2f}% in {dc['when']} | {1e15 * worst['error_j']:+.3f} fJ of "
                          f"{1e15 * worst['again']:.2f} fJ |")
         except (KeyError, TypeError, ValueError) as error:
@@ -640,7 +668,17 @@ def write_report(build, corners, signoff_paths, path, command):
         else:
             lines.append(f"- {corner}: nothing")
 
-    lines += ["", "## Benches", "", "The CPU time is that of the bench's ngspice runs, and the wall time that of the job.",
+    timings = {(summary.get("jobs"), summary.get("workers"), summary.get("wall"), summary.get("stage_wall"))
+               for summary in summaries.values()}
+    if len(timings) != 1 or None in next(iter(timings)):
+        raise LibraryError("the summaries of the corners do not give one stage's jobs, workers and times; write "
+                           "the libraries again with balancepoint liberty")
+    jobs, workers, wall, stage_wall = next(iter(timings))
+    lines += ["", "## Benches", "",
+              f"The stage ran {jobs} bench{'' if jobs == 1 else 'es'} on {report.counted(workers, 'worker')}: "
+              f"{wall / 60:.1f} minutes of benches, and {stage_wall / 60:.1f} minutes in all with the libraries "
+              "written and the setup cross-checks' own runs. The CPU time is that of the bench's ngspice runs, and "
+              "the wall time that of the job.",
               "", "| Corner | Cell | Delay and capacitance runs | CPU (s) | Wall (s) | Constraint runs | CPU (s) | "
               "Wall (s) | Power runs | CPU (s) | Wall (s) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:

@@ -29,13 +29,17 @@ QUIET_WAIT = 400e-12
 # the energy window runs this many output settling times past the measured ramp, so that less than
 # 0.1% of the load's charge is still to come at 0.3 pF
 WINDOW_SETTLES = 2
-# Leakage: a wait after the last setup edge, then two halves of the averaging window. Some nodes
-# of both sample cells take microseconds to settle after an edge, so that at 30 ns the supply still
-# draws twice its final current, and the run steps at most LEAKAGE_MAX_STEP.
+# Leakage: a wait after the last setup edge, then LEAKAGE_WINDOWS averaging windows in a row. Some
+# nodes of both sample cells take microseconds to settle after an edge, so that at 30 ns the supply
+# still draws twice its final current, and the run steps at most LEAKAGE_MAX_STEP. sg13g2_dllrq_1 at
+# sf in the state !RESET_B*!Q*!D*GATE_N still drifted by 4.91% between the two windows after 10 us
+# (doc/design_review.rst W9), so the run goes on for a fixed count of windows and the first two in a
+# row that agree give the leakage.
 LEAKAGE_LEAD = 10e-6
 LEAKAGE_HALF = 5e-6
+LEAKAGE_WINDOWS = 6
 LEAKAGE_MAX_STEP = 200e-9
-# the two halves of a leakage window must agree this closely, or the cell has not settled
+# two leakage windows in a row must agree this closely, or the cell has not settled
 LEAKAGE_SETTLED_PCT = 2.0
 # the DC operating point and the transient's mean power must agree this closely
 LEAKAGE_CHECK_PCT = 2.0
@@ -464,7 +468,7 @@ def window_settle(load, settles=WINDOW_SETTLES):
 
 def timeline(logic, events, slew, load, trips, vdd, settles=WINDOW_SETTLES):
     """Input waves that store each event's state in turn and then make its edge, with one energy
-    window an edge, or two halves of a quiet window for a leakage state. Each window carries the
+    window an edge, or LEAKAGE_WINDOWS quiet windows in a row for a leakage state. Each window carries the
     stored value before and after, as the logic predicts."""
     levels = {pin: logic.default(pin) for pin in logic.inputs}
     q = None
@@ -483,7 +487,7 @@ def timeline(logic, events, slew, load, trips, vdd, settles=WINDOW_SETTLES):
             line.wait(arcs.SET_RAMP + (window_settle(load, settles) if changed else QUIET_WAIT))
         if event.pin is None:
             line.wait(LEAKAGE_LEAD)
-            for _ in range(2):
+            for _ in range(LEAKAGE_WINDOWS):
                 windows.append({"start": line.time, "end": line.time + LEAKAGE_HALF, "q": (q, q)})
                 line.wait(LEAKAGE_HALF)
             line.wait(QUIET_WAIT)
@@ -584,14 +588,21 @@ def energy(charge, vdd, leakage, seconds, load, rising):
 
 
 def leakage_power(powers, where):
-    """The mean of the two halves' powers, once they agree within LEAKAGE_SETTLED_PCT."""
+    """The mean of the first two windows in a row whose powers agree within LEAKAGE_SETTLED_PCT, with
+    their spread and the number of the first of them."""
+    if len(powers) < 2:
+        raise PowerError(f"{where}: {len(powers)} leakage window, fewer than the two that must agree")
     if not all(power > 0 for power in powers):
         raise PowerError(f"{where}: the supply gives {powers} W, not a positive leakage")
-    spread = 100 * (max(powers) - min(powers)) / min(powers)
-    if spread > LEAKAGE_SETTLED_PCT:
-        raise PowerError(f"{where}: the two halves of the leakage window differ by {spread:.2f}%, more than "
-                         f"{LEAKAGE_SETTLED_PCT:g}%, so the cell has not settled")
-    return sum(powers) / len(powers), spread
+    spreads = []
+    for first, pair in enumerate(zip(powers, powers[1:])):
+        spread = 100 * (max(pair) - min(pair)) / min(pair)
+        if spread <= LEAKAGE_SETTLED_PCT:
+            return sum(pair) / 2, spread, first
+        spreads.append(spread)
+    raise PowerError(f"{where}: no two leakage windows in a row of the {len(powers)} agree within "
+                     f"{LEAKAGE_SETTLED_PCT:g}% (the last two differ by {spreads[-1]:.2f}%), so the cell has not "
+                     "settled")
 
 
 def leakage_check(transient, dc, where):
@@ -631,6 +642,20 @@ def forced_state(logic, states):
         if all(logic.settle(levels, q) == event.q for q in (0, 1)):
             return number
     return None
+
+
+def forcing_state(logic):
+    """Input levels that force the stored value whatever it was, as a leakage Event: of all the
+    input levels that do, the one with the fewest inputs high, and of those the first in the order
+    of the cell's inputs. Used for the DC check of a cell none of whose kit states is forced, such as
+    sg13g2_sdfrbp_1, all of whose holdable states keep Q with RESET_B high (W7)."""
+    for count in range(len(logic.inputs) + 1):
+        for high in itertools.combinations(logic.inputs, count):
+            levels = {pin: int(pin in high) for pin in logic.inputs}
+            stored = {logic.settle(levels, q) for q in (0, 1)}
+            if len(stored) == 1:
+                return Event(tuple(sorted(levels.items())), stored.pop())
+    raise PowerError(f"cell {logic.cell}: no input levels force the stored value, so no state can be checked at DC")
 
 
 def operating_point(cell, spec, subckt, setting, source, folder, event):
@@ -842,36 +867,44 @@ def characterise(cell, setting, source, folder, header, structure=None):
         session_cpu[name] = cpu
         return found
 
-    # leakage
+    # leakage, and the state of the DC check where the kit lists no state that the inputs force
+    states = [event for _, event in events["leakage"]]
+    forced = forced_state(logic, states)
+    checked = list(events["leakage"])
+    if forced is None:
+        extra = forcing_state(logic)
+        checked.append((f"{arcs.state_label(extra.before())} (forced state, not a kit state)", extra))
     points = [{"label": f"leakage {when}", "line": timeline(logic, [event], passive_slews[0], smallest, trips, vdd),
-               "load": smallest} for when, event in events["leakage"]]
+               "load": smallest} for when, event in checked]
     leakage = []
-    for (when, event), point, windows in zip(events["leakage"], points, session("leakage", points, quiet=True)):
+    for (when, event), point, windows in zip(checked, points, session("leakage", points, quiet=True)):
         where = f"cell {cell} leakage state {when}"
         for window, measured in zip(point["line"].windows, windows):
             check_levels(logic, window, measured, vdd, where)
-        power, spread = leakage_power([found["power"] for found in windows], where)
-        supply = sum(found["supply"] for found in windows) / len(windows)
-        leakage.append({"when": when, "power": power, "supply_power": supply, "halves_spread_pct": spread,
+        power, spread, first = leakage_power([found["power"] for found in windows], where)
+        supply = sum(found["supply"] for found in windows[first:first + 2]) / 2
+        leakage.append({"when": when, "power": power, "supply_power": supply, "windows_spread_pct": spread,
+                        "settled_after_s": LEAKAGE_LEAD + first * LEAKAGE_HALF,
                         "levels": event.before(), "stored": event.q})
+    if forced is None:
+        forced, check_state = len(leakage) - 1, leakage.pop()
+    else:
+        check_state = leakage[forced]
     # the kit's cell_leakage_power is the mean of its states, and so is ours
     cell_leakage = sum(entry["power"] for entry in leakage) / len(leakage)
     # an event's energy comes from the supply alone, so its leakage is the supply's share
     supply_leakage = sum(entry["supply_power"] for entry in leakage) / len(leakage)
 
     # one state against a DC operating point
-    states = [event for _, event in events["leakage"]]
-    forced = forced_state(logic, states)
-    if forced is None:
-        raise PowerError(f"cell {cell}: no leakage state is forced by its inputs, so none can be checked at DC")
-    dc, dc_outputs, cpu = operating_point(cell, spec, subckt, setting, source, folder, states[forced])
+    event = checked[forced][1]
+    dc, dc_outputs, cpu = operating_point(cell, spec, subckt, setting, source, folder, event)
     totals["cpu"] += cpu
     session_cpu["leakage_op"] = cpu
-    for pin, level in logic.outputs_of(states[forced].q).items():
+    for pin, level in logic.outputs_of(event.q).items():
         if output_level(dc_outputs[pin], vdd, f"cell {cell} DC check, {pin}") != level:
             raise PowerError(f"cell {cell} DC check: {pin} stands at {dc_outputs[pin]:.3f} V")
-    when = events["leakage"][forced][0]
-    checks = {"leakage_dc": {"when": when, **leakage_check(leakage[forced]["power"], dc,
+    when = check_state["when"]
+    checks = {"leakage_dc": {"when": when, **leakage_check(check_state["power"], dc,
                                                            f"cell {cell}: leakage in state {when}")}}
 
     def measure(name, chosen, slews, loads, settles=WINDOW_SETTLES, numerics=None):
