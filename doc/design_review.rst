@@ -1076,3 +1076,17 @@ quotes.
      - tests/test_power.py, test_leakage_takes_the_first_two_windows_in_a_row_that_agree and
        test_leakage_that_never_settles_fails; ``job "power sg13g2_dllrq_1 sf"`` at the fix:
        that state settled from 15 us (windows 1.06% apart), DC check +0.40%.
+   * - W10
+     - medium
+     - The second run of the whole library (``balancepoint liberty`` at 75f7868) stopped the power
+       bench of sg13g2_sdfrbp_1 at fs with "point 0 has no record": the log held the line
+       ``arc_w6_start = Note: Starting dynamic gmin stepping`` with the value two lines below.
+       ngspice's stdout went to the log fully buffered and its stderr unbuffered, so each 4096
+       bytes of records were flushed at once and the next operating point's note on stderr
+       landed inside a record line. The same deck run with stdout line-buffered gives whole
+       lines, and the notes at the start of each point. Nothing was read wrong before: a split
+       line stops the parse.
+     - Fixed: ngspice runs under ``stdbuf -oL -eL``, so both streams reach the log a line at a
+       time and in order; .ci/check installs coreutils where stdbuf is missing.
+     - tests/test_spice.py, test_records_stay_whole_between_notes_on_stderr, a deck of records
+       between operating points reached by gmin stepping, which fails without stdbuf.

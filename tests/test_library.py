@@ -414,6 +414,22 @@ def test_ci_holds_a_committed_library_to_its_sample_build_only_while_it_is_the_s
             f"{entry['committed']} holds more than the CI sample; drop its [[rebuilt]] from signoff/ci.toml")
 
 
+def test_committed_libraries_are_one_a_corner_under_two_megabytes_and_name_their_run():
+    # the committed files of the default run: five corners, each first line naming the command and
+    # commit, each file holding only cells of the default run, and under 2 MB in all
+    import re
+    from liberty.parser import parse_liberty
+    paths = sorted((ROOT / "libraries").glob("*"))
+    assert [path.name for path in paths] == sorted(f"balancepoint_{corner}.lib" for corner in library.DEFAULT_CORNERS)
+    assert sum(path.stat().st_size for path in paths) < 2e6
+    for path in paths:
+        text = path.read_text()
+        assert re.fullmatch(r"/\* Written by `balancepoint liberty` at commit [0-9a-f]{7,40} from balancepoint's own "
+                            r"ngspice runs\. \*/", text.splitlines()[0]), path.name
+        cells = [str(cell.args[0]) for cell in parse_liberty(text).get_groups("cell")]
+        assert cells and set(cells) <= set(library.DEFAULT_CELLS), path.name
+
+
 # The report over several corners
 
 def signoff_item(cell, corner, kind, arc, edge, table, ngspice, between=False, status="pass"):

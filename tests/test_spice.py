@@ -229,3 +229,24 @@ def test_field_without_value_is_named(tmp_path):
     with pytest.raises(spice.SpiceError, match=r"without a value: target$"):
         run(deck, tmp_path)
     assert not log_of(deck, tmp_path).exists()
+
+
+def test_records_stay_whole_between_notes_on_stderr(tmp_path):
+    # gmin stepping's notes go to stderr between the records that go to stdout; each record line
+    # must come out whole and in its place (W10)
+    deck = spice.Deck("notes_between_records", template("notes_between_records.sp"), nominal_seconds=5.0)
+    result = run(deck, tmp_path)
+    text = result.log.read_text()
+    assert text.count("Note: Starting dynamic gmin stepping") >= 40
+    records = [line for line in text.splitlines() if line.startswith("rec_")]
+    assert len(records) == 40 * 13
+    assert all(re.fullmatch(r"rec_(index|value_\d+) = [-+0-9.e]+", line) for line in records), \
+        [line for line in records if not re.fullmatch(r"rec_(index|value_\d+) = [-+0-9.e]+", line)][:3]
+    point = -1
+    for line in records:
+        name, value = line.split(" = ")
+        if name == "rec_index":
+            point += 1
+            assert float(value) == point
+        else:
+            assert float(value) == pytest.approx(point * 100 + int(name.split("_")[-1]) + 0.123456789)

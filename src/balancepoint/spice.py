@@ -200,8 +200,11 @@ def run(deck, folder, kit=kitmod.KIT, times=RUN_TIMES, spiceinit=True):
                 raise SpiceError(f"deck {deck.name}: not started, because the command is stopping")
             # ngspice runs in a session of its own, out of reach of the terminal's Ctrl-C, so it is
             # tied to its parent thread and killed with it
+            # stdout line-buffered, as stderr is: fully buffered, it is flushed every 4096 bytes, and a
+            # note on stderr (gmin stepping in sg13g2_sdfrbp_1's power bench at fs) lands in the
+            # middle of a record line (doc/design_review.rst W10)
             process = subprocess.Popen(
-                ["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
+                ["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
                 stdin=subprocess.DEVNULL, env=environment(kit), start_new_session=True,
                 preexec_fn=functools.partial(die_with_parent, os.getpid()))
             _LIVE.add(process)
