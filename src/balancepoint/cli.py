@@ -317,7 +317,7 @@ def liberty_stage(args):
           f"the stage with its cross-checks in {stage_wall:.1f} s" if not args.rewrite else
           "liberty: written again from the kept bench results; no bench ran")
     if failures:
-        print(f"liberty: {len(failures)} benches failed: "
+        print(f"liberty: {len(failures)} {'bench' if len(failures) == 1 else 'benches'} failed: "
               + "; ".join(f"{line}: {error}" for line, error in failures), file=sys.stderr)
         return 1
     return 0
