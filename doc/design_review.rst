@@ -1090,3 +1090,21 @@ quotes.
        time and in order; .ci/check installs coreutils where stdbuf is missing.
      - tests/test_spice.py, test_records_stay_whole_between_notes_on_stderr, a deck of records
        between operating points reached by gmin stepping, which fails without stdbuf.
+   * - W11
+     - high
+     - The input's internal_power group without ``when`` held the mean of the pin's ``when``
+       states. A group without ``when`` is the default for the states where none of the others
+       holds, and there an input's edge can do far less: SCD of sg13g2_sdfrbp_1 has the one
+       ``when`` ``(!CLK * RESET_B * SCE)``, and with SCE low its edge reaches nothing but its own
+       gates. signoff, judging that group at fs in the default run at 3f9f25f, found 36.92 fJ
+       for rise and fall together where ngspice gives -0.73 to 18.29 fJ, and 45.11 fJ for SCE
+       where ngspice gives 6.46 to 32.11 fJ. The same groups were written so at every corner;
+       signoff picked a ``when`` group at the others.
+     - Fixed: the default group holds, for each edge, the mean over every state in which none
+       of the pin's ``when`` strings holds (each level of the other inputs and each stored value
+       the cell holds there) of the edges that move no output; where there is no such edge (the
+       ``when`` strings cover every state, or each such edge moves an output) it holds the mean of
+       the ``when`` states as before. The kit writes one of its ``when`` tables there.
+     - tests/test_power.py, test_default_events_come_from_every_state_that_no_when_string_holds_in,
+       test_default_group_is_the_mean_of_the_states_no_when_string_holds_in; signoff's arcs
+       check in the default run.

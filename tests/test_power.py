@@ -331,6 +331,40 @@ def test_input_tables_book_switching_edges_to_the_output(flop_structure, header)
     assert clock[None]["rise"]["state"] == f"mean of {len(rises)} when states"
 
 
+def test_default_events_come_from_every_state_that_no_when_string_holds_in():
+    # SCD of the scan flop has one when string, !CLK * RESET_B * SCE; its default group covers the rest
+    logic = scan_logic()
+    events = power.default_events(logic, "SCD", ["(!CLK * RESET_B * SCE)"])
+    states = {(event.levels, event.q) for event in events}
+    assert len(events) == 40 and len(states) == 40
+    for event in events:
+        levels = event.before()
+        assert not (levels["CLK"] == 0 and levels["RESET_B"] == 1 and levels["SCE"] == 1)
+        assert logic.stable(levels, event.q) and levels["SCD"] == 1 - event.level
+        assert not power.switches(logic, event)
+    assert {event.level for event in events} == {0, 1}
+
+
+def test_default_events_are_none_where_the_when_strings_cover_every_state():
+    assert power.default_events(flop_logic(), "D", ["CLK", "(!CLK * RESET_B)", "(!CLK * !RESET_B)"]) == []
+
+
+def test_default_group_is_the_mean_of_the_states_no_when_string_holds_in(header):
+    # unequal values in both orders; the when state's value stays in its own group
+    structure = power.kit_structure(SCAN_FLOP, "tt")
+    events = power.plan(scan_logic(), structure)
+    measured = {(pin, when, edge): [float(number + 1)] * 7 for pin, items in events["inputs"].items()
+                for number, (when, edge, _, moves) in enumerate(items) if not moves}
+    for values in ([[2.0] * 7, [7.0] * 7], [[7.0] * 7, [2.0] * 7]):
+        tables = power.input_tables(structure, measured, header, {"SCD": {"rise": values, "fall": []}})
+        scd = {entry["when"]: entry for entry in tables["SCD"]}
+        assert scd[None]["rise"]["values"] == [4.5] * 7
+        assert scd[None]["rise"]["state"] == "mean of 2 states where no when string holds"
+        # no fall edge from those states: the when state's mean, as before
+        assert scd[None]["fall"]["values"] == measured[("SCD", "(!CLK * RESET_B * SCE)", "fall")]
+        assert scd["(!CLK * RESET_B * SCE)"]["rise"]["values"] == measured[("SCD", "(!CLK * RESET_B * SCE)", "rise")]
+
+
 def test_input_table_for_a_switching_edge_fails(flop_structure, header):
     broken = copy.deepcopy(flop_structure)
     group = next(entry for entry in broken["inputs"]["CLK"] if entry["when"] == "(D * RESET_B * !Q * Q_N)")

@@ -447,6 +447,29 @@ def input_event(logic, pin, when, edge):
     return Event(tuple(sorted(inputs.items())), q, pin, 1 - start)
 
 
+def default_events(logic, pin, whens):
+    """The edges of an input pin, both ways, from every state in which none of its when strings
+    holds: each level of the other inputs and each stored value that the cell holds there, in a
+    fixed order. The internal_power group without when is the default for those states, so it holds
+    their mean (doc/design_review.rst W11). Empty where the when strings cover every state."""
+    names = set(logic.inputs) | set(logic.outputs)
+    conditions = [conjunction(when, names) for when in whens]
+    others = [name for name in logic.inputs if name != pin]
+    events = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values))
+        for q in (0, 1):
+            state = {**levels, **logic.outputs_of(q)}
+            if any(all(state.get(name) == level for name, level in condition.items()) for condition in conditions):
+                continue
+            for edge in EDGES:
+                start = 0 if edge == "rise" else 1
+                before = {**levels, pin: start}
+                if logic.stable(before, q):
+                    events.append(Event(tuple(sorted(before.items())), q, pin, 1 - start))
+    return events
+
+
 def leakage_event(logic, when):
     levels = conjunction(when, set(logic.inputs) | set(logic.outputs))
     missing = [pin for pin in logic.inputs if pin not in levels]
@@ -751,7 +774,7 @@ def plan(logic, structure):
             key = (entry["related_pin"], entry["when"])
             if key not in outputs:
                 outputs[key] = {q: output_event(logic, entry["related_pin"], entry["when"], q) for q in (1, 0)}
-    inputs = {}
+    inputs, defaults = {}, {}
     for pin, groups in structure["inputs"].items():
         if pin not in logic.inputs:
             raise PowerError(f"cell {logic.cell}: the kit gives internal power for {pin}, which is not an input")
@@ -761,7 +784,9 @@ def plan(logic, structure):
             for edge in EDGES:
                 event = input_event(logic, pin, when, edge)
                 inputs[pin].append((when, edge, event, switches(logic, event)))
-    return {"leakage": leakage, "left_out": left_out, "outputs": outputs, "inputs": inputs}
+        if whens and any(entry["when"] is None for entry in groups):
+            defaults[pin] = [(event, switches(logic, event)) for event in default_events(logic, pin, whens)]
+    return {"leakage": leakage, "left_out": left_out, "outputs": outputs, "inputs": inputs, "defaults": defaults}
 
 
 def output_tables(structure, events, measured, header):
@@ -798,12 +823,16 @@ def output_tables(structure, events, measured, header):
     return written
 
 
-def input_tables(structure, measured, header):
+def input_tables(structure, measured, header, defaults=None):
     """Each input's internal_power groups as the kit structures them. measured: {(pin, when, edge):
-    values over the slews}, for the edges that move no output. The group without a when string holds
-    the mean of the pin's when states. Where the kit has a scalar, an edge that moves an output
-    gives 0, because the output's group holds that event's energy, and any other our value at the
-    first slew; where the kit has a table, an edge that moves an output fails."""
+    values over the slews}, for the edges that move no output. defaults: {pin: {edge: [values]}}, the
+    edges from the states where none of the pin's when strings holds (default_events) that move no
+    output. The group without a when string holds their mean for each edge, since it is the default
+    for those states, or, where no such edge exists (the when strings cover every state, or every
+    such edge moves an output), the mean of the pin's when states. Where the kit has a scalar, an edge that moves an
+    output gives 0, because the output's group holds that event's energy, and any other our value
+    at the first slew; where the kit has a table, an edge that moves an output fails."""
+    defaults = defaults or {}
     written = {}
     for pin, groups in structure["inputs"].items():
         whens = [entry["when"] for entry in groups if entry["when"] is not None]
@@ -813,7 +842,11 @@ def input_tables(structure, measured, header):
             for edge in EDGES:
                 kit_table = entry["tables"][edge]
                 where = f"pin {pin} {edge}_power when {entry['when']!r}"
-                if entry["when"] is None and whens:
+                if entry["when"] is None and defaults.get(pin, {}).get(edge):
+                    tables = defaults[pin][edge]
+                    values, state = mean_table(tables), (f"mean of {len(tables)} state{'' if len(tables) == 1 else 's'} "
+                                                        "where no when string holds")
+                elif entry["when"] is None and whens:
                     tables = [measured[(pin, when, edge)] for when in whens if (pin, when, edge) in measured]
                     if not tables:
                         raise PowerError(f"{where}: no when state of {pin} has a {edge} edge that moves no output")
@@ -955,19 +988,34 @@ def characterise(cell, setting, source, folder, header, structure=None):
         again = fine[(number, group_slews[0], group_loads[-1])]
         checks["energy_fine"].append(energy_check(table, again, f"cell {cell}: the {related} edge that stores {q_after}"))
 
-    # inputs: one session a pin, both edges of every when state in each run
+    # inputs: one session a pin, both edges of every when state in each run, and one session a pin
+    # for the states where none of its when strings holds
+    def slews_of(pin):
+        index = common_index([entry["tables"][edge] for entry in structure["inputs"][pin] for edge in EDGES], header,
+                             f"cell {cell} pin {pin} internal power")
+        return index[0] if index else passive_slews
+
     measured = {}
     for pin, planned in events["inputs"].items():
         quiet = [item for item in planned if not item[3]]
         if not quiet:
             continue
-        index = common_index([entry["tables"][edge] for entry in structure["inputs"][pin] for edge in EDGES], header,
-                             f"cell {cell} pin {pin} internal power")
-        pin_slews = index[0] if index else passive_slews
+        pin_slews = slews_of(pin)
         values = measure(f"input_{pin}", [item[2] for item in quiet], pin_slews, [smallest])
         for number, (when, edge, _, _) in enumerate(quiet):
             measured[(pin, when, edge)] = [values[(number, slew, smallest)] for slew in pin_slews]
-    internal.update(input_tables(structure, measured, header))
+    defaults = {}
+    for pin, planned in events["defaults"].items():
+        defaults[pin] = {"rise": [], "fall": []}
+        quiet = [event for event, moves in planned if not moves]
+        if not quiet:
+            continue
+        pin_slews = slews_of(pin)
+        values = measure(f"default_{pin}", quiet, pin_slews, [smallest])
+        for number, event in enumerate(quiet):
+            defaults[pin]["rise" if event.level else "fall"].append(
+                [values[(number, slew, smallest)] for slew in pin_slews])
+    internal.update(input_tables(structure, measured, header, defaults))
 
     return {"cell": cell, "corner": setting.corner, "vdd": vdd, "temp": setting.temp,
             "kit_structure": structure["source"], "leakage": leakage, "leakage_left_out": events["left_out"],
