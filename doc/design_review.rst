@@ -1093,18 +1093,20 @@ quotes.
    * - W11
      - high
      - The input's internal_power group without ``when`` held the mean of the pin's ``when``
-       states. A group without ``when`` is the default for the states where none of the others
-       holds, and there an input's edge can do far less: SCD of sg13g2_sdfrbp_1 has the one
+       states, one state each. A tool takes that group where it evaluates no ``when`` string,
+       and the ``when`` states can be the costly few: SCD of sg13g2_sdfrbp_1 has the one
        ``when`` ``(!CLK * RESET_B * SCE)``, and with SCE low its edge reaches nothing but its own
        gates. signoff, judging that group at fs in the default run at 3f9f25f, found 36.92 fJ
        for rise and fall together where ngspice gives -0.73 to 18.29 fJ, and 45.11 fJ for SCE
-       where ngspice gives 6.46 to 32.11 fJ. The same groups were written so at every corner;
-       signoff picked a ``when`` group at the others.
-     - Fixed: the default group holds, for each edge, the mean over every state in which none
-       of the pin's ``when`` strings holds (each level of the other inputs and each stored value
-       the cell holds there) of the edges that move no output; where there is no such edge (the
-       ``when`` strings cover every state, or each such edge moves an output) it holds the mean of
-       the ``when`` states as before. The kit writes one of its ``when`` tables there.
-     - tests/test_power.py, test_default_events_come_from_every_state_that_no_when_string_holds_in,
-       test_default_group_is_the_mean_of_the_states_no_when_string_holds_in; signoff's arcs
-       check in the default run.
+       where ngspice gives 6.46 to 32.11 fJ. A first fix took the mean over the states where
+       no ``when`` string holds (run at 17214b6); it wrote the CLK rise of sg13g2_sdfrbp_1 from
+       the ``when`` states, since every rise from the others moves Q, and signoff found 34.85 fJ
+       at ff where ngspice gives 25.01 to 25.02 fJ.
+     - Fixed: the default group holds, for each edge, the mean over every state of the cell
+       (each level of the other inputs and each stored value the cell holds there) of the
+       pin's edges that move no output, as cell_leakage_power is the mean of the leakage
+       states; 0 where every such edge moves an output, since the output's group holds that
+       energy. The kit writes one of its ``when`` tables there.
+     - tests/test_power.py, test_default_events_come_from_every_state_of_the_cell,
+       test_default_group_is_the_mean_over_the_cells_states; signoff's arcs check in the
+       default run.

@@ -331,38 +331,51 @@ def test_input_tables_book_switching_edges_to_the_output(flop_structure, header)
     assert clock[None]["rise"]["state"] == f"mean of {len(rises)} when states"
 
 
-def test_default_events_come_from_every_state_that_no_when_string_holds_in():
-    # SCD of the scan flop has one when string, !CLK * RESET_B * SCE; its default group covers the rest
+def test_default_events_come_from_every_state_of_the_cell():
+    # SCD of the scan flop: 16 levels of the other four inputs, each stored value the cell holds there
     logic = scan_logic()
-    events = power.default_events(logic, "SCD", ["(!CLK * RESET_B * SCE)"])
+    events = power.default_events(logic, "SCD")
     states = {(event.levels, event.q) for event in events}
-    assert len(events) == 40 and len(states) == 40
+    assert len(states) == len(events)
     for event in events:
         levels = event.before()
-        assert not (levels["CLK"] == 0 and levels["RESET_B"] == 1 and levels["SCE"] == 1)
         assert logic.stable(levels, event.q) and levels["SCD"] == 1 - event.level
-        assert not power.switches(logic, event)
+    # with RESET_B low only 0 is held: 8 levels x 1 value + 8 levels x 2 values, for each edge
+    assert len(events) == 2 * (8 * 1 + 8 * 2)
     assert {event.level for event in events} == {0, 1}
+    # a data pin of a flip-flop moves no output
+    assert not any(power.switches(logic, event) for event in events)
 
 
-def test_default_events_are_none_where_the_when_strings_cover_every_state():
-    assert power.default_events(flop_logic(), "D", ["CLK", "(!CLK * RESET_B)", "(!CLK * !RESET_B)"]) == []
+def test_default_events_of_a_transparent_latch_hold_only_its_data():
+    # with GATE high only Q = D is held, so D's edges from there all move Q
+    logic = latch_logic()
+    events = power.default_events(logic, "D")
+    assert {(event.before()["GATE"], event.q) for event in events} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(power.switches(logic, event) == (event.before()["GATE"] == 1) for event in events)
 
 
-def test_default_group_is_the_mean_of_the_states_no_when_string_holds_in(header):
+def test_default_group_is_the_mean_over_the_cells_states(header):
     # unequal values in both orders; the when state's value stays in its own group
     structure = power.kit_structure(SCAN_FLOP, "tt")
     events = power.plan(scan_logic(), structure)
     measured = {(pin, when, edge): [float(number + 1)] * 7 for pin, items in events["inputs"].items()
                 for number, (when, edge, _, moves) in enumerate(items) if not moves}
     for values in ([[2.0] * 7, [7.0] * 7], [[7.0] * 7, [2.0] * 7]):
-        tables = power.input_tables(structure, measured, header, {"SCD": {"rise": values, "fall": []}})
+        defaults = {"SCD": {"rise": {"planned": 3, "tables": values}, "fall": {"planned": 0, "tables": []}},
+                    "SCE": {"rise": {"planned": 2, "tables": []}, "fall": {"planned": 2, "tables": values[:1]}}}
+        tables = power.input_tables(structure, measured, header, defaults)
         scd = {entry["when"]: entry for entry in tables["SCD"]}
         assert scd[None]["rise"]["values"] == [4.5] * 7
-        assert scd[None]["rise"]["state"] == "mean of 2 states where no when string holds"
-        # no fall edge from those states: the when state's mean, as before
+        assert scd[None]["rise"]["state"] == "mean of 2 states of the cell"
+        # no fall edge planned: the when state's mean
         assert scd[None]["fall"]["values"] == measured[("SCD", "(!CLK * RESET_B * SCE)", "fall")]
         assert scd["(!CLK * RESET_B * SCE)"]["rise"]["values"] == measured[("SCD", "(!CLK * RESET_B * SCE)", "rise")]
+        # each planned rise of SCE moves an output, so the output's group holds the energy
+        sce = {entry["when"]: entry for entry in tables["SCE"]}
+        assert sce[None]["rise"]["values"] == [0.0] * 7
+        assert sce[None]["rise"]["state"].startswith("0: each of the 2 edges")
+        assert sce[None]["fall"]["values"] == values[0]
 
 
 def test_input_table_for_a_switching_edge_fails(flop_structure, header):

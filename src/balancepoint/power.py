@@ -447,21 +447,17 @@ def input_event(logic, pin, when, edge):
     return Event(tuple(sorted(inputs.items())), q, pin, 1 - start)
 
 
-def default_events(logic, pin, whens):
-    """The edges of an input pin, both ways, from every state in which none of its when strings
-    holds: each level of the other inputs and each stored value that the cell holds there, in a
-    fixed order. The internal_power group without when is the default for those states, so it holds
-    their mean (doc/design_review.rst W11). Empty where the when strings cover every state."""
-    names = set(logic.inputs) | set(logic.outputs)
-    conditions = [conjunction(when, names) for when in whens]
+def default_events(logic, pin):
+    """The edges of an input pin, both ways, from every state of the cell: each level of the other
+    inputs and each stored value that the cell holds there, in a fixed order. The internal_power
+    group without when is what a tool takes where it evaluates no when string, so it holds the mean
+    over every state, as cell_leakage_power is the mean of the leakage states (doc/design_review.rst
+    W11)."""
     others = [name for name in logic.inputs if name != pin]
     events = []
     for values in itertools.product((0, 1), repeat=len(others)):
         levels = dict(zip(others, values))
         for q in (0, 1):
-            state = {**levels, **logic.outputs_of(q)}
-            if any(all(state.get(name) == level for name, level in condition.items()) for condition in conditions):
-                continue
             for edge in EDGES:
                 start = 0 if edge == "rise" else 1
                 before = {**levels, pin: start}
@@ -785,7 +781,7 @@ def plan(logic, structure):
                 event = input_event(logic, pin, when, edge)
                 inputs[pin].append((when, edge, event, switches(logic, event)))
         if whens and any(entry["when"] is None for entry in groups):
-            defaults[pin] = [(event, switches(logic, event)) for event in default_events(logic, pin, whens)]
+            defaults[pin] = [(event, switches(logic, event)) for event in default_events(logic, pin)]
     return {"leakage": leakage, "left_out": left_out, "outputs": outputs, "inputs": inputs, "defaults": defaults}
 
 
@@ -825,11 +821,12 @@ def output_tables(structure, events, measured, header):
 
 def input_tables(structure, measured, header, defaults=None):
     """Each input's internal_power groups as the kit structures them. measured: {(pin, when, edge):
-    values over the slews}, for the edges that move no output. defaults: {pin: {edge: [values]}}, the
-    edges from the states where none of the pin's when strings holds (default_events) that move no
-    output. The group without a when string holds their mean for each edge, since it is the default
-    for those states, or, where no such edge exists (the when strings cover every state, or every
-    such edge moves an output), the mean of the pin's when states. Where the kit has a scalar, an edge that moves an
+    values over the slews}, for the edges that move no output. defaults: {pin: {edge: {"planned": count,
+    "tables": [values]}}}, the pin's edges from every state of the cell (default_events): how many
+    there are, and the values of those that move no output. The group without a when string holds,
+    for each edge, the mean of those values; 0 where every such edge moves an output, since the
+    output's group holds that energy; and the mean of the pin's when states where the pin has no
+    such edges planned. Where the kit has a scalar, an edge that moves an
     output gives 0, because the output's group holds that event's energy, and any other our value
     at the first slew; where the kit has a table, an edge that moves an output fails."""
     defaults = defaults or {}
@@ -842,10 +839,17 @@ def input_tables(structure, measured, header, defaults=None):
             for edge in EDGES:
                 kit_table = entry["tables"][edge]
                 where = f"pin {pin} {edge}_power when {entry['when']!r}"
-                if entry["when"] is None and defaults.get(pin, {}).get(edge):
-                    tables = defaults[pin][edge]
+                default = defaults.get(pin, {}).get(edge, {"planned": 0, "tables": []})
+                if entry["when"] is None and default["tables"]:
+                    tables = default["tables"]
                     values, state = mean_table(tables), (f"mean of {len(tables)} state{'' if len(tables) == 1 else 's'} "
-                                                        "where no when string holds")
+                                                        "of the cell")
+                elif entry["when"] is None and default["planned"]:
+                    # every edge from the states of the default group moves an output
+                    count = len(_index_si(kit_table, header, kit_table["template"])[0]) \
+                        if kit_table["template"] != SCALAR else 1
+                    values, state = [0.0] * count, (f"0: each of the {default['planned']} edges from the cell's states "
+                                                    "moves an output, whose group holds its energy")
                 elif entry["when"] is None and whens:
                     tables = [measured[(pin, when, edge)] for when in whens if (pin, when, edge) in measured]
                     if not tables:
@@ -989,7 +993,7 @@ def characterise(cell, setting, source, folder, header, structure=None):
         checks["energy_fine"].append(energy_check(table, again, f"cell {cell}: the {related} edge that stores {q_after}"))
 
     # inputs: one session a pin, both edges of every when state in each run, and one session a pin
-    # for the states where none of its when strings holds
+    # for its edges from every state of the cell, the default group's
     def slews_of(pin):
         index = common_index([entry["tables"][edge] for entry in structure["inputs"][pin] for edge in EDGES], header,
                              f"cell {cell} pin {pin} internal power")
@@ -1006,14 +1010,15 @@ def characterise(cell, setting, source, folder, header, structure=None):
             measured[(pin, when, edge)] = [values[(number, slew, smallest)] for slew in pin_slews]
     defaults = {}
     for pin, planned in events["defaults"].items():
-        defaults[pin] = {"rise": [], "fall": []}
+        defaults[pin] = {edge: {"planned": sum((event.level == 1) == (edge == "rise") for event, _ in planned),
+                                "tables": []} for edge in EDGES}
         quiet = [event for event, moves in planned if not moves]
         if not quiet:
             continue
         pin_slews = slews_of(pin)
         values = measure(f"default_{pin}", quiet, pin_slews, [smallest])
         for number, event in enumerate(quiet):
-            defaults[pin]["rise" if event.level else "fall"].append(
+            defaults[pin]["rise" if event.level else "fall"]["tables"].append(
                 [values[(number, slew, smallest)] for slew in pin_slews])
     internal.update(input_tables(structure, measured, header, defaults))
 

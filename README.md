@@ -29,7 +29,7 @@ metastability_t0_rise_ps : 320.7388891;
 metastability_reference_load_ff : 1;
 ```
 
-Leakage and internal power take the kit's structure for each cell: a `leakage_power` group for every `when` state that the kit lists, `cell_leakage_power` as their mean (the kit's is the mean too), and the kit's `internal_power` groups on each pin with its templates. The leakage of a state is the mean power that every source gives the cell, the supply and the inputs held high, in that state: after 10 µs the run takes six windows of 5 µs, and the first two in a row that agree within 2% give the value, or the bench fails. A state with a stored value is reached by a clock or gate sequence first. The energy of an event is VDD times the charge the supply gives over the event's window, less the supply's leakage over the window, less C_load VDD² for each output that rises and so charges its load. An output's rise_power or fall_power holds the whole energy of the related pin's edge that makes it switch, so Q's rise_power and Q_N's fall_power from CLK describe the same event. An input's tables hold its edges that move no output. Where the kit has a scalar for an edge that moves one, we write 0, since the output's table holds that energy, and the input's group without `when`, which is the default for every state in which none of the pin's `when` strings holds, is the mean over those states of the pin's edges that move no output (the mean of its `when` states where the `when` strings cover every state). Note that the kit's output tables of sg13g2_dfrbp_1 grow by half of C_load VDD² on each edge, where ours do not.
+Leakage and internal power take the kit's structure for each cell: a `leakage_power` group for every `when` state that the kit lists, `cell_leakage_power` as their mean (the kit's is the mean too), and the kit's `internal_power` groups on each pin with its templates. The leakage of a state is the mean power that every source gives the cell, the supply and the inputs held high, in that state: after 10 µs the run takes six windows of 5 µs, and the first two in a row that agree within 2% give the value, or the bench fails. A state with a stored value is reached by a clock or gate sequence first. The energy of an event is VDD times the charge the supply gives over the event's window, less the supply's leakage over the window, less C_load VDD² for each output that rises and so charges its load. An output's rise_power or fall_power holds the whole energy of the related pin's edge that makes it switch, so Q's rise_power and Q_N's fall_power from CLK describe the same event. An input's tables hold its edges that move no output. Where the kit has a scalar for an edge that moves one, we write 0, since the output's table holds that energy, and the input's group without `when`, which a tool takes where it evaluates no `when` string, is the mean over every state of the cell (each level of the other inputs and each stored value the cell holds there) of the pin's edges that move no output, as `cell_leakage_power` is the mean of the leakage states. Note that the kit's output tables of sg13g2_dfrbp_1 grow by half of C_load VDD² on each edge, where ours do not.
 
 `balancepoint liberty --cells sg13g2_dlhq_1 --corners tt` runs other cells or corners and writes under `build/` only, as does `--build-only`; `--rewrite` writes the libraries again from the kept bench results without simulating. `designs/sync2.v` (a two-flop synchroniser with an asynchronous active-low reset), `designs/latch.v` and `designs/capture.v` (every storage function of the six cells, the scan flip-flop's among them) are mapped onto the written libraries by Yosys in the tests.
 
