@@ -137,6 +137,12 @@ def test_job_line_garbled(line, capsys):
     assert f"job line '{line}' is not 'STAGE CELL CORNER' with STAGE one of release1, release2ab" in capsys.readouterr().err
 
 
+def test_job_line_of_one_word_names_every_kind_of_job(capsys):
+    assert cli.main(["job", "power_sg13g2_dlhq_1_tt"]) == 1
+    assert ("with STAGE one of release1, release2ab, release2c, handover, fine, unseen, arcs, constraints, power"
+            in capsys.readouterr().err)
+
+
 # Failed jobs
 
 @pytest.mark.slow

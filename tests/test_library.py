@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from balancepoint import library, liberty
+from balancepoint import library, liberty, power
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 FLIPFLOP = "sg13g2_dfrbp_1"
@@ -447,7 +447,9 @@ def judged_build(build, monkeypatch):
             arc["between"]["where"] = {"table": "cell_rise", "index_1": 2.5e-10, "index_2": 1e-13}
         arcs["arcs"][0]["added"] = [{"axis": "index_1", "value": 1e-10, "table": "cell_rise", "pin": arcs["arcs"][0]["pin"]},
                                     {"axis": "index_2", "value": 3e-14, "table": "fall_transition", "pin": "Q_N"}]
-        power = dict(power_result([0.0]), cell=cell, leakage=[{"when": "!D", "power": 3e-10, "settled_after_s": 10e-6}], cell_leakage_power=3e-10, internal_power={},
+        power = dict(power_result([0.0]), cell=cell, leakage=[{"when": "!D", "power": 3e-10, "settled_after_s": 10e-6}], cell_leakage_power=3e-10, internal_power={"Q": [{"related_pin": "CLK" if cell == FLIPFLOP else "GATE",
+                                                       "rise": {"template": "scalar", "value": 2e-14, "note": "case"},
+                                                       "fall": {"template": "scalar", "value": 1e-14, "note": "case"}}]},
                      leakage_left_out=[])
         for corner in ("tt", "sf"):
             for part, result in (("arcs", arcs), ("constraints", constraints), ("power", power)):
@@ -663,3 +665,45 @@ def test_benches_start_with_the_cell_of_most_inputs(cells):
                                                                       LATCH]
     assert lines[:3] == ["constraints sg13g2_sdfrbp_1 tt", "constraints sg13g2_sdfrbp_1 ss", "arcs sg13g2_sdfrbp_1 tt"]
     assert len(lines) == 4 * 3 * 2
+
+
+def test_libraries_table_counts_arcs_and_leakage_states_apart(judged_build):
+    # a leakage state of the kit that the cell cannot hold is no arc
+    build, signoff, _ = judged_build
+    path = library.folder(build, "tt") / "summary.json"
+    summary = json.loads(path.read_text())
+    summary["left_out"].update({f"{FLIPFLOP}/leakage/!CLK&!D&!RESET_B&Q": ["RESET_B low clears Q"],
+                                f"{FLIPFLOP}/RESET_B-Q_N/preset": ["between grid points 6.1%"],
+                                f"{FLIPFLOP}/CLK-Q/rising_edge": ["between grid points 5.2%"]})
+    path.write_text(json.dumps(summary))
+    text, _ = report_lines(build, signoff)
+    row = next(line for line in text if line.startswith("| tt | "))
+    assert row.split(" | ")[2:5] == ["none", "2", "1"]
+    row = next(line for line in text if line.startswith("| sf | "))
+    assert row.split(" | ")[2:5] == [LATCH, "0", "0"]
+
+
+
+def kit_cell_figures(cell, corner):
+    # the kit's own numbers for the test, read here from its text with a plain search
+    import re
+    from balancepoint import kit
+    text = kit.corner_table()[corner].liberty.read_text()
+    start = re.search(r'cell \("?' + cell + r'"?\)', text).start()
+    return float(re.search(r"cell_leakage_power : ([0-9.]+);", text[start:]).group(1)) * 1e-12
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_kit_power_lines_give_both_sides_and_the_difference(scale):
+    # ours at half and at twice the kit's: -50.0% and +100.0%, so a swapped ratio or unit shows
+    kit = power.kit_figures(FLIPFLOP, "tt", "CLK")
+    assert kit["cell_leakage_power"] == pytest.approx(kit_cell_figures(FLIPFLOP, "tt"), rel=1e-12)
+    each = scale * kit["clock_energy"] / 2
+    result = {"cell": FLIPFLOP, "cell_leakage_power": scale * kit["cell_leakage_power"],
+              "internal_power": {"Q": [{"related_pin": "CLK", "rise": {"template": "POWER_7x7ds1", "values": [[each]]},
+                                        "fall": {"template": "POWER_7x7ds1", "values": [[each]]}}]}}
+    lines = library.kit_power_lines({"tt": {FLIPFLOP: {"power": result}}, "sf": {FLIPFLOP: {"power": result}}})
+    row = lines[-2].split(" | ")
+    assert row[4] == row[7].rstrip(" |") == f"{100 * (scale - 1):+.1f}%"
+    assert float(row[2]) == pytest.approx(scale * 1e12 * kit["cell_leakage_power"], abs=0.06)
+    assert lines[-1] == f"| sf | {FLIPFLOP} | | | no kit table | | | no kit table |"

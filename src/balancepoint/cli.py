@@ -145,8 +145,9 @@ def run_job(line, build=BUILD):
     """One job: one stage of one cell at one corner, in its own folder."""
     fields = line.split()
     if len(fields) != 3 or fields[0] not in STAGES + LATER_PARTS:
+        # every kind of job line that `job` takes, the unseen-offset check's and the Liberty benches' too
         raise ValueError(f"job line '{line}' is not 'STAGE CELL CORNER' with STAGE one of "
-                         f"{', '.join(STAGES + LATER_PARTS)}")
+                         f"{', '.join(STAGES + LATER_PARTS + ('unseen',) + tuple(library.PARTS))}")
     stage, cell, corner = fields
     check_cells([cell])
     check_corners([corner])

@@ -452,6 +452,34 @@ def plot_arc_errors(rows, cells, corners, path):
     plt.close(figure)
 
 
+def kit_power_lines(results):
+    """Our cell_leakage_power and the energy of Q from the clock against the kit's tables of the same
+    corner, where the kit ships a Liberty. The energy is the mean over the groups of Q related to the
+    clock of rise plus fall at the first slew and load; the conventions differ (doc/design_review.rst
+    W4), so this is a comparison, not a bound."""
+    lines = ["### Against the kit's tables", "",
+             "The kit's cell_leakage_power, and its energy of Q from the clock (rise plus fall, at the first slew "
+             "and load of the table, the mean over its groups of Q related to the clock), beside ours. The kit "
+             "ships no Liberty at sf and fs. The kit's output tables grow by half of C_load VDD^2 on every edge "
+             "and ours do not (doc/design_review.rst W4); at the first load, 1 fF, that is 0.58 fJ an edge at "
+             "1.08 V, 0.72 fJ at 1.20 V and 0.87 fJ at 1.32 V.", "",
+             "| Corner | Cell | cell_leakage_power (pW) | Kit (pW) | Difference | Q from the clock (fJ) | Kit (fJ) | "
+             "Difference |", "|---|---|---|---|---|---|---|---|"]
+    for corner, cells in results.items():
+        for cell, parts in cells.items():
+            clock = netlist.CELLS[cell].clock
+            kit = powermod.kit_figures(cell, corner, clock)
+            if kit is None:
+                lines.append(f"| {corner} | {cell} | | | no kit table | | | no kit table |")
+                continue
+            ours = parts["power"]
+            leakage, energy = ours["cell_leakage_power"], powermod.our_clock_energy(ours, clock)
+            lines.append(f"| {corner} | {cell} | {1e12 * leakage:.1f} | {1e12 * kit['cell_leakage_power']:.1f} | "
+                         f"{100 * (leakage / kit['cell_leakage_power'] - 1):+.1f}% | {1e15 * energy:.2f} | "
+                         f"{1e15 * kit['clock_energy']:.2f} | {100 * (energy / kit['clock_energy'] - 1):+.1f}% |")
+    return lines
+
+
 def power_lines(results):
     """The power bench of each written cell at each corner: its runs and CPU time, cell_leakage_power, and
     its own two checks, the DC operating point of one state and the largest gap of an energy to its
@@ -539,14 +567,15 @@ def write_report(build, corners, signoff_paths, path, command):
               "A cell is written at a corner only where release 2 (c) published it; where it did not, the "
               "cell's benches are not run.", ""]
 
-    lines += ["## Libraries", "", "| Corner | Written | Left out | Arcs left out | Grid points added |",
-              "|---|---|---|---|---|"]
+    lines += ["## Libraries", "", "| Corner | Written | Left out | Arcs left out | Kit leakage states left out | "
+              "Grid points added |", "|---|---|---|---|---|---|"]
     for corner, summary in summaries.items():
         whole = [name for name in summary["left_out"] if "/" not in name]
-        arcs_out = [name for name in summary["left_out"] if "/" in name]
+        states_out = [name for name in summary["left_out"] if name.split("/")[1:2] == ["leakage"]]
+        arcs_out = [name for name in summary["left_out"] if "/" in name and name not in states_out]
         added = sum(len(arc.get("added", [])) for parts in results[corner].values() for arc in parts["arcs"]["arcs"])
         lines.append(f"| {corner} | {', '.join(summary['written'])} | {', '.join(whole) or 'none'} | "
-                     f"{len(arcs_out)} | {added} |")
+                     f"{len(arcs_out)} | {len(states_out)} | {added} |")
 
     listed = [item for item in judged["checks"]["liberty"]["items"] if item["status"] != "pass"]
     lines += ["", f"signoff's liberty check, which reads each library with OpenSTA and Yosys and holds its pins, "
@@ -660,6 +689,7 @@ def write_report(build, corners, signoff_paths, path, command):
                              f"{_ps(read['edges'][edge]['tau'])} | {_ps(read['edges'][edge]['t0'])} | {extra} |")
 
     lines += [""] + power_lines(results)
+    lines += [""] + kit_power_lines(results)
 
     lines += ["", "## Left out", ""]
     for corner, summary in summaries.items():

@@ -353,6 +353,51 @@ def kit_structure(cell, corner, kit=kitmod.KIT):
     return structure_of(str(table[source].liberty), cell)
 
 
+def kit_figures(cell, corner, clock, kit=kitmod.KIT):
+    """The kit's cell_leakage_power, and the mean over its internal_power groups of Q related to the
+    clock of rise plus fall energy at the first slew and load of the table, both in SI, for the
+    report's comparison; None at a corner whose kit Liberty is not shipped. Read, never written."""
+    table = kitmod.corner_table(kit)
+    if corner not in table:
+        raise PowerError(f"kit {kit} has no corner {corner}")
+    if table[corner].liberty is None:
+        return None
+    path = str(table[corner].liberty)
+    group = _kit_cell_group(path, cell)
+    header = liberty.kit_header(corner, kit)
+    leakages = group.get_attributes("cell_leakage_power")
+    if len(leakages) != 1:
+        raise PowerError(f"{path}: cell {cell} has {len(leakages)} cell_leakage_power attributes")
+    energies = []
+    for pin in group.get_groups("pin"):
+        if _text(pin.args[0]) != "Q":
+            continue
+        for entry in pin.get_groups("internal_power"):
+            if [_text(value) for value in entry.get_attributes("related_pin")] != [clock]:
+                continue
+            energies.append(sum(float(entry.get_groups(f"{edge}_power")[0].get_array("values")[0][0]) for edge in EDGES))
+    if not energies:
+        raise PowerError(f"{path}: cell {cell} has no internal_power of Q related to {clock}")
+    return {"cell_leakage_power": float(leakages[0]) * header["leakage_power_unit_w"],
+            "clock_energy": sum(energies) / len(energies) * liberty.energy_unit_j(header)}
+
+
+def our_clock_energy(result, clock):
+    """The same figure as kit_figures' clock_energy from our power result, in SI."""
+    energies = []
+    for group in result["internal_power"].get("Q", []):
+        if group["related_pin"] != clock:
+            continue
+        total = 0.0
+        for edge in EDGES:
+            table = group[edge]
+            total += table["value"] if table["template"] == SCALAR else table["values"][0][0]
+        energies.append(total)
+    if not energies:
+        raise PowerError(f"the power result of {result.get('cell')} has no internal_power of Q related to {clock}")
+    return sum(energies) / len(energies)
+
+
 def structure_of(path, cell):
     """The power structure of one cell of a Liberty file, as kit_structure gives it."""
     group = _kit_cell_group(str(path), cell)

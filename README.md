@@ -19,7 +19,7 @@ balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that na
 
 ## The Liberty library
 
-`make liberty` runs `balancepoint liberty` on its default, all six cells at the five corners, after release 2 (c) (`make release`). Its job list has three benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance), `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width) and `power CELL CORNER` (leakage and internal power), each in its own folder under `build/runs/liberty/`; a cell-corner that release 2 (c) left out gets no bench and is listed. The libraries are then written to `build/liberty/balancepoint_CORNER.lib` and, for the default run, to `libraries/`, each file's first line naming the command and commit. signoff judges them (`signoff run signoff/library.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. At sf and fs the kit ships no Liberty, so those libraries take tt's units, thresholds and templates with their own operating conditions, and their comment says so. CI builds the sample alone (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt) under `build/`. The sample's four arcs and constraints benches took 466 s between them in the default run at bc8a913 (reports/liberty.md), when the default was the sample, and the stage took 4.6 minutes on 2 cores in `.ci/run` at bc8a913, before the power bench was added.
+`make liberty` runs `balancepoint liberty` on its default, all six cells at the five corners, after release 2 (c) (`make release`). Its job list has three benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance), `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width) and `power CELL CORNER` (leakage and internal power), each in its own folder under `build/runs/liberty/`; a cell-corner that release 2 (c) left out gets no bench and is listed. The libraries are then written to `build/liberty/balancepoint_CORNER.lib` and, for the default run, to `libraries/`, each file's first line naming the command and commit. signoff judges them (`signoff run signoff/library.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. At sf and fs the kit ships no Liberty, so those libraries take tt's units, thresholds and templates with their own operating conditions, and their comment says so. CI builds the sample alone (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt) under `build/`. The default run at 5001bd6 ran 81 benches (release 2 (c) left three cell-corners out) in 41.0 minutes on 8 workers, 43.3 minutes with the libraries and the setup cross-checks, against the 45 minutes set for it on 8 cores (reports/liberty.md).
 
 The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points; constraints use the kit's 4x4 index. A cell is written only where release 2 (c) published it, and an arc that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, as in sg13g2_dfrbp_1 of `libraries/balancepoint_tt.lib`:
 
@@ -50,7 +50,7 @@ Each job holds its run folder while it runs (a lock file beside the folder, such
 | src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), arcs.py (delay, slew and capacitance benches), power.py (leakage and internal power), constraints.py (constraint bisections and the setup against release 2 (c)), liberty.py (the writer and the kit's header), library.py (the Liberty stage and its report), report.py, jobs.py (run-folder locks and the stop), cli.py |
 | src/balancepoint/decks/ | SPICE deck templates with `{name}` fields, installed with the package |
 | signoff/ | signoff configurations (ci.toml for CI, library.toml for a release), their generated limits files, the pending list |
-| libraries/ | the committed Liberty, one file a corner, written by the default `balancepoint liberty`; today balancepoint_tt.lib alone, the CI sample's, from the run at bc8a913 when the default was the sample |
+| libraries/ | the committed Liberty, one file a corner, written by the default `balancepoint liberty` at 5001bd6: all six cells at tt, ff and sf, five at fs (without sg13g2_dfrbpq_1) and four at ss (without sg13g2_dfrbp_1 and sg13g2_sdfrbp_1), as reports/liberty.md lists |
 | designs/ | Verilog that the mapping test synthesises onto our library (sync2.v, latch.v) |
 | reports/ | short reports, each naming the command and commit that made it |
 | tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files from elsewhere) and faults/ (planted bugs) |

@@ -1,149 +1,366 @@
-# Liberty: sg13g2_dfrbp_1, sg13g2_dlhq_1 at tt
+# Liberty: 6 cells at tt, ss, ff, sf, fs
 
-Made by `balancepoint report --stage liberty` at commit bc8a913. The library balancepoint_tt.lib was written by `balancepoint liberty` at commit bc8a913, whose benches ran at commit bc8a913 and took 197 s of wall time on 4 workers. Its metastability attributes come from release 2 (c) results made at commit bc8a913. signoff 1.6c judged the library in the run `ci` whose report is build/signoff/ci/report.json, and gave PARTIAL.
+Made by `balancepoint report --stage liberty` at commit 5001bd6. The libraries were written by `balancepoint liberty` at commit 5001bd6, from benches run at commit 5001bd6. Their metastability attributes come from release 2 (c) results made at commit bc8a913. signoff 1.6c judged them: `library` (build/signoff/library/report.json) gave PARTIAL.
 
 ## Method
 
-Every table comes from our own ngspice runs on the kit's cell netlist at the corner's supply and temperature. The header, its units, thresholds and operating conditions and the table templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% to 50%, output slews from 20% to 80%, and every output carries the point's load at once. A clear or preset arc takes the slowest of its side states (CLK and D each at 0 and 1) at every point. Input capacitance is the charge that each edge moves, over the swing, in every state of the other inputs; the Liberty gives the mean over states and the range.
+Every table comes from our own ngspice runs on the kit's cell netlist at the corner's supply and temperature. The header, its units, thresholds and operating conditions and the table templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. The kit ships no Liberty at sf and fs, so those two libraries take tt's units, thresholds, templates and index grids with their own operating conditions, and say so in a comment under the first line. Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% to 50%, output slews from 20% to 80%, and every output carries the point's load at once. A clear or preset arc takes the slowest of its side states at every point. Input capacitance is the charge that each edge moves, over the swing, in every state of the other inputs; the Liberty gives the mean over states and the range.
 
 After the kit's 7x7 grid of input slew and load, a grid point is added in the middle of an interval where the quadratic through three neighbouring points predicts, or a simulated midpoint shows, more than 3% and 1.2 ps of interpolation error. Each arc is then simulated at the middle of every interval of one slew row and one load column and compared with bilinear interpolation; an arc that misses 5% or 2 ps there is left out.
 
-Constraints are bisected on the kit's 4x4 index, one ngspice session a point, from the bracket that the neighbouring point found, with a fixed count of halvings and the measured push-out interpolated in the final bracket. Every output carries 1 fF. A flip-flop's setup and hold, and its recovery, are the offsets at which clock-to-Q is pushed out 10% over its long-offset value with the right value captured; removal and the latch's hold are the offsets at which Q shows a glitch larger than 10% of VDD; the latch's setup is a 10% push-out of D to Q. A minimum pulse width is the narrowest pulse after which the cell still does the right thing within the same 10% push-out.
+Constraints are bisected on the kit's 4x4 index with 1 fF on every output. A flip-flop's setup and hold, and its recovery, are the offsets at which clock-to-Q is pushed out 10% over its long-offset value with the right value captured; removal and a latch's hold are the offsets at which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A minimum pulse width is the narrowest pulse after which the cell still does the right thing within the same 10% push-out.
 
-## Contents
+A cell is written at a corner only where release 2 (c) published it; where it did not, the cell's benches are not run.
 
-| Cell | Arc | Grid (slew x load) | Points added | Our worst error between points |
+## Libraries
+
+| Corner | Written | Left out | Arcs left out | Grid points added |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 7 x 10 | 3 | 1.13% (4.84 ps), cell_fall at 1885.2 ps, 1.0 fF |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 7 x 10 | 3 | 1.25% (5.40 ps), cell_fall at 1885.2 ps, 1.0 fF |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 2 | 1.29% (8.54 ps), cell_fall at 1885.2 ps, 1.0 fF |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 2 | 2.55% (1.27 ps), rise_transition at 18.6 ps, 3.8 fF |
-| sg13g2_dlhq_1 | GATE to Q (rising_edge) | 7 x 8 | 1 | 2.93% (1.09 ps), rise_transition at 2507.4 ps, 6.6 fF |
-| sg13g2_dlhq_1 | D to Q (combinational) | 7 x 7 | 0 | 2.73% (1.58 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| tt | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 1 | 28 |
+| ss | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbp_1, sg13g2_sdfrbp_1 | 0 | 10 |
+| ff | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 1 | 26 |
+| sf | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 1 | 29 |
+| fs | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbpq_1 | 1 | 30 |
 
-| Cell | Constraint | Constrained pin | Related pin | Grid |
-|---|---|---|---|---|
-| sg13g2_dfrbp_1 | setup_rising (rise_constraint, fall_constraint) | D | CLK | 4 x 4 |
-| sg13g2_dfrbp_1 | hold_rising (rise_constraint, fall_constraint) | D | CLK | 4 x 4 |
-| sg13g2_dfrbp_1 | recovery_rising (rise_constraint) | RESET_B | CLK | 4 x 4 |
-| sg13g2_dfrbp_1 | removal_rising (rise_constraint) | RESET_B | CLK | 4 x 4 |
-| sg13g2_dfrbp_1 | min_pulse_width (rise_constraint, fall_constraint) | CLK | CLK | 4 |
-| sg13g2_dfrbp_1 | min_pulse_width (fall_constraint) | RESET_B | RESET_B | 4 |
-| sg13g2_dlhq_1 | setup_falling (rise_constraint, fall_constraint) | D | GATE | 4 x 4 |
-| sg13g2_dlhq_1 | hold_falling (rise_constraint, fall_constraint) | D | GATE | 4 x 4 |
-| sg13g2_dlhq_1 | min_pulse_width (rise_constraint) | GATE | GATE | 4 |
+signoff's liberty check, which reads each library with OpenSTA and Yosys and holds its pins, conditions and cells to the other views, gave open. Its failed items:
 
-The benches' own run counts: sg13g2_dfrbp_1 267 delay and capacitance runs in 152 s, 927 constraint runs in 196 s; sg13g2_dlhq_1 134 delay and capacitance runs in 45 s, 530 constraint runs in 73 s.
-
-## Grid points added
-
-| Cell | Arc | Axis | Value | Asked for by | Error that asked for it |
-|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | index_2 | 12.20 fF | fall_transition of Q_N | 8.64% (6.26 ps) simulated |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | index_2 | 6.60 fF | fall_transition of Q_N | 6.40% (3.56 ps) simulated |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | index_2 | 3.80 fF | fall_transition of Q_N | 3.03% (1.36 ps) simulated |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | index_2 | 12.20 fF | fall_transition of Q_N | 8.64% (6.26 ps) simulated |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | index_2 | 6.60 fF | fall_transition of Q_N | 6.40% (3.56 ps) simulated |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | index_2 | 3.80 fF | fall_transition of Q_N | 3.03% (1.36 ps) simulated |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | index_2 | 12.20 fF | rise_transition of Q_N | 4.86% (3.98 ps) simulated |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | index_2 | 6.60 fF | rise_transition of Q_N | 4.70% (2.90 ps) simulated |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | index_2 | 12.20 fF | rise_transition of Q_N | 4.86% (3.98 ps) simulated |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | index_2 | 6.60 fF | rise_transition of Q_N | 4.70% (2.90 ps) simulated |
-| sg13g2_dlhq_1 | GATE to Q (rising_edge) | index_2 | 12.20 fF | rise_transition of Q | 3.19% (1.87 ps) simulated |
+- sg13g2_dfrbp_1/ss/present: sg13g2_dfrbp_1 is not in the lib of corner ss
+- sg13g2_dfrbpq_1/fs/present: sg13g2_dfrbpq_1 is not in the lib of corner fs
+- sg13g2_sdfrbp_1/ss/present: sg13g2_sdfrbp_1 is not in the lib of corner ss
 
 ## signoff against ngspice
 
-signoff's arcs check gave pass: 59 of 59 items passed. Its delay and slew items, each at one grid point and one point between grid points, with the error of the table against the nearer end of ngspice's span:
+signoff re-simulates each delay and slew table at one grid point and at one point between grid points, and holds it to 5% or 2 ps. The error is that of the table against the nearer end of ngspice's span over the side states, and the worst of each group is given. signoff's arcs check gave pass.
 
-| Cell | Arc | Edge | Kind | Point | Table (ps) | ngspice (ps) | Error | Result |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK-Q | fall | delay | grid | 218.9 | 218.8 | +0.02% (+0.05 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q | fall | slew | grid | 15.2 | 15.2 | -0.16% (-0.02 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q | fall | delay | between | 276.5 | 278.2 | -0.59% (-1.65 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q | fall | slew | between | 61.9 | 61.9 | -0.01% (-0.00 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q | rise | delay | grid | 240.0 | 239.9 | +0.03% (+0.07 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q | rise | slew | grid | 58.4 | 58.4 | -0.03% (-0.02 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q | rise | delay | between | 913.3 | 915.3 | -0.22% (-2.00 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q | rise | slew | between | 967.7 | 968.9 | -0.12% (-1.21 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q | fall | delay | grid | 317.9 | 312.3 to 318.4 | +0.00% (+0.00 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q | fall | slew | grid | 78.7 | 78.1 to 78.8 | +0.00% (+0.00 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q | fall | delay | between | 1181.8 | 1073.5 to 1191.8 | +0.00% (+0.00 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q | fall | slew | between | 720.7 | 721.9 to 722.9 | -0.17% (-1.22 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | fall | delay | grid | 293.7 | 293.7 | +0.01% (+0.03 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | fall | slew | grid | 32.0 | 32.1 | -0.19% (-0.06 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | fall | delay | between | 436.7 | 442.8 | -1.38% (-6.13 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | fall | slew | between | 43.2 | 43.5 | -0.77% (-0.34 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | rise | delay | grid | 182.6 | 182.6 | +0.02% (+0.04 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | rise | slew | grid | 24.7 | 24.7 | +0.05% (+0.01 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | rise | delay | between | 820.2 | 821.3 | -0.13% (-1.10 ps) | pass |
-| sg13g2_dfrbp_1 | CLK-Q_N | rise | slew | between | 969.0 | 970.3 | -0.14% (-1.34 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q_N | rise | delay | grid | 469.3 | 454.9 to 469.6 | +0.00% (+0.00 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q_N | rise | slew | grid | 274.6 | 269.6 to 274.8 | +0.00% (+0.00 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q_N | rise | delay | between | 456.3 | 451.0 to 456.8 | +0.00% (+0.00 ps) | pass |
-| sg13g2_dfrbp_1 | RESET_B-Q_N | rise | slew | between | 225.4 | 218.8 to 224.9 | +0.22% (+0.49 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | fall | delay | grid | 370.2 | 370.2 | +0.00% (+0.00 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | fall | slew | grid | 123.8 | 124.0 | -0.19% (-0.24 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | fall | delay | between | 404.6 | 409.3 | -1.16% (-4.73 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | fall | slew | between | 61.9 | 61.8 | +0.02% (+0.01 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | rise | delay | grid | 325.5 | 325.3 | +0.06% (+0.21 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | rise | slew | grid | 268.5 | 268.5 | -0.02% (-0.06 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | rise | delay | between | 307.4 | 309.6 | -0.70% (-2.16 ps) | pass |
-| sg13g2_dlhq_1 | GATE-Q | rise | slew | between | 80.2 | 80.2 | +0.03% (+0.03 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | fall | delay | grid | 225.6 | 228.8 | -1.38% (-3.15 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | fall | slew | grid | 14.4 | 14.6 | -1.18% (-0.17 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | fall | delay | between | 363.9 | 370.9 | -1.90% (-7.06 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | fall | slew | between | 100.9 | 101.0 | -0.07% (-0.07 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | rise | delay | grid | 362.6 | 362.6 | +0.01% (+0.05 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | rise | slew | grid | 16.5 | 16.6 | -0.25% (-0.04 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | rise | delay | between | 353.7 | 354.5 | -0.21% (-0.73 ps) | pass |
-| sg13g2_dlhq_1 | D-Q | rise | slew | between | 216.5 | 216.8 | -0.11% (-0.24 ps) | pass |
+| Corner | Arc class | Items on grid points | Worst on grid points | Items between grid points | Worst between grid points | Items failed |
+|---|---|---|---|---|---|---|
+| tt | clock to output | 36 | -0.51% (-3.72 ps) | 36 | -2.09% (-0.76 ps) | 0 |
+| tt | reset to output | 18 | -0.29% (-2.58 ps) | 18 | -1.89% (-3.81 ps) | 0 |
+| tt | data to output | 8 | -1.27% (-2.91 ps) | 8 | -1.86% (-6.89 ps) | 0 |
+| ss | clock to output | 20 | -0.54% (-10.23 ps) | 20 | +2.55% (+2.29 ps) | 0 |
+| ss | reset to output | 10 | -0.44% (-4.93 ps) | 10 | +2.38% (+2.28 ps) | 0 |
+| ss | data to output | 8 | -0.81% (-12.39 ps) | 8 | -2.69% (-16.11 ps) | 0 |
+| ff | clock to output | 36 | -0.40% (-0.05 ps) | 36 | -1.26% (-5.14 ps) | 0 |
+| ff | reset to output | 18 | -0.29% (-1.77 ps) | 18 | +3.77% (+5.32 ps) | 0 |
+| ff | data to output | 8 | -1.02% (-2.61 ps) | 8 | -3.07% (-7.78 ps) | 0 |
+| sf | clock to output | 36 | +0.49% (+1.25 ps) | 36 | -2.32% (-1.11 ps) | 0 |
+| sf | reset to output | 18 | -0.39% (-2.54 ps) | 18 | -0.99% (-9.13 ps) | 0 |
+| sf | data to output | 8 | -0.47% (-5.03 ps) | 8 | -2.03% (-7.07 ps) | 0 |
+| fs | clock to output | 32 | -0.54% (-0.08 ps) | 32 | -1.69% (-7.81 ps) | 0 |
+| fs | reset to output | 16 | -0.40% (-1.96 ps) | 16 | -1.99% (-5.93 ps) | 0 |
+| fs | data to output | 8 | -0.66% (-2.82 ps) | 8 | -0.78% (-3.94 ps) | 0 |
 
-Its constraint and capacitance items:
+![signoff's delay and slew errors per cell](liberty_errors.png)
 
-- sg13g2_dfrbp_1/tt/capacitance/CLK: pass, capacitance is 3.749 fF; charge over swing in ngspice is 3.748 fF
-- sg13g2_dfrbp_1/tt/capacitance/RESET_B: pass, capacitance is 4.001 fF; charge over swing in ngspice is 4.317 to 4.695 fF
-- sg13g2_dfrbp_1/tt/pulse/CLK-CLK/fall: pass, the table gives 149.3 ps at slews CLK 18.6 ps; the cell works at 156.8 ps and is disturbed at 104.5 ps
-- sg13g2_dfrbp_1/tt/pulse/CLK-CLK/rise: pass, the table gives 109.3 ps at slews CLK 18.6 ps; the cell works at 116.3 ps and is disturbed at 76.48 ps
-- sg13g2_dfrbp_1/tt/setup/CLK-D/fall: pass, the table gives 451.6 ps at slews CLK 18.6 ps, D 1263 ps; the cell works at 474.2 ps and is disturbed at 316.1 ps
-- sg13g2_dfrbp_1/tt/setup/CLK-D/rise: pass, the table gives 146.8 ps at slews CLK 1263 ps, D 516.4 ps; the cell works at 154.2 ps and is disturbed at 41.56 ps
-- sg13g2_dfrbp_1/tt/hold/CLK-D/rise: pass, the table gives 30.78 ps at slews CLK 1263 ps, D 18.6 ps; the cell works at 37.87 ps and is disturbed at -74.47 ps
-- sg13g2_dfrbp_1/tt/recovery/CLK-RESET_B/rise: pass, the table gives 428.5 ps at slews CLK 18.6 ps, RESET_B 1263 ps; the cell works at 449.9 ps and is disturbed at 300 ps
-- sg13g2_dfrbp_1/tt/removal/CLK-RESET_B/rise: pass, the table gives -383 ps at slews CLK 18.6 ps, RESET_B 1263 ps; the cell works at -363.8 ps and is disturbed at -497.9 ps
-- sg13g2_dfrbp_1/tt/pulse/RESET_B-RESET_B/fall: pass, the table gives 112.9 ps at slews RESET_B 18.6 ps; the cell works at 120 ps and is disturbed at 79.03 ps
-- sg13g2_dfrbp_1/tt/capacitance/D: pass, capacitance is 1.72 fF; charge over swing in ngspice is 0.9651 to 1.72 fF
-- sg13g2_dfrbp_1/tt/hold/CLK-D/fall: pass, the table gives -233.9 ps at slews CLK 18.6 ps, D 1263 ps; the cell works at -222.2 ps and is disturbed at -339.1 ps
-- sg13g2_dlhq_1/tt/capacitance/D: pass, capacitance is 2.798 fF; charge over swing in ngspice is 2.797 to 2.799 fF
-- sg13g2_dlhq_1/tt/capacitance/GATE: pass, capacitance is 3.224 fF; charge over swing in ngspice is 3.222 to 3.223 fF
-- sg13g2_dlhq_1/tt/setup/GATE-D/fall: pass, the table gives 151.4 ps at slews GATE 18.6 ps, D 516.4 ps; the cell works at 159 ps and is disturbed at 106 ps
-- sg13g2_dlhq_1/tt/setup/GATE-D/rise: pass, the table gives 221.6 ps at slews GATE 1263 ps, D 516.4 ps; the cell works at 232.6 ps and is disturbed at 116.3 ps
-- sg13g2_dlhq_1/tt/hold/GATE-D/fall: pass, the table gives 149.4 ps at slews GATE 1263 ps, D 18.6 ps; the cell works at 156.9 ps and is disturbed at 44.19 ps
-- sg13g2_dlhq_1/tt/hold/GATE-D/rise: pass, the table gives -205.3 ps at slews GATE 18.6 ps, D 516.4 ps; the cell works at -195.1 ps and is disturbed at -266.9 ps
-- sg13g2_dlhq_1/tt/pulse/GATE-GATE/rise: pass, the table gives 75.89 ps at slews GATE 18.6 ps; the cell works at 80.88 ps and is disturbed at 53.12 ps
+Its constraint, capacitance, leakage and energy items: 554, of which 0 failed.
 
 ## Against the kit's tables
 
-signoff's median error against the kit's tt tables is 2.12% for delays and slews (bound 25%) and 3.92% for the constraints (our goal, 25%). Its item tt/plain: 2.1239 % (at most 25), the median of 1232 entries; sg13g2_dfrbp_1 is furthest, at 2.44%.
+signoff takes the median error of our delays and slews against the kit's tables of the same corner (bound 25%), and that of the constraints, which our goal bounds at 25%. The kit ships no Liberty at sf and fs, so nothing is compared there.
+
+| Corner | Delays and slews | Constraints | Goal |
+|---|---|---|---|
+| tt | 2.34% | 4.83% | pass, 4.8314 (at most 25) |
+| ss | 2.04% | 5.02% | pass, 5.0151 (at most 25) |
+| ff | 2.39% | 6.24% | pass, 6.2383 (at most 25) |
+| sf | no kit table | no kit table | none |
+| fs | no kit table | no kit table | none |
+
+- tt/plain: pass, 2.3389 % (at most 25), the median of 3626 entries; sg13g2_dfrbp_2 is furthest, at 3.85%
+- ss/plain: pass, 2.044 % (at most 25), the median of 2058 entries; sg13g2_dfrbp_2 is furthest, at 3.78%
+- ff/plain: pass, 2.3868 % (at most 25), the median of 3570 entries; sg13g2_dfrbp_2 is furthest, at 3.66%
+
+## Grid points and our check between them
+
+Each arc's tables share one grid, so a point asked for by one table is added to all of them. The last column is our own check between grid points.
+
+| Corner | Cell | Arc | Grid (slew x load) | Slews added | Loads added | Asked for by | Our worst error between points |
+|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 7 x 10 | 0 | 3 | fall_transition of Q_N 3 | 1.13% (4.85 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| tt | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 7 x 10 | 0 | 3 | fall_transition 3 | 1.25% (5.40 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| tt | sg13g2_dfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.29% (8.55 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| tt | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.51% (1.26 ps), rise_transition at 18.6 ps, 3.8 fF |
+| tt | sg13g2_dfrbp_2 | CLK to Q (rising_edge) | 7 x 8 | 0 | 1 | fall_transition of Q_N 1 | 3.25% (1.02 ps), rise_transition at 329.4 ps, 6.6 fF |
+| tt | sg13g2_dfrbp_2 | CLK to Q_N (rising_edge) | 7 x 8 | 0 | 1 | fall_transition 1 | 2.87% (1.30 ps), fall_transition at 329.4 ps, 6.6 fF |
+| tt | sg13g2_dfrbp_2 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.23% (8.57 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| tt | sg13g2_dfrbp_2 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 1.35% (8.52 ps), cell_rise at 1885.2 ps, 1.0 fF |
+| tt | sg13g2_dfrbpq_1 | CLK to Q (rising_edge) | 7 x 8 | 0 | 1 | rise_transition 1 | 3.20% (1.19 ps), rise_transition at 2507.4 ps, 6.6 fF |
+| tt | sg13g2_dfrbpq_1 | RESET_B to Q (clear) | 7 x 7 | 0 | 0 |  | 1.78% (0.82 ps), fall_transition at 2507.4 ps, 12.2 fF |
+| tt | sg13g2_sdfrbp_1 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 2 | 1.13% (4.84 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| tt | sg13g2_sdfrbp_1 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.48% (1.08 ps), fall_transition at 329.4 ps, 3.8 fF |
+| tt | sg13g2_sdfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.29% (8.54 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| tt | sg13g2_sdfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.11% (1.02 ps), rise_transition at 18.6 ps, 3.8 fF |
+| tt | sg13g2_dlhq_1 | GATE to Q (rising_edge) | 7 x 8 | 0 | 1 | rise_transition 1 | 2.93% (1.09 ps), rise_transition at 2507.4 ps, 6.6 fF |
+| tt | sg13g2_dlhq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 2.73% (1.58 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| tt | sg13g2_dllrq_1 | GATE_N to Q (falling_edge) | 7 x 7 | 0 | 0 |  | 2.01% (1.24 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| tt | sg13g2_dllrq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 1.64% (1.01 ps), rise_transition at 640.8 ps, 12.2 fF |
+| tt | sg13g2_dllrq_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.61% (2.80 ps), fall_transition at 2507.4 ps, 17.8 fF |
+| tt | sg13g2_dllrq_1 | RESET_B to Q (preset) | 7 x 7 | 0 | 0 |  | 2.79% (7.20 ps), cell_rise at 640.8 ps, 12.2 fF |
+| ss | sg13g2_dfrbp_2 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 1, rise_transition 1 | 1.11% (7.48 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| ss | sg13g2_dfrbp_2 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 1, rise_transition of Q 1 | 1.42% (0.87 ps), fall_transition at 640.8 ps, 3.8 fF |
+| ss | sg13g2_dfrbp_2 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 1, fall_transition 1 | 1.76% (0.71 ps), fall_transition at 329.4 ps, 3.8 fF |
+| ss | sg13g2_dfrbp_2 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 1, fall_transition of Q 1 | 1.57% (1.12 ps), rise_transition at 329.4 ps, 3.8 fF |
+| ss | sg13g2_dfrbpq_1 | CLK to Q (rising_edge) | 7 x 7 | 0 | 0 |  | 2.85% (2.58 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| ss | sg13g2_dfrbpq_1 | RESET_B to Q (clear) | 7 x 7 | 0 | 0 |  | 1.87% (1.41 ps), fall_transition at 1263.0 ps, 12.2 fF |
+| ss | sg13g2_dlhq_1 | GATE to Q (rising_edge) | 7 x 7 | 0 | 0 |  | 2.70% (2.44 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| ss | sg13g2_dlhq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 2.10% (1.89 ps), rise_transition at 174.0 ps, 12.2 fF |
+| ss | sg13g2_dllrq_1 | GATE_N to Q (falling_edge) | 7 x 7 | 0 | 0 |  | 2.03% (1.94 ps), rise_transition at 640.8 ps, 12.2 fF |
+| ss | sg13g2_dllrq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 1.82% (1.74 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| ss | sg13g2_dllrq_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | fall_transition 2 | 1.66% (1.81 ps), fall_transition at 2507.4 ps, 3.8 fF |
+| ss | sg13g2_dllrq_1 | RESET_B to Q (preset) | 7 x 7 | 0 | 0 |  | 2.83% (13.59 ps), cell_rise at 1263.0 ps, 12.2 fF |
+| ff | sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 2 | 1.18% (1.47 ps), cell_fall at 57.6 ps, 1.0 fF |
+| ff | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.70% (0.80 ps), fall_transition at 96.6 ps, 3.8 fF |
+| ff | sg13g2_dfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.12% (5.17 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| ff | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.59% (0.88 ps), rise_transition at 18.6 ps, 3.8 fF |
+| ff | sg13g2_dfrbp_2 | CLK to Q (rising_edge) | 7 x 8 | 0 | 1 | fall_transition of Q_N 1 | 3.98% (0.85 ps), rise_transition at 329.4 ps, 6.6 fF |
+| ff | sg13g2_dfrbp_2 | CLK to Q_N (rising_edge) | 7 x 8 | 0 | 1 | fall_transition 1 | 2.99% (0.90 ps), fall_transition at 329.4 ps, 6.6 fF |
+| ff | sg13g2_dfrbp_2 | RESET_B to Q (clear) | 7 x 8 | 0 | 1 | rise_transition of Q_N 1 | 4.66% (0.95 ps), fall_transition at 18.6 ps, 6.6 fF |
+| ff | sg13g2_dfrbp_2 | RESET_B to Q_N (preset) | 7 x 8 | 0 | 1 | rise_transition 1 | 2.67% (0.93 ps), rise_transition at 18.6 ps, 6.6 fF |
+| ff | sg13g2_dfrbpq_1 | CLK to Q (rising_edge) | 7 x 8 | 0 | 1 | rise_transition 1 | 3.16% (0.79 ps), rise_transition at 2507.4 ps, 6.6 fF |
+| ff | sg13g2_dfrbpq_1 | RESET_B to Q (clear) | 7 x 7 | 0 | 0 |  | 1.98% (0.62 ps), fall_transition at 2507.4 ps, 12.2 fF |
+| ff | sg13g2_sdfrbp_1 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 2 | 1.18% (1.47 ps), cell_fall at 57.6 ps, 1.0 fF |
+| ff | sg13g2_sdfrbp_1 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.33% (0.67 ps), fall_transition at 96.6 ps, 3.8 fF |
+| ff | sg13g2_sdfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.12% (5.16 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| ff | sg13g2_sdfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.34% (0.77 ps), rise_transition at 18.6 ps, 3.8 fF |
+| ff | sg13g2_dlhq_1 | GATE to Q (rising_edge) | 7 x 8 | 0 | 1 | rise_transition 1 | 2.86% (0.71 ps), rise_transition at 2507.4 ps, 6.6 fF |
+| ff | sg13g2_dlhq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 3.18% (1.20 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| ff | sg13g2_dllrq_1 | GATE_N to Q (falling_edge) | 7 x 7 | 0 | 0 |  | 2.01% (0.66 ps), fall_transition at 2507.4 ps, 12.2 fF |
+| ff | sg13g2_dllrq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 1.71% (2.05 ps), cell_fall at 57.6 ps, 1.0 fF |
+| ff | sg13g2_dllrq_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.34% (1.51 ps), fall_transition at 1263.0 ps, 17.8 fF |
+| ff | sg13g2_dllrq_1 | RESET_B to Q (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 1.55% (0.95 ps), rise_transition at 2507.4 ps, 3.8 fF |
+| sf | sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 2 | 2.10% (0.54 ps), rise_transition at 18.6 ps, 3.8 fF |
+| sf | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.85% (1.24 ps), fall_transition at 18.6 ps, 3.8 fF |
+| sf | sg13g2_dfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.48% (8.50 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| sf | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.90% (1.47 ps), rise_transition at 18.6 ps, 3.8 fF |
+| sf | sg13g2_dfrbp_2 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 1, rise_transition 1 | 1.53% (0.39 ps), rise_transition at 329.4 ps, 3.8 fF |
+| sf | sg13g2_dfrbp_2 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 1, rise_transition of Q 1 | 1.54% (0.57 ps), fall_transition at 329.4 ps, 3.8 fF |
+| sf | sg13g2_dfrbp_2 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.41% (8.52 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| sf | sg13g2_dfrbp_2 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 1.57% (8.47 ps), cell_rise at 1885.2 ps, 1.0 fF |
+| sf | sg13g2_dfrbpq_1 | CLK to Q (rising_edge) | 7 x 8 | 0 | 1 | rise_transition 1 | 3.44% (1.16 ps), rise_transition at 2507.4 ps, 6.6 fF |
+| sf | sg13g2_dfrbpq_1 | RESET_B to Q (clear) | 7 x 7 | 0 | 0 |  | 1.74% (0.87 ps), fall_transition at 2507.4 ps, 12.2 fF |
+| sf | sg13g2_sdfrbp_1 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 2 | 0.95% (5.25 ps), cell_rise at 1885.2 ps, 1.0 fF |
+| sf | sg13g2_sdfrbp_1 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.36% (0.99 ps), fall_transition at 18.6 ps, 3.8 fF |
+| sf | sg13g2_sdfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.49% (8.51 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| sf | sg13g2_sdfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.45% (1.20 ps), rise_transition at 18.6 ps, 3.8 fF |
+| sf | sg13g2_dlhq_1 | GATE to Q (rising_edge) | 7 x 8 | 0 | 1 | rise_transition 1 | 2.73% (0.92 ps), rise_transition at 2507.4 ps, 6.6 fF |
+| sf | sg13g2_dlhq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 2.93% (1.53 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| sf | sg13g2_dllrq_1 | GATE_N to Q (falling_edge) | 7 x 7 | 0 | 0 |  | 2.01% (1.13 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| sf | sg13g2_dllrq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 1.63% (0.91 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| sf | sg13g2_dllrq_1 | RESET_B to Q (clear) | 8 x 9 | 1 | 2 | cell_fall 1, fall_transition 2 | 2.50% (2.69 ps), fall_transition at 2507.4 ps, 17.8 fF |
+| sf | sg13g2_dllrq_1 | RESET_B to Q (preset) | 7 x 7 | 0 | 0 |  | 2.69% (7.51 ps), cell_rise at 640.8 ps, 12.2 fF |
+| fs | sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 7 x 10 | 0 | 3 | fall_transition of Q_N 3 | 1.41% (4.95 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| fs | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 7 x 10 | 0 | 3 | fall_transition 3 | 1.57% (4.97 ps), cell_rise at 1885.2 ps, 1.0 fF |
+| fs | sg13g2_dfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.14% (8.58 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| fs | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.33% (1.16 ps), rise_transition at 174.0 ps, 3.8 fF |
+| fs | sg13g2_dfrbp_2 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 2 | 1.31% (4.99 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| fs | sg13g2_dfrbp_2 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 2 | 1.64% (0.67 ps), fall_transition at 640.8 ps, 3.8 fF |
+| fs | sg13g2_dfrbp_2 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 1, fall_transition 1 | 2.02% (0.51 ps), fall_transition at 96.6 ps, 3.8 fF |
+| fs | sg13g2_dfrbp_2 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 1, fall_transition of Q 1 | 1.41% (0.60 ps), rise_transition at 96.6 ps, 3.8 fF |
+| fs | sg13g2_sdfrbp_1 | CLK to Q (rising_edge) | 7 x 9 | 0 | 2 | fall_transition of Q_N 2 | 1.41% (4.95 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| fs | sg13g2_sdfrbp_1 | CLK to Q_N (rising_edge) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.65% (1.18 ps), fall_transition at 174.0 ps, 3.8 fF |
+| fs | sg13g2_sdfrbp_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | rise_transition of Q_N 2 | 1.14% (8.58 ps), cell_fall at 1885.2 ps, 1.0 fF |
+| fs | sg13g2_sdfrbp_1 | RESET_B to Q_N (preset) | 7 x 9 | 0 | 2 | rise_transition 2 | 2.05% (0.99 ps), rise_transition at 640.8 ps, 3.8 fF |
+| fs | sg13g2_dlhq_1 | GATE to Q (rising_edge) | 7 x 7 | 0 | 0 |  | 2.67% (1.71 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| fs | sg13g2_dlhq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 1.85% (1.18 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| fs | sg13g2_dllrq_1 | GATE_N to Q (falling_edge) | 7 x 7 | 0 | 0 |  | 1.78% (1.20 ps), rise_transition at 2507.4 ps, 12.2 fF |
+| fs | sg13g2_dllrq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 1.91% (1.28 ps), rise_transition at 18.6 ps, 12.2 fF |
+| fs | sg13g2_dllrq_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.61% (2.81 ps), fall_transition at 2507.4 ps, 17.8 fF |
+| fs | sg13g2_dllrq_1 | RESET_B to Q (preset) | 7 x 9 | 0 | 2 | cell_rise 1, rise_transition 1 | 2.48% (2.01 ps), rise_transition at 2507.4 ps, 3.8 fF |
 
 ## Setup against release 2 (c)
 
-At the reference slews (18.6 ps on both pins) and 1 fF, each setup must lie above the metastable offset of release 2 (c) for the same data edge, and for the flip-flop within 2 ps of the offset at which the clock-to-Q of release 2 (c)'s own capturing runs, interpolated linearly in ln d, reaches the 10% push-out. For the flip-flop, release 2 (c)'s bench is also run afresh at our setup and at its bracket's capturing end, and the last column gives the push-out between the two.
+At the reference slews (18.6 ps on both pins) and 1 fF, each setup must lie above the metastable offset of release 2 (c) for the same data edge, and for a flip-flop within 2 ps of the offset at which the clock-to-Q of release 2 (c)'s own capturing runs, interpolated linearly in ln d, reaches the 10% push-out. For a flip-flop, release 2 (c)'s bench is also run afresh at our setup, and the last column gives its push-out there.
 
-| Cell | Data edge | Setup (ps) | Metastable offset (ps) | Offset from release 2 (c)'s runs (ps) | Difference (ps) | Result | Push-out of release 2 (c)'s bench at our setup |
-|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | rise | 120.53 | 93.7 | 121.7 | -1.16 | passed | 9.87% |
-| sg13g2_dfrbp_1 | fall | 118.92 | 97.3 | 122.9 | -4.01 | missed | 9.85% |
-| sg13g2_dlhq_1 | rise | 95.82 | 92.6 |  |  | passed |  |
-| sg13g2_dlhq_1 | fall | 44.21 | 38.0 |  |  | passed |  |
+| Corner | Cell | Data edge | Setup (ps) | Metastable offset (ps) | Offset from release 2 (c)'s runs (ps) | Difference (ps) | Result | Push-out of release 2 (c)'s bench at our setup |
+|---|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1 | rise | 120.53 | 93.7 | 121.7 | -1.16 | passed | 9.87% |
+| tt | sg13g2_dfrbp_1 | fall | 118.92 | 97.3 | 122.9 | -4.01 | missed | 9.85% |
+| tt | sg13g2_dfrbp_2 | rise | 116.99 | 95.0 | 118.7 | -1.68 | passed | 9.87% |
+| tt | sg13g2_dfrbp_2 | fall | 118.95 | 99.0 | 123.1 | -4.12 | missed | 9.84% |
+| tt | sg13g2_dfrbpq_1 | rise | 123.70 | 91.6 | 123.8 | -0.15 | passed | 9.90% |
+| tt | sg13g2_dfrbpq_1 | fall | 117.41 | 94.2 | 120.9 | -3.49 | missed | 9.89% |
+| tt | sg13g2_sdfrbp_1 | rise | 199.75 | 172.6 | 200.8 | -1.02 | passed | 9.82% |
+| tt | sg13g2_sdfrbp_1 | fall | 221.78 | 199.9 | 225.7 | -3.91 | missed | 9.79% |
+| tt | sg13g2_dlhq_1 | rise | 95.82 | 92.6 |  |  | passed |  |
+| tt | sg13g2_dlhq_1 | fall | 44.21 | 38.0 |  |  | passed |  |
+| tt | sg13g2_dllrq_1 | rise | 82.82 | 75.9 |  |  | passed |  |
+| tt | sg13g2_dllrq_1 | fall | 91.11 | 85.9 |  |  | passed |  |
+| ss | sg13g2_dfrbp_2 | rise | 201.80 | 162.0 | 200.9 | +0.87 | passed | 9.12% |
+| ss | sg13g2_dfrbp_2 | fall | 194.08 | 157.3 | 197.8 | -3.74 | missed | 9.18% |
+| ss | sg13g2_dfrbpq_1 | rise | 212.14 | 156.6 | 218.3 | -6.17 | missed | 8.75% |
+| ss | sg13g2_dfrbpq_1 | fall | 191.96 | 150.4 | 207.1 | -15.15 | missed | 9.52% |
+| ss | sg13g2_dlhq_1 | rise | 152.75 | 145.4 |  |  | passed |  |
+| ss | sg13g2_dlhq_1 | fall | 74.23 | 62.0 |  |  | passed |  |
+| ss | sg13g2_dllrq_1 | rise | 131.09 | 116.9 |  |  | passed |  |
+| ss | sg13g2_dllrq_1 | fall | 147.63 | 137.9 |  |  | passed |  |
+| ff | sg13g2_dfrbp_1 | rise | 79.50 | 62.1 | 81.3 | -1.81 | passed | 9.97% |
+| ff | sg13g2_dfrbp_1 | fall | 71.34 | 59.0 | 75.1 | -3.76 | missed | 10.01% |
+| ff | sg13g2_dfrbp_2 | rise | 77.31 | 62.9 | 78.7 | -1.39 | passed | 9.97% |
+| ff | sg13g2_dfrbp_2 | fall | 71.22 | 60.1 | 74.3 | -3.06 | missed | 10.04% |
+| ff | sg13g2_dfrbpq_1 | rise | 81.19 | 60.8 | 83.2 | -1.99 | passed | 9.95% |
+| ff | sg13g2_dfrbpq_1 | fall | 70.35 | 57.1 | 75.1 | -4.71 | missed | 10.02% |
+| ff | sg13g2_sdfrbp_1 | rise | 133.04 | 115.6 | 134.8 | -1.74 | passed | 9.93% |
+| ff | sg13g2_sdfrbp_1 | fall | 136.10 | 123.7 | 140.3 | -4.15 | missed | 9.96% |
+| ff | sg13g2_dlhq_1 | rise | 62.52 | 61.3 |  |  | passed |  |
+| ff | sg13g2_dlhq_1 | fall | 30.59 | 27.2 |  |  | passed |  |
+| ff | sg13g2_dllrq_1 | rise | 52.49 | 49.6 |  |  | passed |  |
+| ff | sg13g2_dllrq_1 | fall | 60.87 | 58.1 |  |  | passed |  |
+| sf | sg13g2_dfrbp_1 | rise | 125.31 | 97.9 | 126.4 | -1.08 | passed | 9.87% |
+| sf | sg13g2_dfrbp_1 | fall | 108.22 | 86.6 | 112.0 | -3.82 | missed | 9.92% |
+| sf | sg13g2_dfrbp_2 | rise | 122.12 | 99.0 | 123.7 | -1.61 | passed | 9.88% |
+| sf | sg13g2_dfrbp_2 | fall | 108.10 | 88.3 | 112.1 | -3.97 | missed | 9.94% |
+| sf | sg13g2_dfrbpq_1 | rise | 127.39 | 95.8 | 127.8 | -0.39 | passed | 9.95% |
+| sf | sg13g2_dfrbpq_1 | fall | 106.92 | 83.5 | 110.2 | -3.25 | missed | 9.92% |
+| sf | sg13g2_sdfrbp_1 | rise | 206.97 | 179.3 | 207.9 | -0.94 | passed | 9.81% |
+| sf | sg13g2_sdfrbp_1 | fall | 206.77 | 184.9 | 210.5 | -3.70 | missed | 9.85% |
+| sf | sg13g2_dlhq_1 | rise | 91.41 | 88.5 |  |  | passed |  |
+| sf | sg13g2_dlhq_1 | fall | 48.64 | 41.8 |  |  | passed |  |
+| sf | sg13g2_dllrq_1 | rise | 75.13 | 68.5 |  |  | passed |  |
+| sf | sg13g2_dllrq_1 | fall | 91.66 | 86.5 |  |  | passed |  |
+| fs | sg13g2_dfrbp_1 | rise | 117.07 | 90.2 | 118.2 | -1.15 | passed | 9.89% |
+| fs | sg13g2_dfrbp_1 | fall | 127.36 | 105.6 | 131.5 | -4.09 | missed | 9.78% |
+| fs | sg13g2_dfrbp_2 | rise | 113.14 | 91.4 | 114.9 | -1.78 | passed | 9.91% |
+| fs | sg13g2_dfrbp_2 | fall | 127.55 | 107.4 | 131.8 | -4.23 | missed | 9.75% |
+| fs | sg13g2_sdfrbp_1 | rise | 194.46 | 167.3 | 195.4 | -0.97 | passed | 9.82% |
+| fs | sg13g2_sdfrbp_1 | fall | 232.68 | 210.7 | 236.7 | -3.98 | missed | 9.70% |
+| fs | sg13g2_dlhq_1 | rise | 100.48 | 97.0 |  |  | passed |  |
+| fs | sg13g2_dlhq_1 | fall | 40.85 | 35.2 |  |  | passed |  |
+| fs | sg13g2_dllrq_1 | rise | 89.80 | 82.8 |  |  | passed |  |
+| fs | sg13g2_dllrq_1 | fall | 90.63 | 85.5 |  |  | passed |  |
 
 ## Metastability attributes
 
-| Cell | Edge | tau (ps) | T0 (ps) | tau_s (ps) | K | t_high (ps) | K's growth a tau |
-|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | rise | 63.7 | 320.7 | 88.6 | 0.7274 | 1134.6 | +4.88% |
-| sg13g2_dfrbp_1 | fall (quick look) | 64.7 | 326.1 | 87.0 | 0.4961 | 1129.4 | +2.51% |
-| sg13g2_dlhq_1 | rise (quick look) | 61.7 | 32.3 |  | | |  |
-| sg13g2_dlhq_1 | fall | 61.1 | 29.3 |  | | |  |
+| Corner | Cell | Edge | tau (ps) | T0 (ps) | tau_s (ps) | K | t_high (ps) | K's growth a tau |
+|---|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1 | rise | 63.7 | 320.7 | 88.6 | 0.7274 | 1134.6 | +4.88% |
+| tt | sg13g2_dfrbp_1 | fall (quick look) | 64.7 | 326.1 | 87.0 | 0.4961 | 1129.4 | +2.51% |
+| tt | sg13g2_dfrbp_2 | rise | 64.8 | 544.0 | 105.8 | 0.7018 | 1193.1 | +4.43% |
+| tt | sg13g2_dfrbp_2 | fall (quick look) | 65.5 | 509.5 | 104.0 | 0.2715 | 941.6 | +0.86% |
+| tt | sg13g2_dfrbpq_1 | rise | 61.5 | 243.7 | 66.1 | 1.009 | 1068.5 | +3.72% |
+| tt | sg13g2_dfrbpq_1 | fall (quick look) | 62.8 | 252.7 | 65.4 | 0.7661 | 1084.2 | -0.04% |
+| tt | sg13g2_sdfrbp_1 | rise | 63.7 | 328.8 | 86.1 | 0.84 | 1136.1 | +4.28% |
+| tt | sg13g2_sdfrbp_1 | fall (quick look) | 64.6 | 342.1 | 83.6 | 0.6026 | 1128.0 | +1.72% |
+| tt | sg13g2_dlhq_1 | rise (quick look) | 61.7 | 32.3 |  | | |  |
+| tt | sg13g2_dlhq_1 | fall | 61.1 | 29.3 |  | | |  |
+| tt | sg13g2_dllrq_1 | rise (quick look) | 65.9 | 61.4 |  | | |  |
+| tt | sg13g2_dllrq_1 | fall | 65.8 | 18.8 |  | | |  |
+| ss | sg13g2_dfrbp_2 | rise | 117.5 | 620.7 | 201.3 | 0.6081 | 2107.0 | +5.41% |
+| ss | sg13g2_dfrbp_2 | fall (quick look) | 119.3 | 566.2 | 198.5 | 0.2809 | 2086.2 | +0.99% |
+| ss | sg13g2_dfrbpq_1 | rise | 112.8 | 308.2 | 126.5 | 0.766 | 1923.9 | +4.73% |
+| ss | sg13g2_dfrbpq_1 | fall (quick look) | 114.9 | 345.3 | 125.7 | 0.6065 | 1948.6 | +1.01% |
+| ss | sg13g2_dlhq_1 | rise (quick look) | 116.9 | 36.8 |  | | |  |
+| ss | sg13g2_dlhq_1 | fall | 117.0 | 36.2 |  | | |  |
+| ss | sg13g2_dllrq_1 | rise (quick look) | 124.4 | 62.2 |  | | |  |
+| ss | sg13g2_dllrq_1 | fall | 125.0 | 24.7 |  | | |  |
+| ff | sg13g2_dfrbp_1 | rise | 36.7 | 274.5 | 48.7 | 0.8232 | 669.0 | +4.72% |
+| ff | sg13g2_dfrbp_1 | fall (quick look) | 37.3 | 311.4 | 47.4 | 0.5058 | 668.5 | +2.62% |
+| ff | sg13g2_dfrbp_2 | rise | 37.6 | 502.1 | 58.0 | 0.8403 | 709.2 | +4.89% |
+| ff | sg13g2_dfrbp_2 | fall (quick look) | 38.3 | 414.2 | 56.9 | 0.2958 | 569.6 | +0.95% |
+| ff | sg13g2_dfrbpq_1 | rise | 35.4 | 185.7 | 35.9 | 1.015 | 504.8 | +2.11% |
+| ff | sg13g2_dfrbpq_1 | fall (quick look) | 36.0 | 196.5 | 35.7 | 0.9077 | 636.3 | +0.24% |
+| ff | sg13g2_sdfrbp_1 | rise | 36.6 | 289.7 | 47.3 | 0.9106 | 668.6 | +3.78% |
+| ff | sg13g2_sdfrbp_1 | fall (quick look) | 37.3 | 266.5 | 46.1 | 0.6926 | 668.2 | +2.57% |
+| ff | sg13g2_dlhq_1 | rise (quick look) | 33.3 | 30.7 |  | | |  |
+| ff | sg13g2_dlhq_1 | fall | 33.0 | 34.8 |  | | |  |
+| ff | sg13g2_dllrq_1 | rise (quick look) | 36.3 | 66.0 |  | | |  |
+| ff | sg13g2_dllrq_1 | fall | 36.2 | 17.9 |  | | |  |
+| sf | sg13g2_dfrbp_1 | rise | 61.5 | 344.9 | 86.8 | 0.6284 | 1098.4 | +5.54% |
+| sf | sg13g2_dfrbp_1 | fall (quick look) | 62.9 | 387.0 | 85.1 | 0.39 | 1103.9 | +2.31% |
+| sf | sg13g2_dfrbp_2 | rise | 62.8 | 591.5 | 103.7 | 0.6517 | 1156.6 | +4.91% |
+| sf | sg13g2_dfrbp_2 | fall (quick look) | 63.9 | 573.1 | 101.7 | 0.2245 | 923.5 | -1.36% |
+| sf | sg13g2_dfrbpq_1 | rise | 59.7 | 250.7 | 63.8 | 0.9159 | 1039.7 | +4.36% |
+| sf | sg13g2_dfrbpq_1 | fall (quick look) | 61.1 | 312.2 | 64.0 | 0.5901 | 1058.0 | +0.09% |
+| sf | sg13g2_sdfrbp_1 | rise | 61.5 | 365.8 | 84.5 | 0.7483 | 1098.8 | +4.99% |
+| sf | sg13g2_sdfrbp_1 | fall (quick look) | 62.7 | 399.8 | 82.7 | 0.4706 | 1101.7 | +2.21% |
+| sf | sg13g2_dlhq_1 | rise (quick look) | 60.7 | 29.2 |  | | |  |
+| sf | sg13g2_dlhq_1 | fall | 60.5 | 33.2 |  | | |  |
+| sf | sg13g2_dllrq_1 | rise (quick look) | 64.9 | 64.6 |  | | |  |
+| sf | sg13g2_dllrq_1 | fall | 65.5 | 19.7 |  | | |  |
+| fs | sg13g2_dfrbp_1 | rise | 68.4 | 254.6 | 89.8 | 0.8566 | 1208.6 | +2.35% |
+| fs | sg13g2_dfrbp_1 | fall (quick look) | 69.0 | 236.3 | 87.7 | 0.7483 | 1194.7 | +2.59% |
+| fs | sg13g2_dfrbp_2 | rise | 70.2 | 403.8 | 106.9 | 0.9052 | 1277.5 | +3.84% |
+| fs | sg13g2_dfrbp_2 | fall (quick look) | 70.8 | 354.9 | 105.1 | 0.4782 | 1250.1 | +3.76% |
+| fs | sg13g2_sdfrbp_1 | rise | 67.8 | 292.1 | 86.8 | 0.9441 | 962.4 | +2.27% |
+| fs | sg13g2_sdfrbp_1 | fall (quick look) | 69.0 | 255.5 | 85.3 | 0.7779 | 1194.7 | +2.05% |
+| fs | sg13g2_dlhq_1 | rise (quick look) | 62.5 | 35.2 |  | | |  |
+| fs | sg13g2_dlhq_1 | fall | 61.9 | 29.3 |  | | |  |
+| fs | sg13g2_dllrq_1 | rise (quick look) | 66.9 | 58.7 |  | | |  |
+| fs | sg13g2_dllrq_1 | fall | 67.0 | 19.1 |  | | |  |
+
+## Leakage and internal power
+
+Leakage is the mean power of every source, the supply and the inputs held high, in each state that the kit lists: after 10 us in that state the run takes 6 windows of 5 us, and the first two in a row that agree within 2% give the state's leakage (the column Settled gives the latest start of such a pair over the cell's states). cell_leakage_power is their mean. An event's energy is VDD times the supply's charge over its window, less the supply's leakage and less C_load VDD^2 for each output that rises. Each bench checks one state against a DC operating point (2%), a kit state that the inputs force or, where the kit lists none, the forced state with the fewest inputs high, and one table entry at the largest load against a run with twice the window and tighter numerics (2% or 0.2 fJ).
+
+| Corner | Cell | Runs | CPU (s) | cell_leakage_power (pW) | States | Settled (us) | DC check | Second energy run |
+|---|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1 | 153 | 254 | 527.4 | 12 | 10 | +0.23% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 27.19 fJ |
+| tt | sg13g2_dfrbp_2 | 153 | 246 | 639.7 | 12 | 10 | +0.70% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 33.56 fJ |
+| tt | sg13g2_dfrbpq_1 | 153 | 224 | 473.8 | 12 | 10 | +0.24% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.48 fJ |
+| tt | sg13g2_sdfrbp_1 | 228 | 1044 | 793.2 | 16 | 10 | +0.15% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.040 fJ of 26.18 fJ |
+| tt | sg13g2_dlhq_1 | 133 | 91 | 343.8 | 6 | 10 | +0.03% in !D&GATE&!Q | -0.066 fJ of 20.12 fJ |
+| tt | sg13g2_dllrq_1 | 200 | 164 | 373.6 | 10 | 10 | +0.45% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.04 fJ |
+| ss | sg13g2_dfrbp_2 | 153 | 236 | 3177.2 | 12 | 10 | +0.01% in !CLK&!D&!RESET_B&!Q&Q_N | -0.034 fJ of 26.12 fJ |
+| ss | sg13g2_dfrbpq_1 | 153 | 193 | 2354.6 | 12 | 10 | +0.02% in !CLK&!D&!RESET_B&!Q | -0.042 fJ of 17.55 fJ |
+| ss | sg13g2_dlhq_1 | 133 | 82 | 1682.5 | 6 | 10 | +0.00% in !D&GATE&!Q | -0.076 fJ of 12.89 fJ |
+| ss | sg13g2_dllrq_1 | 200 | 155 | 1809.1 | 10 | 10 | +0.00% in !RESET_B*!Q*!D*!GATE_N | -0.080 fJ of 12.83 fJ |
+| ff | sg13g2_dfrbp_1 | 153 | 261 | 1113.7 | 12 | 10 | +0.31% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 33.87 fJ |
+| ff | sg13g2_dfrbp_2 | 153 | 257 | 1331.2 | 12 | 10 | +0.25% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 41.37 fJ |
+| ff | sg13g2_dfrbpq_1 | 153 | 236 | 1011.9 | 12 | 10 | +0.34% in !CLK&!D&!RESET_B&!Q | -0.024 fJ of 27.91 fJ |
+| ff | sg13g2_sdfrbp_1 | 228 | 1083 | 1690.8 | 16 | 10 | +0.33% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.035 fJ of 32.53 fJ |
+| ff | sg13g2_dlhq_1 | 133 | 99 | 720.6 | 6 | 10 | +0.04% in !D&GATE&!Q | -0.064 fJ of 25.14 fJ |
+| ff | sg13g2_dllrq_1 | 200 | 183 | 814.1 | 10 | 10 | +0.31% in !RESET_B*!Q*!D*!GATE_N | -0.061 fJ of 25.03 fJ |
+| sf | sg13g2_dfrbp_1 | 153 | 256 | 1001.1 | 12 | 10 | +0.35% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 27.33 fJ |
+| sf | sg13g2_dfrbp_2 | 153 | 248 | 1222.9 | 12 | 10 | +0.28% in !CLK&!D&!RESET_B&!Q&Q_N | -0.025 fJ of 32.97 fJ |
+| sf | sg13g2_dfrbpq_1 | 153 | 233 | 909.6 | 12 | 10 | +0.37% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.57 fJ |
+| sf | sg13g2_sdfrbp_1 | 228 | 1066 | 1521.0 | 16 | 10 | +0.26% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.036 fJ of 26.11 fJ |
+| sf | sg13g2_dlhq_1 | 133 | 95 | 641.9 | 6 | 15 | +0.00% in !D&GATE&!Q | -0.064 fJ of 20.12 fJ |
+| sf | sg13g2_dllrq_1 | 200 | 162 | 714.0 | 10 | 15 | +0.40% in !RESET_B*!Q*!D*!GATE_N | -0.060 fJ of 20.05 fJ |
+| fs | sg13g2_dfrbp_1 | 153 | 230 | 568.8 | 12 | 10 | -0.81% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 26.65 fJ |
+| fs | sg13g2_dfrbp_2 | 153 | 238 | 686.2 | 12 | 10 | -0.65% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 33.06 fJ |
+| fs | sg13g2_sdfrbp_1 | 228 | 1037 | 844.4 | 16 | 10 | +0.24% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.042 fJ of 26.29 fJ |
+| fs | sg13g2_dlhq_1 | 133 | 92 | 381.7 | 6 | 10 | -0.25% in !D&GATE&!Q | -0.066 fJ of 20.11 fJ |
+| fs | sg13g2_dllrq_1 | 200 | 174 | 399.8 | 10 | 10 | +0.11% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.03 fJ |
 
 ## Left out
 
-Nothing was left out.
+- tt, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+- ss, sg13g2_dfrbp_1: release 2 (c) K differs by 12.6% between the edge times on rise data, over 10%
+- ss, sg13g2_sdfrbp_1: release 2 (c) K differs by 10.3% between the edge times on rise data, over 10%
+- ff, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+- sf, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+- fs, sg13g2_dfrbpq_1: release 2 (c) K differs by 10.3% between the edge times on rise data, over 10%
+- fs, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+
+## Benches
+
+The stage ran 81 benches on 8 workers: 41.0 minutes of benches, and 43.3 minutes in all with the libraries written and the setup cross-checks' own runs. The CPU time is that of the bench's ngspice runs, and the wall time that of the job.
+
+| Corner | Cell | Delay and capacitance runs | CPU (s) | Wall (s) | Constraint runs | CPU (s) | Wall (s) | Power runs | CPU (s) | Wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1 | 267 | 186 | 189 | 927 | 184 | 192 | 153 | 254 | 257 |
+| tt | sg13g2_dfrbp_2 | 251 | 170 | 172 | 929 | 204 | 213 | 153 | 246 | 248 |
+| tt | sg13g2_dfrbpq_1 | 219 | 128 | 129 | 928 | 169 | 178 | 153 | 224 | 228 |
+| tt | sg13g2_sdfrbp_1 | 267 | 233 | 239 | 2634 | 761 | 794 | 228 | 1044 | 1052 |
+| tt | sg13g2_dlhq_1 | 134 | 57 | 58 | 530 | 73 | 77 | 133 | 91 | 93 |
+| tt | sg13g2_dllrq_1 | 355 | 96 | 98 | 802 | 117 | 125 | 200 | 164 | 166 |
+| ss | sg13g2_dfrbp_2 | 259 | 166 | 168 | 951 | 203 | 212 | 153 | 236 | 238 |
+| ss | sg13g2_dfrbpq_1 | 211 | 121 | 123 | 942 | 171 | 179 | 153 | 193 | 196 |
+| ss | sg13g2_dlhq_1 | 126 | 51 | 52 | 533 | 70 | 75 | 133 | 82 | 83 |
+| ss | sg13g2_dllrq_1 | 355 | 88 | 90 | 803 | 114 | 122 | 200 | 155 | 157 |
+| ff | sg13g2_dfrbp_1 | 259 | 176 | 179 | 919 | 181 | 190 | 153 | 261 | 264 |
+| ff | sg13g2_dfrbp_2 | 235 | 174 | 176 | 921 | 202 | 211 | 153 | 257 | 259 |
+| ff | sg13g2_dfrbpq_1 | 219 | 136 | 137 | 919 | 177 | 185 | 153 | 236 | 238 |
+| ff | sg13g2_sdfrbp_1 | 267 | 243 | 250 | 2633 | 762 | 796 | 228 | 1083 | 1092 |
+| ff | sg13g2_dlhq_1 | 134 | 63 | 64 | 529 | 72 | 76 | 133 | 99 | 100 |
+| ff | sg13g2_dllrq_1 | 371 | 107 | 109 | 793 | 120 | 128 | 200 | 183 | 185 |
+| sf | sg13g2_dfrbp_1 | 259 | 175 | 178 | 945 | 185 | 193 | 153 | 256 | 259 |
+| sf | sg13g2_dfrbp_2 | 259 | 196 | 199 | 946 | 204 | 212 | 153 | 248 | 250 |
+| sf | sg13g2_dfrbpq_1 | 219 | 138 | 139 | 943 | 188 | 197 | 153 | 233 | 236 |
+| sf | sg13g2_sdfrbp_1 | 267 | 226 | 232 | 2686 | 779 | 813 | 228 | 1066 | 1073 |
+| sf | sg13g2_dlhq_1 | 134 | 64 | 65 | 547 | 75 | 80 | 133 | 95 | 97 |
+| sf | sg13g2_dllrq_1 | 376 | 98 | 101 | 801 | 120 | 129 | 200 | 162 | 164 |
+| fs | sg13g2_dfrbp_1 | 267 | 157 | 160 | 941 | 189 | 198 | 153 | 230 | 233 |
+| fs | sg13g2_dfrbp_2 | 259 | 172 | 175 | 941 | 204 | 214 | 153 | 238 | 239 |
+| fs | sg13g2_sdfrbp_1 | 267 | 235 | 241 | 2705 | 783 | 816 | 228 | 1037 | 1045 |
+| fs | sg13g2_dlhq_1 | 126 | 57 | 58 | 536 | 75 | 80 | 133 | 92 | 93 |
+| fs | sg13g2_dllrq_1 | 371 | 101 | 104 | 813 | 111 | 119 | 200 | 174 | 176 |
