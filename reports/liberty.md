@@ -1,6 +1,6 @@
 # Liberty: 6 cells at tt, ss, ff, sf, fs
 
-Made by `balancepoint report --stage liberty` at commit 5001bd6. The libraries were written by `balancepoint liberty` at commit 5001bd6, from benches run at commit 5001bd6. Their metastability attributes come from release 2 (c) results made at commit bc8a913. signoff 1.6c judged them: `library` (build/signoff/library/report.json) gave PARTIAL.
+Made by `balancepoint report --stage liberty` at commit 1214881. The libraries were written by `balancepoint liberty` at commit 5001bd6, from benches run at commit 5001bd6. Their metastability attributes come from release 2 (c) results made at commit bc8a913. signoff 1.6c judged them: `library` (build/signoff/library/report.json) gave PARTIAL.
 
 ## Method
 
@@ -14,13 +14,13 @@ A cell is written at a corner only where release 2 (c) published it; where it di
 
 ## Libraries
 
-| Corner | Written | Left out | Arcs left out | Grid points added |
-|---|---|---|---|---|
-| tt | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 1 | 28 |
-| ss | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbp_1, sg13g2_sdfrbp_1 | 0 | 10 |
-| ff | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 1 | 26 |
-| sf | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 1 | 29 |
-| fs | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbpq_1 | 1 | 30 |
+| Corner | Written | Left out | Arcs left out | Kit leakage states left out | Grid points added |
+|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 1 | 28 |
+| ss | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbp_1, sg13g2_sdfrbp_1 | 0 | 0 | 10 |
+| ff | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 1 | 26 |
+| sf | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 1 | 29 |
+| fs | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbpq_1 | 0 | 1 | 30 |
 
 signoff's liberty check, which reads each library with OpenSTA and Yosys and holds its pins, conditions and cells to the other views, gave open. Its failed items:
 
@@ -320,6 +320,40 @@ Leakage is the mean power of every source, the supply and the inputs held high, 
 | fs | sg13g2_sdfrbp_1 | 228 | 1037 | 844.4 | 16 | 10 | +0.24% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.042 fJ of 26.29 fJ |
 | fs | sg13g2_dlhq_1 | 133 | 92 | 381.7 | 6 | 10 | -0.25% in !D&GATE&!Q | -0.066 fJ of 20.11 fJ |
 | fs | sg13g2_dllrq_1 | 200 | 174 | 399.8 | 10 | 10 | +0.11% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.03 fJ |
+
+### Against the kit's tables
+
+The kit's cell_leakage_power, and its energy of Q from the clock (rise plus fall, at the first slew and load of the table, the mean over its groups of Q related to the clock), beside ours. The kit ships no Liberty at sf and fs. The kit's output tables grow by half of C_load VDD^2 on every edge and ours do not (doc/design_review.rst W4); at the first load, 1 fF, that is 0.58 fJ an edge at 1.08 V, 0.72 fJ at 1.20 V and 0.87 fJ at 1.32 V.
+
+| Corner | Cell | cell_leakage_power (pW) | Kit (pW) | Difference | Q from the clock (fJ) | Kit (fJ) | Difference |
+|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1 | 527.4 | 567.0 | -7.0% | 51.14 | 60.86 | -16.0% |
+| tt | sg13g2_dfrbp_2 | 639.7 | 686.1 | -6.8% | 62.24 | 74.89 | -16.9% |
+| tt | sg13g2_dfrbpq_1 | 473.8 | 510.5 | -7.2% | 42.98 | 51.07 | -15.9% |
+| tt | sg13g2_sdfrbp_1 | 793.2 | 825.0 | -3.9% | 50.26 | 59.81 | -16.0% |
+| tt | sg13g2_dlhq_1 | 343.8 | 368.5 | -6.7% | 35.74 | 25.77 | +38.7% |
+| tt | sg13g2_dllrq_1 | 373.6 | 397.2 | -5.9% | 45.23 | 12.23 | +269.9% |
+| ss | sg13g2_dfrbp_2 | 3177.2 | 3213.9 | -1.1% | 49.03 | 58.95 | -16.8% |
+| ss | sg13g2_dfrbpq_1 | 2354.6 | 2384.3 | -1.2% | 34.51 | 40.68 | -15.2% |
+| ss | sg13g2_dlhq_1 | 1682.5 | 1700.6 | -1.1% | 28.77 | 19.46 | +47.9% |
+| ss | sg13g2_dllrq_1 | 1809.1 | 1837.1 | -1.5% | 36.08 | 10.31 | +249.9% |
+| ff | sg13g2_dfrbp_1 | 1113.7 | 1160.7 | -4.0% | 64.07 | 76.34 | -16.1% |
+| ff | sg13g2_dfrbp_2 | 1331.2 | 1383.5 | -3.8% | 79.80 | 95.90 | -16.8% |
+| ff | sg13g2_dfrbpq_1 | 1011.9 | 1055.4 | -4.1% | 53.26 | 63.51 | -16.1% |
+| ff | sg13g2_sdfrbp_1 | 1690.8 | 1733.5 | -2.5% | 62.85 | 75.83 | -17.1% |
+| ff | sg13g2_dlhq_1 | 720.6 | 747.9 | -3.7% | 44.07 | 33.14 | +33.0% |
+| ff | sg13g2_dllrq_1 | 814.1 | 852.0 | -4.4% | 56.20 | 15.01 | +274.5% |
+| sf | sg13g2_dfrbp_1 | | | no kit table | | | no kit table |
+| sf | sg13g2_dfrbp_2 | | | no kit table | | | no kit table |
+| sf | sg13g2_dfrbpq_1 | | | no kit table | | | no kit table |
+| sf | sg13g2_sdfrbp_1 | | | no kit table | | | no kit table |
+| sf | sg13g2_dlhq_1 | | | no kit table | | | no kit table |
+| sf | sg13g2_dllrq_1 | | | no kit table | | | no kit table |
+| fs | sg13g2_dfrbp_1 | | | no kit table | | | no kit table |
+| fs | sg13g2_dfrbp_2 | | | no kit table | | | no kit table |
+| fs | sg13g2_sdfrbp_1 | | | no kit table | | | no kit table |
+| fs | sg13g2_dlhq_1 | | | no kit table | | | no kit table |
+| fs | sg13g2_dllrq_1 | | | no kit table | | | no kit table |
 
 ## Left out
 
