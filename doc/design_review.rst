@@ -1110,3 +1110,9 @@ quotes.
      - tests/test_power.py, test_default_events_come_from_every_state_of_the_cell,
        test_default_group_is_the_mean_over_the_cells_states; signoff's arcs check in the
        default run.
+   * - W12
+     - high
+     - Constraint tables were bilinear on the kit's 4x4 index, and inside a grid cell setup and
+       hold missed by up to 16 ps (sg13g2_sdfrbp_1 hold at tt).
+     - Points are added where a bisected midpoint misses 3% and 1.2 ps.
+     - tests/test_constraint_rows.py

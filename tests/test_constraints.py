@@ -386,7 +386,10 @@ def test_flop_tables_follow_the_kit_outputs():
 def reference_job(pin, table, k, value):
     check = constraints.Check("setup", pin, "CLK", constraints.EDGE_TABLES)
     point = {"value": value, "long": 2e-10, "low": value - 1e-12, "high": value + 1e-12}
-    return (check, table, k, None), ({}, {(0, 0): point})
+    later = {**point, "value": value + 1e-11}
+    made = SimpleNamespace(axes=[SLEWS[:2], SLEWS[:2]],
+                           points={(table, k): {(SLEWS[1], SLEWS[0]): later, (SLEWS[0], SLEWS[0]): point}})
+    return check, made
 
 
 @pytest.mark.parametrize("order", [False, True])
@@ -396,8 +399,8 @@ def test_reference_setup_is_that_of_d(order):
              reference_job("SCE", "fall_constraint", 1, 70e-12), reference_job("D", "fall_constraint", 0, 40e-12)]
     if order:
         given.reverse()
-    jobs, found = zip(*given)
-    edges = constraints.reference_setups(spec, jobs, found)
+    checks, found = zip(*given)
+    edges = constraints.reference_setups(spec, checks, found)
     assert {edge: entry["setup"] for edge, entry in edges.items()} == {"rise": 30e-12, "fall": 40e-12}
     with pytest.raises(constraints.ConstraintError, match="two setups of D"):
         constraints.reference_setups(spec, *zip(*given, reference_job("D", "rise_constraint", 0, 1e-12)))
@@ -409,6 +412,123 @@ def test_characterise_refuses_what_it_cannot_run(tmp_path):
         constraints.characterise("sg13g2_inv_1", setting, TOY, tmp_path, SLEWS)
     with pytest.raises(constraints.ConstraintError, match="not a rising index"):
         constraints.characterise("sg13g2_dlhq_1", setting, TOY, tmp_path, SLEWS[::-1])
+    with pytest.raises(constraints.ConstraintError, match="at least three"):
+        constraints.characterise("sg13g2_dlhq_1", setting, TOY, tmp_path, SLEWS[:2])
+
+
+# Points between the grid's
+
+def bent(x, y=0.0):
+    """A table whose corners all differ: quadratic in each slew, with a cross term."""
+    return 1e-10 + 0.3 * x - 2e7 * x * x - 0.05 * y + 4e6 * y * y + 1e7 * x * y
+
+
+def test_along_is_exact_on_a_quadratic_inside_and_in_the_last_interval():
+    values = [bent(x) for x in SLEWS]
+    for x in (0.2675e-9, 0.9e-9, 2.0e-9):
+        assert constraints.along(SLEWS, values, x) == pytest.approx(bent(x), rel=1e-9)
+    assert constraints.along(SLEWS, values, SLEWS[2]) == values[2]
+    assert constraints.along(SLEWS[:2], values[:2], 0.3e-9) == pytest.approx(
+        values[0] + (values[1] - values[0]) * (0.3e-9 - SLEWS[0]) / (SLEWS[1] - SLEWS[0]))
+    with pytest.raises(constraints.ConstraintError, match="outside the index"):
+        constraints.along(SLEWS, values, 3e-9)
+
+
+@pytest.mark.parametrize("point", [(0.2675e-9, 0.89e-9), (2.0e-9, 2.2e-9), (2.0e-9, SLEWS[1]), (SLEWS[0], 2.2e-9)])
+def test_estimate_is_exact_off_the_grid_in_both_axes(point):
+    axes = [SLEWS, SLEWS]
+    values = {(x, y): bent(x, y) for x in SLEWS for y in SLEWS}
+    assert len(set(values[(x, y)] for x in (SLEWS[0], SLEWS[-1]) for y in (SLEWS[0], SLEWS[-1]))) == 4
+    assert constraints.estimate(axes, values, point) == pytest.approx(bent(*point), rel=1e-9)
+    line = {(x,): bent(x) for x in SLEWS}
+    assert constraints.estimate([SLEWS], line, point[:1]) == pytest.approx(bent(point[0]), rel=1e-9)
+
+
+def test_a_pulse_width_is_judged_by_straight_lines_between_its_points():
+    table = [100e-12, 500e-12, 1000e-12, 2000e-12]
+    middle = (SLEWS[2] + SLEWS[3]) / 2
+    straight = 1500e-12
+    inside, _ = constraints.judge_line(SLEWS, {"low": table}, {(middle,): {"low": straight / 1.0499}})
+    past, misses = constraints.judge_line(SLEWS, {"low": table}, {(middle,): {"low": straight / 1.0501}})
+    assert inside["passed"] and not past["passed"]
+    assert misses and misses[0]["value"] == middle and misses[0]["axis"] == "index_1"
+    small, _ = constraints.judge_line(SLEWS, {"low": [0.0, 0.0, 0.0, 0.0]}, {(middle,): {"low": 1.99e-12}})
+    large, _ = constraints.judge_line(SLEWS, {"low": [0.0, 0.0, 0.0, 0.0]}, {(middle,): {"low": 2.01e-12}})
+    assert small["passed"] and not large["passed"]
+    with pytest.raises(constraints.ConstraintError, match="no point"):
+        constraints.judge_line(SLEWS, {"low": table}, {})
+
+
+def fake_points(monkeypatch, value, seen):
+    def run_point(context, setting, bench, initial, slews, low, high, width, halvings, folder, where):
+        found = value(bench, slews)
+        seen.append((Path(folder).name, (low + high) / 2, found))
+        return {"value": found, "runs": 6, "seconds": 1.0, "long": 2e-10, "low": found - 1e-12,
+                "high": found + 1e-12}
+    monkeypatch.setattr(constraints, "run_point", run_point)
+
+
+def refined(checks=4, check=constraints.Check("setup", "D", "CLK", constraints.EDGE_TABLES), names=("rise", "fall")):
+    benches = {(table, 0): SimpleNamespace(name=name, push=True) for (table, _), name in zip(check.tables, names)}
+    states = SimpleNamespace(initial=lambda bench: "")
+    return constraints.refine(None, None, states, check, benches, SLEWS, Path("unused"), "case", checks)
+
+
+def test_a_flat_table_is_checked_at_six_midpoints_and_gains_nothing(monkeypatch):
+    seen = []
+    fake_points(monkeypatch, lambda bench, slews: 1e-10 + 0.1 * slews[0] - 0.02 * slews[1], seen)
+    made, points, verdicts = refined()
+    assert made.axes == [SLEWS, SLEWS] and made.added == []
+    assert len(points) == 6 and len(seen) == 2 * (16 + 6)
+    between = [(centre, found) for name, centre, found in seen if name.startswith("between_")]
+    assert len(between) == 12 and all(centre == pytest.approx(found, rel=1e-9) for centre, found in between)
+    assert all(verdict["passed"] for verdict in verdicts.values())
+
+
+def test_a_table_that_bends_gains_points_until_it_holds(monkeypatch):
+    seen = []
+    fake_points(monkeypatch, lambda bench, slews: 1e-10 + 2.5e-10 * math.sqrt(slews[0] / 1e-9)
+                - 4e-11 * math.sqrt(slews[1] / 1e-9) + (1e-12 if bench.name == "fall" else 0.0), seen)
+    made, points, verdicts = refined()
+    assert 0.26748e-9 in made.axes[0] and len(made.axes[0]) > 4
+    assert all(verdict["passed"] for verdict in verdicts.values())
+    assert made.tables()["fall_constraint"][0][0] - made.tables()["rise_constraint"][0][0] == pytest.approx(1e-12)
+
+
+def test_a_table_that_misses_at_its_last_check_is_judged_missed(monkeypatch):
+    seen = []
+    grid = set(SLEWS)
+
+    def value(bench, slews):
+        on_grid = all(slew in grid for slew in slews)
+        return 1e-11 + (0.0 if on_grid or bench.name == "rise" else 2.5e-12)
+    fake_points(monkeypatch, value, seen)
+    made, points, verdicts = refined(checks=1)
+    assert verdicts["rise_constraint"]["passed"]
+    assert not verdicts["fall_constraint"]["passed"]
+    assert verdicts["fall_constraint"]["worst_ps"] == pytest.approx(2.5)
+    assert made.added == [] and made.axes == [SLEWS, SLEWS]
+    made, points, verdicts = refined(checks=2)
+    assert all(verdict["passed"] for verdict in verdicts.values())
+    assert {entry["check"] for entry in made.added} == {1} and len(made.added) == 6
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_the_check_takes_the_larger_bench_in_either_order(monkeypatch, order):
+    # two benches of one table: the table and the midpoints both take the larger
+    check = constraints.Check("setup", "SCE", "CLK", (("rise_constraint", "rise"),))
+    names = ("low", "high") if order else ("high", "low")
+    benches = {("rise_constraint", k): SimpleNamespace(name=name, push=True) for k, name in enumerate(names)}
+    grid = set(SLEWS)
+
+    def value(bench, slews):
+        on_grid = all(slew in grid for slew in slews)
+        return 1e-11 + (3e-12 if bench.name == "high" and not on_grid else 0.0)
+    fake_points(monkeypatch, value, [])
+    made, points, verdicts = constraints.refine(None, None, SimpleNamespace(initial=lambda bench: ""), check,
+                                                benches, SLEWS, Path("unused"), "case", 1)
+    assert verdicts["rise_constraint"]["worst_ps"] == pytest.approx(3.0)
+    assert not verdicts["rise_constraint"]["passed"]
 
 
 # The cross-check against release 2 (c)

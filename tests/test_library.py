@@ -105,8 +105,13 @@ def bench_results(cell_entry, passed=True):
     for arc in arcs:
         arc["between"] = {"passed": passed, "worst_pct": 1.0 if passed else 7.5, "worst_ps": 3.1,
                           "where": "slew 0.25 ns, load 0.1 pF"}
+    checks = copy.deepcopy(cell_entry["constraints"])
+    for check in checks:
+        check["between"] = {name: {"passed": True, "worst_pct": 1.0, "worst_ps": 0.4, "share_of_bound": 0.2,
+                                   "where": {"table": name, "index_1": 2.6748e-10, "index_2": 1.86e-11}}
+                            for name in check["tables"]}
     return ({"cell": cell_entry["cell"], "corner": "tt", "capacitance": cell_entry["capacitance"], "arcs": arcs},
-            {"cell": cell_entry["cell"], "corner": "tt", "constraints": cell_entry["constraints"]})
+            {"cell": cell_entry["cell"], "corner": "tt", "constraints": checks})
 
 
 @pytest.fixture
@@ -179,6 +184,41 @@ def test_an_arc_that_misses_between_points_is_left_out_with_its_error(build):
     (name, (reason,)), = left_out.items()
     assert name.startswith(f"{LATCH}/{arcs['arcs'][0]['related_pin']}-Q/")
     assert "7.50%" in reason and "9.20 ps" in reason
+
+
+def two_table_group(result):
+    return next(group for group in result["constraints"] if len(group["tables"]) == 2)
+
+
+@pytest.mark.parametrize("missed", [("rise_constraint",), ("fall_constraint",), ("rise_constraint", "fall_constraint")])
+def test_a_constraint_table_that_misses_between_points_is_left_out_with_its_error(build, missed):
+    path = library.result_path(build, "tt", LATCH, "constraints")
+    result = json.loads(path.read_text())
+    group = two_table_group(result)
+    for name in missed:
+        group["between"][name].update(passed=False, worst_pct=5.01, worst_ps=2.01)
+    path.write_text(json.dumps(result))
+    written, left_out = library.gather(build, [LATCH], "tt")
+    kept = [entry for entry in written[0]["constraints"] if entry["timing_type"] == group["timing_type"]
+            and entry["pin"] == group["pin"]]
+    assert [sorted(entry["tables"]) for entry in kept] == ([] if len(missed) == 2 else
+                                                           [sorted(set(group["tables"]) - set(missed))])
+    assert len(written[0]["constraints"]) == len(result["constraints"]) - (len(missed) == 2)
+    assert sorted(left_out) == sorted(f"{LATCH}/{group['related_pin']}-{group['pin']}/{group['timing_type']}/{name}"
+                                      for name in missed)
+    assert all("5.01%" in reason and "2.01 ps" in reason for (reason,) in left_out.values())
+
+
+@pytest.mark.parametrize("spoil", [lambda group: group.pop("between"),
+                                   lambda group: group["between"].pop("fall_constraint"),
+                                   lambda group: group["between"]["rise_constraint"].pop("passed")])
+def test_a_constraint_never_judged_between_points_is_refused(build, spoil):
+    path = library.result_path(build, "tt", LATCH, "constraints")
+    result = json.loads(path.read_text())
+    spoil(two_table_group(result))
+    path.write_text(json.dumps(result))
+    with pytest.raises(library.LibraryError, match="no judged check between grid points for each table"):
+        library.gather(build, [LATCH], "tt")
 
 
 def test_an_arc_never_judged_between_points_is_refused(build):
@@ -663,8 +703,10 @@ def test_benches_start_with_the_cell_of_most_inputs(cells):
     lines = library.bench_order(cells, ["tt", "ss"])
     assert list(dict.fromkeys(line.split()[1] for line in lines)) == ["sg13g2_sdfrbp_1", FLIPFLOP, "sg13g2_dllrq_1",
                                                                       LATCH]
-    assert lines[:3] == ["constraints sg13g2_sdfrbp_1 tt", "constraints sg13g2_sdfrbp_1 ss", "arcs sg13g2_sdfrbp_1 tt"]
-    assert len(lines) == 4 * 3 * 2
+    assert lines[:3] == ["constraints sg13g2_sdfrbp_1 tt", "constraints sg13g2_sdfrbp_1 ss", f"constraints {FLIPFLOP} tt"]
+    assert all(line.startswith("constraints ") for line in lines[:8])
+    assert lines[8:11] == ["power sg13g2_sdfrbp_1 tt", "power sg13g2_sdfrbp_1 ss", "arcs sg13g2_sdfrbp_1 tt"]
+    assert len(lines) == len(set(lines)) == 4 * 3 * 2
 
 
 def test_libraries_table_counts_arcs_and_leakage_states_apart(judged_build):
@@ -674,13 +716,14 @@ def test_libraries_table_counts_arcs_and_leakage_states_apart(judged_build):
     summary = json.loads(path.read_text())
     summary["left_out"].update({f"{FLIPFLOP}/leakage/!CLK&!D&!RESET_B&Q": ["RESET_B low clears Q"],
                                 f"{FLIPFLOP}/RESET_B-Q_N/preset": ["between grid points 6.1%"],
-                                f"{FLIPFLOP}/CLK-Q/rising_edge": ["between grid points 5.2%"]})
+                                f"{FLIPFLOP}/CLK-Q/rising_edge": ["between grid points 5.2%"],
+                                f"{FLIPFLOP}/CLK-D/hold_rising/rise_constraint": ["between grid points 7.0%"]})
     path.write_text(json.dumps(summary))
     text, _ = report_lines(build, signoff)
     row = next(line for line in text if line.startswith("| tt | "))
-    assert row.split(" | ")[2:5] == ["none", "2", "1"]
+    assert row.split(" | ")[2:6] == ["none", "2", "1", "1"]
     row = next(line for line in text if line.startswith("| sf | "))
-    assert row.split(" | ")[2:5] == [LATCH, "0", "0"]
+    assert row.split(" | ")[2:6] == [LATCH, "0", "0", "0"]
 
 
 

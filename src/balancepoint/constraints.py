@@ -1,5 +1,6 @@
 """Setup, hold, recovery, removal and minimum pulse width tables by bisection in ngspice."""
 
+import itertools
 import json
 import math
 import re
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import arcs as arcsmod
 from . import devices
 from . import liberty
 from . import netlist
@@ -630,32 +632,205 @@ def start(point, values, slews, bench, kind, ramps):
 
 
 def run_table(context, setting, bench, states, check, slews, folder, where):
-    """Every point of one bench's table, each from the bracket its finished neighbours give."""
+    """Every point of one bench's table on the kit's grid, each from the bracket its finished
+    neighbours give, keyed by the point's slews."""
     two_d = check.kind != "pulse"
     shape = (len(slews), len(slews)) if two_d else (len(slews),)
     initial = states.initial(bench)
     values, points = {}, {}
     for point in grid(shape):
-        if two_d:
-            point_slews = (slews[point[0]], slews[point[1]])
-        else:
-            point_slews = (slews[point[0]], slews[point[0]])
-        ramps = tuple(ramp(slew) for slew in point_slews)
+        point_slews = tuple(slews[k] for k in point)
+        ramps = tuple(ramp(slew) for slew in (point_slews if two_d else point_slews * 2))
         low, high, width, halvings, how = start(point, values, slews, bench, check.kind, ramps)
         label = "_".join(str(k) for k in point)
-        at = f"{where}, {bench.name}, point {label} ({', '.join(f'{1e12 * s:.1f} ps' for s in point_slews)})"
-        found = run_point(context, setting, bench, initial, point_slews, low, high, width, halvings,
-                          Path(folder) / f"point_{label}", at)
+        found = run_point(context, setting, bench, initial, point_slews if two_d else point_slews * 2, low, high,
+                          width, halvings, Path(folder) / f"point_{label}", _at(where, bench, point_slews))
         found["how"] = how
         values[point] = found["value"]
-        points[point] = found
-    return values, points
+        points[point_slews] = found
+    return points
 
 
-def _as_table(values, shape):
-    if len(shape) == 1:
-        return [values[(i,)] for i in range(shape[0])]
-    return [[values[(i, j)] for j in range(shape[1])] for i in range(shape[0])]
+def _at(where, bench, point_slews):
+    return f"{where}, {bench.name}, at {', '.join(f'{1e12 * s:.1f} ps' for s in point_slews)}"
+
+
+# Points between the grid's
+
+def along(xs, ys, x):
+    """A value between points of one line: the line through the interval's ends, bent by the mean of
+    the quadratics through them and each neighbour."""
+    if x in xs:
+        return ys[xs.index(x)]
+    if not xs[0] < x < xs[-1]:
+        raise ConstraintError(f"{x!r} lies outside the index {xs[0]!r} to {xs[-1]!r}")
+    k = max(i for i in range(len(xs) - 1) if xs[i] < x)
+    slope = (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k])
+    line = ys[k] + slope * (x - xs[k])
+    bends = [((ys[other] - ys[k]) / (xs[other] - xs[k]) - slope) / (xs[other] - xs[k + 1])
+             for other in (k - 1, k + 2) if 0 <= other < len(xs)]
+    if not bends:
+        return line
+    return line + sum(bends) / len(bends) * (x - xs[k]) * (x - xs[k + 1])
+
+
+def estimate(axes, values, point):
+    """A point's value from a finished table over axes, {point: value}: along index_1 in each column,
+    then along index_2."""
+    if len(axes) == 1:
+        return along(axes[0], [values[(x,)] for x in axes[0]], point[0])
+    column = [along(axes[0], [values[(x, y)] for x in axes[0]], point[0]) for y in axes[1]]
+    return along(axes[1], column, point[1])
+
+
+def run_between(context, setting, bench, initial, kind, point, centre, folder, where):
+    """One point off the finished grid, from a bracket centred on its estimate."""
+    point_slews = point if len(point) == 2 else point * 2
+    ramps = tuple(ramp(slew) for slew in point_slews)
+    width = WIDTH_PREDICTED * (1 + sum(ramps) / WIDTH_RAMP_SCALE)
+    halvings = HALVINGS_SHARP if kind == "pulse" or not bench.push else HALVINGS_PREDICTED
+    low, high = centre - width / 2, centre + width / 2
+    if kind == "pulse" and low < ramps[0] / 2:
+        low, high = ramps[0] / 2, ramps[0] / 2 + width
+    label = "_".join(f"{1e12 * slew:.2f}" for slew in point)
+    found = run_point(context, setting, bench, initial, point_slews, low, high, width, halvings,
+                      Path(folder) / f"between_{label}", _at(where, bench, point))
+    found["how"] = "between"
+    return found
+
+
+def judge_line(xs, tables, simulated):
+    """judge_between for tables of one axis: simulated is {(slew,): {table: value}}."""
+    if not simulated:
+        raise ConstraintError("no point between grid points was simulated")
+    found, passed, count, misses = None, True, 0, []
+    for (x,), values in simulated.items():
+        for name, value in values.items():
+            guess = _linear(xs, tables[name], x)
+            error = guess - value
+            share = abs(error) / max(arcsmod.BOUND_PCT / 100 * abs(value), arcsmod.BOUND_SECONDS)
+            passed = passed and share <= 1
+            count += 1
+            pct = 100 * abs(error) / abs(value) if value else math.inf
+            if arcsmod.needs_point(error, value):
+                misses.append({"axis": "index_1", "value": x, "measured_pct": pct, "measured_ps": 1e12 * abs(error),
+                               "table": name})
+            if found is None or share > found["share_of_bound"]:
+                found = {"worst_pct": pct, "worst_ps": 1e12 * abs(error), "share_of_bound": share,
+                         "where": {"table": name, "index_1": x, "simulated": value, "interpolated": guess}}
+    return {**found, "points": len(simulated), "values": count, "passed": passed}, misses
+
+
+def _linear(xs, ys, x):
+    if not xs[0] <= x <= xs[-1]:
+        raise ConstraintError(f"{x!r} lies outside the index {xs[0]!r} to {xs[-1]!r}")
+    k = max(i for i in range(len(xs) - 1) if xs[i] <= x) if x < xs[-1] else len(xs) - 2
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+class Refined:
+    """The benches of one check on a grid that grows: the kit's index first, then points added
+    where interpolation would miss, and the check between grid points."""
+
+    def __init__(self, context, setting, states, check, benches_of, slews, folder, where):
+        self.context, self.setting, self.states, self.check = context, setting, states, check
+        self.benches = benches_of
+        self.folder, self.where = Path(folder), where
+        self.axes = [list(slews), list(slews)] if check.kind != "pulse" else [list(slews)]
+        self.points = {key: {} for key in benches_of}
+        self.added, self.checked = [], {}
+
+    def names(self):
+        return list(dict.fromkeys(table for table, _ in self.benches))
+
+    def own(self, key, axes=None):
+        axes = axes or self.axes
+        return {point: self.points[key][point]["value"] for point in itertools.product(*axes)}
+
+    def tables(self):
+        """Each table over the grid, the largest value over its benches at every point."""
+        made = {}
+        for name in self.names():
+            values = worst([self.own(key) for key in self.benches if key[0] == name])
+            if len(self.axes) == 1:
+                made[name] = [values[(x,)] for x in self.axes[0]]
+            else:
+                made[name] = [[values[(x, y)] for y in self.axes[1]] for x in self.axes[0]]
+        return made
+
+    def run(self, wanted, finished):
+        """Every bench at the wanted points that it has not run, each started from its own table over
+        the finished axes."""
+        for key, bench in self.benches.items():
+            table, k = key
+            own = self.own(key, finished)
+            for point in wanted:
+                if point in self.points[key]:
+                    continue
+                self.points[key][point] = run_between(
+                    self.context, self.setting, bench, self.states.initial(bench), self.check.kind, point,
+                    estimate(finished, own, point), self.folder / f"{table}_{k}", self.where)
+
+    def grow(self, entry):
+        axis = self.axes[0 if entry["axis"] == "index_1" else 1]
+        if entry["value"] in axis:
+            return False
+        finished = [list(axis) for axis in self.axes]
+        axis.append(entry["value"])
+        axis.sort()
+        self.added.append(entry)
+        self.run(list(itertools.product(*self.axes)), finished)
+        return True
+
+    def between(self):
+        """The check points of the grid, the row and column kept from the first check."""
+        if len(self.axes) == 1:
+            return [((a + b) / 2,) for a, b in zip(self.axes[0], self.axes[0][1:])]
+        points, row, column = arcsmod.check_points(*self.axes, self.tables(), self.checked.get("row"),
+                                                   self.checked.get("column"))
+        self.checked.update({"row": row, "column": column})
+        return points
+
+    def judge(self, points, names=None):
+        tables = self.tables()
+        names = names or list(tables)
+        simulated = {point: {name: max(self.points[key][point]["value"] for key in self.benches if key[0] == name)
+                             for name in names} for point in points}
+        tables = {name: tables[name] for name in names}
+        if len(self.axes) == 1:
+            return judge_line(self.axes[0], tables, simulated)
+        return arcsmod.judge_between(*self.axes, tables, simulated)
+
+
+# Points are added only where a bisected midpoint asks for one. The quadratic that adds the delays'
+# points carries the sharp bend of setup and hold below 0.5 ns into the intervals beyond it, and on
+# the committed tt tables it asks for 4 to 22 ps in every interval of both slews.
+
+def refine(context, setting, states, check, benches_of, slews, folder, where, checks):
+    """One check's tables: the grid, then checks between grid points, each adding every midpoint whose
+    measured error asks for a point, `checks` times at most."""
+    made = Refined(context, setting, states, check, benches_of, slews, folder, where)
+    for (table, k), bench in benches_of.items():
+        made.points[(table, k)] = run_table(context, setting, bench, states, check, slews,
+                                            Path(folder) / f"{table}_{k}", where)
+    for number in range(1, checks + 1):
+        points = made.between()
+        made.run(points, [list(axis) for axis in made.axes])
+        _, misses = made.judge(points)
+        if not misses or number == checks:
+            break
+        kept = {}
+        for miss in misses:
+            key = (miss["axis"], miss["value"])
+            if key not in kept or miss["measured_pct"] > kept[key]["measured_pct"]:
+                kept[key] = {**miss, "check": number}
+        for key in sorted(kept):
+            made.grow(kept[key])
+    verdicts = {}
+    for name in made.names():
+        verdict, _ = made.judge(points, [name])
+        verdicts[name] = {**verdict, **{key: made.checked[key] for key in ("row", "column") if key in made.checked}}
+    return made, points, verdicts
 
 
 def worst(tables):
@@ -668,77 +843,78 @@ def worst(tables):
     return {key: max(table[key] for table in tables) for key in keys}
 
 
-def reference_setups(spec, jobs, found):
+def reference_setups(spec, checks, found):
     """The setup of the data pin at the first point of each edge's table, where release 2 (c)'s
     bench sets it up. A scan flop's SCD and SCE setups are not compared."""
     edges = {}
-    for (check, table, k, _), (_, points) in zip(jobs, found):
-        if check.kind != "setup" or check.pin != spec.data or k != 0:
+    for check, made in zip(checks, found):
+        if check.kind != "setup" or check.pin != spec.data:
             continue
-        edge = "rise" if table == "rise_constraint" else "fall"
-        if edge in edges:
-            raise ConstraintError(f"{spec.name}: two setups of {check.pin} give the reference of its {edge} edge")
-        first = points[(0, 0)]
-        edges[edge] = {"setup": first["value"], "long_delay": first["long"], "bracket": [first["low"], first["high"]]}
+        for (table, k), points in made.points.items():
+            if k != 0:
+                continue
+            edge = "rise" if table == "rise_constraint" else "fall"
+            if edge in edges:
+                raise ConstraintError(f"{spec.name}: two setups of {check.pin} give the reference of its {edge} edge")
+            first = points[(made.axes[0][0], made.axes[1][0])]
+            edges[edge] = {"setup": first["value"], "long_delay": first["long"],
+                           "bracket": [first["low"], first["high"]]}
     return edges
 
 
-def characterise(cell, setting, source, folder, slews, sessions=1):
-    """The constraint tables of one cell at one corner, in seconds, from the kit's SPICE netlist.
-    sessions is how many ngspice sessions run at once; seconds is their CPU time, runs their
-    transient runs, each history included."""
+def characterise(cell, setting, source, folder, slews, sessions=1, checks=arcsmod.CHECKS):
+    """The constraint tables of one cell at one corner, in seconds, from the kit's SPICE netlist, with
+    grid points added where bilinear interpolation would miss and the check between grid points.
+    sessions is how many checks run at once; seconds is the CPU time of every ngspice session, runs
+    their transient runs, each history included."""
     if cell not in CHECKS:
         raise ConstraintError(f"cell {cell} has no constraint checks")
     slews = [float(slew) for slew in slews]
-    if len(slews) < 2 or any(not slew > 0 for slew in slews) or sorted(slews) != slews:
-        raise ConstraintError(f"{cell}: slews {slews} are not a rising index of at least two")
+    if len(slews) < 3 or any(not slew > 0 for slew in slews) or sorted(slews) != slews:
+        raise ConstraintError(f"{cell}: slews {slews} are not a rising index of at least three")
     folder = Path(folder)
     where = f"{cell} at {setting.corner}"
     context = devices.CellContext.build(cell, source, folder / "netlist")
     spec = context.spec
     states = States(context, setting, folder)
 
-    # one job a bench
-    jobs = []
+    # the benches of each check, and their histories first so that the sessions do not race for them
+    checks_of = []
     for check in CHECKS[cell]:
+        benches_of = {}
         for table, variant in check.tables:
             for k, bench in enumerate(benches(spec, check, variant)):
-                jobs.append((check, table, k, bench))
-    # the histories first, so that the sessions do not race for them
-    for _, _, _, bench in jobs:
-        states.initial(bench)
+                benches_of[(table, k)] = bench
+                states.initial(bench)
+        checks_of.append((check, benches_of))
 
     def one(job):
-        check, table, k, bench = job
-        name = f"{check.kind}_{check.pin}_{table}_{k}"
-        return run_table(context, setting, bench, states, check, slews, folder / name, where)
+        check, benches_of = job
+        name = f"{check.kind}_{check.pin}"
+        return refine(context, setting, states, check, benches_of, slews, folder / name, where, checks)
 
     with ThreadPoolExecutor(max_workers=max(1, int(sessions))) as pool:
-        found = list(pool.map(one, jobs))
+        found = list(pool.map(one, checks_of))
 
-    # each table the largest over its benches
-    constraints, runs, seconds = [], len(states.known), states.seconds
-    kept = {}
-    for check in CHECKS[cell]:
+    constraints, runs, seconds, kept = [], len(states.known), states.seconds, {}
+    for (check, benches_of), (made, points, verdicts) in zip(checks_of, found):
         entry = {"pin": check.pin, "related_pin": check.related, "timing_type": check.timing_type(spec),
-                 "index_1": list(slews), "tables": {}}
-        two_d = check.kind != "pulse"
-        if two_d:
-            entry["index_2"] = list(slews)
-        shape = (len(slews), len(slews)) if two_d else (len(slews),)
-        for table, variant in check.tables:
-            results = [(job, result) for job, result in zip(jobs, found) if job[0] == check and job[1] == table]
-            entry["tables"][table] = _as_table(worst([values for _, (values, _) in results]), shape)
-            for (_, _, k, bench), (_, points) in results:
-                for point, detail in points.items():
-                    runs += detail["runs"]
-                    seconds += detail["seconds"]
-                kept[f"{check.kind} {check.pin} {table} {k}"] = {
-                    "bench": bench.name,
-                    "points": {"_".join(map(str, point)): detail for point, detail in points.items()}}
+                 "index_1": list(made.axes[0]), "tables": made.tables(), "added": made.added,
+                 "between": verdicts, "between_points": [list(point) for point in points]}
+        if len(made.axes) == 2:
+            entry["index_2"] = list(made.axes[1])
+        for (table, k), bench in benches_of.items():
+            for detail in made.points[(table, k)].values():
+                runs += detail["runs"]
+                seconds += detail["seconds"]
+            kept[f"{check.kind} {check.pin} {table} {k}"] = {
+                "bench": bench.name,
+                "points": {"_".join(f"{1e12 * slew:.2f}" for slew in point): detail
+                           for point, detail in made.points[(table, k)].items()}}
         constraints.append(entry)
 
-    reference = {"slew": slews[0], "load": taumod.REFERENCE_LOAD, "edges": reference_setups(spec, jobs, found)}
+    reference = {"slew": slews[0], "load": taumod.REFERENCE_LOAD,
+                 "edges": reference_setups(spec, [check for check, _ in checks_of], [made for made, _, _ in found])}
     (folder / "points.json").write_text(json.dumps(kept, indent=1, default=float))
     return {"cell": cell, "corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
             "constraints": constraints, "reference": reference, "seconds": seconds, "runs": runs}

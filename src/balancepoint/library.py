@@ -162,6 +162,28 @@ def _arc_misses(arc):
             f"({between['worst_ps']:.2f} ps) at {between['where']}")
 
 
+def constraint_misses(entry):
+    """A constraint group with the tables that hold their bound between grid points, or None where
+    none does, and the reason for each table left out, keyed by its name."""
+    between = entry.get("between")
+    tables = entry.get("tables")
+    if (not isinstance(between, dict) or not isinstance(tables, dict)
+            or any(not isinstance(between.get(name), dict) or not isinstance(between[name].get("passed"), bool)
+                   for name in tables)):
+        raise LibraryError(f"constraint {entry.get('related_pin')} to {entry.get('pin')} "
+                           f"({entry.get('timing_type')}) has no judged check between grid points for each table")
+    kept, misses = {}, {}
+    for name, table in tables.items():
+        verdict = between[name]
+        if verdict["passed"]:
+            kept[name] = table
+            continue
+        misses[name] = (f"{entry['related_pin']} to {entry['pin']} ({entry['timing_type']}, {name}) misses "
+                        f"{ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps between grid points by {verdict['worst_pct']:.2f}% "
+                        f"({verdict['worst_ps']:.2f} ps) at {verdict['where']}")
+    return ({**entry, "tables": kept} if kept else None), misses
+
+
 def _published(build, cells, corner):
     """Each cell's release-2 (c) entry with the reasons it was not published: a missing or failed part,
     or a measured miss. The unseen-offset check counts only where it ran."""
@@ -181,7 +203,8 @@ def unpublished(build, cells, corner):
 def gather(build, cells, corner):
     """Each cell's input to the writer, or why it is left out. A cell is written only where release 2 (c)
     published it (both data edges, a flip-flop's handover, and the unseen-offset check where it ran) and
-    its benches ran; an arc that misses its bound between grid points is left out by name."""
+    its benches ran; an arc or a constraint table that misses its bound between grid points is left out by
+    name."""
     written, left_out = [], {}
     for entry, reasons in _published(build, cells, corner):
         cell = entry["cell"]
@@ -211,10 +234,17 @@ def gather(build, cells, corner):
             left_out[cell] = [f"no arc of {', '.join(bare)} is left"] + [reason for reasons in misses.values()
                                                                           for reason in reasons]
             continue
+        checks = []
+        for group in results["constraints"]["constraints"]:
+            held, missed = constraint_misses(group)
+            if held:
+                checks.append(held)
+            for name, reason in missed.items():
+                misses[f"{cell}/{group['related_pin']}-{group['pin']}/{group['timing_type']}/{name}"] = [reason]
         left_out.update(misses)
         left_out.update(leakage_left_out(results["power"], cell))
         written.append({"cell": cell, "kind": entry["kind"], "capacitance": results["arcs"]["capacitance"],
-                        "arcs": kept, "constraints": results["constraints"]["constraints"],
+                        "arcs": kept, "constraints": checks,
                         "power": {key: results["power"][key] for key in ("leakage", "cell_leakage_power",
                                                                           "internal_power")},
                         "metastability": metastability(entry["master"], entry["handover"], where)})
@@ -287,16 +317,16 @@ def cross_checks(build, corner, cells):
     return found
 
 
-# Bench parts in the order they start within a cell: the constraint bench is the longest of the three
-PART_ORDER = ("constraints", "arcs", "power")
+# Bench parts in the order they start: the constraint benches of every cell, then the others cell by cell
+PART_ORDER = ("constraints", "power", "arcs")
 
 
 def bench_order(cells, corners):
     """Every bench of the cells at the corners, the longest first, so that the pool's last benches
-    are short ones: cells by their count of inputs, most first, and flip-flops before latches of the
-    same count, then each part at every corner in turn. The order is fixed by the cells alone. At
-    899bcf6 the constraint bench of sg13g2_sdfrbp_1, with five inputs, took 740 to 840 s at each
-    corner, the flip-flops' benches 130 to 250 s and the latches' less."""
+    are short ones: the constraint benches of every cell, then each cell's other parts, cells by their
+    count of inputs, most first, and flip-flops before latches of the same count, each part at every
+    corner in turn. The order is fixed by the cells alone. A constraint bench bisects every point that
+    its tables gain between the kit's, and that of sg13g2_sdfrbp_1, with five inputs, is the longest."""
     if sorted(PART_ORDER) != sorted(PARTS):
         raise LibraryError(f"the bench order names {PART_ORDER}, the parts are {PARTS}")
 
@@ -306,7 +336,9 @@ def bench_order(cells, corners):
         return (-len(inputs), netlist.CELLS[cell].kind != "flip-flop")
 
     ordered = sorted(cells, key=lambda cell: (rank(cell), list(cells).index(cell)))
-    return [f"{part} {cell} {corner}" for cell in ordered for part in PART_ORDER for corner in corners]
+    first, *others = PART_ORDER
+    return ([f"{first} {cell} {corner}" for cell in ordered for corner in corners]
+            + [f"{part} {cell} {corner}" for cell in ordered for part in others for corner in corners])
 
 
 def made_by(command):
@@ -401,6 +433,12 @@ def _arc_name(arc):
 
 def _where(where):
     return f"{where['table']} at {_ps(where['index_1'])} ps, {1e15 * where['index_2']:.1f} fF"
+
+
+def _constraint_where(where):
+    """A constraint's point: the constrained pin's slew, then the related pin's where the table has two."""
+    slews = [where["index_1"]] + ([where["index_2"]] if "index_2" in where else [])
+    return f"{' and '.join(f'{_ps(slew)} ps' for slew in slews)}"
 
 
 def _worst(rows):
@@ -563,19 +601,28 @@ def write_report(build, corners, signoff_paths, path, command):
               "long-offset value with the right value captured; removal and a latch's hold are the offsets at "
               "which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A "
               "minimum pulse width is the narrowest pulse after which the cell still does the right thing "
-              "within the same 10% push-out.", "",
+              "within the same 10% push-out. The kit's index is the start: points are added between its "
+              "slews by the same rule as for the delays, and each table is then bisected at the middle of "
+              "every interval of one row and one column and compared with bilinear interpolation. A table that "
+              f"misses {ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps there is left out. Each point's bisection "
+              "starts from a bracket that its finished neighbours give, and between grid points from the "
+              "value they predict.", "",
               "A cell is written at a corner only where release 2 (c) published it; where it did not, the "
               "cell's benches are not run.", ""]
 
-    lines += ["## Libraries", "", "| Corner | Written | Left out | Arcs left out | Kit leakage states left out | "
-              "Grid points added |", "|---|---|---|---|---|---|"]
+    lines += ["## Libraries", "", "| Corner | Written | Left out | Arcs left out | Constraint tables left out | "
+              "Kit leakage states left out | Grid points added to arcs | Grid points added to constraints |",
+              "|---|---|---|---|---|---|---|---|"]
     for corner, summary in summaries.items():
         whole = [name for name in summary["left_out"] if "/" not in name]
         states_out = [name for name in summary["left_out"] if name.split("/")[1:2] == ["leakage"]]
-        arcs_out = [name for name in summary["left_out"] if "/" in name and name not in states_out]
+        tables_out = [name for name in summary["left_out"] if name.count("/") == 3]
+        arcs_out = [name for name in summary["left_out"] if name.count("/") == 2 and name not in states_out]
         added = sum(len(arc.get("added", [])) for parts in results[corner].values() for arc in parts["arcs"]["arcs"])
+        constrained = sum(len(group.get("added", [])) for parts in results[corner].values()
+                          for group in parts["constraints"]["constraints"])
         lines.append(f"| {corner} | {', '.join(summary['written'])} | {', '.join(whole) or 'none'} | "
-                     f"{len(arcs_out)} | {len(states_out)} | {added} |")
+                     f"{len(arcs_out)} | {len(tables_out)} | {len(states_out)} | {added} | {constrained} |")
 
     listed = [item for item in judged["checks"]["liberty"]["items"] if item["status"] != "pass"]
     lines += ["", f"signoff's liberty check, which reads each library with OpenSTA and Yosys and holds its pins, "
@@ -654,6 +701,27 @@ def write_report(build, corners, signoff_paths, path, command):
                 lines.append(f"| {corner} | {cell} | {_arc_name(arc)} | {len(arc['index_1'])} x {len(arc['index_2'])} "
                              f"| {slews} | {loads} | {', '.join(f'{table} {count}' for table, count in asked.items())} | "
                              f"{between['worst_pct']:.2f}% ({between['worst_ps']:.2f} ps), {_where(between['where'])} |")
+
+    lines += ["", "## Constraint grid points and our check between them", "",
+              "A constraint group's tables share one grid, so a point asked for by one table is added to both. "
+              "Each table is bisected at the middle of every interval of one row and one column (every interval "
+              "of a pulse width's index) and compared with bilinear interpolation. The error given is the "
+              "worst of the two tables, at the constrained pin's slew and then the related pin's.", "",
+              "| Corner | Cell | Constraint | Grid | Constrained slews added | Related slews added | "
+              "Asked for by | Our worst error between points | Result |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for cell, parts in results[corner].items():
+            for group in parts["constraints"]["constraints"]:
+                slews, related, asked = added_counts(group)
+                verdicts = group["between"]
+                worst = max(verdicts.values(), key=lambda verdict: verdict["share_of_bound"])
+                grid = f"{len(group['index_1'])}" + (f" x {len(group['index_2'])}" if "index_2" in group else "")
+                missed = [name for name, verdict in verdicts.items() if not verdict["passed"]]
+                lines.append(f"| {corner} | {cell} | {_arc_name(group)} | {grid} | {slews} | {related} | "
+                             f"{', '.join(f'{table} {count}' for table, count in asked.items()) or 'none'} | "
+                             f"{worst['worst_pct']:.2f}% ({worst['worst_ps']:.2f} ps), {worst['where']['table']} at "
+                             f"{_constraint_where(worst['where'])} | "
+                             f"{'missed by ' + ', '.join(missed) if missed else 'passed'} |")
 
     lines += ["", "## Setup against release 2 (c)", "",
               "At the reference slews (18.6 ps on both pins) and 1 fF, each setup must lie above the metastable "
