@@ -76,13 +76,15 @@ def test_default_liberty_run_is_every_cell_at_every_corner(capsys):
     assert cli.main(["liberty", "--job-list"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 3 * 30
-    # the longest benches first: the scan flip-flop's, then the flip-flops', the latch with reset's
-    # and the plain latch's, each part at every corner in turn
+    # the longest benches first: every constraint bench, then the other parts, the scan flip-flop's,
+    # then the flip-flops', the latch with reset's and the plain latch's, each part at every corner in turn
     assert lines[:6] == [f"constraints sg13g2_sdfrbp_1 {corner}" for corner in kit.CORNERS] + \
-        ["arcs sg13g2_sdfrbp_1 tt"]
+        [f"constraints {FLIPFLOP} tt"]
+    assert all(line.startswith("constraints ") for line in lines[:30])
+    assert lines[30:32] == ["power sg13g2_sdfrbp_1 tt", "power sg13g2_sdfrbp_1 ss"]
     cells = list(dict.fromkeys(line.split()[1] for line in lines))
     assert cells == ["sg13g2_sdfrbp_1", FLIPFLOP, "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dllrq_1", LATCH]
-    assert lines[-1] == f"power {LATCH} fs"
+    assert lines[-1] == f"arcs {LATCH} fs"
     assert {tuple(line.split()[1:]) for line in lines} == {(cell, corner) for cell in netlist.CELLS
                                                            for corner in kit.CORNERS}
 
