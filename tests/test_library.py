@@ -547,6 +547,27 @@ def test_report_gives_the_worst_error_per_corner_and_class(judged_build):
     assert plot.is_file() and plot.stat().st_size < 200_000
 
 
+@pytest.mark.parametrize("worse", ["rise_constraint", "fall_constraint"])
+def test_report_gives_each_constraint_groups_grid_and_its_worse_table(judged_build, worse):
+    build, signoff, _ = judged_build
+    path = library.result_path(build, "tt", FLIPFLOP, "constraints")
+    result = json.loads(path.read_text())
+    group = two_table_group(result)
+    group["index_1"] = group["index_1"] + [3e-9]
+    group["added"] = [{"axis": "index_1", "value": 3e-9, "table": worse, "check": 1, "measured_pct": 4.0,
+                       "measured_ps": 3.0}]
+    group["between"][worse].update(passed=False, worst_pct=6.5, worst_ps=2.6, share_of_bound=1.3,
+                                   where={"table": worse, "index_1": 2.6748e-10, "index_2": 1.86e-11})
+    path.write_text(json.dumps(result))
+    lines, _ = report_lines(build, signoff)
+    name = f"{group['related_pin']} to {group['pin']} ({group['timing_type']})"
+    row = next(line for line in lines if line.startswith(f"| tt | {FLIPFLOP} | {name} |"))
+    grid = f"{len(group['index_1'])} x {len(group['index_2'])}"
+    assert row.rstrip(" |").split(" | ")[3:9] == [grid, "1", "0", f"{worse} 1",
+                                                  f"6.50% (2.60 ps), {worse} at 267.5 ps and 18.6 ps",
+                                                  f"missed by {worse}"]
+
+
 def test_report_gives_kit_medians_where_the_kit_has_tables(judged_build):
     build, signoff, _ = judged_build
     lines, _ = report_lines(build, signoff)
