@@ -601,12 +601,13 @@ def write_report(build, corners, signoff_paths, path, command):
               "long-offset value with the right value captured; removal and a latch's hold are the offsets at "
               "which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A "
               "minimum pulse width is the narrowest pulse after which the cell still does the right thing "
-              "within the same 10% push-out. The kit's index is the start: points are added between its "
-              "slews by the same rule as for the delays, and each table is then bisected at the middle of "
-              "every interval of one row and one column and compared with bilinear interpolation. A table that "
-              f"misses {ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps there is left out. Each point's bisection "
-              "starts from a bracket that its finished neighbours give, and between grid points from the "
-              "value they predict.", "",
+              "within the same 10% push-out. Each table is then bisected at the middle of every interval of "
+              "one row and one column (every interval of a pulse width's index) and compared with bilinear "
+              "interpolation; a midpoint that errs by more than 3% and 1.2 ps is added to the index, and the "
+              "new intervals are checked in turn, four checks at most. A table that still misses "
+              f"{ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps is left out. Each point's bisection starts from a "
+              "bracket that its finished neighbours give, and between grid points from the value they "
+              "predict.", "",
               "A cell is written at a corner only where release 2 (c) published it; where it did not, the "
               "cell's benches are not run.", ""]
 
