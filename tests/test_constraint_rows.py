@@ -8,8 +8,9 @@ from balancepoint import arcs, characterise, constraints, devices
 ROOT = Path(__file__).resolve().parents[1]
 
 # Points inside a grid cell of the kit's 4x4 index, where setup and hold bend most with the data
-# slew: (corner, cell, pin, timing_type, table, data slew, related slew). Each committed table must
-# hold 5% or 2 ps there against a direct bisection of our own bench.
+# slew, then points that are no midpoint of any index: (corner, cell, pin, timing_type, table, data
+# slew, related slew). Each committed table must hold 5% or 2 ps there against a direct bisection of
+# our own bench.
 ROWS = [
     ("tt", "sg13g2_dfrbp_1", "D", "setup_rising", "rise_constraint", 0.2675e-9, 0.89e-9),
     ("tt", "sg13g2_dfrbp_1", "D", "hold_rising", "rise_constraint", 0.2675e-9, 0.89e-9),
@@ -18,6 +19,11 @@ ROWS = [
     ("tt", "sg13g2_dlhq_1", "D", "setup_falling", "fall_constraint", 0.2675e-9, 0.89e-9),
     ("tt", "sg13g2_dllrq_1", "D", "setup_rising", "rise_constraint", 0.2675e-9, 0.89e-9),
     ("ff", "sg13g2_dfrbp_1", "D", "hold_rising", "rise_constraint", 0.3e-9, 0.1e-9),
+    ("tt", "sg13g2_dfrbp_1", "D", "setup_rising", "fall_constraint", 0.2e-9, 0.6e-9),
+    ("tt", "sg13g2_dfrbp_1", "RESET_B", "recovery_rising", "rise_constraint", 0.7e-9, 0.2e-9),
+    ("tt", "sg13g2_dlhq_1", "D", "setup_falling", "rise_constraint", 0.05e-9, 1.6e-9),
+    ("tt", "sg13g2_sdfrbp_1", "SCE", "setup_rising", "fall_constraint", 0.4e-9, 0.3e-9),
+    ("ss", "sg13g2_dfrbp_2", "D", "setup_rising", "fall_constraint", 1.0e-9, 0.1e-9),
 ]
 
 
