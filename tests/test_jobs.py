@@ -100,10 +100,12 @@ def test_a_stopped_job_leaves_no_ngspice(tmp_path):
 # Two runs of one folder
 
 def test_a_second_run_of_one_folder_is_refused_naming_the_first(tmp_path):
-    line = "release1 sg13g2_dfrbpq_1 ff"
+    # The first run must still hold its folder when the second starts, so it is the fine job, which
+    # runs for half an hour; a release-1 job could end first on a loaded machine.
+    line = f"fine {FLIPFLOP} tt"
     first = start(tmp_path, "job", line)
     try:
-        lock = tmp_path / "runs" / "release1" / "ff" / "sg13g2_dfrbpq_1.lock"
+        lock = tmp_path / "runs" / "fine" / "tt" / f"{FLIPFLOP}.lock"
         for _ in range(POLLS):
             if lock.is_file() and f"pid {first.pid}" in lock.read_text():
                 break
