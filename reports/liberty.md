@@ -1,6 +1,6 @@
 # Liberty: 6 cells at tt, ss, ff, sf, fs
 
-Made by `balancepoint report --stage liberty` at commit 1214881. The libraries were written by `balancepoint liberty` at commit 5001bd6, from benches run at commit 5001bd6. Their metastability attributes come from release 2 (c) results made at commit bc8a913. signoff 1.6c judged them: `library` (build/signoff/library/report.json) gave PARTIAL.
+Made by `balancepoint report --stage liberty` at commit 131b5de. The libraries were written by `balancepoint liberty` at commit 131b5de, from benches run at commit 131b5de. Their metastability attributes come from release 2 (c) results made at commit f6b1a4e. signoff 1.6c judged them: `library` (build/signoff/library/report.json) gave PARTIAL.
 
 ## Method
 
@@ -8,19 +8,19 @@ Every table comes from our own ngspice runs on the kit's cell netlist at the cor
 
 After the kit's 7x7 grid of input slew and load, a grid point is added in the middle of an interval where the quadratic through three neighbouring points predicts, or a simulated midpoint shows, more than 3% and 1.2 ps of interpolation error. Each arc is then simulated at the middle of every interval of one slew row and one load column and compared with bilinear interpolation; an arc that misses 5% or 2 ps there is left out.
 
-Constraints are bisected on the kit's 4x4 index with 1 fF on every output. A flip-flop's setup and hold, and its recovery, are the offsets at which clock-to-Q is pushed out 10% over its long-offset value with the right value captured; removal and a latch's hold are the offsets at which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A minimum pulse width is the narrowest pulse after which the cell still does the right thing within the same 10% push-out.
+Constraints are bisected on the kit's 4x4 index with 1 fF on every output. A flip-flop's setup and hold, and its recovery, are the offsets at which clock-to-Q is pushed out 10% over its long-offset value with the right value captured; removal and a latch's hold are the offsets at which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A minimum pulse width is the narrowest pulse after which the cell still does the right thing within the same 10% push-out. Each table is then bisected at the middle of every interval of one row and one column (every interval of a pulse width's index) and compared with bilinear interpolation; a midpoint that errs by more than 3% and 1.2 ps is added to the index, and the new intervals are checked in turn, four checks at most. A table that still misses 5% or 2 ps is left out. Each point's bisection starts from a bracket that its finished neighbours give, and between grid points from the value they predict.
 
 A cell is written at a corner only where release 2 (c) published it; where it did not, the cell's benches are not run.
 
 ## Libraries
 
-| Corner | Written | Left out | Arcs left out | Kit leakage states left out | Grid points added |
-|---|---|---|---|---|---|
-| tt | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 1 | 28 |
-| ss | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbp_1, sg13g2_sdfrbp_1 | 0 | 0 | 10 |
-| ff | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 1 | 26 |
-| sf | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 1 | 29 |
-| fs | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbpq_1 | 0 | 1 | 30 |
+| Corner | Written | Left out | Arcs left out | Constraint tables left out | Kit leakage states left out | Grid points added to arcs | Grid points added to constraints |
+|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 3 | 1 | 28 | 276 |
+| ss | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbp_1, sg13g2_sdfrbp_1 | 0 | 0 | 0 | 10 | 150 |
+| ff | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 6 | 1 | 26 | 269 |
+| sf | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 2 | 1 | 29 | 276 |
+| fs | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbpq_1 | 0 | 2 | 1 | 30 | 213 |
 
 signoff's liberty check, which reads each library with OpenSTA and Yosys and holds its pins, conditions and cells to the other views, gave open. Its failed items:
 
@@ -52,7 +52,7 @@ signoff re-simulates each delay and slew table at one grid point and at one poin
 
 ![signoff's delay and slew errors per cell](liberty_errors.png)
 
-Its constraint, capacitance, leakage and energy items: 554, of which 0 failed.
+Its constraint, capacitance, leakage and energy items: 541, of which 0 failed.
 
 ## Against the kit's tables
 
@@ -60,9 +60,9 @@ signoff takes the median error of our delays and slews against the kit's tables 
 
 | Corner | Delays and slews | Constraints | Goal |
 |---|---|---|---|
-| tt | 2.34% | 4.83% | pass, 4.8314 (at most 25) |
-| ss | 2.04% | 5.02% | pass, 5.0151 (at most 25) |
-| ff | 2.39% | 6.24% | pass, 6.2383 (at most 25) |
+| tt | 2.34% | 6.40% | pass, 6.4014 (at most 25) |
+| ss | 2.04% | 6.01% | pass, 6.0067 (at most 25) |
+| ff | 2.39% | 7.28% | pass, 7.2796 (at most 25) |
 | sf | no kit table | no kit table | none |
 | fs | no kit table | no kit table | none |
 
@@ -166,6 +166,176 @@ Each arc's tables share one grid, so a point asked for by one table is added to 
 | fs | sg13g2_dllrq_1 | D to Q (combinational) | 7 x 7 | 0 | 0 |  | 1.91% (1.28 ps), rise_transition at 18.6 ps, 12.2 fF |
 | fs | sg13g2_dllrq_1 | RESET_B to Q (clear) | 7 x 9 | 0 | 2 | fall_transition 2 | 2.61% (2.81 ps), fall_transition at 2507.4 ps, 17.8 fF |
 | fs | sg13g2_dllrq_1 | RESET_B to Q (preset) | 7 x 9 | 0 | 2 | cell_rise 1, rise_transition 1 | 2.48% (2.01 ps), rise_transition at 2507.4 ps, 3.8 fF |
+
+## Constraint grid points and our check between them
+
+A constraint group's tables share one grid, so a point asked for by one table is added to both. Each table is bisected at the middle of every interval of one row and one column (every interval of a pulse width's index) and compared with bilinear interpolation. The error given is the worst of the two tables, at the constrained pin's slew and then the related pin's.
+
+| Corner | Cell | Constraint | Grid | Constrained slews added | Related slews added | Asked for by | Our worst error between points | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt | sg13g2_dfrbp_1 | CLK to D (setup_rising) | 8 x 11 | 4 | 7 | fall_constraint 8, rise_constraint 3 | 2.74% (1.39 ps), fall_constraint at 18.6 ps and 205.3 ps | passed |
+| tt | sg13g2_dfrbp_1 | CLK to D (hold_rising) | 11 x 7 | 7 | 3 | rise_constraint 3, fall_constraint 7 | 34.30% (1.08 ps), rise_constraint at 205.3 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbp_1 | CLK to RESET_B (recovery_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.90% (5.18 ps), rise_constraint at 889.7 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbp_1 | CLK to RESET_B (removal_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 2.60% (2.04 ps), rise_constraint at 391.9 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 2, rise_constraint 1 | 3.64% (5.66 ps), fall_constraint at 111.9 ps | passed |
+| tt | sg13g2_dfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.46% (8.60 ps), fall_constraint at 267.5 ps | passed |
+| tt | sg13g2_dfrbp_2 | CLK to D (setup_rising) | 8 x 11 | 4 | 7 | fall_constraint 9, rise_constraint 2 | 2.83% (1.44 ps), fall_constraint at 18.6 ps and 205.3 ps | passed |
+| tt | sg13g2_dfrbp_2 | CLK to D (hold_rising) | 10 x 7 | 6 | 3 | rise_constraint 3, fall_constraint 6 | 2.95% (1.55 ps), fall_constraint at 1076.3 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbp_2 | CLK to RESET_B (recovery_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.92% (5.25 ps), rise_constraint at 889.7 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbp_2 | CLK to RESET_B (removal_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.97% (5.17 ps), rise_constraint at 889.7 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbp_2 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 1, fall_constraint 2 | 3.47% (5.40 ps), fall_constraint at 111.9 ps | passed |
+| tt | sg13g2_dfrbp_2 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.74% (9.55 ps), fall_constraint at 267.5 ps | passed |
+| tt | sg13g2_dfrbpq_1 | CLK to D (setup_rising) | 8 x 11 | 4 | 7 | fall_constraint 9, rise_constraint 2 | 2.99% (1.46 ps), fall_constraint at 18.6 ps and 205.3 ps | passed |
+| tt | sg13g2_dfrbpq_1 | CLK to D (hold_rising) | 10 x 7 | 6 | 3 | rise_constraint 3, fall_constraint 6 | 2.65% (1.16 ps), fall_constraint at 1076.3 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbpq_1 | CLK to RESET_B (recovery_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.92% (5.22 ps), rise_constraint at 889.7 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbpq_1 | CLK to RESET_B (removal_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 2.64% (2.01 ps), rise_constraint at 391.9 ps and 2507.4 ps | passed |
+| tt | sg13g2_dfrbpq_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 2, rise_constraint 1 | 6.73% (6.23 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
+| tt | sg13g2_dfrbpq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.18% (7.62 ps), fall_constraint at 267.5 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to D (setup_rising) | 9 x 10 | 5 | 6 | fall_constraint 9, rise_constraint 2 | 2.65% (1.89 ps), fall_constraint at 18.6 ps and 703.0 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to D (hold_rising) | 9 x 10 | 5 | 6 | fall_constraint 9, rise_constraint 2 | 2.97% (1.43 ps), fall_constraint at 205.3 ps and 2507.4 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to SCD (setup_rising) | 9 x 10 | 5 | 6 | fall_constraint 9, rise_constraint 2 | 2.77% (1.08 ps), fall_constraint at 80.8 ps and 2507.4 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to SCD (hold_rising) | 10 x 10 | 6 | 6 | fall_constraint 10, rise_constraint 2 | 2.81% (2.92 ps), rise_constraint at 18.6 ps and 80.8 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to SCE (setup_rising) | 7 x 8 | 3 | 4 | fall_constraint 3, rise_constraint 4 | 2.62% (5.50 ps), fall_constraint at 18.6 ps and 80.8 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to SCE (hold_rising) | 11 x 10 | 7 | 6 | rise_constraint 5, fall_constraint 8 | 2.75% (3.06 ps), rise_constraint at 18.6 ps and 80.8 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to RESET_B (recovery_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.98% (5.33 ps), rise_constraint at 889.7 ps and 2507.4 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to RESET_B (removal_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 2.96% (5.11 ps), rise_constraint at 889.7 ps and 2507.4 ps | passed |
+| tt | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 3.44% (3.90 ps), rise_constraint at 49.7 ps | passed |
+| tt | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.45% (8.56 ps), fall_constraint at 267.5 ps | passed |
+| tt | sg13g2_dlhq_1 | GATE to D (setup_falling) | 10 x 9 | 6 | 5 | fall_constraint 11 | 2.99% (1.98 ps), fall_constraint at 1263.0 ps and 703.0 ps | passed |
+| tt | sg13g2_dlhq_1 | GATE to D (hold_falling) | 12 x 10 | 8 | 6 | fall_constraint 12, rise_constraint 2 | 2.31% (1.16 ps), fall_constraint at 2196.3 ps and 1263.0 ps | passed |
+| tt | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 6.78% (5.86 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
+| tt | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 11 x 10 | 7 | 6 | rise_constraint 13 | 3.28% (1.14 ps), rise_constraint at 516.4 ps and 1076.3 ps | passed |
+| tt | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 11 x 10 | 7 | 6 | rise_constraint 13 | 3.20% (0.95 ps), rise_constraint at 516.4 ps and 1076.3 ps | passed |
+| tt | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 8 x 11 | 4 | 7 | rise_constraint 11 | 2.91% (3.36 ps), rise_constraint at 2507.4 ps and 80.8 ps | passed |
+| tt | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 8 x 11 | 4 | 7 | rise_constraint 11 | 2.39% (3.18 ps), rise_constraint at 80.8 ps and 516.4 ps | passed |
+| tt | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 10.14% (10.38 ps), fall_constraint at 49.7 ps | missed by fall_constraint |
+| tt | sg13g2_dllrq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.92% (2.81 ps), fall_constraint at 267.5 ps | passed |
+| ss | sg13g2_dfrbp_2 | CLK to D (setup_rising) | 6 x 11 | 2 | 7 | fall_constraint 6, rise_constraint 3 | 2.53% (12.20 ps), fall_constraint at 1885.2 ps and 1263.0 ps | passed |
+| ss | sg13g2_dfrbp_2 | CLK to D (hold_rising) | 10 x 10 | 6 | 6 | rise_constraint 3, fall_constraint 9 | 6.18% (1.11 ps), fall_constraint at 516.4 ps and 1076.3 ps | passed |
+| ss | sg13g2_dfrbp_2 | CLK to RESET_B (recovery_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 2.50% (1.09 ps), rise_constraint at 18.6 ps and 1574.1 ps | passed |
+| ss | sg13g2_dfrbp_2 | CLK to RESET_B (removal_rising) | 7 x 8 | 3 | 4 | rise_constraint 7 | 2.96% (4.43 ps), rise_constraint at 18.6 ps and 80.8 ps | passed |
+| ss | sg13g2_dfrbp_2 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 1, fall_constraint 2 | 2.32% (5.34 ps), rise_constraint at 80.8 ps | passed |
+| ss | sg13g2_dfrbp_2 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.34% (9.58 ps), fall_constraint at 267.5 ps | passed |
+| ss | sg13g2_dfrbpq_1 | CLK to D (setup_rising) | 6 x 10 | 2 | 6 | fall_constraint 6, rise_constraint 2 | 3.67% (1.15 ps), rise_constraint at 18.6 ps and 1574.1 ps | passed |
+| ss | sg13g2_dfrbpq_1 | CLK to D (hold_rising) | 10 x 8 | 6 | 4 | rise_constraint 2, fall_constraint 8 | 2.72% (1.72 ps), fall_constraint at 516.4 ps and 703.0 ps | passed |
+| ss | sg13g2_dfrbpq_1 | CLK to RESET_B (recovery_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 2.85% (1.25 ps), rise_constraint at 18.6 ps and 1574.1 ps | passed |
+| ss | sg13g2_dfrbpq_1 | CLK to RESET_B (removal_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 3.00% (4.36 ps), rise_constraint at 18.6 ps and 80.8 ps | passed |
+| ss | sg13g2_dfrbpq_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 2, rise_constraint 1 | 2.71% (3.70 ps), rise_constraint at 49.7 ps | passed |
+| ss | sg13g2_dfrbpq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.28% (9.33 ps), fall_constraint at 267.5 ps | passed |
+| ss | sg13g2_dlhq_1 | GATE to D (setup_falling) | 10 x 11 | 6 | 7 | fall_constraint 12, rise_constraint 1 | 2.53% (1.82 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
+| ss | sg13g2_dlhq_1 | GATE to D (hold_falling) | 11 x 11 | 7 | 7 | fall_constraint 12, rise_constraint 2 | 2.90% (1.81 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
+| ss | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 3.00% (3.83 ps), rise_constraint at 49.7 ps | passed |
+| ss | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 10 x 9 | 6 | 5 | rise_constraint 11 | 2.98% (2.88 ps), rise_constraint at 516.4 ps and 703.0 ps | passed |
+| ss | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 9 x 12 | 5 | 8 | rise_constraint 13 | 3.24% (1.19 ps), rise_constraint at 1076.3 ps and 2507.4 ps | passed |
+| ss | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 8 x 10 | 4 | 6 | rise_constraint 10 | 4.48% (1.13 ps), rise_constraint at 2507.4 ps and 1076.3 ps | passed |
+| ss | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 8 x 10 | 4 | 6 | rise_constraint 10 | 2.66% (1.34 ps), rise_constraint at 2507.4 ps and 1076.3 ps | passed |
+| ss | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 1.16% (2.12 ps), fall_constraint at 111.9 ps | passed |
+| ss | sg13g2_dllrq_1 | RESET_B to RESET_B (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 1.93% (2.60 ps), fall_constraint at 49.7 ps | passed |
+| ff | sg13g2_dfrbp_1 | CLK to D (setup_rising) | 11 x 10 | 7 | 6 | rise_constraint 4, fall_constraint 9 | 3.14% (2.15 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbp_1 | CLK to D (hold_rising) | 13 x 7 | 9 | 3 | rise_constraint 5, fall_constraint 7 | 2.27% (2.02 ps), fall_constraint at 1574.1 ps and 2507.4 ps | passed |
+| ff | sg13g2_dfrbp_1 | CLK to RESET_B (recovery_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 2.87% (2.12 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbp_1 | CLK to RESET_B (removal_rising) | 6 x 7 | 2 | 3 | rise_constraint 5 | 3.22% (1.88 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 8.32% (6.67 ps), rise_constraint at 49.7 ps | missed by rise_constraint, fall_constraint |
+| ff | sg13g2_dfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.42% (1.31 ps), fall_constraint at 267.5 ps | passed |
+| ff | sg13g2_dfrbp_2 | CLK to D (setup_rising) | 11 x 10 | 7 | 6 | rise_constraint 4, fall_constraint 9 | 3.10% (2.07 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbp_2 | CLK to D (hold_rising) | 13 x 7 | 9 | 3 | rise_constraint 5, fall_constraint 7 | 2.71% (2.62 ps), fall_constraint at 516.4 ps and 143.0 ps | passed |
+| ff | sg13g2_dfrbp_2 | CLK to RESET_B (recovery_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 2.85% (2.05 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbp_2 | CLK to RESET_B (removal_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 3.30% (1.94 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbp_2 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 2, rise_constraint 1 | 5.97% (5.46 ps), fall_constraint at 49.7 ps | missed by fall_constraint |
+| ff | sg13g2_dfrbp_2 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.84% (2.60 ps), fall_constraint at 267.5 ps | passed |
+| ff | sg13g2_dfrbpq_1 | CLK to D (setup_rising) | 11 x 10 | 7 | 6 | rise_constraint 4, fall_constraint 9 | 3.12% (2.17 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbpq_1 | CLK to D (hold_rising) | 12 x 7 | 8 | 3 | rise_constraint 5, fall_constraint 6 | 3.52% (0.97 ps), fall_constraint at 1076.3 ps and 2507.4 ps | passed |
+| ff | sg13g2_dfrbpq_1 | CLK to RESET_B (recovery_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 3.02% (2.27 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbpq_1 | CLK to RESET_B (removal_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 3.29% (1.88 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_dfrbpq_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 7.60% (5.45 ps), rise_constraint at 49.7 ps | missed by rise_constraint, fall_constraint |
+| ff | sg13g2_dfrbpq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.34% (3.04 ps), fall_constraint at 889.7 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to D (setup_rising) | 9 x 10 | 5 | 6 | fall_constraint 9, rise_constraint 2 | 4.67% (1.18 ps), fall_constraint at 18.6 ps and 1574.1 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to D (hold_rising) | 10 x 9 | 6 | 5 | fall_constraint 8, rise_constraint 3 | 7.11% (1.14 ps), fall_constraint at 18.6 ps and 391.9 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to SCD (setup_rising) | 10 x 10 | 6 | 6 | fall_constraint 9, rise_constraint 3 | 5.10% (1.13 ps), fall_constraint at 18.6 ps and 1574.1 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to SCD (hold_rising) | 10 x 9 | 6 | 5 | fall_constraint 8, rise_constraint 3 | 7.23% (1.16 ps), fall_constraint at 18.6 ps and 391.9 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to SCE (setup_rising) | 8 x 8 | 4 | 4 | rise_constraint 6, fall_constraint 2 | 2.88% (5.96 ps), rise_constraint at 1885.2 ps and 2507.4 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to SCE (hold_rising) | 10 x 9 | 6 | 5 | rise_constraint 5, fall_constraint 6 | 4.91% (1.15 ps), fall_constraint at 18.6 ps and 391.9 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to RESET_B (recovery_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 2.88% (2.15 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to RESET_B (removal_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 3.81% (1.17 ps), rise_constraint at 18.6 ps and 391.9 ps | passed |
+| ff | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 7.98% (6.38 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
+| ff | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.45% (1.39 ps), fall_constraint at 267.5 ps | passed |
+| ff | sg13g2_dlhq_1 | GATE to D (setup_falling) | 10 x 8 | 6 | 4 | fall_constraint 10 | 3.53% (1.48 ps), fall_constraint at 49.7 ps and 516.4 ps | passed |
+| ff | sg13g2_dlhq_1 | GATE to D (hold_falling) | 11 x 10 | 7 | 6 | fall_constraint 13 | 4.47% (2.05 ps), fall_constraint at 49.7 ps and 516.4 ps | passed |
+| ff | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 4 | 0 | 0 | none | 0.50% (1.36 ps), rise_constraint at 267.5 ps | passed |
+| ff | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 9 x 11 | 5 | 7 | rise_constraint 12 | 7.99% (1.10 ps), rise_constraint at 703.0 ps and 2507.4 ps | passed |
+| ff | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 9 x 10 | 5 | 6 | rise_constraint 11 | 12.78% (1.07 ps), rise_constraint at 703.0 ps and 2507.4 ps | passed |
+| ff | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 9 x 11 | 5 | 7 | rise_constraint 12 | 3.39% (1.70 ps), rise_constraint at 1263.0 ps and 49.7 ps | passed |
+| ff | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 9 x 10 | 5 | 6 | rise_constraint 11 | 2.96% (2.32 ps), rise_constraint at 2507.4 ps and 49.7 ps | passed |
+| ff | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 4 | 0 | 0 | none | 2.73% (7.62 ps), fall_constraint at 267.5 ps | passed |
+| ff | sg13g2_dllrq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.31% (0.86 ps), fall_constraint at 267.5 ps | passed |
+| sf | sg13g2_dfrbp_1 | CLK to D (setup_rising) | 12 x 9 | 8 | 5 | rise_constraint 4, fall_constraint 9 | 3.51% (1.11 ps), fall_constraint at 516.4 ps and 1076.3 ps | passed |
+| sf | sg13g2_dfrbp_1 | CLK to D (hold_rising) | 11 x 9 | 7 | 5 | rise_constraint 6, fall_constraint 6 | 8.18% (1.00 ps), rise_constraint at 205.3 ps and 1263.0 ps | passed |
+| sf | sg13g2_dfrbp_1 | CLK to RESET_B (recovery_rising) | 7 x 8 | 3 | 4 | rise_constraint 7 | 2.44% (2.05 ps), rise_constraint at 18.6 ps and 1885.2 ps | passed |
+| sf | sg13g2_dfrbp_1 | CLK to RESET_B (removal_rising) | 5 x 8 | 1 | 4 | rise_constraint 5 | 2.62% (5.21 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| sf | sg13g2_dfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 2, rise_constraint 1 | 4.42% (5.04 ps), rise_constraint at 49.7 ps | passed |
+| sf | sg13g2_dfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.23% (7.47 ps), fall_constraint at 267.5 ps | passed |
+| sf | sg13g2_dfrbp_2 | CLK to D (setup_rising) | 12 x 9 | 8 | 5 | rise_constraint 4, fall_constraint 9 | 3.42% (1.09 ps), fall_constraint at 516.4 ps and 1076.3 ps | passed |
+| sf | sg13g2_dfrbp_2 | CLK to D (hold_rising) | 12 x 9 | 8 | 5 | rise_constraint 6, fall_constraint 7 | 2.56% (1.32 ps), fall_constraint at 516.4 ps and 391.9 ps | passed |
+| sf | sg13g2_dfrbp_2 | CLK to RESET_B (recovery_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 2.88% (2.08 ps), rise_constraint at 703.0 ps and 2507.4 ps | passed |
+| sf | sg13g2_dfrbp_2 | CLK to RESET_B (removal_rising) | 8 x 8 | 4 | 4 | rise_constraint 8 | 2.67% (5.38 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| sf | sg13g2_dfrbp_2 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 3.67% (5.34 ps), fall_constraint at 111.9 ps | passed |
+| sf | sg13g2_dfrbp_2 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.61% (8.71 ps), fall_constraint at 267.5 ps | passed |
+| sf | sg13g2_dfrbpq_1 | CLK to D (setup_rising) | 11 x 9 | 7 | 5 | rise_constraint 3, fall_constraint 9 | 2.82% (2.61 ps), rise_constraint at 143.0 ps and 2507.4 ps | passed |
+| sf | sg13g2_dfrbpq_1 | CLK to D (hold_rising) | 11 x 7 | 7 | 3 | rise_constraint 4, fall_constraint 6 | 2.92% (1.76 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
+| sf | sg13g2_dfrbpq_1 | CLK to RESET_B (recovery_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 4.98% (1.01 ps), rise_constraint at 18.6 ps and 703.0 ps | passed |
+| sf | sg13g2_dfrbpq_1 | CLK to RESET_B (removal_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.68% (5.25 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| sf | sg13g2_dfrbpq_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 6.20% (5.91 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
+| sf | sg13g2_dfrbpq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 1.85% (6.22 ps), fall_constraint at 267.5 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to D (setup_rising) | 11 x 9 | 7 | 5 | rise_constraint 4, fall_constraint 8 | 2.73% (4.96 ps), rise_constraint at 18.6 ps and 80.8 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to D (hold_rising) | 11 x 8 | 7 | 4 | fall_constraint 10, rise_constraint 1 | 4.43% (0.87 ps), fall_constraint at 516.4 ps and 1574.1 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to SCD (setup_rising) | 11 x 9 | 7 | 5 | rise_constraint 4, fall_constraint 8 | 8.02% (1.12 ps), fall_constraint at 1076.3 ps and 2507.4 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to SCD (hold_rising) | 11 x 8 | 7 | 4 | fall_constraint 10, rise_constraint 1 | 3.12% (0.77 ps), fall_constraint at 609.7 ps and 1263.0 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to SCE (setup_rising) | 11 x 8 | 7 | 4 | fall_constraint 8, rise_constraint 3 | 2.53% (1.85 ps), fall_constraint at 703.0 ps and 2507.4 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to SCE (hold_rising) | 10 x 8 | 6 | 4 | rise_constraint 5, fall_constraint 5 | 3.00% (1.01 ps), rise_constraint at 1076.3 ps and 2507.4 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to RESET_B (recovery_rising) | 7 x 8 | 3 | 4 | rise_constraint 7 | 2.68% (2.23 ps), rise_constraint at 143.0 ps and 2507.4 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to RESET_B (removal_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 2.65% (5.29 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| sf | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 4.30% (4.88 ps), rise_constraint at 49.7 ps | passed |
+| sf | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.23% (7.46 ps), fall_constraint at 267.5 ps | passed |
+| sf | sg13g2_dlhq_1 | GATE to D (setup_falling) | 11 x 10 | 7 | 6 | fall_constraint 13 | 2.80% (2.19 ps), fall_constraint at 2507.4 ps and 391.9 ps | passed |
+| sf | sg13g2_dlhq_1 | GATE to D (hold_falling) | 9 x 11 | 5 | 7 | fall_constraint 12 | 6.66% (1.14 ps), fall_constraint at 1574.1 ps and 2507.4 ps | passed |
+| sf | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 4 | 0 | 0 | none | 2.78% (8.39 ps), rise_constraint at 267.5 ps | passed |
+| sf | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 8 x 10 | 4 | 6 | rise_constraint 10 | 3.81% (1.20 ps), rise_constraint at 1574.1 ps and 2507.4 ps | passed |
+| sf | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 12 x 10 | 8 | 6 | fall_constraint 5, rise_constraint 9 | 2.67% (1.76 ps), fall_constraint at 703.0 ps and 2507.4 ps | passed |
+| sf | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 2.91% (1.89 ps), rise_constraint at 1885.2 ps and 516.4 ps | passed |
+| sf | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 8 x 8 | 4 | 4 | rise_constraint 8 | 6.36% (1.00 ps), rise_constraint at 2507.4 ps and 1574.1 ps | passed |
+| sf | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 11.14% (10.50 ps), fall_constraint at 49.7 ps | missed by fall_constraint |
+| sf | sg13g2_dllrq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.43% (1.27 ps), fall_constraint at 267.5 ps | passed |
+| fs | sg13g2_dfrbp_1 | CLK to D (setup_rising) | 7 x 12 | 3 | 8 | fall_constraint 9, rise_constraint 2 | 2.99% (1.20 ps), fall_constraint at 18.6 ps and 2196.3 ps | passed |
+| fs | sg13g2_dfrbp_1 | CLK to D (hold_rising) | 9 x 10 | 5 | 6 | fall_constraint 7, rise_constraint 4 | 3.20% (1.18 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| fs | sg13g2_dfrbp_1 | CLK to RESET_B (recovery_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.17% (5.11 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| fs | sg13g2_dfrbp_1 | CLK to RESET_B (removal_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 2.75% (6.09 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| fs | sg13g2_dfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 2, rise_constraint 1 | 2.86% (4.73 ps), fall_constraint at 111.9 ps | passed |
+| fs | sg13g2_dfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.26% (8.28 ps), fall_constraint at 267.5 ps | passed |
+| fs | sg13g2_dfrbp_2 | CLK to D (setup_rising) | 7 x 12 | 3 | 8 | fall_constraint 9, rise_constraint 2 | 2.93% (1.18 ps), fall_constraint at 18.6 ps and 2196.3 ps | passed |
+| fs | sg13g2_dfrbp_2 | CLK to D (hold_rising) | 8 x 10 | 4 | 6 | fall_constraint 6, rise_constraint 4 | 3.30% (1.20 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| fs | sg13g2_dfrbp_2 | CLK to RESET_B (recovery_rising) | 6 x 9 | 2 | 5 | rise_constraint 7 | 2.19% (5.17 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| fs | sg13g2_dfrbp_2 | CLK to RESET_B (removal_rising) | 6 x 8 | 2 | 4 | rise_constraint 6 | 2.69% (2.34 ps), rise_constraint at 18.6 ps and 49.7 ps | passed |
+| fs | sg13g2_dfrbp_2 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 2, fall_constraint 1 | 2.93% (4.68 ps), rise_constraint at 111.9 ps | passed |
+| fs | sg13g2_dfrbp_2 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.49% (9.11 ps), fall_constraint at 267.5 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to D (setup_rising) | 6 x 9 | 2 | 5 | rise_constraint 4, fall_constraint 3 | 2.30% (6.51 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to D (hold_rising) | 6 x 9 | 2 | 5 | fall_constraint 6, rise_constraint 1 | 5.42% (1.19 ps), fall_constraint at 80.8 ps and 2507.4 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to SCD (setup_rising) | 6 x 9 | 2 | 5 | rise_constraint 4, fall_constraint 3 | 2.32% (6.58 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to SCD (hold_rising) | 7 x 9 | 3 | 5 | fall_constraint 7, rise_constraint 1 | 2.83% (1.76 ps), fall_constraint at 18.6 ps and 391.9 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to SCE (setup_rising) | 6 x 7 | 2 | 3 | rise_constraint 2, fall_constraint 3 | 2.18% (6.14 ps), rise_constraint at 889.7 ps and 1263.0 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to SCE (hold_rising) | 7 x 9 | 3 | 5 | rise_constraint 4, fall_constraint 4 | 2.98% (1.59 ps), fall_constraint at 18.6 ps and 703.0 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to RESET_B (recovery_rising) | 5 x 9 | 1 | 5 | rise_constraint 6 | 2.63% (2.73 ps), rise_constraint at 143.0 ps and 1263.0 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to RESET_B (removal_rising) | 5 x 8 | 1 | 4 | rise_constraint 5 | 2.90% (2.71 ps), rise_constraint at 143.0 ps and 1263.0 ps | passed |
+| fs | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 2.76% (3.12 ps), rise_constraint at 49.7 ps | passed |
+| fs | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.21% (8.10 ps), fall_constraint at 267.5 ps | passed |
+| fs | sg13g2_dlhq_1 | GATE to D (setup_falling) | 8 x 9 | 4 | 5 | fall_constraint 9 | 2.89% (1.24 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
+| fs | sg13g2_dlhq_1 | GATE to D (hold_falling) | 10 x 9 | 6 | 5 | rise_constraint 3, fall_constraint 8 | 3.24% (1.19 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
+| fs | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 6.77% (5.77 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
+| fs | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 10 x 14 | 6 | 10 | rise_constraint 16 | 3.38% (2.83 ps), fall_constraint at 18.6 ps and 49.7 ps | passed |
+| fs | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 10 x 13 | 6 | 9 | rise_constraint 15 | 3.86% (2.98 ps), fall_constraint at 18.6 ps and 49.7 ps | passed |
+| fs | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 9 x 12 | 5 | 8 | rise_constraint 13 | 6.65% (1.55 ps), rise_constraint at 2507.4 ps and 49.7 ps | passed |
+| fs | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 9 x 11 | 5 | 7 | rise_constraint 12 | 4.25% (1.39 ps), rise_constraint at 49.7 ps and 18.6 ps | passed |
+| fs | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 7.51% (8.39 ps), fall_constraint at 49.7 ps | missed by fall_constraint |
+| fs | sg13g2_dllrq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 1.58% (4.97 ps), fall_constraint at 267.5 ps | passed |
 
 ## Setup against release 2 (c)
 
@@ -293,33 +463,33 @@ Leakage is the mean power of every source, the supply and the inputs held high, 
 
 | Corner | Cell | Runs | CPU (s) | cell_leakage_power (pW) | States | Settled (us) | DC check | Second energy run |
 |---|---|---|---|---|---|---|---|---|
-| tt | sg13g2_dfrbp_1 | 153 | 254 | 527.4 | 12 | 10 | +0.23% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 27.19 fJ |
-| tt | sg13g2_dfrbp_2 | 153 | 246 | 639.7 | 12 | 10 | +0.70% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 33.56 fJ |
-| tt | sg13g2_dfrbpq_1 | 153 | 224 | 473.8 | 12 | 10 | +0.24% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.48 fJ |
-| tt | sg13g2_sdfrbp_1 | 228 | 1044 | 793.2 | 16 | 10 | +0.15% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.040 fJ of 26.18 fJ |
-| tt | sg13g2_dlhq_1 | 133 | 91 | 343.8 | 6 | 10 | +0.03% in !D&GATE&!Q | -0.066 fJ of 20.12 fJ |
-| tt | sg13g2_dllrq_1 | 200 | 164 | 373.6 | 10 | 10 | +0.45% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.04 fJ |
-| ss | sg13g2_dfrbp_2 | 153 | 236 | 3177.2 | 12 | 10 | +0.01% in !CLK&!D&!RESET_B&!Q&Q_N | -0.034 fJ of 26.12 fJ |
-| ss | sg13g2_dfrbpq_1 | 153 | 193 | 2354.6 | 12 | 10 | +0.02% in !CLK&!D&!RESET_B&!Q | -0.042 fJ of 17.55 fJ |
-| ss | sg13g2_dlhq_1 | 133 | 82 | 1682.5 | 6 | 10 | +0.00% in !D&GATE&!Q | -0.076 fJ of 12.89 fJ |
+| tt | sg13g2_dfrbp_1 | 153 | 255 | 527.4 | 12 | 10 | +0.23% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 27.19 fJ |
+| tt | sg13g2_dfrbp_2 | 153 | 251 | 639.7 | 12 | 10 | +0.70% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 33.56 fJ |
+| tt | sg13g2_dfrbpq_1 | 153 | 216 | 473.8 | 12 | 10 | +0.24% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.48 fJ |
+| tt | sg13g2_sdfrbp_1 | 228 | 1137 | 793.2 | 16 | 10 | +0.15% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.040 fJ of 26.18 fJ |
+| tt | sg13g2_dlhq_1 | 133 | 89 | 343.8 | 6 | 10 | +0.03% in !D&GATE&!Q | -0.066 fJ of 20.12 fJ |
+| tt | sg13g2_dllrq_1 | 200 | 161 | 373.6 | 10 | 10 | +0.45% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.04 fJ |
+| ss | sg13g2_dfrbp_2 | 153 | 242 | 3177.2 | 12 | 10 | +0.01% in !CLK&!D&!RESET_B&!Q&Q_N | -0.034 fJ of 26.12 fJ |
+| ss | sg13g2_dfrbpq_1 | 153 | 199 | 2354.6 | 12 | 10 | +0.02% in !CLK&!D&!RESET_B&!Q | -0.042 fJ of 17.55 fJ |
+| ss | sg13g2_dlhq_1 | 133 | 73 | 1682.5 | 6 | 10 | +0.00% in !D&GATE&!Q | -0.076 fJ of 12.89 fJ |
 | ss | sg13g2_dllrq_1 | 200 | 155 | 1809.1 | 10 | 10 | +0.00% in !RESET_B*!Q*!D*!GATE_N | -0.080 fJ of 12.83 fJ |
-| ff | sg13g2_dfrbp_1 | 153 | 261 | 1113.7 | 12 | 10 | +0.31% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 33.87 fJ |
-| ff | sg13g2_dfrbp_2 | 153 | 257 | 1331.2 | 12 | 10 | +0.25% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 41.37 fJ |
-| ff | sg13g2_dfrbpq_1 | 153 | 236 | 1011.9 | 12 | 10 | +0.34% in !CLK&!D&!RESET_B&!Q | -0.024 fJ of 27.91 fJ |
-| ff | sg13g2_sdfrbp_1 | 228 | 1083 | 1690.8 | 16 | 10 | +0.33% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.035 fJ of 32.53 fJ |
-| ff | sg13g2_dlhq_1 | 133 | 99 | 720.6 | 6 | 10 | +0.04% in !D&GATE&!Q | -0.064 fJ of 25.14 fJ |
-| ff | sg13g2_dllrq_1 | 200 | 183 | 814.1 | 10 | 10 | +0.31% in !RESET_B*!Q*!D*!GATE_N | -0.061 fJ of 25.03 fJ |
-| sf | sg13g2_dfrbp_1 | 153 | 256 | 1001.1 | 12 | 10 | +0.35% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 27.33 fJ |
-| sf | sg13g2_dfrbp_2 | 153 | 248 | 1222.9 | 12 | 10 | +0.28% in !CLK&!D&!RESET_B&!Q&Q_N | -0.025 fJ of 32.97 fJ |
-| sf | sg13g2_dfrbpq_1 | 153 | 233 | 909.6 | 12 | 10 | +0.37% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.57 fJ |
-| sf | sg13g2_sdfrbp_1 | 228 | 1066 | 1521.0 | 16 | 10 | +0.26% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.036 fJ of 26.11 fJ |
-| sf | sg13g2_dlhq_1 | 133 | 95 | 641.9 | 6 | 15 | +0.00% in !D&GATE&!Q | -0.064 fJ of 20.12 fJ |
-| sf | sg13g2_dllrq_1 | 200 | 162 | 714.0 | 10 | 15 | +0.40% in !RESET_B*!Q*!D*!GATE_N | -0.060 fJ of 20.05 fJ |
-| fs | sg13g2_dfrbp_1 | 153 | 230 | 568.8 | 12 | 10 | -0.81% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 26.65 fJ |
-| fs | sg13g2_dfrbp_2 | 153 | 238 | 686.2 | 12 | 10 | -0.65% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 33.06 fJ |
-| fs | sg13g2_sdfrbp_1 | 228 | 1037 | 844.4 | 16 | 10 | +0.24% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.042 fJ of 26.29 fJ |
-| fs | sg13g2_dlhq_1 | 133 | 92 | 381.7 | 6 | 10 | -0.25% in !D&GATE&!Q | -0.066 fJ of 20.11 fJ |
-| fs | sg13g2_dllrq_1 | 200 | 174 | 399.8 | 10 | 10 | +0.11% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.03 fJ |
+| ff | sg13g2_dfrbp_1 | 153 | 266 | 1113.7 | 12 | 10 | +0.31% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 33.87 fJ |
+| ff | sg13g2_dfrbp_2 | 153 | 277 | 1331.2 | 12 | 10 | +0.25% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 41.37 fJ |
+| ff | sg13g2_dfrbpq_1 | 153 | 220 | 1011.9 | 12 | 10 | +0.34% in !CLK&!D&!RESET_B&!Q | -0.024 fJ of 27.91 fJ |
+| ff | sg13g2_sdfrbp_1 | 228 | 1161 | 1690.8 | 16 | 10 | +0.33% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.035 fJ of 32.53 fJ |
+| ff | sg13g2_dlhq_1 | 133 | 78 | 720.6 | 6 | 10 | +0.04% in !D&GATE&!Q | -0.064 fJ of 25.14 fJ |
+| ff | sg13g2_dllrq_1 | 200 | 171 | 814.1 | 10 | 10 | +0.31% in !RESET_B*!Q*!D*!GATE_N | -0.061 fJ of 25.03 fJ |
+| sf | sg13g2_dfrbp_1 | 153 | 255 | 1001.1 | 12 | 10 | +0.35% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 27.33 fJ |
+| sf | sg13g2_dfrbp_2 | 153 | 269 | 1222.9 | 12 | 10 | +0.28% in !CLK&!D&!RESET_B&!Q&Q_N | -0.025 fJ of 32.97 fJ |
+| sf | sg13g2_dfrbpq_1 | 153 | 218 | 909.6 | 12 | 10 | +0.37% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.57 fJ |
+| sf | sg13g2_sdfrbp_1 | 228 | 1124 | 1521.0 | 16 | 10 | +0.26% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.036 fJ of 26.11 fJ |
+| sf | sg13g2_dlhq_1 | 133 | 89 | 641.9 | 6 | 15 | +0.00% in !D&GATE&!Q | -0.064 fJ of 20.12 fJ |
+| sf | sg13g2_dllrq_1 | 200 | 158 | 714.0 | 10 | 15 | +0.40% in !RESET_B*!Q*!D*!GATE_N | -0.060 fJ of 20.05 fJ |
+| fs | sg13g2_dfrbp_1 | 153 | 251 | 568.8 | 12 | 10 | -0.81% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 26.65 fJ |
+| fs | sg13g2_dfrbp_2 | 153 | 266 | 686.2 | 12 | 10 | -0.65% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 33.06 fJ |
+| fs | sg13g2_sdfrbp_1 | 228 | 1106 | 844.4 | 16 | 10 | +0.24% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.042 fJ of 26.29 fJ |
+| fs | sg13g2_dlhq_1 | 133 | 74 | 381.7 | 6 | 10 | -0.25% in !D&GATE&!Q | -0.066 fJ of 20.11 fJ |
+| fs | sg13g2_dllrq_1 | 200 | 164 | 399.8 | 10 | 10 | +0.11% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.03 fJ |
 
 ### Against the kit's tables
 
@@ -357,44 +527,57 @@ The kit's cell_leakage_power, and its energy of Q from the clock (rise plus fall
 
 ## Left out
 
+- tt, sg13g2_dfrbpq_1/CLK-CLK/min_pulse_width/rise_constraint: CLK to CLK (min_pulse_width, rise_constraint) misses 5% or 2 ps between grid points by 6.73% (6.23 ps) at {'table': 'rise_constraint', 'index_1': 4.971e-11, 'simulated': 9.264155010022201e-11, 'interpolated': 9.887575174484545e-11}
 - tt, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+- tt, sg13g2_dlhq_1/GATE-GATE/min_pulse_width/rise_constraint: GATE to GATE (min_pulse_width, rise_constraint) misses 5% or 2 ps between grid points by 6.78% (5.86 ps) at {'table': 'rise_constraint', 'index_1': 4.971e-11, 'simulated': 8.636804929678929e-11, 'interpolated': 9.222325606607199e-11}
+- tt, sg13g2_dllrq_1/GATE_N-GATE_N/min_pulse_width/fall_constraint: GATE_N to GATE_N (min_pulse_width, fall_constraint) misses 5% or 2 ps between grid points by 10.14% (10.38 ps) at {'table': 'fall_constraint', 'index_1': 4.971e-11, 'simulated': 1.0240889565587396e-10, 'interpolated': 1.1279168167920957e-10}
 - ss, sg13g2_dfrbp_1: release 2 (c) K differs by 12.6% between the edge times on rise data, over 10%
 - ss, sg13g2_sdfrbp_1: release 2 (c) K differs by 10.3% between the edge times on rise data, over 10%
+- ff, sg13g2_dfrbp_1/CLK-CLK/min_pulse_width/rise_constraint: CLK to CLK (min_pulse_width, rise_constraint) misses 5% or 2 ps between grid points by 8.32% (6.67 ps) at {'table': 'rise_constraint', 'index_1': 4.971e-11, 'simulated': 8.013978440897541e-11, 'interpolated': 8.681011248864191e-11}
+- ff, sg13g2_dfrbp_1/CLK-CLK/min_pulse_width/fall_constraint: CLK to CLK (min_pulse_width, fall_constraint) misses 5% or 2 ps between grid points by 6.29% (5.74 ps) at {'table': 'fall_constraint', 'index_1': 4.971e-11, 'simulated': 9.130542140382442e-11, 'interpolated': 9.704989541968868e-11}
+- ff, sg13g2_dfrbp_2/CLK-CLK/min_pulse_width/fall_constraint: CLK to CLK (min_pulse_width, fall_constraint) misses 5% or 2 ps between grid points by 5.97% (5.46 ps) at {'table': 'fall_constraint', 'index_1': 4.971e-11, 'simulated': 9.140883012372756e-11, 'interpolated': 9.686920034725068e-11}
+- ff, sg13g2_dfrbpq_1/CLK-CLK/min_pulse_width/rise_constraint: CLK to CLK (min_pulse_width, rise_constraint) misses 5% or 2 ps between grid points by 7.60% (5.45 ps) at {'table': 'rise_constraint', 'index_1': 4.971e-11, 'simulated': 7.165584594689792e-11, 'interpolated': 7.710128581477524e-11}
+- ff, sg13g2_dfrbpq_1/CLK-CLK/min_pulse_width/fall_constraint: CLK to CLK (min_pulse_width, fall_constraint) misses 5% or 2 ps between grid points by 7.03% (6.34 ps) at {'table': 'fall_constraint', 'index_1': 4.971e-11, 'simulated': 9.027134678259318e-11, 'interpolated': 9.66133147970786e-11}
+- ff, sg13g2_sdfrbp_1/CLK-CLK/min_pulse_width/rise_constraint: CLK to CLK (min_pulse_width, rise_constraint) misses 5% or 2 ps between grid points by 7.98% (6.38 ps) at {'table': 'rise_constraint', 'index_1': 4.971e-11, 'simulated': 7.98819795125518e-11, 'interpolated': 8.625741124048977e-11}
 - ff, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+- sf, sg13g2_dfrbpq_1/CLK-CLK/min_pulse_width/rise_constraint: CLK to CLK (min_pulse_width, rise_constraint) misses 5% or 2 ps between grid points by 6.20% (5.91 ps) at {'table': 'rise_constraint', 'index_1': 4.971e-11, 'simulated': 9.52605974372692e-11, 'interpolated': 1.0116659747321163e-10}
 - sf, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+- sf, sg13g2_dllrq_1/GATE_N-GATE_N/min_pulse_width/fall_constraint: GATE_N to GATE_N (min_pulse_width, fall_constraint) misses 5% or 2 ps between grid points by 11.14% (10.50 ps) at {'table': 'fall_constraint', 'index_1': 4.971e-11, 'simulated': 9.422881219191821e-11, 'interpolated': 1.0472923689701874e-10}
 - fs, sg13g2_dfrbpq_1: release 2 (c) K differs by 10.3% between the edge times on rise data, over 10%
 - fs, sg13g2_sdfrbp_1/leakage/!CLK&!D&!RESET_B&!SCD&!SCE&Q&!Q_N: RESET_B low clears Q
+- fs, sg13g2_dlhq_1/GATE-GATE/min_pulse_width/rise_constraint: GATE to GATE (min_pulse_width, rise_constraint) misses 5% or 2 ps between grid points by 6.77% (5.77 ps) at {'table': 'rise_constraint', 'index_1': 4.971e-11, 'simulated': 8.514723707082461e-11, 'interpolated': 9.091568225187748e-11}
+- fs, sg13g2_dllrq_1/GATE_N-GATE_N/min_pulse_width/fall_constraint: GATE_N to GATE_N (min_pulse_width, fall_constraint) misses 5% or 2 ps between grid points by 7.51% (8.39 ps) at {'table': 'fall_constraint', 'index_1': 4.971e-11, 'simulated': 1.1164133566584606e-10, 'interpolated': 1.2003062120453738e-10}
 
 ## Benches
 
-The stage ran 81 benches on 8 workers: 41.0 minutes of benches, and 43.3 minutes in all with the libraries written and the setup cross-checks' own runs. The CPU time is that of the bench's ngspice runs, and the wall time that of the job.
+The stage ran 81 benches on 8 workers: 118.6 minutes of benches, and 120.8 minutes in all with the libraries written and the setup cross-checks' own runs. The CPU time is that of the bench's ngspice runs, and the wall time that of the job.
 
 | Corner | Cell | Delay and capacitance runs | CPU (s) | Wall (s) | Constraint runs | CPU (s) | Wall (s) | Power runs | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | sg13g2_dfrbp_1 | 267 | 186 | 189 | 927 | 184 | 192 | 153 | 254 | 257 |
-| tt | sg13g2_dfrbp_2 | 251 | 170 | 172 | 929 | 204 | 213 | 153 | 246 | 248 |
-| tt | sg13g2_dfrbpq_1 | 219 | 128 | 129 | 928 | 169 | 178 | 153 | 224 | 228 |
-| tt | sg13g2_sdfrbp_1 | 267 | 233 | 239 | 2634 | 761 | 794 | 228 | 1044 | 1052 |
-| tt | sg13g2_dlhq_1 | 134 | 57 | 58 | 530 | 73 | 77 | 133 | 91 | 93 |
-| tt | sg13g2_dllrq_1 | 355 | 96 | 98 | 802 | 117 | 125 | 200 | 164 | 166 |
-| ss | sg13g2_dfrbp_2 | 259 | 166 | 168 | 951 | 203 | 212 | 153 | 236 | 238 |
-| ss | sg13g2_dfrbpq_1 | 211 | 121 | 123 | 942 | 171 | 179 | 153 | 193 | 196 |
-| ss | sg13g2_dlhq_1 | 126 | 51 | 52 | 533 | 70 | 75 | 133 | 82 | 83 |
-| ss | sg13g2_dllrq_1 | 355 | 88 | 90 | 803 | 114 | 122 | 200 | 155 | 157 |
-| ff | sg13g2_dfrbp_1 | 259 | 176 | 179 | 919 | 181 | 190 | 153 | 261 | 264 |
-| ff | sg13g2_dfrbp_2 | 235 | 174 | 176 | 921 | 202 | 211 | 153 | 257 | 259 |
-| ff | sg13g2_dfrbpq_1 | 219 | 136 | 137 | 919 | 177 | 185 | 153 | 236 | 238 |
-| ff | sg13g2_sdfrbp_1 | 267 | 243 | 250 | 2633 | 762 | 796 | 228 | 1083 | 1092 |
-| ff | sg13g2_dlhq_1 | 134 | 63 | 64 | 529 | 72 | 76 | 133 | 99 | 100 |
-| ff | sg13g2_dllrq_1 | 371 | 107 | 109 | 793 | 120 | 128 | 200 | 183 | 185 |
-| sf | sg13g2_dfrbp_1 | 259 | 175 | 178 | 945 | 185 | 193 | 153 | 256 | 259 |
-| sf | sg13g2_dfrbp_2 | 259 | 196 | 199 | 946 | 204 | 212 | 153 | 248 | 250 |
-| sf | sg13g2_dfrbpq_1 | 219 | 138 | 139 | 943 | 188 | 197 | 153 | 233 | 236 |
-| sf | sg13g2_sdfrbp_1 | 267 | 226 | 232 | 2686 | 779 | 813 | 228 | 1066 | 1073 |
-| sf | sg13g2_dlhq_1 | 134 | 64 | 65 | 547 | 75 | 80 | 133 | 95 | 97 |
-| sf | sg13g2_dllrq_1 | 376 | 98 | 101 | 801 | 120 | 129 | 200 | 162 | 164 |
-| fs | sg13g2_dfrbp_1 | 267 | 157 | 160 | 941 | 189 | 198 | 153 | 230 | 233 |
-| fs | sg13g2_dfrbp_2 | 259 | 172 | 175 | 941 | 204 | 214 | 153 | 238 | 239 |
-| fs | sg13g2_sdfrbp_1 | 267 | 235 | 241 | 2705 | 783 | 816 | 228 | 1037 | 1045 |
-| fs | sg13g2_dlhq_1 | 126 | 57 | 58 | 536 | 75 | 80 | 133 | 92 | 93 |
-| fs | sg13g2_dllrq_1 | 371 | 101 | 104 | 813 | 111 | 119 | 200 | 174 | 176 |
+| tt | sg13g2_dfrbp_1 | 267 | 191 | 198 | 3914 | 935 | 1354 | 153 | 255 | 264 |
+| tt | sg13g2_dfrbp_2 | 251 | 183 | 187 | 3760 | 920 | 1219 | 153 | 251 | 256 |
+| tt | sg13g2_dfrbpq_1 | 219 | 132 | 134 | 3816 | 811 | 998 | 153 | 216 | 219 |
+| tt | sg13g2_sdfrbp_1 | 267 | 284 | 298 | 14330 | 4746 | 5773 | 228 | 1137 | 1182 |
+| tt | sg13g2_dlhq_1 | 134 | 55 | 56 | 3252 | 456 | 492 | 133 | 89 | 90 |
+| tt | sg13g2_dllrq_1 | 355 | 91 | 93 | 4753 | 691 | 755 | 200 | 161 | 163 |
+| ss | sg13g2_dfrbp_2 | 259 | 173 | 179 | 3872 | 926 | 1225 | 153 | 242 | 246 |
+| ss | sg13g2_dfrbpq_1 | 211 | 115 | 117 | 3449 | 716 | 894 | 153 | 199 | 203 |
+| ss | sg13g2_dlhq_1 | 126 | 46 | 47 | 3533 | 488 | 526 | 133 | 73 | 74 |
+| ss | sg13g2_dllrq_1 | 355 | 90 | 92 | 4407 | 637 | 696 | 200 | 155 | 157 |
+| ff | sg13g2_dfrbp_1 | 259 | 180 | 184 | 4186 | 1004 | 1463 | 153 | 266 | 276 |
+| ff | sg13g2_dfrbp_2 | 235 | 184 | 189 | 4335 | 1048 | 1346 | 153 | 277 | 281 |
+| ff | sg13g2_dfrbpq_1 | 219 | 133 | 135 | 4171 | 899 | 1081 | 153 | 220 | 223 |
+| ff | sg13g2_sdfrbp_1 | 267 | 280 | 286 | 13840 | 4592 | 5600 | 228 | 1161 | 1193 |
+| ff | sg13g2_dlhq_1 | 134 | 63 | 64 | 2892 | 423 | 468 | 133 | 78 | 79 |
+| ff | sg13g2_dllrq_1 | 371 | 101 | 103 | 4321 | 644 | 686 | 200 | 171 | 173 |
+| sf | sg13g2_dfrbp_1 | 259 | 181 | 186 | 4338 | 1040 | 1513 | 153 | 255 | 260 |
+| sf | sg13g2_dfrbp_2 | 259 | 193 | 198 | 4670 | 1128 | 1440 | 153 | 269 | 275 |
+| sf | sg13g2_dfrbpq_1 | 219 | 141 | 143 | 4073 | 851 | 923 | 153 | 218 | 220 |
+| sf | sg13g2_sdfrbp_1 | 267 | 275 | 286 | 14378 | 4810 | 5834 | 228 | 1124 | 1150 |
+| sf | sg13g2_dlhq_1 | 134 | 61 | 61 | 3172 | 466 | 532 | 133 | 89 | 90 |
+| sf | sg13g2_dllrq_1 | 376 | 96 | 98 | 4156 | 605 | 646 | 200 | 158 | 160 |
+| fs | sg13g2_dfrbp_1 | 267 | 171 | 176 | 3945 | 938 | 1372 | 153 | 251 | 257 |
+| fs | sg13g2_dfrbp_2 | 259 | 166 | 170 | 3816 | 910 | 1118 | 153 | 266 | 271 |
+| fs | sg13g2_sdfrbp_1 | 267 | 268 | 277 | 9651 | 3228 | 4146 | 228 | 1106 | 1129 |
+| fs | sg13g2_dlhq_1 | 126 | 55 | 56 | 2623 | 379 | 437 | 133 | 74 | 75 |
+| fs | sg13g2_dllrq_1 | 371 | 96 | 98 | 5629 | 852 | 941 | 200 | 164 | 166 |
