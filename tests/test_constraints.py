@@ -295,6 +295,8 @@ def test_benches_of_the_flip_flop():
     assert [dict(bench.levels)["D"] for bench in low] == [1, 0]
     assert all(bench.from_moving and constraints.steps(bench, VDD) == (-VDD, VDD) for bench in low)
     assert [dict(bench.levels)["CLK"] for bench in constraints.benches(spec, reset, "low")] == [0, 1]
+    # a flip-flop's history clocks it once, with no second history
+    assert [bench.data_edge for bench in constraints.benches(spec, hold, "rise")] == [False]
     assert setup.timing_type(spec) == "setup_rising" and clock.timing_type(spec) == "min_pulse_width"
 
 
@@ -306,6 +308,28 @@ def test_benches_of_the_latch():
     assert hold.timing_type(spec) == "hold_falling"
     bench = constraints.benches(spec, hold, "fall")[0]
     assert (bench.q_start, bench.q_target, bench.push) == (1, 1, False)
+    # each is timed after D static from time zero and after D brought to its level by an edge
+    for check in (setup, hold):
+        found = constraints.benches(spec, check, "fall")
+        assert [bench.data_edge for bench in found] == [False, True]
+        assert len({bench.name for bench in found}) == 2
+        assert len({bench.levels for bench in found}) == 1
+
+
+@pytest.mark.parametrize("variant, level", [("rise", 0), ("fall", 1)])
+def test_latch_history_brings_d_to_its_level_by_an_edge(monkeypatch, variant, level):
+    monkeypatch.setattr(liberty, "STATE_GROUPS", {**liberty.STATE_GROUPS, **TOY_GROUPS})
+    context = toy(TOY_LATCH, ["Q", "GATE", "D", "VDD", "VSS"])
+    hold = constraints.Check("hold", "D", "GATE", constraints.EDGE_TABLES)
+    static, edge = constraints.benches(TOY_LATCH, hold, variant)
+    text, _ = constraints.history(context, static, VDD)
+    assert f"V_D D 0 {level * VDD!r}" in text.splitlines()
+    text, stop = constraints.history(context, edge, VDD)
+    (line,) = [line for line in text.splitlines() if line.startswith("V_D ")]
+    values = [float(field) for field in line.split("PWL(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert (levels[0], levels[-1]) == ((1 - level) * VDD, level * VDD)
+    assert stop - times[-1] == pytest.approx(constraints.HISTORY_SETTLE)
 
 
 def test_scan_function_at_every_level():
@@ -361,7 +385,7 @@ def test_benches_of_the_reset_latch():
     setup, hold, recovery, removal, gate, reset = constraints.CHECKS["sg13g2_dllrq_1"]
     assert [check.timing_type(spec) for check in (setup, hold, recovery, removal)] == [
         "setup_rising", "hold_rising", "recovery_rising", "removal_rising"]
-    bench, = constraints.benches(spec, setup, "rise")
+    bench, _ = constraints.benches(spec, setup, "rise")
     # open with GATE_N low, closed by its rising edge; push-out runs from the D edge
     assert (dict(bench.levels)["GATE_N"], bench.from_moving, constraints.steps(bench, VDD)) == (0, True, (VDD, VDD))
     bench, = constraints.benches(spec, recovery, "release")
@@ -404,6 +428,16 @@ def test_reference_setup_is_that_of_d(order):
     assert {edge: entry["setup"] for edge, entry in edges.items()} == {"rise": 30e-12, "fall": 40e-12}
     with pytest.raises(constraints.ConstraintError, match="two setups of D"):
         constraints.reference_setups(spec, *zip(*given, reference_job("D", "rise_constraint", 0, 1e-12)))
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_reference_setup_is_the_larger_of_a_latchs_two_histories(order):
+    spec = netlist.CELLS["sg13g2_dlhq_1"]
+    (check, static), (_, edge) = reference_job("D", "rise_constraint", 0, 30e-12), reference_job("D", "rise_constraint", 1, 35e-12)
+    points = {**static.points, **edge.points} if not order else {**edge.points, **static.points}
+    made = SimpleNamespace(axes=static.axes, points=points)
+    (found,) = constraints.reference_setups(spec, [check], [made]).values()
+    assert found["setup"] == 35e-12 and found["bracket"] == pytest.approx([34e-12, 36e-12])
 
 
 def test_characterise_refuses_what_it_cannot_run(tmp_path):

@@ -148,7 +148,8 @@ WIDE = {"setup": (-200e-12, 400e-12), "hold": (-300e-12, 300e-12), "recovery": (
 class Bench:
     """One table of one check in one state of the cell. Levels are logic levels at time zero; the
     related edge moves its pin to the other level, and the moving edge follows or leads it by the
-    offset (sign +1 or -1). Q starts at q_start, and a push-out bench must end at q_target."""
+    offset (sign +1 or -1). Q starts at q_start, and a push-out bench must end at q_target. With
+    data_edge, the history brings D to its level by an edge shortly before the bench starts."""
     name: str
     levels: tuple
     related: str
@@ -159,6 +160,7 @@ class Bench:
     q_target: int
     push: bool
     reference: str | None
+    data_edge: bool = False
 
     def level(self, pin):
         return dict(self.levels)[pin]
@@ -234,6 +236,11 @@ def benches(spec, check, variant):
     if check.kind in ("setup", "hold"):
         new = 1 if variant == "rise" else 0
         made = []
+        # An open latch leaves the floating node inside its clocked feedback stack where D's last
+        # edge put it, so its setup and hold are each timed after two histories: D at its level from
+        # time zero, and D brought to it by an edge shortly before the closing edge. A flip-flop's
+        # history clocks it once.
+        histories = (False,) if flop else (False, True)
         for side in check.sides:
             levels = _levels(spec, **dict(side), **{check.pin: 1 - new})
             old_q, new_q = captured(spec, dict(levels)), captured(spec, {**dict(levels), check.pin: new})
@@ -241,15 +248,19 @@ def benches(spec, check, variant):
             if old_q == new_q:
                 raise ConstraintError(f"{spec.name}: bench {label} moves {check.pin}, but the cell stores "
                                       f"{new_q} either way")
-            if check.kind == "setup":
-                # the new level is captured; Q starts at the old
-                made.append(Bench(label, levels, clock, check.pin, -1, not flop, old_q, new_q, True, "long"))
-            elif flop:
-                # the old level is captured and Q starts at the new
-                made.append(Bench(label, levels, clock, check.pin, +1, False, new_q, old_q, True, "far"))
-            else:
-                # a latch's Q must not move at all
-                made.append(Bench(label, levels, clock, check.pin, +1, False, old_q, old_q, False, None))
+            for data_edge in histories:
+                named = label + (f" after a {data} edge" if data_edge else "")
+                if check.kind == "setup":
+                    # the new level is captured; Q starts at the old
+                    made.append(Bench(named, levels, clock, check.pin, -1, not flop, old_q, new_q, True, "long",
+                                      data_edge))
+                elif flop:
+                    # the old level is captured and Q starts at the new
+                    made.append(Bench(named, levels, clock, check.pin, +1, False, new_q, old_q, True, "far"))
+                else:
+                    # a latch's Q must not move at all
+                    made.append(Bench(named, levels, clock, check.pin, +1, False, old_q, old_q, False, None,
+                                      data_edge))
         return made
     if check.kind in ("recovery", "removal"):
         asserted = 1 - spec.held[check.pin]
@@ -503,13 +514,14 @@ def nets(context):
 def history(context, bench, vdd):
     """The inputs' waves that leave the cell in the bench's state, and the time they end: a
     flip-flop clocked once with D at Q's starting value, then the clock and held pins, then D, moved
-    to the bench's levels."""
+    to the bench's levels. With the bench's data_edge, D starts at the other level of the bench's, so
+    that its last edge comes HISTORY_SETTLE before the bench."""
     spec = context.spec
     ramp_fast = ramp(transient.SLEW)
     open_level = 1 - spec.closed
     start = {pin: spec.held.get(pin, 0) for pin in _inputs(context)}
     start[spec.clock] = open_level
-    start[spec.data] = bench.q_start
+    start[spec.data] = 1 - bench.level(spec.data) if bench.data_edge else bench.q_start
     moves = {pin: [] for pin in start}
     t = HISTORY_EDGE
     if spec.kind == "flip-flop":
@@ -559,7 +571,7 @@ def starting_state(context, setting, bench, folder):
 
 
 class States:
-    """Each bench's state at time zero, kept by its levels and Q's starting value."""
+    """Each bench's state at time zero, kept by its levels, Q's starting value and D's history."""
 
     def __init__(self, context, setting, folder):
         self.context, self.setting, self.folder = context, setting, Path(folder)
@@ -567,7 +579,7 @@ class States:
         self.seconds = 0.0
 
     def initial(self, bench):
-        key = (bench.levels, bench.q_start)
+        key = (bench.levels, bench.q_start, bench.data_edge)
         if key not in self.known:
             self.known[key], seconds = starting_state(self.context, self.setting, bench,
                                                       self.folder / "states" / f"state_{len(self.known)}")
@@ -845,18 +857,19 @@ def worst(tables):
 
 def reference_setups(spec, checks, found):
     """The setup of the data pin at the first point of each edge's table, where release 2 (c)'s
-    bench sets it up. A scan flop's SCD and SCE setups are not compared."""
+    bench sets it up: the largest over the table's benches, with that bench's long delay and
+    bracket. A scan flop's SCD and SCE setups are not compared."""
     edges = {}
     for check, made in zip(checks, found):
         if check.kind != "setup" or check.pin != spec.data:
             continue
-        for (table, k), points in made.points.items():
-            if k != 0:
-                continue
+        for table in dict.fromkeys(name for name, _ in made.points):
             edge = "rise" if table == "rise_constraint" else "fall"
             if edge in edges:
                 raise ConstraintError(f"{spec.name}: two setups of {check.pin} give the reference of its {edge} edge")
-            first = points[(made.axes[0][0], made.axes[1][0])]
+            firsts = [points[(made.axes[0][0], made.axes[1][0])] for (name, _), points in made.points.items()
+                      if name == table]
+            first = max(firsts, key=lambda point: point["value"])
             edges[edge] = {"setup": first["value"], "long_delay": first["long"],
                            "bracket": [first["low"], first["high"]]}
     return edges
