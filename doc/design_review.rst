@@ -1116,3 +1116,9 @@ quotes.
        hold missed by up to 16 ps (sg13g2_sdfrbp_1 hold at tt).
      - Points are added where a bisected midpoint misses 3% and 1.2 ps.
      - tests/test_constraint_rows.py
+   * - W13
+     - high
+     - A latch's setup and hold started from D static since time zero; after a D edge the
+       latch took new data coming 4.3 ps (tt) to 7.4 ps (ss) after the written hold.
+     - Each takes the larger value over both histories.
+     - tests/test_latch_history.py

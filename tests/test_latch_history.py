@@ -29,9 +29,9 @@ D_EDGE = 50e-12
 D_LEAD = 0.8e-9
 CLOSE = 1.0e-9
 SETTLE = 1.5e-9
-MAX_STEP = 1e-12
-BRACKET = 30e-12
-HALVINGS = 10
+MAX_STEP = 2e-12
+BRACKET = 15e-12
+HALVINGS = 8
 
 
 def _wave(points, vdd):
