@@ -1,6 +1,6 @@
 # Liberty: 6 cells at tt, ss, ff, sf, fs
 
-Made by `balancepoint report --stage liberty` at commit 131b5de. The libraries were written by `balancepoint liberty` at commit 131b5de, from benches run at commit 131b5de. Their metastability attributes come from release 2 (c) results made at commit f6b1a4e. signoff 1.6c judged them: `library` (build/signoff/library/report.json) gave PARTIAL.
+Made by `balancepoint report --stage liberty` at commit 74ec0dd. The libraries were written by `balancepoint liberty` at commit 74ec0dd, from benches run at commit 74ec0dd. Their metastability attributes come from release 2 (c) results made at commit f6b1a4e. signoff 1.6c judged them: `library` (build/signoff/library/report.json) gave PARTIAL.
 
 ## Method
 
@@ -8,7 +8,7 @@ Every table comes from our own ngspice runs on the kit's cell netlist at the cor
 
 After the kit's 7x7 grid of input slew and load, a grid point is added in the middle of an interval where the quadratic through three neighbouring points predicts, or a simulated midpoint shows, more than 3% and 1.2 ps of interpolation error. Each arc is then simulated at the middle of every interval of one slew row and one load column and compared with bilinear interpolation; an arc that misses 5% or 2 ps there is left out.
 
-Constraints are bisected on the kit's 4x4 index with 1 fF on every output. A flip-flop's setup and hold, and its recovery, are the offsets at which clock-to-Q is pushed out 10% over its long-offset value with the right value captured; removal and a latch's hold are the offsets at which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A minimum pulse width is the narrowest pulse after which the cell still does the right thing within the same 10% push-out. Each table is then bisected at the middle of every interval of one row and one column (every interval of a pulse width's index) and compared with bilinear interpolation; a midpoint that errs by more than 3% and 1.2 ps is added to the index, and the new intervals are checked in turn, four checks at most. A table that still misses 5% or 2 ps is left out. Each point's bisection starts from a bracket that its finished neighbours give, and between grid points from the value they predict.
+Constraints are bisected on the kit's 4x4 index with 1 fF on every output. A flip-flop's setup and hold, and its recovery, are the offsets at which clock-to-Q is pushed out 10% over its long-offset value with the right value captured; removal and a latch's hold are the offsets at which Q shows a glitch larger than 10% of VDD; a latch's setup is a 10% push-out of D to Q. A minimum pulse width is the narrowest pulse after which the cell still does the right thing within the same 10% push-out. Every run starts from the state that a history leaves: a flip-flop is clocked once, and a latch's setup and hold take the larger value of two histories, D at its level from time zero and D brought to it by an edge that ends 0.4 ns before the run starts, about 0.5 ns before the closing edge. Each table is then bisected at the middle of every interval of one row and one column (every interval of a pulse width's index) and compared with bilinear interpolation; a midpoint that errs by more than 3% and 1.2 ps is added to the index, and the new intervals are checked in turn, four checks at most. A table that still misses 5% or 2 ps is left out. Each point's bisection starts from a bracket that its finished neighbours give, and between grid points from the value they predict.
 
 A cell is written at a corner only where release 2 (c) published it; where it did not, the cell's benches are not run.
 
@@ -17,10 +17,10 @@ A cell is written at a corner only where release 2 (c) published it; where it di
 | Corner | Written | Left out | Arcs left out | Constraint tables left out | Kit leakage states left out | Grid points added to arcs | Grid points added to constraints |
 |---|---|---|---|---|---|---|---|
 | tt | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 3 | 1 | 28 | 276 |
-| ss | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbp_1, sg13g2_sdfrbp_1 | 0 | 0 | 0 | 10 | 150 |
+| ss | sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbp_1, sg13g2_sdfrbp_1 | 0 | 0 | 0 | 10 | 151 |
 | ff | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 6 | 1 | 26 | 269 |
 | sf | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | none | 0 | 2 | 1 | 29 | 276 |
-| fs | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbpq_1 | 0 | 2 | 1 | 30 | 213 |
+| fs | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 | sg13g2_dfrbpq_1 | 0 | 2 | 1 | 30 | 215 |
 
 signoff's liberty check, which reads each library with OpenSTA and Yosys and holds its pins, conditions and cells to the other views, gave open. Its failed items:
 
@@ -60,9 +60,9 @@ signoff takes the median error of our delays and slews against the kit's tables 
 
 | Corner | Delays and slews | Constraints | Goal |
 |---|---|---|---|
-| tt | 2.34% | 6.40% | pass, 6.4014 (at most 25) |
-| ss | 2.04% | 6.01% | pass, 6.0067 (at most 25) |
-| ff | 2.39% | 7.28% | pass, 7.2796 (at most 25) |
+| tt | 2.34% | 6.37% | pass, 6.3661 (at most 25) |
+| ss | 2.04% | 5.97% | pass, 5.9675 (at most 25) |
+| ff | 2.39% | 7.41% | pass, 7.4085 (at most 25) |
 | sf | no kit table | no kit table | none |
 | fs | no kit table | no kit table | none |
 
@@ -202,10 +202,10 @@ A constraint group's tables share one grid, so a point asked for by one table is
 | tt | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 3.44% (3.90 ps), rise_constraint at 49.7 ps | passed |
 | tt | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.45% (8.56 ps), fall_constraint at 267.5 ps | passed |
 | tt | sg13g2_dlhq_1 | GATE to D (setup_falling) | 10 x 9 | 6 | 5 | fall_constraint 11 | 2.99% (1.98 ps), fall_constraint at 1263.0 ps and 703.0 ps | passed |
-| tt | sg13g2_dlhq_1 | GATE to D (hold_falling) | 12 x 10 | 8 | 6 | fall_constraint 12, rise_constraint 2 | 2.31% (1.16 ps), fall_constraint at 2196.3 ps and 1263.0 ps | passed |
+| tt | sg13g2_dlhq_1 | GATE to D (hold_falling) | 12 x 10 | 8 | 6 | fall_constraint 12, rise_constraint 2 | 5.49% (1.00 ps), fall_constraint at 1263.0 ps and 1076.3 ps | passed |
 | tt | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 6.78% (5.86 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
 | tt | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 11 x 10 | 7 | 6 | rise_constraint 13 | 3.28% (1.14 ps), rise_constraint at 516.4 ps and 1076.3 ps | passed |
-| tt | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 11 x 10 | 7 | 6 | rise_constraint 13 | 3.20% (0.95 ps), rise_constraint at 516.4 ps and 1076.3 ps | passed |
+| tt | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 11 x 10 | 7 | 6 | rise_constraint 13 | 3.81% (0.96 ps), rise_constraint at 516.4 ps and 1076.3 ps | passed |
 | tt | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 8 x 11 | 4 | 7 | rise_constraint 11 | 2.91% (3.36 ps), rise_constraint at 2507.4 ps and 80.8 ps | passed |
 | tt | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 8 x 11 | 4 | 7 | rise_constraint 11 | 2.39% (3.18 ps), rise_constraint at 80.8 ps and 516.4 ps | passed |
 | tt | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 10.14% (10.38 ps), fall_constraint at 49.7 ps | missed by fall_constraint |
@@ -223,10 +223,10 @@ A constraint group's tables share one grid, so a point asked for by one table is
 | ss | sg13g2_dfrbpq_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | fall_constraint 2, rise_constraint 1 | 2.71% (3.70 ps), rise_constraint at 49.7 ps | passed |
 | ss | sg13g2_dfrbpq_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.28% (9.33 ps), fall_constraint at 267.5 ps | passed |
 | ss | sg13g2_dlhq_1 | GATE to D (setup_falling) | 10 x 11 | 6 | 7 | fall_constraint 12, rise_constraint 1 | 2.53% (1.82 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
-| ss | sg13g2_dlhq_1 | GATE to D (hold_falling) | 11 x 11 | 7 | 7 | fall_constraint 12, rise_constraint 2 | 2.90% (1.81 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
+| ss | sg13g2_dlhq_1 | GATE to D (hold_falling) | 12 x 10 | 8 | 6 | fall_constraint 13, rise_constraint 1 | 2.17% (2.04 ps), fall_constraint at 516.4 ps and 1574.1 ps | passed |
 | ss | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 3.00% (3.83 ps), rise_constraint at 49.7 ps | passed |
 | ss | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 10 x 9 | 6 | 5 | rise_constraint 11 | 2.98% (2.88 ps), rise_constraint at 516.4 ps and 703.0 ps | passed |
-| ss | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 9 x 12 | 5 | 8 | rise_constraint 13 | 3.24% (1.19 ps), rise_constraint at 1076.3 ps and 2507.4 ps | passed |
+| ss | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 10 x 12 | 6 | 8 | rise_constraint 13, fall_constraint 1 | 2.39% (1.86 ps), rise_constraint at 391.9 ps and 2507.4 ps | passed |
 | ss | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 8 x 10 | 4 | 6 | rise_constraint 10 | 4.48% (1.13 ps), rise_constraint at 2507.4 ps and 1076.3 ps | passed |
 | ss | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 8 x 10 | 4 | 6 | rise_constraint 10 | 2.66% (1.34 ps), rise_constraint at 2507.4 ps and 1076.3 ps | passed |
 | ss | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 1.16% (2.12 ps), fall_constraint at 111.9 ps | passed |
@@ -260,10 +260,10 @@ A constraint group's tables share one grid, so a point asked for by one table is
 | ff | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 7.98% (6.38 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
 | ff | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 0.45% (1.39 ps), fall_constraint at 267.5 ps | passed |
 | ff | sg13g2_dlhq_1 | GATE to D (setup_falling) | 10 x 8 | 6 | 4 | fall_constraint 10 | 3.53% (1.48 ps), fall_constraint at 49.7 ps and 516.4 ps | passed |
-| ff | sg13g2_dlhq_1 | GATE to D (hold_falling) | 11 x 10 | 7 | 6 | fall_constraint 13 | 4.47% (2.05 ps), fall_constraint at 49.7 ps and 516.4 ps | passed |
+| ff | sg13g2_dlhq_1 | GATE to D (hold_falling) | 10 x 11 | 6 | 7 | fall_constraint 13 | 3.79% (1.81 ps), fall_constraint at 49.7 ps and 516.4 ps | passed |
 | ff | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 4 | 0 | 0 | none | 0.50% (1.36 ps), rise_constraint at 267.5 ps | passed |
 | ff | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 9 x 11 | 5 | 7 | rise_constraint 12 | 7.99% (1.10 ps), rise_constraint at 703.0 ps and 2507.4 ps | passed |
-| ff | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 9 x 10 | 5 | 6 | rise_constraint 11 | 12.78% (1.07 ps), rise_constraint at 703.0 ps and 2507.4 ps | passed |
+| ff | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 9 x 10 | 5 | 6 | rise_constraint 11 | 2.90% (1.13 ps), rise_constraint at 205.3 ps and 2507.4 ps | passed |
 | ff | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 9 x 11 | 5 | 7 | rise_constraint 12 | 3.39% (1.70 ps), rise_constraint at 1263.0 ps and 49.7 ps | passed |
 | ff | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 9 x 10 | 5 | 6 | rise_constraint 11 | 2.96% (2.32 ps), rise_constraint at 2507.4 ps and 49.7 ps | passed |
 | ff | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 4 | 0 | 0 | none | 2.73% (7.62 ps), fall_constraint at 267.5 ps | passed |
@@ -297,10 +297,10 @@ A constraint group's tables share one grid, so a point asked for by one table is
 | sf | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 4.30% (4.88 ps), rise_constraint at 49.7 ps | passed |
 | sf | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.23% (7.46 ps), fall_constraint at 267.5 ps | passed |
 | sf | sg13g2_dlhq_1 | GATE to D (setup_falling) | 11 x 10 | 7 | 6 | fall_constraint 13 | 2.80% (2.19 ps), fall_constraint at 2507.4 ps and 391.9 ps | passed |
-| sf | sg13g2_dlhq_1 | GATE to D (hold_falling) | 9 x 11 | 5 | 7 | fall_constraint 12 | 6.66% (1.14 ps), fall_constraint at 1574.1 ps and 2507.4 ps | passed |
+| sf | sg13g2_dlhq_1 | GATE to D (hold_falling) | 11 x 11 | 7 | 7 | fall_constraint 14 | 3.70% (1.12 ps), fall_constraint at 391.9 ps and 1263.0 ps | passed |
 | sf | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 4 | 0 | 0 | none | 2.78% (8.39 ps), rise_constraint at 267.5 ps | passed |
 | sf | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 8 x 10 | 4 | 6 | rise_constraint 10 | 3.81% (1.20 ps), rise_constraint at 1574.1 ps and 2507.4 ps | passed |
-| sf | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 12 x 10 | 8 | 6 | fall_constraint 5, rise_constraint 9 | 2.67% (1.76 ps), fall_constraint at 703.0 ps and 2507.4 ps | passed |
+| sf | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 11 x 9 | 7 | 5 | fall_constraint 4, rise_constraint 8 | 2.83% (1.28 ps), rise_constraint at 516.4 ps and 1574.1 ps | passed |
 | sf | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 7 x 9 | 3 | 5 | rise_constraint 8 | 2.91% (1.89 ps), rise_constraint at 1885.2 ps and 516.4 ps | passed |
 | sf | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 8 x 8 | 4 | 4 | rise_constraint 8 | 6.36% (1.00 ps), rise_constraint at 2507.4 ps and 1574.1 ps | passed |
 | sf | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 11.14% (10.50 ps), fall_constraint at 49.7 ps | missed by fall_constraint |
@@ -328,10 +328,10 @@ A constraint group's tables share one grid, so a point asked for by one table is
 | fs | sg13g2_sdfrbp_1 | CLK to CLK (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 2.76% (3.12 ps), rise_constraint at 49.7 ps | passed |
 | fs | sg13g2_sdfrbp_1 | RESET_B to RESET_B (min_pulse_width) | 4 | 0 | 0 | none | 2.21% (8.10 ps), fall_constraint at 267.5 ps | passed |
 | fs | sg13g2_dlhq_1 | GATE to D (setup_falling) | 8 x 9 | 4 | 5 | fall_constraint 9 | 2.89% (1.24 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
-| fs | sg13g2_dlhq_1 | GATE to D (hold_falling) | 10 x 9 | 6 | 5 | rise_constraint 3, fall_constraint 8 | 3.24% (1.19 ps), fall_constraint at 1574.1 ps and 1263.0 ps | passed |
+| fs | sg13g2_dlhq_1 | GATE to D (hold_falling) | 12 x 9 | 8 | 5 | rise_constraint 8, fall_constraint 5 | 2.78% (2.21 ps), fall_constraint at 1263.0 ps and 703.0 ps | passed |
 | fs | sg13g2_dlhq_1 | GATE to GATE (min_pulse_width) | 7 | 3 | 0 | rise_constraint 3 | 6.77% (5.77 ps), rise_constraint at 49.7 ps | missed by rise_constraint |
 | fs | sg13g2_dllrq_1 | GATE_N to D (setup_rising) | 10 x 14 | 6 | 10 | rise_constraint 16 | 3.38% (2.83 ps), fall_constraint at 18.6 ps and 49.7 ps | passed |
-| fs | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 10 x 13 | 6 | 9 | rise_constraint 15 | 3.86% (2.98 ps), fall_constraint at 18.6 ps and 49.7 ps | passed |
+| fs | sg13g2_dllrq_1 | GATE_N to D (hold_rising) | 11 x 12 | 7 | 8 | rise_constraint 15 | 3.12% (1.19 ps), rise_constraint at 18.6 ps and 1574.1 ps | passed |
 | fs | sg13g2_dllrq_1 | GATE_N to RESET_B (recovery_rising) | 9 x 12 | 5 | 8 | rise_constraint 13 | 6.65% (1.55 ps), rise_constraint at 2507.4 ps and 49.7 ps | passed |
 | fs | sg13g2_dllrq_1 | GATE_N to RESET_B (removal_rising) | 9 x 11 | 5 | 7 | rise_constraint 12 | 4.25% (1.39 ps), rise_constraint at 49.7 ps and 18.6 ps | passed |
 | fs | sg13g2_dllrq_1 | GATE_N to GATE_N (min_pulse_width) | 7 | 3 | 0 | fall_constraint 3 | 7.51% (8.39 ps), fall_constraint at 49.7 ps | missed by fall_constraint |
@@ -463,33 +463,33 @@ Leakage is the mean power of every source, the supply and the inputs held high, 
 
 | Corner | Cell | Runs | CPU (s) | cell_leakage_power (pW) | States | Settled (us) | DC check | Second energy run |
 |---|---|---|---|---|---|---|---|---|
-| tt | sg13g2_dfrbp_1 | 153 | 255 | 527.4 | 12 | 10 | +0.23% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 27.19 fJ |
-| tt | sg13g2_dfrbp_2 | 153 | 251 | 639.7 | 12 | 10 | +0.70% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 33.56 fJ |
-| tt | sg13g2_dfrbpq_1 | 153 | 216 | 473.8 | 12 | 10 | +0.24% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.48 fJ |
-| tt | sg13g2_sdfrbp_1 | 228 | 1137 | 793.2 | 16 | 10 | +0.15% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.040 fJ of 26.18 fJ |
-| tt | sg13g2_dlhq_1 | 133 | 89 | 343.8 | 6 | 10 | +0.03% in !D&GATE&!Q | -0.066 fJ of 20.12 fJ |
-| tt | sg13g2_dllrq_1 | 200 | 161 | 373.6 | 10 | 10 | +0.45% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.04 fJ |
-| ss | sg13g2_dfrbp_2 | 153 | 242 | 3177.2 | 12 | 10 | +0.01% in !CLK&!D&!RESET_B&!Q&Q_N | -0.034 fJ of 26.12 fJ |
-| ss | sg13g2_dfrbpq_1 | 153 | 199 | 2354.6 | 12 | 10 | +0.02% in !CLK&!D&!RESET_B&!Q | -0.042 fJ of 17.55 fJ |
-| ss | sg13g2_dlhq_1 | 133 | 73 | 1682.5 | 6 | 10 | +0.00% in !D&GATE&!Q | -0.076 fJ of 12.89 fJ |
-| ss | sg13g2_dllrq_1 | 200 | 155 | 1809.1 | 10 | 10 | +0.00% in !RESET_B*!Q*!D*!GATE_N | -0.080 fJ of 12.83 fJ |
-| ff | sg13g2_dfrbp_1 | 153 | 266 | 1113.7 | 12 | 10 | +0.31% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 33.87 fJ |
-| ff | sg13g2_dfrbp_2 | 153 | 277 | 1331.2 | 12 | 10 | +0.25% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 41.37 fJ |
-| ff | sg13g2_dfrbpq_1 | 153 | 220 | 1011.9 | 12 | 10 | +0.34% in !CLK&!D&!RESET_B&!Q | -0.024 fJ of 27.91 fJ |
-| ff | sg13g2_sdfrbp_1 | 228 | 1161 | 1690.8 | 16 | 10 | +0.33% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.035 fJ of 32.53 fJ |
-| ff | sg13g2_dlhq_1 | 133 | 78 | 720.6 | 6 | 10 | +0.04% in !D&GATE&!Q | -0.064 fJ of 25.14 fJ |
-| ff | sg13g2_dllrq_1 | 200 | 171 | 814.1 | 10 | 10 | +0.31% in !RESET_B*!Q*!D*!GATE_N | -0.061 fJ of 25.03 fJ |
-| sf | sg13g2_dfrbp_1 | 153 | 255 | 1001.1 | 12 | 10 | +0.35% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 27.33 fJ |
-| sf | sg13g2_dfrbp_2 | 153 | 269 | 1222.9 | 12 | 10 | +0.28% in !CLK&!D&!RESET_B&!Q&Q_N | -0.025 fJ of 32.97 fJ |
-| sf | sg13g2_dfrbpq_1 | 153 | 218 | 909.6 | 12 | 10 | +0.37% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.57 fJ |
-| sf | sg13g2_sdfrbp_1 | 228 | 1124 | 1521.0 | 16 | 10 | +0.26% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.036 fJ of 26.11 fJ |
-| sf | sg13g2_dlhq_1 | 133 | 89 | 641.9 | 6 | 15 | +0.00% in !D&GATE&!Q | -0.064 fJ of 20.12 fJ |
-| sf | sg13g2_dllrq_1 | 200 | 158 | 714.0 | 10 | 15 | +0.40% in !RESET_B*!Q*!D*!GATE_N | -0.060 fJ of 20.05 fJ |
-| fs | sg13g2_dfrbp_1 | 153 | 251 | 568.8 | 12 | 10 | -0.81% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 26.65 fJ |
-| fs | sg13g2_dfrbp_2 | 153 | 266 | 686.2 | 12 | 10 | -0.65% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 33.06 fJ |
-| fs | sg13g2_sdfrbp_1 | 228 | 1106 | 844.4 | 16 | 10 | +0.24% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.042 fJ of 26.29 fJ |
-| fs | sg13g2_dlhq_1 | 133 | 74 | 381.7 | 6 | 10 | -0.25% in !D&GATE&!Q | -0.066 fJ of 20.11 fJ |
-| fs | sg13g2_dllrq_1 | 200 | 164 | 399.8 | 10 | 10 | +0.11% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.03 fJ |
+| tt | sg13g2_dfrbp_1 | 153 | 231 | 527.4 | 12 | 10 | +0.23% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 27.19 fJ |
+| tt | sg13g2_dfrbp_2 | 153 | 202 | 639.7 | 12 | 10 | +0.70% in !CLK&!D&!RESET_B&!Q&Q_N | -0.026 fJ of 33.56 fJ |
+| tt | sg13g2_dfrbpq_1 | 153 | 222 | 473.8 | 12 | 10 | +0.24% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.48 fJ |
+| tt | sg13g2_sdfrbp_1 | 228 | 1055 | 793.2 | 16 | 10 | +0.15% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.040 fJ of 26.18 fJ |
+| tt | sg13g2_dlhq_1 | 133 | 84 | 343.8 | 6 | 10 | +0.03% in !D&GATE&!Q | -0.066 fJ of 20.12 fJ |
+| tt | sg13g2_dllrq_1 | 200 | 167 | 373.6 | 10 | 10 | +0.45% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.04 fJ |
+| ss | sg13g2_dfrbp_2 | 153 | 206 | 3177.2 | 12 | 10 | +0.01% in !CLK&!D&!RESET_B&!Q&Q_N | -0.034 fJ of 26.12 fJ |
+| ss | sg13g2_dfrbpq_1 | 153 | 207 | 2354.6 | 12 | 10 | +0.02% in !CLK&!D&!RESET_B&!Q | -0.042 fJ of 17.55 fJ |
+| ss | sg13g2_dlhq_1 | 133 | 69 | 1682.5 | 6 | 10 | +0.00% in !D&GATE&!Q | -0.076 fJ of 12.89 fJ |
+| ss | sg13g2_dllrq_1 | 200 | 161 | 1809.1 | 10 | 10 | +0.00% in !RESET_B*!Q*!D*!GATE_N | -0.080 fJ of 12.83 fJ |
+| ff | sg13g2_dfrbp_1 | 153 | 237 | 1113.7 | 12 | 10 | +0.31% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 33.87 fJ |
+| ff | sg13g2_dfrbp_2 | 153 | 214 | 1331.2 | 12 | 10 | +0.25% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 41.37 fJ |
+| ff | sg13g2_dfrbpq_1 | 153 | 241 | 1011.9 | 12 | 10 | +0.34% in !CLK&!D&!RESET_B&!Q | -0.024 fJ of 27.91 fJ |
+| ff | sg13g2_sdfrbp_1 | 228 | 1102 | 1690.8 | 16 | 10 | +0.33% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.035 fJ of 32.53 fJ |
+| ff | sg13g2_dlhq_1 | 133 | 81 | 720.6 | 6 | 10 | +0.04% in !D&GATE&!Q | -0.064 fJ of 25.14 fJ |
+| ff | sg13g2_dllrq_1 | 200 | 172 | 814.1 | 10 | 10 | +0.31% in !RESET_B*!Q*!D*!GATE_N | -0.061 fJ of 25.03 fJ |
+| sf | sg13g2_dfrbp_1 | 153 | 219 | 1001.1 | 12 | 10 | +0.35% in !CLK&!D&!RESET_B&!Q&Q_N | -0.024 fJ of 27.33 fJ |
+| sf | sg13g2_dfrbp_2 | 153 | 223 | 1222.9 | 12 | 10 | +0.28% in !CLK&!D&!RESET_B&!Q&Q_N | -0.025 fJ of 32.97 fJ |
+| sf | sg13g2_dfrbpq_1 | 153 | 233 | 909.6 | 12 | 10 | +0.37% in !CLK&!D&!RESET_B&!Q | -0.026 fJ of 22.57 fJ |
+| sf | sg13g2_sdfrbp_1 | 228 | 1034 | 1521.0 | 16 | 10 | +0.26% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.036 fJ of 26.11 fJ |
+| sf | sg13g2_dlhq_1 | 133 | 86 | 641.9 | 6 | 15 | +0.00% in !D&GATE&!Q | -0.064 fJ of 20.12 fJ |
+| sf | sg13g2_dllrq_1 | 200 | 167 | 714.0 | 10 | 15 | +0.40% in !RESET_B*!Q*!D*!GATE_N | -0.060 fJ of 20.05 fJ |
+| fs | sg13g2_dfrbp_1 | 153 | 206 | 568.8 | 12 | 10 | -0.81% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 26.65 fJ |
+| fs | sg13g2_dfrbp_2 | 153 | 219 | 686.2 | 12 | 10 | -0.65% in !CLK&!D&!RESET_B&!Q&Q_N | -0.027 fJ of 33.06 fJ |
+| fs | sg13g2_sdfrbp_1 | 228 | 1024 | 844.4 | 16 | 10 | +0.24% in CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 (forced state, not a kit state) | -0.042 fJ of 26.29 fJ |
+| fs | sg13g2_dlhq_1 | 133 | 75 | 381.7 | 6 | 10 | -0.25% in !D&GATE&!Q | -0.066 fJ of 20.11 fJ |
+| fs | sg13g2_dllrq_1 | 200 | 160 | 399.8 | 10 | 10 | +0.11% in !RESET_B*!Q*!D*!GATE_N | -0.062 fJ of 20.03 fJ |
 
 ### Against the kit's tables
 
@@ -550,34 +550,34 @@ The kit's cell_leakage_power, and its energy of Q from the clock (rise plus fall
 
 ## Benches
 
-The stage ran 81 benches on 8 workers: 118.6 minutes of benches, and 120.8 minutes in all with the libraries written and the setup cross-checks' own runs. The CPU time is that of the bench's ngspice runs, and the wall time that of the job.
+The stage ran 81 benches on 8 workers: 116.5 minutes of benches, and 118.7 minutes in all with the libraries written and the setup cross-checks' own runs. The CPU time is that of the bench's ngspice runs, and the wall time that of the job.
 
 | Corner | Cell | Delay and capacitance runs | CPU (s) | Wall (s) | Constraint runs | CPU (s) | Wall (s) | Power runs | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | sg13g2_dfrbp_1 | 267 | 191 | 198 | 3914 | 935 | 1354 | 153 | 255 | 264 |
-| tt | sg13g2_dfrbp_2 | 251 | 183 | 187 | 3760 | 920 | 1219 | 153 | 251 | 256 |
-| tt | sg13g2_dfrbpq_1 | 219 | 132 | 134 | 3816 | 811 | 998 | 153 | 216 | 219 |
-| tt | sg13g2_sdfrbp_1 | 267 | 284 | 298 | 14330 | 4746 | 5773 | 228 | 1137 | 1182 |
-| tt | sg13g2_dlhq_1 | 134 | 55 | 56 | 3252 | 456 | 492 | 133 | 89 | 90 |
-| tt | sg13g2_dllrq_1 | 355 | 91 | 93 | 4753 | 691 | 755 | 200 | 161 | 163 |
-| ss | sg13g2_dfrbp_2 | 259 | 173 | 179 | 3872 | 926 | 1225 | 153 | 242 | 246 |
-| ss | sg13g2_dfrbpq_1 | 211 | 115 | 117 | 3449 | 716 | 894 | 153 | 199 | 203 |
-| ss | sg13g2_dlhq_1 | 126 | 46 | 47 | 3533 | 488 | 526 | 133 | 73 | 74 |
-| ss | sg13g2_dllrq_1 | 355 | 90 | 92 | 4407 | 637 | 696 | 200 | 155 | 157 |
-| ff | sg13g2_dfrbp_1 | 259 | 180 | 184 | 4186 | 1004 | 1463 | 153 | 266 | 276 |
-| ff | sg13g2_dfrbp_2 | 235 | 184 | 189 | 4335 | 1048 | 1346 | 153 | 277 | 281 |
-| ff | sg13g2_dfrbpq_1 | 219 | 133 | 135 | 4171 | 899 | 1081 | 153 | 220 | 223 |
-| ff | sg13g2_sdfrbp_1 | 267 | 280 | 286 | 13840 | 4592 | 5600 | 228 | 1161 | 1193 |
-| ff | sg13g2_dlhq_1 | 134 | 63 | 64 | 2892 | 423 | 468 | 133 | 78 | 79 |
-| ff | sg13g2_dllrq_1 | 371 | 101 | 103 | 4321 | 644 | 686 | 200 | 171 | 173 |
-| sf | sg13g2_dfrbp_1 | 259 | 181 | 186 | 4338 | 1040 | 1513 | 153 | 255 | 260 |
-| sf | sg13g2_dfrbp_2 | 259 | 193 | 198 | 4670 | 1128 | 1440 | 153 | 269 | 275 |
-| sf | sg13g2_dfrbpq_1 | 219 | 141 | 143 | 4073 | 851 | 923 | 153 | 218 | 220 |
-| sf | sg13g2_sdfrbp_1 | 267 | 275 | 286 | 14378 | 4810 | 5834 | 228 | 1124 | 1150 |
-| sf | sg13g2_dlhq_1 | 134 | 61 | 61 | 3172 | 466 | 532 | 133 | 89 | 90 |
-| sf | sg13g2_dllrq_1 | 376 | 96 | 98 | 4156 | 605 | 646 | 200 | 158 | 160 |
-| fs | sg13g2_dfrbp_1 | 267 | 171 | 176 | 3945 | 938 | 1372 | 153 | 251 | 257 |
-| fs | sg13g2_dfrbp_2 | 259 | 166 | 170 | 3816 | 910 | 1118 | 153 | 266 | 271 |
-| fs | sg13g2_sdfrbp_1 | 267 | 268 | 277 | 9651 | 3228 | 4146 | 228 | 1106 | 1129 |
-| fs | sg13g2_dlhq_1 | 126 | 55 | 56 | 2623 | 379 | 437 | 133 | 74 | 75 |
-| fs | sg13g2_dllrq_1 | 371 | 96 | 98 | 5629 | 852 | 941 | 200 | 164 | 166 |
+| tt | sg13g2_dfrbp_1 | 267 | 184 | 187 | 3914 | 874 | 989 | 153 | 231 | 235 |
+| tt | sg13g2_dfrbp_2 | 251 | 148 | 151 | 3760 | 863 | 930 | 153 | 202 | 205 |
+| tt | sg13g2_dfrbpq_1 | 219 | 142 | 145 | 3816 | 815 | 942 | 153 | 222 | 226 |
+| tt | sg13g2_sdfrbp_1 | 267 | 277 | 287 | 14330 | 4578 | 5066 | 228 | 1055 | 1095 |
+| tt | sg13g2_dlhq_1 | 134 | 54 | 55 | 6296 | 855 | 969 | 133 | 84 | 85 |
+| tt | sg13g2_dllrq_1 | 355 | 96 | 98 | 7933 | 1206 | 1396 | 200 | 167 | 170 |
+| ss | sg13g2_dfrbp_2 | 259 | 147 | 149 | 3872 | 877 | 948 | 153 | 206 | 208 |
+| ss | sg13g2_dfrbpq_1 | 211 | 123 | 126 | 3449 | 726 | 863 | 153 | 207 | 210 |
+| ss | sg13g2_dlhq_1 | 126 | 45 | 45 | 6830 | 914 | 1035 | 133 | 69 | 70 |
+| ss | sg13g2_dllrq_1 | 355 | 89 | 91 | 7617 | 1141 | 1323 | 200 | 161 | 164 |
+| ff | sg13g2_dfrbp_1 | 259 | 185 | 188 | 4186 | 936 | 1068 | 153 | 237 | 240 |
+| ff | sg13g2_dfrbp_2 | 235 | 153 | 156 | 4335 | 1001 | 1080 | 153 | 214 | 217 |
+| ff | sg13g2_dfrbpq_1 | 219 | 141 | 144 | 4171 | 917 | 1125 | 153 | 241 | 245 |
+| ff | sg13g2_sdfrbp_1 | 267 | 281 | 291 | 13840 | 4431 | 4912 | 228 | 1102 | 1137 |
+| ff | sg13g2_dlhq_1 | 134 | 60 | 60 | 5663 | 779 | 893 | 133 | 81 | 83 |
+| ff | sg13g2_dllrq_1 | 371 | 102 | 105 | 7083 | 1055 | 1161 | 200 | 172 | 175 |
+| sf | sg13g2_dfrbp_1 | 259 | 168 | 171 | 4338 | 962 | 1096 | 153 | 219 | 222 |
+| sf | sg13g2_dfrbp_2 | 259 | 172 | 175 | 4670 | 1086 | 1177 | 153 | 223 | 225 |
+| sf | sg13g2_dfrbpq_1 | 219 | 145 | 148 | 4073 | 882 | 1047 | 153 | 233 | 237 |
+| sf | sg13g2_sdfrbp_1 | 267 | 268 | 278 | 14378 | 4653 | 5151 | 228 | 1034 | 1050 |
+| sf | sg13g2_dlhq_1 | 134 | 62 | 63 | 6799 | 941 | 1068 | 133 | 86 | 87 |
+| sf | sg13g2_dllrq_1 | 376 | 102 | 105 | 6521 | 953 | 1042 | 200 | 167 | 171 |
+| fs | sg13g2_dfrbp_1 | 267 | 153 | 156 | 3945 | 881 | 997 | 153 | 206 | 209 |
+| fs | sg13g2_dfrbp_2 | 259 | 170 | 174 | 3816 | 910 | 1054 | 153 | 219 | 221 |
+| fs | sg13g2_sdfrbp_1 | 267 | 256 | 261 | 9651 | 3128 | 3509 | 228 | 1024 | 1036 |
+| fs | sg13g2_dlhq_1 | 126 | 55 | 55 | 5516 | 763 | 869 | 133 | 75 | 76 |
+| fs | sg13g2_dllrq_1 | 371 | 96 | 98 | 9527 | 1369 | 1519 | 200 | 160 | 163 |
