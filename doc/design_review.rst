@@ -1118,7 +1118,7 @@ quotes.
      - tests/test_constraint_rows.py
    * - W13
      - high
-     - A latch's setup and hold started from D static since time zero; after a D edge the
-       latch took new data coming 4.3 ps (tt) to 7.4 ps (ss) after the written hold.
-     - Each takes the larger value over both histories.
+     - A latch's setup and hold assumed D static since time zero; after a D edge, latches took
+       new data 4.3 ps (tt) to 7.4 ps (ss) past the holds written at ac14878.
+     - Each takes the larger of both histories.
      - tests/test_latch_history.py
