@@ -1122,3 +1122,9 @@ quotes.
        new data 4.3 ps (tt) to 7.4 ps (ss) past the holds written at ac14878.
      - Each takes the larger of both histories.
      - tests/test_latch_history.py
+   * - W14
+     - low
+     - Documents did not call figures from the kit's schematic netlist pre-layout, said input
+       capacitance covers every state, and said the latches' R1 slope misses were timed by Q.
+     - Each now says what is true.
+     - reports/liberty.md, reports/release2.md, signoff/pending

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from balancepoint import library, liberty, power
+from balancepoint import library, liberty, power, report
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 FLIPFLOP = "sg13g2_dfrbp_1"
@@ -292,7 +292,6 @@ def test_unseen_check_of_a_cell_left_out_of_the_library_fails(build):
 
 def test_a_runs_own_reports_and_libraries_leave_its_commit_clean(tmp_path, monkeypatch):
     import subprocess
-    from balancepoint import report
 
     def git(*words):
         subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
@@ -545,6 +544,15 @@ def test_report_gives_the_worst_error_per_corner_and_class(judged_build):
     assert "| tt | data to output | 1 | +0.00% (+0.00 ps) | 0 | none | 0 |" in lines
     assert "| sf | clock to output | 1 | -1.96% (-2.00 ps) | 1 | +1.01% (+1.00 ps) | 0 |" in lines
     assert plot.is_file() and plot.stat().st_size < 200_000
+
+
+def test_report_method_says_the_figures_are_pre_layout(judged_build):
+    build, signoff, _ = judged_build
+    lines, _ = report_lines(build, signoff)
+    method = lines[lines.index("## Method") + 2]
+    assert method.startswith("Every table comes from our own ngspice runs on the kit's cell netlist at the corner's "
+                             f"supply and temperature. {report.PRE_LAYOUT} The header")
+    assert "in every state of the clock (or gate) and D, with RESET_B high and SCE and SCD low;" in method
 
 
 @pytest.mark.parametrize("worse", ["rise_constraint", "fall_constraint"])

@@ -273,6 +273,65 @@ def test_garbled_handover_or_unseen_result_is_refused(tmp_path, part, text, mess
         release2.collect(build, [CELL], ["tt"])
 
 
+# Edges that Q could time but the pair times, at the unseen offsets as in the fit
+
+def timed_entry(cell, corner, edge, timing, slopes, q):
+    """One cell-corner whose given edge has the master fit's timing and slopes, and unseen points
+    whose Q crossing is q (None, or the clock-to-Q itself)."""
+    points = [{"distance": 1e-13 / 10 ** n, "q": None if q is None else 60e-12 + n * 1e-12, "pair": 50e-12,
+               "clock_to_q": 60e-12 + n * 1e-12} for n in range(6)]
+    fitted = {"timing": timing, "slopes": {"q": 50e-12, "pair": 60e-12, "difference": -0.2, "points": 6}
+              if slopes else None}
+    return {"cell": cell, "corner": corner, "master": {"edges": {edge: fitted}},
+            "unseen": {edge: {"points": points, "worst_pct": 0.3}}}
+
+
+def test_pair_timed_edges_are_those_q_could_time_and_the_pair_times():
+    entries = [timed_entry(LATCH, "tt", "rise", "pair", True, None),
+               timed_entry(LATCH, "ss", "fall", "pair", True, None),
+               timed_entry("sg13g2_dllrq_1", "ss", "rise", "pair", True, None),
+               # timed by Q in the fit and at the unseen offsets
+               timed_entry(LATCH, "tt", "fall", "q", True, "same"),
+               # Q at the saddle already at the new rail: no slopes, so Q could not time it
+               timed_entry(CELL, "tt", "fall", "pair", False, None),
+               # the fit takes the pair but every unseen point is Q's crossing
+               timed_entry(LATCH, "ff", "rise", "pair", True, "same"),
+               {"cell": LATCH, "corner": "sf", "master": None, "unseen": None}]
+    found = release2.pair_timed(entries)
+    assert found == [(LATCH, "tt", "rise"), (LATCH, "ss", "fall"), ("sg13g2_dllrq_1", "ss", "rise")]
+    assert release2.listing(found) == f"{LATCH} rise at tt and fall at ss; sg13g2_dllrq_1 rise at ss"
+    # one unseen point off Q's crossing shows that the check took the pair
+    changed = timed_entry(LATCH, "ff", "rise", "pair", True, "same")
+    changed["unseen"]["rise"]["points"][3]["clock_to_q"] += 1e-12
+    assert release2.pair_timed([changed]) == [(LATCH, "ff", "rise")]
+
+
+def test_pair_timed_edge_without_q_in_its_unseen_points_fails():
+    garbled = timed_entry(LATCH, "tt", "rise", "pair", True, None)
+    del garbled["unseen"]["rise"]["points"][2]["q"]
+    message = f"unseen-offset result of {LATCH} at tt, rise data, is incomplete"
+    with pytest.raises(release2.Release2Error, match=message):
+        release2.pair_timed([garbled])
+
+
+def test_report_names_the_pair_timed_edges_under_the_table(tmp_path):
+    build = sample_build(tmp_path)
+    written(build, "unseen", good_unseen())
+    entries = release2.collect(build, [CELL], ["tt"])
+    release2.write(entries, tmp_path / "r.md", "balancepoint report --stage release2c", None, None)
+    assert "data edges that Q could time" not in (tmp_path / "r.md").read_text()
+    entries[0]["master"]["edges"]["rise"]["timing"] = "pair"
+    release2.write(entries, tmp_path / "r.md", "balancepoint report --stage release2c", None, None)
+    text = (tmp_path / "r.md").read_text()
+    sentence = (f"For the 1 data edge that Q could time (The two timings gives their slopes) but that the master fit "
+                f"and the unseen-offset check both time by the pair plus the master-to-Q delay, because Q does not "
+                f"cross its level at every point ({CELL} rise at tt), the worst unseen figure is that of the pair's "
+                "timing, not of Q's own crossing.")
+    assert sentence in text
+    assert text.index("| Published |") < text.index(sentence) < text.index("## Left out")
+    assert text.index(f"as it lies. {report.PRE_LAYOUT}") < text.index("tau_a is the hand estimate")
+
+
 # The written report
 
 def test_report_into_a_fresh_folder_with_nothing_published(tmp_path):

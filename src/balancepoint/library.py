@@ -581,15 +581,15 @@ def write_report(build, corners, signoff_paths, path, command):
 
     lines += ["## Method", "",
               "Every table comes from our own ngspice runs on the kit's cell netlist at the corner's supply "
-              "and temperature. The header, its units, thresholds and operating conditions and the table "
-              "templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. The "
+              f"and temperature. {report.PRE_LAYOUT} The header, its units, thresholds and operating "
+              "conditions and the table templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. The "
               "kit ships no Liberty at sf and fs, so those two libraries take tt's units, thresholds, templates "
               "and index grids with their own operating conditions, and say so in a comment under the first "
               "line. Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% "
               "to 50%, output slews from 20% to 80%, and every output carries the point's load at once. A "
               "clear or preset arc takes the slowest of its side states at every point. Input capacitance is "
-              "the charge that each edge moves, over the swing, in every state of the other inputs; the "
-              "Liberty gives the mean over states and the range.", "",
+              "the charge that each edge moves, over the swing, in every state of the clock (or gate) and D, "
+              "with RESET_B high and SCE and SCD low; the Liberty gives the mean over states and the range.", "",
               "After the kit's 7x7 grid of input slew and load, a grid point is added in the middle of an "
               "interval where the quadratic through three neighbouring points predicts, or a simulated "
               "midpoint shows, more than 3% and 1.2 ps of interpolation error. Each arc is then simulated at "

@@ -135,6 +135,37 @@ def rows(entry):
     return found
 
 
+def pair_timed(entries):
+    """The data edges that Q could time, so that their slopes are compared, but whose master fit
+    and unseen-offset check are both timed by the pair plus the master-to-Q delay, as (cell,
+    corner, edge). The check times all its points one way, so one point whose clock-to-Q is not
+    Q's own crossing shows that it took the pair."""
+    found = []
+    for entry in entries:
+        for edge, fitted in ((entry["master"] or {}).get("edges") or {}).items():
+            checked = (entry["unseen"] or {}).get(edge)
+            if not (fitted.get("slopes") and fitted.get("timing") == "pair" and checked):
+                continue
+            try:
+                # a list, so that every point is read and one without Q's entry fails
+                by_pair = any([point["q"] is None or point["clock_to_q"] != point["q"] for point in checked["points"]])
+            except (KeyError, TypeError) as error:
+                raise Release2Error(f"unseen-offset result of {entry['cell']} at {entry['corner']}, {edge} data, "
+                                    f"is incomplete ({error!r})") from None
+            if by_pair:
+                found.append((entry["cell"], entry["corner"], edge))
+    return found
+
+
+def listing(edges):
+    """(cell, corner, edge) triples as 'cell rise at tt, ss and fall at ss; cell2 ...', in the order given."""
+    by_cell = {}
+    for cell, corner, edge in edges:
+        by_cell.setdefault(cell, {}).setdefault(edge, []).append(corner)
+    return "; ".join(f"{cell} " + " and ".join(f"{edge} at {', '.join(corners)}" for edge, corners in found.items())
+                     for cell, found in by_cell.items())
+
+
 def error_pct(value, reference):
     if not (report._number(value) and report._number(reference) and reference > 0 and value > 0):
         raise Release2Error(f"tau {value!r} s against tau_c {reference!r} s")
@@ -266,7 +297,9 @@ def write(entries, path, command, wall, workers, fine_path=None, ab_report=Path(
     if wall is not None:
         lines.append(f"The run took {wall / 60:.1f} minutes of wall time on {report.counted(workers, 'worker')}.")
     first = next((entry["master"] for entry in entries if entry["master"]), None)
-    lines += ["", "tau_a is the hand estimate and tau_b the linearised cell at its balance point, from "
+    lines += ["", "Every run is on the kit's cell netlist, as a copy with the master storage nodes as extra ports "
+              f"or, in the unseen-offset check, as it lies. {report.PRE_LAYOUT}", "",
+              "tau_a is the hand estimate and tau_b the linearised cell at its balance point, from "
               f"release 2 (a)(b) at the same corner ({ab_report}). tau_c is fitted on transient "
               "bisections of each data edge (method (c)); a flip-flop's slave loop gets its tau_c, tau_s, from "
               "the handover bench. tau_b and tau_c are taken with 1 fF on every output; tau_a has no load term."]
@@ -317,6 +350,13 @@ def write(entries, path, command, wall, workers, fine_path=None, ab_report=Path(
                      f"| {_ps(row['tau_s'])} | {'-' if row['k'] is None else format(row['k'], '.3g')} | {t_high} "
                      f"| {'no' if left[key] else 'yes'} |")
 
+    timed = pair_timed(entries)
+    if timed:
+        lines += ["", f"For the {report.counted(len(timed), 'data edge')} that Q could time (The two timings "
+                  "gives their slopes) but that the master fit and the unseen-offset check both time by the pair plus the master-to-Q delay, "
+                  f"because Q does not cross its level at every point ({listing(timed)}), the worst unseen figure "
+                  "is that of the pair's timing, not of Q's own crossing."]
+
     lines += ["", "## Left out", ""]
     missing = [(key, why) for key, why in left.items() if why]
     if not missing:
@@ -338,8 +378,9 @@ def write(entries, path, command, wall, workers, fine_path=None, ab_report=Path(
                              f"| {_ps(greatest[0])} ({greatest[1]}, {greatest[2]}) |")
 
     lines += ["", "## Master fits", "",
-              "Timing is Q's last crossing of its level where Q times the edge, otherwise the master pair's 80% "
-              "separation plus the master-to-Q delay (R1 of doc/design_review.rst).", "",
+              "Timing is Q's last crossing of its level where Q can time the edge and crosses that level at "
+              "every fitted point, otherwise the master pair's 80% separation plus the master-to-Q delay (R1 of "
+              "doc/design_review.rst).", "",
               "| Cell | Corner | Edge | Timing | Points | d from (s) | d to (s) | Residual rms (ps) | Residual max (ps) "
               "| Long-offset clock-to-Q (ps) | Runs | Bisection (s) |", "|" + "---|" * 12]
     for entry in entries:
@@ -418,8 +459,9 @@ def write(entries, path, command, wall, workers, fine_path=None, ab_report=Path(
         lines += ["", *discussion(by_cell, summaries)]
 
     lines += ["", "## The two timings", "",
-              "Where Q times an edge, the slopes of Q's crossing and of the master pair's 80% separation against "
-              "ln d are compared over the fitted region where both are defined.", "",
+              "Where Q can time an edge (Q left at the saddle lies more than a tenth of VDD from the new data's "
+              "rail), the slopes of Q's crossing and of the master pair's 80% separation against ln d are "
+              "compared over the fitted region where both are defined.", "",
               "| Cell | Corner | Edge | Points | Slope of Q (ps) | Slope of the pair (ps) | Difference (%) |",
               "|---|---|---|---|---|---|---|"]
     for entry in entries:

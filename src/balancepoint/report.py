@@ -13,6 +13,15 @@ from . import handmodel
 from . import netlist
 from . import unseen
 
+# The first words of a report's method, on what the kit's cell netlist is and what that means for
+# the figures; the README says the same.
+PRE_LAYOUT = ("The kit's cell netlist is its schematic, which carries no layout parasitics, so every figure "
+              "here is a pre-layout figure and does not hold for the laid-out cells. On them the flip-flops "
+              "resolve more slowly and setup, hold and pin capacitances differ, so an MTBF from these figures "
+              "is optimistic for a laid-out synchroniser. This was found in runs of the extracted cells made "
+              "outside this project's benches. None of our runs simulates a laid-out cell, and no figure of one "
+              "is given here.")
+
 
 def _load_results(folder, cells, corners, what, stage, check):
     results = []

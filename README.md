@@ -2,7 +2,7 @@
 
 balancepoint measures how fast the IHP SG13G2 flip-flops and latches leave metastability. For each cell and corner we find the master latch's balance point and saddle point with ngspice, measure every master-latch device at its bias, and prove a hand model of the MOSFET against those measurements (release 1). Release 2 gives the regeneration time constant tau of each storage loop (the master, and a flip-flop's slave) by a hand estimate (a) and by the linearised cell (b), the latter checked against the growth from the saddle, and tau and T0 of both data edges by transient bisection and fit (c), for all six cells at all five corners. A flip-flop's late transition finishes resolving in its slave loop, so a handover bench lets the clock fall while the master is still unresolved and measures the slave's tau_s and the handover factor K. The published tau and T0 are held against clock-to-Q simulated afresh on the kit's own netlist at offsets that no fit saw, and (a) and (b) are compared with (c) as error histograms per cell. A Liberty library of all six cells at the five corners carries delay, slew, capacitance, constraint and power tables from our own ngspice runs, with the tau and T0 of each data edge and a flip-flop's handover as cell attributes, and signoff judges it whole; CI builds and judges the sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt. A later part adds a two-flop synchroniser timed in OpenSTA with its MTBF.
 
-Every number comes from our own ngspice 45 runs on the kit installed at `$PDK_ROOT/ihp-sg13g2`. The kit's cell netlist is read where it lies, a copy of each cell with its master storage nodes as extra ports is written under `build/`, and each run gets its own folder under `build/runs/` with the kit's `.spiceinit` beside the deck.
+Every number comes from our own ngspice 45 runs on the kit installed at `$PDK_ROOT/ihp-sg13g2`. The kit's cell netlist is its schematic, which carries no layout parasitics, so every figure here is a pre-layout figure and does not hold for the laid-out cells. On them the flip-flops resolve more slowly and setup, hold and pin capacitances differ, so an MTBF from these figures is optimistic for a laid-out synchroniser. This was found in runs of the extracted cells made outside this project's benches. None of our runs simulates a laid-out cell, and no figure of one is given here. The kit's cell netlist is read where it lies, a copy of each cell with its master storage nodes as extra ports is written under `build/`, and each run gets its own folder under `build/runs/` with the kit's `.spiceinit` beside the deck.
 
 ## Set-up and use
 

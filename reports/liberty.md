@@ -4,7 +4,7 @@ Made by `balancepoint report --stage liberty` at commit 74ec0dd. The libraries w
 
 ## Method
 
-Every table comes from our own ngspice runs on the kit's cell netlist at the corner's supply and temperature. The header, its units, thresholds and operating conditions and the table templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. The kit ships no Liberty at sf and fs, so those two libraries take tt's units, thresholds, templates and index grids with their own operating conditions, and say so in a comment under the first line. Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% to 50%, output slews from 20% to 80%, and every output carries the point's load at once. A clear or preset arc takes the slowest of its side states at every point. Input capacitance is the charge that each edge moves, over the swing, in every state of the other inputs; the Liberty gives the mean over states and the range.
+Every table comes from our own ngspice runs on the kit's cell netlist at the corner's supply and temperature. The kit's cell netlist is its schematic, which carries no layout parasitics, so every figure here is a pre-layout figure and does not hold for the laid-out cells. On them the flip-flops resolve more slowly and setup, hold and pin capacitances differ, so an MTBF from these figures is optimistic for a laid-out synchroniser. This was found in runs of the extracted cells made outside this project's benches. None of our runs simulates a laid-out cell, and no figure of one is given here. The header, its units, thresholds and operating conditions and the table templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. The kit ships no Liberty at sf and fs, so those two libraries take tt's units, thresholds, templates and index grids with their own operating conditions, and say so in a comment under the first line. Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% to 50%, output slews from 20% to 80%, and every output carries the point's load at once. A clear or preset arc takes the slowest of its side states at every point. Input capacitance is the charge that each edge moves, over the swing, in every state of the clock (or gate) and D, with RESET_B high and SCE and SCD low; the Liberty gives the mean over states and the range.
 
 After the kit's 7x7 grid of input slew and load, a grid point is added in the middle of an interval where the quadratic through three neighbouring points predicts, or a simulated midpoint shows, more than 3% and 1.2 ps of interpolation error. Each arc is then simulated at the middle of every interval of one slew row and one load column and compared with bilinear interpolation; an arc that misses 5% or 2 ps there is left out.
 

@@ -3,6 +3,8 @@
 Made by `balancepoint release2c --jobs 6` at commit bc8a913, 2026-12-20 16:43 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
 The run took 108.8 minutes of wall time on 4 workers.
 
+Every run is on the kit's cell netlist, as a copy with the master storage nodes as extra ports or, in the unseen-offset check, as it lies. The kit's cell netlist is its schematic, which carries no layout parasitics, so every figure here is a pre-layout figure and does not hold for the laid-out cells. On them the flip-flops resolve more slowly and setup, hold and pin capacitances differ, so an MTBF from these figures is optimistic for a laid-out synchroniser. This was found in runs of the extracted cells made outside this project's benches. None of our runs simulates a laid-out cell, and no figure of one is given here.
+
 tau_a is the hand estimate and tau_b the linearised cell at its balance point, from release 2 (a)(b) at the same corner (reports/release2_ab.md). tau_c is fitted on transient bisections of each data edge (method (c)); a flip-flop's slave loop gets its tau_c, tau_s, from the handover bench. tau_b and tau_c are taken with 1 fF on every output; tau_a has no load term.
 
 Every run but those of the fine-setting comparison uses a 1 ps step limit, reltol 0.0001, 1 fF on every output and linear clock and data ramps of 18.6 ps from 20% to 80% of VDD. The master bench holds the clock at its closed level to each run's stop time, bisects 45 times from a 200 ps bracket placed by a pilot, and fits clock-to-Q = a - tau ln d from the start of the regenerative region down to 1e4 final brackets. T0 = 2 exp(a / tau).
@@ -118,6 +120,8 @@ A cell is published at a corner only when both data edges have a master pair tha
 | sg13g2_dllrq_1 | fs | master | rise | 33.71 | 67.60 | 66.88 | 58.69 | 0.49 | - | - | - | yes |
 | sg13g2_dllrq_1 | fs | master | fall | 33.71 | 67.60 | 67.01 | 19.07 | 0.31 | - | - | - | yes |
 
+For the 14 data edges that Q could time (The two timings gives their slopes) but that the master fit and the unseen-offset check both time by the pair plus the master-to-Q delay, because Q does not cross its level at every point (sg13g2_dlhq_1 rise at tt, ss, ff, sf, fs and fall at ss, sf; sg13g2_dllrq_1 rise at tt, ss, ff, sf, fs and fall at ss, sf), the worst unseen figure is that of the pair's timing, not of Q's own crossing.
+
 ## Left out
 
 3 of 30 cell-corners are left out whole:
@@ -143,7 +147,7 @@ A cell is published at a corner only when both data edges have a master pair tha
 
 ## Master fits
 
-Timing is Q's last crossing of its level where Q times the edge, otherwise the master pair's 80% separation plus the master-to-Q delay (R1 of doc/design_review.rst).
+Timing is Q's last crossing of its level where Q can time the edge and crosses that level at every fitted point, otherwise the master pair's 80% separation plus the master-to-Q delay (R1 of doc/design_review.rst).
 
 | Cell | Corner | Edge | Timing | Points | d from (s) | d to (s) | Residual rms (ps) | Residual max (ps) | Long-offset clock-to-Q (ps) | Runs | Bisection (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -423,7 +427,7 @@ Over the 54 master-loop points, tau_a lies from -50.7% to -18.0% of tau_c, -28.9
 
 ## The two timings
 
-Where Q times an edge, the slopes of Q's crossing and of the master pair's 80% separation against ln d are compared over the fitted region where both are defined.
+Where Q can time an edge (Q left at the saddle lies more than a tenth of VDD from the new data's rail), the slopes of Q's crossing and of the master pair's 80% separation against ln d are compared over the fitted region where both are defined.
 
 | Cell | Corner | Edge | Points | Slope of Q (ps) | Slope of the pair (ps) | Difference (%) |
 |---|---|---|---|---|---|---|
