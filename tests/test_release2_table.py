@@ -275,10 +275,10 @@ def test_garbled_handover_or_unseen_result_is_refused(tmp_path, part, text, mess
 
 # Edges that Q could time but the pair times, at the unseen offsets as in the fit
 
-def timed_entry(cell, corner, edge, timing, slopes, q):
+def timed_entry(cell, corner, edge, timing, slopes, by_q):
     """One cell-corner whose given edge has the master fit's timing and slopes, and unseen points
-    whose Q crossing is q (None, or the clock-to-Q itself)."""
-    points = [{"distance": 1e-13 / 10 ** n, "q": None if q is None else 60e-12 + n * 1e-12, "pair": 50e-12,
+    timed by Q's crossing (by_q) or without one."""
+    points = [{"distance": 1e-13 / 10 ** n, "q": 60e-12 + n * 1e-12 if by_q else None, "pair": 50e-12,
                "clock_to_q": 60e-12 + n * 1e-12} for n in range(6)]
     fitted = {"timing": timing, "slopes": {"q": 50e-12, "pair": 60e-12, "difference": -0.2, "points": 6}
               if slopes else None}
@@ -287,27 +287,27 @@ def timed_entry(cell, corner, edge, timing, slopes, q):
 
 
 def test_pair_timed_edges_are_those_q_could_time_and_the_pair_times():
-    entries = [timed_entry(LATCH, "tt", "rise", "pair", True, None),
-               timed_entry(LATCH, "ss", "fall", "pair", True, None),
-               timed_entry("sg13g2_dllrq_1", "ss", "rise", "pair", True, None),
+    entries = [timed_entry(LATCH, "tt", "rise", "pair", True, False),
+               timed_entry(LATCH, "ss", "fall", "pair", True, False),
+               timed_entry("sg13g2_dllrq_1", "ss", "rise", "pair", True, False),
                # timed by Q in the fit and at the unseen offsets
-               timed_entry(LATCH, "tt", "fall", "q", True, "same"),
+               timed_entry(LATCH, "tt", "fall", "q", True, True),
                # Q at the saddle already at the new rail: no slopes, so Q could not time it
-               timed_entry(CELL, "tt", "fall", "pair", False, None),
+               timed_entry(CELL, "tt", "fall", "pair", False, False),
                # the fit takes the pair but every unseen point is Q's crossing
-               timed_entry(LATCH, "ff", "rise", "pair", True, "same"),
+               timed_entry(LATCH, "ff", "rise", "pair", True, True),
                {"cell": LATCH, "corner": "sf", "master": None, "unseen": None}]
     found = release2.pair_timed(entries)
     assert found == [(LATCH, "tt", "rise"), (LATCH, "ss", "fall"), ("sg13g2_dllrq_1", "ss", "rise")]
     assert release2.listing(found) == f"{LATCH} rise at tt and fall at ss; sg13g2_dllrq_1 rise at ss"
     # one unseen point off Q's crossing shows that the check took the pair
-    changed = timed_entry(LATCH, "ff", "rise", "pair", True, "same")
+    changed = timed_entry(LATCH, "ff", "rise", "pair", True, True)
     changed["unseen"]["rise"]["points"][3]["clock_to_q"] += 1e-12
     assert release2.pair_timed([changed]) == [(LATCH, "ff", "rise")]
 
 
 def test_pair_timed_edge_without_q_in_its_unseen_points_fails():
-    garbled = timed_entry(LATCH, "tt", "rise", "pair", True, None)
+    garbled = timed_entry(LATCH, "tt", "rise", "pair", True, False)
     del garbled["unseen"]["rise"]["points"][2]["q"]
     message = f"unseen-offset result of {LATCH} at tt, rise data, is incomplete"
     with pytest.raises(release2.Release2Error, match=message):

@@ -582,7 +582,8 @@ def write_report(build, corners, signoff_paths, path, command):
     lines += ["## Method", "",
               "Every table comes from our own ngspice runs on the kit's cell netlist at the corner's supply "
               f"and temperature. {report.PRE_LAYOUT} The header, its units, thresholds and operating "
-              "conditions and the table templates are read from the kit's Liberty of the corner, and cell areas from the kit's LEF. The "
+              "conditions and the table templates are read from the kit's Liberty of the corner, and cell "
+              "areas from the kit's LEF. The "
               "kit ships no Liberty at sf and fs, so those two libraries take tt's units, thresholds, templates "
               "and index grids with their own operating conditions, and say so in a comment under the first "
               "line. Input edges are straight ramps whose 20% to 80% time is the index slew, delays run from 50% "

@@ -148,7 +148,8 @@ def pair_timed(entries):
                 continue
             try:
                 # a list, so that every point is read and one without Q's entry fails
-                by_pair = any([point["q"] is None or point["clock_to_q"] != point["q"] for point in checked["points"]])
+                by_pair = any([point["q"] is None or point["clock_to_q"] != point["q"]
+                               for point in checked["points"]])
             except (KeyError, TypeError) as error:
                 raise Release2Error(f"unseen-offset result of {entry['cell']} at {entry['corner']}, {edge} data, "
                                     f"is incomplete ({error!r})") from None
@@ -162,8 +163,8 @@ def listing(edges):
     by_cell = {}
     for cell, corner, edge in edges:
         by_cell.setdefault(cell, {}).setdefault(edge, []).append(corner)
-    return "; ".join(f"{cell} " + " and ".join(f"{edge} at {', '.join(corners)}" for edge, corners in found.items())
-                     for cell, found in by_cell.items())
+    return "; ".join(f"{cell} " + " and ".join(f"{edge} at {', '.join(corners)}" for edge, corners in by_edge.items())
+                     for cell, by_edge in by_cell.items())
 
 
 def error_pct(value, reference):
@@ -353,9 +354,10 @@ def write(entries, path, command, wall, workers, fine_path=None, ab_report=Path(
     timed = pair_timed(entries)
     if timed:
         lines += ["", f"For the {report.counted(len(timed), 'data edge')} that Q could time (The two timings "
-                  "gives their slopes) but that the master fit and the unseen-offset check both time by the pair plus the master-to-Q delay, "
-                  f"because Q does not cross its level at every point ({listing(timed)}), the worst unseen figure "
-                  "is that of the pair's timing, not of Q's own crossing."]
+                  "gives their slopes) but that the master fit and the unseen-offset check both time by the pair "
+                  "plus the master-to-Q delay, because Q does not cross its level at every point "
+                  f"({listing(timed)}), the worst unseen figure is that of the pair's timing, not of Q's own "
+                  "crossing."]
 
     lines += ["", "## Left out", ""]
     missing = [(key, why) for key, why in left.items() if why]
