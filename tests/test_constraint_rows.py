@@ -24,6 +24,12 @@ ROWS = [
     ("tt", "sg13g2_dlhq_1", "D", "setup_falling", "rise_constraint", 0.05e-9, 1.6e-9),
     ("tt", "sg13g2_sdfrbp_1", "SCE", "setup_rising", "fall_constraint", 0.4e-9, 0.3e-9),
     ("ss", "sg13g2_dfrbp_2", "D", "setup_rising", "fall_constraint", 1.0e-9, 0.1e-9),
+    ("tt", "sg13g2_dfrbp_1", "D", "hold_rising", "fall_constraint", 0.05e-9, 0.17e-9),
+    ("tt", "sg13g2_dfrbp_1", "D", "hold_rising", "rise_constraint", 0.05e-9, 0.17e-9),
+    ("ff", "sg13g2_dfrbp_2", "D", "hold_rising", "fall_constraint", 0.26748e-9, 0.14304e-9),
+    ("ff", "sg13g2_dfrbp_1", "D", "hold_rising", "fall_constraint", 0.3e-9, 0.1e-9),
+    ("ff", "sg13g2_dlhq_1", "D", "setup_falling", "fall_constraint", 0.26748e-9, 0.08082e-9),
+    ("fs", "sg13g2_dlhq_1", "D", "setup_falling", "fall_constraint", 2.0e-9, 2.0e-9),
 ]
 
 
@@ -48,7 +54,7 @@ def committed_table(corner, cell, pin, timing_type, table):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner, cell, pin, timing_type, table, data, related", ROWS,
-                         ids=[f"{row[1]}-{row[3]}-{row[4]}-{row[0]}" for row in ROWS])
+                         ids=[f"{row[1]}-{row[3]}-{row[4]}-{row[0]}-{1e12 * row[5]:g}-{1e12 * row[6]:g}" for row in ROWS])
 def test_committed_constraint_holds_inside_a_grid_cell(tmp_path, corner, cell, pin, timing_type, table, data,
                                                        related):
     setting = devices.Setting.from_kit(corner)
