@@ -1128,3 +1128,9 @@ quotes.
        capacitance covers every state, and said the latches' R1 slope misses were timed by Q.
      - Each now says what is true.
      - reports/liberty.md, reports/release2.md, signoff/pending
+   * - W15
+     - high
+     - Setup and hold were judged between points on one row and column; elsewhere, holds
+       were written up to 5.8 ps early (libraries at 5830743).
+     - Every cell is bisected at its centre, a missing cell at its sides.
+     - tests/test_constraint_rows.py

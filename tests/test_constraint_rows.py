@@ -72,7 +72,8 @@ def test_committed_constraint_holds_inside_a_grid_cell(tmp_path, corner, cell, p
     variant = dict(check.tables)[table]
     states = constraints.States(context, setting, tmp_path)
     measured = max(constraints.run_between(context, setting, bench, states.initial(bench), check.kind,
-                                           (data, related), written, tmp_path / f"bench_{k}", "row")["value"]
+                                           [(data, related)], [written], [written], tmp_path / f"bench_{k}",
+                                           "row")[0]["value"]
                    for k, bench in enumerate(constraints.benches(context.spec, check, variant)))
     bound = max(0.05 * abs(measured), 2e-12)
     assert abs(written - measured) <= bound, (

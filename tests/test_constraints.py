@@ -1,6 +1,7 @@
 import json
 import math
 import shutil
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -76,6 +77,27 @@ def test_glitch_just_inside_passes_and_just_past_fails(tmp_path, monkeypatch):
     assert low["metric"] == pytest.approx(0.103, abs=0.0015)
 
 
+def test_points_of_one_session_come_out_as_in_sessions_of_their_own(tmp_path, monkeypatch):
+    wide = toy_point(tmp_path / "wide", monkeypatch, TOY_FLOP, ["Q", "CLK", "D", "VDD", "VSS"], "setup",
+                     -100e-12, 100e-12, 9)
+    narrow = toy_point(tmp_path / "narrow", monkeypatch, TOY_FLOP, ["Q", "CLK", "D", "VDD", "VSS"], "setup",
+                       -14e-12, -12e-12, 0, width=2e-12)
+    context = toy(TOY_FLOP, ["Q", "CLK", "D", "VDD", "VSS"])
+    bench = constraints.benches(TOY_FLOP, constraints.Check("setup", "D", "CLK", constraints.EDGE_TABLES), "rise")[0]
+    initial = constraints.States(context, TOY_SETTING, tmp_path).initial(bench)
+    starts = [constraints.Start((SLEW, SLEW), -100e-12, 100e-12, 200e-12, 9),
+              constraints.Start((SLEW, SLEW), -14e-12, -12e-12, 2e-12, 0)]
+    both = constraints.run_points(context, TOY_SETTING, bench, initial, starts, tmp_path / "both", ["one", "two"])
+    assert [found["value"] for found in both] == pytest.approx([wide["value"], narrow["value"]], abs=1e-15)
+    assert [found["runs"] for found in both] == [wide["runs"], narrow["runs"]] and narrow["widened"] >= 1
+    runs = constraints.parse_records((tmp_path / "both" / "constraint.log").read_text(), "toy")
+    assert [run["point"] for run in runs] == [0] * wide["runs"] + [1] * narrow["runs"]
+    with pytest.raises(constraints.ConstraintError, match="2 points to bisect, 1 names"):
+        constraints.run_points(context, TOY_SETTING, bench, initial, starts, tmp_path / "bad", ["one"])
+    with pytest.raises(constraints.ConstraintError, match="no point to bisect"):
+        constraints.run_points(context, TOY_SETTING, bench, initial, [], tmp_path / "none", [])
+
+
 def test_a_bracket_that_never_straddles_fails_naming_the_point(tmp_path, monkeypatch):
     monkeypatch.setattr(constraints, "WIDENINGS", 1)
     with pytest.raises(constraints.ConstraintError, match="toy point: the bracket does not straddle after 1 widen"):
@@ -123,7 +145,8 @@ def test_setup_of_rising_data_holds_in_a_plain_transient(tmp_path):
 
 # Records and bisection
 
-RECORD = """run_index = 0
+RECORD = """run_point = 0
+run_index = 0
 run_phase = 0
 run_offset = 5e-10
 run_stop = 1e-9
@@ -138,9 +161,9 @@ run_pass = 1
 """
 
 
-def record(index, phase, offset, metric, delay=1.8e-10):
+def record(index, phase, offset, metric, delay=1.8e-10, point=0):
     passed = int(metric <= constraints.LIMIT)
-    return {"index": index, "phase": phase, "offset": offset, "stop": 1e-9, "reached": 1e-9, "start": 0.0,
+    return {"point": point, "index": index, "phase": phase, "offset": offset, "stop": 1e-9, "reached": 1e-9, "start": 0.0,
             "final": 1.2, "delay": delay, "glitch": 1.2, "excursion": 0.05, "metric": metric, "pass": passed}
 
 
@@ -161,6 +184,7 @@ def test_records_are_read():
     (RECORD.replace("run_reached = 1e-9", "run_offset = 1e-9"), "repeats offset"),
     (RECORD.replace("run_index = 0", "run_index = 1"), "garbled run record"),
     (RECORD.replace("run_phase = 0", "run_phase = 5"), "garbled run record"),
+    (RECORD.replace("run_point = 0", "run_point = 1"), "garbled run record"),
     (RECORD.replace("run_metric = 0", "run_metric = 0.2"), "is judged 1 with metric 0.2"),
 ])
 def test_garbled_records_fail(text, message):
@@ -228,7 +252,10 @@ GLITCH = SimpleNamespace(push=False)
 
 def test_first_point_starts_from_the_wide_bracket():
     low, high, width, halvings, how = constraints.start((0, 0), {}, SLEWS, PUSH, "setup", (31e-12, 31e-12))
-    assert (low, high, halvings, how) == (*constraints.WIDE["setup"], constraints.HALVINGS_WIDE, "wide")
+    assert (low, high, how) == (*constraints.WIDE["setup"], "wide")
+    assert halvings == constraints.HALVINGS_WIDE + 1 and width / 2 ** halvings <= constraints.FINAL_WIDTH
+    *_, sharp, _ = constraints.start((0, 0), {}, SLEWS, GLITCH, "hold", (31e-12, 31e-12))
+    assert sharp == halvings + 1
 
 
 def test_neighbour_bracket_is_centred_on_the_finished_neighbour():
@@ -237,16 +264,53 @@ def test_neighbour_bracket_is_centred_on_the_finished_neighbour():
     scale = 1 + sum(ramps) / constraints.WIDTH_RAMP_SCALE
     assert width == pytest.approx(constraints.WIDTH_NEIGHBOUR * scale)
     assert (low + high) / 2 == pytest.approx(120e-12)
-    assert (halvings, how) == (constraints.HALVINGS_NEIGHBOUR, "neighbour")
+    # the final bracket is a share of a large value, and FINAL_WIDTH near zero
+    final = constraints.FINAL_SHARE * 120e-12
+    assert how == "neighbour" and final / 2 < width / 2 ** halvings <= final
+    low, high, width, halvings, how = constraints.start((1, 0), {(0, 0): 2e-12}, SLEWS, PUSH, "setup", ramps)
+    assert constraints.FINAL_WIDTH / 2 < width / 2 ** halvings <= constraints.FINAL_WIDTH
 
 
 def test_inner_points_start_from_the_sum_of_their_neighbours():
     values = {(0, 0): 120e-12, (0, 1): 47e-12, (1, 0): 282e-12}
     low, high, width, halvings, how = constraints.start((1, 1), values, SLEWS, PUSH, "setup", (1e-9, 1e-9))
     assert (low + high) / 2 == pytest.approx(209e-12)
-    assert (halvings, how) == (constraints.HALVINGS_PREDICTED, "predicted")
-    low, high, width, halvings, how = constraints.start((1, 1), values, SLEWS, GLITCH, "removal", (1e-9, 1e-9))
-    assert halvings == constraints.HALVINGS_SHARP
+    final = constraints.FINAL_SHARE * 209e-12
+    assert how == "predicted" and final / 2 < width / 2 ** halvings <= final
+    low, high, width, sharp, how = constraints.start((1, 1), values, SLEWS, GLITCH, "removal", (1e-9, 1e-9))
+    assert sharp == halvings + 1
+
+
+def test_halvings_reach_the_final_width_and_no_fewer_than_asked():
+    final = 1e-12
+    assert constraints.halvings_to_final(4 * final, final) == 2
+    assert constraints.halvings_to_final(4.01 * final, final) == 3
+    assert constraints.halvings_to_final(0.5 * final, final) == 0
+    assert constraints.halvings_to_final(4 * final, final, least=5) == 5
+    for width, end in ((0.0, final), (final, 0.0)):
+        with pytest.raises(constraints.ConstraintError, match="bracket"):
+            constraints.halvings_to_final(width, end)
+
+
+def test_the_final_width_is_a_share_of_large_values_and_halved_for_a_glitch():
+    share = constraints.FINAL_SHARE
+    assert constraints.final_width(0.0, False) == constraints.FINAL_WIDTH
+    assert constraints.final_width(-0.99 * constraints.FINAL_WIDTH / share, False) == constraints.FINAL_WIDTH
+    assert constraints.final_width(-1.01 * constraints.FINAL_WIDTH / share, False) == pytest.approx(
+        1.01 * constraints.FINAL_WIDTH)
+    assert constraints.final_width(300e-12, True) == pytest.approx(share * 300e-12 / 2)
+
+
+def test_a_point_between_starts_from_its_estimate_to_the_straight_line():
+    start = constraints.start_between(PUSH, "setup", (SLEWS[0], 0.3e-9), 50e-12, 46e-12)
+    assert (start.low, start.high) == pytest.approx((46e-12, 54e-12))
+    assert start.width / 2 ** start.halvings <= constraints.FINAL_WIDTH < start.width / 2 ** (start.halvings - 1)
+    assert start.width * start.widenings >= constraints.WIDTH_PREDICTED * constraints.WIDENINGS
+    # no narrower than its final bracket where the two agree, and one halving more for a glitch
+    start = constraints.start_between(PUSH, "setup", (SLEWS[0], 0.3e-9), 200e-12, 200e-12)
+    assert start.width == pytest.approx(constraints.FINAL_SHARE * 200e-12) and start.halvings == 0
+    start = constraints.start_between(GLITCH, "hold", (SLEWS[0], 0.3e-9), 200e-12, 200e-12)
+    assert start.halvings == 1
 
 
 def test_edge_points_extrapolate_along_the_root_of_the_slew():
@@ -494,12 +558,15 @@ def test_a_pulse_width_is_judged_by_straight_lines_between_its_points():
 
 
 def fake_points(monkeypatch, value, seen):
-    def run_point(context, setting, bench, initial, slews, low, high, width, halvings, folder, where):
-        found = value(bench, slews)
-        seen.append((Path(folder).name, (low + high) / 2, found))
-        return {"value": found, "runs": 6, "seconds": 1.0, "long": 2e-10, "low": found - 1e-12,
-                "high": found + 1e-12}
-    monkeypatch.setattr(constraints, "run_point", run_point)
+    def run_points(context, setting, bench, initial, starts, folder, places):
+        found = []
+        for start in starts:
+            found.append(value(bench, start.slews))
+            seen.append((Path(folder).name, (start.low + start.high) / 2, found[-1], start.width, start.halvings,
+                         start.widenings))
+        return [{"value": one, "runs": 6, "seconds": 1.0, "long": 2e-10, "low": one - 1e-12, "high": one + 1e-12}
+                for one in found]
+    monkeypatch.setattr(constraints, "run_points", run_points)
 
 
 def refined(checks=4, check=constraints.Check("setup", "D", "CLK", constraints.EDGE_TABLES), names=("rise", "fall")):
@@ -508,15 +575,89 @@ def refined(checks=4, check=constraints.Check("setup", "D", "CLK", constraints.E
     return constraints.refine(None, None, states, check, benches, SLEWS, Path("unused"), "case", checks)
 
 
-def test_a_flat_table_is_checked_at_six_midpoints_and_gains_nothing(monkeypatch):
+def test_a_flat_table_is_checked_at_the_centre_of_every_cell_and_gains_nothing(monkeypatch):
     seen = []
     fake_points(monkeypatch, lambda bench, slews: 1e-10 + 0.1 * slews[0] - 0.02 * slews[1], seen)
     made, points, verdicts = refined()
     assert made.axes == [SLEWS, SLEWS] and made.added == []
-    assert len(points) == 6 and len(seen) == 2 * (16 + 6)
-    between = [(centre, found) for name, centre, found in seen if name.startswith("between_")]
-    assert len(between) == 12 and all(centre == pytest.approx(found, rel=1e-9) for centre, found in between)
-    assert all(verdict["passed"] for verdict in verdicts.values())
+    middles = [(a + b) / 2 for a, b in zip(SLEWS, SLEWS[1:])]
+    assert set(points) == {(x, y) for x in middles for y in middles} and len(seen) == 2 * (16 + 9)
+    between = [entry for entry in seen if entry[0].startswith("between_")]
+    assert len(between) == 18 and all(centre == pytest.approx(found, rel=1e-9) for _, centre, found, *_ in between)
+    assert all(verdict["passed"] and verdict["points"] == 9 for verdict in verdicts.values())
+
+
+def test_midpoints_start_from_their_own_table_and_reach_as_far_as_a_grid_point(monkeypatch):
+    seen = []
+    fake_points(monkeypatch, lambda bench, slews: 1e-10 + 0.1 * slews[0] - 0.02 * slews[1], seen)
+    refined()
+    between = [entry for entry in seen if entry[0].startswith("between_")]
+    for _, centre, found, width, halvings, widenings in between:
+        # a flat table: the estimate, the straight line and the value agree
+        assert centre == pytest.approx(found, rel=1e-9) and halvings == 0
+        assert width * widenings >= constraints.WIDTH_PREDICTED * constraints.WIDENINGS
+
+
+def test_centres_and_sides_of_the_cells():
+    assert constraints.centres(SLEWS[:2], SLEWS[:3]) == [((SLEWS[0] + SLEWS[1]) / 2, (SLEWS[0] + SLEWS[1]) / 2),
+                                                         ((SLEWS[0] + SLEWS[1]) / 2, (SLEWS[1] + SLEWS[2]) / 2)]
+    for axes in ((SLEWS[:1], SLEWS), (SLEWS, [])):
+        with pytest.raises(constraints.ConstraintError, match="no cell"):
+            constraints.centres(*axes)
+    x, y = (SLEWS[2] + SLEWS[3]) / 2, (SLEWS[0] + SLEWS[1]) / 2
+    assert constraints.sides(SLEWS, SLEWS, (x, y)) == [(SLEWS[2], y), (SLEWS[3], y), (x, SLEWS[0]), (x, SLEWS[1])]
+    for point in ((x, SLEWS[1]), (x + 1e-12, y), (3e-9, y)):
+        with pytest.raises(constraints.ConstraintError, match="not the centre"):
+            constraints.sides(SLEWS, SLEWS, point)
+
+
+def test_a_point_is_missed_just_past_the_limit_for_adding_one():
+    table = [[10e-12] * 4 for _ in SLEWS]
+    near = {(SLEWS[0], 0.3e-9): {"t": 10e-12 + 1.19e-12}, (SLEWS[1], 0.3e-9): {"t": 10e-12 - 1.21e-12}}
+    assert list(constraints.missed(SLEWS, SLEWS, {"t": table}, near)) == [(SLEWS[1], 0.3e-9)]
+    large = [[100e-12] * 4 for _ in SLEWS]
+    assert constraints.missed(SLEWS, SLEWS, {"t": large}, {(SLEWS[0], 0.3e-9): {"t": 102.9e-12}}) == {}
+    assert list(constraints.missed(SLEWS, SLEWS, {"t": large}, {(SLEWS[0], 0.3e-9): {"t": 103.2e-12}})) == [
+        (SLEWS[0], 0.3e-9)]
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_a_missed_point_names_the_table_that_errs_most_in_either_order(order):
+    tables = {"a": [[10e-12] * 4 for _ in SLEWS], "b": [[10e-12] * 4 for _ in SLEWS]}
+    values = {"a": 12e-12, "b": 15e-12}
+    if order:
+        tables, values = dict(reversed(tables.items())), dict(reversed(values.items()))
+    found = constraints.missed(SLEWS, SLEWS, tables, {(SLEWS[0], 0.3e-9): values})
+    assert found[(SLEWS[0], 0.3e-9)]["table"] == "b"
+    assert found[(SLEWS[0], 0.3e-9)]["measured_ps"] == pytest.approx(5.0)
+
+
+def test_a_centre_that_misses_where_no_side_does_splits_its_cell_in_both_slews(monkeypatch):
+    # quadratic in both slews: each side errs by 1.15 ps, under the limit, and the centre by 2.3 ps
+    fake_points(monkeypatch, lambda bench, slews: 10e-12 + 2.97e-12 * ((slews[0] / 1e-9) ** 2 + (slews[1] / 1e-9) ** 2),
+                [])
+    made, points, verdicts = refined(checks=2)
+    centre = ((SLEWS[2] + SLEWS[3]) / 2, (SLEWS[2] + SLEWS[3]) / 2)
+    added = {(entry["axis"], entry["value"]) for entry in made.added}
+    assert ("index_1", centre[0]) in added and ("index_2", centre[1]) in added
+
+
+@pytest.mark.parametrize("row", [0, 2])
+def test_a_bend_on_one_row_off_the_most_bent_line_adds_a_point(monkeypatch, row):
+    # a table that bends along the related slew on one row only, in its first interval, and another
+    # row with a kink on a grid point, which the quadratic through neighbouring points takes for the
+    # larger bend although it is straight between points
+    bend_at, kink_at = SLEWS[row], SLEWS[row + 1]
+
+    def value(bench, slews):
+        x, y = slews
+        bump = 4e-12 * math.sin(math.pi * y / SLEWS[1]) if x == bend_at and y < SLEWS[1] else 0.0
+        kink = 0.1 * abs(y - SLEWS[1]) if x == kink_at else 0.0
+        return 1e-11 + 5e-11 * math.sqrt(x / 1e-9) + bump + kink
+    fake_points(monkeypatch, value, [])
+    made, points, verdicts = refined(checks=2)
+    middle = (SLEWS[0] + SLEWS[1]) / 2
+    assert any(entry["axis"] == "index_2" and entry["value"] == middle for entry in made.added)
 
 
 def test_a_table_that_bends_gains_points_until_it_holds(monkeypatch):
@@ -640,3 +781,19 @@ def test_cross_check_of_the_latch_asks_only_for_the_metastable_offset():
     below = cross(meta - 0.1e-12, edge="fall", cell="sg13g2_dlhq_1")
     assert (above["passed"], below["passed"]) == (True, False)
     assert above["crossing_offset"] is None and above["difference"] is None
+
+
+def test_calls_at_once_come_back_in_their_order_and_a_failure_fails():
+    def later(value, wait):
+        def call():
+            time.sleep(wait)
+            return value
+        return call
+    assert constraints.at_once([later(1, 0.05), later(2, 0.0)]) == [1, 2]
+    assert constraints.at_once([later(2, 0.0), later(1, 0.05)]) == [2, 1]
+    assert constraints.at_once([later(3, 0.0)]) == [3] and constraints.at_once([]) == []
+
+    def broken():
+        raise constraints.ConstraintError("a bench failed")
+    with pytest.raises(constraints.ConstraintError, match="a bench failed"):
+        constraints.at_once([later(1, 0.0), broken])

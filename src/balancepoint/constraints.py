@@ -1,5 +1,6 @@
 """Setup, hold, recovery, removal and minimum pulse width tables by bisection in ngspice."""
 
+import functools
 import itertools
 import json
 import math
@@ -7,6 +8,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -50,8 +52,14 @@ SETTLE_GLITCH = 1.5e-9
 # Brackets: the first point of a table from the wide bracket of its check, a point with one finished
 # neighbour centred on it, and every other point centred on the value extrapolated from its
 # neighbours. Widths grow with the ramps of the point. A push-out is smooth in the offset, so the
-# interpolation inside a final bracket of a few ps does the rest; a glitch or a pulse fails at once
-# past its limit and takes one halving more.
+# interpolation inside the final bracket does the rest; a glitch or a pulse fails at once past its
+# limit and takes one halving more. Every bracket is then halved until it is no wider than
+# FINAL_WIDTH or FINAL_SHARE of the value it is centred on, whichever is larger, and half of that
+# where the bench fails at once: interpolated inside a final bracket of 5.3 ps, the setup of falling
+# data of sg13g2_dlhq_1 at fs, with 2 ns on both pins, came out anywhere from -5.24 to -2.58 ps,
+# against -5.24 ps from a final bracket of 0.23 ps.
+FINAL_WIDTH = 1e-12
+FINAL_SHARE = 0.01
 HALVINGS_WIDE = 9
 WIDTH_NEIGHBOUR = 256e-12
 HALVINGS_NEIGHBOUR = 8
@@ -60,10 +68,15 @@ HALVINGS_PREDICTED = 3
 HALVINGS_SHARP = 4
 WIDTH_RAMP_SCALE = 4e-9
 WIDENINGS = 6
+# A point between grid points starts from a bracket that spans the value its neighbours predict and
+# the straight line between them, and no narrower than its final bracket. Where both are off, the
+# bracket slides by its width as often as it takes to reach as far as a grid point's bracket does.
+# The points of one check run in one ngspice session a bench, because loading the models took 0.4 s
+# of the 1 s that a point's own session took.
 
-_RECORD = re.compile(r"^\s*run_(index|phase|offset|stop|reached|start|final|delay|glitch|excursion|metric|pass)"
-                     r"\s*=\s*(\S+)\s*$")
-RECORD_KEYS = ("index", "phase", "offset", "stop", "reached", "start", "final", "delay", "glitch", "excursion",
+_RECORD = re.compile(r"^\s*run_(point|index|phase|offset|stop|reached|start|final|delay|glitch|excursion|metric"
+                     r"|pass)\s*=\s*(\S+)\s*$")
+RECORD_KEYS = ("point", "index", "phase", "offset", "stop", "reached", "start", "final", "delay", "glitch", "excursion",
                "metric", "pass")
 REFERENCE, HIGH, LOW, HALVING = 0, 1, 2, 3
 
@@ -348,27 +361,42 @@ def _numerics():
     return {"reltol": RELTOL, "chgtol": CHGTOL, "trtol": TRTOL, "step": STEP, "max_step": MAX_STEP}
 
 
-def point_fields(context, setting, bench, initial, slews, low, high, width, halvings, title):
-    slew_moving, slew_related = slews
-    ramp_moving, ramp_related = ramp(slew_moving), ramp(slew_related)
+class Start(NamedTuple):
+    """One point of a session: the slews of the moving and the related edge, and its starting bracket."""
+    slews: tuple
+    low: float
+    high: float
+    width: float
+    halvings: int
+    widenings: int = WIDENINGS
+
+
+def point_fields(context, setting, bench, initial, starts, title):
+    """The deck's fields for a session that bisects each of `starts` in turn."""
     related_step, moving_step = steps(bench, setting.vdd)
     vdd = setting.vdd
     fields = {"title": title, "header": setting.header, "netlist": Path(context.subckt.source).resolve(),
               "vdd": vdd, "sources": sources(context, bench, vdd), "connections": _connections(context),
               "subckt": context.subckt.name, "loads": _loads(context), "initial": initial,
               "output": context.spec.outputs[0], **_numerics()}
-    timeline = {"first": FIRST, "ramp_related": ramp_related, "ramp_moving": ramp_moving,
-                "related_step": related_step, "moving_step": moving_step,
-                "reference_offset": reference_offset(bench, ramp_moving, ramp_related),
-                "settle": SETTLE if bench.push else SETTLE_GLITCH, "settle_reference": SETTLE_REFERENCE,
-                "high": high, "low": low, "width": width}
+    timeline = {"first": FIRST, "related_step": related_step, "moving_step": moving_step,
+                "settle": SETTLE if bench.push else SETTLE_GLITCH, "settle_reference": SETTLE_REFERENCE}
     judged = {"q_start": bench.q_start * vdd, "q_target": bench.q_target * vdd, "limit": LIMIT, "band": BAND * vdd,
               "hard_fail": HARD_FAIL}
     flags = {"sign": bench.sign, "from_moving": bench.from_moving, "rising": bench.q_target > bench.q_start,
              "push": bench.push, "reference": bench.reference is not None, "reference_far": bench.reference == "far"}
     fields.update({name: repr(float(value)) for name, value in {**timeline, **judged}.items()})
     fields.update({name: int(value) for name, value in flags.items()})
-    fields.update({"widenings": WIDENINGS, "halvings": halvings})
+    lines = []
+    for number, start in enumerate(starts):
+        ramp_moving, ramp_related = (ramp(slew) for slew in start.slews)
+        values = {"ramp_related": ramp_related, "ramp_moving": ramp_moving,
+                  "reference_offset": reference_offset(bench, ramp_moving, ramp_related), "high": start.high,
+                  "low": start.low, "width": start.width}
+        lines += [f"let point_{name}[{number}] = {float(value)!r}" for name, value in values.items()]
+        lines.append(f"let point_halvings[{number}] = {int(start.halvings)}")
+        lines.append(f"let point_widenings[{number}] = {int(start.widenings)}")
+    fields.update({"points": len(starts), "point_values": "\n".join(lines)})
     return fields
 
 
@@ -395,16 +423,19 @@ def parse_records(text, where):
     if current:
         raise ConstraintError(f"{where}: run record cut short {current}")
     for position, run in enumerate(runs):
+        # points come in turn from the first
+        points = (runs[position - 1]["point"], runs[position - 1]["point"] + 1) if position else (0,)
         if (run["index"] != position or run["phase"] not in (REFERENCE, HIGH, LOW, HALVING)
-                or run["pass"] not in (0, 1)):
+                or run["pass"] not in (0, 1) or run["point"] not in points):
             raise ConstraintError(f"{where}: garbled run record {run}")
-        run["index"], run["phase"], run["pass"] = int(run["index"]), int(run["phase"]), int(run["pass"])
+        run["point"], run["index"] = int(run["point"]), int(run["index"])
+        run["phase"], run["pass"] = int(run["phase"]), int(run["pass"])
         if run["pass"] != int(run["metric"] <= LIMIT):
             raise ConstraintError(f"{where}: run {position} is judged {run['pass']} with metric {run['metric']}")
     return runs
 
 
-def replay(runs, low, high, width, halvings, reference, where):
+def replay(runs, low, high, width, halvings, reference, where, widenings=None):
     """The deck's own bisection followed from its records: the final bracket with the metric at
     each end, and the widenings, or an error naming the point."""
     position = 0
@@ -435,7 +466,7 @@ def replay(runs, low, high, width, halvings, reference, where):
     low_run = take(LOW, low)
     widened = 0
     while not (high_run["pass"] and not low_run["pass"]):
-        if widened >= WIDENINGS:
+        if widened >= (WIDENINGS if widenings is None else widenings):
             raise ConstraintError(
                 f"{where}: the bracket does not straddle after {widened} widenings: {1e12 * high:.2f} ps "
                 f"{'passes' if high_run['pass'] else 'fails'}, {1e12 * low:.2f} ps "
@@ -477,17 +508,42 @@ def check_start(runs, bench, vdd, where):
                                   f"not at {bench.q_start * vdd:.3f} V")
 
 
-def run_point(context, setting, bench, initial, slews, low, high, width, halvings, folder, where):
-    fields = point_fields(context, setting, bench, initial, slews, low, high, width, halvings, where)
-    deck = spice.Deck("constraint", str(spice.template("constraint.sp")), fields,
-                      nominal_seconds=1.0 * (halvings + WIDENINGS + 4), run_class=f"constraint {folder}")
+def run_points(context, setting, bench, initial, starts, folder, places):
+    """Each of `starts` bisected in turn in one ngspice session, `places` naming them. The session's
+    CPU and wall time are shared among the points by their counts of runs."""
+    if not starts:
+        raise ConstraintError(f"{folder}: a session with no point to bisect")
+    if len(places) != len(starts):
+        raise ConstraintError(f"{len(starts)} points to bisect, {len(places)} names for them")
+    title = places[0] if len(starts) == 1 else f"{places[0]} and {len(starts) - 1} more"
+    fields = point_fields(context, setting, bench, initial, starts, title)
+    nominal = sum(start.halvings + start.widenings + 4 for start in starts)
+    deck = spice.Deck("constraint", str(spice.template("constraint.sp")), fields, nominal_seconds=1.0 * nominal,
+                      run_class=f"constraint {folder}")
     result = spice.run(deck, Path(folder), setting.kit)
-    runs = parse_records(result.log.read_text(errors="replace"), where)
-    check_start(runs, bench, setting.vdd, where)
-    final = replay(runs, low, high, width, halvings, bench.reference, where)
-    value = interpolate(final["low"], final["high"], final["low_metric"], final["high_metric"])
-    return {"value": value, **final, "runs": len(runs), "seconds": result.cpu, "wall": result.wall,
-            "start": [low, high], "width": width, "halvings": halvings}
+    runs = parse_records(result.log.read_text(errors="replace"), title)
+    found = []
+    for number, (start, where) in enumerate(zip(starts, places)):
+        own = [run for run in runs if run["point"] == number]
+        check_start(own, bench, setting.vdd, where)
+        final = replay(own, start.low, start.high, start.width, start.halvings, bench.reference, where,
+                       start.widenings)
+        value = interpolate(final["low"], final["high"], final["low_metric"], final["high_metric"])
+        share = len(own) / len(runs)
+        found.append({"value": value, **final, "runs": len(own), "seconds": share * result.cpu,
+                      "wall": share * result.wall, "start": [start.low, start.high], "width": start.width,
+                      "halvings": start.halvings})
+    if any(run["point"] >= len(starts) for run in runs):
+        raise ConstraintError(f"{title}: the session ran points past its {len(starts)}")
+    return found
+
+
+def run_point(context, setting, bench, initial, slews, low, high, width, halvings, folder, where,
+              widenings=None):
+    """One point bisected in its own ngspice session."""
+    start = Start(tuple(slews), low, high, width, halvings, WIDENINGS if widenings is None else widenings)
+    (found,) = run_points(context, setting, bench, initial, [start], folder, [where])
+    return found
 
 
 # The state at time zero
@@ -607,15 +663,31 @@ def _extrapolate(values, axis, point, slews, power):
     return v1 + (v1 - v2) * (x2 - x1) / (x1 - x0)
 
 
+def final_width(centre, sharp):
+    """The widest final bracket of a bisection centred on this value: FINAL_WIDTH or FINAL_SHARE of
+    the value, whichever is larger, and half of that for a bench that fails at once past its limit."""
+    return max(FINAL_WIDTH, FINAL_SHARE * abs(centre)) / (2 if sharp else 1)
+
+
+def halvings_to_final(width, final, least=0):
+    """The halvings that bring a bracket of this width to the final width or less, and no fewer than
+    least."""
+    if not width > 0 or not final > 0:
+        raise ConstraintError(f"a bracket {width!r} s wide cannot end {final!r} s wide")
+    return max(least, math.ceil(math.log2(width / final) - 1e-9))
+
+
 def start(point, values, slews, bench, kind, ramps):
     """The starting bracket, width and halvings of a point from the finished points before it.
     Setup, hold, recovery and removal bend least along the square root of the slew, and a pulse
     grows in proportion to its ramps."""
     pulse = kind == "pulse"
+    sharp = pulse or not bench.push
     scale = 1 + sum(ramps) / WIDTH_RAMP_SCALE
     if all(k == 0 for k in point):
         low, high = WIDE[kind]
         width, halvings, how = high - low, HALVINGS_WIDE, "wide"
+        centre = 0.0
     else:
         if len(point) == 2 and point[0] > 0 and point[1] > 0:
             i, j = point
@@ -634,13 +706,12 @@ def start(point, values, slews, bench, kind, ramps):
         if how == "neighbour":
             width, halvings = WIDTH_NEIGHBOUR * scale, HALVINGS_NEIGHBOUR
         else:
-            sharp = pulse or not bench.push
             width, halvings = WIDTH_PREDICTED * scale, HALVINGS_SHARP if sharp else HALVINGS_PREDICTED
         low, high = centre - width / 2, centre + width / 2
     if pulse and low < ramps[0] / 2:
         # a pulse shorter than half its ramp never reaches the middle
         low, high = ramps[0] / 2, ramps[0] / 2 + (high - low)
-    return low, high, width, halvings, how
+    return low, high, width, halvings_to_final(width, final_width(centre, sharp), halvings), how
 
 
 def run_table(context, setting, bench, states, check, slews, folder, where):
@@ -695,19 +766,71 @@ def estimate(axes, values, point):
     return along(axes[1], column, point[1])
 
 
-def run_between(context, setting, bench, initial, kind, point, centre, folder, where):
-    """One point off the finished grid, from a bracket centred on its estimate."""
+def start_between(bench, kind, point, centre, straight):
+    """The starting bracket of a point off the finished grid: centred on its estimate, reaching the
+    straight line between its neighbours, and no narrower than a push-out's final bracket."""
     point_slews = point if len(point) == 2 else point * 2
     ramps = tuple(ramp(slew) for slew in point_slews)
-    width = WIDTH_PREDICTED * (1 + sum(ramps) / WIDTH_RAMP_SCALE)
-    halvings = HALVINGS_SHARP if kind == "pulse" or not bench.push else HALVINGS_PREDICTED
+    final = final_width(centre, kind == "pulse" or not bench.push)
+    width = max(final_width(centre, False), 2 * abs(centre - straight))
+    reach = WIDENINGS * WIDTH_PREDICTED * (1 + sum(ramps) / WIDTH_RAMP_SCALE)
     low, high = centre - width / 2, centre + width / 2
     if kind == "pulse" and low < ramps[0] / 2:
         low, high = ramps[0] / 2, ramps[0] / 2 + width
-    label = "_".join(f"{1e12 * slew:.2f}" for slew in point)
-    found = run_point(context, setting, bench, initial, point_slews, low, high, width, halvings,
-                      Path(folder) / f"between_{label}", _at(where, bench, point))
-    found["how"] = "between"
+    return Start(tuple(point_slews), low, high, width, halvings_to_final(width, final),
+                 max(WIDENINGS, math.ceil(reach / width)))
+
+
+def straight(axes, values, point):
+    """A point's value on the straight lines between the finished grid's points: linear for one slew,
+    bilinear for two."""
+    if len(axes) == 1:
+        return _linear(axes[0], [values[(x,)] for x in axes[0]], point[0])
+    return arcsmod.bilinear(*axes, [[values[(x, y)] for y in axes[1]] for x in axes[0]], *point)
+
+
+def run_between(context, setting, bench, initial, kind, points, centres, straights, folder, where):
+    """Points off the finished grid, each from the bracket that its estimate and the straight line
+    give, in one session; a list of results in their order."""
+    starts = [start_between(bench, kind, point, centre, straight)
+              for point, centre, straight in zip(points, centres, straights, strict=True)]
+    found = run_points(context, setting, bench, initial, starts, folder,
+                       [_at(where, bench, point) for point in points])
+    for entry in found:
+        entry["how"] = "between"
+    return found
+
+
+def centres(index_1, index_2):
+    """The centre of every cell of a grid over two slews."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ConstraintError(f"a grid of {len(index_1)} x {len(index_2)} points has no cell")
+    return [((a + b) / 2, (c + d) / 2) for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
+
+
+def sides(index_1, index_2, centre):
+    """The middle of each side of the grid cell around a centre: two on its rows, along index_2, and
+    two on its columns, along index_1."""
+    x, y = centre
+    i = [k for k in range(len(index_1) - 1) if index_1[k] < x < index_1[k + 1]]
+    j = [k for k in range(len(index_2) - 1) if index_2[k] < y < index_2[k + 1]]
+    if len(i) != 1 or len(j) != 1 or x != (index_1[i[0]] + index_1[i[0] + 1]) / 2 \
+            or y != (index_2[j[0]] + index_2[j[0] + 1]) / 2:
+        raise ConstraintError(f"{centre!r} is not the centre of a cell of the grid")
+    (i,), (j,) = i, j
+    return [(index_1[i], y), (index_1[i + 1], y), (x, index_2[j]), (x, index_2[j + 1])]
+
+
+def missed(index_1, index_2, tables, simulated):
+    """The points, of {point: {table: value}}, where bilinear interpolation of some table errs past the
+    limit for adding a point: {point: the table that errs most there, with its error}."""
+    found = {}
+    for point, values in simulated.items():
+        for name, value in values.items():
+            error = arcsmod.bilinear(index_1, index_2, tables[name], *point) - value
+            pct = 100 * abs(error) / abs(value) if value else math.inf
+            if arcsmod.needs_point(error, value) and (point not in found or pct > found[point]["measured_pct"]):
+                found[point] = {"table": name, "measured_pct": pct, "measured_ps": 1e12 * abs(error)}
     return found
 
 
@@ -750,7 +873,7 @@ class Refined:
         self.folder, self.where = Path(folder), where
         self.axes = [list(slews), list(slews)] if check.kind != "pulse" else [list(slews)]
         self.points = {key: {} for key in benches_of}
-        self.added, self.checked = [], {}
+        self.added, self.sessions = [], {}
 
     def names(self):
         return list(dict.fromkeys(table for table, _ in self.benches))
@@ -772,16 +895,22 @@ class Refined:
 
     def run(self, wanted, finished):
         """Every bench at the wanted points that it has not run, each started from its own table over
-        the finished axes."""
+        the finished axes, in one session a bench, the benches at once."""
+        sessions = []
         for key, bench in self.benches.items():
             table, k = key
             own = self.own(key, finished)
-            for point in wanted:
-                if point in self.points[key]:
-                    continue
-                self.points[key][point] = run_between(
-                    self.context, self.setting, bench, self.states.initial(bench), self.check.kind, point,
-                    estimate(finished, own, point), self.folder / f"{table}_{k}", self.where)
+            points = [point for point in dict.fromkeys(wanted) if point not in self.points[key]]
+            if not points:
+                continue
+            self.sessions[key] = self.sessions.get(key, 0) + 1
+            sessions.append((key, points, functools.partial(
+                run_between, self.context, self.setting, bench, self.states.initial(bench), self.check.kind,
+                points, [estimate(finished, own, point) for point in points],
+                [straight(finished, own, point) for point in points],
+                self.folder / f"{table}_{k}" / f"between_{self.sessions[key]}", self.where)))
+        for (key, points, _), found in zip(sessions, at_once([call for *_, call in sessions])):
+            self.points[key].update(zip(points, found))
 
     def grow(self, entry):
         axis = self.axes[0 if entry["axis"] == "index_1" else 1]
@@ -795,40 +924,72 @@ class Refined:
         return True
 
     def between(self):
-        """The check points of the grid, the row and column kept from the first check."""
+        """The points that a check bisects first: the middle of every interval of a pulse width's index,
+        and the centre of every cell of a table over two slews."""
         if len(self.axes) == 1:
             return [((a + b) / 2,) for a, b in zip(self.axes[0], self.axes[0][1:])]
-        points, row, column = arcsmod.check_points(*self.axes, self.tables(), self.checked.get("row"),
-                                                   self.checked.get("column"))
-        self.checked.update({"row": row, "column": column})
-        return points
+        return centres(*self.axes)
+
+    def simulated(self, points, names):
+        return {point: {name: max(self.points[key][point]["value"] for key in self.benches if key[0] == name)
+                        for name in names} for point in points}
+
+    def sides(self, points):
+        """The middle of each side of every cell whose centre, among points, misses the limit for adding
+        a point, in the order of the grid."""
+        tables = self.tables()
+        wrong = missed(*self.axes, tables, self.simulated(points, list(tables)))
+        return sorted({side for centre in wrong for side in sides(*self.axes, centre)}), wrong
 
     def judge(self, points, names=None):
         tables = self.tables()
         names = names or list(tables)
-        simulated = {point: {name: max(self.points[key][point]["value"] for key in self.benches if key[0] == name)
-                             for name in names} for point in points}
+        simulated = self.simulated(points, names)
         tables = {name: tables[name] for name in names}
         if len(self.axes) == 1:
             return judge_line(self.axes[0], tables, simulated)
         return arcsmod.judge_between(*self.axes, tables, simulated)
 
 
-# Points are added only where a bisected midpoint asks for one. The quadratic that adds the delays'
-# points carries the sharp bend of setup and hold below 0.5 ns into the intervals beyond it, and on
-# the committed tt tables it asks for 4 to 22 ps in every interval of both slews.
+# Checks between grid points. After four, the side at 80.8 ps of the cell at the smallest slews of
+# five tables at tt still missed, among them the hold of sg13g2_dfrbp_1 by 3 ps: setup and hold bend
+# there within intervals of 30 to 60 ps, five halvings of the kit's first interval of 498 ps.
+CONSTRAINT_CHECKS = 6
+
+# Points are added only where a bisected point between grid points asks for one. The quadratic that
+# adds the delays' points carries the sharp bend of setup and hold below 0.5 ns into the intervals
+# beyond it, and on the committed tt tables it asks for 4 to 22 ps in every interval of both slews.
+# Every cell is bisected at its centre, because the bend differs from row to row: the hold of
+# sg13g2_dfrbp_1 at tt bends with the clock slew below 267 ps at small data slews only. A cell whose
+# centre misses is bisected at the middle of each side, and a side that misses adds its middle to
+# the index along which it lies; where no side misses, the errors of the two slews add up at the
+# centre, and the cell is split in both. The middles of the sides lie on grid lines, so a point
+# added there has been bisected already.
 
 def refine(context, setting, states, check, benches_of, slews, folder, where, checks):
-    """One check's tables: the grid, then checks between grid points, each adding every midpoint whose
-    measured error asks for a point, `checks` times at most."""
+    """One check's tables: the grid, then checks between grid points, each adding the points that the
+    measured errors ask for, `checks` times at most. The verdict is on the points of the last check."""
     made = Refined(context, setting, states, check, benches_of, slews, folder, where)
-    for (table, k), bench in benches_of.items():
-        made.points[(table, k)] = run_table(context, setting, bench, states, check, slews,
-                                            Path(folder) / f"{table}_{k}", where)
+    keys = list(benches_of)
+    grids = at_once([functools.partial(run_table, context, setting, benches_of[key], states, check, slews,
+                                       Path(folder) / f"{key[0]}_{key[1]}", where) for key in keys])
+    made.points.update(zip(keys, grids))
     for number in range(1, checks + 1):
         points = made.between()
         made.run(points, [list(axis) for axis in made.axes])
         _, misses = made.judge(points)
+        if misses and len(made.axes) == 2:
+            # the centres say which cells miss; their sides say along which slew
+            edges, wrong = made.sides(points)
+            made.run(edges, [list(axis) for axis in made.axes])
+            _, misses = made.judge(edges)
+            tables = made.tables()
+            sided = set(missed(*made.axes, tables, made.simulated(edges, list(tables))))
+            for (x, y), miss in wrong.items():
+                if not sided & set(sides(*made.axes, (x, y))):
+                    misses += [{"axis": "index_1", "value": x, **miss, "at_centre": True},
+                               {"axis": "index_2", "value": y, **miss, "at_centre": True}]
+            points = points + edges
         if not misses or number == checks:
             break
         kept = {}
@@ -841,8 +1002,17 @@ def refine(context, setting, states, check, benches_of, slews, folder, where, ch
     verdicts = {}
     for name in made.names():
         verdict, _ = made.judge(points, [name])
-        verdicts[name] = {**verdict, **{key: made.checked[key] for key in ("row", "column") if key in made.checked}}
+        verdicts[name] = verdict
     return made, points, verdicts
+
+
+def at_once(calls):
+    """The results of the calls, in their order, each run in a thread of its own: the benches of one
+    check are independent ngspice sessions."""
+    if len(calls) < 2:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        return list(pool.map(lambda call: call(), calls))
 
 
 def worst(tables):
@@ -875,7 +1045,7 @@ def reference_setups(spec, checks, found):
     return edges
 
 
-def characterise(cell, setting, source, folder, slews, sessions=1, checks=arcsmod.CHECKS):
+def characterise(cell, setting, source, folder, slews, sessions=1, checks=CONSTRAINT_CHECKS):
     """The constraint tables of one cell at one corner, in seconds, from the kit's SPICE netlist, with
     grid points added where bilinear interpolation would miss and the check between grid points.
     sessions is how many checks run at once; seconds is the CPU time of every ngspice session, runs

@@ -606,13 +606,17 @@ def write_report(build, corners, signoff_paths, path, command):
               "flip-flop is clocked once, and a latch's setup and hold take the larger value of two "
               "histories, D at its level from time zero and D brought to it by an edge that ends "
               f"{1e9 * constraintsmod.HISTORY_SETTLE:g} ns before the run starts, about 0.5 ns before the "
-              "closing edge. Each table is then bisected at the middle of every interval of one row and "
-              "one column (every interval of a pulse width's index) and compared with bilinear "
-              "interpolation; a midpoint that errs by more than 3% and 1.2 ps is added to the index, and the "
-              "new intervals are checked in turn, four checks at most. A table that still misses "
-              f"{ARC_BOUND_PCT:g}% or {ARC_BOUND_PS:g} ps is left out. Each point's bisection starts from a "
-              "bracket that its finished neighbours give, and between grid points from the value they "
-              "predict.", "",
+              "closing edge. Each table is then bisected at the centre of every cell of its grid (at the "
+              "middle of every interval, for a pulse width) and compared with bilinear interpolation. A cell "
+              "whose centre errs by more than 3% and 1.2 ps is bisected at the middle of each side; a side "
+              "that errs as much is added to the index along which it lies, and a cell none of whose sides "
+              f"does is split in both slews. The new cells are checked in turn, {constraintsmod.CONSTRAINT_CHECKS} "
+              f"checks at most, the last adding nothing. A table that still misses {ARC_BOUND_PCT:g}% or "
+              f"{ARC_BOUND_PS:g} ps is left out. Each point's bisection starts from a "
+              "bracket that its finished neighbours give, and between grid points from one that spans the "
+              "value they predict and the straight line between them. Every bracket is halved until it is no "
+              f"wider than {1e12 * constraintsmod.FINAL_WIDTH:g} ps or {100 * constraintsmod.FINAL_SHARE:g}% of "
+              "its value, whichever is larger, and half that for a glitch or a pulse width.", "",
               "A cell is written at a corner only where release 2 (c) published it; where it did not, the "
               "cell's benches are not run.", ""]
 
@@ -710,8 +714,9 @@ def write_report(build, corners, signoff_paths, path, command):
 
     lines += ["", "## Constraint grid points and our check between them", "",
               "A constraint group's tables share one grid, so a point asked for by one table is added to both. "
-              "Each table is bisected at the middle of every interval of one row and one column (every interval "
-              "of a pulse width's index) and compared with bilinear interpolation. The error given is the "
+              "Each table is bisected at the centre of every cell, and at the middle of each side of a cell "
+              "whose centre errs by more than 3% and 1.2 ps (at the middle of every interval, for a pulse "
+              "width), and compared with bilinear interpolation. The error given is the "
               "worst of the two tables, at the constrained pin's slew and then the related pin's.", "",
               "| Corner | Cell | Constraint | Grid | Constrained slews added | Related slews added | "
               "Asked for by | Our worst error between points | Result |", "|---|---|---|---|---|---|---|---|---|"]

@@ -14,8 +14,6 @@ set numdgt=17
 option reltol={reltol} chgtol={chgtol} trtol={trtol}
 let vdd = {vdd}
 let first = {first}
-let ramp_related = {ramp_related}
-let ramp_moving = {ramp_moving}
 * +1: the moving edge comes the offset after the related edge, -1: before it
 let sign = {sign}
 let from_moving = {from_moving}
@@ -28,32 +26,51 @@ let limit = {limit}
 let hard_fail = {hard_fail}
 let band = {band}
 let reference = {reference}
-let reference_offset = {reference_offset}
 * 1: the reference run has no moving edge at all
 let reference_far = {reference_far}
 let settle = {settle}
 let settle_reference = {settle_reference}
-let high = {high}
-let low = {low}
-let width = {width}
-let widenings = {widenings}
-let halvings = {halvings}
+
+* the points, each bisected in turn: its ramps, its reference offset and its starting bracket; each
+* vector holds one spare entry, because ngspice cannot index a vector of length one
+let points = {points}
+let point_ramp_related = vector(points + 1)
+let point_ramp_moving = vector(points + 1)
+let point_reference_offset = vector(points + 1)
+let point_high = vector(points + 1)
+let point_low = vector(points + 1)
+let point_width = vector(points + 1)
+let point_halvings = vector(points + 1)
+let point_widenings = vector(points + 1)
+{point_values}
 
 * the edges go in as vectors, because $& would round their times to six digits
 let related_pulse = vector(7)
 let related_pulse[0] = 0
 let related_pulse[1] = {related_step}
-let related_pulse[3] = ramp_related
-let related_pulse[4] = ramp_related
 let related_pulse[5] = 1
 let related_pulse[6] = 2
 let moving_pulse = vector(7)
 let moving_pulse[0] = 0
 let moving_pulse[1] = {moving_step}
-let moving_pulse[3] = ramp_moving
-let moving_pulse[4] = ramp_moving
 let moving_pulse[5] = 1
 let moving_pulse[6] = 2
+
+let index = 0
+let point = 0
+while point < points
+let ramp_related = point_ramp_related[point]
+let ramp_moving = point_ramp_moving[point]
+let reference_offset = point_reference_offset[point]
+let high = point_high[point]
+let low = point_low[point]
+let width = point_width[point]
+let halvings = point_halvings[point]
+let widenings = point_widenings[point]
+let related_pulse[3] = ramp_related
+let related_pulse[4] = ramp_related
+let moving_pulse[3] = ramp_moving
+let moving_pulse[4] = ramp_moving
 
 * bisection state
 let long = 0
@@ -61,7 +78,6 @@ let phase = 1
 if reference = 1
   let phase = 0
 end
-let index = 0
 let widened = 0
 let halved = 0
 let high_pass = 0
@@ -190,6 +206,7 @@ while done = 0
   end
 
 * record
+  let run_point = point
   let run_index = index
   let run_phase = phase
   let run_offset = offset
@@ -202,7 +219,8 @@ while done = 0
   let run_excursion = excursion
   let run_metric = metric
   let run_pass = pass
-  print run_index run_phase run_offset run_stop run_reached run_start
+  print run_point run_index run_phase run_offset run_stop run_reached
+  print run_start
   print run_final run_delay run_glitch run_excursion run_metric run_pass
   let index = index + 1
 
@@ -267,6 +285,8 @@ while done = 0
       end
     end
   end
+end
+let point = point + 1
 end
 .endc
 .end

@@ -21,7 +21,7 @@ balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that na
 
 `make liberty` runs `balancepoint liberty` on its default, all six cells at the five corners, after release 2 (c) (`make release`). Its job list has three benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance), `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width) and `power CELL CORNER` (leakage and internal power), each in its own folder under `build/runs/liberty/`; a cell-corner that release 2 (c) left out gets no bench and is listed. The libraries are then written to `build/liberty/balancepoint_CORNER.lib` and, for the default run, to `libraries/`, each file's first line naming the command and commit. signoff judges them (`signoff run signoff/library.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. At sf and fs the kit ships no Liberty, so those libraries take tt's units, thresholds and templates with their own operating conditions, and their comment says so. CI builds the sample alone (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt) under `build/`. The default run at 74ec0dd ran 81 benches (release 2 (c) left three cell-corners out) in 116.5 minutes on 8 workers, 118.7 minutes with the libraries and the setup cross-checks, over the 50 minutes set for it on 8 cores; the constraint benches, which bisect every point that their tables gain, take most of it, and the miss stands in `signoff/pending` (reports/liberty.md).
 
-The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points. Constraints start on the kit's 4x4 index, each constraint table is bisected at the middle of every interval of one row and one column, and a point is added wherever such a midpoint errs by more than 3% and 1.2 ps, for up to four checks. A cell is written only where release 2 (c) published it, and an arc or a constraint table that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, as in sg13g2_dfrbp_1 of `libraries/balancepoint_tt.lib`:
+The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points. Constraints start on the kit's 4x4 index, each constraint table is bisected at the centre of every cell of its grid and, where a centre errs by more than 3% and 1.2 ps, at the middle of each side of that cell, and a point is added wherever a side errs as much (in both slews where the centre alone does), for up to six checks. A cell is written only where release 2 (c) published it, and an arc or a constraint table that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, as in sg13g2_dfrbp_1 of `libraries/balancepoint_tt.lib`:
 
 ```
 metastability_tau_rise_ps : 63.6959143;
