@@ -8,9 +8,10 @@ from balancepoint import arcs, characterise, constraints, devices
 ROOT = Path(__file__).resolve().parents[1]
 
 # Points inside a grid cell of the kit's 4x4 index, where setup and hold bend most with the data
-# slew, then points that are no midpoint of any index: (corner, cell, pin, timing_type, table, data
-# slew, related slew). Each committed table must hold 5% or 2 ps there against a direct bisection of
-# our own bench.
+# slew, then points that are no midpoint of any index, then points where the flip-flops' hold bends
+# with the clock slew at small data slews and where the latch's setup bends at ff and fs: (corner,
+# cell, pin, timing_type, table, data slew, related slew). Each committed table must hold 5% or 2 ps
+# there against a direct bisection of our own bench, started on the written value.
 ROWS = [
     ("tt", "sg13g2_dfrbp_1", "D", "setup_rising", "rise_constraint", 0.2675e-9, 0.89e-9),
     ("tt", "sg13g2_dfrbp_1", "D", "hold_rising", "rise_constraint", 0.2675e-9, 0.89e-9),

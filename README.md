@@ -13,13 +13,13 @@ Two commands do all the set-up on a fresh machine (they make `.venv/` and instal
 | `make release` | the main job on its default: release 1, release 2 (a) and (b), and release 2 (c) with the handover, the unseen-offset check and the fine-setting comparison, for all six cells at all five corners, written to `reports/release1.md`, `reports/release2_ab.md` and `reports/release2.md` with their plots; then `make liberty`, the libraries of all six cells at the five corners (`libraries/balancepoint_CORNER.lib`, `reports/liberty.md`) |
 | `make test` | release 1, (a)(b) and (c) of the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, without its own unseen check (`make transient`), the sample's library under `build/liberty/` (`balancepoint liberty --cells sg13g2_dfrbp_1 sg13g2_dlhq_1 --corners tt --build-only`), the unit tests, then `signoff run signoff/ci.toml` |
 
-Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45, Yosys (the mapping test) and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt: OpenSTA and Yosys read the library, every delay and slew table is re-simulated on and between grid points, the constraints, capacitances and function are simulated, leakage, energy and capacitance are compared within signoff's factor, and the median error against the kit's tt tables is bounded. At a release, `signoff run signoff/library.toml` judges the five libraries whole, holds the committed files under `libraries/` to a fresh build, and runs the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. `balancepoint unseen` reads each data edge's tau and T0, and tau_s, from the written library (`build/liberty/balancepoint_CORNER.lib`, or `--liberty`), so it checks what a user reads; `signoff/library.toml` passes `--pairs-from liberty-where-written`, which reads release 2 (c)'s results only for a cell that the corner's library leaves out. In CI four planted faults (tests/faults/) must each make an item fail: the fit taking log10 in place of ln, the master pMOS length doubled in the probe copy and T0 written in ns under a ps name (the unseen-offset check), and the handover's fit taking log10, whose tau_s then misses the slave's tau_b in release 2 (c)'s own check, so that the cell is left out of the library. The kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them. The last `make release`, at bc8a913 on 6 of the 8 cores, took 115 minutes, 108.8 of them in release 2 (c) on 4 workers, whose report gives its own time; the one before, on 8 cores, took 82 minutes with 79.6 in release 2 (c). Both are over the 60 minutes on 8 cores set for release 2 (c), and the miss stands in `signoff/pending`.
+Python 3.11 or later is taken from `PYTHON` (default `python3`). The machine must have ngspice 45, Yosys (the mapping test) and the kit at `$PDK_ROOT`, and it needs `signoff`, the project's sign-off tool. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `.ci/run` prints. CI judges the two-cell sample of `signoff/ci.toml` at tt: OpenSTA and Yosys read the library, every delay and slew table is re-simulated on and between grid points, the constraints, capacitances and function are simulated, leakage, energy and capacitance are compared within signoff's factor, and the median error against the kit's tt tables is bounded. At a release, `signoff run signoff/library.toml` judges the five libraries whole, holds the committed files under `libraries/` to a fresh build, and runs the benches of all six cells at all five corners, after `make release`. Each release-1 bench runs release 1 and release 2 (a) and (b) on the kit's netlist as `signoff` hands it over, and the [[spec]] rows hold the hand model's errors and tau_b at the saddle against the growth. `balancepoint unseen CELL` runs the unseen-offset check on the kit netlist that `signoff` hands over, against the tau and T0 that release 2 (c) wrote, and for a flip-flop holds the published tau_s against the slave's tau_b linearised afresh on that netlist and prints the spread of K. `balancepoint unseen` reads each data edge's tau and T0, and tau_s, from the written library (`build/liberty/balancepoint_CORNER.lib`, or `--liberty`), so it checks what a user reads; `signoff/library.toml` passes `--pairs-from liberty-where-written`, which reads release 2 (c)'s results only for a cell that the corner's library leaves out. In CI four planted faults (tests/faults/) must each make an item fail: the fit taking log10 in place of ln, the master pMOS length doubled in the probe copy and T0 written in ns under a ps name (the unseen-offset check), and the handover's fit taking log10, whose tau_s then misses the slave's tau_b in release 2 (c)'s own check, so that the cell is left out of the library. The kit-netlist bisection and runs are kept under `build/unseen/`, keyed by the netlist, deck and setting, so the faults reuse them. The last run of the release stages, at 8f92471 one after another on 8 cores shared with other runs, took 82.9 minutes in release 2 (c) on 4 workers, whose report gives its own time; the last `make release`, at bc8a913 on 6 of the 8 cores, took 115 minutes, 108.8 of them in release 2 (c). Both are over the 60 minutes on 8 cores set for release 2 (c), and the miss stands in `signoff/pending`.
 
 balancepoint runs on ihp-sg13g2 alone, and every command refuses a `PDK` that names another kit, so that no figure is taken for another kit's. The Makefile sets `PDK=ihp-sg13g2` for its jobs. This machine's shell sets `PDK=sky130A`, so before calling `.venv/bin/balancepoint` yourself, run `export PDK=ihp-sg13g2` (or `unset PDK`).
 
 ## The Liberty library
 
-`make liberty` runs `balancepoint liberty` on its default, all six cells at the five corners, after release 2 (c) (`make release`). Its job list has three benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance), `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width) and `power CELL CORNER` (leakage and internal power), each in its own folder under `build/runs/liberty/`; a cell-corner that release 2 (c) left out gets no bench and is listed. The libraries are then written to `build/liberty/balancepoint_CORNER.lib` and, for the default run, to `libraries/`, each file's first line naming the command and commit. signoff judges them (`signoff run signoff/library.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. At sf and fs the kit ships no Liberty, so those libraries take tt's units, thresholds and templates with their own operating conditions, and their comment says so. CI builds the sample alone (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt) under `build/`. The default run at 74ec0dd ran 81 benches (release 2 (c) left three cell-corners out) in 116.5 minutes on 8 workers, 118.7 minutes with the libraries and the setup cross-checks, over the 50 minutes set for it on 8 cores; the constraint benches, which bisect every point that their tables gain, take most of it, and the miss stands in `signoff/pending` (reports/liberty.md).
+`make liberty` runs `balancepoint liberty` on its default, all six cells at the five corners, after release 2 (c) (`make release`). Its job list has three benches a cell and corner, `arcs CELL CORNER` (delay, slew and input capacitance), `constraints CELL CORNER` (setup, hold, recovery, removal and pulse width) and `power CELL CORNER` (leakage and internal power), each in its own folder under `build/runs/liberty/`; a cell-corner that release 2 (c) left out gets no bench and is listed. The libraries are then written to `build/liberty/balancepoint_CORNER.lib` and, for the default run, to `libraries/`, each file's first line naming the command and commit. signoff judges them (`signoff run signoff/library.toml --only liberty,arcs,reference,goals`), and `balancepoint report --stage liberty` writes `reports/liberty.md` from the benches and signoff's report. At sf and fs the kit ships no Liberty, so those libraries take tt's units, thresholds and templates with their own operating conditions, and their comment says so. CI builds the sample alone (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt) under `build/`. The default run at 6cc46de ran 81 benches (release 2 (c) left three cell-corners out) in 113.8 minutes on 8 workers, 115.3 minutes with the libraries and the setup cross-checks, over the 50 minutes set for it on 8 cores; the constraint benches, which bisect every point that their tables gain, take most of it, and the miss stands in `signoff/pending` (reports/liberty.md).
 
 The header, units, thresholds, operating conditions and table templates are read from the kit's Liberty of the corner, and areas from the kit's LEF; no table value comes from a shipped library. Delays and slews use the kit's 7x7 index of input slew and load, with a point added where interpolation would err by more than 3% and 1.2 ps, and each arc is simulated between grid points. Constraints start on the kit's 4x4 index, each constraint table is bisected at the centre of every cell of its grid and, where a centre errs by more than 3% and 1.2 ps, at the middle of each side of that cell, and a point is added wherever a side errs as much (in both slews where the centre alone does), for up to six checks. A cell is written only where release 2 (c) published it, and an arc or a constraint table that misses 5% or 2 ps between grid points is left out; each is listed in the report with its reason. The metastability figures are cell attributes with the unit in their names, as in sg13g2_dfrbp_1 of `libraries/balancepoint_tt.lib`:
 
@@ -50,7 +50,7 @@ Each job holds its run folder while it runs (a lock file beside the folder, such
 | src/balancepoint/ | kit.py (cell check, corner table), netlist.py (storage-node tracer, probe copy), spice.py (runner and watchdog), devices.py (balance point, saddle, device benches), handmodel.py, tau.py (tau_a, tau_b, growth from the saddle), transient.py (bisection and clock-to-Q), fit.py (tau and T0), handover.py (the slave's tau_s and K), unseen.py (the unseen-offset check), characterise.py, release2.py (the published table and the comparison), arcs.py (delay, slew and capacitance benches), power.py (leakage and internal power), constraints.py (constraint bisections and the setup against release 2 (c)), liberty.py (the writer and the kit's header), library.py (the Liberty stage and its report), report.py, jobs.py (run-folder locks and the stop), cli.py |
 | src/balancepoint/decks/ | SPICE deck templates with `{name}` fields, installed with the package |
 | signoff/ | signoff configurations (ci.toml for CI, library.toml for a release), their generated limits files, the pending list |
-| libraries/ | the committed Liberty, one file a corner, written by the default `balancepoint liberty` at 5001bd6: all six cells at tt, ff and sf, five at fs (without sg13g2_dfrbpq_1) and four at ss (without sg13g2_dfrbp_1 and sg13g2_sdfrbp_1), as reports/liberty.md lists |
+| libraries/ | the committed Liberty, one file a corner, written by the default `balancepoint liberty` at 6cc46de: all six cells at tt, ff and sf, five at fs (without sg13g2_dfrbpq_1) and four at ss (without sg13g2_dfrbp_1 and sg13g2_sdfrbp_1), as reports/liberty.md lists |
 | designs/ | Verilog that the mapping test synthesises onto our library (sync2.v, latch.v) |
 | reports/ | short reports, each naming the command and commit that made it |
 | tests/ | pytest tests, with cases/ (inputs we write), fixtures/ (files from elsewhere) and faults/ (planted bugs) |

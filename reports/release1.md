@@ -1,7 +1,7 @@
 # Release 1: balance point, device benches and hand model
 
-Made by `balancepoint release1 --jobs 6` at commit bc8a913, 2026-12-20 14:53 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
-The run took 34.5 s of wall time on 6 workers.
+Made by `balancepoint release1 --jobs 6` at commit 8f92471, 2026-12-22 03:26 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
+The run took 26.6 s of wall time on 6 workers.
 
 Each cell is held with its master loop closed (clock at its closed level, data low, reset inactive). The balance point ties the two master storage nodes through 0 V, and the saddle is the operating point without the tie, reached from a `.nodeset` of every net at its balance-point voltage. Every device of the master loop is then simulated alone at its balance-point bias.
 

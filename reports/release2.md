@@ -1,7 +1,7 @@
 # Release 2: tau and T0 three ways, and the handover into the slave loop
 
-Made by `balancepoint release2c --jobs 6` at commit bc8a913, 2026-12-20 16:43 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
-The run took 108.8 minutes of wall time on 4 workers.
+Made by `balancepoint release2c --jobs 6` at commit 8f92471, 2026-12-22 04:50 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
+The run took 82.9 minutes of wall time on 4 workers.
 
 Every run is on the kit's cell netlist, as a copy with the master storage nodes as extra ports or, in the unseen-offset check, as it lies. The kit's cell netlist is its schematic, which carries no layout parasitics, so every figure here is a pre-layout figure and does not hold for the laid-out cells. On them the flip-flops resolve more slowly and setup, hold and pin capacitances differ, so an MTBF from these figures is optimistic for a laid-out synchroniser. This was found in runs of the extracted cells made outside this project's benches. None of our runs simulates a laid-out cell, and no figure of one is given here.
 
@@ -26,11 +26,11 @@ A cell is published at a corner only when both data edges have a master pair tha
 | sg13g2_dfrbp_2 | tt | master | rise | 51.78 | 66.41 | 64.83 | 544 | 0.53 | 105.81 | 0.874 | 966, 1193 | yes |
 | sg13g2_dfrbp_2 | tt | slave | rise | 46.07 | 102.34 | 105.81 | 3.883e-06 | - | 105.81 | 0.874 | 966, 1193 | yes |
 | sg13g2_dfrbp_2 | tt | master | fall | 51.78 | 66.41 | 65.55 | 509.5 | 0.63 | 104.04 | 0.342 | 942, 1171 | yes |
-| sg13g2_dfrbp_2 | tt | slave | fall | 46.07 | 102.34 | 104.04 | 7.984e-05 | - | 104.04 | 0.342 | 942, 1171 | yes |
+| sg13g2_dfrbp_2 | tt | slave | fall | 46.07 | 102.34 | 104.04 | 7.985e-05 | - | 104.04 | 0.342 | 942, 1171 | yes |
 | sg13g2_dfrbpq_1 | tt | master | rise | 43.64 | 62.86 | 61.46 | 243.7 | 0.68 | 66.10 | 0.592 | 853, 1069 | yes |
 | sg13g2_dfrbpq_1 | tt | slave | rise | 34.87 | 65.37 | 66.10 | 6.916e-06 | - | 66.10 | 0.592 | 853, 1069 | yes |
 | sg13g2_dfrbpq_1 | tt | master | fall | 43.64 | 62.86 | 62.83 | 252.7 | 0.07 | 65.38 | 0.468 | 864, 1084 | yes |
-| sg13g2_dfrbpq_1 | tt | slave | fall | 34.87 | 65.37 | 65.38 | 6.197e-06 | - | 65.38 | 0.468 | 864, 1084 | yes |
+| sg13g2_dfrbpq_1 | tt | slave | fall | 34.87 | 65.37 | 65.38 | 6.198e-06 | - | 65.38 | 0.468 | 864, 1084 | yes |
 | sg13g2_sdfrbp_1 | tt | master | rise | 48.05 | 64.97 | 63.73 | 328.8 | 0.41 | 86.05 | 0.696 | 913, 1136 | yes |
 | sg13g2_sdfrbp_1 | tt | slave | rise | 41.09 | 83.63 | 86.05 | 5.009e-06 | - | 86.05 | 0.696 | 913, 1136 | yes |
 | sg13g2_sdfrbp_1 | tt | master | fall | 48.05 | 64.97 | 64.56 | 342.1 | 0.26 | 83.57 | 0.495 | 902, 1128 | yes |
@@ -51,8 +51,8 @@ A cell is published at a corner only when both data edges have a master pair tha
 | sg13g2_dfrbpq_1 | ss | slave | rise | 67.06 | 125.27 | 126.49 | 9.274e-06 | - | 126.49 | 0.501 | 1529, 1924 | yes |
 | sg13g2_dfrbpq_1 | ss | master | fall | 81.70 | 115.29 | 114.94 | 345.3 | 0.05 | 125.72 | 0.421 | 1546, 1949 | yes |
 | sg13g2_dfrbpq_1 | ss | slave | fall | 67.06 | 125.27 | 125.72 | 9.08e-06 | - | 125.72 | 0.421 | 1546, 1949 | yes |
-| sg13g2_sdfrbp_1 | ss | master | rise | 89.70 | 118.46 | 115.83 | 420.9 | 0.64 | 163.88 | 0.622 | 1616, 2021 | no |
-| sg13g2_sdfrbp_1 | ss | slave | rise | 78.54 | 160.77 | 163.88 | 7.816e-06 | - | 163.88 | 0.622 | 1616, 2021 | no |
+| sg13g2_sdfrbp_1 | ss | master | rise | 89.70 | 118.46 | 115.83 | 420.9 | 0.64 | 163.80 | 0.624 | 1616, 2021 | no |
+| sg13g2_sdfrbp_1 | ss | slave | rise | 78.54 | 160.77 | 163.80 | 7.84e-06 | - | 163.80 | 0.624 | 1616, 2021 | no |
 | sg13g2_sdfrbp_1 | ss | master | fall | 89.70 | 118.46 | 117.68 | 425.5 | 0.21 | 159.35 | 0.477 | 1607, 2019 | no |
 | sg13g2_sdfrbp_1 | ss | slave | fall | 78.54 | 160.77 | 159.35 | 8.447e-06 | - | 159.35 | 0.477 | 1607, 2019 | no |
 | sg13g2_dlhq_1 | ss | master | rise | 57.69 | 116.70 | 116.92 | 36.82 | 0.35 | - | - | - | yes |
@@ -127,7 +127,7 @@ For the 14 data edges that Q could time (The two timings gives their slopes) but
 3 of 30 cell-corners are left out whole:
 
 * sg13g2_dfrbp_1 at ss: K differs by 12.6% between the edge times on rise data, over 10%.
-* sg13g2_sdfrbp_1 at ss: K differs by 10.3% between the edge times on rise data, over 10%.
+* sg13g2_sdfrbp_1 at ss: K differs by 10.4% between the edge times on rise data, over 10%.
 * sg13g2_dfrbpq_1 at fs: K differs by 10.3% between the edge times on rise data, over 10%.
 
 ## Range of tau_c over corners
@@ -141,7 +141,7 @@ For the 14 data edges that Q could time (The two timings gives their slopes) but
 | sg13g2_dfrbpq_1 | master | 35.36 (ff, rise) | 114.94 (ss, fall) |
 | sg13g2_dfrbpq_1 | slave | 35.65 (ff, fall) | 126.49 (ss, rise) |
 | sg13g2_sdfrbp_1 | master | 36.63 (ff, rise) | 117.68 (ss, fall) |
-| sg13g2_sdfrbp_1 | slave | 46.10 (ff, fall) | 163.88 (ss, rise) |
+| sg13g2_sdfrbp_1 | slave | 46.10 (ff, fall) | 163.80 (ss, rise) |
 | sg13g2_dlhq_1 | master | 33.00 (ff, fall) | 116.96 (ss, fall) |
 | sg13g2_dllrq_1 | master | 36.17 (ff, fall) | 124.99 (ss, fall) |
 
@@ -151,66 +151,66 @@ Timing is Q's last crossing of its level where Q can time the edge and crosses t
 
 | Cell | Corner | Edge | Timing | Points | d from (s) | d to (s) | Residual rms (ps) | Residual max (ps) | Long-offset clock-to-Q (ps) | Runs | Bisection (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | tt | rise | Q | 12 | 5.23e-13 | 7.86e-20 | 3.50 | 8.07 | 179.2 | 47 | 145 |
-| sg13g2_dfrbp_1 | tt | fall | pair + delay | 13 | 3.35e-11 | 4.03e-19 | 1.66 | 3.14 | 159.4 | 47 | 188 |
-| sg13g2_dfrbp_2 | tt | rise | Q | 11 | 5.21e-13 | 7.46e-20 | 3.80 | 8.47 | 220.7 | 47 | 170 |
-| sg13g2_dfrbp_2 | tt | fall | pair + delay | 11 | 3.36e-11 | 1.87e-19 | 2.55 | 4.09 | 187.8 | 47 | 167 |
-| sg13g2_dfrbpq_1 | tt | rise | Q | 12 | 5.23e-13 | 4.23e-19 | 2.70 | 6.23 | 146.7 | 47 | 128 |
-| sg13g2_dfrbpq_1 | tt | fall | pair + delay | 13 | 3.33e-11 | 1.42e-19 | 2.14 | 6.35 | 141.8 | 47 | 144 |
-| sg13g2_sdfrbp_1 | tt | rise | Q | 17 | 5.25e-13 | 7.19e-20 | 3.00 | 8.49 | 180.1 | 47 | 206 |
-| sg13g2_sdfrbp_1 | tt | fall | pair + delay | 15 | 3.36e-11 | 1.19e-19 | 1.54 | 3.20 | 159.7 | 47 | 200 |
-| sg13g2_dlhq_1 | tt | rise | pair + delay | 12 | 8.34e-12 | 6.88e-20 | 1.26 | 3.45 | -46.1 | 47 | 77 |
-| sg13g2_dlhq_1 | tt | fall | Q | 12 | 2.23e-13 | 8.57e-20 | 3.35 | 8.75 | -25.1 | 47 | 78 |
-| sg13g2_dllrq_1 | tt | rise | pair + delay | 17 | 3.33e-11 | 1.38e-19 | 3.18 | 8.50 | -13.5 | 47 | 83 |
-| sg13g2_dllrq_1 | tt | fall | Q | 14 | 5.87e-13 | 9.08e-20 | 2.26 | 5.70 | -61.1 | 47 | 79 |
-| sg13g2_dfrbp_1 | ss | rise | Q | 15 | 2.08e-12 | 2.28e-19 | 6.48 | 16.76 | 281.7 | 47 | 210 |
-| sg13g2_dfrbp_1 | ss | fall | pair + delay | 20 | 3.35e-11 | 5.7e-20 | 2.71 | 7.43 | 253.2 | 47 | 203 |
-| sg13g2_dfrbp_2 | ss | rise | Q | 16 | 2.09e-12 | 1.41e-19 | 6.92 | 18.65 | 344.8 | 47 | 210 |
-| sg13g2_dfrbp_2 | ss | fall | pair + delay | 14 | 3.31e-11 | 2.05e-19 | 4.14 | 8.62 | 296.8 | 47 | 203 |
-| sg13g2_dfrbpq_1 | ss | rise | Q | 11 | 2.09e-12 | 6.21e-20 | 6.91 | 15.92 | 231.6 | 47 | 188 |
-| sg13g2_dfrbpq_1 | ss | fall | pair + delay | 16 | 3.36e-11 | 9.8e-20 | 1.76 | 5.34 | 224.6 | 47 | 188 |
-| sg13g2_sdfrbp_1 | ss | rise | Q | 12 | 2.08e-12 | 8.24e-20 | 6.84 | 15.73 | 283.5 | 47 | 280 |
-| sg13g2_sdfrbp_1 | ss | fall | pair + delay | 19 | 3.36e-11 | 1.99e-19 | 2.54 | 6.89 | 253.4 | 47 | 280 |
-| sg13g2_dlhq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 1.49e-19 | 2.72 | 6.61 | -1.2 | 47 | 100 |
-| sg13g2_dlhq_1 | ss | fall | pair + delay | 12 | 1.95e-12 | 9.26e-20 | 3.55 | 9.64 | 32.9 | 47 | 101 |
-| sg13g2_dllrq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 8.48e-20 | 5.73 | 15.28 | 52.8 | 47 | 116 |
-| sg13g2_dllrq_1 | ss | fall | pair + delay | 18 | 8.49e-12 | 5.78e-20 | 4.12 | 14.30 | -22.2 | 47 | 118 |
-| sg13g2_dfrbp_1 | ff | rise | Q | 9 | 1.29e-13 | 4e-19 | 1.77 | 3.28 | 118.6 | 47 | 107 |
-| sg13g2_dfrbp_1 | ff | fall | pair + delay | 10 | 3.36e-11 | 1.54e-18 | 1.19 | 2.51 | 108.7 | 47 | 106 |
-| sg13g2_dfrbp_2 | ff | rise | Q | 11 | 1.28e-13 | 4.12e-19 | 1.80 | 3.98 | 145.9 | 47 | 87 |
-| sg13g2_dfrbp_2 | ff | fall | pair + delay | 16 | 8.2e-12 | 6.64e-20 | 1.87 | 3.39 | 128.7 | 47 | 85 |
-| sg13g2_dfrbpq_1 | ff | rise | Q | 12 | 1.27e-13 | 1.15e-19 | 1.59 | 3.66 | 98.1 | 47 | 69 |
-| sg13g2_dfrbpq_1 | ff | fall | pair + delay | 14 | 3.3e-11 | 2.23e-19 | 0.77 | 2.34 | 96.6 | 47 | 67 |
-| sg13g2_sdfrbp_1 | ff | rise | Q | 10 | 1.32e-13 | 7.8e-19 | 1.56 | 3.17 | 119.2 | 47 | 88 |
-| sg13g2_sdfrbp_1 | ff | fall | pair + delay | 13 | 3.31e-11 | 2.15e-19 | 1.21 | 2.99 | 108.9 | 47 | 102 |
-| sg13g2_dlhq_1 | ff | rise | pair + delay | 11 | 8.33e-12 | 1.14e-19 | 0.84 | 2.30 | -74.1 | 47 | 45 |
-| sg13g2_dlhq_1 | ff | fall | Q | 8 | 1.03e-13 | 2.18e-19 | 0.97 | 2.05 | -60.9 | 47 | 40 |
-| sg13g2_dllrq_1 | ff | rise | pair + delay | 13 | 8.33e-12 | 8.2e-20 | 0.30 | 0.71 | -50.6 | 47 | 43 |
-| sg13g2_dllrq_1 | ff | fall | Q | 18 | 4.88e-13 | 1.17e-19 | 0.40 | 1.50 | -84.0 | 47 | 46 |
-| sg13g2_dfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 9.86e-20 | 3.50 | 8.33 | 175.3 | 47 | 110 |
-| sg13g2_dfrbp_1 | sf | fall | pair + delay | 14 | 8.36e-12 | 2.08e-19 | 1.28 | 2.49 | 160.4 | 47 | 107 |
-| sg13g2_dfrbp_2 | sf | rise | Q | 13 | 5.21e-13 | 6.71e-20 | 3.60 | 8.18 | 215.1 | 47 | 110 |
-| sg13g2_dfrbp_2 | sf | fall | pair + delay | 11 | 3.35e-11 | 3.86e-19 | 2.68 | 5.40 | 189.1 | 47 | 100 |
-| sg13g2_dfrbpq_1 | sf | rise | Q | 12 | 5.17e-13 | 6.5e-20 | 3.19 | 7.24 | 145.0 | 47 | 100 |
-| sg13g2_dfrbpq_1 | sf | fall | pair + delay | 16 | 8.25e-12 | 7.49e-20 | 0.49 | 1.26 | 142.1 | 47 | 93 |
-| sg13g2_sdfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 2.3e-19 | 3.16 | 7.37 | 176.4 | 47 | 167 |
-| sg13g2_sdfrbp_1 | sf | fall | pair + delay | 12 | 8.42e-12 | 1.14e-19 | 1.44 | 2.51 | 160.6 | 47 | 159 |
-| sg13g2_dlhq_1 | sf | rise | pair + delay | 15 | 8.34e-12 | 7.53e-20 | 1.75 | 5.28 | -49.9 | 47 | 61 |
-| sg13g2_dlhq_1 | sf | fall | pair + delay | 11 | 1.82e-12 | 1.54e-18 | 1.48 | 3.50 | -29.0 | 47 | 60 |
-| sg13g2_dllrq_1 | sf | rise | pair + delay | 18 | 3.33e-11 | 1.28e-19 | 4.27 | 12.29 | -12.9 | 47 | 75 |
-| sg13g2_dllrq_1 | sf | fall | pair + delay | 11 | 2.23e-12 | 3.79e-19 | 0.97 | 2.44 | -61.5 | 47 | 63 |
-| sg13g2_dfrbp_1 | fs | rise | Q | 15 | 5.24e-13 | 9.34e-20 | 3.38 | 8.84 | 182.2 | 47 | 139 |
-| sg13g2_dfrbp_1 | fs | fall | pair + delay | 11 | 3.33e-11 | 3.03e-18 | 1.50 | 2.98 | 159.3 | 47 | 140 |
-| sg13g2_dfrbp_2 | fs | rise | Q | 13 | 5.18e-13 | 8.7e-20 | 3.84 | 9.29 | 224.7 | 47 | 156 |
-| sg13g2_dfrbp_2 | fs | fall | pair + delay | 18 | 3.35e-11 | 1.87e-19 | 3.64 | 8.86 | 187.6 | 47 | 151 |
-| sg13g2_dfrbpq_1 | fs | rise | Q | 10 | 5.17e-13 | 1.4e-19 | 2.82 | 6.04 | 148.2 | 47 | 123 |
-| sg13g2_dfrbpq_1 | fs | fall | pair + delay | 14 | 3.33e-11 | 5.98e-20 | 1.65 | 4.78 | 142.2 | 47 | 146 |
-| sg13g2_sdfrbp_1 | fs | rise | Q | 8 | 5.16e-13 | 3e-18 | 2.79 | 5.12 | 183.0 | 47 | 199 |
-| sg13g2_sdfrbp_1 | fs | fall | pair + delay | 18 | 3.36e-11 | 5.79e-20 | 1.50 | 2.39 | 159.7 | 47 | 233 |
-| sg13g2_dlhq_1 | fs | rise | pair + delay | 13 | 8.33e-12 | 9.22e-20 | 0.61 | 1.84 | -42.9 | 47 | 64 |
-| sg13g2_dlhq_1 | fs | fall | Q | 14 | 1.58e-13 | 8.66e-20 | 2.53 | 6.75 | -22.3 | 47 | 60 |
-| sg13g2_dllrq_1 | fs | rise | pair + delay | 15 | 3.33e-11 | 1.06e-19 | 2.09 | 4.82 | -13.5 | 47 | 94 |
-| sg13g2_dllrq_1 | fs | fall | Q | 10 | 3.22e-13 | 7.86e-20 | 1.06 | 2.47 | -60.4 | 47 | 90 |
+| sg13g2_dfrbp_1 | tt | rise | Q | 12 | 5.23e-13 | 7.86e-20 | 3.50 | 8.07 | 179.2 | 47 | 112 |
+| sg13g2_dfrbp_1 | tt | fall | pair + delay | 13 | 3.35e-11 | 4.03e-19 | 1.66 | 3.14 | 159.4 | 47 | 110 |
+| sg13g2_dfrbp_2 | tt | rise | Q | 11 | 5.21e-13 | 7.46e-20 | 3.80 | 8.47 | 220.7 | 47 | 106 |
+| sg13g2_dfrbp_2 | tt | fall | pair + delay | 11 | 3.36e-11 | 1.87e-19 | 2.55 | 4.09 | 187.8 | 47 | 105 |
+| sg13g2_dfrbpq_1 | tt | rise | Q | 12 | 5.23e-13 | 4.23e-19 | 2.70 | 6.23 | 146.7 | 47 | 100 |
+| sg13g2_dfrbpq_1 | tt | fall | pair + delay | 13 | 3.33e-11 | 1.42e-19 | 2.14 | 6.35 | 141.8 | 47 | 102 |
+| sg13g2_sdfrbp_1 | tt | rise | Q | 17 | 5.25e-13 | 7.19e-20 | 3.00 | 8.49 | 180.1 | 47 | 163 |
+| sg13g2_sdfrbp_1 | tt | fall | pair + delay | 15 | 3.36e-11 | 1.19e-19 | 1.54 | 3.20 | 159.7 | 47 | 170 |
+| sg13g2_dlhq_1 | tt | rise | pair + delay | 12 | 8.34e-12 | 6.88e-20 | 1.26 | 3.45 | -46.1 | 47 | 59 |
+| sg13g2_dlhq_1 | tt | fall | Q | 12 | 2.23e-13 | 8.57e-20 | 3.35 | 8.75 | -25.1 | 47 | 57 |
+| sg13g2_dllrq_1 | tt | rise | pair + delay | 17 | 3.33e-11 | 1.38e-19 | 3.18 | 8.50 | -13.5 | 47 | 62 |
+| sg13g2_dllrq_1 | tt | fall | Q | 14 | 5.87e-13 | 9.08e-20 | 2.26 | 5.70 | -61.1 | 47 | 58 |
+| sg13g2_dfrbp_1 | ss | rise | Q | 15 | 2.08e-12 | 2.28e-19 | 6.48 | 16.76 | 281.7 | 47 | 168 |
+| sg13g2_dfrbp_1 | ss | fall | pair + delay | 20 | 3.35e-11 | 5.7e-20 | 2.71 | 7.43 | 253.2 | 47 | 172 |
+| sg13g2_dfrbp_2 | ss | rise | Q | 16 | 2.09e-12 | 1.41e-19 | 6.92 | 18.65 | 344.8 | 47 | 181 |
+| sg13g2_dfrbp_2 | ss | fall | pair + delay | 14 | 3.31e-11 | 2.05e-19 | 4.14 | 8.62 | 296.8 | 47 | 160 |
+| sg13g2_dfrbpq_1 | ss | rise | Q | 11 | 2.09e-12 | 6.21e-20 | 6.91 | 15.92 | 231.6 | 47 | 160 |
+| sg13g2_dfrbpq_1 | ss | fall | pair + delay | 16 | 3.36e-11 | 9.8e-20 | 1.76 | 5.34 | 224.6 | 47 | 163 |
+| sg13g2_sdfrbp_1 | ss | rise | Q | 12 | 2.08e-12 | 8.24e-20 | 6.84 | 15.73 | 283.5 | 47 | 236 |
+| sg13g2_sdfrbp_1 | ss | fall | pair + delay | 19 | 3.36e-11 | 1.99e-19 | 2.54 | 6.89 | 253.4 | 47 | 220 |
+| sg13g2_dlhq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 1.49e-19 | 2.72 | 6.61 | -1.2 | 47 | 90 |
+| sg13g2_dlhq_1 | ss | fall | pair + delay | 12 | 1.95e-12 | 9.26e-20 | 3.55 | 9.64 | 32.9 | 47 | 93 |
+| sg13g2_dllrq_1 | ss | rise | pair + delay | 14 | 8.33e-12 | 8.48e-20 | 5.73 | 15.28 | 52.8 | 47 | 95 |
+| sg13g2_dllrq_1 | ss | fall | pair + delay | 18 | 8.49e-12 | 5.78e-20 | 4.12 | 14.30 | -22.2 | 47 | 94 |
+| sg13g2_dfrbp_1 | ff | rise | Q | 9 | 1.29e-13 | 4e-19 | 1.77 | 3.28 | 118.6 | 47 | 89 |
+| sg13g2_dfrbp_1 | ff | fall | pair + delay | 10 | 3.36e-11 | 1.54e-18 | 1.19 | 2.51 | 108.7 | 47 | 87 |
+| sg13g2_dfrbp_2 | ff | rise | Q | 11 | 1.28e-13 | 4.12e-19 | 1.80 | 3.98 | 145.9 | 47 | 93 |
+| sg13g2_dfrbp_2 | ff | fall | pair + delay | 16 | 8.2e-12 | 6.64e-20 | 1.87 | 3.39 | 128.7 | 47 | 100 |
+| sg13g2_dfrbpq_1 | ff | rise | Q | 12 | 1.27e-13 | 1.15e-19 | 1.59 | 3.66 | 98.1 | 47 | 87 |
+| sg13g2_dfrbpq_1 | ff | fall | pair + delay | 14 | 3.3e-11 | 2.23e-19 | 0.77 | 2.34 | 96.6 | 47 | 79 |
+| sg13g2_sdfrbp_1 | ff | rise | Q | 10 | 1.32e-13 | 7.8e-19 | 1.56 | 3.17 | 119.2 | 47 | 114 |
+| sg13g2_sdfrbp_1 | ff | fall | pair + delay | 13 | 3.31e-11 | 2.15e-19 | 1.21 | 2.99 | 108.9 | 47 | 116 |
+| sg13g2_dlhq_1 | ff | rise | pair + delay | 11 | 8.33e-12 | 1.14e-19 | 0.84 | 2.30 | -74.1 | 47 | 40 |
+| sg13g2_dlhq_1 | ff | fall | Q | 8 | 1.03e-13 | 2.18e-19 | 0.97 | 2.05 | -60.9 | 47 | 36 |
+| sg13g2_dllrq_1 | ff | rise | pair + delay | 13 | 8.33e-12 | 8.2e-20 | 0.30 | 0.71 | -50.6 | 47 | 45 |
+| sg13g2_dllrq_1 | ff | fall | Q | 18 | 4.88e-13 | 1.17e-19 | 0.40 | 1.50 | -84.0 | 47 | 47 |
+| sg13g2_dfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 9.86e-20 | 3.50 | 8.33 | 175.3 | 47 | 90 |
+| sg13g2_dfrbp_1 | sf | fall | pair + delay | 14 | 8.36e-12 | 2.08e-19 | 1.28 | 2.49 | 160.4 | 47 | 103 |
+| sg13g2_dfrbp_2 | sf | rise | Q | 13 | 5.21e-13 | 6.71e-20 | 3.60 | 8.18 | 215.1 | 47 | 112 |
+| sg13g2_dfrbp_2 | sf | fall | pair + delay | 11 | 3.35e-11 | 3.86e-19 | 2.68 | 5.40 | 189.1 | 47 | 97 |
+| sg13g2_dfrbpq_1 | sf | rise | Q | 12 | 5.17e-13 | 6.5e-20 | 3.19 | 7.24 | 145.0 | 47 | 97 |
+| sg13g2_dfrbpq_1 | sf | fall | pair + delay | 16 | 8.25e-12 | 7.49e-20 | 0.49 | 1.26 | 142.1 | 47 | 100 |
+| sg13g2_sdfrbp_1 | sf | rise | Q | 13 | 5.18e-13 | 2.3e-19 | 3.16 | 7.37 | 176.4 | 47 | 151 |
+| sg13g2_sdfrbp_1 | sf | fall | pair + delay | 12 | 8.42e-12 | 1.14e-19 | 1.44 | 2.51 | 160.6 | 47 | 152 |
+| sg13g2_dlhq_1 | sf | rise | pair + delay | 15 | 8.34e-12 | 7.53e-20 | 1.75 | 5.28 | -49.9 | 47 | 46 |
+| sg13g2_dlhq_1 | sf | fall | pair + delay | 11 | 1.82e-12 | 1.54e-18 | 1.48 | 3.50 | -29.0 | 47 | 45 |
+| sg13g2_dllrq_1 | sf | rise | pair + delay | 18 | 3.33e-11 | 1.28e-19 | 4.27 | 12.29 | -12.9 | 47 | 62 |
+| sg13g2_dllrq_1 | sf | fall | pair + delay | 11 | 2.23e-12 | 3.79e-19 | 0.97 | 2.44 | -61.5 | 47 | 56 |
+| sg13g2_dfrbp_1 | fs | rise | Q | 15 | 5.24e-13 | 9.34e-20 | 3.38 | 8.84 | 182.2 | 47 | 119 |
+| sg13g2_dfrbp_1 | fs | fall | pair + delay | 11 | 3.33e-11 | 3.03e-18 | 1.50 | 2.98 | 159.3 | 47 | 109 |
+| sg13g2_dfrbp_2 | fs | rise | Q | 13 | 5.18e-13 | 8.7e-20 | 3.84 | 9.29 | 224.7 | 47 | 117 |
+| sg13g2_dfrbp_2 | fs | fall | pair + delay | 18 | 3.35e-11 | 1.87e-19 | 3.64 | 8.86 | 187.6 | 47 | 123 |
+| sg13g2_dfrbpq_1 | fs | rise | Q | 10 | 5.17e-13 | 1.4e-19 | 2.82 | 6.04 | 148.2 | 47 | 107 |
+| sg13g2_dfrbpq_1 | fs | fall | pair + delay | 14 | 3.33e-11 | 5.98e-20 | 1.65 | 4.78 | 142.2 | 47 | 111 |
+| sg13g2_sdfrbp_1 | fs | rise | Q | 8 | 5.16e-13 | 3e-18 | 2.79 | 5.12 | 183.0 | 47 | 168 |
+| sg13g2_sdfrbp_1 | fs | fall | pair + delay | 18 | 3.36e-11 | 5.79e-20 | 1.50 | 2.39 | 159.7 | 47 | 175 |
+| sg13g2_dlhq_1 | fs | rise | pair + delay | 13 | 8.33e-12 | 9.22e-20 | 0.61 | 1.84 | -42.9 | 47 | 51 |
+| sg13g2_dlhq_1 | fs | fall | Q | 14 | 1.58e-13 | 8.66e-20 | 2.53 | 6.75 | -22.3 | 47 | 53 |
+| sg13g2_dllrq_1 | fs | rise | pair + delay | 15 | 3.33e-11 | 1.06e-19 | 2.09 | 4.82 | -13.5 | 47 | 74 |
+| sg13g2_dllrq_1 | fs | fall | Q | 10 | 3.22e-13 | 7.86e-20 | 1.06 | 2.47 | -60.4 | 47 | 69 |
 
 ## Stop times
 
@@ -236,12 +236,12 @@ tau_s is fitted on both edge times of a data edge together; the deep slope is th
 | sg13g2_dfrbp_1 | tt | fall | 1129 | 86.96 | 87.27 | 0.383 | 0.496 | 4.21e-18 | 11 | 16 | 6.8 | 87.49 | -0.60 |
 | sg13g2_dfrbp_2 | tt | rise | 966 | 105.81 | 104.61 | 0.818 | 0.603 | 1.1e-16 | 11 | 16 | 6.8 | 104.42 | +1.33 |
 | sg13g2_dfrbp_2 | tt | rise | 1193 | 105.81 | 105.56 | 0.874 | 0.702 | 3.88e-18 | 9 | 16 | 6.8 | 104.42 | +1.33 |
-| sg13g2_dfrbp_2 | tt | fall | 942 | 104.04 | 104.97 | 0.342 | 0.272 | 7.98e-17 | 9 | 16 | 1.3 | 104.42 | -0.36 |
-| sg13g2_dfrbp_2 | tt | fall | 1171 | 104.04 | 103.65 | 0.338 | 0.28 | 2.48e-18 | 7 | 16 | 1.3 | 104.42 | -0.36 |
+| sg13g2_dfrbp_2 | tt | fall | 942 | 104.04 | 104.98 | 0.342 | 0.272 | 7.99e-17 | 9 | 16 | 1.3 | 104.42 | -0.37 |
+| sg13g2_dfrbp_2 | tt | fall | 1171 | 104.04 | 103.65 | 0.338 | 0.28 | 2.49e-18 | 7 | 16 | 1.3 | 104.42 | -0.37 |
 | sg13g2_dfrbpq_1 | tt | rise | 853 | 66.10 | 66.09 | 0.572 | 0.888 | 2.02e-16 | 16 | 16 | 3.5 | 65.77 | +0.50 |
 | sg13g2_dfrbpq_1 | tt | rise | 1069 | 66.10 | 65.96 | 0.592 | 1.01 | 6.92e-18 | 16 | 16 | 3.5 | 65.77 | +0.50 |
-| sg13g2_dfrbpq_1 | tt | fall | 864 | 65.38 | 65.94 | 0.465 | 0.767 | 2.06e-16 | 15 | 16 | 0.7 | 65.77 | -0.59 |
-| sg13g2_dfrbpq_1 | tt | fall | 1084 | 65.38 | 66.45 | 0.468 | 0.766 | 6.2e-18 | 11 | 16 | 0.7 | 65.77 | -0.59 |
+| sg13g2_dfrbpq_1 | tt | fall | 864 | 65.38 | 65.94 | 0.464 | 0.767 | 2.06e-16 | 15 | 16 | 0.7 | 65.77 | -0.59 |
+| sg13g2_dfrbpq_1 | tt | fall | 1084 | 65.38 | 66.42 | 0.468 | 0.766 | 6.2e-18 | 11 | 16 | 0.7 | 65.77 | -0.59 |
 | sg13g2_sdfrbp_1 | tt | rise | 913 | 86.05 | 85.23 | 0.649 | 0.726 | 1.43e-16 | 12 | 16 | 7.2 | 84.80 | +1.47 |
 | sg13g2_sdfrbp_1 | tt | rise | 1136 | 86.05 | 85.40 | 0.696 | 0.84 | 5.01e-18 | 9 | 16 | 7.2 | 84.80 | +1.47 |
 | sg13g2_sdfrbp_1 | tt | fall | 902 | 83.57 | 84.16 | 0.474 | 0.568 | 1.66e-16 | 14 | 16 | 4.5 | 84.80 | -1.46 |
@@ -258,8 +258,8 @@ tau_s is fitted on both edge times of a data edge together; the deep slope is th
 | sg13g2_dfrbpq_1 | ss | rise | 1924 | 126.49 | 126.13 | 0.501 | 0.766 | 9.27e-18 | 16 | 16 | 7.7 | 125.58 | +0.72 |
 | sg13g2_dfrbpq_1 | ss | fall | 1546 | 125.72 | 126.41 | 0.408 | 0.586 | 2.9e-16 | 14 | 16 | 3.3 | 125.58 | +0.11 |
 | sg13g2_dfrbpq_1 | ss | fall | 1949 | 125.72 | 127.10 | 0.421 | 0.607 | 9.08e-18 | 11 | 16 | 3.3 | 125.58 | +0.11 |
-| sg13g2_sdfrbp_1 | ss | rise | 1616 | 163.88 | 162.69 | 0.564 | 0.585 | 2.16e-16 | 13 | 16 | 10.3 | 161.71 | +1.34 |
-| sg13g2_sdfrbp_1 | ss | rise | 2021 | 163.88 | 162.41 | 0.622 | 0.702 | 7.82e-18 | 10 | 16 | 10.3 | 161.71 | +1.34 |
+| sg13g2_sdfrbp_1 | ss | rise | 1616 | 163.80 | 162.32 | 0.565 | 0.586 | 2.16e-16 | 13 | 16 | 10.4 | 161.71 | +1.29 |
+| sg13g2_sdfrbp_1 | ss | rise | 2021 | 163.80 | 162.41 | 0.624 | 0.704 | 7.84e-18 | 10 | 16 | 10.4 | 161.71 | +1.29 |
 | sg13g2_sdfrbp_1 | ss | fall | 1607 | 159.35 | 160.00 | 0.453 | 0.523 | 2.61e-16 | 15 | 16 | 5.3 | 161.71 | -1.46 |
 | sg13g2_sdfrbp_1 | ss | fall | 2019 | 159.35 | 163.69 | 0.477 | 0.559 | 8.45e-18 | 9 | 16 | 5.3 | 161.71 | -1.46 |
 | sg13g2_dfrbp_1 | ff | rise | 541 | 48.74 | 48.15 | 0.413 | 0.7 | 7.69e-17 | 11 | 16 | 5.1 | 47.81 | +1.95 |
@@ -313,7 +313,7 @@ tau_s is fitted on both edge times of a data edge together; the deep slope is th
 
 ## Fine setting
 
-sg13g2_dfrbp_1 at tt, rise data, was bisected and fitted again at a 0.1 ps step limit and reltol 1e-06, with its own pilot (47 bisection runs, 12 fitted points, 26 minutes). tau is 63.66 ps there against 63.70 ps at the production setting, a difference of +0.06%, within the 2% bound. T0 is 326.4 ps against 320.7 ps.
+sg13g2_dfrbp_1 at tt, rise data, was bisected and fitted again at a 0.1 ps step limit and reltol 1e-06, with its own pilot (47 bisection runs, 12 fitted points, 24 minutes). tau is 63.66 ps there against 63.70 ps at the production setting, a difference of +0.06%, within the 2% bound. T0 is 326.4 ps against 320.7 ps.
 
 ## (a) and (b) against (c)
 

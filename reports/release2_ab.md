@@ -1,7 +1,7 @@
 # Release 2 (a) and (b): tau by hand estimate and by the linearised cell
 
-Made by `balancepoint release2ab --jobs 6` at commit bc8a913, 2026-12-20 14:54 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
-The run took 68.9 s of wall time on 6 workers.
+Made by `balancepoint release2ab --jobs 6` at commit 8f92471, 2026-12-22 03:27 UTC. It covers 30 cell-corners: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 at tt, ss, ff, sf, fs.
+The run took 47.8 s of wall time on 6 workers.
 
 Each loop is held closed: the master with the clock at its closed level, and a flip-flop's slave with the clock at the other level, its storage nodes found by the same tracer. Its balance point and saddle are found as in release 1.
 
